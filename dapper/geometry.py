@@ -1,0 +1,130 @@
+# ==============================================================================
+# geometry.py  Rectangles, spacing tests and the fixed cell frame
+# ==============================================================================
+
+from dataclasses import dataclass
+
+from dapper import template
+from dapper.template import RULES, um
+
+
+@dataclass(frozen=True)
+class Rect:
+    layer: str
+    x1:    int
+    y1:    int
+    x2:    int
+    y2:    int
+    net:   str = ""
+
+    def gap(self, other):
+        dx = max(0, other.x1 - self.x2, self.x1 - other.x2)
+        dy = max(0, other.y1 - self.y2, self.y1 - other.y2)
+        return dx, dy
+
+    def touches(self, other):
+        return self.gap(other) == (0, 0)
+
+
+# ------------------------------------------------------------------------------
+# Spacing between shapes
+# ------------------------------------------------------------------------------
+
+# Each pair of layers with a spacing of its own; a pair on the same net must
+# touch or keep the spacing too, except where the layers connect by design.
+SPACING = {
+    ("li", "li"):           RULES["li_space"],
+    ("poly", "poly"):       RULES["poly_space"],
+    ("poly", "diff"):       RULES["poly_diff_space"],
+    ("polycon", "diff"):    RULES["polycon_diff_space"],
+    ("poly", "diffcon"):    RULES["licon_gate_space"],
+    ("polycon", "polycon"): RULES["npc_pad_space"],
+}
+CONNECTED = {("li", "li"), ("poly", "poly"), ("polycon", "polycon")}
+
+
+def _rule(a, b):
+    return SPACING.get((a, b)) or SPACING.get((b, a))
+
+
+def clash(a, b):
+    """True where two shapes break a spacing rule (square metric)."""
+    space = _rule(a.layer, b.layer)
+    if space is None:
+        return False
+    dx, dy = a.gap(b)
+    if dx >= space or dy >= space:
+        return False
+    if a.net and a.net == b.net and (a.layer, b.layer) in CONNECTED and dx == 0 and dy == 0:
+        return False
+    return True
+
+
+def clashes(shapes, others):
+    for a in shapes:
+        for b in others:
+            if b.x1 - a.x2 >= 200 or a.x1 - b.x2 >= 200:
+                continue
+            if clash(a, b):
+                return True
+    return False
+
+
+# ------------------------------------------------------------------------------
+# Columns and rows
+# ------------------------------------------------------------------------------
+
+def column_x(column):
+    return column * template.COLUMN_PITCH
+
+
+def gate_column(slot):
+    return 3 + 2 * slot
+
+
+RAIL_HALF   = template.RAIL_LI_WIDTH // 2
+LICON       = RULES["licon_size"]
+LICON_HALF  = LICON // 2 + LICON % 2
+POLY_HALF   = RULES["poly_width"] // 2
+LI_HALF     = RULES["li_width"] // 2 + RULES["li_width"] % 2
+PAD_LI_HALF = LICON_HALF + RULES["polycon_poly_end"]
+PAD_POLY_X  = LICON_HALF + RULES["polycon_poly_side"]
+PAD_POLY_Y  = LICON_HALF + RULES["polycon_poly_end"]
+DIFF_PAST   = LICON_HALF + RULES["licon_diff_enclose"]
+
+# n cuts start where a stub of another net keeps li spacing from the VGND rail
+N_CUT_FLOOR = RAIL_HALF + RULES["li_space"] + RULES["li_licon_end"]
+P_CUT_ROOF  = template.CELL_HEIGHT - N_CUT_FLOOR
+
+
+def cut_rows(kind, width):
+    """Bottom edges of the diffusion contacts of one source or drain."""
+    enclose = RULES["licon_diff_enclose"]
+    pitch = LICON + RULES["licon_space"]
+    if kind == "nfet":
+        low, high = template.NDIFF_BOTTOM, template.NDIFF_BOTTOM + width
+        start = max(N_CUT_FLOOR, low + enclose)
+        rows = []
+        while start + LICON <= high - enclose:
+            rows.append(start)
+            start += pitch
+    else:
+        low, high = template.PDIFF_TOP - width, template.PDIFF_TOP
+        start = min(P_CUT_ROOF, high - enclose) - LICON
+        rows = []
+        while start >= low + enclose:
+            rows.append(start)
+            start -= pitch
+        rows.sort()
+    if not rows:
+        raise ValueError(f"{kind} of width {template.to_um(width)} um holds no contact")
+    return rows
+
+
+def diff_span(kind, width):
+    if kind == "nfet":
+        return template.NDIFF_BOTTOM, template.NDIFF_BOTTOM + width
+    return template.PDIFF_TOP - width, template.PDIFF_TOP
+
+
+TRACKS = tuple(y for y in template.MET1_TRACKS if y > um(0.6))

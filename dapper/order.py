@@ -1,0 +1,188 @@
+# ==============================================================================
+# order.py  Device order and diffusion sharing by CP-SAT
+# ==============================================================================
+
+from dataclasses import dataclass
+
+from ortools.sat.python import cp_model
+
+SEED           = 1
+BREAK_WEIGHT   = 10000
+WIDTH_WEIGHT   = 100
+SHARE_DISTANCE = 1
+
+
+class PlacementError(RuntimeError):
+    pass
+
+
+@dataclass
+class Placed:
+    device: object
+    slot:   int
+    flip:   bool
+
+    @property
+    def left(self):
+        return self.device.source if self.flip else self.device.drain
+
+    @property
+    def right(self):
+        return self.device.drain if self.flip else self.device.source
+
+
+@dataclass
+class Placement:
+    rows:   dict
+    slots:  int
+    breaks: int
+    key:    tuple = ()
+
+
+def _terminals(device, flip):
+    return (device.source, device.drain) if flip else (device.drain, device.source)
+
+
+def place(cell, seed=SEED, exclude=(), slots=None):
+    """Order each row, choosing flips, so that neighbours share diffusion.
+
+    Each entry of exclude is an earlier result's (slot, flip) per device, refused here;
+    slots, where given, fixes the row length.
+    """
+    model = cp_model.CpModel()
+    devices = cell.devices
+    count = len(devices)
+    horizon = 3 * count
+
+    slot = [model.NewIntVar(0, horizon, f"slot_{d.name}") for d in devices]
+    flip = [model.NewBoolVar(f"flip_{d.name}") for d in devices]
+    rows = {kind: [i for i, d in enumerate(devices) if d.kind == kind] for kind in ("nfet", "pfet")}
+
+    # one device a slot, and no single empty slot inside a row
+    at = [[model.NewBoolVar("") for _ in range(horizon + 1)] for _ in devices]
+    for index in range(count):
+        model.AddExactlyOne(at[index])
+        for position in range(horizon + 1):
+            model.Add(slot[index] == position).OnlyEnforceIf(at[index][position])
+    for members in rows.values():
+        if not members:
+            continue
+        used = []
+        for position in range(horizon + 1):
+            model.AddAtMostOne(at[i][position] for i in members)
+            used.append(sum(at[i][position] for i in members))
+        for position in range(horizon - 1):
+            model.Add(used[position] - used[position + 1] + used[position + 2] <= 1)
+
+    # neighbours share diffusion, which needs equal widths and the same net facing
+    shared = []
+    for members in rows.values():
+        for first in members:
+            for second in members:
+                if first == second:
+                    continue
+                join = model.NewBoolVar(f"share_{devices[first].name}_{devices[second].name}")
+                model.Add(slot[second] - slot[first] == SHARE_DISTANCE).OnlyEnforceIf(join)
+                model.Add(slot[second] - slot[first] != SHARE_DISTANCE).OnlyEnforceIf(join.Not())
+                left, right = devices[first], devices[second]
+                allowed = []
+                if left.width == right.width:
+                    for flip_left in (False, True):
+                        for flip_right in (False, True):
+                            if _terminals(left, flip_left)[1] == _terminals(right, flip_right)[0]:
+                                allowed.append((int(flip_left), int(flip_right)))
+                if not allowed:
+                    model.Add(join == 0)
+                else:
+                    choice = [model.NewBoolVar("") for _ in allowed]
+                    for (f_left, f_right), chosen in zip(allowed, choice):
+                        model.Add(flip[first] == f_left).OnlyEnforceIf(chosen)
+                        model.Add(flip[second] == f_right).OnlyEnforceIf(chosen)
+                    model.AddBoolOr(choice).OnlyEnforceIf(join)
+                shared.append(join)
+
+    # poly columns shared by nfet and pfet
+    for n_index in rows["nfet"]:
+        for p_index in rows["pfet"]:
+            if devices[n_index].gate != devices[p_index].gate:
+                model.Add(slot[n_index] != slot[p_index])
+    for net in sorted({d.gate for d in devices}):
+        n_side = [i for i in rows["nfet"] if devices[i].gate == net]
+        p_side = [i for i in rows["pfet"] if devices[i].gate == net]
+        if not n_side or not p_side:
+            continue
+        fewer, more = (n_side, p_side) if len(n_side) <= len(p_side) else (p_side, n_side)
+        for index in fewer:
+            aligned = []
+            for other in more:
+                same = model.NewBoolVar("")
+                model.Add(slot[index] == slot[other]).OnlyEnforceIf(same)
+                aligned.append(same)
+            model.AddBoolOr(aligned)
+
+    # breaks first, width second, then net spans and pin sides
+    last = model.NewIntVar(0, horizon, "last")
+    model.AddMaxEquality(last, slot)
+    model.AddMinEquality(model.NewConstant(0), slot)
+    if slots is not None:
+        model.Add(last == slots - 1)
+    breaks = sum(max(len(m) - 1, 0) for m in rows.values()) - sum(shared)
+    # a pin side puts one of the net's diffusion ends at that end of each row
+    sides = []
+    for net, side in sorted(cell.sides.items()):
+        if side == "any":
+            continue
+        gated = [i for i, d in enumerate(devices) if d.gate == net]
+        for kind, members in rows.items():
+            ends = []
+            for index in members:
+                device = devices[index]
+                for flipped, (left, right) in ((False, (device.drain, device.source)),
+                                               (True, (device.source, device.drain))):
+                    if (left if side == "left" else right) != net:
+                        continue
+                    end = model.NewBoolVar("")
+                    model.Add(slot[index] == 0 if side == "left" else slot[index] == last).OnlyEnforceIf(end)
+                    model.Add(flip[index] == int(flipped)).OnlyEnforceIf(end)
+                    ends.append(end)
+            if ends:
+                model.AddBoolOr(ends)
+        if not any(net in (d.drain, d.source) for d in devices):
+            sides.extend(slot[i] if side == "left" else last - slot[i] for i in gated)
+
+    spans = []
+    for net in sorted(cell.nets() - {"VPWR", "VGND", "VPB", "VNB"}):
+        members = [slot[i] for i, d in enumerate(devices) if net in (d.drain, d.gate, d.source)]
+        if len(members) < 2:
+            continue
+        low = model.NewIntVar(0, horizon, "")
+        high = model.NewIntVar(0, horizon, "")
+        model.AddMinEquality(low, members)
+        model.AddMaxEquality(high, members)
+        spans.append(high - low)
+    model.Minimize(BREAK_WEIGHT * breaks + WIDTH_WEIGHT * last + sum(spans) + sum(sides))
+
+    # earlier results that did not route
+    for earlier in exclude:
+        differs = []
+        for index, (position, flipped) in enumerate(earlier):
+            differs.append(at[index][position].Not())
+            differs.append(flip[index].Not() if flipped else flip[index])
+        model.AddBoolOr(differs)
+
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = seed
+    solver.parameters.max_deterministic_time = 60.0
+    status = solver.Solve(model)
+    if status == cp_model.INFEASIBLE:
+        return None
+    if status != cp_model.OPTIMAL:
+        raise PlacementError(f"{cell.name}: CP-SAT found no proven order "
+                             f"({solver.StatusName(status)})")
+
+    placed = {kind: sorted((Placed(devices[i], solver.Value(slot[i]), bool(solver.Value(flip[i])))
+                            for i in members), key=lambda p: p.slot)
+              for kind, members in rows.items()}
+    key = tuple((solver.Value(slot[i]), bool(solver.Value(flip[i]))) for i in range(count))
+    return Placement(placed, solver.Value(last) + 1, int(round(solver.Value(breaks))), key)

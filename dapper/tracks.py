@@ -1,0 +1,319 @@
+# ==============================================================================
+# tracks.py  In-cell li1 and poly track assignment by z3
+# ==============================================================================
+
+import itertools
+from dataclasses import dataclass, field
+
+import z3
+
+from dapper import template
+from dapper.geometry import (DIFF_PAST, LI_HALF, LICON_HALF, PAD_LI_HALF, PAD_POLY_X, PAD_POLY_Y,
+                             POLY_HALF, RAIL_HALF, TRACKS, Rect, clash, clashes, column_x,
+                             cut_rows, diff_span, gate_column)
+from dapper.netlist import SUPPLIES
+from dapper.template import RULES
+
+SEED        = 0
+PAD_REACH   = 4
+LI_SPACE    = RULES["li_space"]
+ENDCAP      = RULES["poly_endcap"]
+POLY_CLEAR  = RULES["poly_diff_space"]
+RAIL_OF     = {"nfet": "VGND", "pfet": "VPWR"}
+
+
+class RoutingError(RuntimeError):
+    pass
+
+
+@dataclass
+class Group:
+    net:     str
+    columns: dict
+    options: list = field(default_factory=list)
+
+
+@dataclass
+class Frame:
+    """Everything fixed by the placement: diffusion, gates, contacts and rails."""
+    width_columns: int
+    shapes:        list
+    stubs:         list
+    groups:        list
+    nets:          list
+
+
+@dataclass
+class Routed:
+    frame:  Frame
+    tracks: dict
+    shapes: list
+    used:   int
+
+
+# ------------------------------------------------------------------------------
+# Frame from the placement
+# ------------------------------------------------------------------------------
+
+def build_frame(cell, placement):
+    shapes, stubs = [], []
+    terminals = {}
+    for row in placement.rows.values():
+        for placed in row:
+            device = placed.device
+            for net in (device.drain, device.gate, device.source):
+                terminals[net] = terminals.get(net, 0) + 1
+
+    last = max(gate_column(p.slot) + 1 for row in placement.rows.values() for p in row)
+    width = column_x(last + 2)
+    shapes.append(Rect("li", 0, -RAIL_HALF, width, RAIL_HALF, "VGND"))
+    shapes.append(Rect("li", 0, template.CELL_HEIGHT - RAIL_HALF, width,
+                       template.CELL_HEIGHT + RAIL_HALF, "VPWR"))
+
+    # diffusion chains and their contacts
+    gate_rows = {}
+    for kind, row in placement.rows.items():
+        chains = []
+        for placed in row:
+            if chains and placed.slot == chains[-1][-1].slot + 1:
+                chains[-1].append(placed)
+            else:
+                chains.append([placed])
+        for chain in chains:
+            device_width = chain[0].device.width
+            bottom, top = diff_span(kind, device_width)
+            first = gate_column(chain[0].slot) - 1
+            final = gate_column(chain[-1].slot) + 1
+            shapes.append(Rect("diff", column_x(first) - DIFF_PAST, bottom,
+                               column_x(final) + DIFF_PAST, top))
+            nodes = [(first, chain[0].left)] + [(gate_column(p.slot) + 1, p.right) for p in chain]
+            for column, net in nodes:
+                shared = column not in (first, final)
+                if net not in cell.ports and terminals[net] <= 1 + shared:
+                    continue
+                if net in SUPPLIES and net != RAIL_OF[kind]:
+                    raise RoutingError(f"{cell.name}: {net} reaches a {kind} diffusion, "
+                                       f"which only {RAIL_OF[kind]} may")
+                x = column_x(column)
+                cuts = cut_rows(kind, device_width)
+                for cut in cuts:
+                    shapes.append(Rect("diffcon", x - LICON_HALF, cut, x + LICON_HALF,
+                                       cut + 2 * LICON_HALF, net))
+                low = cuts[0] - RULES["li_licon_end"]
+                high = cuts[-1] + 2 * LICON_HALF + RULES["li_licon_end"]
+                if net == "VGND":
+                    shapes.append(Rect("li", x - LI_HALF, 0, x + LI_HALF, high, net))
+                elif net == "VPWR":
+                    shapes.append(Rect("li", x - LI_HALF, low, x + LI_HALF,
+                                       template.CELL_HEIGHT, net))
+                else:
+                    stubs.append((net, kind, x, low, high))
+
+            # gates, with a bar between neighbours on one gate net
+            for index, placed in enumerate(chain):
+                column = gate_column(placed.slot)
+                gate_rows.setdefault(column, {})[kind] = (placed.device.gate, bottom, top)
+                if index and chain[index - 1].device.gate == placed.device.gate:
+                    left = column_x(column - 2) - POLY_HALF
+                    right = column_x(column) + POLY_HALF
+                    if kind == "nfet":
+                        bar = (top + POLY_CLEAR, top + POLY_CLEAR + RULES["poly_width"])
+                    else:
+                        bar = (bottom - POLY_CLEAR - RULES["poly_width"], bottom - POLY_CLEAR)
+                    shapes.append(Rect("poly", left, bar[0], right, bar[1], placed.device.gate))
+
+    # gate poly and the groups that it joins
+    parent = {}
+
+    def find(column):
+        while parent[column] != column:
+            column = parent[column]
+        return column
+
+    for column, rows in sorted(gate_rows.items()):
+        parent[column] = column
+        nets = {net for net, _, _ in rows.values()}
+        if len(nets) != 1:
+            raise RoutingError(f"{cell.name}: column {column} carries gates of {sorted(nets)}")
+        net = nets.pop()
+        low = min(bottom for _, bottom, _ in rows.values()) - ENDCAP
+        high = max(top for _, _, top in rows.values()) + ENDCAP
+        x = column_x(column)
+        shapes.append(Rect("poly", x - POLY_HALF, low, x + POLY_HALF, high, net))
+    for kind, row in placement.rows.items():
+        for left, right in zip(row, row[1:]):
+            if right.slot == left.slot + 1 and left.device.gate == right.device.gate:
+                parent[find(gate_column(right.slot))] = find(gate_column(left.slot))
+
+    members = {}
+    for column in gate_rows:
+        members.setdefault(find(column), []).append(column)
+    groups = []
+    for root, columns in sorted(members.items()):
+        net = next(iter(gate_rows[root].values()))[0]
+        groups.append(Group(net, {c: gate_rows[c] for c in sorted(columns)}))
+
+    nets = sorted({g.net for g in groups} | {s[0] for s in stubs})
+    return Frame(last + 2, shapes, stubs, groups, nets)
+
+
+# ------------------------------------------------------------------------------
+# Candidate shapes
+# ------------------------------------------------------------------------------
+
+def stub_shape(stub, y):
+    net, kind, x, low, high = stub
+    if kind == "nfet":
+        return Rect("li", x - LI_HALF, low, x + LI_HALF, max(high, y + LI_HALF), net)
+    return Rect("li", x - LI_HALF, min(low, y - LI_HALF), x + LI_HALF, high, net)
+
+
+def pad_shapes(group, anchor, pad, y):
+    net = group.net
+    xa, xp = column_x(anchor), column_x(pad)
+    shapes = [
+        Rect("polycon", xp - LICON_HALF, y - LICON_HALF, xp + LICON_HALF, y + LICON_HALF, net),
+        Rect("poly", xp - PAD_POLY_X, y - PAD_POLY_Y, xp + PAD_POLY_X, y + PAD_POLY_Y, net),
+        Rect("li", xp - PAD_LI_HALF, y - LI_HALF, xp + PAD_LI_HALF, y + LI_HALF, net),
+    ]
+    if anchor != pad:
+        shapes.append(Rect("poly", min(xa, xp) - POLY_HALF, y - POLY_HALF,
+                           max(xa, xp) + POLY_HALF, y + POLY_HALF, net))
+    rows = group.columns[anchor]
+    if "pfet" not in rows:
+        top = rows["nfet"][2]
+        shapes.append(Rect("poly", xa - POLY_HALF, top + POLY_CLEAR, xa + POLY_HALF,
+                           max(y, top + POLY_CLEAR + POLY_HALF), net))
+    elif "nfet" not in rows:
+        bottom = rows["pfet"][1]
+        shapes.append(Rect("poly", xa - POLY_HALF, min(y, bottom - POLY_CLEAR - POLY_HALF),
+                           xa + POLY_HALF, bottom - POLY_CLEAR, net))
+    return shapes
+
+
+def _segment(net, low, high, y):
+    return Rect("li", low - LI_HALF, y - LI_HALF, high + LI_HALF, y + LI_HALF, net)
+
+
+# ------------------------------------------------------------------------------
+# Track assignment
+# ------------------------------------------------------------------------------
+
+def route(cell, placement, seed=SEED):
+    frame = build_frame(cell, placement)
+    fixed = frame.shapes
+    tracks = range(len(TRACKS))
+    last_pad = frame.width_columns - 3
+
+    # legal options against the fixed frame
+    for group in frame.groups:
+        for anchor in group.columns:
+            for pad in range(max(3, anchor - PAD_REACH), min(last_pad, anchor + PAD_REACH) + 1, 2):
+                for track in tracks:
+                    shapes = pad_shapes(group, anchor, pad, TRACKS[track])
+                    if not clashes(shapes, fixed):
+                        group.options.append((anchor, pad, track, shapes))
+    stub_options = {}
+    for index, stub in enumerate(frame.stubs):
+        stub_options[index] = {t: stub_shape(stub, TRACKS[t]) for t in tracks
+                               if not clashes([stub_shape(stub, TRACKS[t])], fixed)}
+
+    dead = sorted({g.net for g in frame.groups if not g.options} |
+                  {frame.stubs[i][0] for i, options in stub_options.items() if not options})
+    if dead:
+        raise RoutingError(f"{cell.name}: no legal track for net {', '.join(dead)}")
+
+    solver = z3.Optimize()
+    solver.set("maxsat_engine", "wmax")
+    track_of = {net: z3.Int(f"track_{net}") for net in frame.nets}
+    low = {net: z3.Int(f"low_{net}") for net in frame.nets}
+    high = {net: z3.Int(f"high_{net}") for net in frame.nets}
+    for net in frame.nets:
+        solver.add(track_of[net] >= 0, track_of[net] < len(TRACKS))
+
+    # parts: (net, list of (condition, shapes, centre x))
+    parts = []
+    for index, group in enumerate(frame.groups):
+        choice = z3.Int(f"option_{index}")
+        solver.add(choice >= 0, choice < len(group.options))
+        alternatives = []
+        for number, (anchor, pad, track, shapes) in enumerate(group.options):
+            alternatives.append((choice == number, track, shapes, column_x(pad)))
+            solver.add(z3.Implies(choice == number, track_of[group.net] == track))
+        parts.append((group.net, alternatives))
+    for index, stub in enumerate(frame.stubs):
+        net = stub[0]
+        allowed = stub_options[index]
+        solver.add(z3.Or([track_of[net] == t for t in allowed]))
+        parts.append((net, [(track_of[net] == t, t, [shape], stub[2]) for t, shape in allowed.items()]))
+
+    # segment ends cover every part's centre
+    for net in frame.nets:
+        for part_net, alternatives in parts:
+            if part_net != net:
+                continue
+            for condition, _, _, x in alternatives:
+                solver.add(z3.Implies(condition, z3.And(low[net] <= x, high[net] >= x)))
+
+    # parts against parts
+    for (net_a, alts_a), (net_b, alts_b) in itertools.combinations(parts, 2):
+        for cond_a, track_a, shapes_a, _ in alts_a:
+            for cond_b, track_b, shapes_b, _ in alts_b:
+                if net_a == net_b and track_a != track_b:
+                    continue
+                if clashes(shapes_a, shapes_b):
+                    solver.add(z3.Not(z3.And(cond_a, cond_b)))
+
+    # segments against parts, segments and the frame
+    for net in frame.nets:
+        for track in tracks:
+            y = TRACKS[track]
+            on_track = track_of[net] == track
+            probe = _segment(net, 0, 0, y)
+            for part_net, alternatives in parts:
+                if part_net == net:
+                    continue
+                for condition, _, shapes, _ in alternatives:
+                    for shape in shapes:
+                        if shape.layer != "li" or probe.gap(shape)[1] >= LI_SPACE:
+                            continue
+                        solver.add(z3.Implies(z3.And(on_track, condition),
+                                              z3.Or(high[net] + LI_HALF + LI_SPACE <= shape.x1,
+                                                    low[net] - LI_HALF - LI_SPACE >= shape.x2)))
+            for shape in fixed:
+                if shape.layer != "li" or shape.net == net or probe.gap(shape)[1] >= LI_SPACE:
+                    continue
+                solver.add(z3.Implies(on_track, z3.Or(high[net] + LI_HALF + LI_SPACE <= shape.x1,
+                                                      low[net] - LI_HALF - LI_SPACE >= shape.x2)))
+    for net_a, net_b in itertools.combinations(frame.nets, 2):
+        solver.add(z3.Implies(track_of[net_a] == track_of[net_b],
+                              z3.Or(high[net_a] + 2 * LI_HALF + LI_SPACE <= low[net_b],
+                                    high[net_b] + 2 * LI_HALF + LI_SPACE <= low[net_a])))
+
+    # fewest tracks, then shortest segments
+    span = z3.Int("span")
+    for net in frame.nets:
+        solver.add(span >= track_of[net])
+    solver.minimize(span)
+    solver.minimize(z3.Sum([high[net] - low[net] for net in frame.nets]))
+
+    z3.set_param("smt.random_seed", seed)
+    z3.set_param("sat.random_seed", seed)
+    verdict = solver.check()
+    if verdict == z3.unknown:
+        raise RoutingError(f"{cell.name}: z3 gave no answer ({solver.reason_unknown()})")
+    if verdict == z3.unsat:
+        return None
+
+    model = solver.model()
+    chosen = list(fixed)
+    assigned = {net: model.eval(track_of[net]).as_long() for net in frame.nets}
+    for net_part, alternatives in parts:
+        for condition, _, shapes, _ in alternatives:
+            if z3.is_true(model.eval(condition)):
+                chosen.extend(shapes)
+    for net in frame.nets:
+        y = TRACKS[assigned[net]]
+        chosen.append(_segment(net, model.eval(low[net]).as_long(),
+                               model.eval(high[net]).as_long(), y))
+    return Routed(frame, assigned, chosen, model.eval(span).as_long() + 1)

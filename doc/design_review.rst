@@ -1,0 +1,136 @@
+====================
+Dapper design review
+====================
+
+1. Scope
+========
+
+The plan was examined once before design work began, by reading and by short schematic-level ngspice runs.
+A second reading of the plan and the specification raised four more cases, with no simulation.
+
+2. Findings
+===========
+
+The table below gives each finding of the design review as D1 to D9 and each case of the second reading as
+R1 to R4, with its severity, its fix and what covers it. No bench exists yet, so a row names the covering test
+or run by its path where it exists and otherwise the step that will build it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 10 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix (or the reason for none)
+     - Covered by
+   * - D1
+     - The sum XOR3 read the carry straight from a pass node. At ss the reduced carry high never flipped it, so
+       0xFF + 0x01 gave a wrong sum.
+     - Blocks release 2
+     - Every carry node carries a restore cell, and the XOR3 reads its full-rail output. No gate in the design is
+       driven from a reduced-swing node.
+     - Row add8_errors at ss and the logic check of dapper_xor3_1 in release 2 (remaining cells, tiler, routed
+       macro, vector bench). The carry swing rows in cells step 3 (carry pass stage, majority gate, restorer
+       margin bench, faults).
+   * - D2
+     - The strong-restorer fault was aimed at a swing row driven by ideal sources. That row still passed with
+       restorer pfets well past the real limit, so the fault would not be caught.
+     - Blocks release 1
+     - The margin bench drives each restore cell from the cells that really drive it in the slice and bisects
+       the restorer width. The fault widens the restorer pfets to 1.25 times the failing width found at tt and
+       must fail the margin row.
+     - The fault entry for the strong restorer in cells step 3.
+   * - D3
+     - The converter passed its input pin to the true rail through a transmission gate, so the bench drivers'
+       uncounted supply charged Dapper's rails and pass nodes. The energy cross-check counted the same nodes and
+       could not see the bias.
+     - Wrong result
+     - The converter drives both rails from the macro's own supply. Energy counts the drivers' supply less an
+       unloaded run for both adders, and the reference leaves its ports unbuffered. The cross-check counts the
+       same sources.
+     - Row add8_energy_check in release 2 and row kit8_energy_check in release 3 (reference adder and
+       comparison).
+   * - D4
+     - CI came to 60 to 90 minutes on two cores, mostly from the vector count, unbounded logic runs, a
+       comparison bench that simulated both adders again and a fault that rerouted the macro.
+     - Blocks every release
+     - The plan cuts the vectors to about 200, bounds the adders' logic runs by a vector list and turns the
+       comparison into goal formulas. It runs one ngspice process per cell and corner, finds the margin by
+       bisection and aims the swapped-rails fault at one cell's logic.
+     - Measured CI time in ``doc/ci_budget.rst``.
+   * - D5
+     - Release 1 was sized as a single step and had no routed block, although signoff needs one as soon as a
+       row cell exists.
+     - Costly
+     - Release 1 is built in steps of about three hours, and a small routed block of the first cells follows
+       the first step.
+     - The release plan. The routed block arrives in cells step 2 (characterisation, swing bench, first routed
+       block), and the row dapper:routed is pending until then.
+   * - D6
+     - In a bit with a carry buffer, eight nets must cross one column boundary, but met1 leaves only six free
+       tracks.
+     - Wrong result
+     - Met3 tracks carry the operand rails over the carry columns, and the tiler reports the track use at every
+       boundary.
+     - The tiler's track report in release 2.
+   * - D7
+     - The swing was compared with a hand value of VDD less VTN built from model parameters that the
+       nfet_01v8 bin does not use, and a loss was compared with a level.
+     - Costly
+     - The measured loss is compared with the threshold voltage that ngspice reports at the same bias and
+       corner.
+     - Row loss_vs_vth in cells step 2.
+   * - D8
+     - The restorer fight is worst with a slow nfet and a fast pfet, which is the kit's section named fs, and no
+       run covered it. There the carry-buffer limit fell from 2.7 to 1.9 um at m = 4.
+     - Costly
+     - The margin study also runs at fs, 1.6 V and 100 C, with a bound of 1.5 that is listed as pending while
+       it is unmet.
+     - The margin study at the fs section in cells step 3.
+   * - D9
+     - A locked row asked for at most 1.0 times the kit's energy per addition, while the plan's own design was
+       estimated at about 1.4, so it would have held every release.
+     - Blocks a release
+     - The comparison rows leave the locked limits and return in release 3 as goal formulas. The 1.0 bound
+       stays the goal and is listed as pending while it is missed.
+     - The goals of release 3.
+   * - R1
+     - Most vectors exercise only the low three bits, where Dapper's cheap bit 0 weighs far more than in a
+       full-width addition. The average could pass the energy goal while full-width additions miss it.
+     - Wrong result
+     - Rule 1 of section 3.
+     - Not built yet. The vector bench of release 2.
+   * - R2
+     - The buffer spacing m was chosen for the least energy-delay product, while the figure of merit is energy
+       per addition. The macro could ship a faster m that spends more energy on every addition.
+     - Wrong result
+     - Rule 2 of section 3.
+     - Not built yet. The buffer-spacing sweep of release 2.
+   * - R3
+     - The carry buffer's own restorer pair sits at the end of the longest pull-down path, but the margin bench
+       widens only the carry restore cell. A weak buffer margin would pass both carry margin rows.
+     - Wrong result
+     - Rule 3 of section 3.
+     - Not built yet. The bench in cells step 3, and the buffer in release 2.
+   * - R4
+     - The carry margin bench drives the chain only from the carry buffer. A segment pulled low from the
+       operand converter through the first stage's G input is as long and may be weaker, yet it is not run.
+     - Wrong result
+     - Rule 4 of section 3.
+     - Not built yet. Cells step 3 and release 2.
+
+3. Rules carried into the parts
+===============================
+
+The benches that cover R1 to R4 are to be built to the four rules below, one for each case in the same order.
+
+1. Energy per addition, for the goal and for every design choice, is taken only over a consecutive run of
+   random full-width additions with a random carry-in. The directed and exhaustive vectors serve errors and
+   delay only.
+2. The macro ships the buffer spacing m with the least energy per addition at tt among those that meet the
+   margin and vector rows at both corners. The energy-delay product is reported only as a comparison.
+3. The carry margin bench ends its segment with dapper_carry_buf_1 on the last node, as the macro does. It
+   bisects the buffer's own restorer pair as well and reports the lesser margin as restorer.carry_margin.
+4. The carry margin is run from every real segment driver, which are the carry buffer, the bit-0 majority gate
+   and the operand converter through the first stage's G input. The least of these margins is reported.

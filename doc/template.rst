@@ -1,0 +1,269 @@
+=====================
+Dapper row template
+=====================
+
+1. Design
+=========
+
+The row template fixes the geometry that every Dapper cell and the tiler share. It follows the row conventions
+of sky130_fd_sc_hd, so Dapper cells and kit cells abut in the same rows. The generator and the tiler read every
+number below from the module ``dapper/template.py``. The module stores each length as an integer in Magic's
+internal unit of 5 nm, and this document gives the lengths in um. Each table also names the constant that holds
+the value.
+
+2. Site and rows
+================
+
+Every cell sits on the kit's unithd site, and one bit of the adder is one row, as the table below sets out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Item
+     - Value
+     - Constant
+   * - Site
+     - unithd
+     - SITE_NAME
+   * - Site width
+     - 0.46 um, and every cell width is a multiple of it
+     - SITE_WIDTH
+   * - Cell height
+     - 2.72 um
+     - CELL_HEIGHT
+   * - Bit pitch
+     - one row, so equal to the cell height
+     - BIT_PITCH
+   * - Row orientation
+     - bit 0 at R0 and odd bits flipped about the x axis (MX), so neighbouring bits share a rail
+     - ODD_ROW_FLIP
+
+3. Rails
+========
+
+Each cell carries the kit's four supply pins VPWR, VGND, VPB and VNB. The two rails run across the full width of
+the cell with the dimensions in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Item
+     - Value
+     - Constant
+   * - VPWR rail
+     - met1, centred on the top edge of the cell
+     -
+   * - VGND rail
+     - met1, centred on the bottom edge of the cell
+     -
+   * - Met1 rail width
+     - 0.48 um
+     - RAIL_MET1_WIDTH
+   * - Li1 rail under the met1 rail
+     - 0.17 um wide
+     - RAIL_LI_WIDTH
+   * - Mcon pitch along the rail
+     - 0.46 um
+     - RAIL_MCON_PITCH
+   * - First mcon
+     - starts at x = 0.145 um, so each mcon is centred on a site
+     - RAIL_MCON_FIRST
+
+4. Wells and implants
+=====================
+
+The n-well covers the pfet half of the row. The nsdm and psdm implants run across the full width of the cell,
+like those of the kit's rows, and the generator writes them into the .mag file as Magic mask hints. The table
+below gives their extents, with y measured from the bottom edge of the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Item
+     - Value
+     - Constant
+   * - N-well bottom edge
+     - y = 1.305 um
+     - NWELL_BOTTOM
+   * - N-well top edge
+     - y = 2.91 um
+     - NWELL_TOP
+   * - N-well past each side of the cell
+     - 0.19 um
+     - NWELL_OVERHANG
+   * - Nsdm implant
+     - from y = −0.19 um to 1.015 um
+     - NSDM_BOTTOM, NSDM_TOP
+   * - Psdm implant
+     - from y = 1.355 um to 2.91 um
+     - PSDM_BOTTOM, PSDM_TOP
+
+5. Devices
+==========
+
+The cells use only the kit's standard 1.8 V devices, with no hvt device and no standard-cell marker (no areaid.sc,
+no scnfet or scpfet). The table below gives the devices and their sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Item
+     - Value
+     - Constant
+   * - Nfet
+     - sky130_fd_pr__nfet_01v8, Magic type nfet
+     - DEVICE_MODELS
+   * - Pfet
+     - sky130_fd_pr__pfet_01v8, Magic type pfet
+     - DEVICE_MODELS
+   * - Least device width, pass devices included
+     - 0.42 um
+     - MIN_WIDTH, PASS_MIN_WIDTH
+   * - Widest finger
+     - 1.00 um, and a wider device is drawn as parallel fingers
+     - MAX_WIDTH
+   * - Pass device length
+     - 0.15 um
+     - PASS_LENGTH
+   * - Nfet diffusion bottom edge
+     - y = 0.235 um
+     - NDIFF_BOTTOM
+   * - Pfet diffusion top edge
+     - y = 2.485 um
+     - PDIFF_TOP
+
+6. Routing tracks
+=================
+
+Data runs along the bit on met1 and met3, and the carry and control run across the bits on met2. The cells leave
+the met1 data tracks free. Inside a cell the wiring is li1, with met1 only where li1 cannot close a net, and any
+such met1 is an OBS in the LEF. Every pin is on li1 and can be reached from at least two met1 track crossings.
+The table below gives the tracks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Item
+     - Value
+     - Constant
+   * - Met1 data tracks, horizontal
+     - y = 0.51, 0.85, 1.19, 1.53, 1.87 and 2.21 um
+     - MET1_TRACKS
+   * - Met1 track pitch
+     - 0.34 um
+     - MET1_PITCH
+   * - Met2 carry and control tracks, vertical
+     - x = 0.23 um + k times the met2 pitch, and carry cells put their CI and CO pins on the same tracks in every
+       bit
+     - MET2_OFFSET
+   * - Met2 track pitch
+     - 0.46 um
+     - MET2_PITCH
+   * - Met3 operand tracks, horizontal
+     - four a bit, carrying the operand rails over the carry columns
+     - MET3_PER_BIT
+   * - Met3 track pitch
+     - 0.68 um
+     - MET3_PITCH
+   * - In-cell li1 channel tracks
+     - 0.34 um pitch
+     - LI_TRACK_PITCH
+   * - In-cell column grid
+     - 0.23 um
+     - COLUMN_PITCH
+
+7. Tap rule
+===========
+
+Every bit row has a tap column at each end and further tap columns in between, so that no diffusion lies too far
+from a tap. The table below gives the rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Item
+     - Value
+     - Constant
+   * - Tap cell
+     - dapper_tap_1, with an ntap to VPWR and a ptap to VGND
+     - TAP_CELL
+   * - Distance between tap columns
+     - at most 28 um
+     - TAP_SPACING_MAX
+   * - Distance from any diffusion to a tap
+     - at most 14 um, against 15 um allowed by rules LU.2 and LU.3
+     - TAP_REACH_MAX
+
+8. Drawing rules of the generator
+=================================
+
+The generator also draws each cell to the spacing and enclosure values below, which the module holds in its
+RULES table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 20 25
+
+   * - Item
+     - Value
+     - Key in RULES
+   * - Poly width
+     - 0.15 um
+     - poly_width
+   * - Poly spacing
+     - 0.21 um
+     - poly_space
+   * - Poly end cap past diffusion
+     - 0.13 um
+     - poly_endcap
+   * - Poly to diffusion spacing
+     - 0.075 um
+     - poly_diff_space
+   * - Diffusion spacing
+     - 0.27 um
+     - diff_space
+   * - Diffusion to cell edge spacing
+     - 0.135 um
+     - edge_diff_space
+   * - Licon size
+     - 0.17 um
+     - licon_size
+   * - Licon spacing
+     - 0.17 um
+     - licon_space
+   * - Licon enclosure by diffusion
+     - 0.06 um
+     - licon_diff_enclose
+   * - Diffusion licon to gate spacing
+     - 0.07 um
+     - licon_gate_space
+   * - Poly licon to diffusion spacing
+     - 0.19 um
+     - polycon_diff_space
+   * - Poly enclosure of a poly licon, sides
+     - 0.05 um
+     - polycon_poly_side
+   * - Poly enclosure of a poly licon, ends
+     - 0.08 um
+     - polycon_poly_end
+   * - Npc to gate spacing
+     - 0.09 um
+     - npc_gate_space
+   * - Li1 width
+     - 0.17 um
+     - li_width
+   * - Li1 spacing
+     - 0.17 um
+     - li_space
+   * - Li1 end enclosure of a licon
+     - 0.08 um
+     - li_licon_end
+   * - Mcon size
+     - 0.17 um
+     - mcon_size
