@@ -127,4 +127,11 @@ def diff_span(kind, width):
     return template.PDIFF_TOP - width, template.PDIFF_TOP
 
 
+# li1 channel tracks at the heights of the met1 data tracks above the nfet contacts
 TRACKS = tuple(y for y in template.MET1_TRACKS if y > um(0.6))
+
+# contacts on even columns and gates on odd ones keep these rules by construction
+FIRST_CONTACT = 2
+BREAK_COLUMNS = 4
+assert column_x(FIRST_CONTACT) - DIFF_PAST >= RULES["edge_diff_space"]
+assert column_x(BREAK_COLUMNS) - 2 * DIFF_PAST >= RULES["diff_space"]

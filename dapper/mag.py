@@ -65,9 +65,9 @@ def rails(width):
     shapes = []
     for net, y in (("VGND", 0), ("VPWR", template.CELL_HEIGHT)):
         shapes.append(Rect("met1", 0, y - RAIL_MET1_HALF, width, y + RAIL_MET1_HALF, net))
-        x = template.SITE_WIDTH // 2
+        x = template.RAIL_MCON_FIRST
         while x < width:
-            shapes.append(Rect("mcon", x - MCON_HALF, y - MCON_HALF, x + MCON_HALF, y + MCON_HALF, net))
+            shapes.append(Rect("mcon", x, y - MCON_HALF, x + 2 * MCON_HALF, y + MCON_HALF, net))
             x += template.RAIL_MCON_PITCH
     return shapes
 
@@ -160,7 +160,7 @@ def _label_rect(routed, net):
 
 
 def write_mag(routed, cell, generator):
-    width = column_x(routed.frame.width_columns)
+    width = template.check_cell_width(column_x(routed.frame.width_columns))
     height = template.CELL_HEIGHT
     lines = ["magic", "tech sky130A", "magscale 1 2", f"timestamp {HEADER_TIMESTAMP}"]
     for layer, rects in layers(routed).items():
@@ -215,7 +215,7 @@ def _rect_line(x1, y1, x2, y2):
 
 
 def write_lef(routed, cell, generator):
-    width = column_x(routed.frame.width_columns)
+    width = template.check_cell_width(column_x(routed.frame.width_columns))
     height = template.CELL_HEIGHT
     shapes = routed.shapes + rails(width)
     lines = [

@@ -143,8 +143,10 @@ def read_cdl(path):
 # ------------------------------------------------------------------------------
 
 def _line_of(text, key):
+    """The line that sets key, as a value or as a table header."""
+    name = re.escape(key)
     for number, line in enumerate(text.splitlines(), 1):
-        if re.match(rf"^\s*{re.escape(key)}\s*=", line):
+        if re.match(rf"^\s*{name}\s*=", line) or re.match(rf"^\s*\[+([^]]*\.)?{name}\]", line):
             return number
     return 0
 
@@ -157,12 +159,15 @@ def read_params(path, cell):
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
-        line = getattr(error, "lineno", 0) or int(re.search(r"line (\d+)", str(error)).group(1))
+        # tomllib gives no line for an error at the end of the document
+        found = re.search(r"line (\d+)", str(error))
+        line = int(found.group(1)) if found else max(len(text.splitlines()), 1)
         raise InputError(path, line, f"cannot parse: {error}") from None
 
     unknown = set(data) - {"cell", "pins", "sizes"}
     if unknown:
-        raise InputError(path, 0, f"unknown table {sorted(unknown)[0]}")
+        table = sorted(unknown)[0]
+        raise InputError(path, _line_of(text, table), f"unknown table {table}")
     name = data.get("cell", {}).get("name")
     if name != cell.name:
         raise InputError(path, _line_of(text, "name"), f"cell name '{name}' is not '{cell.name}'")

@@ -123,8 +123,9 @@ def place(cell, seed=SEED, exclude=(), slots=None):
     # breaks first, width second, then net spans and pin sides
     last = model.NewIntVar(0, horizon, "last")
     model.AddMaxEquality(last, slot)
-    model.AddMinEquality(model.NewConstant(0), slot)
-    if slots is not None:
+    if slots is None:
+        model.AddMinEquality(model.NewConstant(0), slot)
+    else:
         model.Add(last == slots - 1)
     breaks = sum(max(len(m) - 1, 0) for m in rows.values()) - sum(shared)
     # a pin side puts one of the net's diffusion ends at that end of each row

@@ -58,7 +58,6 @@ HVTP_MIN_WIDTH  = um(0.38)
 # ------------------------------------------------------------------------------
 
 DEVICE_MODELS   = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
-PASS_MIN_WIDTH  = um(0.42)
 PASS_LENGTH     = um(0.15)
 MIN_WIDTH       = um(0.42)
 NMOS_MAX_WIDTH  = um(0.73)
@@ -77,7 +76,6 @@ MET3_PITCH      = um(0.68)
 MET3_PER_BIT    = 4
 MET2_OFFSET     = um(0.23)
 MET2_PITCH      = um(0.46)
-LI_TRACK_PITCH  = um(0.34)
 
 # ------------------------------------------------------------------------------
 # Taps
@@ -108,7 +106,14 @@ RULES = {
     "li_space":            um(0.17),
     "li_licon_end":        um(0.08),
     "mcon_size":           um(0.17),
-    "npc_gate_space":      um(0.09),
     "npc_pad_space":       um(0.47),
     "edge_diff_space":     um(0.135),
 }
+
+
+def check_cell_width(width):
+    """A cell spans whole sites."""
+    if width <= 0 or width % SITE_WIDTH:
+        raise ValueError(f"cell width {to_um(width)} um is not a multiple of the "
+                         f"{to_um(SITE_WIDTH)} um site")
+    return width

@@ -223,18 +223,22 @@ def route(cell, placement, seed=SEED):
     if dead:
         raise RoutingError(f"{cell.name}: no legal track for net {', '.join(dead)}")
 
-    solver = z3.Optimize()
+    # A context of its own keeps one call's answer free of any earlier call's state.
+    z3.set_param("smt.random_seed", seed)
+    z3.set_param("sat.random_seed", seed)
+    context = z3.Context()
+    solver = z3.Optimize(ctx=context)
     solver.set("maxsat_engine", "wmax")
-    track_of = {net: z3.Int(f"track_{net}") for net in frame.nets}
-    low = {net: z3.Int(f"low_{net}") for net in frame.nets}
-    high = {net: z3.Int(f"high_{net}") for net in frame.nets}
+    track_of = {net: z3.Int(f"track_{net}", context) for net in frame.nets}
+    low = {net: z3.Int(f"low_{net}", context) for net in frame.nets}
+    high = {net: z3.Int(f"high_{net}", context) for net in frame.nets}
     for net in frame.nets:
         solver.add(track_of[net] >= 0, track_of[net] < len(TRACKS))
 
     # parts: (net, list of (condition, shapes, centre x))
     parts = []
     for index, group in enumerate(frame.groups):
-        choice = z3.Int(f"option_{index}")
+        choice = z3.Int(f"option_{index}", context)
         solver.add(choice >= 0, choice < len(group.options))
         alternatives = []
         for number, (anchor, pad, track, shapes) in enumerate(group.options):
@@ -290,15 +294,20 @@ def route(cell, placement, seed=SEED):
                               z3.Or(high[net_a] + 2 * LI_HALF + LI_SPACE <= low[net_b],
                                     high[net_b] + 2 * LI_HALF + LI_SPACE <= low[net_a])))
 
+    # Each pin offers a router two places on met1 track heights to drop an mcon. An nfet stub
+    # always does, at y = 0.51 um and at its own track; any other pin's segment spans two columns.
+    reached = {stub[0] for stub in frame.stubs if stub[1] == "nfet"}
+    for net in frame.nets:
+        if net in cell.ports and net not in reached:
+            solver.add(high[net] - low[net] >= column_x(2))
+
     # fewest tracks, then shortest segments
-    span = z3.Int("span")
+    span = z3.Int("span", context)
     for net in frame.nets:
         solver.add(span >= track_of[net])
     solver.minimize(span)
     solver.minimize(z3.Sum([high[net] - low[net] for net in frame.nets]))
 
-    z3.set_param("smt.random_seed", seed)
-    z3.set_param("sat.random_seed", seed)
     verdict = solver.check()
     if verdict == z3.unknown:
         raise RoutingError(f"{cell.name}: z3 gave no answer ({solver.reason_unknown()})")

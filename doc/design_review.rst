@@ -100,25 +100,25 @@ or run by its path where it exists and otherwise the step that will build it.
        full-width addition. The average could pass the energy goal while full-width additions miss it.
      - Wrong result
      - Rule 1 of section 3.
-     - Not built yet. The vector bench of release 2.
+     - Not built yet, and listed as review:R1 in the pending list. The vector bench of release 2.
    * - R2
      - The buffer spacing m was chosen for the least energy-delay product, while the figure of merit is energy
        per addition. The macro could ship a faster m that spends more energy on every addition.
      - Wrong result
      - Rule 2 of section 3.
-     - Not built yet. The buffer-spacing sweep of release 2.
+     - Not built yet, and listed as review:R2 in the pending list. The buffer-spacing sweep of release 2.
    * - R3
      - The carry buffer's own restorer pair sits at the end of the longest pull-down path, but the margin bench
        widens only the carry restore cell. A weak buffer margin would pass both carry margin rows.
      - Wrong result
      - Rule 3 of section 3.
-     - Not built yet. The bench in cells step 3, and the buffer in release 2.
+     - Not built yet, and listed as review:R3 in the pending list. The bench in cells step 3, and the buffer in release 2.
    * - R4
      - The carry margin bench drives the chain only from the carry buffer. A segment pulled low from the
        operand converter through the first stage's G input is as long and may be weaker, yet it is not run.
      - Wrong result
      - Rule 4 of section 3.
-     - Not built yet. Cells step 3 and release 2.
+     - Not built yet, and listed as review:R4 in the pending list. Cells step 3 and release 2.
 
 3. Rules carried into the parts
 ===============================

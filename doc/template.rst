@@ -75,8 +75,11 @@ the cell with the dimensions in the table below.
 =====================
 
 The n-well covers the pfet half of the row. The nsdm and psdm implants run across the full width of the cell,
-like those of the kit's rows, and the generator writes them into the .mag file as Magic mask hints. The table
-below gives their extents, with y measured from the bottom edge of the cell.
+like those of the kit's rows, and the generator writes them into the .mag file as Magic mask hints. The kit's
+rows also carry hvtp along the VPWR edge, so a Dapper cell carries a band of hvtp there too, with a hole that
+clears every one of its own pfet gates by the rule's spacing. Without the band, a kit cell and a Dapper cell in
+neighbouring rows would meet at an hvtp corner. The table below gives the extents, with y measured from the
+bottom edge of the cell.
 
 .. list-table::
    :header-rows: 1
@@ -100,6 +103,12 @@ below gives their extents, with y measured from the bottom edge of the cell.
    * - Psdm implant
      - from y = 1.355 um to 2.91 um
      - PSDM_BOTTOM, PSDM_TOP
+   * - Hvtp band
+     - from y = 1.25 um to 2.91 um, less a hole 0.18 um clear of the pfet gates
+     - HVTP_BOTTOM, HVTP_TOP, HVTP_GATE_SPACE
+   * - Least hvtp width
+     - 0.38 um, so a band narrower than that under the hole is left out
+     - HVTP_MIN_WIDTH
 
 5. Devices
 ==========
@@ -122,18 +131,21 @@ no scnfet or scpfet). The table below gives the devices and their sizes.
      - DEVICE_MODELS
    * - Least device width, pass devices included
      - 0.42 um
-     - MIN_WIDTH, PASS_MIN_WIDTH
-   * - Widest finger
-     - 1.00 um, and a wider device is drawn as parallel fingers
-     - MAX_WIDTH
-   * - Pass device length
+     - MIN_WIDTH
+   * - Widest nfet
+     - 0.73 um, which keeps the nfet diffusion 0.34 um from the n-well
+     - NMOS_MAX_WIDTH
+   * - Widest pfet
+     - 0.86 um, which keeps the pfet diffusion 0.18 um inside the n-well
+     - PMOS_MAX_WIDTH
+   * - Device length
      - 0.15 um
      - PASS_LENGTH
    * - Nfet diffusion bottom edge
      - y = 0.235 um
      - NDIFF_BOTTOM
    * - Pfet diffusion top edge
-     - y = 2.485 um
+     - y = 2.35 um, low enough for the hvtp band above the gates
      - PDIFF_TOP
 
 6. Routing tracks
@@ -141,7 +153,9 @@ no scnfet or scpfet). The table below gives the devices and their sizes.
 
 Data runs along the bit on met1 and met3, and the carry and control run across the bits on met2. The cells leave
 the met1 data tracks free. Inside a cell the wiring is li1, with met1 only where li1 cannot close a net, and any
-such met1 is an OBS in the LEF. Every pin is on li1 and can be reached from at least two met1 track crossings.
+such met1 is an OBS in the LEF. Every pin is on li1 and offers at least two places on met1 track heights where a
+router can drop an mcon. An nfet contact stub offers y = 0.51 um and its own channel track, and any other pin
+has a channel segment that spans at least two columns.
 The table below gives the tracks.
 
 .. list-table::
@@ -171,10 +185,10 @@ The table below gives the tracks.
      - 0.68 um
      - MET3_PITCH
    * - In-cell li1 channel tracks
-     - 0.34 um pitch
-     - LI_TRACK_PITCH
+     - at the heights of the met1 data tracks from y = 0.85 um up
+     - MET1_TRACKS
    * - In-cell column grid
-     - 0.23 um
+     - 0.23 um, with diffusion contacts on even columns from x = 0.46 um and gates on odd ones
      - COLUMN_PITCH
 
 7. Tap rule
@@ -252,9 +266,9 @@ RULES table.
    * - Poly enclosure of a poly licon, ends
      - 0.08 um
      - polycon_poly_end
-   * - Npc to gate spacing
-     - 0.09 um
-     - npc_gate_space
+   * - Poly licon to poly licon, which keeps their npc apart
+     - 0.47 um
+     - npc_pad_space
    * - Li1 width
      - 0.17 um
      - li_width

@@ -30,7 +30,7 @@ MACRO dapper_xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.985 2.125 1.315 2.295 ;
+        RECT 0.985 1.445 2.235 1.615 ;
     END
   END B
   PIN B_N
@@ -38,7 +38,7 @@ MACRO dapper_xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.525 1.445 1.775 1.615 ;
+        RECT 0.525 2.125 1.235 2.295 ;
     END
   END B_N
   PIN VGND

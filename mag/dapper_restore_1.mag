@@ -200,7 +200,7 @@ flabel locali s 289 153 355 187 0 FreeSans 200 0 0 0 A_N
 port 2 nsew signal input
 flabel locali s 75 51 109 187 0 FreeSans 200 0 0 0 X
 port 3 nsew signal output
-flabel locali s 811 51 845 255 0 FreeSans 200 0 0 0 X_N
+flabel locali s 811 51 845 187 0 FreeSans 200 0 0 0 X_N
 port 4 nsew signal output
 flabel metal1 s 0 -48 920 48 0 FreeSans 200 0 0 0 VGND
 port 5 nsew ground bidirectional abutment

@@ -1,0 +1,144 @@
+# ==============================================================================
+# test_generate.py  Whole cells, from netlist to Magic layout and LEF
+# ==============================================================================
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from dapper import generate, tracks
+from dapper.netlist import load, read_cdl
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+NAMES = ["dapper_xor2_1", "dapper_restore_1"]
+
+# two generations in one fresh process, so that earlier tests leave no z3 state
+TWICE = """
+import sys
+from pathlib import Path
+from dapper import generate
+from dapper.mag import write_lef, write_mag
+from dapper.netlist import load
+cell = load(sys.argv[1], sys.argv[2])
+for run in ("first", "second"):
+    _, routed = generate.generate(cell)
+    Path(sys.argv[3], run + ".mag").write_text(write_mag(routed, cell, generate.GENERATOR))
+    Path(sys.argv[3], run + ".lef").write_text(write_lef(routed, cell, generate.GENERATOR))
+"""
+
+
+def inputs(name):
+    return CELLS / f"{name}.cdl", CELLS / f"{name}.toml"
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    """Each cell's (mag, LEF) text from its first and second generation."""
+    texts = {}
+    for name in NAMES:
+        folder = tmp_path_factory.mktemp(name)
+        subprocess.run([sys.executable, "-c", TWICE, *map(str, inputs(name)), str(folder)],
+                       cwd=ROOT, check=True)
+        texts[name] = [((folder / f"{run}.mag").read_text(), (folder / f"{run}.lef").read_text())
+                       for run in ("first", "second")]
+    return texts
+
+
+def pin_block(lef, pin):
+    return re.search(rf"^  PIN {pin}\n(.*?)^  END {pin}$", lef, re.S | re.M)[1]
+
+
+# ------------------------------------------------------------------------------
+# Real cells
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", NAMES)
+def test_mag_is_deterministic(written, name):
+    (first, _), (second, _) = written[name]
+
+    assert first == second
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_lef_is_deterministic(written, name):
+    (_, first), (_, second) = written[name]
+
+    assert first == second
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_mag_header(written, name):
+    (mag, _), _ = written[name]
+
+    assert mag.startswith("magic\n")
+    assert "string GENERATOR dapper.generate\n" in mag
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_lef_site_and_rails(written, name):
+    (_, lef), _ = written[name]
+
+    assert f"MACRO {name}\n" in lef
+    assert "  SITE unithd ;\n" in lef
+    assert "  CLASS CORE ;\n" in lef
+    for rail in ("VPWR", "VGND"):
+        assert "SHAPE ABUTMENT ;" in pin_block(lef, rail)
+
+
+def test_main_writes_both_files(tmp_path, capsys):
+    mag, lef = tmp_path / "mag" / "cell.mag", tmp_path / "lef" / "cell.lef"
+
+    status = generate.main([*map(str, inputs("dapper_xor2_1")), "--mag", str(mag), "--lef", str(lef)])
+
+    assert status == 0
+    assert mag.read_text().startswith("magic\n")
+    assert "MACRO dapper_xor2_1\n" in lef.read_text()
+    assert capsys.readouterr().out.startswith("dapper_xor2_1: ")
+
+
+def test_main_names_the_missing_file(tmp_path, capsys):
+    missing = tmp_path / "absent.cdl"
+    _, params = inputs("dapper_xor2_1")
+
+    status = generate.main([str(missing), str(params), "--mag", str(tmp_path / "a.mag"),
+                            "--lef", str(tmp_path / "a.lef")])
+
+    assert status == 1
+    assert f"{missing}:0: file not found" in capsys.readouterr().err
+    assert not (tmp_path / "a.mag").exists()
+
+
+# ------------------------------------------------------------------------------
+# Failure to route
+# ------------------------------------------------------------------------------
+
+def test_every_width_fails(monkeypatch):
+    cell = load(*inputs("dapper_xor2_1"))
+    widths = set()
+
+    def refuse(cell, placement, seed=0):
+        widths.add(placement.slots)
+
+    monkeypatch.setattr(tracks, "route", refuse)
+
+    with pytest.raises(generate.GenerationError, match="dapper_xor2_1: no track assignment"):
+        generate.generate(cell)
+    assert min(widths) == 4 and len(widths) > 1
+
+
+def test_inverter(tmp_path):
+    path = tmp_path / "inverter.cdl"
+    path.write_text(".SUBCKT inverter A Y VGND VNB VPB VPWR\n"
+                    "XN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                    "XP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n"
+                    ".ENDS\n")
+    cell = read_cdl(path)
+    cell.directions = {"A": "input", "Y": "output"}
+
+    _, routed = generate.generate(cell)
+
+    assert routed.used >= 1

@@ -1,0 +1,235 @@
+# ==============================================================================
+# test_netlist.py  CDL and parameter readers
+# ==============================================================================
+
+import pytest
+
+from dapper import template
+from dapper.netlist import InputError, load, read_cdl
+from dapper.template import to_um
+
+CDL = """\
+.SUBCKT one A X VGND VNB VPB VPWR
+XM1 X A {source} {body} sky130_fd_pr__{kind}_01v8 w={width} l={length}
+.ENDS
+"""
+
+TOML = """\
+[cell]
+name = "one"
+
+[pins]
+A = {{ direction = "input" }}
+X = {{ direction = "output" }}
+
+[sizes]
+XM1 = {{ w = {width}, l = {length} }}
+"""
+
+
+def write(tmp_path, kind="nfet", width=0.42, length=0.15, cdl=None, toml=None):
+    """One device in a cell, with CDL or toml text replaced where given."""
+    source, body = ("VGND", "VNB") if kind == "nfet" else ("VPWR", "VPB")
+    sizes = dict(kind=kind, width=width, length=length, source=source, body=body)
+    cdl_path = tmp_path / "one.cdl"
+    toml_path = tmp_path / "one.toml"
+    cdl_path.write_text(cdl if cdl is not None else CDL.format(**sizes))
+    toml_path.write_text(toml if toml is not None else TOML.format(**sizes))
+    return cdl_path, toml_path
+
+
+def refused(cdl_path, toml_path):
+    with pytest.raises(InputError) as caught:
+        load(cdl_path, toml_path)
+    error = caught.value
+    assert str(error).startswith(f"{error.path}:{error.line}: ")
+    return error
+
+
+# ------------------------------------------------------------------------------
+# Size limits
+# ------------------------------------------------------------------------------
+
+def test_minimum_width_passes(tmp_path):
+    cell = load(*write(tmp_path, width=0.42))
+
+    assert cell.devices[0].width == template.MIN_WIDTH
+
+
+def test_just_under_minimum_width_fails(tmp_path):
+    cdl_path, toml_path = write(tmp_path, width=0.415)
+
+    error = refused(cdl_path, toml_path)
+
+    assert (error.path, error.line) == (str(cdl_path), 2)
+    assert "minimum" in error.message
+
+
+@pytest.mark.parametrize("kind, limit", [("nfet", template.NMOS_MAX_WIDTH),
+                                         ("pfet", template.PMOS_MAX_WIDTH)])
+def test_widest_device_passes(tmp_path, kind, limit):
+    cell = load(*write(tmp_path, kind=kind, width=to_um(limit)))
+
+    assert cell.devices[0].width == limit
+
+
+@pytest.mark.parametrize("kind, limit", [("nfet", template.NMOS_MAX_WIDTH),
+                                         ("pfet", template.PMOS_MAX_WIDTH)])
+def test_one_step_past_widest_fails(tmp_path, kind, limit):
+    cdl_path, toml_path = write(tmp_path, kind=kind, width=to_um(limit + 1))
+
+    error = refused(cdl_path, toml_path)
+
+    assert (error.path, error.line) == (str(cdl_path), 2)
+    assert "one row holds" in error.message
+
+
+@pytest.mark.parametrize("length", [0.145, 0.155, 0.18])
+def test_other_length_fails(tmp_path, length):
+    cdl_path, toml_path = write(tmp_path, length=length)
+
+    error = refused(cdl_path, toml_path)
+
+    assert (error.path, error.line) == (str(cdl_path), 2)
+    assert "l=0.15 um" in error.message
+
+
+# ------------------------------------------------------------------------------
+# Missing and garbled CDL
+# ------------------------------------------------------------------------------
+
+def test_missing_cdl(tmp_path):
+    path = tmp_path / "absent.cdl"
+
+    with pytest.raises(InputError) as caught:
+        read_cdl(path)
+
+    assert (caught.value.path, caught.value.line) == (str(path), 0)
+    assert str(caught.value) == f"{path}:0: file not found"
+
+
+def test_garbage_line(tmp_path):
+    text = CDL.format(kind="nfet", width=0.42, length=0.15, source="VGND", body="VNB")
+    lines = text.splitlines()
+    lines.insert(2, "this is not spice")
+    cdl_path, toml_path = write(tmp_path, cdl="\n".join(lines) + "\n")
+
+    error = refused(cdl_path, toml_path)
+
+    assert (error.path, error.line) == (str(cdl_path), 3)
+    assert "cannot read line" in error.message
+
+
+@pytest.mark.parametrize("model", ["sky130_fd_pr__nfet_lvt", "nokit_fd_pr__nfet_01v8"])
+def test_unknown_model(tmp_path, model):
+    text = CDL.format(kind="nfet", width=0.42, length=0.15, source="VGND", body="VNB")
+    cdl_path, toml_path = write(tmp_path, cdl=text.replace("sky130_fd_pr__nfet_01v8", model))
+
+    error = refused(cdl_path, toml_path)
+
+    assert (error.path, error.line) == (str(cdl_path), 2)
+    assert f"unknown device model '{model}'" in error.message
+
+
+@pytest.mark.parametrize("sizes", ["l=0.15", "m=1 l=0.15", "l=0.15 l=0.15"])
+def test_width_missing(tmp_path, sizes):
+    text = CDL.format(kind="nfet", width=0.42, length=0.15, source="VGND", body="VNB")
+    cdl_path, toml_path = write(tmp_path, cdl=text.replace("w=0.42 l=0.15", sizes))
+
+    error = refused(cdl_path, toml_path)
+
+    assert (error.path, error.line) == (str(cdl_path), 2)
+    assert "w=" in error.message
+
+
+def test_no_ends(tmp_path):
+    text = CDL.format(kind="nfet", width=0.42, length=0.15, source="VGND", body="VNB")
+    cdl_path, toml_path = write(tmp_path, cdl=text.replace(".ENDS\n", ""))
+
+    error = refused(cdl_path, toml_path)
+
+    assert (error.path, error.line) == (str(cdl_path), 2)
+    assert "no .ENDS" in error.message
+
+
+# ------------------------------------------------------------------------------
+# Missing and garbled parameters
+# ------------------------------------------------------------------------------
+
+def test_missing_toml(tmp_path):
+    cdl_path, _ = write(tmp_path)
+    path = tmp_path / "absent.toml"
+
+    error = refused(cdl_path, path)
+
+    assert (error.path, error.line) == (str(path), 0)
+
+
+def test_toml_does_not_parse(tmp_path):
+    text = TOML.format(width=0.42, length=0.15).replace('"one"', '"one')
+    cdl_path, toml_path = write(tmp_path, toml=text)
+
+    error = refused(cdl_path, toml_path)
+
+    assert (error.path, error.line) == (str(toml_path), 2)
+    assert "cannot parse" in error.message
+
+
+def test_toml_cut_short(tmp_path):
+    text = TOML.format(width=0.42, length=0.15).replace("l = 0.15 }\n", "l =")
+    cdl_path, toml_path = write(tmp_path, toml=text)
+
+    error = refused(cdl_path, toml_path)
+
+    assert (error.path, error.line) == (str(toml_path), 9)
+
+
+def test_sizes_disagree_with_cdl(tmp_path):
+    text = TOML.format(width=0.5, length=0.15)
+    cdl_path, toml_path = write(tmp_path, toml=text)
+
+    error = refused(cdl_path, toml_path)
+
+    assert (error.path, error.line) == (str(toml_path), 9)
+    assert f"{cdl_path}:2" in error.message
+
+
+def test_pin_without_direction(tmp_path):
+    text = TOML.format(width=0.42, length=0.15).replace('direction = "output"', 'side = "left"')
+    cdl_path, toml_path = write(tmp_path, toml=text)
+
+    error = refused(cdl_path, toml_path)
+
+    assert (error.path, error.line) == (str(toml_path), 6)
+    assert "pin X needs direction" in error.message
+
+
+def test_pin_table_without_direction(tmp_path):
+    text = TOML.format(width=0.42, length=0.15).replace(
+        'X = { direction = "output" }\n', '\n[pins.X]\nside = "left"\n')
+    cdl_path, toml_path = write(tmp_path, toml=text)
+
+    error = refused(cdl_path, toml_path)
+
+    assert "pin X needs direction" in error.message
+    assert error.line > 0
+
+
+def test_unknown_pin(tmp_path):
+    text = TOML.format(width=0.42, length=0.15).replace(
+        'X = { direction = "output" }\n', 'X = { direction = "output" }\nQ = { direction = "input" }\n')
+    cdl_path, toml_path = write(tmp_path, toml=text)
+
+    error = refused(cdl_path, toml_path)
+
+    assert (error.path, error.line) == (str(toml_path), 7)
+    assert "pin Q is not a signal port" in error.message
+
+
+def test_misspelt_table(tmp_path):
+    text = TOML.format(width=0.42, length=0.15).replace("[sizes]", "[size]")
+    cdl_path, toml_path = write(tmp_path, toml=text)
+
+    error = refused(cdl_path, toml_path)
+
+    assert (error.path, error.line) == (str(toml_path), 8)

@@ -1,0 +1,53 @@
+# Dapper
+
+Dapper is a library of differential pass-transistor standard cells for SKY130 and an 8-bit adder macro built
+from them. The pass networks are complementary pass-transistor logic on nfet_01v8, restored to full rail by
+cross-coupled pfet_01v8 pairs, beside differential cascode voltage switch gates. The figure of merit is energy
+per addition at 1.8 V, compared with the same adder synthesised from sky130_fd_sc_hd.
+
+Every leaf layout is generated from a hand-written CDL netlist and a small parameter file. OR-Tools CP-SAT
+orders the devices and shares their diffusion, z3 assigns the in-cell li1 and poly tracks, and the result is
+written as a Magic layout and a LEF abstract. The row template that both the generator and the tiler follow is
+described in doc/template.rst.
+
+## 1. Cells
+
+The cells built so far are listed below with the files that describe them.
+
+| Cell | Function | Schematic and parameters | Layout and abstract |
+|---|---|---|---|
+| dapper_xor2_1 | X = A xor B on both rails, four nfet_01v8 pass devices | cells/dapper_xor2_1.cdl, .toml | mag/dapper_xor2_1.mag, lef/dapper_xor2_1.lef |
+| dapper_restore_1 | restores a pass pair with a cross-coupled pfet_01v8 pair and drives it through two inverters | cells/dapper_restore_1.cdl, .toml | mag/dapper_restore_1.mag, lef/dapper_restore_1.lef |
+
+The layouts and abstracts in mag/ and lef/ are generated files. They are committed so that a change to the
+generator shows in review, and sign-off checks that a rebuild reproduces them byte for byte.
+
+## 2. Commands
+
+The project has two commands, both run from its root.
+
+| Command | What it does |
+|---|---|
+| `make` | builds everything from source into build/: the generated layouts and abstracts, and GDS streamed from them by Magic |
+| `make test` | builds, runs pytest, then `signoff run signoff/dapper.toml` whole, then prints signoff/pending |
+
+`signoff` is the sign-off tool that the project needs. Its last line is the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which says
+why each item is not met yet.
+
+## 3. Tools
+
+The commands use the tools below, found on PATH, with the sky130A kit under $PDK_ROOT.
+
+| Tool | Use |
+|---|---|
+| signoff | every check of the library |
+| Magic 8.3 with the sky130A technology | GDS from the generated layouts, extraction, DRC |
+| netgen | LVS |
+| KLayout | DRC with the kit's deck |
+| ngspice | simulation of the extracted cells |
+| OpenROAD | placement and routing of blocks of the cells |
+| Python 3.11 with ortools and z3-solver | the generator and its tests, in a venv at .venv |
+
+`bash .ci/run` makes the venv from requirements.txt, installs any Debian package that is missing, and then runs
+`make test`.
