@@ -44,6 +44,8 @@ class Cell:
     path:        str = ""
     directions:  dict = field(default_factory=dict)
     sides:       dict = field(default_factory=dict)
+    functions:   dict = field(default_factory=dict)
+    characterise: dict = field(default_factory=dict)
 
     def nets(self):
         names = set(self.ports)
@@ -164,7 +166,7 @@ def read_params(path, cell):
         line = int(found.group(1)) if found else max(len(text.splitlines()), 1)
         raise InputError(path, line, f"cannot parse: {error}") from None
 
-    unknown = set(data) - {"cell", "pins", "sizes"}
+    unknown = set(data) - {"cell", "pins", "sizes", "characterise"}
     if unknown:
         table = sorted(unknown)[0]
         raise InputError(path, _line_of(text, table), f"unknown table {table}")
@@ -189,6 +191,11 @@ def read_params(path, cell):
             raise InputError(path, line, f"pin {port} side '{side}' is not one of {SIDES}")
         cell.directions[port] = entry["direction"]
         cell.sides[port] = side
+        if entry["direction"] == "output":
+            if not isinstance(entry.get("function"), str):
+                raise InputError(path, line, f"output {port} needs a function")
+            cell.functions[port] = entry["function"]
+        cell.characterise = data.get("characterise", {})
 
     # sizes, which must agree with the schematic
     sizes = data.get("sizes", {})

@@ -1,0 +1,268 @@
+# ==============================================================================
+# liberty.py  Liberty library writer and reader
+# ==============================================================================
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from dapper import logic
+
+GENERATOR = "dapper.characterise"
+
+
+@dataclass
+class Arc:
+    pin:      str
+    related:  str
+    when:     str
+    sense:    str
+    tables:   dict = field(default_factory=dict)
+
+
+@dataclass
+class CellView:
+    name:        str
+    area:        float
+    inputs:      dict
+    outputs:     dict
+    arcs:        list
+    energies:    list
+    leakages:    list
+    slews:       list
+    loads:       list
+
+    @staticmethod
+    def build(job, results, leakages):
+        from dapper.characterise import outputs, primaries
+
+        cell, vdd = job.cell, job.corner.vdd
+        size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", Path(f"lef/{cell.name}.lef").read_text())
+        area = float(size.group(1)) * float(size.group(2))
+
+        # input capacitance, the largest charge over swing at the lightest point
+        inputs = {}
+        for pin in (p for p in cell.ports if cell.directions.get(p) == "input"):
+            values = [abs(r["charges"][pin]) / vdd for case, r in results.items()
+                      if case.slew == 0 and case.load == 0 and pin in _moved(job, case)]
+            if not values:
+                raise ValueError(f"{cell.name}: no run moves {pin}, so it has no capacitance")
+            inputs[pin] = largest(values) * 1e12
+
+        # arcs and energy, one table a sense and side state
+        shape = (len(job.slews), len(job.loads))
+        arcs, energies = {}, {}
+        for case, result in results.items():
+            share = result["energy"] / max(len(result["outputs"]), 1)
+            for pin, found in result["outputs"].items():
+                key = (pin, case.related, logic.condition(dict(case.side)))
+                rising_in = bool(case.edge)
+                sense = "positive_unate" if found["rising"] == rising_in else "negative_unate"
+                arc = arcs.setdefault(key, Arc(pin, case.related, key[2], sense))
+                if arc.sense != sense:
+                    raise ValueError(f"{cell.name}: {pin} from {case.related} when {key[2]} is not unate")
+                edge = "rise" if found["rising"] else "fall"
+                for kind, value in ((f"cell_{edge}", found["delay"]), (f"{edge}_transition", found["slew"])):
+                    arc.tables.setdefault(kind, np.full(shape, np.nan))[case.slew, case.load] = value * 1e9
+                power = energies.setdefault(key, {})
+                power.setdefault(f"{edge}_power", np.full(shape, np.nan))[case.slew, case.load] = share * 1e12
+        for arc in arcs.values():
+            for kind, table in arc.tables.items():
+                if np.isnan(table).any():
+                    raise ValueError(f"{cell.name}: {kind} of {arc.pin} from {arc.related} has gaps")
+                if kind.startswith("cell_"):
+                    check_rising(table, f"{cell.name} {kind} of {arc.pin} from {arc.related} when {arc.when}")
+
+        states = [(logic.condition(state), power * 1e9) for state, power in leakages]
+        return CellView(cell.name, area, inputs, {p: cell.functions[p] for p in outputs(cell)},
+                        list(arcs.values()), [(key, tables) for key, tables in energies.items()],
+                        states, job.slews, job.loads)
+
+
+def largest(values):
+    if not values:
+        raise ValueError("no value to choose from")
+    return max(values)
+
+
+def check_rising(table, name):
+    """A delay never falls as the load grows.
+
+    A transition may: with a slow input ramp, a pass output's edge follows the ramp through a
+    light load and is sharpened by the restorer's feedback.
+    """
+    steps = np.diff(np.asarray(table), axis=1)
+    if (steps < 0).any():
+        row, column = np.argwhere(steps < 0)[0]
+        raise ValueError(f"{name} falls with load at slew index {row}, load index {column + 1}")
+
+
+def lookup(table, slews, loads, slew, load):
+    """Bilinear value inside the grid; a point outside it is refused."""
+    slews, loads, table = np.asarray(slews, float), np.asarray(loads, float), np.asarray(table, float)
+    if not (slews[0] <= slew <= slews[-1]) or not (loads[0] <= load <= loads[-1]):
+        raise ValueError(f"slew {slew} or load {load} lies outside the table's grid")
+    i = min(max(np.searchsorted(slews, slew) - 1, 0), len(slews) - 2)
+    j = min(max(np.searchsorted(loads, load) - 1, 0), len(loads) - 2)
+    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    v = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return float((1 - u) * (1 - v) * table[i, j] + u * (1 - v) * table[i + 1, j]
+                 + (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])
+
+
+def _moved(job, case):
+    from dapper.characterise import primaries
+    pair = primaries(job.cell)[case.related]
+    return {case.related} | ({pair} if pair else set())
+
+
+# ------------------------------------------------------------------------------
+# Writer
+# ------------------------------------------------------------------------------
+
+def _values(table):
+    rows = ", \\\n".join('"' + ", ".join(f"{v:.5g}" for v in row) + '"' for row in table)
+    return f"values ( \\\n{rows} );"
+
+
+def _index(values):
+    return '"' + ", ".join(f"{v:g}" for v in values) + '"'
+
+
+def write(corner, views):
+    lines = [
+        f"/* dapper_{corner.name}.lib  written by {GENERATOR}; do not edit */",
+        f"library (dapper_{corner.name}) {{",
+        "  technology (cmos);",
+        "  delay_model : table_lookup;",
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        '  current_unit : "1mA";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  leakage_power_unit : "1nW";',
+        "  capacitive_load_unit (1, pf);",
+        "  nom_process : 1.0;",
+        f"  nom_temperature : {corner.temp:g};",
+        f"  nom_voltage : {corner.vdd:g};",
+        "  input_threshold_pct_rise : 50;",
+        "  input_threshold_pct_fall : 50;",
+        "  output_threshold_pct_rise : 50;",
+        "  output_threshold_pct_fall : 50;",
+        "  slew_lower_threshold_pct_rise : 20;",
+        "  slew_lower_threshold_pct_fall : 20;",
+        "  slew_upper_threshold_pct_rise : 80;",
+        "  slew_upper_threshold_pct_fall : 80;",
+        "  slew_derate_from_library : 1.0;",
+        "  default_cell_leakage_power : 0;",
+        "  default_fanout_load : 1;",
+        "  default_inout_pin_cap : 0;",
+        "  default_input_pin_cap : 0;",
+        "  default_output_pin_cap : 0;",
+        "  default_leakage_power_density : 0;",
+        "  default_max_transition : 1.5;",
+        f"  operating_conditions ({corner.name}) {{",
+        f"    process : 1.0;",
+        f"    temperature : {corner.temp:g};",
+        f"    voltage : {corner.vdd:g};",
+        "  }",
+        f"  default_operating_conditions : {corner.name};",
+        f"  voltage_map (VPWR, {corner.vdd:g});",
+        f"  voltage_map (VPB, {corner.vdd:g});",
+        "  voltage_map (VGND, 0);",
+        "  voltage_map (VNB, 0);",
+    ]
+    templates = {}
+    for view in views:
+        key = (tuple(view.slews), tuple(view.loads))
+        if key not in templates:
+            templates[key] = f"table_{len(templates) + 1}"
+            name = templates[key]
+            lines += [f"  lu_table_template (delay_{name}) {{",
+                      "    variable_1 : input_net_transition;",
+                      "    variable_2 : total_output_net_capacitance;",
+                      f"    index_1 ({_index(view.slews)});",
+                      f"    index_2 ({_index(view.loads)});",
+                      "  }",
+                      f"  power_lut_template (energy_{name}) {{",
+                      "    variable_1 : input_transition_time;",
+                      "    variable_2 : total_output_net_capacitance;",
+                      f"    index_1 ({_index(view.slews)});",
+                      f"    index_2 ({_index(view.loads)});",
+                      "  }"]
+    for view in views:
+        lines += _cell(view, templates[(tuple(view.slews), tuple(view.loads))])
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def _cell(view, template):
+    mean = float(np.mean([value for _, value in view.leakages]))
+    lines = [f"  cell ({view.name}) {{",
+             f"    area : {view.area:.4f};",
+             f"    cell_leakage_power : {mean:.5g};"]
+    for when, value in view.leakages:
+        lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {value:.5g};",
+                  '      related_pg_pin : "VPWR";', "    }"]
+    for name, kind in (("VPWR", "primary_power"), ("VGND", "primary_ground")):
+        lines += [f"    pg_pin ({name}) {{", f"      voltage_name : {name};", f"      pg_type : {kind};", "    }"]
+    for name, kind in (("VPB", "nwell"), ("VNB", "pwell")):
+        lines += [f"    pg_pin ({name}) {{", f"      voltage_name : {name};", f"      pg_type : {kind};",
+                  '      physical_connection : "device_layer";', "    }"]
+    for pin, cap in view.inputs.items():
+        lines += [f"    pin ({pin}) {{", "      direction : input;", f"      capacitance : {cap:.5g};",
+                  '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";', "    }"]
+    for pin, function in view.outputs.items():
+        lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{function}";',
+                  f"      max_capacitance : {view.loads[-1]:g};",
+                  '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";']
+        for (out, related, when), tables in view.energies:
+            if out != pin:
+                continue
+            lines += ["      internal_power () {", f'        related_pin : "{related}";', f'        when : "{when}";',
+                      '        related_pg_pin : "VPWR";']
+            for kind in ("rise_power", "fall_power"):
+                if kind in tables:
+                    lines += [f"        {kind} (energy_{template}) {{", "          " + _values(tables[kind]), "        }"]
+            lines.append("      }")
+        for arc in (a for a in view.arcs if a.pin == pin):
+            lines += ["      timing () {", f'        related_pin : "{arc.related}";', f'        when : "{arc.when}";',
+                      f'        sdf_cond : "{arc.when}";', f"        timing_sense : {arc.sense};",
+                      "        timing_type : combinational;"]
+            for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                if kind in arc.tables:
+                    lines += [f"        {kind} (delay_{template}) {{", "          " + _values(arc.tables[kind]),
+                              "        }"]
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Reader for the project's own libraries
+# ------------------------------------------------------------------------------
+
+def read_arcs(path, cell):
+    """{(pin, related, when, kind): 2-D table} of one cell, from a library this module wrote."""
+    text = Path(path).read_text()
+    start = text.find(f"cell ({cell})")
+    if start < 0:
+        raise ValueError(f"{path}: no cell {cell}")
+    body = text[start:text.find("\n  cell (", start + 1) if "\n  cell (" in text[start + 1:] else len(text)]
+    found = {}
+    for pin_match in re.finditer(r"pin \((\w+)\) \{(.*?)\n    \}", body, re.S):
+        pin, pin_body = pin_match.groups()
+        for timing in re.finditer(r"timing \(\) \{(.*?)\n      \}", pin_body, re.S):
+            block = timing.group(1)
+            related = re.search(r'related_pin : "(\w+)"', block).group(1)
+            when = re.search(r'when : "([^"]*)"', block).group(1)
+            for kind, values in re.findall(r"(cell_rise|cell_fall|rise_transition|fall_transition) \(\w+\) \{\s*"
+                                           r"values \( \\\n(.*?)\);", block, re.S):
+                rows = [[float(v) for v in row.strip(' "\\\n,').split(",")]
+                        for row in re.findall(r'"[^"]*"', values)]
+                found[(pin, related, when, kind)] = np.array(rows)
+    if not found:
+        raise ValueError(f"{path}: cell {cell} has no timing table")
+    return found

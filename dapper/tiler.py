@@ -1,0 +1,332 @@
+# ==============================================================================
+# tiler.py  Bit rows placed as a fixed array
+# ==============================================================================
+
+import argparse
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from dapper import template
+from dapper.template import to_um
+
+TILER = "dapper.tiler"
+TOP   = "dapper_block"
+
+
+class TilingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Column:
+    name: str
+    cell: str
+    pins: tuple
+
+
+@dataclass(frozen=True)
+class Master:
+    name:   str
+    width:  int
+    height: int
+    pins:   frozenset
+    path:   str
+    line:   int
+
+
+@dataclass(frozen=True)
+class Slot:
+    name:  str
+    cell:  str
+    x:     int
+    width: int
+
+
+@dataclass(frozen=True)
+class Instance:
+    name:   str
+    cell:   str
+    bit:    int
+    column: int
+    x:      int
+    y:      int
+    orient: str
+    pins:   tuple
+
+
+@dataclass
+class Block:
+    top:       str
+    bits:      int
+    slots:     list
+    instances: list
+    inputs:    tuple
+    outputs:   tuple
+    internal:  tuple
+
+    @property
+    def core_width(self):
+        last = self.slots[-1]
+        return last.x + last.width
+
+    @property
+    def core_height(self):
+        return self.bits * template.BIT_PITCH
+
+
+# ------------------------------------------------------------------------------
+# Bit row
+# ------------------------------------------------------------------------------
+
+BIT_COLUMNS = (
+    Column("xor",     "dapper_xor2_1",    (("A", "a"), ("A_N", "a_n"), ("B", "b"), ("B_N", "b_n"),
+                                           ("X", "p_pass"), ("X_N", "p_pass_n"))),
+    Column("restore", "dapper_restore_1", (("A", "p_pass"), ("A_N", "p_pass_n"), ("X", "p"), ("X_N", "p_n"))),
+)
+BIT_INPUTS  = ("a", "a_n", "b", "b_n")
+BIT_OUTPUTS = ("p", "p_n")
+
+
+# ------------------------------------------------------------------------------
+# LEF sizes and pins
+# ------------------------------------------------------------------------------
+
+_MACRO = re.compile(r"^\s*MACRO\s+(\S+)\s*$")
+_SIZE  = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;\s*$")
+_PIN   = re.compile(r"^\s*PIN\s+(\S+)\s*$")
+_END   = re.compile(r"^\s*END\s+(\S+)\s*$")
+
+
+def _length(path, number, text):
+    try:
+        return template.um(float(text))
+    except ValueError:
+        raise TilingError(f"{path}:{number}: cannot read length '{text}'") from None
+
+
+def read_lef(paths):
+    """Every macro's size and pins, by name, from the LEF files given."""
+    masters = {}
+    for path in map(Path, paths):
+        if not path.is_file():
+            raise TilingError(f"{path}: file not found")
+        name, size, pins, start = None, None, set(), 0
+        for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+            if found := _MACRO.match(line):
+                if name is not None:
+                    raise TilingError(f"{path}:{number}: MACRO {found[1]} inside MACRO {name}")
+                name, size, pins, start = found[1], None, set(), number
+            elif name is None:
+                continue
+            elif found := _SIZE.match(line):
+                size = (_length(path, number, found[1]), _length(path, number, found[2]))
+            elif line.split()[:1] == ["SIZE"]:
+                raise TilingError(f"{path}:{number}: cannot read '{line.strip()}'")
+            elif found := _PIN.match(line):
+                pins.add(found[1])
+            elif (found := _END.match(line)) and found[1] == name:
+                if size is None:
+                    raise TilingError(f"{path}:{start}: MACRO {name} has no SIZE")
+                masters[name] = Master(name, *size, frozenset(pins), str(path), start)
+                name = None
+        if name is not None:
+            raise TilingError(f"{path}:{start}: MACRO {name} has no END")
+    return masters
+
+
+def master(masters, name):
+    """A row cell: whole sites wide and one row high."""
+    if name not in masters:
+        raise TilingError(f"no LEF given holds MACRO {name}")
+    found = masters[name]
+    where = f"{found.path}:{found.line}: {name}"
+    try:
+        template.check_cell_width(found.width)
+    except ValueError as error:
+        raise TilingError(f"{where}: {error}") from None
+    if found.height != template.CELL_HEIGHT:
+        raise TilingError(f"{where} is {to_um(found.height)} um high, not the "
+                          f"{to_um(template.CELL_HEIGHT)} um row")
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Tap columns
+# ------------------------------------------------------------------------------
+
+def with_taps(columns, masters, tap):
+    """Slots left to right, with a tap at each end and wherever the cells since the last tap would pass
+    TAP_SPACING_MAX."""
+    tap_width = master(masters, tap).width
+    slots, x, run = [], 0, 0
+
+    def add_tap():
+        nonlocal x, run
+        slots.append(Slot(f"tap{sum(slot.cell == tap for slot in slots)}", tap, x, tap_width))
+        x, run = x + tap_width, 0
+
+    add_tap()
+    for column in columns:
+        width = master(masters, column.cell).width
+        if width > template.TAP_SPACING_MAX:
+            raise TilingError(f"column {column.name} ({column.cell}) is {to_um(width)} um wide, past the "
+                              f"{to_um(template.TAP_SPACING_MAX)} um allowed between taps")
+        if run + width > template.TAP_SPACING_MAX:
+            add_tap()
+        slots.append(Slot(column.name, column.cell, x, width))
+        x, run = x + width, run + width
+    add_tap()
+    return slots
+
+
+# ------------------------------------------------------------------------------
+# Block
+# ------------------------------------------------------------------------------
+
+def tile(bits, masters, tap, columns=BIT_COLUMNS, top=TOP):
+    if bits < 1:
+        raise TilingError(f"a block needs at least one bit, not {bits}")
+    for column in columns:
+        unknown = {pin for pin, _ in column.pins} - master(masters, column.cell).pins
+        if unknown:
+            raise TilingError(f"column {column.name}: {column.cell} has no pin {' '.join(sorted(unknown))}")
+    slots = with_taps(columns, masters, tap)
+    by_name = {column.name: column for column in columns}
+
+    instances = []
+    for bit in range(bits):
+        orient = template.ODD_ROW_FLIP if bit % 2 else "R0"
+        for number, slot in enumerate(slots):
+            pins = by_name[slot.name].pins if slot.name in by_name else ()
+            instances.append(Instance(f"bit{bit}_{slot.name}", slot.cell, bit, number, slot.x,
+                                      bit * template.BIT_PITCH, orient,
+                                      tuple((pin, f"{net}[{bit}]") for pin, net in pins)))
+
+    nets = [net for column in columns for _, net in column.pins]
+    internal = tuple(dict.fromkeys(net for net in nets if net not in BIT_INPUTS + BIT_OUTPUTS))
+    return Block(top, bits, slots, instances, BIT_INPUTS, BIT_OUTPUTS, internal)
+
+
+def check_site(name, x):
+    if x % template.SITE_WIDTH:
+        raise TilingError(f"instance {name} at x = {to_um(x)} um is off the {to_um(template.SITE_WIDTH)} um site")
+    return x
+
+
+# ------------------------------------------------------------------------------
+# Track report
+# ------------------------------------------------------------------------------
+
+def crossings(edges, rows):
+    """Nets over each of edges + 1 column edges, worst row first. Each row maps a net to the columns it
+    touches, with -1 for a pin on the left side and edges for one on the right."""
+    counts = []
+    for edge in range(edges + 1):
+        counts.append(max(sum(min(touched) < edge <= max(touched) for touched in row.values()) for row in rows))
+    return counts
+
+
+def worst(counts):
+    """The first edge with the most nets."""
+    return max(range(len(counts)), key=lambda edge: (counts[edge], -edge))
+
+
+def bit_rows(block):
+    rows = []
+    for bit in range(block.bits):
+        rows.append({f"{net}[{bit}]": {-1} for net in block.inputs}
+                    | {f"{net}[{bit}]": {len(block.slots)} for net in block.outputs})
+    for instance in block.instances:
+        for _, net in instance.pins:
+            rows[instance.bit].setdefault(net, set()).add(instance.column)
+    return rows
+
+
+def track_report(block):
+    """Each column edge as (x, left column, right column, nets), and the worst edge's index."""
+    counts = crossings(len(block.slots), bit_rows(block))
+    names = ["-"] + [slot.name for slot in block.slots] + ["-"]
+    edges = [slot.x for slot in block.slots] + [block.core_width]
+    return [(edges[edge], names[edge], names[edge + 1], count) for edge, count in enumerate(counts)], worst(counts)
+
+
+def track_text(block):
+    edges, most = track_report(block)
+    tracks = len(template.MET1_TRACKS)
+    lines = [f"# {block.top} met1 tracks at each column edge, written by {TILER}; do not edit",
+             f"{'edge_um':<10}{'left':<10}{'right':<10}tracks"]
+    for x, left, right, count in edges:
+        lines.append(f"{to_um(x):<10.3f}{left:<10}{right:<10}{count} of {tracks}")
+    lines.append(f"{'worst':<10}{to_um(edges[most][0]):<20.3f}{edges[most][3]} of {tracks}")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Verilog and placement
+# ------------------------------------------------------------------------------
+
+def verilog(block):
+    bus = f"[{block.bits - 1}:0]"
+    lines = [f"// {block.top}.v  written by {TILER}; do not edit",
+             f"module {block.top} ({', '.join(block.inputs + block.outputs)});"]
+    lines += [f"  input  {bus} {net};" for net in block.inputs]
+    lines += [f"  output {bus} {net};" for net in block.outputs]
+    lines += [f"  wire   {bus} {net};" for net in block.internal]
+    lines.append("")
+    for instance in block.instances:
+        pins = ", ".join(f".{pin}({net})" for pin, net in instance.pins)
+        lines.append(f"  {instance.cell} {instance.name} ({pins});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def placement(block):
+    left, right, top = template.BLOCK_MARGIN_X, template.BLOCK_MARGIN_X + block.core_width, block.core_height
+    die = (0, 0, right + template.BLOCK_MARGIN_X, top)
+    width = max(len(instance.name) for instance in block.instances)
+    lines = [f"# {block.top} placement written by {TILER}; do not edit",
+             f"set site       {template.SITE_NAME}",
+             f"set rail_width {to_um(template.RAIL_MET1_WIDTH):.3f}",
+             f"set die_area   {{{' '.join(f'{to_um(value):.3f}' for value in die)}}}",
+             f"set core_area  {{{' '.join(f'{to_um(value):.3f}' for value in (left, 0, right, top))}}}",
+             "set placements {"]
+    for instance in block.instances:
+        x = check_site(instance.name, left + instance.x)
+        lines.append(f"    {{{instance.name:<{width}} {to_um(x):7.3f} {to_um(instance.y):7.3f} "
+                     f"{instance.orient}}}")
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=TILER)
+    parser.add_argument("--bits", type=int, required=True)
+    parser.add_argument("--tap", default=template.TAP_CELL)
+    parser.add_argument("--top", default=TOP)
+    parser.add_argument("--lef", nargs="+", required=True)
+    parser.add_argument("--verilog", required=True)
+    parser.add_argument("--placement", required=True)
+    parser.add_argument("--tracks", required=True)
+    args = parser.parse_args(argv)
+
+    try:
+        block = tile(args.bits, read_lef(args.lef), args.tap, top=args.top)
+        texts = {args.verilog: verilog(block), args.placement: placement(block), args.tracks: track_text(block)}
+        edges, most = track_report(block)
+    except TilingError as error:
+        print(f"{TILER}: {error}", file=sys.stderr)
+        return 1
+
+    for path, text in texts.items():
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        Path(path).write_text(text)
+    x, _, _, count = edges[most]
+    print(f"{block.top}: {block.bits} bits of {len(block.slots)} columns, {to_um(block.core_width)} um wide; "
+          f"at most {count} of {len(template.MET1_TRACKS)} met1 tracks, at x = {to_um(x)} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

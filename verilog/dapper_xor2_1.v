@@ -1,0 +1,48 @@
+// ==============================================================================
+// dapper_xor2_1.v  written by dapper.verilog from dapper_tt_025C_1v80.lib; do not edit
+// ==============================================================================
+
+`timescale 1ns / 1ps
+`celldefine
+module dapper_xor2_1 (
+    A,
+    A_N,
+    B,
+    B_N,
+    X,
+    X_N
+`ifdef USE_POWER_PINS
+    ,VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    input  A;
+    input  A_N;
+    input  B;
+    input  B_N;
+    output X;
+    output X_N;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`endif
+
+    assign X = (A ^ B);
+    assign X_N = ~(A ^ B);
+
+    specify
+        if (B == 1'b0) (A +=> X) = (0.1390, 0.0932);
+        if (B == 1'b1) (A -=> X) = (0.1389, 0.0932);
+        if (A == 1'b0) (B +=> X) = (0.1555, 0.0919);
+        if (A == 1'b1) (B -=> X) = (0.1548, 0.0918);
+        if (B == 1'b0) (A -=> X_N) = (0.1380, 0.0962);
+        if (B == 1'b1) (A +=> X_N) = (0.1380, 0.0961);
+        if (A == 1'b0) (B -=> X_N) = (0.1559, 0.0952);
+        if (A == 1'b1) (B +=> X_N) = (0.1554, 0.0941);
+    endspecify
+endmodule
+`endcelldefine
