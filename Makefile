@@ -3,9 +3,11 @@
 # ==============================================================================
 
 PYTHON   ?= .venv/bin/python
+PYTHON_EXE ?= $(error PYTHON_EXE must name a Python that has the klayout module)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS    := dapper_xor2_1 dapper_restore_1
-SOURCES  := $(wildcard dapper/*.py)
+DRAWING  := $(addprefix dapper/,generate.py order.py tracks.py geometry.py mag.py netlist.py template.py)
+MODELING := $(addprefix dapper/,characterise.py liberty.py logic.py netlist.py)
 
 CORNERS  := tt_025C_1v80 ss_100C_1v60
 WORKERS  ?= 2
@@ -17,9 +19,9 @@ SPICE    := $(CELLS:%=build/extracted/%.spice)
 LIB      := $(CORNERS:%=build/lib/dapper_%.lib)
 VERILOG  := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all views gds models test clean
+.PHONY: all views gds models block test clean
 
-all: views gds models
+all: views gds models block
 
 # ------------------------------------------------------------------------------
 # Generated layout and abstract
@@ -27,7 +29,7 @@ all: views gds models
 
 views: $(MAG) $(LEF)
 
-build/mag/%.mag build/lef/%.lef: cells/%.cdl cells/%.toml $(SOURCES)
+build/mag/%.mag build/lef/%.lef: cells/%.cdl cells/%.toml $(DRAWING)
 	$(PYTHON) -m dapper.generate cells/$*.cdl cells/$*.toml --mag build/mag/$*.mag --lef build/lef/$*.lef
 
 # ------------------------------------------------------------------------------
@@ -53,11 +55,40 @@ $(SPICE) &: $(CELLS:%=mag/%.mag) $(CELLS:%=cells/%.cdl) signoff/dapper.toml
 	mkdir -p build
 	signoff extract signoff/dapper.toml $(CELLS) > build/extract.log 2>&1
 
-$(LIB) &: $(SPICE) $(CELLS:%=cells/%.toml) signoff/dapper.limits.toml $(SOURCES)
+$(LIB) &: $(SPICE) $(CELLS:%=cells/%.toml) signoff/dapper.limits.toml $(MODELING)
 	$(PYTHON) -m dapper.characterise --limits signoff/dapper.limits.toml --cells $(CELLS) --workers $(WORKERS)
 
-$(VERILOG) &: build/lib/dapper_tt_025C_1v80.lib
+$(VERILOG) &: build/lib/dapper_tt_025C_1v80.lib dapper/verilog.py
 	$(PYTHON) -m dapper.verilog --lib $< --cells $(CELLS) --out build/verilog
+
+# ------------------------------------------------------------------------------
+# Routed block of the row cells
+# ------------------------------------------------------------------------------
+
+KIT_HD     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+KIT_TAP    := sky130_fd_sc_hd__tapvpwrvgnd_1
+BLOCK_TOP  := dapper_block
+BLOCK_BITS := 4
+TILED      := build/block/$(BLOCK_TOP).v build/block/placement.tcl build/block/tracks.txt
+
+block: build/block/6_final.odb build/block/6_final.gds
+
+$(TILED) &: $(LEF) dapper/tiler.py dapper/template.py
+	$(PYTHON) -m dapper.tiler --bits $(BLOCK_BITS) --tap $(KIT_TAP) --top $(BLOCK_TOP) \
+	  --lef $(LEF) $(KIT_HD)/lef/sky130_fd_sc_hd.lef \
+	  --verilog build/block/$(BLOCK_TOP).v --placement build/block/placement.tcl --tracks build/block/tracks.txt
+
+build/block/6_final.odb build/block/6_final.def &: $(TILED) $(LEF) flow/block.tcl
+	TOP=$(BLOCK_TOP) VERILOG=build/block/$(BLOCK_TOP).v PLACEMENT=build/block/placement.tcl \
+	  CELL_LEFS="$(LEF)" OUTPUT_DIR=build/block \
+	  openroad -exit -no_init flow/block.tcl > build/block/route.log 2>&1 \
+	  || { tail -n 20 build/block/route.log; false; }
+
+build/block/6_final.gds: build/block/6_final.def $(GDS) flow/stream_block.py
+	$(PYTHON_EXE) flow/stream_block.py $< --top $(BLOCK_TOP) \
+	  --map $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.map \
+	  --lef $(KIT_HD)/techlef/sky130_fd_sc_hd__nom.tlef $(LEF) $(KIT_HD)/lef/sky130_fd_sc_hd.lef \
+	  --gds $(GDS) $(KIT_HD)/gds/sky130_fd_sc_hd.gds --output $@
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -73,10 +73,13 @@ def read_corners(path):
     data = tomllib.loads(path.read_text())
     corners = []
     for entry in data.get("corner", []):
+        libraries = entry.get("lib")
+        if not isinstance(libraries, list) or not libraries or not all(isinstance(v, str) for v in libraries):
+            raise CharacteriseError(f"{path}: corner {entry.get('name', '?')} needs lib as a list of paths")
         try:
             corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]),
-                                  float(entry["temp"]), entry["lib"][0]))
-        except (KeyError, IndexError, TypeError, ValueError) as error:
+                                  float(entry["temp"]), libraries[0]))
+        except (KeyError, TypeError, ValueError) as error:
             raise CharacteriseError(f"{path}: corner {entry.get('name', '?')} lacks {error}") from None
     if not corners:
         raise CharacteriseError(f"{path}: no [[corner]]")
@@ -355,8 +358,12 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=2)
     args = parser.parse_args(argv)
 
-    models = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
     try:
+        if not os.environ.get("PDK_ROOT"):
+            raise CharacteriseError("PDK_ROOT is not set, so the kit's models cannot be found")
+        models = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
+        if not models.is_file():
+            raise CharacteriseError(f"{models}: file not found")
         corners = read_corners(args.limits)
         cells = [netlist.load(f"cells/{name}.cdl", f"cells/{name}.toml") for name in args.cells]
         jobs = [make_job(cell, corner, args.extracted, args.runs) for corner in corners for cell in cells]

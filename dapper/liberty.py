@@ -39,7 +39,8 @@ class CellView:
         from dapper.characterise import outputs, primaries
 
         cell, vdd = job.cell, job.corner.vdd
-        size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", Path(f"lef/{cell.name}.lef").read_text())
+        abstract = Path(cell.path).resolve().parents[1] / "lef" / f"{cell.name}.lef"
+        size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", abstract.read_text())
         area = float(size.group(1)) * float(size.group(2))
 
         # input capacitance, the largest charge over swing at the lightest point

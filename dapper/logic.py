@@ -25,7 +25,7 @@ def _tokens(text):
 
 
 class Function:
-    """A Liberty function: ! not, & or * and, ^ xor, | or + or, in rising precedence from or."""
+    """A Liberty function. As in Liberty, ! binds first, then ^, then & or *, then | or +."""
 
     def __init__(self, text):
         self.text = text
@@ -46,24 +46,24 @@ class Function:
         return token
 
     def _or(self):
-        tree = self._xor()
+        tree = self._and()
         while self._peek() in ("|", "+"):
             self._take()
-            tree = ("or", tree, self._xor())
-        return tree
-
-    def _xor(self):
-        tree = self._and()
-        while self._peek() == "^":
-            self._take()
-            tree = ("xor", tree, self._and())
+            tree = ("or", tree, self._and())
         return tree
 
     def _and(self):
-        tree = self._not()
+        tree = self._xor()
         while self._peek() in ("&", "*"):
             self._take()
-            tree = ("and", tree, self._not())
+            tree = ("and", tree, self._xor())
+        return tree
+
+    def _xor(self):
+        tree = self._not()
+        while self._peek() == "^":
+            self._take()
+            tree = ("xor", tree, self._not())
         return tree
 
     def _not(self):

@@ -10,6 +10,7 @@ SEED           = 1
 BREAK_WEIGHT   = 10000
 WIDTH_WEIGHT   = 100
 SHARE_DISTANCE = 1
+BREAK_DISTANCE = 3
 
 
 class PlacementError(RuntimeError):
@@ -52,38 +53,35 @@ def place(cell, seed=SEED, exclude=(), slots=None):
     model = cp_model.CpModel()
     devices = cell.devices
     count = len(devices)
-    horizon = 3 * count
+    horizon = 3 * max(len([d for d in devices if d.kind == kind]) for kind in ("nfet", "pfet"))
 
     slot = [model.NewIntVar(0, horizon, f"slot_{d.name}") for d in devices]
     flip = [model.NewBoolVar(f"flip_{d.name}") for d in devices]
     rows = {kind: [i for i, d in enumerate(devices) if d.kind == kind] for kind in ("nfet", "pfet")}
 
-    # one device a slot, and no single empty slot inside a row
-    at = [[model.NewBoolVar("") for _ in range(horizon + 1)] for _ in devices]
-    for index in range(count):
-        model.AddExactlyOne(at[index])
-        for position in range(horizon + 1):
-            model.Add(slot[index] == position).OnlyEnforceIf(at[index][position])
+    # each row is a path through its devices; a step is a shared contact or a break
+    shared = []
     for members in rows.values():
         if not members:
             continue
-        used = []
-        for position in range(horizon + 1):
-            model.AddAtMostOne(at[i][position] for i in members)
-            used.append(sum(at[i][position] for i in members))
-        for position in range(horizon - 1):
-            model.Add(used[position] - used[position + 1] + used[position + 2] <= 1)
-
-    # neighbours share diffusion, which needs equal widths and the same net facing
-    shared = []
-    for members in rows.values():
+        arcs = []
+        for index in members:
+            arcs.append((0, members.index(index) + 1, model.NewBoolVar("")))
+            arcs.append((members.index(index) + 1, 0, model.NewBoolVar("")))
         for first in members:
             for second in members:
                 if first == second:
                     continue
                 join = model.NewBoolVar(f"share_{devices[first].name}_{devices[second].name}")
-                model.Add(slot[second] - slot[first] == SHARE_DISTANCE).OnlyEnforceIf(join)
-                model.Add(slot[second] - slot[first] != SHARE_DISTANCE).OnlyEnforceIf(join.Not())
+                gap = model.NewBoolVar(f"break_{devices[first].name}_{devices[second].name}")
+                step = model.NewBoolVar("")
+                model.Add(join + gap == 1).OnlyEnforceIf(step)
+                model.Add(join + gap == 0).OnlyEnforceIf(step.Not())
+                arcs.append((members.index(first) + 1, members.index(second) + 1, step))
+                model.Add(slot[second] == slot[first] + SHARE_DISTANCE).OnlyEnforceIf(join)
+                model.Add(slot[second] >= slot[first] + BREAK_DISTANCE).OnlyEnforceIf(gap)
+
+                # a shared contact needs equal widths and the same net facing
                 left, right = devices[first], devices[second]
                 allowed = []
                 if left.width == right.width:
@@ -100,6 +98,7 @@ def place(cell, seed=SEED, exclude=(), slots=None):
                         model.Add(flip[second] == f_right).OnlyEnforceIf(chosen)
                     model.AddBoolOr(choice).OnlyEnforceIf(join)
                 shared.append(join)
+        model.AddCircuit(arcs)
 
     # poly columns shared by nfet and pfet
     for n_index in rows["nfet"]:
@@ -167,8 +166,10 @@ def place(cell, seed=SEED, exclude=(), slots=None):
     for earlier in exclude:
         differs = []
         for index, (position, flipped) in enumerate(earlier):
-            differs.append(at[index][position].Not())
-            differs.append(flip[index].Not() if flipped else flip[index])
+            moved = model.NewBoolVar("")
+            model.Add(slot[index] != position).OnlyEnforceIf(moved)
+            model.Add(slot[index] == position).OnlyEnforceIf(moved.Not())
+            differs += [moved, flip[index].Not() if flipped else flip[index]]
         model.AddBoolOr(differs)
 
     solver = cp_model.CpSolver()

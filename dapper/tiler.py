@@ -42,6 +42,7 @@ class Slot:
     cell:  str
     x:     int
     width: int
+    tap:   bool
 
 
 @dataclass(frozen=True)
@@ -49,7 +50,7 @@ class Instance:
     name:   str
     cell:   str
     bit:    int
-    column: int
+    slot:   int
     x:      int
     y:      int
     orient: str
@@ -67,12 +68,11 @@ class Block:
     internal:  tuple
 
     @property
-    def core_width(self):
-        last = self.slots[-1]
-        return last.x + last.width
+    def width(self):
+        return self.slots[-1].x + self.slots[-1].width
 
     @property
-    def core_height(self):
+    def height(self):
         return self.bits * template.BIT_PITCH
 
 
@@ -101,13 +101,17 @@ _END   = re.compile(r"^\s*END\s+(\S+)\s*$")
 
 def _length(path, number, text):
     try:
-        return template.um(float(text))
+        microns = float(text)
     except ValueError:
         raise TilingError(f"{path}:{number}: cannot read length '{text}'") from None
+    try:
+        return template.um(microns)
+    except (ValueError, OverflowError) as error:
+        raise TilingError(f"{path}:{number}: {error}") from None
 
 
 def read_lef(paths):
-    """Every macro's size and pins, by name, from the LEF files given."""
+    """Each macro's size and pin names, by macro name."""
     masters = {}
     for path in map(Path, paths):
         if not path.is_file():
@@ -136,20 +140,20 @@ def read_lef(paths):
     return masters
 
 
-def master(masters, name):
-    """A row cell: whole sites wide and one row high."""
+def row_cell(masters, name):
+    """A master that spans whole sites and one row."""
     if name not in masters:
         raise TilingError(f"no LEF given holds MACRO {name}")
-    found = masters[name]
-    where = f"{found.path}:{found.line}: {name}"
+    cell = masters[name]
+    where = f"{cell.path}:{cell.line}: {name}"
     try:
-        template.check_cell_width(found.width)
+        template.check_cell_width(cell.width)
     except ValueError as error:
         raise TilingError(f"{where}: {error}") from None
-    if found.height != template.CELL_HEIGHT:
-        raise TilingError(f"{where} is {to_um(found.height)} um high, not the "
-                          f"{to_um(template.CELL_HEIGHT)} um row")
-    return found
+    if cell.height != template.CELL_HEIGHT:
+        raise TilingError(f"{where} is {to_um(cell.height)} um high, "
+                          f"not the {to_um(template.CELL_HEIGHT)} um row")
+    return cell
 
 
 # ------------------------------------------------------------------------------
@@ -157,25 +161,25 @@ def master(masters, name):
 # ------------------------------------------------------------------------------
 
 def with_taps(columns, masters, tap):
-    """Slots left to right, with a tap at each end and wherever the cells since the last tap would pass
+    """Slots left to right: a tap at each end, and another wherever the cells since the last tap would pass
     TAP_SPACING_MAX."""
-    tap_width = master(masters, tap).width
-    slots, x, run = [], 0, 0
+    tap_width = row_cell(masters, tap).width
+    slots, x, run, taps = [], 0, 0, 0
 
     def add_tap():
-        nonlocal x, run
-        slots.append(Slot(f"tap{sum(slot.cell == tap for slot in slots)}", tap, x, tap_width))
-        x, run = x + tap_width, 0
+        nonlocal x, run, taps
+        slots.append(Slot(f"tap{taps}", tap, x, tap_width, True))
+        x, run, taps = x + tap_width, 0, taps + 1
 
     add_tap()
     for column in columns:
-        width = master(masters, column.cell).width
+        width = row_cell(masters, column.cell).width
         if width > template.TAP_SPACING_MAX:
             raise TilingError(f"column {column.name} ({column.cell}) is {to_um(width)} um wide, past the "
                               f"{to_um(template.TAP_SPACING_MAX)} um allowed between taps")
         if run + width > template.TAP_SPACING_MAX:
             add_tap()
-        slots.append(Slot(column.name, column.cell, x, width))
+        slots.append(Slot(column.name, column.cell, x, width, False))
         x, run = x + width, run + width
     add_tap()
     return slots
@@ -189,29 +193,29 @@ def tile(bits, masters, tap, columns=BIT_COLUMNS, top=TOP):
     if bits < 1:
         raise TilingError(f"a block needs at least one bit, not {bits}")
     for column in columns:
-        unknown = {pin for pin, _ in column.pins} - master(masters, column.cell).pins
-        if unknown:
-            raise TilingError(f"column {column.name}: {column.cell} has no pin {' '.join(sorted(unknown))}")
+        missing = {pin for pin, _ in column.pins} - row_cell(masters, column.cell).pins
+        if missing:
+            raise TilingError(f"column {column.name}: {column.cell} has no pin {' '.join(sorted(missing))}")
     slots = with_taps(columns, masters, tap)
-    by_name = {column.name: column for column in columns}
+    pins = {column.name: column.pins for column in columns}
 
     instances = []
     for bit in range(bits):
         orient = template.ODD_ROW_FLIP if bit % 2 else "R0"
         for number, slot in enumerate(slots):
-            pins = by_name[slot.name].pins if slot.name in by_name else ()
+            nets = tuple((pin, f"{net}[{bit}]") for pin, net in pins.get(slot.name, ()))
             instances.append(Instance(f"bit{bit}_{slot.name}", slot.cell, bit, number, slot.x,
-                                      bit * template.BIT_PITCH, orient,
-                                      tuple((pin, f"{net}[{bit}]") for pin, net in pins)))
+                                      bit * template.BIT_PITCH, orient, nets))
 
-    nets = [net for column in columns for _, net in column.pins]
-    internal = tuple(dict.fromkeys(net for net in nets if net not in BIT_INPUTS + BIT_OUTPUTS))
+    named = dict.fromkeys(net for column in columns for _, net in column.pins)
+    internal = tuple(net for net in named if net not in BIT_INPUTS + BIT_OUTPUTS)
     return Block(top, bits, slots, instances, BIT_INPUTS, BIT_OUTPUTS, internal)
 
 
 def check_site(name, x):
     if x % template.SITE_WIDTH:
-        raise TilingError(f"instance {name} at x = {to_um(x)} um is off the {to_um(template.SITE_WIDTH)} um site")
+        raise TilingError(f"instance {name} at x = {to_um(x)} um is off the "
+                          f"{to_um(template.SITE_WIDTH)} um site")
     return x
 
 
@@ -219,46 +223,43 @@ def check_site(name, x):
 # Track report
 # ------------------------------------------------------------------------------
 
-def crossings(edges, rows):
-    """Nets over each of edges + 1 column edges, worst row first. Each row maps a net to the columns it
-    touches, with -1 for a pin on the left side and edges for one on the right."""
-    counts = []
-    for edge in range(edges + 1):
-        counts.append(max(sum(min(touched) < edge <= max(touched) for touched in row.values()) for row in rows))
-    return counts
+def crossings(slots, rows):
+    """Nets over each of the slots + 1 column edges, in the row with the most there. A row maps each net to
+    the slots it touches, -1 for a pin on the left side and slots for one on the right."""
+    return [max(sum(min(touched) < edge <= max(touched) for touched in row.values()) for row in rows)
+            for edge in range(slots + 1)]
 
 
 def worst(counts):
-    """The first edge with the most nets."""
+    """The leftmost edge with the most nets."""
     return max(range(len(counts)), key=lambda edge: (counts[edge], -edge))
 
 
 def bit_rows(block):
-    rows = []
-    for bit in range(block.bits):
-        rows.append({f"{net}[{bit}]": {-1} for net in block.inputs}
-                    | {f"{net}[{bit}]": {len(block.slots)} for net in block.outputs})
+    left, right = -1, len(block.slots)
+    rows = [{f"{net}[{bit}]": {left} for net in block.inputs}
+            | {f"{net}[{bit}]": {right} for net in block.outputs} for bit in range(block.bits)]
     for instance in block.instances:
         for _, net in instance.pins:
-            rows[instance.bit].setdefault(net, set()).add(instance.column)
+            rows[instance.bit].setdefault(net, set()).add(instance.slot)
     return rows
 
 
 def track_report(block):
-    """Each column edge as (x, left column, right column, nets), and the worst edge's index."""
+    """Each column edge as (x, left slot, right slot, nets), and the index of the worst."""
     counts = crossings(len(block.slots), bit_rows(block))
     names = ["-"] + [slot.name for slot in block.slots] + ["-"]
-    edges = [slot.x for slot in block.slots] + [block.core_width]
-    return [(edges[edge], names[edge], names[edge + 1], count) for edge, count in enumerate(counts)], worst(counts)
+    edges = [slot.x for slot in block.slots] + [block.width]
+    report = [(edges[edge], names[edge], names[edge + 1], count) for edge, count in enumerate(counts)]
+    return report, worst(counts)
 
 
 def track_text(block):
     edges, most = track_report(block)
     tracks = len(template.MET1_TRACKS)
-    lines = [f"# {block.top} met1 tracks at each column edge, written by {TILER}; do not edit",
+    lines = [f"# {block.top} met1 tracks at each column edge, x from the row's left end; written by {TILER}",
              f"{'edge_um':<10}{'left':<10}{'right':<10}tracks"]
-    for x, left, right, count in edges:
-        lines.append(f"{to_um(x):<10.3f}{left:<10}{right:<10}{count} of {tracks}")
+    lines += [f"{to_um(x):<10.3f}{left:<10}{right:<10}{count} of {tracks}" for x, left, right, count in edges]
     lines.append(f"{'worst':<10}{to_um(edges[most][0]):<20.3f}{edges[most][3]} of {tracks}")
     return "\n".join(lines) + "\n"
 
@@ -282,15 +283,24 @@ def verilog(block):
     return "\n".join(lines) + "\n"
 
 
+def _tcl_list(values):
+    return "{" + " ".join(f"{to_um(value):.3f}" for value in values) + "}"
+
+
 def placement(block):
-    left, right, top = template.BLOCK_MARGIN_X, template.BLOCK_MARGIN_X + block.core_width, block.core_height
-    die = (0, 0, right + template.BLOCK_MARGIN_X, top)
+    """OpenROAD Tcl: die and core in um, tap columns from the core's left edge, and each instance's lower left
+    corner in the die."""
+    left = template.BLOCK_MARGIN_X
+    core = (left, 0, left + block.width, block.height)
+    taps = [slot for slot in block.slots if slot.tap]
     width = max(len(instance.name) for instance in block.instances)
     lines = [f"# {block.top} placement written by {TILER}; do not edit",
-             f"set site       {template.SITE_NAME}",
-             f"set rail_width {to_um(template.RAIL_MET1_WIDTH):.3f}",
-             f"set die_area   {{{' '.join(f'{to_um(value):.3f}' for value in die)}}}",
-             f"set core_area  {{{' '.join(f'{to_um(value):.3f}' for value in (left, 0, right, top))}}}",
+             f"set site        {template.SITE_NAME}",
+             f"set rail_width  {to_um(template.RAIL_MET1_WIDTH):.3f}",
+             f"set die_area    {_tcl_list((0, 0, core[2] + template.BLOCK_MARGIN_X, core[3]))}",
+             f"set core_area   {_tcl_list(core)}",
+             f"set tap_width   {to_um(taps[0].width):.3f}",
+             f"set tap_columns {_tcl_list(slot.x for slot in taps)}",
              "set placements {"]
     for instance in block.instances:
         x = check_site(instance.name, left + instance.x)
@@ -313,8 +323,9 @@ def main(argv=None):
 
     try:
         block = tile(args.bits, read_lef(args.lef), args.tap, top=args.top)
-        texts = {args.verilog: verilog(block), args.placement: placement(block), args.tracks: track_text(block)}
-        edges, most = track_report(block)
+        texts = {args.verilog:   verilog(block),
+                 args.placement: placement(block),
+                 args.tracks:    track_text(block)}
     except TilingError as error:
         print(f"{TILER}: {error}", file=sys.stderr)
         return 1
@@ -322,8 +333,9 @@ def main(argv=None):
     for path, text in texts.items():
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         Path(path).write_text(text)
+    edges, most = track_report(block)
     x, _, _, count = edges[most]
-    print(f"{block.top}: {block.bits} bits of {len(block.slots)} columns, {to_um(block.core_width)} um wide; "
+    print(f"{block.top}: {block.bits} bits of {len(block.slots)} columns, {to_um(block.width)} um; "
           f"at most {count} of {len(template.MET1_TRACKS)} met1 tracks, at x = {to_um(x)} um")
     return 0
 

@@ -281,3 +281,21 @@ RULES table.
    * - Mcon size
      - 0.17 um
      - mcon_size
+
+9. Blocks
+=========
+
+The tiler places the bit rows of a block on the site grid, with bit 0 at the bottom. The block's outline meets
+the centres of the outer rails at the top and bottom, as a cell's outline does, and leaves a margin at each side,
+as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Item
+     - Value
+     - Constant
+   * - Margin from the outer tap columns to the block's side
+     - 0.46 um, one site, which holds the n-well's 0.19 um overhang
+     - BLOCK_MARGIN_X

@@ -14,7 +14,9 @@ MACRO dapper_xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.755 0.255 1.925 0.935 ;
+        RECT 0.375 0.255 0.545 1.105 ;
+        RECT 0.375 1.105 2.385 1.275 ;
+        RECT 2.215 0.255 2.385 1.105 ;
     END
   END A
   PIN A_N
@@ -22,7 +24,7 @@ MACRO dapper_xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.835 0.255 1.005 0.935 ;
+        RECT 1.295 0.255 1.465 0.935 ;
     END
   END A_N
   PIN B
@@ -30,7 +32,7 @@ MACRO dapper_xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.985 1.445 2.235 1.615 ;
+        RECT 0.525 1.445 1.775 1.615 ;
     END
   END B
   PIN B_N
@@ -38,7 +40,7 @@ MACRO dapper_xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.525 2.125 1.235 2.295 ;
+        RECT 1.445 2.125 2.110 2.295 ;
     END
   END B_N
   PIN VGND
@@ -80,7 +82,7 @@ MACRO dapper_xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.295 0.255 1.465 0.935 ;
+        RECT 1.755 0.255 1.925 0.935 ;
     END
   END X
   PIN X_N
@@ -88,9 +90,7 @@ MACRO dapper_xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.375 0.255 0.545 1.105 ;
-        RECT 0.375 1.105 2.385 1.275 ;
-        RECT 2.215 0.255 2.385 1.105 ;
+        RECT 0.835 0.255 1.005 0.935 ;
     END
   END X_N
   OBS

@@ -51,10 +51,10 @@ library (dapper_ss_100C_1v60) {
   }
   cell (dapper_xor2_1) {
     area : 7.5072;
-    cell_leakage_power : 0.40389;
+    cell_leakage_power : 0.40285;
     leakage_power () {
       when : "!A&!B";
-      value : 0.40493;
+      value : 0.40285;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
@@ -69,7 +69,7 @@ library (dapper_ss_100C_1v60) {
     }
     leakage_power () {
       when : "A&B";
-      value : 0.40493;
+      value : 0.40285;
       related_pg_pin : "VPWR";
     }
     pg_pin (VPWR) {
@@ -92,25 +92,25 @@ library (dapper_ss_100C_1v60) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0064295;
+      capacitance : 0.0064178;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.0064307;
+      capacitance : 0.0058375;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin (B) {
       direction : input;
-      capacitance : 0.0019024;
+      capacitance : 0.0017786;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin (B_N) {
       direction : input;
-      capacitance : 0.0019522;
+      capacitance : 0.0019048;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -126,19 +126,19 @@ library (dapper_ss_100C_1v60) {
         related_pg_pin : "VPWR";
         rise_power (energy_table_1) {
           values ( \
-"0.0081141, 0.0083915, 0.008971, 0.0099651, 0.01199", \
-"0.0079056, 0.0081505, 0.0086841, 0.0096352, 0.011623", \
-"0.0077692, 0.0079664, 0.0084106, 0.0092453, 0.011091", \
-"0.0077771, 0.0079263, 0.0082595, 0.0089004, 0.010409", \
-"0.0080791, 0.0082198, 0.0084967, 0.0089683, 0.010071" );
+"0.0087559, 0.0090314, 0.0096091, 0.010602, 0.012626", \
+"0.0085396, 0.0087838, 0.0093173, 0.010268, 0.012257", \
+"0.0084003, 0.0085979, 0.0090416, 0.0098755, 0.011721", \
+"0.0084092, 0.0085598, 0.0088922, 0.0095313, 0.011038", \
+"0.008703, 0.0088487, 0.0091312, 0.009604, 0.010704" );
         }
         fall_power (energy_table_1) {
           values ( \
-"0.0091009, 0.0093783, 0.0099573, 0.010951, 0.012976", \
-"0.008862, 0.0091122, 0.0096532, 0.010609, 0.012601", \
-"0.0087013, 0.0089036, 0.0093564, 0.010201, 0.012056", \
-"0.0086936, 0.008847, 0.0091851, 0.0098321, 0.011352", \
-"0.0089752, 0.0091227, 0.009408, 0.0098864, 0.010995" );
+"0.0083395, 0.0086132, 0.0091893, 0.010181, 0.012205", \
+"0.0081256, 0.0083676, 0.0088995, 0.0098482, 0.011835", \
+"0.0079901, 0.0081844, 0.0086251, 0.0094572, 0.011301", \
+"0.0080017, 0.0081505, 0.0084792, 0.0091147, 0.010618", \
+"0.0082935, 0.0084389, 0.0087202, 0.0091912, 0.010288" );
         }
       }
       internal_power () {
@@ -147,19 +147,19 @@ library (dapper_ss_100C_1v60) {
         related_pg_pin : "VPWR";
         rise_power (energy_table_1) {
           values ( \
-"0.0081146, 0.0083921, 0.0089717, 0.009966, 0.011991", \
-"0.0079063, 0.0081509, 0.0086852, 0.0096372, 0.011626", \
-"0.0077698, 0.0079675, 0.0084117, 0.0092474, 0.011096", \
-"0.007778, 0.0079272, 0.0082601, 0.0089011, 0.01041", \
-"0.0080796, 0.0082207, 0.0084975, 0.0089692, 0.010071" );
+"0.0081104, 0.0083848, 0.0089621, 0.0099547, 0.011979", \
+"0.0078955, 0.0081384, 0.008671, 0.0096223, 0.011612", \
+"0.0077601, 0.0079557, 0.0083972, 0.0092306, 0.011078", \
+"0.0077716, 0.0079209, 0.0082508, 0.0088879, 0.010392", \
+"0.0080647, 0.0082102, 0.0084918, 0.0089637, 0.010061" );
         }
         fall_power (energy_table_1) {
           values ( \
-"0.0091008, 0.0093777, 0.009957, 0.010951, 0.012976", \
-"0.0088616, 0.0091118, 0.0096535, 0.01061, 0.012604", \
-"0.008701, 0.0089037, 0.0093566, 0.010202, 0.01206", \
-"0.0086932, 0.0088469, 0.0091849, 0.009832, 0.011352", \
-"0.0089749, 0.0091226, 0.0094078, 0.0098862, 0.010995" );
+"0.0089853, 0.0092598, 0.0098368, 0.010829, 0.012853", \
+"0.0087694, 0.0090129, 0.0095465, 0.010496, 0.012486", \
+"0.0086312, 0.0088276, 0.0092707, 0.010105, 0.011952", \
+"0.0086405, 0.0087901, 0.0091212, 0.0097585, 0.011264", \
+"0.0089325, 0.0090782, 0.0093599, 0.0098325, 0.010931" );
         }
       }
       internal_power () {
@@ -168,19 +168,19 @@ library (dapper_ss_100C_1v60) {
         related_pg_pin : "VPWR";
         rise_power (energy_table_1) {
           values ( \
-"0.0074141, 0.0077012, 0.0082908, 0.0092924, 0.011324", \
-"0.0074206, 0.0077007, 0.0082826, 0.0092821, 0.011315", \
-"0.007636, 0.0078782, 0.0084122, 0.0093647, 0.011361", \
-"0.0085301, 0.0087117, 0.0091203, 0.0099143, 0.011728", \
-"0.010497, 0.010825, 0.011322, 0.011967, 0.013376" );
+"0.0073586, 0.0076393, 0.008223, 0.0092205, 0.011249", \
+"0.0073838, 0.007654, 0.008225, 0.009217, 0.011244", \
+"0.0076294, 0.0078565, 0.0083735, 0.0093125, 0.011298", \
+"0.0085554, 0.0087274, 0.009116, 0.0098899, 0.011683", \
+"0.01049, 0.01083, 0.011339, 0.011978, 0.013364" );
         }
         fall_power (energy_table_1) {
           values ( \
-"0.0080972, 0.0083786, 0.0089626, 0.0099602, 0.011989", \
-"0.0081102, 0.0083837, 0.0089587, 0.0099507, 0.01198", \
-"0.0083386, 0.0085687, 0.0090924, 0.01004, 0.012026", \
-"0.0092645, 0.0094314, 0.0098188, 0.010597, 0.012398", \
-"0.011247, 0.011567, 0.012052, 0.012678, 0.014064" );
+"0.0071245, 0.0074046, 0.0079872, 0.008984, 0.011012", \
+"0.007152, 0.0074216, 0.0079929, 0.0089811, 0.011007", \
+"0.0073966, 0.0076227, 0.00814, 0.0090815, 0.011061", \
+"0.0083234, 0.008495, 0.0088821, 0.0096543, 0.011446", \
+"0.010256, 0.010595, 0.011105, 0.011744, 0.013128" );
         }
       }
       internal_power () {
@@ -189,19 +189,19 @@ library (dapper_ss_100C_1v60) {
         related_pg_pin : "VPWR";
         rise_power (energy_table_1) {
           values ( \
-"0.0069931, 0.007277, 0.0078626, 0.0088612, 0.01089", \
-"0.0070256, 0.007299, 0.0078709, 0.0088628, 0.010889", \
-"0.0072688, 0.0075028, 0.0080247, 0.0089645, 0.010948", \
-"0.0081825, 0.0083599, 0.00876, 0.0095423, 0.011338", \
-"0.010151, 0.01048, 0.010976, 0.011616, 0.013014" );
+"0.0070133, 0.0072943, 0.0078777, 0.0088752, 0.010903", \
+"0.0070384, 0.0073095, 0.0078799, 0.0088717, 0.010899", \
+"0.0072839, 0.0075116, 0.0080291, 0.0089678, 0.010953", \
+"0.0082099, 0.0083821, 0.0087708, 0.0095448, 0.011338", \
+"0.010145, 0.010485, 0.010994, 0.011633, 0.013019" );
         }
         fall_power (energy_table_1) {
           values ( \
-"0.0083174, 0.0085959, 0.0091773, 0.010173, 0.0122", \
-"0.0083605, 0.0086269, 0.0091935, 0.010178, 0.0122", \
-"0.0086172, 0.0088401, 0.009352, 0.010286, 0.012261", \
-"0.009562, 0.0097251, 0.010105, 0.010872, 0.012657", \
-"0.01155, 0.011869, 0.012352, 0.012974, 0.014349" );
+"0.0074693, 0.0077491, 0.0083317, 0.0093285, 0.011356", \
+"0.0074965, 0.0077663, 0.0083376, 0.0093256, 0.011352", \
+"0.0077413, 0.0079674, 0.0084848, 0.009426, 0.011406", \
+"0.0086689, 0.0088402, 0.0092267, 0.009999, 0.011791", \
+"0.010601, 0.01094, 0.011449, 0.012089, 0.013473" );
         }
       }
       timing () {
@@ -212,35 +212,35 @@ library (dapper_ss_100C_1v60) {
         timing_type : combinational;
         cell_rise (delay_table_1) {
           values ( \
-"0.10488, 0.13812, 0.2049, 0.31629, 0.53834", \
-"0.11524, 0.14723, 0.21243, 0.3226, 0.5437", \
-"0.14196, 0.17186, 0.23373, 0.34039, 0.55807", \
-"0.21582, 0.24407, 0.30096, 0.40026, 0.60806", \
-"0.35771, 0.39858, 0.46811, 0.56601, 0.75842" );
+"0.09762, 0.131, 0.19791, 0.30937, 0.53145", \
+"0.10772, 0.13986, 0.20525, 0.31553, 0.53672", \
+"0.13429, 0.16431, 0.22633, 0.33314, 0.55094", \
+"0.20727, 0.2363, 0.29339, 0.39279, 0.60071", \
+"0.34411, 0.38702, 0.45897, 0.55834, 0.75097" );
         }
         rise_transition (delay_table_1) {
           values ( \
-"0.16085, 0.2111, 0.31058, 0.47701, 0.81066", \
-"0.18682, 0.2357, 0.33294, 0.49757, 0.83022", \
-"0.24242, 0.28929, 0.38352, 0.54386, 0.87133", \
-"0.39171, 0.43592, 0.52469, 0.67783, 0.99393", \
-"0.7347, 0.78516, 0.87404, 1.0195, 1.3181" );
+"0.1524, 0.20287, 0.30254, 0.4691, 0.80285", \
+"0.17812, 0.22723, 0.32469, 0.48949, 0.82232", \
+"0.23338, 0.28043, 0.37489, 0.53546, 0.86322", \
+"0.38226, 0.42674, 0.51572, 0.66896, 0.98535", \
+"0.72208, 0.77447, 0.86442, 1.0103, 1.3092" );
         }
         cell_fall (delay_table_1) {
           values ( \
-"0.044676, 0.059743, 0.089718, 0.13954, 0.23906", \
-"0.058436, 0.073177, 0.1027, 0.15205, 0.25118", \
-"0.089063, 0.10321, 0.13176, 0.17989, 0.27755", \
-"0.16014, 0.17942, 0.21004, 0.25615, 0.35053", \
-"0.28952, 0.32122, 0.37159, 0.43587, 0.53293" );
+"0.044118, 0.059142, 0.08907, 0.13886, 0.23836", \
+"0.057984, 0.072676, 0.1021, 0.15141, 0.25048", \
+"0.088719, 0.10281, 0.1313, 0.17935, 0.2769", \
+"0.15968, 0.17901, 0.20967, 0.25572, 0.35001", \
+"0.28883, 0.3206, 0.37106, 0.43542, 0.53252" );
         }
         fall_transition (delay_table_1) {
           values ( \
-"0.052212, 0.072613, 0.11336, 0.18108, 0.31598", \
-"0.04935, 0.069451, 0.10982, 0.17721, 0.31187", \
-"0.051221, 0.06823, 0.10608, 0.17229, 0.30563", \
-"0.080524, 0.089718, 0.11642, 0.17105, 0.29674", \
-"0.16025, 0.16872, 0.18823, 0.22057, 0.31387" );
+"0.051342, 0.071711, 0.11241, 0.18011, 0.31501", \
+"0.048806, 0.068793, 0.10904, 0.17633, 0.31094", \
+"0.051024, 0.067922, 0.10556, 0.17161, 0.30481", \
+"0.080642, 0.089726, 0.11617, 0.17071, 0.29615", \
+"0.16014, 0.16859, 0.1882, 0.22051, 0.31362" );
         }
       }
       timing () {
@@ -251,35 +251,35 @@ library (dapper_ss_100C_1v60) {
         timing_type : combinational;
         cell_rise (delay_table_1) {
           values ( \
-"0.10486, 0.13809, 0.20487, 0.31626, 0.53831", \
-"0.11525, 0.14722, 0.21243, 0.32255, 0.54361", \
-"0.14196, 0.17188, 0.23373, 0.34038, 0.55796", \
-"0.21582, 0.24408, 0.30095, 0.40026, 0.60806", \
-"0.35769, 0.39856, 0.46818, 0.56602, 0.75842" );
+"0.097472, 0.13086, 0.19778, 0.30924, 0.53133", \
+"0.1076, 0.13975, 0.20513, 0.31537, 0.53652", \
+"0.13426, 0.16428, 0.22627, 0.33304, 0.55074", \
+"0.2075, 0.23646, 0.2935, 0.39282, 0.60068", \
+"0.34446, 0.38738, 0.4593, 0.5586, 0.75106" );
         }
         rise_transition (delay_table_1) {
           values ( \
-"0.16081, 0.21107, 0.31055, 0.47698, 0.81063", \
-"0.18679, 0.23567, 0.33292, 0.49752, 0.83014", \
-"0.24245, 0.28934, 0.38344, 0.54385, 0.87115", \
-"0.39173, 0.43596, 0.52469, 0.67779, 0.99397", \
-"0.73469, 0.78516, 0.87404, 1.0195, 1.3181" );
+"0.15152, 0.20211, 0.30184, 0.46844, 0.80221", \
+"0.17757, 0.22661, 0.32388, 0.48866, 0.8215", \
+"0.23313, 0.28017, 0.37437, 0.53483, 0.86227", \
+"0.38222, 0.42667, 0.5155, 0.66871, 0.98497", \
+"0.72224, 0.77459, 0.86442, 1.0102, 1.309" );
         }
         cell_fall (delay_table_1) {
           values ( \
-"0.044652, 0.059717, 0.089683, 0.1395, 0.23904", \
-"0.058439, 0.073179, 0.10268, 0.15201, 0.25105", \
-"0.089057, 0.1032, 0.13175, 0.17987, 0.27741", \
-"0.16014, 0.17943, 0.21005, 0.25615, 0.35053", \
-"0.28952, 0.32123, 0.37159, 0.43587, 0.53293" );
+"0.044412, 0.059431, 0.089357, 0.13915, 0.23866", \
+"0.058256, 0.072956, 0.10241, 0.15168, 0.25069", \
+"0.088933, 0.10306, 0.13156, 0.1796, 0.27708", \
+"0.15991, 0.17923, 0.2099, 0.25598, 0.3503", \
+"0.28899, 0.32079, 0.37127, 0.43565, 0.53276" );
         }
         fall_transition (delay_table_1) {
           values ( \
-"0.052218, 0.07262, 0.11336, 0.18108, 0.31599", \
-"0.049335, 0.069435, 0.10982, 0.17721, 0.31188", \
-"0.05122, 0.068246, 0.10611, 0.17231, 0.30562", \
-"0.080571, 0.089717, 0.11643, 0.17114, 0.29674", \
-"0.16032, 0.16869, 0.18825, 0.22056, 0.31382" );
+"0.051205, 0.07157, 0.11228, 0.17998, 0.31487", \
+"0.048717, 0.068673, 0.10894, 0.17623, 0.31084", \
+"0.050912, 0.067789, 0.10548, 0.17153, 0.30473", \
+"0.080368, 0.089542, 0.11606, 0.17064, 0.29607", \
+"0.15994, 0.16841, 0.188, 0.22027, 0.31346" );
         }
       }
       timing () {
@@ -290,35 +290,35 @@ library (dapper_ss_100C_1v60) {
         timing_type : combinational;
         cell_rise (delay_table_1) {
           values ( \
-"0.10766, 0.14118, 0.20826, 0.31985, 0.54204", \
-"0.12135, 0.1547, 0.22158, 0.33308, 0.55523", \
-"0.15155, 0.18424, 0.2503, 0.36097, 0.58249", \
-"0.23352, 0.26505, 0.32854, 0.43623, 0.65455", \
-"0.40155, 0.44758, 0.52227, 0.62724, 0.83668" );
+"0.09963, 0.13326, 0.20044, 0.31206, 0.53427", \
+"0.11355, 0.14695, 0.21387, 0.32536, 0.5475", \
+"0.14415, 0.1768, 0.2428, 0.35339, 0.57483", \
+"0.22645, 0.25819, 0.32151, 0.42899, 0.64708", \
+"0.38987, 0.43776, 0.51485, 0.62051, 0.82965" );
         }
         rise_transition (delay_table_1) {
           values ( \
-"0.15437, 0.20502, 0.30481, 0.47142, 0.80521", \
-"0.15404, 0.20475, 0.30466, 0.47136, 0.80518", \
-"0.15266, 0.2029, 0.30346, 0.47053, 0.80476", \
-"0.16676, 0.21214, 0.30473, 0.46667, 0.80185", \
-"0.20331, 0.25547, 0.34776, 0.49353, 0.80251" );
+"0.14486, 0.19573, 0.29566, 0.46238, 0.79624", \
+"0.14478, 0.19568, 0.29563, 0.46242, 0.79628", \
+"0.14385, 0.19416, 0.29461, 0.46177, 0.79592", \
+"0.15839, 0.20405, 0.29646, 0.45826, 0.79322", \
+"0.19101, 0.24492, 0.33946, 0.48578, 0.79439" );
         }
         cell_fall (delay_table_1) {
           values ( \
-"0.045257, 0.060339, 0.090344, 0.14019, 0.23975", \
-"0.059189, 0.074084, 0.10387, 0.15356, 0.25303", \
-"0.089164, 0.10341, 0.13242, 0.18143, 0.28027", \
-"0.15894, 0.17746, 0.20825, 0.25509, 0.35144", \
-"0.29163, 0.31927, 0.36574, 0.42846, 0.52735" );
+"0.044647, 0.059689, 0.089654, 0.13948, 0.23901", \
+"0.058614, 0.073463, 0.1032, 0.15286, 0.2523", \
+"0.08859, 0.10281, 0.13179, 0.18075, 0.27956", \
+"0.15792, 0.17662, 0.2076, 0.25444, 0.35077", \
+"0.28962, 0.31765, 0.36455, 0.42758, 0.52669" );
         }
         fall_transition (delay_table_1) {
           values ( \
-"0.054287, 0.074623, 0.11528, 0.18294, 0.31778", \
-"0.054195, 0.074565, 0.11528, 0.18292, 0.31777", \
-"0.060475, 0.077733, 0.11577, 0.18304, 0.31781", \
-"0.095598, 0.10794, 0.13624, 0.19197, 0.31865", \
-"0.17221, 0.19046, 0.22051, 0.26212, 0.35937" );
+"0.052921, 0.073276, 0.11396, 0.18162, 0.31648", \
+"0.052936, 0.073271, 0.11395, 0.18162, 0.31649", \
+"0.059409, 0.076626, 0.11456, 0.1818, 0.31654", \
+"0.094609, 0.10695, 0.13522, 0.19087, 0.31748", \
+"0.17037, 0.18899, 0.21941, 0.2612, 0.35836" );
         }
       }
       timing () {
@@ -329,35 +329,35 @@ library (dapper_ss_100C_1v60) {
         timing_type : combinational;
         cell_rise (delay_table_1) {
           values ( \
-"0.1059, 0.13943, 0.20652, 0.31811, 0.5403", \
-"0.11988, 0.15319, 0.22001, 0.33146, 0.55357", \
-"0.1504, 0.18303, 0.24898, 0.35955, 0.58095", \
-"0.2326, 0.2641, 0.32751, 0.43509, 0.65324", \
-"0.4005, 0.44658, 0.52136, 0.62632, 0.83566" );
+"0.099621, 0.13325, 0.20043, 0.31206, 0.53426", \
+"0.11353, 0.14695, 0.21386, 0.32536, 0.54749", \
+"0.14415, 0.17681, 0.24281, 0.3534, 0.57483", \
+"0.22644, 0.25818, 0.32151, 0.42898, 0.64709", \
+"0.38986, 0.43775, 0.51484, 0.6205, 0.82964" );
         }
         rise_transition (delay_table_1) {
           values ( \
-"0.15257, 0.20321, 0.303, 0.46961, 0.8034", \
-"0.15253, 0.20324, 0.30303, 0.46969, 0.80346", \
-"0.15151, 0.20167, 0.30211, 0.46911, 0.80323", \
-"0.16582, 0.21117, 0.30368, 0.46549, 0.80049", \
-"0.20221, 0.25438, 0.34682, 0.49256, 0.80146" );
+"0.14487, 0.19574, 0.29567, 0.46239, 0.79625", \
+"0.14476, 0.19569, 0.2957, 0.46244, 0.79627", \
+"0.14386, 0.19416, 0.29467, 0.46166, 0.79598", \
+"0.15839, 0.20404, 0.29649, 0.45827, 0.79324", \
+"0.19099, 0.24489, 0.33946, 0.48579, 0.79439" );
         }
         cell_fall (delay_table_1) {
           values ( \
-"0.044875, 0.059953, 0.089958, 0.13981, 0.23936", \
-"0.058856, 0.07374, 0.10352, 0.1532, 0.25266", \
-"0.088869, 0.1031, 0.13211, 0.1811, 0.27993", \
-"0.15857, 0.17712, 0.20798, 0.2548, 0.35114", \
-"0.29103, 0.31876, 0.36534, 0.42814, 0.52708" );
+"0.044641, 0.059682, 0.089646, 0.13947, 0.239", \
+"0.058612, 0.073454, 0.1032, 0.15285, 0.25229", \
+"0.088589, 0.1028, 0.13178, 0.18075, 0.27955", \
+"0.15791, 0.17661, 0.2076, 0.25443, 0.35076", \
+"0.2896, 0.31764, 0.36454, 0.42758, 0.52669" );
         }
         fall_transition (delay_table_1) {
           values ( \
-"0.053705, 0.074085, 0.11478, 0.18246, 0.31732", \
-"0.053735, 0.074132, 0.11481, 0.18248, 0.31734", \
-"0.060159, 0.077397, 0.1154, 0.18265, 0.31739", \
-"0.095452, 0.10765, 0.13598, 0.19163, 0.31832", \
-"0.17188, 0.19018, 0.22027, 0.2619, 0.35914" );
+"0.052932, 0.073282, 0.11396, 0.18163, 0.31648", \
+"0.052928, 0.07326, 0.11399, 0.18163, 0.31649", \
+"0.059435, 0.076623, 0.11456, 0.1818, 0.31654", \
+"0.09464, 0.10701, 0.13518, 0.19087, 0.31742", \
+"0.17041, 0.18897, 0.21938, 0.26121, 0.35836" );
         }
       }
     }
@@ -373,19 +373,19 @@ library (dapper_ss_100C_1v60) {
         related_pg_pin : "VPWR";
         rise_power (energy_table_1) {
           values ( \
-"0.0091009, 0.0093783, 0.0099573, 0.010951, 0.012976", \
-"0.008862, 0.0091122, 0.0096532, 0.010609, 0.012601", \
-"0.0087013, 0.0089036, 0.0093564, 0.010201, 0.012056", \
-"0.0086936, 0.008847, 0.0091851, 0.0098321, 0.011352", \
-"0.0089752, 0.0091227, 0.009408, 0.0098864, 0.010995" );
+"0.0083395, 0.0086132, 0.0091893, 0.010181, 0.012205", \
+"0.0081256, 0.0083676, 0.0088995, 0.0098482, 0.011835", \
+"0.0079901, 0.0081844, 0.0086251, 0.0094572, 0.011301", \
+"0.0080017, 0.0081505, 0.0084792, 0.0091147, 0.010618", \
+"0.0082935, 0.0084389, 0.0087202, 0.0091912, 0.010288" );
         }
         fall_power (energy_table_1) {
           values ( \
-"0.0081141, 0.0083915, 0.008971, 0.0099651, 0.01199", \
-"0.0079056, 0.0081505, 0.0086841, 0.0096352, 0.011623", \
-"0.0077692, 0.0079664, 0.0084106, 0.0092453, 0.011091", \
-"0.0077771, 0.0079263, 0.0082595, 0.0089004, 0.010409", \
-"0.0080791, 0.0082198, 0.0084967, 0.0089683, 0.010071" );
+"0.0087559, 0.0090314, 0.0096091, 0.010602, 0.012626", \
+"0.0085396, 0.0087838, 0.0093173, 0.010268, 0.012257", \
+"0.0084003, 0.0085979, 0.0090416, 0.0098755, 0.011721", \
+"0.0084092, 0.0085598, 0.0088922, 0.0095313, 0.011038", \
+"0.008703, 0.0088487, 0.0091312, 0.009604, 0.010704" );
         }
       }
       internal_power () {
@@ -394,19 +394,19 @@ library (dapper_ss_100C_1v60) {
         related_pg_pin : "VPWR";
         rise_power (energy_table_1) {
           values ( \
-"0.0091008, 0.0093777, 0.009957, 0.010951, 0.012976", \
-"0.0088616, 0.0091118, 0.0096535, 0.01061, 0.012604", \
-"0.008701, 0.0089037, 0.0093566, 0.010202, 0.01206", \
-"0.0086932, 0.0088469, 0.0091849, 0.009832, 0.011352", \
-"0.0089749, 0.0091226, 0.0094078, 0.0098862, 0.010995" );
+"0.0089853, 0.0092598, 0.0098368, 0.010829, 0.012853", \
+"0.0087694, 0.0090129, 0.0095465, 0.010496, 0.012486", \
+"0.0086312, 0.0088276, 0.0092707, 0.010105, 0.011952", \
+"0.0086405, 0.0087901, 0.0091212, 0.0097585, 0.011264", \
+"0.0089325, 0.0090782, 0.0093599, 0.0098325, 0.010931" );
         }
         fall_power (energy_table_1) {
           values ( \
-"0.0081146, 0.0083921, 0.0089717, 0.009966, 0.011991", \
-"0.0079063, 0.0081509, 0.0086852, 0.0096372, 0.011626", \
-"0.0077698, 0.0079675, 0.0084117, 0.0092474, 0.011096", \
-"0.007778, 0.0079272, 0.0082601, 0.0089011, 0.01041", \
-"0.0080796, 0.0082207, 0.0084975, 0.0089692, 0.010071" );
+"0.0081104, 0.0083848, 0.0089621, 0.0099547, 0.011979", \
+"0.0078955, 0.0081384, 0.008671, 0.0096223, 0.011612", \
+"0.0077601, 0.0079557, 0.0083972, 0.0092306, 0.011078", \
+"0.0077716, 0.0079209, 0.0082508, 0.0088879, 0.010392", \
+"0.0080647, 0.0082102, 0.0084918, 0.0089637, 0.010061" );
         }
       }
       internal_power () {
@@ -415,19 +415,19 @@ library (dapper_ss_100C_1v60) {
         related_pg_pin : "VPWR";
         rise_power (energy_table_1) {
           values ( \
-"0.0080972, 0.0083786, 0.0089626, 0.0099602, 0.011989", \
-"0.0081102, 0.0083837, 0.0089587, 0.0099507, 0.01198", \
-"0.0083386, 0.0085687, 0.0090924, 0.01004, 0.012026", \
-"0.0092645, 0.0094314, 0.0098188, 0.010597, 0.012398", \
-"0.011247, 0.011567, 0.012052, 0.012678, 0.014064" );
+"0.0071245, 0.0074046, 0.0079872, 0.008984, 0.011012", \
+"0.007152, 0.0074216, 0.0079929, 0.0089811, 0.011007", \
+"0.0073966, 0.0076227, 0.00814, 0.0090815, 0.011061", \
+"0.0083234, 0.008495, 0.0088821, 0.0096543, 0.011446", \
+"0.010256, 0.010595, 0.011105, 0.011744, 0.013128" );
         }
         fall_power (energy_table_1) {
           values ( \
-"0.0074141, 0.0077012, 0.0082908, 0.0092924, 0.011324", \
-"0.0074206, 0.0077007, 0.0082826, 0.0092821, 0.011315", \
-"0.007636, 0.0078782, 0.0084122, 0.0093647, 0.011361", \
-"0.0085301, 0.0087117, 0.0091203, 0.0099143, 0.011728", \
-"0.010497, 0.010825, 0.011322, 0.011967, 0.013376" );
+"0.0073586, 0.0076393, 0.008223, 0.0092205, 0.011249", \
+"0.0073838, 0.007654, 0.008225, 0.009217, 0.011244", \
+"0.0076294, 0.0078565, 0.0083735, 0.0093125, 0.011298", \
+"0.0085554, 0.0087274, 0.009116, 0.0098899, 0.011683", \
+"0.01049, 0.01083, 0.011339, 0.011978, 0.013364" );
         }
       }
       internal_power () {
@@ -436,19 +436,19 @@ library (dapper_ss_100C_1v60) {
         related_pg_pin : "VPWR";
         rise_power (energy_table_1) {
           values ( \
-"0.0083174, 0.0085959, 0.0091773, 0.010173, 0.0122", \
-"0.0083605, 0.0086269, 0.0091935, 0.010178, 0.0122", \
-"0.0086172, 0.0088401, 0.009352, 0.010286, 0.012261", \
-"0.009562, 0.0097251, 0.010105, 0.010872, 0.012657", \
-"0.01155, 0.011869, 0.012352, 0.012974, 0.014349" );
+"0.0074693, 0.0077491, 0.0083317, 0.0093285, 0.011356", \
+"0.0074965, 0.0077663, 0.0083376, 0.0093256, 0.011352", \
+"0.0077413, 0.0079674, 0.0084848, 0.009426, 0.011406", \
+"0.0086689, 0.0088402, 0.0092267, 0.009999, 0.011791", \
+"0.010601, 0.01094, 0.011449, 0.012089, 0.013473" );
         }
         fall_power (energy_table_1) {
           values ( \
-"0.0069931, 0.007277, 0.0078626, 0.0088612, 0.01089", \
-"0.0070256, 0.007299, 0.0078709, 0.0088628, 0.010889", \
-"0.0072688, 0.0075028, 0.0080247, 0.0089645, 0.010948", \
-"0.0081825, 0.0083599, 0.00876, 0.0095423, 0.011338", \
-"0.010151, 0.01048, 0.010976, 0.011616, 0.013014" );
+"0.0070133, 0.0072943, 0.0078777, 0.0088752, 0.010903", \
+"0.0070384, 0.0073095, 0.0078799, 0.0088717, 0.010899", \
+"0.0072839, 0.0075116, 0.0080291, 0.0089678, 0.010953", \
+"0.0082099, 0.0083821, 0.0087708, 0.0095448, 0.011338", \
+"0.010145, 0.010485, 0.010994, 0.011633, 0.013019" );
         }
       }
       timing () {
@@ -459,35 +459,35 @@ library (dapper_ss_100C_1v60) {
         timing_type : combinational;
         cell_rise (delay_table_1) {
           values ( \
-"0.10391, 0.13745, 0.20453, 0.31603, 0.53816", \
-"0.11318, 0.14567, 0.21146, 0.32196, 0.5433", \
-"0.13878, 0.16922, 0.23183, 0.3391, 0.55723", \
-"0.21134, 0.24037, 0.29792, 0.39789, 0.60638", \
-"0.34952, 0.39209, 0.46356, 0.56268, 0.75577" );
+"0.097169, 0.1305, 0.19738, 0.30884, 0.53097", \
+"0.10727, 0.13937, 0.2047, 0.31499, 0.5362", \
+"0.13391, 0.16386, 0.22581, 0.33258, 0.5504", \
+"0.20703, 0.23604, 0.29295, 0.39223, 0.60016", \
+"0.34375, 0.38671, 0.45864, 0.55794, 0.75044" );
         }
         rise_transition (delay_table_1) {
           values ( \
-"0.16414, 0.21448, 0.31441, 0.48119, 0.81509", \
-"0.18951, 0.23834, 0.33607, 0.50122, 0.8344", \
-"0.2437, 0.29071, 0.38561, 0.54674, 0.87491", \
-"0.39134, 0.43575, 0.52536, 0.67928, 0.9963", \
-"0.7327, 0.78336, 0.87303, 1.0194, 1.3191" );
+"0.15175, 0.20232, 0.30207, 0.46868, 0.80248", \
+"0.17777, 0.22677, 0.32406, 0.48896, 0.82183", \
+"0.2332, 0.28018, 0.3746, 0.53507, 0.8626", \
+"0.38217, 0.42663, 0.51557, 0.66875, 0.98502", \
+"0.72205, 0.77444, 0.86433, 1.0102, 1.309" );
         }
         cell_fall (delay_table_1) {
           values ( \
-"0.050094, 0.065074, 0.09497, 0.14474, 0.24423", \
-"0.063866, 0.078536, 0.10796, 0.15726, 0.25635", \
-"0.094367, 0.1085, 0.13702, 0.1851, 0.28273", \
-"0.16787, 0.18582, 0.21516, 0.26134, 0.35574", \
-"0.3022, 0.33174, 0.37977, 0.44214, 0.53804" );
+"0.044676, 0.059707, 0.089642, 0.13943, 0.23894", \
+"0.058501, 0.073201, 0.10265, 0.15196, 0.25106", \
+"0.089175, 0.1033, 0.1318, 0.17987, 0.27747", \
+"0.16025, 0.17951, 0.21013, 0.25622, 0.35055", \
+"0.28961, 0.32129, 0.37166, 0.43594, 0.533" );
         }
         fall_transition (delay_table_1) {
           values ( \
-"0.058977, 0.079327, 0.12003, 0.18775, 0.32262", \
-"0.056589, 0.076499, 0.11672, 0.18403, 0.3186", \
-"0.057662, 0.07513, 0.11334, 0.17936, 0.31254", \
-"0.084356, 0.094507, 0.12233, 0.17778, 0.30391", \
-"0.16371, 0.17293, 0.19223, 0.22529, 0.31996" );
+"0.051543, 0.071914, 0.11265, 0.18039, 0.31534", \
+"0.049058, 0.069016, 0.10929, 0.17664, 0.3113", \
+"0.051225, 0.068143, 0.10584, 0.17196, 0.30519", \
+"0.08063, 0.089909, 0.11644, 0.17107, 0.29655", \
+"0.16019, 0.16866, 0.1883, 0.22062, 0.31388" );
         }
       }
       timing () {
@@ -498,35 +498,35 @@ library (dapper_ss_100C_1v60) {
         timing_type : combinational;
         cell_rise (delay_table_1) {
           values ( \
-"0.1039, 0.13744, 0.2045, 0.31601, 0.53814", \
-"0.11318, 0.14567, 0.21146, 0.32193, 0.54321", \
-"0.13879, 0.16922, 0.23183, 0.33908, 0.55713", \
-"0.21133, 0.24038, 0.29793, 0.39789, 0.60639", \
-"0.34953, 0.39209, 0.46355, 0.56269, 0.75578" );
+"0.0973, 0.13061, 0.19747, 0.30893, 0.53105", \
+"0.10738, 0.13947, 0.20479, 0.31505, 0.53623", \
+"0.13391, 0.1639, 0.22585, 0.33262, 0.55038", \
+"0.20682, 0.23588, 0.29287, 0.39221, 0.60018", \
+"0.34341, 0.38643, 0.45831, 0.55769, 0.75033" );
         }
         rise_transition (delay_table_1) {
           values ( \
-"0.16411, 0.21445, 0.31438, 0.48116, 0.81507", \
-"0.18951, 0.23832, 0.336, 0.50119, 0.83426", \
-"0.24372, 0.29074, 0.38553, 0.54667, 0.87478", \
-"0.39134, 0.43579, 0.52531, 0.67927, 0.99631", \
-"0.7327, 0.78336, 0.87304, 1.0194, 1.3191" );
+"0.15257, 0.20304, 0.30271, 0.46928, 0.80306", \
+"0.17825, 0.22737, 0.32487, 0.48962, 0.82244", \
+"0.23348, 0.28052, 0.37496, 0.53552, 0.86326", \
+"0.38227, 0.42676, 0.51574, 0.66901, 0.98546", \
+"0.7219, 0.7743, 0.86434, 1.0102, 1.3092" );
         }
         cell_fall (delay_table_1) {
           values ( \
-"0.050072, 0.065043, 0.094933, 0.1447, 0.24419", \
-"0.063866, 0.078525, 0.10794, 0.15719, 0.25622", \
-"0.094373, 0.10851, 0.137, 0.18508, 0.28258", \
-"0.16787, 0.18583, 0.21516, 0.26135, 0.35574", \
-"0.3022, 0.33175, 0.37976, 0.44213, 0.53803" );
+"0.044357, 0.05937, 0.089285, 0.13908, 0.23858", \
+"0.058229, 0.07291, 0.10233, 0.15158, 0.2506", \
+"0.088939, 0.10304, 0.1315, 0.17954, 0.27702", \
+"0.16004, 0.17929, 0.2099, 0.25596, 0.35027", \
+"0.28944, 0.32111, 0.37145, 0.43572, 0.53276" );
         }
         fall_transition (delay_table_1) {
           values ( \
-"0.058981, 0.079333, 0.12004, 0.18775, 0.32262", \
-"0.056581, 0.076516, 0.11673, 0.18404, 0.31863", \
-"0.057628, 0.075127, 0.11331, 0.17935, 0.31255", \
-"0.084275, 0.094618, 0.12241, 0.17784, 0.30391", \
-"0.16377, 0.17292, 0.19229, 0.22532, 0.31999" );
+"0.051689, 0.072062, 0.1128, 0.18055, 0.31549", \
+"0.049126, 0.069099, 0.10937, 0.17678, 0.31143", \
+"0.05138, 0.068274, 0.10597, 0.17202, 0.30531", \
+"0.080853, 0.09005, 0.11664, 0.17114, 0.29664", \
+"0.16045, 0.16898, 0.18849, 0.2208, 0.31402" );
         }
       }
       timing () {
@@ -537,35 +537,35 @@ library (dapper_ss_100C_1v60) {
         timing_type : combinational;
         cell_rise (delay_table_1) {
           values ( \
-"0.10677, 0.14049, 0.20776, 0.31939, 0.54162", \
-"0.12059, 0.15412, 0.22117, 0.33265, 0.55482", \
-"0.15105, 0.18382, 0.24998, 0.36066, 0.5821", \
-"0.23351, 0.26511, 0.32848, 0.43601, 0.65423", \
-"0.40014, 0.44682, 0.52225, 0.62735, 0.83659" );
+"0.09933, 0.1329, 0.20003, 0.31165, 0.53389", \
+"0.11328, 0.14662, 0.21351, 0.32497, 0.54712", \
+"0.14388, 0.17647, 0.24244, 0.35307, 0.57446", \
+"0.22616, 0.25787, 0.32114, 0.4286, 0.64671", \
+"0.3893, 0.43724, 0.51446, 0.62014, 0.82929" );
         }
         rise_transition (delay_table_1) {
           values ( \
-"0.1567, 0.20715, 0.30718, 0.47402, 0.80796", \
-"0.15693, 0.20736, 0.30739, 0.47415, 0.80804", \
-"0.15596, 0.20625, 0.30671, 0.47377, 0.80781", \
-"0.16867, 0.21435, 0.30764, 0.47029, 0.80541", \
-"0.20141, 0.25456, 0.34887, 0.49598, 0.80585" );
+"0.14511, 0.19594, 0.29589, 0.46262, 0.79649", \
+"0.14508, 0.19596, 0.29596, 0.46266, 0.79651", \
+"0.14415, 0.19443, 0.29496, 0.4621, 0.79618", \
+"0.1586, 0.20428, 0.29674, 0.4585, 0.79348", \
+"0.19091, 0.24488, 0.33961, 0.48602, 0.79465" );
         }
         cell_fall (delay_table_1) {
           values ( \
-"0.05156, 0.066597, 0.096563, 0.14639, 0.24593", \
-"0.065236, 0.080141, 0.10994, 0.15967, 0.25916", \
-"0.094753, 0.10913, 0.13827, 0.18736, 0.28631", \
-"0.1659, 0.18368, 0.21362, 0.2607, 0.35727", \
-"0.30086, 0.32763, 0.373, 0.43464, 0.53276" );
+"0.0449, 0.059937, 0.089902, 0.13972, 0.23926", \
+"0.058853, 0.073694, 0.10342, 0.1531, 0.25254", \
+"0.0888, 0.10303, 0.132, 0.18096, 0.2798", \
+"0.15819, 0.17685, 0.20781, 0.25467, 0.35101", \
+"0.29005, 0.31803, 0.36487, 0.42784, 0.52692" );
         }
         fall_transition (delay_table_1) {
           values ( \
-"0.06027, 0.08065, 0.12136, 0.18907, 0.32392", \
-"0.060342, 0.080674, 0.12141, 0.18908, 0.32394", \
-"0.065387, 0.083216, 0.12183, 0.18924, 0.32402", \
-"0.099187, 0.11161, 0.14069, 0.19739, 0.32484", \
-"0.17733, 0.19485, 0.22421, 0.26585, 0.36419" );
+"0.053245, 0.073617, 0.11433, 0.18205, 0.31696", \
+"0.053239, 0.073605, 0.11434, 0.18204, 0.31697", \
+"0.059664, 0.076907, 0.11492, 0.18217, 0.31701", \
+"0.094861, 0.1072, 0.13557, 0.19127, 0.31792", \
+"0.17077, 0.18936, 0.2197, 0.2615, 0.35874" );
         }
       }
       timing () {
@@ -576,35 +576,35 @@ library (dapper_ss_100C_1v60) {
         timing_type : combinational;
         cell_rise (delay_table_1) {
           values ( \
-"0.10582, 0.1395, 0.20672, 0.31833, 0.54053", \
-"0.11979, 0.15327, 0.22026, 0.33168, 0.55379", \
-"0.15033, 0.18308, 0.24919, 0.35979, 0.58117", \
-"0.23253, 0.26429, 0.32773, 0.43527, 0.65343", \
-"0.39868, 0.44539, 0.52105, 0.62651, 0.83585" );
+"0.099328, 0.1329, 0.20002, 0.31165, 0.53389", \
+"0.11327, 0.14662, 0.21351, 0.32496, 0.54711", \
+"0.14388, 0.17646, 0.24243, 0.35306, 0.57445", \
+"0.22616, 0.25787, 0.32114, 0.42859, 0.64671", \
+"0.3893, 0.43723, 0.51444, 0.62014, 0.82929" );
         }
         rise_transition (delay_table_1) {
           values ( \
-"0.15832, 0.20882, 0.30889, 0.47576, 0.80973", \
-"0.15824, 0.20877, 0.30887, 0.47573, 0.80971", \
-"0.15707, 0.20735, 0.3079, 0.47513, 0.80928", \
-"0.16977, 0.21551, 0.3088, 0.47143, 0.80665", \
-"0.20178, 0.25526, 0.34994, 0.49718, 0.80703" );
+"0.1451, 0.19594, 0.29588, 0.46261, 0.79648", \
+"0.14506, 0.19596, 0.29595, 0.46263, 0.7965", \
+"0.14414, 0.19443, 0.29495, 0.4621, 0.79616", \
+"0.1586, 0.20427, 0.29674, 0.45849, 0.79351", \
+"0.19089, 0.24485, 0.33959, 0.486, 0.79466" );
         }
         cell_fall (delay_table_1) {
           values ( \
-"0.049354, 0.06433, 0.09423, 0.14401, 0.24351", \
-"0.063405, 0.078197, 0.10785, 0.15746, 0.25685", \
-"0.093265, 0.10754, 0.1365, 0.1854, 0.28418", \
-"0.16458, 0.1823, 0.21217, 0.25911, 0.35546", \
-"0.2996, 0.32636, 0.37168, 0.43326, 0.53128" );
+"0.044894, 0.059937, 0.0899, 0.13972, 0.23926", \
+"0.058838, 0.073696, 0.10342, 0.1531, 0.25254", \
+"0.088799, 0.10303, 0.13201, 0.18096, 0.2798", \
+"0.15819, 0.17685, 0.20781, 0.25466, 0.351", \
+"0.29004, 0.31803, 0.36488, 0.42784, 0.52692" );
         }
         fall_transition (delay_table_1) {
           values ( \
-"0.060768, 0.081142, 0.12184, 0.18954, 0.32438", \
-"0.060744, 0.081093, 0.12181, 0.18951, 0.32437", \
-"0.066026, 0.083738, 0.12231, 0.18962, 0.32442", \
-"0.099682, 0.11216, 0.14139, 0.19797, 0.32525", \
-"0.17768, 0.19525, 0.22462, 0.26642, 0.36479" );
+"0.05325, 0.073614, 0.11432, 0.18205, 0.31695", \
+"0.05325, 0.073614, 0.11431, 0.18205, 0.31697", \
+"0.059718, 0.07696, 0.11499, 0.18217, 0.31702", \
+"0.094889, 0.10726, 0.13556, 0.19127, 0.31791", \
+"0.17076, 0.18934, 0.21971, 0.26151, 0.35874" );
         }
       }
     }

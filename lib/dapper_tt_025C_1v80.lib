@@ -54,7 +54,7 @@ library (dapper_tt_025C_1v80) {
     cell_leakage_power : 0.061754;
     leakage_power () {
       when : "!A&!B";
-      value : 0.061755;
+      value : 0.061754;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
@@ -69,7 +69,7 @@ library (dapper_tt_025C_1v80) {
     }
     leakage_power () {
       when : "A&B";
-      value : 0.061755;
+      value : 0.061754;
       related_pg_pin : "VPWR";
     }
     pg_pin (VPWR) {
@@ -92,25 +92,25 @@ library (dapper_tt_025C_1v80) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0061393;
+      capacitance : 0.0061374;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.0061405;
+      capacitance : 0.005592;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin (B) {
       direction : input;
-      capacitance : 0.0019278;
+      capacitance : 0.0018045;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin (B_N) {
       direction : input;
-      capacitance : 0.0019782;
+      capacitance : 0.0019311;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -126,19 +126,19 @@ library (dapper_tt_025C_1v80) {
         related_pg_pin : "VPWR";
         rise_power (energy_table_1) {
           values ( \
-"0.0097599, 0.01003, 0.010607, 0.011613, 0.013684", \
-"0.0095207, 0.0097336, 0.010219, 0.011125, 0.013096", \
-"0.0095323, 0.0096903, 0.010047, 0.010753, 0.012432", \
-"0.0099047, 0.010076, 0.010383, 0.010883, 0.01207", \
-"0.010759, 0.010994, 0.011412, 0.012004, 0.013009" );
+"0.010533, 0.010799, 0.011374, 0.012379, 0.014449", \
+"0.010279, 0.010493, 0.010978, 0.011884, 0.013856", \
+"0.010279, 0.010442, 0.010801, 0.011508, 0.013188", \
+"0.010639, 0.010817, 0.011133, 0.011637, 0.012823", \
+"0.011476, 0.011719, 0.012147, 0.012748, 0.013761" );
         }
         fall_power (energy_table_1) {
           values ( \
-"0.010943, 0.011212, 0.011789, 0.012795, 0.014866", \
-"0.01065, 0.010871, 0.011368, 0.012286, 0.014264", \
-"0.010618, 0.010787, 0.011159, 0.011881, 0.013578", \
-"0.010981, 0.011158, 0.011473, 0.01198, 0.013178", \
-"0.011833, 0.012073, 0.012496, 0.013092, 0.0141" );
+"0.010062, 0.010325, 0.010898, 0.011902, 0.013971", \
+"0.0098091, 0.010021, 0.010504, 0.01141, 0.013379", \
+"0.0098121, 0.0099722, 0.01033, 0.011036, 0.012713", \
+"0.01018, 0.010355, 0.010669, 0.011167, 0.012347", \
+"0.01102, 0.011263, 0.011688, 0.012286, 0.013294" );
         }
       }
       internal_power () {
@@ -147,19 +147,19 @@ library (dapper_tt_025C_1v80) {
         related_pg_pin : "VPWR";
         rise_power (energy_table_1) {
           values ( \
-"0.0097603, 0.01003, 0.010608, 0.011614, 0.013685", \
-"0.009522, 0.009735, 0.01022, 0.011127, 0.0131", \
-"0.0095335, 0.0096925, 0.010051, 0.010758, 0.012438", \
-"0.0099056, 0.010076, 0.010384, 0.010884, 0.012071", \
-"0.01076, 0.010995, 0.011412, 0.012005, 0.013009" );
+"0.0097662, 0.010032, 0.010607, 0.011611, 0.01368", \
+"0.0095144, 0.0097265, 0.010211, 0.011118, 0.013091", \
+"0.0095168, 0.0096776, 0.010037, 0.010743, 0.012424", \
+"0.0098805, 0.010057, 0.010371, 0.010871, 0.012054", \
+"0.010719, 0.010962, 0.011388, 0.011988, 0.012997" );
         }
         fall_power (energy_table_1) {
           values ( \
-"0.010942, 0.01121, 0.011788, 0.012795, 0.014866", \
-"0.01065, 0.010871, 0.011369, 0.012287, 0.014267", \
-"0.010617, 0.010787, 0.011161, 0.011884, 0.013583", \
-"0.010981, 0.011158, 0.011474, 0.01198, 0.013178", \
-"0.011833, 0.012073, 0.012496, 0.013092, 0.0141" );
+"0.010827, 0.011092, 0.011666, 0.01267, 0.01474", \
+"0.010575, 0.010788, 0.011273, 0.01218, 0.014151", \
+"0.010576, 0.010739, 0.011099, 0.011806, 0.013487", \
+"0.010939, 0.011116, 0.011432, 0.011934, 0.013116", \
+"0.011777, 0.012021, 0.012447, 0.013048, 0.014058" );
         }
       }
       internal_power () {
@@ -168,19 +168,19 @@ library (dapper_tt_025C_1v80) {
         related_pg_pin : "VPWR";
         rise_power (energy_table_1) {
           values ( \
-"0.0089789, 0.0092659, 0.0098624, 0.010883, 0.012966", \
-"0.0091047, 0.0093592, 0.0099177, 0.010907, 0.012972", \
-"0.0097756, 0.0099551, 0.010396, 0.011257, 0.013186", \
-"0.01168, 0.011921, 0.012287, 0.012898, 0.014423", \
-"0.015241, 0.015767, 0.016583, 0.017536, 0.018812" );
+"0.0089232, 0.009201, 0.0097888, 0.010804, 0.012882", \
+"0.0090813, 0.0093192, 0.0098613, 0.010839, 0.012893", \
+"0.0097919, 0.0099544, 0.01037, 0.01121, 0.01312", \
+"0.011687, 0.011936, 0.012302, 0.012892, 0.014388", \
+"0.015193, 0.015736, 0.016574, 0.017544, 0.018818" );
         }
         fall_power (energy_table_1) {
           values ( \
-"0.0097746, 0.010052, 0.010641, 0.011658, 0.013737", \
-"0.0099026, 0.010146, 0.010696, 0.011684, 0.013739", \
-"0.010597, 0.010761, 0.01118, 0.01203, 0.013958", \
-"0.012521, 0.012755, 0.013103, 0.013692, 0.015196", \
-"0.016091, 0.016611, 0.017418, 0.018361, 0.019617" );
+"0.0086321, 0.0089077, 0.0094941, 0.010508, 0.012586", \
+"0.0087888, 0.0090263, 0.0095696, 0.01055, 0.012599", \
+"0.009499, 0.009661, 0.010075, 0.010916, 0.012832", \
+"0.011391, 0.011642, 0.012007, 0.012597, 0.014093", \
+"0.014894, 0.015437, 0.016276, 0.017247, 0.018523" );
         }
       }
       internal_power () {
@@ -189,19 +189,19 @@ library (dapper_tt_025C_1v80) {
         related_pg_pin : "VPWR";
         rise_power (energy_table_1) {
           values ( \
-"0.0084424, 0.0087253, 0.0093163, 0.010333, 0.012412", \
-"0.0086027, 0.0088481, 0.009395, 0.010373, 0.012429", \
-"0.0093034, 0.009475, 0.0099011, 0.010749, 0.01266", \
-"0.011222, 0.011461, 0.01182, 0.012419, 0.013927", \
-"0.014783, 0.01531, 0.016126, 0.017076, 0.018344" );
+"0.0084862, 0.0087641, 0.0093519, 0.010367, 0.012445", \
+"0.0086441, 0.0088822, 0.0094247, 0.010402, 0.012457", \
+"0.0093546, 0.009517, 0.0099329, 0.010773, 0.012684", \
+"0.011249, 0.011499, 0.011864, 0.012454, 0.013951", \
+"0.014756, 0.0153, 0.016138, 0.017108, 0.018382" );
         }
         fall_power (energy_table_1) {
           values ( \
-"0.010075, 0.010347, 0.010929, 0.01194, 0.014015", \
-"0.010256, 0.010489, 0.011025, 0.011996, 0.014038", \
-"0.01098, 0.011138, 0.011546, 0.012379, 0.014285", \
-"0.012917, 0.013149, 0.013494, 0.014075, 0.015561", \
-"0.016491, 0.01701, 0.017815, 0.018754, 0.020006" );
+"0.0090681, 0.0093439, 0.0099301, 0.010944, 0.013022", \
+"0.0092254, 0.0094626, 0.010005, 0.010986, 0.013035", \
+"0.0099359, 0.010098, 0.010513, 0.011353, 0.013269", \
+"0.011827, 0.012078, 0.012445, 0.013035, 0.014529", \
+"0.01533, 0.015873, 0.016712, 0.017684, 0.018959" );
         }
       }
       timing () {
@@ -212,35 +212,35 @@ library (dapper_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (delay_table_1) {
           values ( \
-"0.058797, 0.076855, 0.11322, 0.17418, 0.29617", \
-"0.068412, 0.08498, 0.11933, 0.17851, 0.29912", \
-"0.093049, 0.10795, 0.13897, 0.19395, 0.31007", \
-"0.14374, 0.16376, 0.19839, 0.24917, 0.35458", \
-"0.22185, 0.25123, 0.30134, 0.37174, 0.48838" );
+"0.055086, 0.073272, 0.10977, 0.17081, 0.29284", \
+"0.064529, 0.081222, 0.11572, 0.17503, 0.29572", \
+"0.088957, 0.10411, 0.13525, 0.19035, 0.30656", \
+"0.13724, 0.15827, 0.19403, 0.24547, 0.35097", \
+"0.21193, 0.24284, 0.29468, 0.36645, 0.48436" );
         }
         rise_transition (delay_table_1) {
           values ( \
-"0.10418, 0.13492, 0.19741, 0.30244, 0.51317", \
-"0.12854, 0.1584, 0.21907, 0.32193, 0.53113", \
-"0.18292, 0.21111, 0.26905, 0.36857, 0.57233", \
-"0.32288, 0.35152, 0.40698, 0.5007, 0.69486", \
-"0.61077, 0.65526, 0.72888, 0.82833, 1.0139" );
+"0.099892, 0.13069, 0.19327, 0.29839, 0.5092", \
+"0.12386, 0.15378, 0.21463, 0.31766, 0.52701", \
+"0.17798, 0.20628, 0.26433, 0.36397, 0.56796", \
+"0.31706, 0.34627, 0.40198, 0.49585, 0.69024", \
+"0.60196, 0.64764, 0.72254, 0.82301, 1.009" );
         }
         cell_fall (delay_table_1) {
           values ( \
-"0.027484, 0.036243, 0.053692, 0.082723, 0.14075", \
-"0.040524, 0.048999, 0.066005, 0.094538, 0.15204", \
-"0.066435, 0.076518, 0.093238, 0.12083, 0.17698", \
-"0.11284, 0.12945, 0.15597, 0.19015, 0.24516", \
-"0.19034, 0.21728, 0.26031, 0.3156, 0.39832" );
+"0.027195, 0.035928, 0.053348, 0.08236, 0.14037", \
+"0.040294, 0.048737, 0.065697, 0.094192, 0.15168", \
+"0.066197, 0.076277, 0.092992, 0.12054, 0.17665", \
+"0.11251, 0.12914, 0.15569, 0.18989, 0.24489", \
+"0.18988, 0.21686, 0.25993, 0.31527, 0.39803" );
         }
         fall_transition (delay_table_1) {
           values ( \
-"0.029144, 0.040793, 0.064053, 0.10274, 0.17989", \
-"0.028192, 0.038805, 0.061483, 0.099742, 0.17648", \
-"0.038792, 0.045658, 0.063239, 0.097291, 0.17211", \
-"0.079323, 0.083422, 0.094167, 0.11569, 0.17486", \
-"0.19823, 0.18884, 0.18693, 0.20208, 0.23891" );
+"0.028738, 0.040358, 0.063594, 0.10227, 0.17941", \
+"0.028028, 0.03856, 0.061149, 0.099353, 0.17605", \
+"0.038821, 0.045629, 0.06311, 0.097034, 0.17177", \
+"0.079418, 0.083486, 0.094145, 0.11563, 0.1747", \
+"0.19886, 0.1891, 0.187, 0.20213, 0.23894" );
         }
       }
       timing () {
@@ -251,35 +251,35 @@ library (dapper_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (delay_table_1) {
           values ( \
-"0.058782, 0.076843, 0.1132, 0.17417, 0.29616", \
-"0.068411, 0.084973, 0.11931, 0.17847, 0.29908", \
-"0.093046, 0.10794, 0.13895, 0.19393, 0.31001", \
-"0.14373, 0.16377, 0.19839, 0.24919, 0.35458", \
-"0.22187, 0.25123, 0.30133, 0.37177, 0.48838" );
+"0.055011, 0.073202, 0.10972, 0.17077, 0.2928", \
+"0.064497, 0.081186, 0.11568, 0.17496, 0.29565", \
+"0.089046, 0.10416, 0.13528, 0.19033, 0.30651", \
+"0.1374, 0.15847, 0.19425, 0.24562, 0.35103", \
+"0.21216, 0.24312, 0.29498, 0.36678, 0.48465" );
         }
         rise_transition (delay_table_1) {
           values ( \
-"0.10416, 0.1349, 0.19738, 0.30242, 0.51315", \
-"0.12854, 0.15836, 0.21907, 0.32187, 0.53103", \
-"0.18289, 0.21113, 0.26905, 0.36849, 0.57219", \
-"0.32289, 0.35152, 0.40698, 0.50068, 0.69489", \
-"0.61078, 0.65527, 0.72888, 0.82832, 1.0139" );
+"0.09938, 0.13018, 0.19284, 0.29801, 0.50884", \
+"0.12368, 0.15359, 0.21438, 0.31726, 0.52653", \
+"0.17791, 0.20619, 0.26419, 0.36372, 0.56758", \
+"0.31723, 0.34636, 0.40198, 0.4958, 0.69008", \
+"0.60212, 0.64781, 0.72271, 0.8231, 1.009" );
         }
         cell_fall (delay_table_1) {
           values ( \
-"0.027475, 0.036225, 0.05367, 0.082706, 0.14073", \
-"0.040527, 0.048997, 0.065986, 0.094486, 0.15197", \
-"0.066439, 0.076515, 0.09324, 0.12082, 0.17689", \
-"0.11283, 0.12945, 0.15598, 0.19015, 0.24516", \
-"0.19034, 0.21727, 0.26031, 0.3156, 0.39832" );
+"0.027373, 0.036106, 0.05353, 0.082542, 0.14056", \
+"0.040459, 0.048907, 0.065871, 0.094344, 0.15181", \
+"0.066364, 0.076439, 0.09317, 0.12072, 0.17677", \
+"0.11268, 0.12932, 0.15587, 0.19007, 0.24507", \
+"0.19003, 0.21701, 0.2601, 0.31544, 0.3982" );
         }
         fall_transition (delay_table_1) {
           values ( \
-"0.029149, 0.040785, 0.064058, 0.10274, 0.1799", \
-"0.028196, 0.038801, 0.061485, 0.099746, 0.1765", \
-"0.038786, 0.045654, 0.063243, 0.097294, 0.17212", \
-"0.07935, 0.083401, 0.094138, 0.11571, 0.1748", \
-"0.19822, 0.18887, 0.18684, 0.20206, 0.2389" );
+"0.028672, 0.040286, 0.063521, 0.10219, 0.17933", \
+"0.027954, 0.038505, 0.061106, 0.099306, 0.176", \
+"0.038704, 0.045531, 0.063034, 0.097, 0.17173", \
+"0.079187, 0.08328, 0.094051, 0.11558, 0.17462", \
+"0.19864, 0.18896, 0.18686, 0.20198, 0.23882" );
         }
       }
       timing () {
@@ -290,35 +290,35 @@ library (dapper_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (delay_table_1) {
           values ( \
-"0.061218, 0.079637, 0.11641, 0.17766, 0.29983", \
-"0.073912, 0.092054, 0.12847, 0.1894, 0.31137", \
-"0.10295, 0.12031, 0.15555, 0.21527, 0.33599", \
-"0.17238, 0.19548, 0.23139, 0.28773, 0.40384", \
-"0.28135, 0.31914, 0.38236, 0.46362, 0.58074" );
+"0.057121, 0.075644, 0.11253, 0.17384, 0.29604", \
+"0.070013, 0.088196, 0.12469, 0.18565, 0.30761", \
+"0.099359, 0.11673, 0.15194, 0.21162, 0.33229", \
+"0.16671, 0.19105, 0.228, 0.28434, 0.40031", \
+"0.27225, 0.31124, 0.37612, 0.45918, 0.57743" );
         }
         rise_transition (delay_table_1) {
           values ( \
-"0.097348, 0.12869, 0.19167, 0.29699, 0.50791", \
-"0.096576, 0.128, 0.19127, 0.29669, 0.50774", \
-"0.10228, 0.13114, 0.19115, 0.2951, 0.50674", \
-"0.12458, 0.15607, 0.21205, 0.30627, 0.5061", \
-"0.14526, 0.18547, 0.25963, 0.36762, 0.5529" );
+"0.092428, 0.12385, 0.18694, 0.29233, 0.5033", \
+"0.0919, 0.12331, 0.18664, 0.29212, 0.50318", \
+"0.097938, 0.12678, 0.1867, 0.29063, 0.50232", \
+"0.11841, 0.15114, 0.20801, 0.30212, 0.5018", \
+"0.13709, 0.17781, 0.2532, 0.36284, 0.54902" );
         }
         cell_fall (delay_table_1) {
           values ( \
-"0.027655, 0.036438, 0.053934, 0.083011, 0.14108", \
-"0.040285, 0.048808, 0.065999, 0.094821, 0.15267", \
-"0.064887, 0.074896, 0.091931, 0.11993, 0.17695", \
-"0.11031, 0.12542, 0.15082, 0.18517, 0.24146", \
-"0.19335, 0.21513, 0.25236, 0.30346, 0.38448" );
+"0.027365, 0.036123, 0.05359, 0.082646, 0.1407", \
+"0.040013, 0.048513, 0.065673, 0.094472, 0.1523", \
+"0.064481, 0.07455, 0.091621, 0.1196, 0.17659", \
+"0.10957, 0.1248, 0.15033, 0.18479, 0.24113", \
+"0.19195, 0.21398, 0.25149, 0.30281, 0.38401" );
         }
         fall_transition (delay_table_1) {
           values ( \
-"0.030843, 0.042448, 0.065673, 0.10431, 0.18142", \
-"0.032589, 0.043061, 0.06573, 0.10436, 0.18142", \
-"0.046826, 0.054326, 0.072136, 0.10625, 0.18162", \
-"0.084153, 0.093761, 0.11014, 0.13492, 0.19504", \
-"0.15346, 0.16896, 0.1938, 0.22682, 0.27909" );
+"0.030131, 0.04175, 0.064984, 0.10363, 0.18075", \
+"0.031959, 0.042443, 0.065091, 0.10371, 0.18076", \
+"0.046308, 0.053787, 0.071568, 0.10564, 0.18099", \
+"0.083291, 0.093112, 0.10962, 0.13441, 0.19446", \
+"0.15169, 0.16759, 0.19285, 0.22613, 0.2786" );
         }
       }
       timing () {
@@ -329,35 +329,35 @@ library (dapper_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (delay_table_1) {
           values ( \
-"0.060206, 0.078647, 0.11544, 0.17671, 0.29888", \
-"0.073089, 0.091213, 0.12762, 0.18853, 0.31047", \
-"0.10231, 0.11964, 0.15483, 0.2145, 0.33517", \
-"0.17173, 0.19489, 0.23083, 0.28711, 0.40315", \
-"0.28062, 0.31843, 0.38169, 0.46302, 0.58019" );
+"0.057115, 0.075642, 0.11253, 0.17384, 0.29603", \
+"0.070005, 0.088194, 0.12468, 0.18565, 0.3076", \
+"0.099355, 0.11673, 0.15194, 0.21162, 0.33229", \
+"0.16669, 0.19105, 0.228, 0.28434, 0.40031", \
+"0.27224, 0.31123, 0.37611, 0.45918, 0.57743" );
         }
         rise_transition (delay_table_1) {
           values ( \
-"0.096282, 0.12762, 0.19063, 0.29595, 0.50688", \
-"0.09574, 0.1271, 0.19036, 0.29575, 0.50682", \
-"0.10163, 0.13045, 0.1904, 0.29429, 0.50588", \
-"0.12385, 0.15544, 0.21146, 0.30563, 0.50535", \
-"0.14464, 0.18478, 0.2589, 0.36698, 0.55234" );
+"0.092424, 0.12386, 0.18695, 0.29233, 0.50331", \
+"0.091908, 0.12333, 0.18663, 0.29209, 0.50319", \
+"0.09795, 0.12681, 0.18673, 0.29064, 0.50226", \
+"0.11841, 0.15115, 0.20803, 0.30216, 0.5018", \
+"0.1371, 0.17782, 0.25319, 0.36286, 0.549" );
         }
         cell_fall (delay_table_1) {
           values ( \
-"0.02747, 0.036251, 0.053742, 0.082814, 0.14088", \
-"0.040137, 0.048651, 0.065834, 0.094644, 0.15249", \
-"0.064737, 0.074757, 0.09179, 0.11978, 0.17678", \
-"0.11009, 0.12522, 0.15065, 0.18502, 0.24132", \
-"0.193, 0.21483, 0.25211, 0.30326, 0.38431" );
+"0.027362, 0.036116, 0.053584, 0.082641, 0.14069", \
+"0.040011, 0.048508, 0.065669, 0.094466, 0.1523", \
+"0.064473, 0.074548, 0.091618, 0.1196, 0.17659", \
+"0.10956, 0.1248, 0.15034, 0.18479, 0.24113", \
+"0.19195, 0.21398, 0.25149, 0.30281, 0.384" );
         }
         fall_transition (delay_table_1) {
           values ( \
-"0.030515, 0.04216, 0.065391, 0.10404, 0.18116", \
-"0.032359, 0.042847, 0.06549, 0.10411, 0.18118", \
-"0.046661, 0.05415, 0.071946, 0.10604, 0.18142", \
-"0.083943, 0.09362, 0.10999, 0.13477, 0.19487", \
-"0.15315, 0.16869, 0.19359, 0.22666, 0.27894" );
+"0.030121, 0.041759, 0.064985, 0.10364, 0.18075", \
+"0.031967, 0.042441, 0.065084, 0.10371, 0.18077", \
+"0.046309, 0.053791, 0.071577, 0.10566, 0.18099", \
+"0.083309, 0.093084, 0.1096, 0.1344, 0.19448", \
+"0.15169, 0.16758, 0.19285, 0.22612, 0.2786" );
         }
       }
     }
@@ -373,19 +373,19 @@ library (dapper_tt_025C_1v80) {
         related_pg_pin : "VPWR";
         rise_power (energy_table_1) {
           values ( \
-"0.010943, 0.011212, 0.011789, 0.012795, 0.014866", \
-"0.01065, 0.010871, 0.011368, 0.012286, 0.014264", \
-"0.010618, 0.010787, 0.011159, 0.011881, 0.013578", \
-"0.010981, 0.011158, 0.011473, 0.01198, 0.013178", \
-"0.011833, 0.012073, 0.012496, 0.013092, 0.0141" );
+"0.010062, 0.010325, 0.010898, 0.011902, 0.013971", \
+"0.0098091, 0.010021, 0.010504, 0.01141, 0.013379", \
+"0.0098121, 0.0099722, 0.01033, 0.011036, 0.012713", \
+"0.01018, 0.010355, 0.010669, 0.011167, 0.012347", \
+"0.01102, 0.011263, 0.011688, 0.012286, 0.013294" );
         }
         fall_power (energy_table_1) {
           values ( \
-"0.0097599, 0.01003, 0.010607, 0.011613, 0.013684", \
-"0.0095207, 0.0097336, 0.010219, 0.011125, 0.013096", \
-"0.0095323, 0.0096903, 0.010047, 0.010753, 0.012432", \
-"0.0099047, 0.010076, 0.010383, 0.010883, 0.01207", \
-"0.010759, 0.010994, 0.011412, 0.012004, 0.013009" );
+"0.010533, 0.010799, 0.011374, 0.012379, 0.014449", \
+"0.010279, 0.010493, 0.010978, 0.011884, 0.013856", \
+"0.010279, 0.010442, 0.010801, 0.011508, 0.013188", \
+"0.010639, 0.010817, 0.011133, 0.011637, 0.012823", \
+"0.011476, 0.011719, 0.012147, 0.012748, 0.013761" );
         }
       }
       internal_power () {
@@ -394,19 +394,19 @@ library (dapper_tt_025C_1v80) {
         related_pg_pin : "VPWR";
         rise_power (energy_table_1) {
           values ( \
-"0.010942, 0.01121, 0.011788, 0.012795, 0.014866", \
-"0.01065, 0.010871, 0.011369, 0.012287, 0.014267", \
-"0.010617, 0.010787, 0.011161, 0.011884, 0.013583", \
-"0.010981, 0.011158, 0.011474, 0.01198, 0.013178", \
-"0.011833, 0.012073, 0.012496, 0.013092, 0.0141" );
+"0.010827, 0.011092, 0.011666, 0.01267, 0.01474", \
+"0.010575, 0.010788, 0.011273, 0.01218, 0.014151", \
+"0.010576, 0.010739, 0.011099, 0.011806, 0.013487", \
+"0.010939, 0.011116, 0.011432, 0.011934, 0.013116", \
+"0.011777, 0.012021, 0.012447, 0.013048, 0.014058" );
         }
         fall_power (energy_table_1) {
           values ( \
-"0.0097603, 0.01003, 0.010608, 0.011614, 0.013685", \
-"0.009522, 0.009735, 0.01022, 0.011127, 0.0131", \
-"0.0095335, 0.0096925, 0.010051, 0.010758, 0.012438", \
-"0.0099056, 0.010076, 0.010384, 0.010884, 0.012071", \
-"0.01076, 0.010995, 0.011412, 0.012005, 0.013009" );
+"0.0097662, 0.010032, 0.010607, 0.011611, 0.01368", \
+"0.0095144, 0.0097265, 0.010211, 0.011118, 0.013091", \
+"0.0095168, 0.0096776, 0.010037, 0.010743, 0.012424", \
+"0.0098805, 0.010057, 0.010371, 0.010871, 0.012054", \
+"0.010719, 0.010962, 0.011388, 0.011988, 0.012997" );
         }
       }
       internal_power () {
@@ -415,19 +415,19 @@ library (dapper_tt_025C_1v80) {
         related_pg_pin : "VPWR";
         rise_power (energy_table_1) {
           values ( \
-"0.0097746, 0.010052, 0.010641, 0.011658, 0.013737", \
-"0.0099026, 0.010146, 0.010696, 0.011684, 0.013739", \
-"0.010597, 0.010761, 0.01118, 0.01203, 0.013958", \
-"0.012521, 0.012755, 0.013103, 0.013692, 0.015196", \
-"0.016091, 0.016611, 0.017418, 0.018361, 0.019617" );
+"0.0086321, 0.0089077, 0.0094941, 0.010508, 0.012586", \
+"0.0087888, 0.0090263, 0.0095696, 0.01055, 0.012599", \
+"0.009499, 0.009661, 0.010075, 0.010916, 0.012832", \
+"0.011391, 0.011642, 0.012007, 0.012597, 0.014093", \
+"0.014894, 0.015437, 0.016276, 0.017247, 0.018523" );
         }
         fall_power (energy_table_1) {
           values ( \
-"0.0089789, 0.0092659, 0.0098624, 0.010883, 0.012966", \
-"0.0091047, 0.0093592, 0.0099177, 0.010907, 0.012972", \
-"0.0097756, 0.0099551, 0.010396, 0.011257, 0.013186", \
-"0.01168, 0.011921, 0.012287, 0.012898, 0.014423", \
-"0.015241, 0.015767, 0.016583, 0.017536, 0.018812" );
+"0.0089232, 0.009201, 0.0097888, 0.010804, 0.012882", \
+"0.0090813, 0.0093192, 0.0098613, 0.010839, 0.012893", \
+"0.0097919, 0.0099544, 0.01037, 0.01121, 0.01312", \
+"0.011687, 0.011936, 0.012302, 0.012892, 0.014388", \
+"0.015193, 0.015736, 0.016574, 0.017544, 0.018818" );
         }
       }
       internal_power () {
@@ -436,19 +436,19 @@ library (dapper_tt_025C_1v80) {
         related_pg_pin : "VPWR";
         rise_power (energy_table_1) {
           values ( \
-"0.010075, 0.010347, 0.010929, 0.01194, 0.014015", \
-"0.010256, 0.010489, 0.011025, 0.011996, 0.014038", \
-"0.01098, 0.011138, 0.011546, 0.012379, 0.014285", \
-"0.012917, 0.013149, 0.013494, 0.014075, 0.015561", \
-"0.016491, 0.01701, 0.017815, 0.018754, 0.020006" );
+"0.0090681, 0.0093439, 0.0099301, 0.010944, 0.013022", \
+"0.0092254, 0.0094626, 0.010005, 0.010986, 0.013035", \
+"0.0099359, 0.010098, 0.010513, 0.011353, 0.013269", \
+"0.011827, 0.012078, 0.012445, 0.013035, 0.014529", \
+"0.01533, 0.015873, 0.016712, 0.017684, 0.018959" );
         }
         fall_power (energy_table_1) {
           values ( \
-"0.0084424, 0.0087253, 0.0093163, 0.010333, 0.012412", \
-"0.0086027, 0.0088481, 0.009395, 0.010373, 0.012429", \
-"0.0093034, 0.009475, 0.0099011, 0.010749, 0.01266", \
-"0.011222, 0.011461, 0.01182, 0.012419, 0.013927", \
-"0.014783, 0.01531, 0.016126, 0.017076, 0.018344" );
+"0.0084862, 0.0087641, 0.0093519, 0.010367, 0.012445", \
+"0.0086441, 0.0088822, 0.0094247, 0.010402, 0.012457", \
+"0.0093546, 0.009517, 0.0099329, 0.010773, 0.012684", \
+"0.011249, 0.011499, 0.011864, 0.012454, 0.013951", \
+"0.014756, 0.0153, 0.016138, 0.017108, 0.018382" );
         }
       }
       timing () {
@@ -459,35 +459,35 @@ library (dapper_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (delay_table_1) {
           values ( \
-"0.058452, 0.076772, 0.11344, 0.1746, 0.2967", \
-"0.067132, 0.084139, 0.119, 0.1786, 0.29947", \
-"0.091049, 0.10644, 0.13799, 0.19349, 0.31008", \
-"0.13988, 0.1609, 0.1966, 0.24808, 0.35396", \
-"0.21566, 0.2466, 0.29835, 0.3699, 0.48724" );
+"0.054884, 0.07305, 0.10953, 0.17058, 0.29266", \
+"0.064328, 0.081017, 0.11549, 0.17479, 0.29552", \
+"0.088875, 0.104, 0.13509, 0.19012, 0.30637", \
+"0.13719, 0.15828, 0.19407, 0.24539, 0.35075", \
+"0.21206, 0.24312, 0.29499, 0.36671, 0.4844" );
         }
         rise_transition (delay_table_1) {
           values ( \
-"0.10724, 0.13826, 0.20114, 0.30644, 0.51736", \
-"0.13082, 0.16101, 0.22216, 0.32543, 0.535", \
-"0.18414, 0.21276, 0.27119, 0.37133, 0.57563", \
-"0.32367, 0.35223, 0.40803, 0.50233, 0.69724", \
-"0.61234, 0.6564, 0.72959, 0.82896, 1.0151" );
+"0.099576, 0.1304, 0.19307, 0.29825, 0.50909", \
+"0.12381, 0.15372, 0.21456, 0.31754, 0.52681", \
+"0.17797, 0.20626, 0.26426, 0.36393, 0.5679", \
+"0.31721, 0.34635, 0.40201, 0.49584, 0.69018", \
+"0.60199, 0.64766, 0.72263, 0.82305, 1.009" );
         }
         cell_fall (delay_table_1) {
           values ( \
-"0.03054, 0.039256, 0.056661, 0.085664, 0.14367", \
-"0.043551, 0.051991, 0.06896, 0.097461, 0.15495", \
-"0.070301, 0.079713, 0.096158, 0.12373, 0.17988", \
-"0.1192, 0.13472, 0.16009, 0.19333, 0.24804", \
-"0.20062, 0.22582, 0.26697, 0.32073, 0.40209" );
+"0.02753, 0.03627, 0.053697, 0.08271, 0.14073", \
+"0.040602, 0.049057, 0.06603, 0.094533, 0.15202", \
+"0.066543, 0.076589, 0.093296, 0.12085, 0.17697", \
+"0.11293, 0.12951, 0.15602, 0.1902, 0.2452", \
+"0.19037, 0.21728, 0.26031, 0.31561, 0.39835" );
         }
         fall_transition (delay_table_1) {
           values ( \
-"0.032889, 0.044506, 0.067744, 0.10643, 0.18357", \
-"0.031889, 0.04266, 0.065332, 0.10353, 0.18024", \
-"0.041191, 0.048712, 0.066772, 0.10116, 0.17597", \
-"0.080863, 0.085532, 0.096349, 0.11864, 0.17843", \
-"0.19524, 0.18787, 0.18838, 0.20429, 0.24114" );
+"0.02885, 0.040468, 0.063727, 0.10242, 0.17959", \
+"0.02815, 0.038702, 0.061313, 0.099537, 0.17625", \
+"0.038837, 0.045705, 0.063263, 0.097301, 0.17198", \
+"0.07935, 0.083499, 0.094255, 0.1158, 0.17489", \
+"0.19876, 0.1891, 0.18704, 0.20211, 0.23893" );
         }
       }
       timing () {
@@ -498,35 +498,35 @@ library (dapper_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (delay_table_1) {
           values ( \
-"0.058447, 0.076759, 0.11343, 0.17459, 0.29669", \
-"0.067137, 0.084139, 0.11899, 0.17857, 0.29942", \
-"0.091043, 0.10643, 0.13799, 0.1935, 0.31002", \
-"0.13987, 0.16088, 0.19662, 0.24807, 0.35398", \
-"0.21566, 0.24659, 0.29836, 0.3699, 0.48724" );
+"0.054944, 0.073093, 0.10956, 0.1706, 0.29267", \
+"0.064375, 0.081042, 0.11551, 0.17478, 0.29551", \
+"0.088793, 0.10394, 0.13507, 0.19011, 0.30633", \
+"0.13707, 0.15813, 0.19388, 0.24526, 0.35069", \
+"0.21184, 0.24284, 0.29466, 0.36639, 0.48411" );
         }
         rise_transition (delay_table_1) {
           values ( \
-"0.10723, 0.13824, 0.20112, 0.30642, 0.51735", \
-"0.1308, 0.16098, 0.22213, 0.32539, 0.53492", \
-"0.18413, 0.21273, 0.27122, 0.37128, 0.57552", \
-"0.32368, 0.35222, 0.40806, 0.5023, 0.69726", \
-"0.61235, 0.65642, 0.7296, 0.82896, 1.0151" );
+"0.10007, 0.13086, 0.19345, 0.29859, 0.50943", \
+"0.12399, 0.1539, 0.21482, 0.31784, 0.52717", \
+"0.17798, 0.20639, 0.26441, 0.36405, 0.56808", \
+"0.31704, 0.34626, 0.40199, 0.49591, 0.69028", \
+"0.60184, 0.6475, 0.72243, 0.82296, 1.009" );
         }
         cell_fall (delay_table_1) {
           values ( \
-"0.030522, 0.039238, 0.056637, 0.085643, 0.14365", \
-"0.043549, 0.051986, 0.068938, 0.097397, 0.15487", \
-"0.0703, 0.07971, 0.096147, 0.12369, 0.17978", \
-"0.11921, 0.13472, 0.16009, 0.19334, 0.24804", \
-"0.20062, 0.22582, 0.26696, 0.32073, 0.4021" );
+"0.02733, 0.036058, 0.053478, 0.082492, 0.14051", \
+"0.040435, 0.048873, 0.065825, 0.094272, 0.15174", \
+"0.06637, 0.076429, 0.093114, 0.12063, 0.17669", \
+"0.11277, 0.12934, 0.15585, 0.19003, 0.24503", \
+"0.19023, 0.21713, 0.26015, 0.31544, 0.39817" );
         }
         fall_transition (delay_table_1) {
           values ( \
-"0.032897, 0.04451, 0.067746, 0.10643, 0.18358", \
-"0.031891, 0.042667, 0.065362, 0.10353, 0.18025", \
-"0.041188, 0.048718, 0.066775, 0.10117, 0.17598", \
-"0.080836, 0.085511, 0.096355, 0.11868, 0.17843", \
-"0.19527, 0.18787, 0.18841, 0.20432, 0.24109" );
+"0.028918, 0.04054, 0.063811, 0.1025, 0.17967", \
+"0.028207, 0.03877, 0.061343, 0.099587, 0.17632", \
+"0.038927, 0.045806, 0.063351, 0.097346, 0.17203", \
+"0.079493, 0.083611, 0.094381, 0.11594, 0.17496", \
+"0.19892, 0.1893, 0.18719, 0.20225, 0.23907" );
         }
       }
       timing () {
@@ -537,35 +537,35 @@ library (dapper_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (delay_table_1) {
           values ( \
-"0.061119, 0.079702, 0.1167, 0.17807, 0.30032", \
-"0.07388, 0.092153, 0.12878, 0.18987, 0.31186", \
-"0.10311, 0.12055, 0.1559, 0.2157, 0.33653", \
-"0.17204, 0.19558, 0.23179, 0.28822, 0.40435", \
-"0.27975, 0.31792, 0.38176, 0.46369, 0.58123" );
+"0.057004, 0.075487, 0.11235, 0.17366, 0.29589", \
+"0.069886, 0.088041, 0.12452, 0.18551, 0.30747", \
+"0.099228, 0.11657, 0.15176, 0.21145, 0.3322", \
+"0.16642, 0.19083, 0.22783, 0.28418, 0.40017", \
+"0.27178, 0.31081, 0.37578, 0.45898, 0.57731" );
         }
         rise_transition (delay_table_1) {
           values ( \
-"0.099981, 0.13152, 0.19471, 0.30017, 0.5112", \
-"0.099612, 0.13131, 0.19463, 0.30012, 0.51117", \
-"0.10473, 0.134, 0.19443, 0.29883, 0.51042", \
-"0.12576, 0.15801, 0.2147, 0.30941, 0.50966", \
-"0.1448, 0.18538, 0.26067, 0.36972, 0.55588" );
+"0.092652, 0.12408, 0.18717, 0.29257, 0.50356", \
+"0.092124, 0.12359, 0.18689, 0.29241, 0.50343", \
+"0.098142, 0.12705, 0.18698, 0.29095, 0.50257", \
+"0.11847, 0.1513, 0.20824, 0.30243, 0.50207", \
+"0.13694, 0.17775, 0.25317, 0.36302, 0.54927" );
         }
         cell_fall (delay_table_1) {
           values ( \
-"0.0313, 0.040061, 0.057532, 0.08659, 0.14465", \
-"0.043725, 0.052276, 0.06949, 0.098317, 0.1562", \
-"0.068856, 0.078431, 0.095233, 0.12332, 0.18039", \
-"0.11569, 0.13023, 0.15495, 0.18866, 0.24476", \
-"0.20031, 0.2215, 0.25794, 0.30824, 0.3884" );
+"0.02751, 0.03627, 0.053737, 0.082792, 0.14084", \
+"0.040157, 0.048656, 0.06581, 0.094594, 0.15244", \
+"0.064658, 0.074706, 0.091746, 0.11973, 0.17671", \
+"0.10981, 0.12499, 0.15049, 0.18491, 0.24127", \
+"0.19228, 0.21429, 0.25176, 0.30304, 0.38418" );
         }
         fall_transition (delay_table_1) {
           values ( \
-"0.034095, 0.045731, 0.069, 0.10768, 0.18482", \
-"0.035372, 0.046196, 0.069106, 0.10771, 0.18483", \
-"0.048607, 0.056522, 0.074874, 0.10943, 0.18505", \
-"0.086808, 0.096124, 0.11203, 0.13715, 0.19784", \
-"0.15721, 0.17219, 0.19664, 0.22917, 0.28096" );
+"0.030303, 0.041933, 0.065192, 0.10386, 0.18101", \
+"0.032145, 0.042628, 0.065286, 0.10389, 0.18103", \
+"0.046437, 0.053973, 0.071816, 0.10593, 0.18122", \
+"0.083518, 0.093278, 0.10981, 0.13464, 0.19474", \
+"0.15204, 0.1679, 0.19313, 0.22637, 0.27881" );
         }
       }
       timing () {
@@ -576,35 +576,35 @@ library (dapper_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (delay_table_1) {
           values ( \
-"0.060531, 0.079078, 0.11602, 0.17736, 0.29958", \
-"0.073404, 0.091648, 0.12823, 0.18925, 0.31119", \
-"0.10258, 0.12005, 0.1554, 0.21518, 0.33595", \
-"0.17116, 0.19472, 0.23115, 0.2877, 0.40384", \
-"0.27885, 0.31702, 0.38087, 0.46283, 0.58063" );
+"0.056999, 0.075484, 0.11234, 0.17365, 0.29588", \
+"0.069883, 0.088037, 0.12451, 0.18551, 0.30746", \
+"0.09923, 0.11657, 0.15176, 0.21145, 0.3322", \
+"0.16642, 0.19083, 0.22783, 0.28418, 0.40017", \
+"0.27177, 0.3108, 0.37578, 0.45897, 0.57731" );
         }
         rise_transition (delay_table_1) {
           values ( \
-"0.10087, 0.13244, 0.19566, 0.30114, 0.51219", \
-"0.10027, 0.13204, 0.19539, 0.30093, 0.512", \
-"0.10534, 0.13465, 0.19512, 0.29951, 0.51116", \
-"0.1257, 0.15825, 0.21526, 0.31003, 0.51029", \
-"0.145, 0.18543, 0.26047, 0.36998, 0.55645" );
+"0.092635, 0.12407, 0.18716, 0.29256, 0.50355", \
+"0.09212, 0.12357, 0.18687, 0.29242, 0.50345", \
+"0.098143, 0.12703, 0.18699, 0.29095, 0.50257", \
+"0.11847, 0.15128, 0.20823, 0.30243, 0.50204", \
+"0.13697, 0.17777, 0.25315, 0.36297, 0.54925" );
         }
         cell_fall (delay_table_1) {
           values ( \
-"0.029948, 0.03867, 0.056098, 0.085127, 0.14316", \
-"0.042598, 0.05109, 0.068217, 0.096966, 0.15479", \
-"0.06785, 0.077386, 0.094133, 0.12213, 0.17909", \
-"0.11481, 0.12931, 0.15397, 0.18763, 0.24364", \
-"0.19949, 0.22066, 0.25707, 0.30732, 0.38741" );
+"0.027509, 0.036269, 0.053736, 0.082793, 0.14084", \
+"0.040151, 0.048653, 0.065807, 0.094592, 0.15244", \
+"0.064654, 0.074703, 0.091746, 0.11973, 0.17671", \
+"0.1098, 0.12499, 0.15049, 0.18491, 0.24127", \
+"0.19227, 0.21429, 0.25176, 0.30304, 0.38418" );
         }
         fall_transition (delay_table_1) {
           values ( \
-"0.034389, 0.046036, 0.069278, 0.10795, 0.18508", \
-"0.035818, 0.04653, 0.069376, 0.10797, 0.18509", \
-"0.049047, 0.056974, 0.075275, 0.10977, 0.18527", \
-"0.087069, 0.096336, 0.11238, 0.13756, 0.1982", \
-"0.15742, 0.17244, 0.1969, 0.22947, 0.28133" );
+"0.030298, 0.041941, 0.065183, 0.10387, 0.18101", \
+"0.032129, 0.042612, 0.065288, 0.10392, 0.18102", \
+"0.046434, 0.053972, 0.071747, 0.10594, 0.18123", \
+"0.083535, 0.093347, 0.10978, 0.13462, 0.19473", \
+"0.15202, 0.16791, 0.19312, 0.22637, 0.27881" );
         }
       }
     }

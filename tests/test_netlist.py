@@ -20,7 +20,7 @@ name = "one"
 
 [pins]
 A = {{ direction = "input" }}
-X = {{ direction = "output" }}
+X = {{ direction = "output", function = "!A" }}
 
 [sizes]
 XM1 = {{ w = {width}, l = {length} }}
@@ -206,7 +206,7 @@ def test_pin_without_direction(tmp_path):
 
 def test_pin_table_without_direction(tmp_path):
     text = TOML.format(width=0.42, length=0.15).replace(
-        'X = { direction = "output" }\n', '\n[pins.X]\nside = "left"\n')
+        'X = { direction = "output", function = "!A" }\n', '\n[pins.X]\nside = "left"\n')
     cdl_path, toml_path = write(tmp_path, toml=text)
 
     error = refused(cdl_path, toml_path)
@@ -217,7 +217,8 @@ def test_pin_table_without_direction(tmp_path):
 
 def test_unknown_pin(tmp_path):
     text = TOML.format(width=0.42, length=0.15).replace(
-        'X = { direction = "output" }\n', 'X = { direction = "output" }\nQ = { direction = "input" }\n')
+        'X = { direction = "output", function = "!A" }\n',
+        'X = { direction = "output", function = "!A" }\nQ = { direction = "input" }\n')
     cdl_path, toml_path = write(tmp_path, toml=text)
 
     error = refused(cdl_path, toml_path)

@@ -1,0 +1,322 @@
+# ==============================================================================
+# test_liberty.py  Liberty tables, cell views, the writer and reader
+# ==============================================================================
+
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dapper import characterise, liberty, netlist, verilog
+from dapper.characterise import Case
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+TYPICAL = REPOSITORY / "lib" / "dapper_tt_025C_1v80.lib"
+SLOW = REPOSITORY / "lib" / "dapper_ss_100C_1v60.lib"
+SLEWS = [0.01, 0.04, 0.1, 0.25, 0.6]
+LOADS = [0.0005, 0.002, 0.005, 0.01, 0.02]
+
+
+def load_cell(name):
+    return netlist.load(REPOSITORY / "cells" / f"{name}.cdl", REPOSITORY / "cells" / f"{name}.toml")
+
+
+@pytest.fixture(scope="module")
+def corner():
+    corners = characterise.read_corners(REPOSITORY / "signoff" / "dapper.limits.toml")
+    return next(corner for corner in corners if corner.name == "tt_025C_1v80")
+
+
+@pytest.fixture
+def restore_job(corner, tmp_path):
+    return characterise.make_job(load_cell("dapper_restore_1"), corner, REPOSITORY / "build" / "extracted", tmp_path)
+
+
+def plane(slope_slew=1.0, slope_load=10.0, offset=0.5):
+    return np.array([[offset + slope_slew * slew + slope_load * load for load in LOADS] for slew in SLEWS])
+
+
+# ------------------------------------------------------------------------------
+# Lookup at the grid's edges
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("slew_index, load_index", [(0, 0), (0, -1), (-1, 0), (-1, -1)])
+def test_lookup_at_grid_corners(slew_index, load_index):
+    table = plane()
+
+    found = liberty.lookup(table, SLEWS, LOADS, SLEWS[slew_index], LOADS[load_index])
+
+    assert found == pytest.approx(table[slew_index, load_index], rel=1e-12)
+
+
+@pytest.mark.parametrize("slew", [SLEWS[0] * (1 - 1e-9), SLEWS[-1] * (1 + 1e-9)])
+def test_lookup_just_outside_slew_grid_fails(slew):
+    with pytest.raises(ValueError, match="outside the table's grid"):
+        liberty.lookup(plane(), SLEWS, LOADS, slew, LOADS[2])
+
+
+@pytest.mark.parametrize("load", [LOADS[0] * (1 - 1e-9), LOADS[-1] * (1 + 1e-9)])
+def test_lookup_just_outside_load_grid_fails(load):
+    with pytest.raises(ValueError, match="outside the table's grid"):
+        liberty.lookup(plane(), SLEWS, LOADS, SLEWS[2], load)
+
+
+def test_lookup_inside_is_bilinear():
+    # a plane is bilinear, so any point inside comes back exact
+    slew, load = 0.3, 0.0137
+
+    found = liberty.lookup(plane(), SLEWS, LOADS, slew, load)
+
+    assert found == pytest.approx(0.5 + slew + 10 * load, rel=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Delay rising with load
+# ------------------------------------------------------------------------------
+
+def test_check_rising_accepts_flat_table():
+    liberty.check_rising(np.full((5, 5), 0.1), "flat")
+
+
+def test_check_rising_refuses_a_hair_of_fall_along_load():
+    table = plane()
+    table[3, 2] = table[3, 1] - 1e-12
+
+    with pytest.raises(ValueError, match="slew index 3, load index 2"):
+        liberty.check_rising(table, "falling")
+
+
+def test_check_rising_allows_fall_along_slew():
+    # only the load axis is held; a faster input may still give a later output
+    liberty.check_rising(plane(slope_slew=-1.0), "slew falls")
+
+
+# ------------------------------------------------------------------------------
+# Worst value
+# ------------------------------------------------------------------------------
+
+def test_largest_with_larger_first():
+    assert liberty.largest([3.0, 1.0, 2.0]) == 3.0
+
+
+def test_largest_with_larger_last():
+    assert liberty.largest([1.0, 2.0, 3.0]) == 3.0
+
+
+def test_largest_of_nothing_refused():
+    with pytest.raises(ValueError):
+        liberty.largest([])
+
+
+# ------------------------------------------------------------------------------
+# Cell view from results
+# ------------------------------------------------------------------------------
+
+def synthetic_results(job, rising_charge, falling_charge):
+    """Results for every case of the restore cell; A moves rising_charge on a rising edge at the
+    lightest point and falling_charge on a falling one, and far more at every heavier point."""
+    results = {}
+    for case in job.cases:
+        lightest = case.slew == 0 and case.load == 0
+        rising = bool(case.edge)
+        if lightest:
+            moved = rising_charge if rising else -falling_charge
+        else:
+            moved = 1e-13 if rising else -1e-13
+        delay = (10 + case.slew + 2 * case.load) * 1e-12
+        results[case] = {
+            "outputs": {"X": {"rising": rising, "delay": delay, "slew": 2 * delay},
+                        "X_N": {"rising": not rising, "delay": 1.5 * delay, "slew": 3 * delay}},
+            "charges": {"A": moved, "A_N": -moved},
+            "energy": (4e-15 if rising else 6e-15) * (1 + case.slew),
+            "window": 4e-9,
+        }
+    return results
+
+
+LEAKAGES = [({"A": 0}, 5e-11), ({"A": 1}, 7e-11)]
+
+
+@pytest.mark.parametrize("rising_charge, falling_charge", [(9e-15, 5.4e-15), (5.4e-15, 9e-15)])
+def test_input_capacitance_is_largest_charge(restore_job, monkeypatch, rising_charge, falling_charge):
+    monkeypatch.chdir(REPOSITORY)
+
+    view = liberty.CellView.build(restore_job, synthetic_results(restore_job, rising_charge, falling_charge), LEAKAGES)
+
+    # 9e-15 C over 1.8 V
+    assert view.inputs["A"] == pytest.approx(0.005, rel=1e-9)
+    assert view.inputs["A_N"] == pytest.approx(0.005, rel=1e-9)
+
+
+def test_build_arcs_energy_and_leakage(restore_job, monkeypatch):
+    monkeypatch.chdir(REPOSITORY)
+
+    view = liberty.CellView.build(restore_job, synthetic_results(restore_job, 9e-15, 9e-15), LEAKAGES)
+    arcs = {(arc.pin, arc.related, arc.when): arc for arc in view.arcs}
+    energies = dict(view.energies)
+
+    assert set(arcs) == {("X", "A", "1"), ("X_N", "A", "1")}
+    assert arcs[("X", "A", "1")].sense == "positive_unate"
+    assert arcs[("X_N", "A", "1")].sense == "negative_unate"
+
+    # ns from seconds
+    assert arcs[("X", "A", "1")].tables["cell_rise"][4, 3] == pytest.approx((10 + 4 + 6) * 1e-3)
+    assert arcs[("X", "A", "1")].tables["fall_transition"][4, 3] == pytest.approx(2 * (10 + 4 + 6) * 1e-3)
+
+    # half an edge's energy, pJ
+    assert energies[("X", "A", "1")]["rise_power"][0, 0] == pytest.approx(2e-3)
+    assert energies[("X", "A", "1")]["fall_power"][0, 0] == pytest.approx(3e-3)
+    assert energies[("X_N", "A", "1")]["fall_power"][0, 0] == pytest.approx(2e-3)
+
+    # nW
+    assert view.leakages == [("!A", pytest.approx(0.05)), ("A", pytest.approx(0.07))]
+    assert view.area == pytest.approx(12.512)
+
+
+def test_build_refuses_gap(restore_job, monkeypatch):
+    monkeypatch.chdir(REPOSITORY)
+    results = synthetic_results(restore_job, 9e-15, 9e-15)
+    del results[Case("A", (), 1, 4, 4)]
+
+    with pytest.raises(ValueError, match="has gaps"):
+        liberty.CellView.build(restore_job, results, LEAKAGES)
+
+
+def test_build_refuses_delay_falling_with_load(restore_job, monkeypatch):
+    monkeypatch.chdir(REPOSITORY)
+    results = synthetic_results(restore_job, 9e-15, 9e-15)
+    results[Case("A", (), 1, 2, 3)]["outputs"]["X"]["delay"] = 1e-15
+
+    with pytest.raises(ValueError, match="cell_rise of X from A when 1 falls with load"):
+        liberty.CellView.build(restore_job, results, LEAKAGES)
+
+
+def test_build_refuses_input_no_run_moves(restore_job, monkeypatch):
+    monkeypatch.chdir(REPOSITORY)
+    results = synthetic_results(restore_job, 9e-15, 9e-15)
+    results = {case: result for case, result in results.items() if not (case.slew == 0 and case.load == 0)}
+
+    with pytest.raises(ValueError, match="no run moves A"):
+        liberty.CellView.build(restore_job, results, LEAKAGES)
+
+
+# ------------------------------------------------------------------------------
+# Writer and reader
+# ------------------------------------------------------------------------------
+
+def test_written_tables_read_back(restore_job, corner, monkeypatch, tmp_path):
+    monkeypatch.chdir(REPOSITORY)
+    view = liberty.CellView.build(restore_job, synthetic_results(restore_job, 9e-15, 9e-15), LEAKAGES)
+    path = tmp_path / "written.lib"
+    path.write_text(liberty.write(corner, [view]))
+
+    found = liberty.read_arcs(path, "dapper_restore_1")
+
+    expected = {(arc.pin, arc.related, arc.when, kind): table
+                for arc in view.arcs for kind, table in arc.tables.items()}
+    assert set(found) == set(expected)
+    for key, table in expected.items():
+        np.testing.assert_allclose(found[key], table, rtol=1e-4)
+
+
+def test_written_library_header(restore_job, corner, monkeypatch):
+    monkeypatch.chdir(REPOSITORY)
+    view = liberty.CellView.build(restore_job, synthetic_results(restore_job, 9e-15, 9e-15), LEAKAGES)
+
+    text = liberty.write(corner, [view])
+
+    assert "library (dapper_tt_025C_1v80) {" in text
+    assert "nom_voltage : 1.8;" in text
+    assert "cell_leakage_power : 0.06;" in text
+    assert 'index_1 ("0.01, 0.04, 0.1, 0.25, 0.6");' in text
+    assert "max_capacitance : 0.02;" in text
+    assert text.count("{") == text.count("}")
+
+
+def test_read_arcs_unknown_cell_refused():
+    with pytest.raises(ValueError, match="no cell dapper_nothing_1"):
+        liberty.read_arcs(TYPICAL, "dapper_nothing_1")
+
+
+def test_committed_arcs_of_each_cell():
+    restore = liberty.read_arcs(TYPICAL, "dapper_restore_1")
+    xor = liberty.read_arcs(TYPICAL, "dapper_xor2_1")
+
+    assert {key[:3] for key in restore} == {("X", "A", "1"), ("X_N", "A", "1")}
+    assert {key[2] for key in xor} == {"!A", "A", "!B", "B"}
+    assert len(restore) == 8 and len(xor) == 32
+    assert all(table.shape == (5, 5) for table in [*restore.values(), *xor.values()])
+
+    # grid corners
+    assert restore[("X", "A", "1", "cell_rise")][0, 0] == 0.028194
+    assert restore[("X", "A", "1", "cell_rise")][4, 4] == 0.53675
+
+
+@pytest.mark.parametrize("path", [TYPICAL, SLOW])
+def test_committed_delays_rise_with_load(path):
+    for name in ("dapper_restore_1", "dapper_xor2_1"):
+        for key, table in liberty.read_arcs(path, name).items():
+            if key[3].startswith("cell_"):
+                liberty.check_rising(table, f"{path.name} {name} {key}")
+
+
+def test_restore_slower_at_slow_corner():
+    typical = liberty.read_arcs(TYPICAL, "dapper_restore_1")
+    slow = liberty.read_arcs(SLOW, "dapper_restore_1")
+
+    for key in typical:
+        assert (slow[key] > typical[key]).all(), key
+
+
+# ------------------------------------------------------------------------------
+# Verilog model from Liberty arcs
+# ------------------------------------------------------------------------------
+
+def specify_lines(text):
+    block = text.split("    specify\n")[1].split("    endspecify")[0]
+    return [line.strip() for line in block.splitlines() if line.strip()]
+
+
+def test_restore_model_has_no_conditions_and_right_senses():
+    cell = load_cell("dapper_restore_1")
+    arcs = liberty.read_arcs(TYPICAL, "dapper_restore_1")
+
+    text = verilog.model(cell, arcs, TYPICAL.name)
+
+    # middle entries
+    assert {key[2] for key in arcs} == {"1"}
+    assert specify_lines(text) == ["(A +=> X) = (0.1250, 0.0704);", "(A -=> X_N) = (0.1248, 0.0703);"]
+    assert "assign X = A;" in text
+    assert "assign X_N = ~A;" in text
+
+
+def test_xor_model_conditions_every_arc():
+    cell = load_cell("dapper_xor2_1")
+    arcs = liberty.read_arcs(TYPICAL, "dapper_xor2_1")
+
+    lines = specify_lines(verilog.model(cell, arcs, TYPICAL.name))
+
+    assert len(lines) == 8
+    assert all(line.startswith("if (") for line in lines)
+    assert lines[0].startswith("if (B == 1'b0) (A +=> X) = ")
+    assert lines[1].startswith("if (B == 1'b1) (A -=> X) = ")
+
+
+@pytest.mark.parametrize("name", ["dapper_restore_1", "dapper_xor2_1"])
+def test_committed_verilog_matches_model(name):
+    cell = load_cell(name)
+
+    text = verilog.model(cell, liberty.read_arcs(TYPICAL, name), TYPICAL.name)
+
+    assert text == (REPOSITORY / "verilog" / f"{name}.v").read_text()
+
+
+def test_model_sense_follows_function_not_table_order():
+    cell = replace(load_cell("dapper_restore_1"), functions={"X": "!A", "X_N": "A"})
+    arcs = liberty.read_arcs(TYPICAL, "dapper_restore_1")
+
+    lines = specify_lines(verilog.model(cell, arcs, TYPICAL.name))
+
+    assert lines[0].startswith("(A -=> X)")
+    assert lines[1].startswith("(A +=> X_N)")
