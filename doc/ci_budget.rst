@@ -13,9 +13,8 @@ its line is cut back before anything else is added.
 =================
 
 The table below gives the wall time of each step that exists so far. The figures come from one run on a clean
-clone of commit 00b6a76, with an empty HOME, each step started under `taskset -c 0,1` in
-the order that `.ci/run` uses. The whole `.ci/run` took 38 s in a second run on the same clone under
-`taskset -c 0,1`.
+clone of commit 29007db, with an empty HOME, each step started under `taskset -c 0,1` in the order that
+`.ci/run` uses. The whole `.ci/run` took 104 s in a second run on the same clone under `taskset -c 0,1`.
 
 .. list-table::
    :header-rows: 1
@@ -26,16 +25,25 @@ the order that `.ci/run` uses. The whole `.ci/run` took 38 s in a second run on 
      - Measured
    * - Python venv and pip packages
      - 2
-     - 17 s
-   * - Generate the cells' layouts and LEF, stream GDS with Magic
+     - 21 s
+   * - Generate two cells' layouts and LEF, stream GDS with Magic
      - 2
-     - 3 s
+     - 4 s
+   * - Extract and characterise two cells at two corners, write Verilog models
+     - 6
+     - 46 s
+   * - Tile and route the first block of four bit rows
+     - 3
+     - 2 s
    * - pytest
      - 2
-     - 9 s
-   * - signoff drawn checks of two cells, rebuilt views and lock
-     - 4
-     - 8 s
+     - 18 s
+   * - signoff whole, with the swing bench at both corners
+     - 4 and 8 and 10
+     - 28 s
+
+The signoff line covers the drawn checks, logic and arcs of two cells, the routed block and the swing bench,
+which the plan budgets under three separate lines.
 
 3. Steps not built yet
 ======================
@@ -48,15 +56,7 @@ The steps below have no measurement yet, and their planned minutes stand until t
 
    * - Step
      - Planned minutes
-   * - Characterise 9 cells at 2 corners
-     - 6
-   * - Tile and route the macro
-     - 3
    * - Reference flow
      - 4
-   * - signoff logic and arcs
-     - 8
-   * - Benches
-     - 10
    * - Faults
      - 3
