@@ -5,7 +5,7 @@
 PYTHON   ?= .venv/bin/python
 PYTHON_EXE ?= $(error PYTHON_EXE must name a Python that has the klayout module)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS    := dapper_xor2_1 dapper_restore_1
+CELLS    := dapper_xor2_1 dapper_restore_1 dapper_carry_pass_1
 DRAWING  := $(addprefix dapper/,generate.py order.py tracks.py geometry.py mag.py netlist.py template.py)
 MODELING := $(addprefix dapper/,characterise.py liberty.py logic.py netlist.py)
 

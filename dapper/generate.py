@@ -23,10 +23,14 @@ def generate(cell):
     base = order.place(cell)
     if base is None:
         raise GenerationError(f"{cell.name}: no legal device order")
+    routed = tracks.route(cell, base)
+    if routed is not None:
+        return base, routed
     for extra in range(EXTRA_SLOTS + 1):
-        refused = []
+        refused = [base.key]
         for _ in range(TRIES_A_WIDTH):
-            placement = order.place(cell, exclude=refused, slots=base.slots + extra)
+            placement = order.place(cell, exclude=refused, slots=base.slots + extra,
+                                    breaks_at_most=base.breaks + extra)
             if placement is None:
                 break
             routed = tracks.route(cell, placement)

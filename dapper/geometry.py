@@ -61,12 +61,33 @@ def clash(a, b):
 
 
 def clashes(shapes, others):
+    """True where any shape of the first list breaks a spacing rule against the second.
+
+    Two shapes of one net count as one polygon where a chain of touching shapes of that net
+    joins them, so a pad tied to its gate through a stub of poly is not a spacing fault.
+    """
     for a in shapes:
         for b in others:
             if b.x1 - a.x2 >= 200 or a.x1 - b.x2 >= 200:
                 continue
-            if clash(a, b):
+            if clash(a, b) and not (a.net and a.net == b.net and _joined(a, b, shapes, others)):
                 return True
+    return False
+
+
+def _joined(a, b, shapes, others):
+    if (a.layer, b.layer) not in CONNECTED:
+        return False
+    pool = [s for s in list(shapes) + list(others) if s.net == a.net and s.layer == a.layer]
+    reached, frontier = {a}, [a]
+    while frontier:
+        current = frontier.pop()
+        for other in pool:
+            if other not in reached and current.touches(other):
+                if other == b:
+                    return True
+                reached.add(other)
+                frontier.append(other)
     return False
 
 

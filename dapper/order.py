@@ -44,11 +44,12 @@ def _terminals(device, flip):
     return (device.source, device.drain) if flip else (device.drain, device.source)
 
 
-def place(cell, seed=SEED, exclude=(), slots=None):
+def place(cell, seed=SEED, exclude=(), slots=None, breaks_at_most=None):
     """Order each row, choosing flips, so that neighbours share diffusion.
 
     Each entry of exclude is an earlier result's (slot, flip) per device, refused here;
-    slots, where given, fixes the row length.
+    slots, where given, fixes the row length. With breaks_at_most the search stops at the
+    first legal order within that many breaks, which is how further orders are tried.
     """
     model = cp_model.CpModel()
     devices = cell.devices
@@ -160,7 +161,10 @@ def place(cell, seed=SEED, exclude=(), slots=None):
         model.AddMinEquality(low, members)
         model.AddMaxEquality(high, members)
         spans.append(high - low)
-    model.Minimize(BREAK_WEIGHT * breaks + WIDTH_WEIGHT * last + sum(spans) + sum(sides))
+    if breaks_at_most is None:
+        model.Minimize(BREAK_WEIGHT * breaks + WIDTH_WEIGHT * last + sum(spans) + sum(sides))
+    else:
+        model.Add(breaks <= breaks_at_most)
 
     # earlier results that did not route
     for earlier in exclude:
@@ -179,7 +183,7 @@ def place(cell, seed=SEED, exclude=(), slots=None):
     status = solver.Solve(model)
     if status == cp_model.INFEASIBLE:
         return None
-    if status != cp_model.OPTIMAL:
+    if status != cp_model.OPTIMAL and not (breaks_at_most is not None and status == cp_model.FEASIBLE):
         raise PlacementError(f"{cell.name}: CP-SAT found no proven order "
                              f"({solver.StatusName(status)})")
 

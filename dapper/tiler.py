@@ -80,13 +80,27 @@ class Block:
 # Bit row
 # ------------------------------------------------------------------------------
 
+# A pin on carry_in takes the carry of the bit below, and in bit 0 the block's carry input.
 BIT_COLUMNS = (
-    Column("xor",     "dapper_xor2_1",    (("A", "a"), ("A_N", "a_n"), ("B", "b"), ("B_N", "b_n"),
-                                           ("X", "p_pass"), ("X_N", "p_pass_n"))),
-    Column("restore", "dapper_restore_1", (("A", "p_pass"), ("A_N", "p_pass_n"), ("X", "p"), ("X_N", "p_n"))),
+    Column("xor",     "dapper_xor2_1",       (("A", "a"), ("A_N", "a_n"), ("B", "b"), ("B_N", "b_n"),
+                                              ("X", "p_pass"), ("X_N", "p_pass_n"))),
+    Column("restore", "dapper_restore_1",    (("A", "p_pass"), ("A_N", "p_pass_n"), ("X", "p"), ("X_N", "p_n"))),
+    Column("carry",   "dapper_carry_pass_1", (("P", "p"), ("P_N", "p_n"), ("CI", "carry_in"), ("CI_N", "carry_in_n"),
+                                              ("G", "a"), ("G_N", "a_n"), ("CO", "c_pass"), ("CO_N", "c_pass_n"))),
+    Column("keep",    "dapper_restore_1",    (("A", "c_pass"), ("A_N", "c_pass_n"), ("X", "carry"),
+                                              ("X_N", "carry_n"))),
 )
-BIT_INPUTS  = ("a", "a_n", "b", "b_n")
-BIT_OUTPUTS = ("p", "p_n")
+BIT_INPUTS   = ("a", "a_n", "b", "b_n")
+BIT_OUTPUTS  = ("p", "p_n", "carry", "carry_n")
+CHAIN        = {"carry_in": ("ci", "carry"), "carry_in_n": ("ci_n", "carry_n")}
+CHAIN_INPUTS = tuple(first for first, _ in CHAIN.values())
+
+
+def net_name(net, bit):
+    if net in CHAIN:
+        first, below = CHAIN[net]
+        return first if bit == 0 else f"{below}[{bit - 1}]"
+    return f"{net}[{bit}]"
 
 
 # ------------------------------------------------------------------------------
@@ -203,11 +217,11 @@ def tile(bits, masters, tap, columns=BIT_COLUMNS, top=TOP):
     for bit in range(bits):
         orient = template.ODD_ROW_FLIP if bit % 2 else "R0"
         for number, slot in enumerate(slots):
-            nets = tuple((pin, f"{net}[{bit}]") for pin, net in pins.get(slot.name, ()))
+            nets = tuple((pin, net_name(net, bit)) for pin, net in pins.get(slot.name, ()))
             instances.append(Instance(f"bit{bit}_{slot.name}", slot.cell, bit, number, slot.x,
                                       bit * template.BIT_PITCH, orient, nets))
 
-    named = dict.fromkeys(net for column in columns for _, net in column.pins)
+    named = dict.fromkeys(net for column in columns for _, net in column.pins if net not in CHAIN)
     internal = tuple(net for net in named if net not in BIT_INPUTS + BIT_OUTPUTS)
     return Block(top, bits, slots, instances, BIT_INPUTS, BIT_OUTPUTS, internal)
 
@@ -270,9 +284,11 @@ def track_text(block):
 
 def verilog(block):
     bus = f"[{block.bits - 1}:0]"
+    chained = CHAIN_INPUTS if any(net in CHAIN_INPUTS for i in block.instances for _, net in i.pins) else ()
     lines = [f"// {block.top}.v  written by {TILER}; do not edit",
-             f"module {block.top} ({', '.join(block.inputs + block.outputs)});"]
+             f"module {block.top} ({', '.join(block.inputs + chained + block.outputs)});"]
     lines += [f"  input  {bus} {net};" for net in block.inputs]
+    lines += [f"  input  {net};" for net in chained]
     lines += [f"  output {bus} {net};" for net in block.outputs]
     lines += [f"  wire   {bus} {net};" for net in block.internal]
     lines.append("")
@@ -301,6 +317,9 @@ def placement(block):
              f"set core_area   {_tcl_list(core)}",
              f"set tap_width   {to_um(taps[0].width):.3f}",
              f"set tap_columns {_tcl_list(slot.x for slot in taps)}",
+             f"set left_pins   {{{' '.join(f'{net}[{bit}]' for net in block.inputs for bit in range(block.bits))}}}",
+             f"set right_pins  {{{' '.join(f'{net}[{bit}]' for net in block.outputs for bit in range(block.bits))}}}",
+             f"set bottom_pins {{{' '.join(sorted({net for i in block.instances for _, net in i.pins} & set(CHAIN_INPUTS)))}}}",
              "set placements {"]
     for instance in block.instances:
         x = check_site(instance.name, left + instance.x)

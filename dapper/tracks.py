@@ -15,11 +15,14 @@ from dapper.netlist import SUPPLIES
 from dapper.template import RULES
 
 SEED        = 0
-PAD_REACH   = 4
+PAD_REACH   = 8
 LI_SPACE    = RULES["li_space"]
 ENDCAP      = RULES["poly_endcap"]
 POLY_CLEAR  = RULES["poly_diff_space"]
 RAIL_OF     = {"nfet": "VGND", "pfet": "VPWR"}
+MET1_SPACE  = template.RULES["met1_space"]
+JUMPER_END  = LICON_HALF + template.RULES["met1_mcon_end"]
+JUMPER_SIDE = LICON_HALF + template.RULES["met1_mcon_side"]
 
 
 class RoutingError(RuntimeError):
@@ -45,10 +48,11 @@ class Frame:
 
 @dataclass
 class Routed:
-    frame:  Frame
-    tracks: dict
-    shapes: list
-    used:   int
+    frame:   Frame
+    tracks:  dict
+    shapes:  list
+    used:    int
+    jumpers: int = 0
 
 
 # ------------------------------------------------------------------------------
@@ -268,11 +272,15 @@ def route(cell, placement, seed=SEED):
                 if clashes(shapes_a, shapes_b):
                     solver.add(z3.Not(z3.And(cond_a, cond_b)))
 
-    # segments against parts, segments and the frame
+    # A segment runs on li1, or on met1 as a jumper over li1 that it could not cross. A jumper
+    # lands on each of its net's stubs and pads through an mcon at the track's height.
+    metal = {net: z3.Bool(f"metal_{net}", context) for net in frame.nets}
+
+    # li1 segments against parts, segments and the frame
     for net in frame.nets:
         for track in tracks:
             y = TRACKS[track]
-            on_track = track_of[net] == track
+            on_track = z3.And(track_of[net] == track, z3.Not(metal[net]))
             probe = _segment(net, 0, 0, y)
             for part_net, alternatives in parts:
                 if part_net == net:
@@ -290,9 +298,16 @@ def route(cell, placement, seed=SEED):
                 solver.add(z3.Implies(on_track, z3.Or(high[net] + LI_HALF + LI_SPACE <= shape.x1,
                                                       low[net] - LI_HALF - LI_SPACE >= shape.x2)))
     for net_a, net_b in itertools.combinations(frame.nets, 2):
-        solver.add(z3.Implies(track_of[net_a] == track_of[net_b],
+        both_li = z3.And(z3.Not(metal[net_a]), z3.Not(metal[net_b]))
+        solver.add(z3.Implies(z3.And(both_li, track_of[net_a] == track_of[net_b]),
                               z3.Or(high[net_a] + 2 * LI_HALF + LI_SPACE <= low[net_b],
                                     high[net_b] + 2 * LI_HALF + LI_SPACE <= low[net_a])))
+
+        # met1 jumpers on the same or neighbouring tracks keep met1 spacing
+        close = z3.And(track_of[net_a] - track_of[net_b] <= 1, track_of[net_b] - track_of[net_a] <= 1)
+        solver.add(z3.Implies(z3.And(metal[net_a], metal[net_b], close),
+                              z3.Or(high[net_a] + 2 * JUMPER_END + MET1_SPACE <= low[net_b],
+                                    high[net_b] + 2 * JUMPER_END + MET1_SPACE <= low[net_a])))
 
     # Each pin offers a router two places on met1 track heights to drop an mcon. An nfet stub
     # always does, at y = 0.51 um and at its own track; any other pin's segment spans two columns.
@@ -301,10 +316,11 @@ def route(cell, placement, seed=SEED):
         if net in cell.ports and net not in reached:
             solver.add(high[net] - low[net] >= column_x(2))
 
-    # fewest tracks, then shortest segments
+    # fewest jumpers, then fewest tracks, then shortest segments
     span = z3.Int("span", context)
     for net in frame.nets:
         solver.add(span >= track_of[net])
+    solver.minimize(z3.Sum([z3.If(metal[net], 1, 0) for net in frame.nets]))
     solver.minimize(span)
     solver.minimize(z3.Sum([high[net] - low[net] for net in frame.nets]))
 
@@ -321,8 +337,17 @@ def route(cell, placement, seed=SEED):
         for condition, _, shapes, _ in alternatives:
             if z3.is_true(model.eval(condition)):
                 chosen.extend(shapes)
+    jumpers = 0
     for net in frame.nets:
         y = TRACKS[assigned[net]]
-        chosen.append(_segment(net, model.eval(low[net]).as_long(),
-                               model.eval(high[net]).as_long(), y))
-    return Routed(frame, assigned, chosen, model.eval(span).as_long() + 1)
+        left, right = model.eval(low[net]).as_long(), model.eval(high[net]).as_long()
+        if not z3.is_true(model.eval(metal[net])):
+            chosen.append(_segment(net, left, right, y))
+            continue
+        jumpers += 1
+        chosen.append(Rect("met1", left - JUMPER_END, y - JUMPER_SIDE, right + JUMPER_END, y + JUMPER_SIDE, net))
+        landings = sorted({x for part_net, alternatives in parts if part_net == net
+                           for condition, _, _, x in alternatives if z3.is_true(model.eval(condition))})
+        chosen.extend(Rect("mcon", x - LICON_HALF, y - LICON_HALF, x + LICON_HALF, y + LICON_HALF, net)
+                      for x in landings)
+    return Routed(frame, assigned, chosen, model.eval(span).as_long() + 1, jumpers)

@@ -59,10 +59,13 @@ pdngen
 # Pins and routing
 # ------------------------------------------------------------------------------
 
-# The inputs fill every met3 track on the left edge, so the pins keep no extra distance from each other or
-# from the corners.
-set_io_pin_constraint -direction INPUT -region left:*
-set_io_pin_constraint -direction OUTPUT -region right:*
+# The operands fill every met3 track on the left edge and the outputs every one on the right, so the pins keep
+# no extra distance from each other or from the corners. The carry enters at the bottom on met2.
+set_io_pin_constraint -pin_names $left_pins -region left:*
+set_io_pin_constraint -pin_names $right_pins -region right:*
+if {[llength $bottom_pins]} {
+    set_io_pin_constraint -pin_names $bottom_pins -region bottom:*
+}
 place_pins -hor_layers met3 -ver_layers met2 -min_distance 1 -min_distance_in_tracks -corner_avoidance 0
 
 set_global_routing_layer_adjustment met1-met5 0.2

@@ -6,7 +6,7 @@ MACRO dapper_restore_1
   CLASS CORE ;
   FOREIGN dapper_restore_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 4.600 BY 2.720 ;
+  SIZE 3.680 BY 2.720 ;
   SYMMETRY X Y ;
   SITE unithd ;
   PIN A
@@ -14,8 +14,8 @@ MACRO dapper_restore_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.295 1.105 2.695 1.275 ;
-        RECT 1.295 1.275 1.465 2.370 ;
+        RECT 1.110 1.445 1.775 1.615 ;
+        RECT 1.295 1.615 1.465 2.370 ;
     END
   END A
   PIN A_N
@@ -23,8 +23,8 @@ MACRO dapper_restore_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.445 0.765 3.305 0.935 ;
-        RECT 3.135 0.935 3.305 2.370 ;
+        RECT 1.905 0.765 2.535 0.935 ;
+        RECT 2.215 0.935 2.385 2.370 ;
     END
   END A_N
   PIN VGND
@@ -33,7 +33,7 @@ MACRO dapper_restore_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 4.600 0.240 ;
+        RECT 0.000 -0.240 3.680 0.240 ;
     END
   END VGND
   PIN VNB
@@ -49,7 +49,7 @@ MACRO dapper_restore_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 4.790 2.910 ;
+        RECT -0.190 1.305 3.870 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -58,7 +58,7 @@ MACRO dapper_restore_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 4.600 2.960 ;
+        RECT 0.000 2.480 3.680 2.960 ;
     END
   END VPWR
   PIN X
@@ -74,17 +74,17 @@ MACRO dapper_restore_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.055 0.255 4.225 2.370 ;
+        RECT 3.135 0.255 3.305 2.370 ;
     END
   END X_N
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 4.600 0.085 ;
-        RECT 0.000 2.635 4.600 2.805 ;
+        RECT 0.000 -0.085 3.680 0.085 ;
+        RECT 0.000 2.635 3.680 2.805 ;
         RECT 0.835 0.085 1.005 0.585 ;
         RECT 0.835 2.040 1.005 2.635 ;
-        RECT 3.595 0.085 3.765 0.585 ;
-        RECT 3.595 2.040 3.765 2.635 ;
+        RECT 2.675 0.085 2.845 0.585 ;
+        RECT 2.675 2.040 2.845 2.635 ;
       LAYER mcon ;
         RECT 0.145 -0.085 0.315 0.085 ;
         RECT 0.605 -0.085 0.775 0.085 ;
@@ -94,8 +94,6 @@ MACRO dapper_restore_1
         RECT 2.445 -0.085 2.615 0.085 ;
         RECT 2.905 -0.085 3.075 0.085 ;
         RECT 3.365 -0.085 3.535 0.085 ;
-        RECT 3.825 -0.085 3.995 0.085 ;
-        RECT 4.285 -0.085 4.455 0.085 ;
         RECT 0.145 2.635 0.315 2.805 ;
         RECT 0.605 2.635 0.775 2.805 ;
         RECT 1.065 2.635 1.235 2.805 ;
@@ -104,8 +102,6 @@ MACRO dapper_restore_1
         RECT 2.445 2.635 2.615 2.805 ;
         RECT 2.905 2.635 3.075 2.805 ;
         RECT 3.365 2.635 3.535 2.805 ;
-        RECT 3.825 2.635 3.995 2.805 ;
-        RECT 4.285 2.635 4.455 2.805 ;
   END
 END dapper_restore_1
 

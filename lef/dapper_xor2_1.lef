@@ -14,9 +14,7 @@ MACRO dapper_xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.375 0.255 0.545 1.105 ;
-        RECT 0.375 1.105 2.385 1.275 ;
-        RECT 2.215 0.255 2.385 1.105 ;
+        RECT 0.835 0.255 1.005 0.935 ;
     END
   END A
   PIN A_N
@@ -24,7 +22,7 @@ MACRO dapper_xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.295 0.255 1.465 0.935 ;
+        RECT 1.755 0.255 1.925 0.935 ;
     END
   END A_N
   PIN B
@@ -32,7 +30,7 @@ MACRO dapper_xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.525 1.445 1.775 1.615 ;
+        RECT 0.525 2.125 1.235 2.295 ;
     END
   END B
   PIN B_N
@@ -40,7 +38,7 @@ MACRO dapper_xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.445 2.125 2.110 2.295 ;
+        RECT 0.525 1.445 1.775 1.615 ;
     END
   END B_N
   PIN VGND
@@ -82,7 +80,9 @@ MACRO dapper_xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.755 0.255 1.925 0.935 ;
+        RECT 0.375 0.255 0.545 1.105 ;
+        RECT 0.375 1.105 2.385 1.275 ;
+        RECT 2.215 0.255 2.385 1.105 ;
     END
   END X
   PIN X_N
@@ -90,7 +90,7 @@ MACRO dapper_xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.835 0.255 1.005 0.935 ;
+        RECT 1.295 0.255 1.465 0.935 ;
     END
   END X_N
   OBS

@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 1767225600
 << nwell >>
-rect -38 261 958 582
+rect -38 261 774 582
 << pwell >>
 rect 29 -17 63 17
 << ndiff >>
@@ -15,14 +15,14 @@ rect 153 47 213 67
 rect 153 67 167 101
 rect 153 101 213 131
 rect 201 67 213 101
-rect 707 47 767 67
-rect 707 67 719 101
-rect 707 101 767 131
-rect 753 67 767 101
-rect 797 47 857 67
-rect 797 67 811 101
-rect 797 101 857 131
-rect 845 67 857 101
+rect 523 47 583 67
+rect 523 67 535 101
+rect 523 101 583 131
+rect 569 67 583 101
+rect 613 47 673 67
+rect 613 67 627 101
+rect 613 101 673 131
+rect 661 67 673 101
 << pdiff >>
 rect 63 386 123 424
 rect 63 424 75 458
@@ -36,70 +36,70 @@ rect 245 386 305 424
 rect 245 424 259 458
 rect 245 458 305 470
 rect 293 424 305 458
-rect 615 386 675 424
-rect 615 424 627 458
-rect 615 458 675 470
-rect 661 424 675 458
-rect 705 386 767 424
-rect 705 424 719 458
-rect 705 458 767 470
-rect 753 424 767 458
-rect 797 386 857 424
-rect 797 424 811 458
-rect 797 458 857 470
-rect 845 424 857 458
+rect 431 386 491 424
+rect 431 424 443 458
+rect 431 458 491 470
+rect 477 424 491 458
+rect 521 386 583 424
+rect 521 424 535 458
+rect 521 458 583 470
+rect 569 424 583 458
+rect 613 386 673 424
+rect 613 424 627 458
+rect 613 458 673 470
+rect 661 424 673 458
 << nmos >>
 rect 123 47 153 131
-rect 767 47 797 131
+rect 583 47 613 131
 << pmos >>
 rect 123 386 153 470
 rect 215 386 245 470
-rect 675 386 705 470
-rect 767 386 797 470
+rect 491 386 521 470
+rect 583 386 613 470
 << ndiffc >>
 rect 75 67 109 101
 rect 167 67 201 101
-rect 719 67 753 101
-rect 811 67 845 101
+rect 535 67 569 101
+rect 627 67 661 101
 << pdiffc >>
 rect 75 424 109 458
 rect 167 424 201 458
 rect 259 424 293 458
+rect 443 424 477 458
+rect 535 424 569 458
 rect 627 424 661 458
-rect 719 424 753 458
-rect 811 424 845 458
 << poly >>
 rect 123 21 153 47
 rect 123 131 153 155
-rect 123 155 305 185
+rect 123 155 397 185
 rect 123 185 153 341
 rect 123 341 245 371
 rect 123 371 153 386
 rect 123 470 153 496
 rect 215 371 245 386
 rect 215 470 245 496
-rect 295 137 349 153
-rect 295 153 305 155
-rect 295 185 305 187
-rect 295 187 349 203
-rect 339 153 349 187
-rect 479 205 533 221
-rect 479 221 489 255
-rect 479 255 533 271
-rect 523 221 533 223
-rect 523 223 705 253
-rect 523 253 533 255
-rect 675 253 705 341
-rect 675 341 797 371
-rect 675 371 705 386
-rect 675 470 705 496
-rect 767 21 797 47
-rect 767 131 797 341
-rect 767 371 797 386
-rect 767 470 797 496
+rect 295 273 349 289
+rect 295 289 305 323
+rect 295 323 349 339
+rect 339 289 349 291
+rect 339 291 521 321
+rect 339 321 349 323
+rect 387 137 441 153
+rect 387 153 397 155
+rect 387 185 397 187
+rect 387 187 441 203
+rect 431 153 441 187
+rect 491 321 521 341
+rect 491 341 613 371
+rect 491 371 521 386
+rect 491 470 521 496
+rect 583 21 613 47
+rect 583 131 613 341
+rect 583 371 613 386
+rect 583 470 613 496
 << polycont >>
-rect 305 153 339 187
-rect 489 221 523 255
+rect 305 289 339 323
+rect 397 153 431 187
 << locali >>
 rect 0 -17 29 17
 rect 0 527 29 561
@@ -114,37 +114,33 @@ rect 167 17 201 67
 rect 167 101 201 117
 rect 167 408 201 424
 rect 167 458 201 527
+rect 222 289 305 323
 rect 247 -17 305 17
 rect 247 527 305 561
-rect 259 221 489 255
-rect 259 255 293 424
+rect 259 323 293 424
 rect 259 458 293 474
-rect 289 153 305 187
 rect 339 -17 397 17
-rect 339 153 661 187
+rect 339 289 355 323
 rect 339 527 397 561
+rect 381 153 397 187
 rect 431 -17 489 17
+rect 431 153 507 187
 rect 431 527 489 561
+rect 443 187 477 424
+rect 443 458 477 474
 rect 523 -17 581 17
-rect 523 221 539 255
 rect 523 527 581 561
+rect 535 17 569 67
+rect 535 101 569 117
+rect 535 408 569 424
+rect 535 458 569 527
 rect 615 -17 673 17
 rect 615 527 673 561
-rect 627 187 661 424
+rect 627 51 661 67
+rect 627 101 661 424
 rect 627 458 661 474
-rect 707 -17 765 17
-rect 707 527 765 561
-rect 719 17 753 67
-rect 719 101 753 117
-rect 719 408 753 424
-rect 719 458 753 527
-rect 799 -17 857 17
-rect 799 527 857 561
-rect 811 51 845 67
-rect 811 101 845 424
-rect 811 458 845 474
-rect 891 -17 920 17
-rect 891 527 920 561
+rect 707 -17 736 17
+rect 707 527 736 561
 << viali >>
 rect 29 -17 63 17
 rect 29 527 63 561
@@ -162,17 +158,13 @@ rect 581 -17 615 17
 rect 581 527 615 561
 rect 673 -17 707 17
 rect 673 527 707 561
-rect 765 -17 799 17
-rect 765 527 799 561
-rect 857 -17 891 17
-rect 857 527 891 561
 << metal1 >>
-rect 0 -48 920 -17
+rect 0 -48 736 -17
 rect 0 -17 29 17
-rect 0 17 920 48
-rect 0 496 920 527
+rect 0 17 736 48
+rect 0 496 736 527
 rect 0 527 29 561
-rect 0 561 920 592
+rect 0 561 736 592
 rect 63 -17 121 17
 rect 63 527 121 561
 rect 155 -17 213 17
@@ -187,34 +179,30 @@ rect 523 -17 581 17
 rect 523 527 581 561
 rect 615 -17 673 17
 rect 615 527 673 561
-rect 707 -17 765 17
-rect 707 527 765 561
-rect 799 -17 857 17
-rect 799 527 857 561
-rect 891 -17 920 17
-rect 891 527 920 561
+rect 707 -17 736 17
+rect 707 527 736 561
 << labels >>
-flabel locali s 473 221 539 255 0 FreeSans 200 0 0 0 A
+flabel locali s 289 289 355 323 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
-flabel locali s 289 153 355 187 0 FreeSans 200 0 0 0 A_N
+flabel locali s 381 153 447 187 0 FreeSans 200 0 0 0 A_N
 port 2 nsew signal input
 flabel locali s 75 51 109 187 0 FreeSans 200 0 0 0 X
 port 3 nsew signal output
-flabel locali s 811 51 845 187 0 FreeSans 200 0 0 0 X_N
+flabel locali s 627 51 661 187 0 FreeSans 200 0 0 0 X_N
 port 4 nsew signal output
-flabel metal1 s 0 -48 920 48 0 FreeSans 200 0 0 0 VGND
+flabel metal1 s 0 -48 736 48 0 FreeSans 200 0 0 0 VGND
 port 5 nsew ground bidirectional abutment
 flabel pwell s 29 -17 63 17 0 FreeSans 200 0 0 0 VNB
 port 6 nsew ground bidirectional
 flabel nwell s 29 527 63 561 0 FreeSans 200 0 0 0 VPB
 port 7 nsew power bidirectional
-flabel metal1 s 0 496 920 592 0 FreeSans 200 0 0 0 VPWR
+flabel metal1 s 0 496 736 592 0 FreeSans 200 0 0 0 VPWR
 port 8 nsew power bidirectional abutment
 << properties >>
-string FIXED_BBOX 0 0 920 544
-string MASKHINTS_NSDM 0 -38 920 203
-string MASKHINTS_PSDM 0 271 920 582
-string MASKHINTS_HVTP 0 506 920 582 0 250 87 506 833 250 920 506 87 250 833 350
+string FIXED_BBOX 0 0 736 544
+string MASKHINTS_NSDM 0 -38 736 203
+string MASKHINTS_PSDM 0 271 736 582
+string MASKHINTS_HVTP 0 506 736 582 0 250 87 506 649 250 736 506 87 250 649 350
 string GENERATOR dapper.generate
 string LEFclass CORE
 string LEFsite unithd

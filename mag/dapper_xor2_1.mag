@@ -42,31 +42,29 @@ rect 443 67 477 101
 rect 111 273 165 289
 rect 111 289 121 323
 rect 111 323 165 339
+rect 111 409 165 425
+rect 111 425 121 459
+rect 111 459 165 475
 rect 123 21 153 47
 rect 123 131 153 273
 rect 155 289 165 323
+rect 155 425 165 427
+rect 155 427 429 457
+rect 155 457 165 459
 rect 215 21 245 47
 rect 215 131 245 427
-rect 215 427 305 457
 rect 295 273 349 289
 rect 295 289 305 323
 rect 295 323 349 339
-rect 295 409 349 425
-rect 295 425 305 427
-rect 295 457 305 459
-rect 295 459 349 475
 rect 307 21 337 47
 rect 307 131 337 273
 rect 339 289 349 323
-rect 339 425 349 427
-rect 339 427 429 457
-rect 339 457 349 459
 rect 399 21 429 47
 rect 399 131 429 427
 << polycont >>
 rect 121 289 155 323
+rect 121 425 155 459
 rect 305 289 339 323
-rect 305 425 339 459
 << locali >>
 rect 0 -17 29 17
 rect 0 527 29 561
@@ -76,8 +74,10 @@ rect 75 51 109 67
 rect 75 101 109 221
 rect 75 221 477 255
 rect 105 289 121 323
+rect 105 425 121 459
 rect 155 -17 213 17
 rect 155 289 305 323
+rect 155 425 247 459
 rect 155 527 213 561
 rect 167 51 201 67
 rect 167 101 201 187
@@ -85,10 +85,8 @@ rect 247 -17 305 17
 rect 247 527 305 561
 rect 259 51 293 67
 rect 259 101 293 187
-rect 289 425 305 459
 rect 339 -17 397 17
 rect 339 289 355 323
-rect 339 425 422 459
 rect 339 527 397 561
 rect 351 51 385 67
 rect 351 101 385 187
@@ -131,17 +129,17 @@ rect 431 527 489 561
 rect 523 -17 552 17
 rect 523 527 552 561
 << labels >>
-flabel locali s 75 51 109 255 0 FreeSans 200 0 0 0 A
+flabel locali s 167 51 201 187 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
-flabel locali s 259 51 293 187 0 FreeSans 200 0 0 0 A_N
+flabel locali s 351 51 385 187 0 FreeSans 200 0 0 0 A_N
 port 2 nsew signal input
-flabel locali s 105 289 171 323 0 FreeSans 200 0 0 0 B
+flabel locali s 105 425 171 459 0 FreeSans 200 0 0 0 B
 port 3 nsew signal input
-flabel locali s 289 425 355 459 0 FreeSans 200 0 0 0 B_N
+flabel locali s 105 289 171 323 0 FreeSans 200 0 0 0 B_N
 port 4 nsew signal input
-flabel locali s 351 51 385 187 0 FreeSans 200 0 0 0 X
+flabel locali s 75 51 109 255 0 FreeSans 200 0 0 0 X
 port 5 nsew signal output
-flabel locali s 167 51 201 187 0 FreeSans 200 0 0 0 X_N
+flabel locali s 259 51 293 187 0 FreeSans 200 0 0 0 X_N
 port 6 nsew signal output
 flabel metal1 s 0 -48 552 48 0 FreeSans 200 0 0 0 VGND
 port 7 nsew ground bidirectional abutment

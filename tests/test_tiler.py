@@ -12,7 +12,7 @@ from dapper.template import to_um, um
 from dapper.tiler import Column, Instance, TilingError
 
 ROOT  = Path(__file__).resolve().parent.parent
-CELLS = [ROOT / "lef/dapper_xor2_1.lef", ROOT / "lef/dapper_restore_1.lef"]
+CELLS = [ROOT / "lef/dapper_xor2_1.lef", ROOT / "lef/dapper_restore_1.lef", ROOT / "lef/dapper_carry_pass_1.lef"]
 TAP   = template.TAP_CELL
 
 MACRO = """\
@@ -109,11 +109,18 @@ def test_slots_abut(tmp_path):
 # Real cells
 # ------------------------------------------------------------------------------
 
-def test_bit_rows_are_tap_xor_restore_tap(real):
-    assert [slot.name for slot in real.slots] == ["tap0", "xor", "restore", "tap1"]
-    assert [instance.name for instance in real.instances[:4]] == ["bit0_tap0", "bit0_xor", "bit0_restore",
-                                                                  "bit0_tap1"]
-    assert len(real.instances) == 16
+def test_bit_rows_are_tap_xor_restore_carry_keep_tap(real):
+    assert [slot.name for slot in real.slots] == ["tap0", "xor", "restore", "carry", "keep", "tap1"]
+    assert [instance.name for instance in real.instances[:6]] == ["bit0_tap0", "bit0_xor", "bit0_restore",
+                                                                  "bit0_carry", "bit0_keep", "bit0_tap1"]
+    assert len(real.instances) == 24
+
+
+def test_carry_chains_from_bit_to_bit(real):
+    carries = {instance.bit: dict(instance.pins) for instance in real.instances if instance.name.endswith("_carry")}
+
+    assert (carries[0]["CI"], carries[0]["CI_N"]) == ("ci", "ci_n")
+    assert (carries[2]["CI"], carries[2]["CI_N"]) == ("carry[1]", "carry_n[1]")
 
 
 def test_odd_bits_flip_and_rows_abut(real):
@@ -135,7 +142,8 @@ def test_xor_outputs_feed_the_restore_cell(real):
 def test_verilog_declares_every_net(real):
     text = tiler.verilog(real)
 
-    assert "module dapper_block (a, a_n, b, b_n, p, p_n);" in text
+    assert "module dapper_block (a, a_n, b, b_n, ci, ci_n, p, p_n, carry, carry_n);" in text
+    assert "  input  ci;" in text
     assert "  input  [3:0] b_n;" in text
     assert "  output [3:0] p_n;" in text
     assert "  wire   [3:0] p_pass_n;" in text
@@ -148,11 +156,12 @@ def test_placement_is_on_the_site_grid(real):
     text = tiler.placement(real)
     places = re.findall(r"\{(bit\S+)\s+(\S+)\s+(\S+)\s+(\S+)\}", text)
 
-    assert len(places) == 16
+    assert len(places) == 24
     assert all(um(float(x)) % template.SITE_WIDTH == 0 for _, x, _, _ in places)
     assert ("bit1_xor", "0.920", "2.720", "MX") in places
-    assert "set die_area    {0.000 0.000 9.200 10.880}" in text
-    assert "set tap_columns {0.000 7.820}" in text
+    assert "set die_area    {0.000 0.000 15.640 10.880}" in text
+    assert "set tap_columns {0.000 14.260}" in text
+    assert "set bottom_pins {ci ci_n}" in text
 
 
 def test_off_site_x_is_refused(real):
@@ -179,7 +188,10 @@ def test_off_site_x_fails(x):
 def test_real_block_track_report(real):
     edges, most = tiler.track_report(real)
 
-    assert [count for *_, count in edges] == [4, 4, 2, 2, 2]
+    # Worked from the bit row: the four operand rails reach the xor, a and a_n go on to the carry's G, the
+    # pass pair joins xor and restore, p and p_n run from the restore to the right edge, the carry pass pair
+    # joins carry and keep, and the restored carry leaves on the right, so every edge carries four.
+    assert [count for *_, count in edges] == [4, 4, 4, 4, 4, 4, 4]
     assert most == 0
     assert edges[2][1:3] == ("xor", "restore")
     assert tiler.track_text(real).splitlines()[-1].split() == ["worst", "0.000", "4", "of", "6"]

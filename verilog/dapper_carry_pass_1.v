@@ -1,0 +1,56 @@
+// ==============================================================================
+// dapper_carry_pass_1.v  written by dapper.verilog from dapper_tt_025C_1v80.lib; do not edit
+// ==============================================================================
+
+`timescale 1ns / 1ps
+`celldefine
+module dapper_carry_pass_1 (
+    P,
+    P_N,
+    CI,
+    CI_N,
+    G,
+    G_N,
+    CO,
+    CO_N
+`ifdef USE_POWER_PINS
+    ,VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    input  P;
+    input  P_N;
+    input  CI;
+    input  CI_N;
+    input  G;
+    input  G_N;
+    output CO;
+    output CO_N;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`endif
+
+    assign CO = ((P & CI) | (~P & G));
+    assign CO_N = ~((P & CI) | (~P & G));
+
+    specify
+        if (G == 1'b0 && P == 1'b1) (CI +=> CO) = (0.1319, 0.0916);
+        if (G == 1'b1 && P == 1'b1) (CI +=> CO) = (0.1319, 0.0916);
+        if (CI == 1'b0 && P == 1'b0) (G +=> CO) = (0.1319, 0.0916);
+        if (CI == 1'b1 && P == 1'b0) (G +=> CO) = (0.1319, 0.0916);
+        if (CI == 1'b0 && G == 1'b1) (P -=> CO) = (0.1494, 0.0905);
+        if (CI == 1'b1 && G == 1'b0) (P +=> CO) = (0.1494, 0.0903);
+        if (G == 1'b0 && P == 1'b1) (CI -=> CO_N) = (0.1315, 0.0921);
+        if (G == 1'b1 && P == 1'b1) (CI -=> CO_N) = (0.1315, 0.0921);
+        if (CI == 1'b0 && P == 1'b0) (G -=> CO_N) = (0.1315, 0.0921);
+        if (CI == 1'b1 && P == 1'b0) (G -=> CO_N) = (0.1315, 0.0921);
+        if (CI == 1'b0 && G == 1'b1) (P +=> CO_N) = (0.1491, 0.0908);
+        if (CI == 1'b1 && G == 1'b0) (P -=> CO_N) = (0.1491, 0.0910);
+    endspecify
+endmodule
+`endcelldefine
