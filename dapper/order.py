@@ -101,11 +101,8 @@ def place(cell, seed=SEED, exclude=(), slots=None, breaks_at_most=None):
                 shared.append(join)
         model.AddCircuit(arcs)
 
-    # poly columns shared by nfet and pfet
-    for n_index in rows["nfet"]:
-        for p_index in rows["pfet"]:
-            if devices[n_index].gate != devices[p_index].gate:
-                model.Add(slot[n_index] != slot[p_index])
+    # Poly columns shared by nfet and pfet of one gate net. A column whose nfet and pfet have
+    # different gate nets is split in the channel, which the track assignment keeps legal.
     for net in sorted({d.gate for d in devices}):
         n_side = [i for i in rows["nfet"] if devices[i].gate == net]
         p_side = [i for i in rows["pfet"] if devices[i].gate == net]

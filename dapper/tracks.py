@@ -126,20 +126,20 @@ def build_frame(cell, placement):
                         bar = (bottom - POLY_CLEAR - RULES["poly_width"], bottom - POLY_CLEAR)
                     shapes.append(Rect("poly", left, bar[0], right, bar[1], placed.device.gate))
 
-    # gate poly and the groups that it joins
+    # gate poly, through the channel where both rows share the net, and the groups that it joins
     parent = {}
 
-    def find(column):
-        while parent[column] != column:
-            column = parent[column]
-        return column
+    def find(key):
+        while parent[key] != key:
+            key = parent[key]
+        return key
 
+    pieces = {}
     for column, rows in sorted(gate_rows.items()):
-        parent[column] = column
-        nets = {net for net, _, _ in rows.values()}
-        if len(nets) != 1:
-            raise RoutingError(f"{cell.name}: column {column} carries gates of {sorted(nets)}")
-        net = nets.pop()
+        for kind, (net, bottom, top) in rows.items():
+            pieces.setdefault((column, net), {})[kind] = (net, bottom, top)
+    for (column, net), rows in sorted(pieces.items()):
+        parent[(column, net)] = (column, net)
         low = min(bottom for _, bottom, _ in rows.values()) - ENDCAP
         high = max(top for _, _, top in rows.values()) + ENDCAP
         x = column_x(column)
@@ -147,15 +147,15 @@ def build_frame(cell, placement):
     for kind, row in placement.rows.items():
         for left, right in zip(row, row[1:]):
             if right.slot == left.slot + 1 and left.device.gate == right.device.gate:
-                parent[find(gate_column(right.slot))] = find(gate_column(left.slot))
+                net = left.device.gate
+                parent[find((gate_column(right.slot), net))] = find((gate_column(left.slot), net))
 
     members = {}
-    for column in gate_rows:
-        members.setdefault(find(column), []).append(column)
+    for key in pieces:
+        members.setdefault(find(key), []).append(key)
     groups = []
-    for root, columns in sorted(members.items()):
-        net = next(iter(gate_rows[root].values()))[0]
-        groups.append(Group(net, {c: gate_rows[c] for c in sorted(columns)}))
+    for (_, net), keys in sorted(members.items()):
+        groups.append(Group(net, {column: pieces[(column, net)] for column, _ in sorted(keys)}))
 
     nets = sorted({g.net for g in groups} | {s[0] for s in stubs})
     return Frame(last + 2, shapes, stubs, groups, nets)
