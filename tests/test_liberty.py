@@ -2,13 +2,11 @@
 # test_liberty.py  Liberty tables, cell views, the writer and reader
 # ==============================================================================
 
+import re
 from dataclasses import replace
 from pathlib import Path
 
-import re
-
 import numpy as np
-
 import pytest
 
 from dapper import characterise, liberty, netlist, verilog
