@@ -54,6 +54,47 @@ XR    a a_n b b_n xr xnr 0 0 vdd vdd  dapper_xor2_1
 XRR   xr xnr rx rxn 0 0 vdd vdd       dapper_restore_1
 
 * ------------------------------------------------------------------------------
+* Carry pass inputs
+* ------------------------------------------------------------------------------
+
+* One input toggles every 10 ns from 1 ns. Over the eight measured edges each of
+* the four pass devices raises its output once from a data edge and once from a
+* select edge, and lowers it likewise. Edge 5 moves CI while P is low, so the
+* outputs hold; it only sets up the select edges that follow and is not measured.
+*   edge   0   1   2   3   4   5   6   7   8
+*   P      1   1   1   0   0   0   1   0   0
+*   CI     0   1   0   0   0   1   1   1   1
+*   G      1   1   1   1   0   0   0   0   1
+*   CO     0   1   0   1   0   0   1   0   1
+VP    p    0  PWL(0 0           0.99n 0       1.01n {vdd}   30.99n {vdd}  31.01n 0
++                               60.99n 0      61.01n {vdd}  70.99n {vdd}  71.01n 0)
+VPN   p_n  0  PWL(0 {vdd}       0.99n {vdd}   1.01n 0       30.99n 0      31.01n {vdd}
++                               60.99n {vdd}  61.01n 0      70.99n 0      71.01n {vdd})
+VCI   ci   0  PWL(0 0           10.99n 0      11.01n {vdd}  20.99n {vdd}  21.01n 0
++                               50.99n 0      51.01n {vdd})
+VCIN  ci_n 0  PWL(0 {vdd}       10.99n {vdd}  11.01n 0      20.99n 0      21.01n {vdd}
++                               50.99n {vdd}  51.01n 0)
+VG    g    0  PWL(0 {vdd}       40.99n {vdd}  41.01n 0      80.99n 0      81.01n {vdd})
+VGN   g_n  0  PWL(0 0           40.99n 0      41.01n {vdd}  80.99n {vdd}  81.01n 0)
+
+* ------------------------------------------------------------------------------
+* Carry pass stage with capacitors only
+* ------------------------------------------------------------------------------
+
+XCB   p p_n ci ci_n g g_n cob conb 0 0 vdd vdd  dapper_carry_pass_1
+* restore cell input loads
+* The 1 fF values are replaced by the measured ones before the run.
+CCB   cob  0  1f
+CCNB  conb 0  1f
+
+* ------------------------------------------------------------------------------
+* Carry pass stage with a restore cell
+* ------------------------------------------------------------------------------
+
+XCR   p p_n ci ci_n g g_n cor conr 0 0 vdd vdd  dapper_carry_pass_1
+XCRR  cor conr crx crxn 0 0 vdd vdd             dapper_restore_1
+
+* ------------------------------------------------------------------------------
 * Lone pass device for vth
 * ------------------------------------------------------------------------------
 
@@ -84,9 +125,11 @@ let restore_cin_an_ff = cin_an * 1e15
 print restore_cin_a_ff restore_cin_an_ff
 alter cxb  = cin_a
 alter cxnb = cin_an
+alter ccb  = cin_a
+alter ccnb = cin_an
 
 * levels 5 ns after each edge
-tran 1p 80n
+tran 1p 90n
 let vsup    = v(vdd)[0]
 let high_b  = vector(8)
 let low_b   = vector(8)
@@ -124,6 +167,47 @@ let xor2_low_v           = vecmax(low_b)
 let xor2_restored_loss_v = vsup - vecmin(high_r)
 let xor2_restored_low_v  = vecmax(low_r)
 print xor2_high_v xor2_loss_v xor2_low_v xor2_restored_loss_v xor2_restored_low_v
+
+* carry levels 5 ns after each measured edge
+let high_cb = vector(8)
+let low_cb  = vector(8)
+let high_cr = vector(8)
+let low_cr  = vector(8)
+let j = 0
+let k = 0
+repeat 9
+  if k <> 5
+    let tm = 6n + k * 10n
+    meas tran vcob   find v(cob)   at=$&tm
+    meas tran vconb  find v(conb)  at=$&tm
+    meas tran vcor   find v(cor)   at=$&tm
+    meas tran vconr  find v(conr)  at=$&tm
+    * higher output rose, lower one fell
+    if vcob > vconb
+      let high_cb[j] = vcob
+      let low_cb[j]  = vconb
+    else
+      let high_cb[j] = vconb
+      let low_cb[j]  = vcob
+    end
+    if vcor > vconr
+      let high_cr[j] = vcor
+      let low_cr[j]  = vconr
+    else
+      let high_cr[j] = vconr
+      let low_cr[j]  = vcor
+    end
+    let j = j + 1
+  end
+  let k = k + 1
+end
+
+* worst over the eight measured edges
+let carry_loss_v          = vsup - vecmin(high_cb)
+let carry_low_v           = vecmax(low_cb)
+let carry_restored_loss_v = vsup - vecmin(high_cr)
+let carry_restored_low_v  = vecmax(low_cr)
+print carry_loss_v carry_low_v carry_restored_loss_v carry_restored_low_v
 
 * pass device vth at that bias
 alter vms dc = xor2_high_v
