@@ -19,7 +19,7 @@ SPICE    := $(CELLS:%=build/extracted/%.spice)
 LIB      := $(CORNERS:%=build/lib/dapper_%.lib)
 VERILOG  := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all views gds models block test clean
+.PHONY: all views gds models block datasheets resistance test clean
 
 all: views gds models block
 
@@ -89,6 +89,28 @@ build/block/6_final.gds: build/block/6_final.def $(GDS) flow/stream_block.py
 	  --map $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.map \
 	  --lef $(KIT_HD)/techlef/sky130_fd_sc_hd__nom.tlef $(LEF) $(KIT_HD)/lef/sky130_fd_sc_hd.lef \
 	  --gds $(GDS) $(KIT_HD)/gds/sky130_fd_sc_hd.gds --output $@
+
+# ------------------------------------------------------------------------------
+# Datasheets and the pass resistance study
+# ------------------------------------------------------------------------------
+
+SHEET_CELLS := dapper_xor2_1 dapper_carry_pass_1 dapper_restore_1
+SHEETS      := $(SHEET_CELLS:%=doc/datasheets/%.rst)
+PICTURES    := $(SHEET_CELLS:%=doc/datasheets/%.png)
+COLOURS     := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+datasheets: $(SHEETS) $(PICTURES)
+
+$(SHEETS) &: $(CORNERS:%=lib/dapper_%.lib) signoff/dapper.limits.toml dapper/datasheet.py dapper/liberty.py
+	$(PYTHON) -m dapper.datasheet --cells $(SHEET_CELLS) --out doc/datasheets
+
+doc/datasheets/%.png: build/gds/%.gds flow/picture.py
+	$(PYTHON_EXE) flow/picture.py $< --layers $(COLOURS) --output $@
+
+resistance: build/pass_resistance.txt
+
+build/pass_resistance.txt: $(SPICE) $(CORNERS:%=lib/dapper_%.lib) signoff/dapper.limits.toml $(MODELING) dapper/resistance.py
+	$(PYTHON) -m dapper.resistance --out $@
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

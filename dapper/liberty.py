@@ -267,3 +267,148 @@ def read_arcs(path, cell):
     if not found:
         raise ValueError(f"{path}: cell {cell} has no timing table")
     return found
+
+
+# ------------------------------------------------------------------------------
+# Reader for any library, the kit's included
+# ------------------------------------------------------------------------------
+
+_TOKEN = re.compile(r'"((?:[^"\\]|\\.)*)"|([^\s(){}:;,"]+)|([(){}:;,])')
+
+
+@dataclass
+class Group:
+    kind:       str
+    args:       list
+    attributes: dict
+    groups:     list
+
+    @property
+    def name(self):
+        return self.args[0] if self.args else ""
+
+    def each(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+    def number(self, key):
+        if key not in self.attributes:
+            raise ValueError(f"{self.kind} {self.name} has no {key}")
+        return float(self.attributes[key])
+
+
+@dataclass
+class Table:
+    index_1: list
+    index_2: list
+    values:  np.ndarray
+
+    def at(self, slew, load):
+        return lookup(self.values, self.index_1, self.index_2, slew, load)
+
+
+@dataclass
+class LibraryCell:
+    path:      str
+    group:     Group
+    templates: dict
+    library:   dict
+
+    def pin(self, name):
+        for pin in self.group.each("pin"):
+            if pin.name == name:
+                return pin
+        raise ValueError(f"{self.path}: cell {self.group.name} has no pin {name}")
+
+    def table(self, group):
+        """A table group's values with its own indices, or its template's where it has none."""
+        template = self.templates.get(group.name, {})
+        indices = [group.attributes.get(key, template.get(key)) for key in ("index_1", "index_2")]
+        if any(index is None for index in indices) or "values" not in group.attributes:
+            raise ValueError(f"{self.path}: table {group.kind} ({group.name}) lacks its indices or values")
+        rows = [_numbers(row) for row in group.attributes["values"]]
+        index_1, index_2 = (_numbers(",".join(index)) for index in indices)
+        if [len(row) for row in rows] != [len(index_2)] * len(index_1):
+            raise ValueError(f"{self.path}: table {group.kind} has rows of {[len(row) for row in rows]} values "
+                             f"for a {len(index_1)} by {len(index_2)} grid")
+        return Table(index_1, index_2, np.array(rows, float))
+
+
+def _numbers(text):
+    try:
+        return [float(value) for value in text.replace("\\", " ").split(",") if value.strip()]
+    except ValueError:
+        raise ValueError(f"cannot read numbers in '{text[:40]}'") from None
+
+
+def _tokens(text):
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S).replace("\\\n", " ")
+    found = []
+    for match in _TOKEN.finditer(text):
+        quoted, word, mark = match.groups()
+        found.append(("text", quoted) if quoted is not None else ("word", word) if word else ("mark", mark))
+    return found
+
+
+def _group(tokens, position, kind, args):
+    """One group's body from the token after its opening brace; the position after its closing brace."""
+    attributes, groups = {}, []
+    while position < len(tokens):
+        sort, key = tokens[position]
+        if (sort, key) == ("mark", "}"):
+            return Group(kind, args, attributes, groups), position + 1
+        if sort == "mark":
+            raise ValueError(f"unexpected '{key}' in {kind}")
+        following = tokens[position + 1][1] if position + 1 < len(tokens) else ""
+        if following == ":":
+            attributes[key] = tokens[position + 2][1]
+            position += 3
+            if position < len(tokens) and tokens[position] == ("mark", ";"):
+                position += 1
+        elif following == "(":
+            position += 2
+            inner = []
+            while position < len(tokens) and tokens[position] != ("mark", ")"):
+                if tokens[position] != ("mark", ","):
+                    inner.append(tokens[position][1])
+                position += 1
+            position += 1
+            if position < len(tokens) and tokens[position] == ("mark", "{"):
+                group, position = _group(tokens, position + 1, key, inner)
+                groups.append(group)
+            else:
+                attributes[key] = inner
+                if position < len(tokens) and tokens[position] == ("mark", ";"):
+                    position += 1
+        else:
+            raise ValueError(f"cannot read '{key}' in {kind}")
+    raise ValueError(f"{kind} is not closed")
+
+
+def _closing(text, opening):
+    depth = 0
+    for match in re.finditer(r"[{}]", text[opening:]):
+        depth += 1 if match.group() == "{" else -1
+        if depth == 0:
+            return opening + match.end()
+    raise ValueError("unbalanced braces")
+
+
+def read_cell(path, name):
+    """One cell of any Liberty library, with the library's table templates."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: file not found")
+    text = path.read_text()
+    match = re.search(rf'\n\s*cell\s*\(\s*"?{re.escape(name)}"?\s*\)\s*\{{', text)
+    if not match:
+        raise ValueError(f"{path}: no cell {name}")
+    try:
+        end = _closing(text, match.end() - 1)
+        cell, _ = _group(_tokens(text[match.end():end]), 0, "cell", [name])
+        first = re.search(r"\n\s*cell\s*\(", text).start()
+        header, _ = _group(_tokens(text[text.index("{") + 1:first] + "}"), 0, "library", [])
+    except (ValueError, IndexError) as error:
+        raise ValueError(f"{path}: cell {name}: {error}") from None
+    templates = {group.name: group.attributes for group in header.groups
+                 if group.kind in ("lu_table_template", "power_lut_template")}
+    return LibraryCell(str(path), cell, templates, header.attributes)
