@@ -18,9 +18,14 @@ The cells built so far are listed below with the files that describe them.
 |---|---|---|---|
 | dapper_xor2_1 | X = A xor B on both rails, four nfet_01v8 pass devices | cells/dapper_xor2_1.cdl, .toml | mag/dapper_xor2_1.mag, lef/dapper_xor2_1.lef |
 | dapper_restore_1 | restores a pass pair with a cross-coupled pfet_01v8 pair and drives it through two inverters | cells/dapper_restore_1.cdl, .toml | mag/dapper_restore_1.mag, lef/dapper_restore_1.lef |
+| dapper_carry_pass_1 | CO = P ? CI : G on both rails, four nfet_01v8 pass devices | cells/dapper_carry_pass_1.cdl, .toml | mag/dapper_carry_pass_1.mag, lef/dapper_carry_pass_1.lef |
 
-The layouts and abstracts in mag/ and lef/ are generated files. They are committed so that a change to the
-generator shows in review, and sign-off checks that a rebuild reproduces them byte for byte.
+The schematic of the DCVS majority gate dapper_maj3_1 is in cells/ too, but the generator does not yet find a
+layout for it, so it is on the pending list. Each drawn cell has Liberty for both sign-off corners in lib/ and a
+Verilog model in verilog/, and the datasheets in doc/datasheets/ compare them with the kit's cells.
+
+The layouts, abstracts, Liberty and Verilog models are generated files. They are committed so that a change to
+a generator shows in review, and sign-off checks that a rebuild reproduces them.
 
 ## 2. Commands
 
@@ -28,8 +33,12 @@ The project has two commands, both run from its root.
 
 | Command | What it does |
 |---|---|
-| `make` | builds everything from source into build/: the generated layouts and abstracts, and GDS streamed from them by Magic |
+| `make` | builds everything from source into build/: the generated layouts and abstracts, GDS streamed from them by Magic, the extracted netlists, Liberty at both corners, Verilog models and the first routed block |
 | `make test` | builds, runs pytest, then `signoff run signoff/dapper.toml` whole, then prints signoff/pending |
+
+Two further targets remake documents and are not part of the test. `make datasheets` rewrites the datasheets
+and their layout pictures from the committed Liberty and the built GDS, and `make resistance` runs the pass
+resistance study into build/pass_resistance.txt.
 
 `signoff` is the sign-off tool that the project needs. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which says
