@@ -19,7 +19,7 @@ SPICE    := $(CELLS:%=build/extracted/%.spice)
 LIB      := $(CORNERS:%=build/lib/dapper_%.lib)
 VERILOG  := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all views gds models block datasheets resistance test clean
+.PHONY: all views gds models block datasheets resistance study-fs test clean
 
 all: views gds models block
 
@@ -111,6 +111,36 @@ resistance: build/pass_resistance.txt
 
 build/pass_resistance.txt: $(SPICE) $(CORNERS:%=lib/dapper_%.lib) signoff/dapper.limits.toml $(MODELING) dapper/resistance.py
 	$(PYTHON) -m dapper.resistance --out $@
+
+# ------------------------------------------------------------------------------
+# Restorer margin at the slow-nfet, fast-pfet section
+# ------------------------------------------------------------------------------
+
+MODELS    := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+STUDY_FS  := build/study/fs_100C_1v60
+SECTIONS  := tt fs sf
+
+study-fs: $(STUDY_FS)/margin.txt $(SECTIONS:%=$(STUDY_FS)/saturation_%.txt)
+	@cat $^
+
+# fs is a section of the kit's library and no sign-off corner, so its header is written here
+$(STUDY_FS)/margin.txt: $(SPICE) dapper/margin.py dapper/template.py
+	mkdir -p $(STUDY_FS)
+	cat $(SPICE) > $(STUDY_FS)/cells.spice
+	printf '.lib $(MODELS) fs\n.option seed=1\n.temp 100\n.param vdd=1.6\n' > $(STUDY_FS)/header.spice
+	SIGNOFF_HEADER=$(STUDY_FS)/header.spice SIGNOFF_NETLIST=$(STUDY_FS)/cells.spice SIGNOFF_DIR=$(STUDY_FS) \
+	  SIGNOFF_PROCESS=fs SIGNOFF_VDD=1.6 SIGNOFF_TEMP=100 SIGNOFF_SEED= \
+	  $(PYTHON) -m dapper.margin > $@.part
+	mv $@.part $@
+
+$(STUDY_FS)/saturation_%.txt: benches/saturation.sp
+	mkdir -p $(STUDY_FS)
+	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > $(STUDY_FS)/.spiceinit
+	printf '* saturation current, section $*\n.lib $(MODELS) $*\n.include $(CURDIR)/$<\n.end\n' \
+	  > $(STUDY_FS)/saturation_$*.sp
+	SPICE_USERINIT_DIR=$(CURDIR)/$(STUDY_FS) ngspice -b $(STUDY_FS)/saturation_$*.sp > $(STUDY_FS)/saturation_$*.log 2>&1
+	! grep -Eqi '^(error|fatal)' $(STUDY_FS)/saturation_$*.log
+	grep -E '^[np]fet_idsat_ua_um' $(STUDY_FS)/saturation_$*.log | sed 's/^/$* /' > $@
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

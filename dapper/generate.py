@@ -60,7 +60,9 @@ def main(argv=None):
     Path(args.lef).parent.mkdir(parents=True, exist_ok=True)
     Path(args.mag).write_text(write_mag(routed, cell, GENERATOR))
     Path(args.lef).write_text(write_lef(routed, cell, GENERATOR))
-    print(f"{cell.name}: {placement.slots} slots, {placement.breaks} breaks, {routed.used} tracks")
+    proven = "" if placement.proven else ", order not proven least"
+    print(f"{cell.name}: {placement.slots} slots, {placement.breaks} breaks, {routed.used} tracks, "
+          f"{routed.jumpers} met1 jumpers{proven}")
     return 0
 
 

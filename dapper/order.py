@@ -38,6 +38,7 @@ class Placement:
     slots:  int
     breaks: int
     key:    tuple = ()
+    proven: bool = True
 
 
 def _terminals(device, flip):
@@ -47,7 +48,9 @@ def _terminals(device, flip):
 def place(cell, seed=SEED, exclude=(), slots=None, breaks_at_most=None):
     """Order each row, choosing flips, so that neighbours share diffusion.
 
-    Each entry of exclude is an earlier result's (slot, flip) per device, refused here;
+    The search stops at a deterministic work limit, so a large cell may get an order that is
+    legal but not proven least; Placement.proven says which. Each entry of exclude is an
+    earlier result's (slot, flip) per device, refused here;
     slots, where given, fixes the row length. With breaks_at_most the search stops at the
     first legal order within that many breaks, which is how further orders are tried.
     """
@@ -180,12 +183,12 @@ def place(cell, seed=SEED, exclude=(), slots=None, breaks_at_most=None):
     status = solver.Solve(model)
     if status == cp_model.INFEASIBLE:
         return None
-    if status != cp_model.OPTIMAL and not (breaks_at_most is not None and status == cp_model.FEASIBLE):
-        raise PlacementError(f"{cell.name}: CP-SAT found no proven order "
-                             f"({solver.StatusName(status)})")
+    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        raise PlacementError(f"{cell.name}: CP-SAT found no order ({solver.StatusName(status)})")
 
     placed = {kind: sorted((Placed(devices[i], solver.Value(slot[i]), bool(solver.Value(flip[i])))
                             for i in members), key=lambda p: p.slot)
               for kind, members in rows.items()}
     key = tuple((solver.Value(slot[i]), bool(solver.Value(flip[i]))) for i in range(count))
-    return Placement(placed, solver.Value(last) + 1, int(round(solver.Value(breaks))), key)
+    return Placement(placed, solver.Value(last) + 1, int(round(solver.Value(breaks))), key,
+                     status == cp_model.OPTIMAL)

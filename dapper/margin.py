@@ -1,0 +1,654 @@
+# ==============================================================================
+# margin.py  Restorer ratio margin by bisection
+# ==============================================================================
+"""Restorer ratio margin of the P and carry restore cells.
+
+signoff runs this once for each corner and mismatch sample. Each slice drives a restore cell through the
+pull-down path that it sees in the macro. Parallel pfet fingers, each a copy of the drawn restorer device, are
+added beside both restorer pfets of the cell under test, and the first ratio of restorer width to drawn width
+at which a falling node no longer reaches LOW_LEVEL_V within one addition's window is found by bisection.
+One ngspice process, loaded as a shared library, holds the circuit for the whole run, and each probe changes
+the finger count with alterparam and reset.
+"""
+
+import ctypes
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from dapper.template import ADDITION_WINDOW_NS
+
+NGSPICE_LIBRARY = "/usr/local/lib/libngspice.so"
+SPICE_INIT      = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
+
+LOW_LEVEL_V     = 0.02
+LOW_RATIO       = 1
+HIGH_RATIO      = 64
+FINGER_MAX_UM   = 1.0
+NO_FINGER       = 1e-6
+LOW_VDD_V       = 1.6
+STAGES          = 4
+
+LEAD_NS         = 1.0
+EDGE_NS         = 0.02
+STEP_NS         = 0.01
+MAX_STEP_NS     = 0.02
+
+RESTORE         = "dapper_restore_1"
+XOR2            = "dapper_xor2_1"
+CARRY           = "dapper_carry_pass_1"
+SUPPLY_NETS     = {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd"}
+RESTORER_SIDES  = {"A": "A_N", "A_N": "A"}
+
+SPICE_ERROR = re.compile(
+    r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"no such (vector|command)|undefined parameter|unable to open|cannot open|could not find|"
+    r"unknown (subckt|model|parameter)|is not a valid|too (few|many) parameters|"
+    r"redefinition of .* ignored|not enough memory", re.I)
+
+
+class MarginError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Bisection
+# ------------------------------------------------------------------------------
+
+class Search:
+    """The first failing ratio between low and high, by bisection over whole fingers.
+
+    Each probe reports, for each edge of a slice, whether its node fell in time, and a ratio fails when any
+    edge fails. The first probe is the drawn width and the second the widest. A response that is seen to pass
+    at a wider restorer than one at which the same edge failed is refused, because bisection cannot then
+    find the first failing width.
+    """
+
+    def __init__(self, low=LOW_RATIO, high=HIGH_RATIO):
+        if not (isinstance(low, int) and isinstance(high, int) and 1 <= low < high):
+            raise ValueError(f"a search needs whole ratios 1 <= low < high, not {low} and {high}")
+        self.low     = low
+        self.high    = high
+        self.passing = None
+        self.failing = None
+        self.result  = None
+        self.history = {}
+
+    @property
+    def done(self):
+        return self.result is not None
+
+    def next_ratio(self):
+        if self.done:
+            return None
+        if self.passing is None and self.failing is None:
+            return self.low
+        if self.failing is None:
+            return self.high
+        return (self.passing + self.failing) // 2
+
+    def record(self, ratio, passed):
+        """Take one probe's verdicts, {edge: the node fell in time}."""
+        if self.done:
+            raise MarginError("a probe came after the search had ended")
+        if not (isinstance(ratio, int) and self.low <= ratio <= self.high):
+            raise MarginError(f"ratio {ratio} lies outside {self.low} to {self.high}")
+        if not passed:
+            raise MarginError(f"the probe at ratio {ratio} judged no edge")
+        for edge, verdict in passed.items():
+            self.history.setdefault(edge, {})[ratio] = bool(verdict)
+        self._check_monotonic()
+
+        if all(passed.values()):
+            self.passing = ratio if self.passing is None else max(self.passing, ratio)
+        else:
+            self.failing = ratio if self.failing is None else min(self.failing, ratio)
+
+        if self.failing == self.low:
+            self.result = self.low
+        elif self.passing == self.high:
+            raise MarginError(f"no restorer width up to {self.high} times the drawn one fails, so the sweep "
+                              f"found no limit")
+        elif self.passing is not None and self.failing is not None and self.failing - self.passing == 1:
+            self.result = self.failing
+
+    def _check_monotonic(self):
+        for edge, verdicts in self.history.items():
+            failed = [ratio for ratio, verdict in verdicts.items() if not verdict]
+            held = [ratio for ratio, verdict in verdicts.items() if verdict]
+            if failed and held and min(failed) < max(held):
+                raise MarginError(f"{edge}: fails at ratio {min(failed)} but holds at the wider ratio "
+                                  f"{max(held)}, so the response is not monotonic")
+
+
+def first_failing(probe, low=LOW_RATIO, high=HIGH_RATIO):
+    """Bisect one response, probe(ratio) -> {edge: passed}."""
+    search = Search(low, high)
+    while not search.done:
+        ratio = search.next_ratio()
+        search.record(ratio, probe(ratio))
+    return search.result
+
+
+# ------------------------------------------------------------------------------
+# Corner
+# ------------------------------------------------------------------------------
+
+def window_ns(process, vdd):
+    """One addition's window; any other section at the low supply takes the slow corner's."""
+    if process in ADDITION_WINDOW_NS:
+        return ADDITION_WINDOW_NS[process]
+    if math.isclose(vdd, LOW_VDD_V):
+        return ADDITION_WINDOW_NS["ss"]
+    raise MarginError(f"no addition window for process {process} at {vdd:g} V")
+
+
+# ------------------------------------------------------------------------------
+# Extracted cells
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Device:
+    name:      str
+    terminals: tuple
+    model:     str
+    params:    dict
+
+
+@dataclass
+class Subckt:
+    name:    str
+    ports:   list
+    devices: list = field(default_factory=list)
+
+
+def read_subckts(text):
+    """Every .subckt of a SPICE netlist, with its four-terminal devices."""
+    text = re.sub(r"\n\s*\+", " ", text)
+    found, current = {}, None
+    for line in text.split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None or len(words) < 2:
+                raise MarginError(f"cannot read '{line.strip()}'")
+            current = Subckt(words[1], [word for word in words[2:] if "=" not in word])
+        elif keyword == ".ends":
+            if current is None:
+                raise MarginError("a .ends without its .subckt")
+            found[current.name] = current
+            current = None
+        elif current is not None and keyword[0] in "xm":
+            nodes = [word for word in words[1:] if "=" not in word]
+            if len(nodes) != 5:
+                raise MarginError(f"{current.name}: cannot read device '{line.strip()}'")
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            current.devices.append(Device(words[0], tuple(nodes[:4]), nodes[4], params))
+    if current is not None:
+        raise MarginError(f"{current.name}: no .ends")
+    return found
+
+
+def microns(text):
+    value = float(text.rstrip("u"))
+    return value * 1e6 if value < 1e-3 else value
+
+
+def restorer_devices(cell):
+    """The cross-coupled pfets, {input: [devices]}: each joins VPWR to one input and takes the other as gate.
+
+    A restorer may be drawn as several fingers in parallel, and the two inputs' restorers must match.
+    """
+    found = {side: [] for side in RESTORER_SIDES}
+    for device in cell.devices:
+        drain, gate, source, _ = device.terminals
+        if "pfet" not in device.model:
+            continue
+        for side, other in RESTORER_SIDES.items():
+            if gate == other and {drain, source} == {side, "VPWR"}:
+                found[side].append(device)
+    if not all(found.values()):
+        counts = ", ".join(f"{len(devices)} on {side}" for side, devices in found.items())
+        raise MarginError(f"{cell.name}: expected a restorer pfet on each input, found {counts}")
+
+    sizes = {}
+    for side, devices in found.items():
+        for device in devices:
+            if {"m", "mult", "nf"} & {key.lower() for key in device.params}:
+                raise MarginError(f"{cell.name}: restorer {device.name} already has a multiplier")
+            try:
+                width, length = microns(device.params["w"]), microns(device.params["l"])
+            except (KeyError, ValueError):
+                raise MarginError(f"{cell.name}: restorer {device.name} has no readable w and l") from None
+            if width > FINGER_MAX_UM:
+                raise MarginError(f"{cell.name}: restorer {device.name} is {width:g} um wide, more than one "
+                                  f"finger of {FINGER_MAX_UM:g} um")
+            sizes.setdefault(side, []).append((width, length))
+    if sorted(sizes["A"]) != sorted(sizes["A_N"]):
+        raise MarginError(f"{cell.name}: the two restorers differ in size, {sizes['A']} against {sizes['A_N']}")
+    return found
+
+
+def drawn_width_um(restorer):
+    """Width of one input's restorer as drawn."""
+    return sum(microns(device.params["w"]) for device in restorer["A"])
+
+
+# ------------------------------------------------------------------------------
+# Slices
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Edge:
+    name:    str
+    time_ns: float
+    node:    str
+
+
+@dataclass
+class Slice:
+    name:      str
+    parameter: str
+    edges:     list
+
+
+def pwl(high_first, toggles_ns):
+    level, points = int(high_first), []
+    points.append((0.0, level))
+    for time in toggles_ns:
+        points += [(time - EDGE_NS / 2, level), (time + EDGE_NS / 2, 1 - level)]
+        level = 1 - level
+    return "PWL(" + " ".join(f"{time:g}n {'{vdd}' if level else '0'}" for time, level in points) + ")"
+
+
+class Deck:
+    def __init__(self, cells, restorer):
+        self.cells    = cells
+        self.restorer = restorer
+        self.lines    = []
+
+    def add(self, line):
+        self.lines.append(line)
+
+    def instance(self, name, cell, **nets):
+        if cell not in self.cells:
+            raise MarginError(f"the netlist holds no {cell}")
+        nets = SUPPLY_NETS | nets
+        ports = self.cells[cell].ports
+        if set(nets) != set(ports):
+            raise MarginError(f"{cell} has ports {' '.join(ports)}, the slice joins {' '.join(sorted(nets))}")
+        self.add(f"{name} {' '.join(nets[port] for port in ports)} {cell}")
+        return nets
+
+    def stand_in(self, name, net, high_first, toggles_ns):
+        """A driver that is not drawn yet: a restore cell fed from ideal complementary sources.
+
+        Its inverters give full-rail complementary outputs from VPWR and VGND, as dapper_to_dual_1 and
+        dapper_carry_buf_1 will.
+        """
+        self.add(f"V{name}  {net}_in    0  {pwl(high_first, toggles_ns)}")
+        self.add(f"V{name}N {net}_in_n  0  {pwl(not high_first, toggles_ns)}")
+        self.instance(f"X{name}", RESTORE, A=f"{net}_in", A_N=f"{net}_in_n", X=net, X_N=f"{net}_n")
+        return net, f"{net}_n"
+
+    def restore(self, name, node, parameter=None):
+        nets = self.instance(name, RESTORE, A=node, A_N=f"{node}_n", X=f"{node}_r", X_N=f"{node}_r_n")
+        if parameter is None:
+            return
+        for number, device in enumerate(self.drawn()):
+            try:
+                terminals = " ".join(nets[terminal] for terminal in device.terminals)
+            except KeyError as missing:
+                raise MarginError(f"restorer {device.name} reaches the inner node {missing}") from None
+            self.add(f"{name}F{number} {terminals} restorer_bank_{number} count={{{parameter}}}")
+
+    def drawn(self):
+        return [device for devices in self.restorer.values() for device in devices]
+
+    def banks(self):
+        """One bank of parallel fingers beside each restorer pfet, each finger a copy of the drawn device.
+
+        ngspice takes m only from a subcircuit parameter, so each bank is a subcircuit. The kit scales the
+        mismatch of a device by mult, so mult follows the finger count.
+        """
+        for number, device in enumerate(self.drawn()):
+            params = " ".join(f"{key}={value}" for key, value in device.params.items())
+            self.add(f".subckt restorer_bank_{number} d g s b count=1")
+            self.add(f"X1 d g s b {device.model} {params} m={{count}} mult={{max(count,1)}}")
+            self.add(".ends")
+
+
+def p_slice(deck, window):
+    """P restore cell behind one XOR2 pass device."""
+    spacing = 2 * window
+    times = [LEAD_NS + number * spacing for number in range(4)]
+
+    # stand-ins for dapper_to_dual_1
+    a, a_n = deck.stand_in("PA", "p_a", True, times[0:2])
+    b, b_n = deck.stand_in("PB", "p_b", False, times[2:4])
+
+    deck.instance("XPX", XOR2, A=a, A_N=a_n, B=b, B_N=b_n, X="p_x", X_N="p_x_n")
+    deck.restore("XPR", "p_x", "p_fingers")
+    return Slice("p", "p_fingers", [
+        Edge("data edge, X falls",   times[0], "p_x"),
+        Edge("data edge, X_N falls", times[1], "p_x_n"),
+        Edge("gate edge, X falls",   times[2], "p_x"),
+        Edge("gate edge, X_N falls", times[3], "p_x_n"),
+    ])
+
+
+def carry_segment(deck, prefix, first_stage, parameter):
+    """STAGES carry pass stages, each carry node with its own restore cell; the last node's carries the fingers."""
+    propagate = {"P": "vdd", "P_N": "0", "G": "0", "G_N": "vdd"}
+    pins, node = first_stage, None
+    for stage in range(1, STAGES + 1):
+        node = f"{prefix}_c{stage}"
+        deck.instance(f"X{prefix.upper()}S{stage}", CARRY, CO=node, CO_N=f"{node}_n", **pins)
+        deck.restore(f"X{prefix.upper()}R{stage}", node, parameter if stage == STAGES else None)
+        pins = propagate | {"CI": node, "CI_N": f"{node}_n"}
+    return node
+
+
+def chain_slice(deck, window):
+    """Carry restore cell at the end of a segment that every stage propagates."""
+    times = [LEAD_NS, LEAD_NS + 2 * window]
+
+    # stand-in for dapper_carry_buf_1
+    carry, carry_n = deck.stand_in("CB", "c_c0", True, times)
+
+    first_stage = {"P": "vdd", "P_N": "0", "G": "0", "G_N": "vdd", "CI": carry, "CI_N": carry_n}
+    last = carry_segment(deck, "c", first_stage, "chain_fingers")
+    return Slice("chain", "chain_fingers", [
+        Edge("segment carry falls",            times[0], last),
+        Edge("segment carry complement falls", times[1], f"{last}_n"),
+    ])
+
+
+def operand_slice(deck, window):
+    """Carry restore cell at the end of a segment pulled low from the operand through the first G input.
+
+    The first stage has P low and selects the operand, and the other stages propagate. The operand also drives
+    an XOR2 with its P restore cell, whose second operand follows the first so that P stays low.
+    """
+    times = [LEAD_NS, LEAD_NS + 2 * window]
+
+    # stand-ins for dapper_to_dual_1
+    a, a_n = deck.stand_in("GA", "g_a", True, times)
+    b, b_n = deck.stand_in("GB", "g_b", True, times)
+
+    # operand fan-out
+    deck.instance("XGX", XOR2, A=a, A_N=a_n, B=b, B_N=b_n, X="g_p", X_N="g_p_n")
+    deck.restore("XGXR", "g_p")
+
+    first_stage = {"P": "0", "P_N": "vdd", "G": a, "G_N": a_n, "CI": "vdd", "CI_N": "0"}
+    last = carry_segment(deck, "g", first_stage, "operand_fingers")
+    return Slice("operand", "operand_fingers", [
+        Edge("operand carry falls",            times[0], last),
+        Edge("operand carry complement falls", times[1], f"{last}_n"),
+    ])
+
+
+def build(cells, window, header, netlist, title="restorer ratio margin"):
+    """The deck of all three slices, and the slices."""
+    if RESTORE not in cells:
+        raise MarginError(f"the netlist holds no {RESTORE}")
+    deck = Deck(cells, restorer_devices(cells[RESTORE]))
+    deck.add(f"* {title}")
+    deck.add(f'.include "{header}"')
+    deck.add(f'.include "{netlist}"')
+    deck.banks()
+    deck.add(".param " + " ".join(f"{name}={NO_FINGER:g}" for name in ("p_fingers", "chain_fingers",
+                                                                      "operand_fingers")))
+    deck.add("VDD vdd 0 {vdd}")
+    slices = [p_slice(deck, window), chain_slice(deck, window), operand_slice(deck, window)]
+    deck.add(".end")
+    stop = max(edge.time_ns for item in slices for edge in item.edges) + window + LEAD_NS
+    return deck, slices, stop
+
+
+def finger_count(ratio):
+    """Fingers beside each drawn device; ngspice cannot solve a device with m = 0."""
+    return ratio - 1 if ratio > 1 else NO_FINGER
+
+
+# ------------------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------------------
+
+def check_wave(name, values, length=None):
+    if len(values) < 2:
+        raise MarginError(f"ngspice gave {len(values)} points for {name}")
+    if not all(math.isfinite(value) for value in values):
+        raise MarginError(f"ngspice gave a value that is not a number for {name}")
+    if length is not None and len(values) != length:
+        raise MarginError(f"ngspice gave {len(values)} points for {name} against {length} of time")
+
+
+def level_at(times, volts, time):
+    """The node's level at the given time, interpolated between the two points around it."""
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise MarginError("ngspice gave a time vector that does not rise")
+    if not times[0] <= time <= times[-1]:
+        raise MarginError(f"{time:g} s lies outside the run, {times[0]:g} to {times[-1]:g} s")
+    for index in range(1, len(times)):
+        if times[index] >= time:
+            share = (time - times[index - 1]) / (times[index] - times[index - 1])
+            return volts[index - 1] + share * (volts[index] - volts[index - 1])
+    raise MarginError(f"{time:g} s lies outside the run")
+
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+
+class VectorInfo(ctypes.Structure):
+    _fields_ = [("v_name", ctypes.c_char_p), ("v_type", ctypes.c_int), ("v_flags", ctypes.c_short),
+                ("v_realdata", ctypes.POINTER(ctypes.c_double)), ("v_compdata", ctypes.c_void_p),
+                ("v_length", ctypes.c_int)]
+
+
+SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+EXIT      = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
+                             ctypes.c_void_p)
+
+
+def spice_errors(lines):
+    return [line.strip() for line in lines if SPICE_ERROR.search(line)]
+
+
+class Ngspice:
+    """ngspice as a shared library in this process, so the models are read once a run."""
+
+    def __init__(self, log, library=NGSPICE_LIBRARY):
+        try:
+            self.library = ctypes.CDLL(library)
+        except OSError as error:
+            raise MarginError(f"cannot load {library}: {error}") from None
+        self.log    = open(log, "w")
+        self.lines  = []
+        self.exited = None
+
+        # The callbacks are kept on self, because ngspice calls them for as long as it is loaded.
+        self._send_char = SEND_CHAR(self._take_line)
+        self._send_stat = SEND_STAT(lambda text, number, user: 0)
+        self._exit      = EXIT(self._take_exit)
+        self.library.ngSpice_Init.argtypes = [SEND_CHAR, SEND_STAT, EXIT, ctypes.c_void_p, ctypes.c_void_p,
+                                              ctypes.c_void_p, ctypes.c_void_p]
+        self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+        self.library.ngSpice_Init(self._send_char, self._send_stat, self._exit, None, None, None, None)
+        for line in SPICE_INIT:
+            self.command(line)
+
+    def _take_line(self, text, number, user):
+        line = text.decode(errors="replace")
+        line = re.sub(r"^std(out|err) ?", "", line)
+        self.lines.append(line)
+        self.log.write(line + "\n")
+        return 0
+
+    def _take_exit(self, status, unload, quit_, number, user):
+        self.exited = status
+        return 0
+
+    def command(self, text):
+        """Run one command, and fail on any error that ngspice reports."""
+        start = len(self.lines)
+        self.log.write(f"> {text}\n")
+        status = self.library.ngSpice_Command(text.encode())
+        self.log.flush()
+        errors = spice_errors(self.lines[start:])
+        if errors:
+            raise MarginError(f"ngspice failed on '{text}': {errors[0]}")
+        if self.exited is not None:
+            raise MarginError(f"ngspice failed on '{text}': it asked to exit with {self.exited}")
+        if status:
+            raise MarginError(f"ngspice failed on '{text}': status {status}")
+
+    def vector(self, name):
+        info = self.library.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.v_realdata or info.contents.v_length <= 0:
+            raise MarginError(f"ngspice has no vector {name}")
+        length = info.contents.v_length
+        return list(ctypes.cast(info.contents.v_realdata, ctypes.POINTER(ctypes.c_double * length)).contents)
+
+    def close(self):
+        self.log.close()
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def levels(spice, item, window, stop_ns):
+    """The level of each edge's node one window after the edge, in volts."""
+    times = spice.vector("time")
+    check_wave("time", times)
+    if times[-1] < stop_ns * 1e-9 * (1 - 1e-9):
+        raise MarginError(f"the transient ended at {times[-1]:g} s, before {stop_ns:g} ns")
+    found = {}
+    for edge in item.edges:
+        volts = spice.vector(edge.node)
+        check_wave(edge.node, volts, len(times))
+        found[edge.name] = level_at(times, volts, (edge.time_ns + window) * 1e-9)
+    return found
+
+
+def verdicts(found):
+    """{edge: the node fell in time}, in time order up to the first failing edge.
+
+    A node that failed to fall leaves its slice in the wrong state for the edges after it, so those are not
+    judged.
+    """
+    judged = {}
+    for edge, level in found.items():
+        judged[edge] = level <= LOW_LEVEL_V
+        if not judged[edge]:
+            break
+    return judged
+
+
+def run(spice, slices, window, stop_ns):
+    """Bisect every slice in step, one transient for each round of probes. Returns {slice: (ratio, levels)}."""
+    searches = {item.name: Search() for item in slices}
+    drawn = {}
+    while True:
+        wanted = {item.name: searches[item.name].next_ratio() for item in slices if not searches[item.name].done}
+        if not wanted:
+            break
+
+        # fingers of this round
+        for item in slices:
+            if item.name in wanted:
+                spice.command(f"alterparam {item.parameter}={finger_count(wanted[item.name]):g}")
+        spice.command("reset")
+        spice.command(f"tran {STEP_NS:g}n {stop_ns:g}n 0 {MAX_STEP_NS:g}n")
+
+        # verdicts
+        for item in slices:
+            if item.name not in wanted:
+                continue
+            found = levels(spice, item, window, stop_ns)
+            if wanted[item.name] == LOW_RATIO:
+                drawn[item.name] = found
+            searches[item.name].record(wanted[item.name], verdicts(found))
+        spice.command("destroy all")
+    return {name: (search.result, drawn[name]) for name, search in searches.items()}
+
+
+def setting(environment, name):
+    value = environment.get(name, "")
+    if not value:
+        raise MarginError(f"{name} is not set; signoff runs this bench")
+    return value
+
+
+def report(results, width_um, window):
+    """The figures as name = value lines."""
+    p_ratio, p_levels = results["p"]
+    carry = min(("chain", "operand"), key=lambda name: results[name][0])
+    carry_ratio = results[carry][0]
+    carry_levels = list(results["chain"][1].values()) + list(results["operand"][1].values())
+    figures = [
+        ("window_ns",            f"{window:g}"),
+        ("p_margin",             f"{p_ratio}"),
+        ("p_fail_width_um",      f"{p_ratio * width_um:.2f}"),
+        ("p_drawn_level_v",      f"{max(p_levels.values()):.4g}"),
+        ("carry_chain_margin",   f"{results['chain'][0]}"),
+        ("carry_operand_margin", f"{results['operand'][0]}"),
+        ("carry_margin",         f"{carry_ratio}"),
+        ("carry_fail_width_um",  f"{carry_ratio * width_um:.2f}"),
+        ("carry_drawn_level_v",  f"{max(carry_levels):.4g}"),
+    ]
+    return "\n".join(f"{name:<21}= {value}" for name, value in figures)
+
+
+def main(environment=None):
+    environment = os.environ if environment is None else environment
+    spice = None
+    try:
+        # settings from signoff
+        header = Path(setting(environment, "SIGNOFF_HEADER")).resolve()
+        netlist = Path(setting(environment, "SIGNOFF_NETLIST")).resolve()
+        folder = Path(setting(environment, "SIGNOFF_DIR")).resolve()
+        process = setting(environment, "SIGNOFF_PROCESS")
+        try:
+            vdd = float(setting(environment, "SIGNOFF_VDD"))
+        except ValueError:
+            raise MarginError(f"SIGNOFF_VDD is not a number: {environment['SIGNOFF_VDD']}") from None
+        seed = environment.get("SIGNOFF_SEED", "") or "none"
+        window = window_ns(process, vdd)
+        for path in (header, netlist):
+            if not path.is_file():
+                raise MarginError(f"{path}: file not found")
+
+        # deck
+        cells = read_subckts(netlist.read_text())
+        title = f"restorer ratio margin, process {process}, {vdd:g} V, mismatch sample {seed}"
+        deck, slices, stop_ns = build(cells, window, header, netlist, title)
+        deck_path = folder / "margin.sp"
+        deck_path.write_text("\n".join(deck.lines) + "\n")
+
+        # bisection
+        spice = Ngspice(folder / "ngspice.log")
+        spice.command(f"source {deck_path}")
+        results = run(spice, slices, window, stop_ns)
+        print(report(results, drawn_width_um(deck.restorer), window))
+    except MarginError as error:
+        print(f"dapper.margin: {error}", file=sys.stderr)
+        return 1
+    finally:
+        if spice is not None:
+            spice.close()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,478 @@
+# ==============================================================================
+# test_margin.py  Restorer margin bisection, deck and ngspice output
+# ==============================================================================
+
+import ctypes
+import math
+
+import pytest
+
+from dapper import margin
+from dapper.margin import MarginError, Search, first_failing
+
+RESTORE = """\
+.subckt dapper_restore_1 A A_N X X_N VGND VNB VPB VPWR
+X0 VPWR A A_N VPB sky130_fd_pr__pfet_01v8 ad=0.0651 pd=0.73 as=0.126 ps=1.44 w=0.42 l=0.15
+X1 VPWR A_N X VPB sky130_fd_pr__pfet_01v8 ad=0.0651 pd=0.73 as=0.126 ps=1.44 w=0.42 l=0.15
+X2 X_N A VPWR VPB sky130_fd_pr__pfet_01v8 ad=0.126 pd=1.44 as=0.0651 ps=0.73 w=0.42 l=0.15
+X3 A A_N VPWR VPB sky130_fd_pr__pfet_01v8 ad=0.126 pd=1.44 as=0.0651 ps=0.73 w=0.42 l=0.15
+X4 VGND A_N X VNB sky130_fd_pr__nfet_01v8 ad=0.126 pd=1.44 as=0.126 ps=1.44 w=0.42 l=0.15
+X5 X_N A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.126 pd=1.44 as=0.126 ps=1.44 w=0.42 l=0.15
+Cw0 A A_N 1.3493e-16
+.ends dapper_restore_1
+"""
+
+XOR2 = """\
+.subckt dapper_xor2_1 A A_N B B_N X X_N VGND VNB VPB VPWR
+X0 X_N B A VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X1 X B A_N VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X2 A_N B_N X_N VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X3 A B_N X VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+"""
+
+CARRY = """\
+.subckt dapper_carry_pass_1 P P_N CI CI_N G G_N CO CO_N VGND VNB VPB VPWR
+X0 G P_N CO VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X1 CO_N P_N G_N VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X2 CO P CI VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X3 CI_N P CO_N VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+"""
+
+
+def limit_at(first, edges=("edge",)):
+    """A response whose every edge fails from ratio first on."""
+    return lambda ratio: {edge: ratio < first for edge in edges}
+
+
+def counted(response):
+    probes = []
+
+    def probe(ratio):
+        probes.append(ratio)
+        return response(ratio)
+
+    return probe, probes
+
+
+# ------------------------------------------------------------------------------
+# Bisection
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("first", range(1, 65))
+def test_every_limit_in_range_is_found(first):
+    assert first_failing(limit_at(first)) == first
+
+
+def test_limit_just_inside_the_range_is_found():
+    probe, probes = counted(limit_at(64))
+
+    assert first_failing(probe) == 64
+    assert 63 in probes
+
+
+def test_limit_just_outside_the_range_fails():
+    with pytest.raises(MarginError, match="no restorer width up to 64 times"):
+        first_failing(limit_at(65))
+
+
+def test_response_that_never_fails_fails():
+    with pytest.raises(MarginError, match="found no limit"):
+        first_failing(lambda ratio: {"edge": True})
+
+
+def test_drawn_width_failing_gives_one_after_one_probe():
+    probe, probes = counted(limit_at(1))
+
+    assert first_failing(probe) == 1
+    assert probes == [1]
+
+
+def test_limit_just_past_the_drawn_width_is_two():
+    assert first_failing(limit_at(2)) == 2
+
+
+def test_bisection_takes_at_most_six_probes_after_the_ends():
+    probe, probes = counted(limit_at(37))
+
+    first_failing(probe)
+
+    assert probes[:2] == [1, 64]
+    assert len(probes) <= 2 + math.ceil(math.log2(63))
+
+
+@pytest.mark.parametrize("order", [("data", "gate"), ("gate", "data")])
+def test_least_failing_edge_decides_in_either_order(order):
+    limits = {"data": 23, "gate": 9}
+
+    def probe(ratio):
+        return {edge: ratio < limits[edge] for edge in order}
+
+    assert first_failing(probe) == 9
+
+
+def test_edge_that_holds_above_its_failure_is_refused():
+    def probe(ratio):
+        return {"data": ratio not in (16, 64), "gate": ratio < 20}
+
+    with pytest.raises(MarginError, match="data: fails at ratio 16 but holds at the wider ratio 32"):
+        first_failing(probe)
+
+
+def test_probe_that_judges_no_edge_fails():
+    with pytest.raises(MarginError, match="judged no edge"):
+        first_failing(lambda ratio: {})
+
+
+@pytest.mark.parametrize("ratio", [0, 65, 2.5])
+def test_ratio_off_the_range_is_refused(ratio):
+    with pytest.raises(MarginError, match="outside"):
+        Search().record(ratio, {"edge": True})
+
+
+def test_probe_after_the_end_is_refused():
+    search = Search()
+    search.record(1, {"edge": False})
+
+    with pytest.raises(MarginError, match="after the search had ended"):
+        search.record(2, {"edge": False})
+
+
+def test_edges_after_a_failed_one_are_not_judged():
+    found = {"first": 0.001, "second": 0.5, "third": 0.0}
+
+    assert margin.verdicts(found) == {"first": True, "second": False}
+
+
+def test_level_at_the_bound_passes_and_just_above_fails():
+    found = {"on the bound": margin.LOW_LEVEL_V, "just above": margin.LOW_LEVEL_V + 1e-6}
+
+    assert margin.verdicts(found) == {"on the bound": True, "just above": False}
+
+
+def test_drawn_width_uses_a_vanishing_bank():
+    assert margin.finger_count(1) == margin.NO_FINGER
+    assert margin.finger_count(2) == 1
+    assert margin.finger_count(64) == 63
+
+
+# ------------------------------------------------------------------------------
+# Window and figures
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("process, vdd, window", [("tt", 1.8, 5.0), ("ss", 1.6, 10.0), ("fs", 1.6, 10.0)])
+def test_addition_window(process, vdd, window):
+    assert margin.window_ns(process, vdd) == window
+
+
+def test_other_section_at_another_supply_has_no_window():
+    with pytest.raises(MarginError, match="no addition window"):
+        margin.window_ns("ff", 1.95)
+
+
+@pytest.mark.parametrize("chain, operand", [(25, 19), (19, 25)])
+def test_carry_margin_is_the_least_case(chain, operand):
+    results = {"p": (50, {"edge": 1e-6}), "chain": (chain, {"edge": 2e-6}), "operand": (operand, {"edge": 3e-6})}
+
+    figures = dict(line.replace(" ", "").split("=") for line in margin.report(results, 0.42, 5.0).split("\n"))
+
+    assert figures["window_ns"] == "5"
+    assert figures["carry_margin"] == "19"
+    assert figures["carry_fail_width_um"] == "7.98"
+    assert figures["p_fail_width_um"] == "21.00"
+    assert float(figures["carry_drawn_level_v"]) == 3e-6
+
+
+# ------------------------------------------------------------------------------
+# Cells and deck
+# ------------------------------------------------------------------------------
+
+def cells(restore=RESTORE):
+    return margin.read_subckts(restore + XOR2 + CARRY)
+
+
+def test_restorer_pair_is_found_with_its_terminals():
+    devices = margin.restorer_devices(cells()["dapper_restore_1"])
+
+    assert [device.terminals for device in devices["A"]] == [("A", "A_N", "VPWR", "VPB")]
+    assert [device.terminals for device in devices["A_N"]] == [("VPWR", "A", "A_N", "VPB")]
+    assert margin.drawn_width_um(devices) == pytest.approx(0.42)
+
+
+def test_restorer_drawn_as_fingers_counts_every_finger():
+    restore = RESTORE.replace("X4 VGND", "X6 VPWR A A_N VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n"
+                                         "X7 A A_N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\nX4 VGND")
+    devices = margin.restorer_devices(cells(restore)["dapper_restore_1"])
+
+    assert margin.drawn_width_um(devices) == pytest.approx(0.84)
+    deck, _, _ = margin.build(cells(restore), 5.0, "header.spice", "cells.spice")
+    assert sum(line.startswith("XPRF") for line in deck.lines) == 4
+
+
+def test_missing_restorer_fails():
+    restore = RESTORE.replace("X3 A A_N VPWR", "X3 A X VPWR")
+
+    with pytest.raises(MarginError, match="0 on A, 1 on A_N"):
+        margin.restorer_devices(cells(restore)["dapper_restore_1"])
+
+
+def test_restorer_wider_than_a_finger_fails():
+    restore = RESTORE.replace("ps=0.73 w=0.42 l=0.15\nX4", "ps=0.73 w=1.05 l=0.15\nX4")
+
+    with pytest.raises(MarginError, match="more than one finger"):
+        margin.restorer_devices(cells(restore)["dapper_restore_1"])
+
+
+def test_unequal_restorers_fail():
+    restore = RESTORE.replace("ps=0.73 w=0.42 l=0.15\nX4", "ps=0.73 w=0.84 l=0.15\nX4")
+
+    with pytest.raises(MarginError, match="differ in size"):
+        margin.restorer_devices(cells(restore)["dapper_restore_1"])
+
+
+def test_subckt_without_ends_fails():
+    with pytest.raises(MarginError, match="no .ends"):
+        margin.read_subckts(RESTORE.replace(".ends dapper_restore_1\n", ""))
+
+
+def test_deck_puts_banks_only_beside_the_cells_under_test():
+    deck, slices, stop = margin.build(cells(), 5.0, "header.spice", "cells.spice")
+    text = "\n".join(deck.lines)
+
+    banks = [line for line in deck.lines if "restorer_bank_" in line and line.startswith("X")]
+    assert sorted(line.split()[0] for line in banks) == ["XCR4F0", "XCR4F1", "XGR4F0", "XGR4F1", "XPRF0",
+                                                         "XPRF1"]
+    assert "XPRF0 p_x p_x_n vdd vdd restorer_bank_0 count={p_fingers}" in text
+    assert "XPRF1 vdd p_x p_x_n vdd restorer_bank_1 count={p_fingers}" in text
+    assert "XCR4F0 c_c4 c_c4_n vdd vdd restorer_bank_0 count={chain_fingers}" in text
+    assert [item.name for item in slices] == ["p", "chain", "operand"]
+    assert stop == pytest.approx(margin.LEAD_NS + 3 * 10.0 + 5.0 + margin.LEAD_NS)
+
+
+def test_bank_fingers_copy_the_drawn_device():
+    deck, _, _ = margin.build(cells(), 5.0, "header.spice", "cells.spice")
+
+    bank = deck.lines[deck.lines.index(".subckt restorer_bank_0 d g s b count=1") + 1]
+    assert bank == ("X1 d g s b sky130_fd_pr__pfet_01v8 ad=0.126 pd=1.44 as=0.0651 ps=0.73 w=0.42 l=0.15 "
+                    "m={count} mult={max(count,1)}")
+
+
+def test_carry_stage_one_of_the_operand_case_selects_g():
+    deck, _, _ = margin.build(cells(), 5.0, "header.spice", "cells.spice")
+
+    assert "XGS1 0 vdd vdd 0 g_a g_a_n g_c1 g_c1_n 0 0 vdd vdd dapper_carry_pass_1" in deck.lines
+    assert "XGS2 vdd 0 g_c1 g_c1_n 0 vdd g_c2 g_c2_n 0 0 vdd vdd dapper_carry_pass_1" in deck.lines
+
+
+def test_netlist_without_a_cell_fails():
+    with pytest.raises(MarginError, match="holds no dapper_carry_pass_1"):
+        margin.build(margin.read_subckts(RESTORE + XOR2), 5.0, "header.spice", "cells.spice")
+
+
+# ------------------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------------------
+
+def test_level_is_interpolated():
+    assert margin.level_at([0.0, 1.0, 2.0], [1.8, 1.0, 0.0], 1.5) == pytest.approx(0.5)
+
+
+def test_level_after_the_run_fails():
+    with pytest.raises(MarginError, match="outside the run"):
+        margin.level_at([0.0, 1.0], [1.8, 0.0], 1.5)
+
+
+def test_time_that_does_not_rise_fails():
+    with pytest.raises(MarginError, match="does not rise"):
+        margin.level_at([0.0, 1.0, 1.0], [1.8, 0.5, 0.0], 0.5)
+
+
+@pytest.mark.parametrize("values, length, message", [
+    ([0.1], None, "1 points"),
+    ([0.1, math.nan, 0.0], None, "not a number"),
+    ([0.1, 0.0], 3, "against 3"),
+])
+def test_garbled_vector_fails(values, length, message):
+    with pytest.raises(MarginError, match=message):
+        margin.check_wave("p_x", values, length)
+
+
+class FakeSpice:
+    """Vectors as ngspice would hand them over, or not."""
+
+    def __init__(self, vectors):
+        self.vectors = vectors
+
+    def vector(self, name):
+        if name not in self.vectors:
+            raise MarginError(f"ngspice has no vector {name}")
+        return self.vectors[name]
+
+
+def slice_of_one_edge():
+    return margin.Slice("p", "p_fingers", [margin.Edge("data edge, X falls", 1.0, "p_x")])
+
+
+def test_levels_read_one_window_after_the_edge():
+    spice = FakeSpice({"time": [0.0, 4e-9, 8e-9], "p_x": [1.8, 0.5, 0.0]})
+
+    assert margin.levels(spice, slice_of_one_edge(), 5.0, 8.0) == {"data edge, X falls": pytest.approx(0.25)}
+
+
+def test_missing_node_vector_fails():
+    spice = FakeSpice({"time": [0.0, 4e-9, 8e-9]})
+
+    with pytest.raises(MarginError, match="no vector p_x"):
+        margin.levels(spice, slice_of_one_edge(), 5.0, 8.0)
+
+
+def test_transient_that_ends_early_fails():
+    spice = FakeSpice({"time": [0.0, 4e-9, 7e-9], "p_x": [1.8, 0.5, 0.0]})
+
+    with pytest.raises(MarginError, match="ended at"):
+        margin.levels(spice, slice_of_one_edge(), 5.0, 8.0)
+
+
+class SteppedSpice:
+    """Answers each transient as a slice whose node falls in time below its own limit."""
+
+    def __init__(self, limits, nodes, stop_ns):
+        self.limits, self.nodes, self.stop_ns = limits, nodes, stop_ns
+        self.counts, self.transients = {}, 0
+
+    def command(self, text):
+        if text.startswith("alterparam"):
+            name, value = text.split()[1].split("=")
+            self.counts[name] = float(value)
+        elif text.startswith("tran"):
+            self.transients += 1
+
+    def vector(self, name):
+        points = int(self.stop_ns * 2) + 1
+        if name == "time":
+            return [index * 0.5e-9 for index in range(points)]
+        parameter = self.nodes[name]
+        ratio = round(self.counts[parameter]) + 1
+        return [0.0 if ratio < self.limits[parameter] else 1.8] * points
+
+
+@pytest.mark.parametrize("limits", [
+    {"p_fingers": 9, "chain_fingers": 30, "operand_fingers": 17},
+    {"p_fingers": 30, "chain_fingers": 17, "operand_fingers": 9},
+])
+def test_slices_are_bisected_in_step_each_to_its_own_limit(limits):
+    deck, slices, stop = margin.build(cells(), 5.0, "header.spice", "cells.spice")
+    nodes = {edge.node: item.parameter for item in slices for edge in item.edges}
+    spice = SteppedSpice(limits, nodes, stop)
+
+    results = margin.run(spice, slices, 5.0, stop)
+
+    assert {name: ratio for name, (ratio, _) in results.items()} == {
+        "p": limits["p_fingers"], "chain": limits["chain_fingers"], "operand": limits["operand_fingers"]}
+    assert spice.transients <= 2 + math.ceil(math.log2(63))
+    figures = dict(line.replace(" ", "").split("=") for line in margin.report(results, 0.42, 5.0).split("\n"))
+    assert figures["carry_margin"] == str(min(limits["chain_fingers"], limits["operand_fingers"]))
+
+
+# ------------------------------------------------------------------------------
+# ngspice output
+# ------------------------------------------------------------------------------
+
+class FakeLibrary:
+    """Stands in for libngspice: each command prints the given lines and returns the given status."""
+
+    def __init__(self, spice, lines, status=0):
+        self.spice, self.printed, self.status = spice, lines, status
+
+    def ngSpice_Command(self, text):
+        for line in self.printed:
+            self.spice._take_line(line.encode(), 0, None)
+        return self.status
+
+    def ngGet_Vec_Info(self, name):
+        return ctypes.POINTER(margin.VectorInfo)()
+
+
+def fake_spice(tmp_path, lines, status=0):
+    spice = margin.Ngspice.__new__(margin.Ngspice)
+    spice.log, spice.lines, spice.exited = open(tmp_path / "ngspice.log", "w"), [], None
+    spice.library = FakeLibrary(spice, lines, status)
+    return spice
+
+
+@pytest.mark.parametrize("line", [
+    "stderr Error: unknown subckt: xpr dapper_restore_2",
+    "stderr Error on line 12 : vpa p_a_in 0 pwl(",
+    "stdout tran simulation(s) aborted",
+    "stderr doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22: trouble with node \"p_x\"",
+    "stderr Could not find include file /no/such/nokit.lib",
+    "stderr Warning: redefinition of .subckt dapper_restore_1 ignored",
+])
+def test_ngspice_error_fails_the_command(tmp_path, line):
+    spice = fake_spice(tmp_path, ["stdout Circuit: * restorer ratio margin", line])
+
+    with pytest.raises(MarginError, match="ngspice failed on 'tran"):
+        spice.command("tran 0.01n 37n 0 0.02n")
+
+
+def test_clean_output_passes(tmp_path):
+    spice = fake_spice(tmp_path, ["stdout Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"])
+
+    spice.command("tran 0.01n 37n 0 0.02n")
+
+
+def test_failed_status_fails_the_command(tmp_path):
+    spice = fake_spice(tmp_path, [], status=1)
+
+    with pytest.raises(MarginError, match="status 1"):
+        spice.command("reset")
+
+
+def test_ngspice_asking_to_exit_fails_the_command(tmp_path):
+    spice = fake_spice(tmp_path, [])
+    spice._take_exit(1, False, False, 0, None)
+
+    with pytest.raises(MarginError, match="asked to exit with 1"):
+        spice.command("reset")
+
+
+def test_missing_vector_from_the_library_fails(tmp_path):
+    spice = fake_spice(tmp_path, [])
+
+    with pytest.raises(MarginError, match="no vector time"):
+        spice.vector("time")
+
+
+# ------------------------------------------------------------------------------
+# Whole bench
+# ------------------------------------------------------------------------------
+
+def environment(tmp_path, header_text, netlist_text=RESTORE + XOR2 + CARRY, process="tt", vdd="1.8"):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(header_text)
+    netlist.write_text(netlist_text)
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
+            "SIGNOFF_PROCESS": process, "SIGNOFF_VDD": vdd, "SIGNOFF_SEED": ""}
+
+
+def test_missing_setting_fails(tmp_path, capsys):
+    settings = environment(tmp_path, ".temp 25\n")
+    del settings["SIGNOFF_HEADER"]
+
+    assert margin.main(settings) == 1
+    assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
+
+
+def test_missing_cell_fails_before_ngspice(tmp_path, capsys):
+    assert margin.main(environment(tmp_path, ".temp 25\n", RESTORE)) == 1
+    assert "holds no dapper_xor2_1" in capsys.readouterr().err
+
+
+def test_models_that_cannot_be_read_fail_the_run(tmp_path, capsys):
+    settings = environment(tmp_path, f".lib {tmp_path}/nokit.lib.spice tt\n.temp 25\n.param vdd=1.8\n")
+
+    assert margin.main(settings) == 1
+    captured = capsys.readouterr()
+    assert "dapper.margin: ngspice failed" in captured.err
+    assert "margin =" not in captured.out
