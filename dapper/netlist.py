@@ -31,9 +31,14 @@ class Device:
     drain:  str
     gate:   str
     source: str
-    width:  int
-    length: int
-    line:   int = 0
+    width:   int
+    length:  int
+    line:    int = 0
+    fingers: int = 1
+
+    @property
+    def finger_width(self):
+        return self.width // self.fingers
 
 
 @dataclass
@@ -216,6 +221,13 @@ def read_params(path, cell):
         if (width, length) != (device.width, device.length):
             raise InputError(path, line, f"device {name} is w={template.to_um(width)} "
                              f"l={template.to_um(length)} here but differs in {cell.path}:{device.line}")
+        fingers = entry.get("fingers", 1)
+        if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+            raise InputError(path, line, f"device {name} needs a whole number of fingers, not {fingers!r}")
+        if width % fingers:
+            raise InputError(path, line, f"device {name}: {template.to_um(width)} um in {fingers} fingers "
+                             f"is off the {template.UNIT_NM} nm grid")
+        device.fingers = fingers
     return cell
 
 
@@ -223,13 +235,15 @@ def check_rules(cell, params_path):
     """Refuse sizes the template does not allow."""
     for device in cell.devices:
         limit = template.NMOS_MAX_WIDTH if device.kind == "nfet" else template.PMOS_MAX_WIDTH
-        if device.width < template.MIN_WIDTH:
+        width = device.finger_width
+        each = " a finger" if device.fingers > 1 else ""
+        if width < template.MIN_WIDTH:
             raise InputError(cell.path, device.line,
-                             f"{device.name} is {template.to_um(device.width)} um wide, "
+                             f"{device.name} is {template.to_um(width)} um wide{each}, "
                              f"under the {template.to_um(template.MIN_WIDTH)} um minimum")
-        if device.width > limit:
+        if width > limit:
             raise InputError(cell.path, device.line,
-                             f"{device.name} is {template.to_um(device.width)} um wide, "
+                             f"{device.name} is {template.to_um(width)} um wide{each}, "
                              f"over the {template.to_um(limit)} um that one row holds")
         if device.length != template.PASS_LENGTH:
             raise InputError(cell.path, device.line,

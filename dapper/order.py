@@ -25,11 +25,20 @@ class Placed:
 
     @property
     def left(self):
-        return self.device.source if self.flip else self.device.drain
+        return _terminals(self.device, self.flip)[0]
 
     @property
     def right(self):
-        return self.device.drain if self.flip else self.device.source
+        return _terminals(self.device, self.flip)[1]
+
+    @property
+    def last(self):
+        return self.slot + self.device.fingers - 1
+
+    def fingers(self):
+        """Each finger's slot and the nets left and right of it, from the left."""
+        nets = (self.device.source, self.device.drain) if self.flip else (self.device.drain, self.device.source)
+        return [(self.slot + i, nets[i % 2], nets[(i + 1) % 2]) for i in range(self.device.fingers)]
 
 
 @dataclass
@@ -42,7 +51,9 @@ class Placement:
 
 
 def _terminals(device, flip):
-    return (device.source, device.drain) if flip else (device.drain, device.source)
+    """The nets at the left and right ends; an even number of fingers ends on the net it starts with."""
+    first, second = (device.source, device.drain) if flip else (device.drain, device.source)
+    return first, (first if device.fingers % 2 == 0 else second)
 
 
 def place(cell, seed=SEED, exclude=(), slots=None, breaks_at_most=None):
@@ -57,7 +68,7 @@ def place(cell, seed=SEED, exclude=(), slots=None, breaks_at_most=None):
     model = cp_model.CpModel()
     devices = cell.devices
     count = len(devices)
-    horizon = 3 * max(len([d for d in devices if d.kind == kind]) for kind in ("nfet", "pfet"))
+    horizon = 3 * max(sum(d.fingers for d in devices if d.kind == kind) for kind in ("nfet", "pfet"))
 
     slot = [model.NewIntVar(0, horizon, f"slot_{d.name}") for d in devices]
     flip = [model.NewBoolVar(f"flip_{d.name}") for d in devices]
@@ -82,13 +93,14 @@ def place(cell, seed=SEED, exclude=(), slots=None, breaks_at_most=None):
                 model.Add(join + gap == 1).OnlyEnforceIf(step)
                 model.Add(join + gap == 0).OnlyEnforceIf(step.Not())
                 arcs.append((members.index(first) + 1, members.index(second) + 1, step))
-                model.Add(slot[second] == slot[first] + SHARE_DISTANCE).OnlyEnforceIf(join)
-                model.Add(slot[second] >= slot[first] + BREAK_DISTANCE).OnlyEnforceIf(gap)
+                span = devices[first].fingers - 1
+                model.Add(slot[second] == slot[first] + span + SHARE_DISTANCE).OnlyEnforceIf(join)
+                model.Add(slot[second] >= slot[first] + span + BREAK_DISTANCE).OnlyEnforceIf(gap)
 
                 # a shared contact needs equal widths and the same net facing
                 left, right = devices[first], devices[second]
                 allowed = []
-                if left.width == right.width:
+                if left.finger_width == right.finger_width:
                     for flip_left in (False, True):
                         for flip_right in (False, True):
                             if _terminals(left, flip_left)[1] == _terminals(right, flip_right)[0]:
@@ -122,7 +134,7 @@ def place(cell, seed=SEED, exclude=(), slots=None, breaks_at_most=None):
 
     # breaks first, width second, then net spans and pin sides
     last = model.NewIntVar(0, horizon, "last")
-    model.AddMaxEquality(last, slot)
+    model.AddMaxEquality(last, [slot[i] + devices[i].fingers - 1 for i in range(count)])
     if slots is None:
         model.AddMinEquality(model.NewConstant(0), slot)
     else:

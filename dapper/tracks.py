@@ -59,6 +59,24 @@ class Routed:
 # Frame from the placement
 # ------------------------------------------------------------------------------
 
+@dataclass(frozen=True)
+class Finger:
+    slot:  int
+    gate:  str
+    left:  str
+    right: str
+    width: int
+
+
+def _fingers(row):
+    """A row's fingers from the left, each device's split as the order drew it."""
+    found = []
+    for placed in row:
+        for slot, left, right in placed.fingers():
+            found.append(Finger(slot, placed.device.gate, left, right, placed.device.finger_width))
+    return sorted(found, key=lambda finger: finger.slot)
+
+
 def build_frame(cell, placement):
     shapes, stubs = [], []
     terminals = {}
@@ -74,23 +92,24 @@ def build_frame(cell, placement):
     shapes.append(Rect("li", 0, template.CELL_HEIGHT - RAIL_HALF, width,
                        template.CELL_HEIGHT + RAIL_HALF, "VPWR"))
 
-    # diffusion chains and their contacts
+    # diffusion chains and their contacts, finger by finger
     gate_rows = {}
-    for kind, row in placement.rows.items():
+    fingers = {kind: _fingers(row) for kind, row in placement.rows.items()}
+    for kind, row in fingers.items():
         chains = []
-        for placed in row:
-            if chains and placed.slot == chains[-1][-1].slot + 1:
-                chains[-1].append(placed)
+        for finger in row:
+            if chains and finger.slot == chains[-1][-1].slot + 1:
+                chains[-1].append(finger)
             else:
-                chains.append([placed])
+                chains.append([finger])
         for chain in chains:
-            device_width = chain[0].device.width
+            device_width = chain[0].width
             bottom, top = diff_span(kind, device_width)
             first = gate_column(chain[0].slot) - 1
             final = gate_column(chain[-1].slot) + 1
             shapes.append(Rect("diff", column_x(first) - DIFF_PAST, bottom,
                                column_x(final) + DIFF_PAST, top))
-            nodes = [(first, chain[0].left)] + [(gate_column(p.slot) + 1, p.right) for p in chain]
+            nodes = [(first, chain[0].left)] + [(gate_column(f.slot) + 1, f.right) for f in chain]
             for column, net in nodes:
                 shared = column not in (first, final)
                 if net not in cell.ports and terminals[net] <= 1 + shared:
@@ -114,17 +133,17 @@ def build_frame(cell, placement):
                     stubs.append((net, kind, x, low, high))
 
             # gates, with a bar between neighbours on one gate net
-            for index, placed in enumerate(chain):
-                column = gate_column(placed.slot)
-                gate_rows.setdefault(column, {})[kind] = (placed.device.gate, bottom, top)
-                if index and chain[index - 1].device.gate == placed.device.gate:
+            for index, finger in enumerate(chain):
+                column = gate_column(finger.slot)
+                gate_rows.setdefault(column, {})[kind] = (finger.gate, bottom, top)
+                if index and chain[index - 1].gate == finger.gate:
                     left = column_x(column - 2) - POLY_HALF
                     right = column_x(column) + POLY_HALF
                     if kind == "nfet":
                         bar = (top + POLY_CLEAR, top + POLY_CLEAR + RULES["poly_width"])
                     else:
                         bar = (bottom - POLY_CLEAR - RULES["poly_width"], bottom - POLY_CLEAR)
-                    shapes.append(Rect("poly", left, bar[0], right, bar[1], placed.device.gate))
+                    shapes.append(Rect("poly", left, bar[0], right, bar[1], finger.gate))
 
     # gate poly, through the channel where both rows share the net, and the groups that it joins
     parent = {}
@@ -144,11 +163,10 @@ def build_frame(cell, placement):
         high = max(top for _, _, top in rows.values()) + ENDCAP
         x = column_x(column)
         shapes.append(Rect("poly", x - POLY_HALF, low, x + POLY_HALF, high, net))
-    for kind, row in placement.rows.items():
+    for row in fingers.values():
         for left, right in zip(row, row[1:]):
-            if right.slot == left.slot + 1 and left.device.gate == right.device.gate:
-                net = left.device.gate
-                parent[find((gate_column(right.slot), net))] = find((gate_column(left.slot), net))
+            if right.slot == left.slot + 1 and left.gate == right.gate:
+                parent[find((gate_column(right.slot), left.gate))] = find((gate_column(left.slot), left.gate))
 
     members = {}
     for key in pieces:

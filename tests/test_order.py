@@ -4,8 +4,11 @@
 
 from pathlib import Path
 
+import pytest
+
 from dapper import order
-from dapper.netlist import load, read_cdl
+from dapper.netlist import InputError, load, read_cdl
+from dapper.template import um
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
 
@@ -81,3 +84,68 @@ def test_scrambled_chain_in_either_order(tmp_path):
 
     assert (listed.breaks, reversed_order.breaks) == (0, 0)
     assert listed.slots == reversed_order.slots == 4
+
+
+# ------------------------------------------------------------------------------
+# Fingered devices
+# ------------------------------------------------------------------------------
+
+FINGERED = """\
+.SUBCKT wide A X VGND VNB VPB VPWR
+XP1 X A VPWR VPB sky130_fd_pr__pfet_01v8 w={width} l=0.15
+XN1 X A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ENDS
+"""
+
+FINGERED_TOML = """\
+[cell]
+name = "wide"
+
+[pins]
+A = {{ direction = "input" }}
+X = {{ direction = "output", function = "!A" }}
+
+[sizes]
+XP1 = {{ w = {width}, l = 0.15, fingers = {fingers} }}
+XN1 = {{ w = 0.42, l = 0.15 }}
+"""
+
+
+def fingered(tmp_path, width, fingers):
+    (tmp_path / "wide.cdl").write_text(FINGERED.format(width=width))
+    (tmp_path / "wide.toml").write_text(FINGERED_TOML.format(width=width, fingers=fingers))
+    return load(tmp_path / "wide.cdl", tmp_path / "wide.toml")
+
+
+def test_fingers_take_one_slot_each(tmp_path):
+    cell = fingered(tmp_path, 2.4, 4)
+    placement = order.place(cell)
+    pfet = placement.rows["pfet"][0]
+
+    # four fingers of 0.6 um from X: X VPWR X VPWR X, so both ends are X
+    assert [slot - pfet.slot for slot, _, _ in pfet.fingers()] == [0, 1, 2, 3]
+    assert pfet.left == pfet.right == "X"
+    assert placement.slots == 4
+
+
+def test_odd_fingers_end_on_the_other_net(tmp_path):
+    cell = fingered(tmp_path, 1.8, 3)
+    pfet = order.place(cell).rows["pfet"][0]
+
+    assert {pfet.left, pfet.right} == {"X", "VPWR"}
+
+
+def test_finger_width_limits(tmp_path):
+    with pytest.raises(InputError, match="a finger"):
+        fingered(tmp_path, 3.48, 4)
+    assert fingered(tmp_path, 3.44, 4).devices[0].finger_width == um(0.86)
+
+
+def test_fingers_off_the_grid_are_refused(tmp_path):
+    with pytest.raises(InputError, match="grid"):
+        fingered(tmp_path, 2.405, 4)
+
+
+def test_fingers_must_be_whole(tmp_path):
+    with pytest.raises(InputError, match="whole number"):
+        fingered(tmp_path, 2.4, 0)
