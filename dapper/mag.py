@@ -257,11 +257,15 @@ def write_lef(routed, cell, generator):
             lines += [_rect_line(*r) for r in disjoint(pieces)]
         lines += ["    END", f"  END {port}"]
 
-    # supply li1 and the rail contacts
+    # li1 of supplies and inner nets, contacts and met1 jumpers
+    signals = {port for port in cell.ports if port not in ("VPWR", "VGND", "VPB", "VNB")}
     lines += ["  OBS", "      LAYER li1 ;"]
-    supply_li = [s for s in shapes if s.layer == "li" and s.net in ("VPWR", "VGND")]
-    lines += [_rect_line(*r) for r in disjoint(supply_li)]
+    hidden = [s for s in shapes if s.layer == "li" and s.net not in signals]
+    lines += [_rect_line(*r) for r in disjoint(hidden)]
     lines += ["      LAYER mcon ;"]
     lines += [_rect_line(s.x1, s.y1, s.x2, s.y2) for s in shapes if s.layer == "mcon"]
+    jumpers = [s for s in shapes if s.layer == "met1" and s.net not in ("VPWR", "VGND")]
+    if jumpers:
+        lines += ["      LAYER met1 ;"] + [_rect_line(*r) for r in disjoint(jumpers)]
     lines += ["  END", f"END {cell.name}", "", "END LIBRARY"]
     return "\n".join(lines) + "\n"

@@ -12,8 +12,8 @@ A second reading of the plan and the specification raised four more cases, with 
 ===========
 
 The table below gives each finding of the design review as D1 to D9 and each case of the second reading as
-R1 to R4, with its severity, its fix and what covers it. No bench exists yet, so a row names the covering test
-or run by its path where it exists and otherwise the step that will build it.
+R1 to R4, with its severity, its fix and what covers it. A row names the covering test or run by its path where
+it exists and otherwise the step that will build it.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +31,8 @@ or run by its path where it exists and otherwise the step that will build it.
      - Every carry node carries a restore cell, and the XOR3 reads its full-rail output. No gate in the design is
        driven from a reduced-swing node.
      - Row add8_errors at ss and the logic check of dapper_xor3_1 in release 2 (remaining cells, tiler, routed
-       macro, vector bench). The carry swing rows in cells step 3 (carry pass stage, majority gate, restorer
-       margin bench, faults).
+       macro, vector bench). The carry swing rows carry_loss, carry_low, carry_restored_loss and
+       carry_restored_low of benches/swing.sp, which pass at both corners.
    * - D2
      - The strong-restorer fault was aimed at a swing row driven by ideal sources. That row still passed with
        restorer pfets well past the real limit, so the fault would not be caught.
@@ -40,7 +40,9 @@ or run by its path where it exists and otherwise the step that will build it.
      - The margin bench drives each restore cell from the cells that really drive it in the slice and bisects
        the restorer width. The fault widens the restorer pfets to 1.25 times the failing width found at tt and
        must fail the margin row.
-     - The fault entry for the strong restorer in cells step 3.
+     - The margin bench dapper/margin.py, run by signoff as the bench restorer, and the fault strong_restorer,
+       tests/faults/strong_restorer.patch, which widens the restorer pfets to 1.25 times the carry failing width
+       at tt and fails carry_restorer_margin.
    * - D3
      - The converter passed its input pin to the true rail through a transmission gate, so the bench drivers'
        uncounted supply charged Dapper's rails and pass nodes. The energy cross-check counted the same nodes and
@@ -65,29 +67,31 @@ or run by its path where it exists and otherwise the step that will build it.
      - Costly
      - Release 1 is built in steps of about three hours, and a small routed block of the first cells follows
        the first step.
-     - The release plan. The routed block arrives in cells step 2 (characterisation, swing bench, first routed
-       block), and the row dapper:routed is pending until then.
+     - The routed block that dapper/tiler.py and flow/block.tcl build, which signoff's routed check judges. It
+       uses every drawn row cell.
    * - D6
      - In a bit with a carry buffer, eight nets must cross one column boundary, but met1 leaves only six free
        tracks.
      - Wrong result
      - Met3 tracks carry the operand rails over the carry columns, and the tiler reports the track use at every
        boundary.
-     - The tiler's track report in release 2.
+     - The tiler's track report, written by dapper/tiler.py for the routed block. The met3 operand tracks come
+       with the macro in release 2.
    * - D7
      - The swing was compared with a hand value of VDD less VTN built from model parameters that the
        nfet_01v8 bin does not use, and a loss was compared with a level.
      - Costly
      - The measured loss is compared with the threshold voltage that ngspice reports at the same bias and
        corner.
-     - Row loss_vs_vth in cells step 2.
+     - Row loss_vs_vth of benches/swing.sp. It misses its bound at both corners and stands on the pending list
+       with the measured figures, which doc/swing.rst gives.
    * - D8
      - The restorer fight is worst with a slow nfet and a fast pfet, which is the kit's section named fs, and no
        run covered it. There the carry-buffer limit fell from 2.7 to 1.9 um at m = 4.
      - Costly
      - The margin study also runs at fs, 1.6 V and 100 C, with a bound of 1.5 that is listed as pending while
        it is unmet.
-     - The margin study at the fs section in cells step 3.
+     - The margin study at the fs section, `make study-fs`, whose figures doc/restorer_margin.rst gives.
    * - D9
      - A locked row asked for at most 1.0 times the kit's energy per addition, while the plan's own design was
        estimated at about 1.4, so it would have held every release.
@@ -112,13 +116,16 @@ or run by its path where it exists and otherwise the step that will build it.
        widens only the carry restore cell. A weak buffer margin would pass both carry margin rows.
      - Wrong result
      - Rule 3 of section 3.
-     - Not built yet, and listed as review:R3 in the pending list. The bench in cells step 3, and the buffer in release 2.
+     - Not built yet, and listed as review:R3 in the pending list. The margin bench exists, and the buffer comes
+       with release 2.
    * - R4
      - The carry margin bench drives the chain only from the carry buffer. A segment pulled low from the
        operand converter through the first stage's G input is as long and may be weaker, yet it is not run.
      - Wrong result
      - Rule 4 of section 3.
-     - Not built yet, and listed as review:R4 in the pending list. Cells step 3 and release 2.
+     - In part. dapper/margin.py runs the carry margin from the buffer's stand-in and from the converter's
+       stand-in through the first stage's G input and reports the least. The bit-0 majority gate and the real
+       converter and buffer are missing, so the case stays on the pending list as review:R4.
 
 3. Rules carried into the parts
 ===============================

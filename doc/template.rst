@@ -281,6 +281,20 @@ RULES table.
    * - Mcon size
      - 0.17 um
      - mcon_size
+   * - Met1 spacing between in-cell jumpers
+     - 0.14 um
+     - met1_space
+   * - Met1 enclosure of an mcon at a jumper's ends
+     - 0.06 um
+     - met1_mcon_end
+   * - Met1 enclosure of an mcon at a jumper's sides
+     - 0.03 um
+     - met1_mcon_side
+
+A device wider than a row holds is drawn as parallel fingers, whose number the cell's parameter file gives
+beside the device's size. Where an nfet and a pfet in one column have different gate nets, the poly column is
+split in the channel and each part gets its own contact. A net that li1 and poly cannot close gets a met1 jumper
+on a channel track, and the LEF lists that met1 as an obstruction.
 
 9. Blocks
 =========
