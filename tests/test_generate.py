@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from dapper import generate, tracks
+from dapper.mag import write_lef
 from dapper.netlist import load, read_cdl
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -142,3 +143,24 @@ def test_inverter(tmp_path):
     _, routed = generate.generate(cell)
 
     assert routed.used >= 1
+
+
+# ------------------------------------------------------------------------------
+# Fingers and met1 jumpers
+# ------------------------------------------------------------------------------
+
+def test_wide_restorer_gets_fingers_and_a_covered_jumper(tmp_path):
+    # The strong restorer fault's netlist needs both features, so it serves as the case here.
+    for name in ("dapper_restore_1.cdl", "dapper_restore_1.toml"):
+        (tmp_path / name).write_text((CELLS / name).read_text())
+    subprocess.run(["patch", "-p2", "-s", "-d", str(tmp_path)],
+                   input=(ROOT / "tests/faults/strong_restorer.patch").read_text(), text=True, check=True)
+    cell = load(tmp_path / "dapper_restore_1.cdl", tmp_path / "dapper_restore_1.toml")
+
+    placement, routed = generate.generate(cell)
+    lef = write_lef(routed, cell, generate.GENERATOR)
+
+    assert sum(len(placed.fingers()) for placed in placement.rows["pfet"]) == 34
+    assert routed.jumpers >= 1
+    obstruction = lef.split("  OBS")[1]
+    assert "LAYER met1 ;" in obstruction
