@@ -13,8 +13,8 @@ its line is cut back before anything else is added.
 =================
 
 The table below gives the wall time of each step that exists so far. The figures come from one run on a clean
-clone of commit 29007db, with an empty HOME, each step started under `taskset -c 0,1` in the order that
-`.ci/run` uses. The whole `.ci/run` took 104 s in a second run on the same clone under `taskset -c 0,1`.
+clone of commit f8ffc86, with an empty HOME and every step under `taskset -c 0,1`, in the order that `.ci/run`
+uses. The steps add up to 449 s.
 
 .. list-table::
    :header-rows: 1
@@ -25,38 +25,47 @@ clone of commit 29007db, with an empty HOME, each step started under `taskset -c
      - Measured
    * - Python venv and pip packages
      - 2
-     - 21 s
-   * - Generate two cells' layouts and LEF, stream GDS with Magic
+     - 15 s
+   * - Generate three cells' layouts and LEF, stream GDS with Magic
      - 2
      - 4 s
-   * - Extract and characterise two cells at two corners, write Verilog models
+   * - Extract and characterise three cells at two corners, write Verilog models
      - 6
-     - 46 s
-   * - Tile and route the first block of four bit rows
+     - 78 s
+   * - Tile and route the block of four bit rows
      - 3
-     - 2 s
+     - 4 s
    * - pytest
      - 2
-     - 18 s
-   * - signoff whole, with the swing bench at both corners
-     - 4 and 8 and 10
-     - 28 s
+     - 12 s
+   * - signoff whole
+     - 4, 8, 10 and 3
+     - 336 s
 
-The signoff line covers the drawn checks, logic and arcs of two cells, the routed block and the swing bench,
-which the plan budgets under three separate lines.
+The signoff line covers the lines that the plan budgets separately. The table below splits it by signoff's own
+report of each group's time, where groups run side by side, so the parts add up to more than the whole.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Signoff group
+     - Planned minutes
+     - Measured
+   * - Drawn checks, the routed block, rebuilt views and lock
+     - 4
+     - 35 s
+   * - Logic and arcs of three cells
+     - 8
+     - 90 s
+   * - Swing and restorer margin benches, with 30 mismatch samples at tt
+     - 10
+     - 253 s
+   * - Faults, the swapped carry rails and the strong restorer
+     - 3
+     - 82 s
 
 3. Steps not built yet
 ======================
 
-The steps below have no measurement yet, and their planned minutes stand until they land.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 75 25
-
-   * - Step
-     - Planned minutes
-   * - Reference flow
-     - 4
-   * - Faults
-     - 3
+The reference flow has no measurement yet, and its planned 4 minutes stand until it lands.
