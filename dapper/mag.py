@@ -3,7 +3,7 @@
 # ==============================================================================
 
 from dapper import template
-from dapper.geometry import LICON_HALF, Rect, column_x
+from dapper.geometry import Rect, column_x
 from dapper.template import to_um
 
 HEADER_TIMESTAMP = 1767225600

@@ -384,20 +384,6 @@ def test_leakage_power_reads_tail(restore_job):
 # Running ngspice, with a stand-in
 # ------------------------------------------------------------------------------
 
-@pytest.fixture
-def stand_in(tmp_path, monkeypatch):
-    """Put a shell script named ngspice first on PATH."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-
-    def write(body):
-        script = folder / "ngspice"
-        script.write_text(f"#!/bin/sh\n{body}\n")
-        script.chmod(0o755)
-    return write
-
-
 def test_run_job_ngspice_fails(restore_job, stand_in):
     stand_in("exit 3")
 

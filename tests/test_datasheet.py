@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from dapper import characterise, datasheet, liberty
+from dapper import datasheet, liberty
 from dapper.datasheet import Arc, DatasheetError
 
 REPOSITORY = Path(__file__).resolve().parents[1]

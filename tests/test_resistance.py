@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import math
-import os
 from pathlib import Path
 
 import numpy as np
@@ -336,20 +335,6 @@ def test_stand_in_too_weak_never_completes(netlists, tmp_path):
 # ------------------------------------------------------------------------------
 # ngspice that fails or writes garbage
 # ------------------------------------------------------------------------------
-
-@pytest.fixture
-def stand_in(tmp_path, monkeypatch):
-    """Put a shell script named ngspice first on PATH."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-
-    def write(body):
-        script = folder / "ngspice"
-        script.write_text(f"#!/bin/sh\n{body}\n")
-        script.chmod(0o755)
-    return write
-
 
 def test_run_corner_ngspice_fails(netlists, tmp_path, stand_in):
     stand_in("exit 3")
