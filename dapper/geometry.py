@@ -35,8 +35,10 @@ class Rect:
 SPACING = {
     ("li", "li"):           RULES["li_space"],
     ("poly", "poly"):       RULES["poly_space"],
-    ("poly", "diff"):       RULES["poly_diff_space"],
-    ("polycon", "diff"):    RULES["polycon_diff_space"],
+    ("poly", "ndiff"):      RULES["poly_diff_space"],
+    ("poly", "pdiff"):      RULES["poly_diff_space"],
+    ("polycon", "ndiff"):   RULES["polycon_diff_space"],
+    ("polycon", "pdiff"):   RULES["polycon_pdiff_space"],
     ("poly", "diffcon"):    RULES["licon_gate_space"],
     ("polycon", "polycon"): RULES["npc_pad_space"],
 }

@@ -81,7 +81,7 @@ def layers(routed):
         by.setdefault(shape.layer, []).append(shape)
     middle = template.NWELL_BOTTOM
 
-    diff = by.get("diff", [])
+    diff = by.get("ndiff", []) + by.get("pdiff", [])
     poly = by.get("poly", [])
     gates = _gates(routed)
     diffcon = by.get("diffcon", [])
@@ -140,7 +140,7 @@ def hvtp(routed):
 
 
 def _gates(routed):
-    diff = [s for s in routed.shapes if s.layer == "diff"]
+    diff = [s for s in routed.shapes if s.layer in ("ndiff", "pdiff")]
     poly = [s for s in routed.shapes if s.layer == "poly"]
     gates = []
     for d in diff:

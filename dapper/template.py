@@ -113,6 +113,7 @@ RULES = {
     "licon_diff_enclose":  um(0.06),
     "licon_gate_space":    um(0.07),
     "polycon_diff_space":  um(0.19),
+    "polycon_pdiff_space": um(0.235),
     "polycon_poly_side":   um(0.05),
     "polycon_poly_end":    um(0.08),
     "li_width":            um(0.17),

@@ -107,7 +107,7 @@ def build_frame(cell, placement):
             bottom, top = diff_span(kind, device_width)
             first = gate_column(chain[0].slot) - 1
             final = gate_column(chain[-1].slot) + 1
-            shapes.append(Rect("diff", column_x(first) - DIFF_PAST, bottom,
+            shapes.append(Rect("ndiff" if kind == "nfet" else "pdiff", column_x(first) - DIFF_PAST, bottom,
                                column_x(final) + DIFF_PAST, top))
             nodes = [(first, chain[0].left)] + [(gate_column(f.slot) + 1, f.right) for f in chain]
             for column, net in nodes:

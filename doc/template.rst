@@ -257,9 +257,12 @@ RULES table.
    * - Diffusion licon to gate spacing
      - 0.07 um
      - licon_gate_space
-   * - Poly licon to diffusion spacing
+   * - Poly licon to n diffusion spacing
      - 0.19 um
      - polycon_diff_space
+   * - Poly licon to p diffusion spacing, which adds the psdm margin
+     - 0.235 um
+     - polycon_pdiff_space
    * - Poly enclosure of a poly licon, sides
      - 0.05 um
      - polycon_poly_side
