@@ -3,7 +3,6 @@
 # ==============================================================================
 
 PYTHON   ?= .venv/bin/python
-PYTHON_EXE ?= $(error PYTHON_EXE must name a Python that has the klayout module)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS    := dapper_xor2_1 dapper_restore_1 dapper_carry_pass_1
 DRAWING  := $(addprefix dapper/,generate.py order.py tracks.py geometry.py mag.py netlist.py template.py)
@@ -85,7 +84,7 @@ build/block/6_final.odb build/block/6_final.def &: $(TILED) $(LEF) flow/block.tc
 	  || { tail -n 20 build/block/route.log; false; }
 
 build/block/6_final.gds: build/block/6_final.def $(GDS) flow/stream_block.py
-	$(PYTHON_EXE) flow/stream_block.py $< --top $(BLOCK_TOP) \
+	$(PYTHON) flow/stream_block.py $< --top $(BLOCK_TOP) \
 	  --map $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.map \
 	  --lef $(KIT_HD)/techlef/sky130_fd_sc_hd__nom.tlef $(LEF) $(KIT_HD)/lef/sky130_fd_sc_hd.lef \
 	  --gds $(GDS) $(KIT_HD)/gds/sky130_fd_sc_hd.gds --output $@
@@ -105,7 +104,7 @@ $(SHEETS) &: $(CORNERS:%=lib/dapper_%.lib) signoff/dapper.limits.toml dapper/dat
 	$(PYTHON) -m dapper.datasheet --cells $(SHEET_CELLS) --out doc/datasheets
 
 doc/datasheets/%.png: build/gds/%.gds flow/picture.py
-	$(PYTHON_EXE) flow/picture.py $< --layers $(COLOURS) --output $@
+	$(PYTHON) flow/picture.py $< --layers $(COLOURS) --output $@
 
 resistance: build/pass_resistance.txt
 

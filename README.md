@@ -56,7 +56,7 @@ The commands use the tools below, found on PATH, with the sky130A kit under $PDK
 | KLayout | DRC with the kit's deck |
 | ngspice | simulation of the extracted cells |
 | OpenROAD | placement and routing of blocks of the cells |
-| Python 3.11 with ortools and z3-solver | the generator and its tests, in a venv at .venv |
+| Python 3.11 with ortools, z3-solver and the klayout module | the generator, the studies, GDS streaming of blocks and their tests, in a venv at .venv |
 
 `bash .ci/run` makes the venv from requirements.txt, installs any Debian package that is missing, and then runs
 `make test`.
