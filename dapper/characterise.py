@@ -301,19 +301,24 @@ def leakage_power(job, time, waves):
 # One cell at one corner
 # ------------------------------------------------------------------------------
 
+def run_ngspice(folder, text, name):
+    """One batch ngspice run of text in its own folder, with one thread; a non-zero exit is an error."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+    (folder / "deck.sp").write_text(text)
+    with open(folder / "ngspice.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    if status.returncode:
+        raise CharacteriseError(f"{name}: ngspice exited {status.returncode}, see {folder / 'ngspice.log'}")
+
+
 def run_job(job, models):
     folder = Path(job.folder)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.txt"):
         stale.unlink()
-    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
-    (folder / "deck.sp").write_text(deck(job, models))
-    with open(folder / "ngspice.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    if status.returncode:
-        raise CharacteriseError(f"{job.cell.name} {job.corner.name}: ngspice exited {status.returncode}, "
-                                f"see {folder / 'ngspice.log'}")
+    run_ngspice(folder, deck(job, models), f"{job.cell.name} {job.corner.name}")
 
     columns, _ = probes(job)
     results = {}

@@ -19,10 +19,10 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from dapper.characterise import SPICE_INIT
 from dapper.template import ADDITION_WINDOW_NS
 
 NGSPICE_LIBRARY = "/usr/local/lib/libngspice.so"
-SPICE_INIT      = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
 
 LOW_LEVEL_V     = 0.02
 LOW_RATIO       = 1

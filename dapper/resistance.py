@@ -9,7 +9,6 @@ copies move one carry node and both its neighbours together, so the node's own c
 
 import argparse
 import os
-import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
@@ -34,7 +33,6 @@ END_SHARE      = 0.5
 BUFFER_SLEW_NS = 0.1
 NOTES_FACTOR   = 1.7
 SPICE_OPTIONS  = "method=gear reltol=1e-4 chgtol=1e-16"
-SPICE_INIT     = ["set num_threads=1", "set ngbehavior=hsa"]
 SWEEP_STEP_V   = 0.001
 DATA           = "waves.txt"
 
@@ -300,14 +298,8 @@ def run_corner(corner, models, netlists, folder):
         (folder / stale).unlink(missing_ok=True)
     pass_ports, _ = subcircuit(netlists[PASS_CELL], PASS_CELL)
     restore_ports, _ = subcircuit(netlists[RESTORE_CELL], RESTORE_CELL)
-    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
-    (folder / "deck.sp").write_text(deck(corner, models, netlists, pass_ports, restore_ports))
-    with open(folder / "ngspice.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    if status.returncode:
-        raise ResistanceError(f"{corner.name}: ngspice exited {status.returncode}, see {folder / 'ngspice.log'}")
     try:
+        characterise.run_ngspice(folder, deck(corner, models, netlists, pass_ports, restore_ports), "the deck")
         time, waves = characterise.read_wave(folder / DATA, columns())
         found = measure(time, waves, corner.vdd)
         passing = dict(zip(("high", "low"), found["co"]))
