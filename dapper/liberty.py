@@ -242,28 +242,20 @@ def _cell(view, template):
 
 
 # ------------------------------------------------------------------------------
-# Reader for the project's own libraries
+# Timing tables of one cell
 # ------------------------------------------------------------------------------
 
 def read_arcs(path, cell):
-    """{(pin, related, when, kind): 2-D table} of one cell, from a library this module wrote."""
-    text = Path(path).read_text()
-    start = text.find(f"cell ({cell})")
-    if start < 0:
-        raise ValueError(f"{path}: no cell {cell}")
-    body = text[start:text.find("\n  cell (", start + 1) if "\n  cell (" in text[start + 1:] else len(text)]
+    """{(pin, related, when, kind): 2-D table} of one cell's timing."""
+    library = read_cell(path, cell)
     found = {}
-    for pin_match in re.finditer(r"pin \((\w+)\) \{(.*?)\n    \}", body, re.S):
-        pin, pin_body = pin_match.groups()
-        for timing in re.finditer(r"timing \(\) \{(.*?)\n      \}", pin_body, re.S):
-            block = timing.group(1)
-            related = re.search(r'related_pin : "(\w+)"', block).group(1)
-            when = re.search(r'when : "([^"]*)"', block).group(1)
-            for kind, values in re.findall(r"(cell_rise|cell_fall|rise_transition|fall_transition) \(\w+\) \{\s*"
-                                           r"values \( \\\n(.*?)\);", block, re.S):
-                rows = [[float(v) for v in row.strip(' "\\\n,').split(",")]
-                        for row in re.findall(r'"[^"]*"', values)]
-                found[(pin, related, when, kind)] = np.array(rows)
+    for pin in library.group.each("pin"):
+        for timing in pin.each("timing"):
+            related = timing.attributes.get("related_pin", "")
+            when = timing.attributes.get("when", "1")
+            for table in timing.groups:
+                if table.kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    found[(pin.name, related, when, table.kind)] = library.table(table).values
     if not found:
         raise ValueError(f"{path}: cell {cell} has no timing table")
     return found
