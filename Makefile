@@ -4,8 +4,8 @@
 
 PYTHON   ?= .venv/bin/python
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS    := dapper_xor2_1 dapper_restore_1 dapper_carry_pass_1
-DRAWING  := $(addprefix dapper/,generate.py order.py tracks.py geometry.py mag.py netlist.py template.py)
+CELLS    := dapper_xor2_1 dapper_restore_1 dapper_carry_pass_1 dapper_maj3_1
+DRAWING  := $(addprefix dapper/,generate.py order.py frame.py tracks.py geometry.py mag.py netlist.py template.py)
 MODELING := $(addprefix dapper/,characterise.py liberty.py logic.py netlist.py ngspice.py)
 
 CORNERS  := tt_025C_1v80 ss_100C_1v60
@@ -120,7 +120,7 @@ build/block/6_final.gds: build/block/6_final.def $(GDS) flow/stream_block.py
 # Datasheets and the pass resistance study
 # ------------------------------------------------------------------------------
 
-SHEET_CELLS := dapper_xor2_1 dapper_carry_pass_1 dapper_restore_1
+SHEET_CELLS := dapper_xor2_1 dapper_carry_pass_1 dapper_restore_1 dapper_maj3_1
 SHEETS      := $(SHEET_CELLS:%=doc/datasheets/%.rst)
 PICTURES    := $(SHEET_CELLS:%=doc/datasheets/%.png)
 COLOURS     := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp

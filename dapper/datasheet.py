@@ -91,6 +91,22 @@ SHEETS = {
         roles={"A": "input, true rail", "A_N": "input, complement rail",
                "X": "output, true rail, full swing", "X_N": "output, complement rail, full swing"},
         restored=False),
+    "dapper_maj3_1": Sheet(
+        kit="sky130_fd_sc_hd__maj3_1",
+        summary="dapper_maj3_1 is the differential cascode voltage switch majority gate that generates the carry "
+                "of bit 0 and drives the first carry node at full rail. Two nfet_01v8 trees of W 0.84 um, drawn "
+                "as two fingers each, pull one of the inner nodes low, the true tree when at least two of A, B "
+                "and C are high and the complement tree otherwise. A cross-coupled pfet_01v8 pair lifts the "
+                "other inner node to VPWR, and two inverters drive X and X_N from them. Every input drives "
+                "gates only.",
+        kit_role="the kit's majority gate of the smallest drive",
+        arc=Arc("X", "A", "!B&C", "positive_unate"),
+        kit_arc=Arc("X", "A", None, "positive_unate"),
+        roles={"A": "input, true rail", "A_N": "input, complement rail",
+               "B": "input, true rail", "B_N": "input, complement rail",
+               "C": "input, carry in, true rail", "C_N": "input, carry in, complement rail",
+               "X": "output, true rail, full swing", "X_N": "output, complement rail, full swing"},
+        restored=False),
 }
 
 

@@ -19,25 +19,36 @@ class GenerationError(RuntimeError):
 
 
 def generate(cell):
-    """Place and route one cell, widening it until every net gets a track."""
+    """Place and route one cell, widening it until every net is joined.
+
+    After a failed route the next order must move or flip a device that carries one of the nets
+    that could not be joined, so that no order repeats the arrangement that failed.
+    """
     base = order.place(cell)
     if base is None:
         raise GenerationError(f"{cell.name}: no legal device order")
-    routed = tracks.route(cell, base)
-    if routed is not None:
-        return base, routed
+    failures = []
+    try:
+        return base, tracks.route(cell, base)
+    except tracks.Unroutable as error:
+        failures.append((base.key, set(error.nets)))
+        last = error
     for extra in range(EXTRA_SLOTS + 1):
-        refused = [base.key]
         for _ in range(TRIES_A_WIDTH):
-            placement = order.place(cell, exclude=refused, slots=base.slots + extra,
-                                    breaks_at_most=base.breaks + extra)
+            try:
+                placement = order.place(cell, exclude=failures, slots=base.slots + extra,
+                                        breaks_at_most=base.breaks + extra)
+            except order.PlacementError as error:
+                last = f"{last}; {error}"
+                break
             if placement is None:
                 break
-            routed = tracks.route(cell, placement)
-            if routed is not None:
-                return placement, routed
-            refused.append(placement.key)
-    raise GenerationError(f"{cell.name}: no track assignment within {EXTRA_SLOTS} extra slots "
+            try:
+                return placement, tracks.route(cell, placement)
+            except tracks.Unroutable as error:
+                failures.append((placement.key, set(error.nets)))
+                last = error
+    raise GenerationError(f"{last}, and in every order tried within {EXTRA_SLOTS} extra slots "
                           f"and {TRIES_A_WIDTH} orders a width")
 
 
@@ -61,8 +72,8 @@ def main(argv=None):
     Path(args.mag).write_text(write_mag(routed, cell, GENERATOR))
     Path(args.lef).write_text(write_lef(routed, cell, GENERATOR))
     proven = "" if placement.proven else ", order not proven least"
-    print(f"{cell.name}: {placement.slots} slots, {placement.breaks} breaks, {routed.used} tracks, "
-          f"{routed.jumpers} met1 jumpers{proven}")
+    print(f"{cell.name}: {placement.slots} slots, {placement.breaks} breaks, {routed.nodes} li1 nodes, "
+          f"{routed.contacts} poly contacts, {routed.jumpers} met1 straps, {routed.rounds} routing rounds{proven}")
     return 0
 
 

@@ -40,9 +40,9 @@ SPACING = {
     ("polycon", "ndiff"):   RULES["polycon_diff_space"],
     ("polycon", "pdiff"):   RULES["polycon_pdiff_space"],
     ("poly", "diffcon"):    RULES["licon_gate_space"],
-    ("polycon", "polycon"): RULES["npc_pad_space"],
+    ("polycon", "polycon"): RULES["licon_space"],
 }
-CONNECTED = {("li", "li"), ("poly", "poly"), ("polycon", "polycon")}
+CONNECTED = {("li", "li"), ("poly", "poly")}
 
 
 def _rule(a, b):
@@ -52,7 +52,7 @@ def _rule(a, b):
 def clash(a, b):
     """True where two shapes break a spacing rule (square metric)."""
     space = _rule(a.layer, b.layer)
-    if space is None:
+    if space is None or a == b:
         return False
     dx, dy = a.gap(b)
     if dx >= space or dy >= space:
@@ -111,8 +111,8 @@ LICON_HALF  = LICON // 2 + LICON % 2
 POLY_HALF   = RULES["poly_width"] // 2
 LI_HALF     = RULES["li_width"] // 2 + RULES["li_width"] % 2
 PAD_LI_HALF = LICON_HALF + RULES["polycon_poly_end"]
-PAD_POLY_X  = LICON_HALF + RULES["polycon_poly_side"]
-PAD_POLY_Y  = LICON_HALF + RULES["polycon_poly_end"]
+PAD_POLY_X  = LICON_HALF + RULES["polycon_poly_end"]
+PAD_POLY_Y  = LICON_HALF + RULES["polycon_poly_side"]
 DIFF_PAST   = LICON_HALF + RULES["licon_diff_enclose"]
 
 # n cuts start where a stub of another net keeps li spacing from the VGND rail
@@ -151,9 +151,6 @@ def diff_span(kind, width):
         return template.NDIFF_BOTTOM, template.NDIFF_BOTTOM + width
     return template.PDIFF_TOP - width, template.PDIFF_TOP
 
-
-# li1 channel tracks at the heights of the met1 data tracks above the nfet contacts
-TRACKS = tuple(y for y in template.MET1_TRACKS if y > um(0.6))
 
 # contacts on even columns and gates on odd ones keep these rules by construction
 FIRST_CONTACT = 2

@@ -31,8 +31,13 @@ MAX_STEP_NS     = 0.02
 RESTORE         = "dapper_restore_1"
 XOR2            = "dapper_xor2_1"
 CARRY           = "dapper_carry_pass_1"
+MAJ3            = "dapper_maj3_1"
 SUPPLY_NETS     = {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd"}
 RESTORER_SIDES  = {"A": "A_N", "A_N": "A"}
+TRUE_INPUTS     = {"A", "B", "C"}
+COMPLEMENT      = {"A_N", "B_N", "C_N"}
+CARRY_SLICES    = ("chain", "operand", "majority")
+DCVS_SLICES     = ("maj3",)
 
 SPICE_ERROR = re.compile(
     r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -154,10 +159,18 @@ class Subckt:
     name:    str
     ports:   list
     devices: list = field(default_factory=list)
+    lines:   list = field(default_factory=list)
+
+
+@dataclass
+class Loads:
+    true_node:       str
+    complement_node: str
+    devices:         dict
 
 
 def read_subckts(text):
-    """Every .subckt of a SPICE netlist, with its four-terminal devices."""
+    """Every .subckt of a SPICE netlist, with its four-terminal devices and every line of its body."""
     text = re.sub(r"\n\s*\+", " ", text)
     found, current = {}, None
     for line in text.split("\n"):
@@ -174,7 +187,10 @@ def read_subckts(text):
                 raise MarginError("a .ends without its .subckt")
             found[current.name] = current
             current = None
-        elif current is not None and keyword[0] in "xm":
+        elif current is not None:
+            current.lines.append(line.strip())
+            if keyword[0] not in "xm":
+                continue
             nodes = [word for word in words[1:] if "=" not in word]
             if len(nodes) != 5:
                 raise MarginError(f"{current.name}: cannot read device '{line.strip()}'")
@@ -206,28 +222,70 @@ def restorer_devices(cell):
     if not all(found.values()):
         counts = ", ".join(f"{len(devices)} on {side}" for side, devices in found.items())
         raise MarginError(f"{cell.name}: expected a restorer pfet on each input, found {counts}")
+    check_pair(cell, found, "restorer")
+    return found
 
+
+def check_pair(cell, found, kind):
+    """Both sides of a cross-coupled pair must be whole fingers of the same sizes, with no multiplier."""
     sizes = {}
     for side, devices in found.items():
         for device in devices:
             if {"m", "mult", "nf"} & {key.lower() for key in device.params}:
-                raise MarginError(f"{cell.name}: restorer {device.name} already has a multiplier")
+                raise MarginError(f"{cell.name}: {kind} {device.name} already has a multiplier")
             try:
                 width, length = microns(device.params["w"]), microns(device.params["l"])
             except (KeyError, ValueError):
-                raise MarginError(f"{cell.name}: restorer {device.name} has no readable w and l") from None
+                raise MarginError(f"{cell.name}: {kind} {device.name} has no readable w and l") from None
             if width > FINGER_MAX_UM:
-                raise MarginError(f"{cell.name}: restorer {device.name} is {width:g} um wide, more than one "
+                raise MarginError(f"{cell.name}: {kind} {device.name} is {width:g} um wide, more than one "
                                   f"finger of {FINGER_MAX_UM:g} um")
             sizes.setdefault(side, []).append((width, length))
-    if sorted(sizes["A"]) != sorted(sizes["A_N"]):
-        raise MarginError(f"{cell.name}: the two restorers differ in size, {sizes['A']} against {sizes['A_N']}")
-    return found
+    first, second = sizes.values()
+    if sorted(first) != sorted(second):
+        raise MarginError(f"{cell.name}: the two {kind}s differ in size, {first} against {second}")
 
 
-def drawn_width_um(restorer):
-    """Width of one input's restorer as drawn."""
-    return sum(microns(device.params["w"]) for device in restorer["A"])
+def dcvs_loads(cell):
+    """The cross-coupled load pfets of a DCVS gate and the inner nodes that they hold.
+
+    Magic renames the inner nets, so the pair is found by its structure alone. Each load joins VPWR to one inner
+    node and takes the other as gate, and a load may be drawn as several fingers. The true node is the one that
+    the nfets gated by A, B and C pull down.
+    """
+    held = {}
+    for device in cell.devices:
+        drain, gate, source, _ = device.terminals
+        if "pfet" in device.model and "VPWR" in (drain, source) and drain != source:
+            node = source if drain == "VPWR" else drain
+            held.setdefault((node, gate), []).append(device)
+    pairs = {tuple(sorted((node, gate))) for node, gate in held if node != gate and (gate, node) in held}
+    if len(pairs) != 1:
+        raise MarginError(f"{cell.name}: expected one pair of cross-coupled load pfets from VPWR, found "
+                          f"{len(pairs)}")
+    pair = pairs.pop()
+    found = {node: held[node, other] for node, other in (pair, pair[::-1])}
+    check_pair(cell, found, "load")
+
+    # trees
+    tree_gates = {}
+    for node in pair:
+        tree_gates[node] = {device.terminals[1] for device in cell.devices
+                            if "nfet" in device.model and node in (device.terminals[0], device.terminals[2])}
+    true = [node for node, gates in tree_gates.items() if gates and gates <= TRUE_INPUTS]
+    complement = [node for node, gates in tree_gates.items() if gates and gates <= COMPLEMENT]
+    if len(true) != 1 or len(complement) != 1:
+        described = " and ".join(f"{node} by {' '.join(sorted(gates)) or 'no nfet'}"
+                                 for node, gates in tree_gates.items())
+        raise MarginError(f"{cell.name}: cannot tell the true tree from its complement, the inner nodes are "
+                          f"pulled down {described}")
+    return Loads(true[0], complement[0], found)
+
+
+def drawn_width_um(pair):
+    """Width of one side of a cross-coupled pair as drawn."""
+    devices = next(iter(pair.values()))
+    return sum(microns(device.params["w"]) for device in devices)
 
 
 # ------------------------------------------------------------------------------
@@ -259,21 +317,22 @@ def pwl(high_first, toggles_ns):
 
 class Deck:
     def __init__(self, cells, restorer):
-        self.cells    = cells
+        self.cells    = dict(cells)
         self.restorer = restorer
+        self.loads    = None
         self.lines    = []
 
     def add(self, line):
         self.lines.append(line)
 
-    def instance(self, name, cell, **nets):
+    def instance(self, name, cell, parameters="", **nets):
         if cell not in self.cells:
             raise MarginError(f"the netlist holds no {cell}")
         nets = SUPPLY_NETS | nets
         ports = self.cells[cell].ports
         if set(nets) != set(ports):
             raise MarginError(f"{cell} has ports {' '.join(ports)}, the slice joins {' '.join(sorted(nets))}")
-        self.add(f"{name} {' '.join(nets[port] for port in ports)} {cell}")
+        self.add(f"{name} {' '.join(nets[port] for port in ports)} {cell} {parameters}".rstrip())
         return nets
 
     def stand_in(self, name, net, high_first, toggles_ns):
@@ -301,17 +360,44 @@ class Deck:
     def drawn(self):
         return [device for devices in self.restorer.values() for device in devices]
 
-    def banks(self):
-        """One bank of parallel fingers beside each restorer pfet, each finger a copy of the drawn device.
+    def banks(self, prefix="restorer_bank", devices=None):
+        """One bank of parallel fingers beside each given pfet, each finger a copy of the drawn device.
 
         ngspice takes m only from a subcircuit parameter, so each bank is a subcircuit. The kit scales the
         mismatch of a device by mult, so mult follows the finger count.
         """
-        for number, device in enumerate(self.drawn()):
+        for number, device in enumerate(self.drawn() if devices is None else devices):
             params = " ".join(f"{key}={value}" for key, value in device.params.items())
-            self.add(f".subckt restorer_bank_{number} d g s b count=1")
+            self.add(f".subckt {prefix}_{number} d g s b count=1")
             self.add(f"X1 d g s b {device.model} {params} m={{count}} mult={{max(count,1)}}")
             self.add(".ends")
+
+    def probed(self, cell):
+        """A copy of a DCVS gate with a bank beside each load and its inner nodes as extra ports.
+
+        The loads lie inside the cell, so the banks go into a copy of its body, and the copy's count parameter
+        sets every bank. The copy takes the cell's ports in the cell's order, then the true and the complement
+        node.
+        """
+        if cell not in self.cells:
+            raise MarginError(f"the netlist holds no {cell}, whose loads the DCVS slice bisects")
+        original = self.cells[cell]
+        loads = self.loads = dcvs_loads(original)
+        inner = [loads.true_node, loads.complement_node]
+        if set(inner) & set(original.ports):
+            raise MarginError(f"{cell}: a load holds a port, {' and '.join(inner)}, where an inner node was "
+                              f"expected")
+        devices = [device for node in inner for device in loads.devices[node]]
+        self.banks(f"{cell}_load_bank", devices)
+
+        name = f"{cell}_probed"
+        self.add(f".subckt {name} {' '.join(original.ports + inner)} count=1")
+        self.lines += original.lines
+        for number, device in enumerate(devices):
+            self.add(f"XLOADBANK{number} {' '.join(device.terminals)} {cell}_load_bank_{number} count={{count}}")
+        self.add(".ends")
+        self.cells[name] = Subckt(name, original.ports + inner)
+        return name
 
 
 def p_slice(deck, window):
@@ -384,8 +470,71 @@ def operand_slice(deck, window):
     ])
 
 
+def majority_slice(deck, window):
+    """Carry restore cell at the end of a segment that the bit-0 majority gate drives.
+
+    A stays high and the carry in low, so B alone switches the gate, through one path of each tree.
+    """
+    times = [LEAD_NS, LEAD_NS + 2 * window]
+
+    # stand-ins for dapper_to_dual_1 and the carry in
+    a, a_n = deck.stand_in("MA", "m_a", True, [])
+    b, b_n = deck.stand_in("MB", "m_b", True, times)
+    c, c_n = deck.stand_in("MC", "m_cin", False, [])
+
+    deck.instance("XMG", MAJ3, A=a, A_N=a_n, B=b, B_N=b_n, C=c, C_N=c_n, X="m_c0", X_N="m_c0_n")
+    first_stage = {"P": "vdd", "P_N": "0", "G": "0", "G_N": "vdd", "CI": "m_c0", "CI_N": "m_c0_n"}
+    last = carry_segment(deck, "m", first_stage, "majority_fingers")
+    return Slice("majority", "majority_fingers", [
+        Edge("majority carry falls",            times[0], last),
+        Edge("majority carry complement falls", times[1], f"{last}_n"),
+    ])
+
+
+# Each copy of the gate starts from its first state, and each later state turns on one path of one tree alone.
+MAJ3_PATHS = [
+    [((0, 0, 0), None,         None),
+     ((1, 1, 0), "true",       "A.B"),
+     ((0, 0, 1), "complement", "A_N.B_N"),
+     ((1, 0, 1), "true",       "C.A")],
+    [((1, 1, 1), None,         None),
+     ((0, 1, 0), "complement", "C_N.A_N"),
+     ((0, 1, 1), "true",       "C.B"),
+     ((1, 0, 0), "complement", "C_N.B_N")],
+]
+
+
+def maj3_slice(deck, window):
+    """dapper_maj3_1 alone, each pull-down path of each tree against the cross-coupled loads.
+
+    The six paths are split over two copies of the gate, so that the slice needs no longer a run than the P
+    slice. Both copies take the same finger count.
+    """
+    cell = deck.probed(MAJ3)
+    loads = deck.loads
+    edges = []
+    for copy, states in enumerate(MAJ3_PATHS, 1):
+        times = [LEAD_NS + number * 2 * window for number in range(len(states) - 1)]
+        nets = {}
+
+        # stand-ins for dapper_to_dual_1 and the carry in
+        for bit, pin in enumerate("ABC"):
+            levels = [state[bit] for state, _, _ in states]
+            toggles = [time for time, before, after in zip(times, levels, levels[1:]) if before != after]
+            true, complement = deck.stand_in(f"D{copy}{pin}", f"d{copy}_{pin.lower()}", levels[0], toggles)
+            nets |= {pin: true, f"{pin}_N": complement}
+
+        node = {"true": f"d{copy}_y_n", "complement": f"d{copy}_y"}
+        deck.instance(f"XD{copy}", cell, "count={dcvs_fingers}", X=f"d{copy}_x", X_N=f"d{copy}_x_n",
+                      **{loads.true_node: node["true"], loads.complement_node: node["complement"]}, **nets)
+        for time, (_, tree, path) in zip(times, states[1:]):
+            edges.append(Edge(f"copy {copy}, {tree} tree {path}", time, node[tree]))
+    edges.sort(key=lambda edge: edge.time_ns)
+    return Slice("maj3", "dcvs_fingers", edges)
+
+
 def build(cells, window, header, netlist, title="restorer ratio margin"):
-    """The deck of all three slices, and the slices."""
+    """The deck of all five slices, and the slices."""
     if RESTORE not in cells:
         raise MarginError(f"the netlist holds no {RESTORE}")
     deck = Deck(cells, restorer_devices(cells[RESTORE]))
@@ -394,9 +543,11 @@ def build(cells, window, header, netlist, title="restorer ratio margin"):
     deck.add(f'.include "{netlist}"')
     deck.banks()
     deck.add(".param " + " ".join(f"{name}={NO_FINGER:g}" for name in ("p_fingers", "chain_fingers",
-                                                                      "operand_fingers")))
+                                                                      "operand_fingers", "majority_fingers",
+                                                                      "dcvs_fingers")))
     deck.add("VDD vdd 0 {vdd}")
-    slices = [p_slice(deck, window), chain_slice(deck, window), operand_slice(deck, window)]
+    slices = [p_slice(deck, window), chain_slice(deck, window), operand_slice(deck, window),
+              majority_slice(deck, window), maj3_slice(deck, window)]
     deck.add(".end")
     stop = max(edge.time_ns for item in slices for edge in item.edges) + window + LEAD_NS
     return deck, slices, stop
@@ -581,24 +732,31 @@ def setting(environment, name):
     return value
 
 
-def report(results, width_um, window):
+def report(results, width_um, load_width_um, window):
     """The figures as name = value lines."""
     p_ratio, p_levels = results["p"]
-    carry = min(("chain", "operand"), key=lambda name: results[name][0])
-    carry_ratio = results[carry][0]
-    carry_levels = list(results["chain"][1].values()) + list(results["operand"][1].values())
+    carry_ratio = min(results[name][0] for name in CARRY_SLICES)
+    carry_levels = [level for name in CARRY_SLICES for level in results[name][1].values()]
+    dcvs_ratio = min(results[name][0] for name in DCVS_SLICES)
+    dcvs_levels = [level for name in DCVS_SLICES for level in results[name][1].values()]
     figures = [
-        ("window_ns",            f"{window:g}"),
-        ("p_margin",             f"{p_ratio}"),
-        ("p_fail_width_um",      f"{p_ratio * width_um:.2f}"),
-        ("p_drawn_level_v",      f"{max(p_levels.values()):.4g}"),
-        ("carry_chain_margin",   f"{results['chain'][0]}"),
-        ("carry_operand_margin", f"{results['operand'][0]}"),
-        ("carry_margin",         f"{carry_ratio}"),
-        ("carry_fail_width_um",  f"{carry_ratio * width_um:.2f}"),
-        ("carry_drawn_level_v",  f"{max(carry_levels):.4g}"),
+        ("window_ns",             f"{window:g}"),
+        ("p_margin",              f"{p_ratio}"),
+        ("p_fail_width_um",       f"{p_ratio * width_um:.2f}"),
+        ("p_drawn_level_v",       f"{max(p_levels.values()):.4g}"),
+        ("carry_chain_margin",    f"{results['chain'][0]}"),
+        ("carry_operand_margin",  f"{results['operand'][0]}"),
+        ("carry_majority_margin", f"{results['majority'][0]}"),
+        ("carry_margin",          f"{carry_ratio}"),
+        ("carry_fail_width_um",   f"{carry_ratio * width_um:.2f}"),
+        ("carry_drawn_level_v",   f"{max(carry_levels):.4g}"),
+        ("dcvs_maj3_margin",      f"{results['maj3'][0]}"),
+        ("dcvs_margin",           f"{dcvs_ratio}"),
+        ("dcvs_load_width_um",    f"{load_width_um:.2f}"),
+        ("dcvs_fail_width_um",    f"{dcvs_ratio * load_width_um:.2f}"),
+        ("dcvs_drawn_level_v",    f"{max(dcvs_levels):.4g}"),
     ]
-    return "\n".join(f"{name:<21}= {value}" for name, value in figures)
+    return "\n".join(f"{name:<22}= {value}" for name, value in figures)
 
 
 def main(environment=None):
@@ -631,7 +789,7 @@ def main(environment=None):
         spice = Ngspice(folder / "ngspice.log")
         spice.command(f"source {deck_path}")
         results = run(spice, slices, window, stop_ns)
-        print(report(results, drawn_width_um(deck.restorer), window))
+        print(report(results, drawn_width_um(deck.restorer), drawn_width_um(deck.loads.devices), window))
     except MarginError as error:
         print(f"dapper.margin: {error}", file=sys.stderr)
         return 1

@@ -2,6 +2,7 @@
 # order.py  Device order and diffusion sharing by CP-SAT
 # ==============================================================================
 
+import itertools
 from dataclasses import dataclass
 
 from ortools.sat.python import cp_model
@@ -61,7 +62,7 @@ def place(cell, seed=SEED, exclude=(), slots=None, breaks_at_most=None):
 
     The search stops at a deterministic work limit, so a large cell may get an order that is
     legal but not proven least; Placement.proven says which. Each entry of exclude is an
-    earlier result's (slot, flip) per device, refused here;
+    earlier result's (slot, flip) per device with the nets that it could not join;
     slots, where given, fixes the row length. With breaks_at_most the search stops at the
     first legal order within that many breaks, which is how further orders are tried.
     """
@@ -178,14 +179,18 @@ def place(cell, seed=SEED, exclude=(), slots=None, breaks_at_most=None):
     else:
         model.Add(breaks <= breaks_at_most)
 
-    # earlier results that did not route
-    for earlier in exclude:
-        differs = []
-        for index, (position, flipped) in enumerate(earlier):
-            moved = model.NewBoolVar("")
-            model.Add(slot[index] != position).OnlyEnforceIf(moved)
-            model.Add(slot[index] == position).OnlyEnforceIf(moved.Not())
-            differs += [moved, flip[index].Not() if flipped else flip[index]]
+    # Earlier results that did not route, each with the nets that could not be joined. A new order must
+    # change the left-to-right sequence or a flip of the devices on those nets.
+    for earlier, nets in exclude:
+        involved = [i for i, d in enumerate(devices) if nets & {d.drain, d.gate, d.source}] or list(range(count))
+        differs = [flip[i].Not() if earlier[i][1] else flip[i] for i in involved]
+        for kind, members in rows.items():
+            row = [i for i in involved if i in members]
+            for first, second in itertools.combinations(row, 2):
+                before = model.NewBoolVar("")
+                model.Add(slot[first] < slot[second]).OnlyEnforceIf(before)
+                model.Add(slot[first] > slot[second]).OnlyEnforceIf(before.Not())
+                differs.append(before.Not() if earlier[first][0] < earlier[second][0] else before)
         model.AddBoolOr(differs)
 
     solver = cp_model.CpSolver()

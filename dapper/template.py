@@ -120,10 +120,11 @@ RULES = {
     "li_space":            um(0.17),
     "li_licon_end":        um(0.08),
     "mcon_size":           um(0.17),
+    "mcon_space":          um(0.19),
+    "met1_width":          um(0.14),
     "met1_space":          um(0.14),
     "met1_mcon_end":       um(0.06),
     "met1_mcon_side":      um(0.03),
-    "npc_pad_space":       um(0.47),
     "edge_diff_space":     um(0.135),
 }
 

@@ -34,15 +34,23 @@ class Master:
     pins:   frozenset
     path:   str
     line:   int
+    straps: tuple = ()
+
+    def blocked(self):
+        """The met1 tracks that the cell's own met1 obstructions close to a wire running over it."""
+        reach = template.RULES["met1_width"] // 2 + template.RULES["met1_space"]
+        return frozenset(number for number, y in enumerate(template.MET1_TRACKS)
+                         for low, high in self.straps if low < y + reach and high > y - reach)
 
 
 @dataclass(frozen=True)
 class Slot:
-    name:  str
-    cell:  str
-    x:     int
-    width: int
-    tap:   bool
+    name:    str
+    cell:    str
+    x:       int
+    width:   int
+    tap:     bool
+    blocked: frozenset = frozenset()
 
 
 @dataclass(frozen=True)
@@ -80,14 +88,20 @@ class Block:
 # Bit row
 # ------------------------------------------------------------------------------
 
-# A pin on carry_in takes the carry of the bit below, and in bit 0 the block's carry input.
+# A pin on carry_in takes the carry of the bit below, and in bit 0 the block's carry input. The majority gate
+# reads it as bit 0's gate does, and its outputs end in the row, which keeps each column edge within the six
+# met1 tracks.
 BIT_COLUMNS = (
-    Column("xor",     "dapper_xor2_1",       (("A", "a"), ("A_N", "a_n"), ("B", "b"), ("B_N", "b_n"),
+    Column("majority", "dapper_maj3_1",      (("A", "a"), ("A_N", "a_n"), ("B", "b"), ("B_N", "b_n"),
+                                              ("C", "carry_in"), ("C_N", "carry_in_n"), ("X", "generate"),
+                                              ("X_N", "generate_n"))),
+    Column("xor",      "dapper_xor2_1",      (("A", "a"), ("A_N", "a_n"), ("B", "b"), ("B_N", "b_n"),
                                               ("X", "p_pass"), ("X_N", "p_pass_n"))),
-    Column("restore", "dapper_restore_1",    (("A", "p_pass"), ("A_N", "p_pass_n"), ("X", "p"), ("X_N", "p_n"))),
-    Column("carry",   "dapper_carry_pass_1", (("P", "p"), ("P_N", "p_n"), ("CI", "carry_in"), ("CI_N", "carry_in_n"),
-                                              ("G", "a"), ("G_N", "a_n"), ("CO", "c_pass"), ("CO_N", "c_pass_n"))),
-    Column("keep",    "dapper_restore_1",    (("A", "c_pass"), ("A_N", "c_pass_n"), ("X", "carry"),
+    Column("restore",  "dapper_restore_1",   (("A", "p_pass"), ("A_N", "p_pass_n"), ("X", "p"), ("X_N", "p_n"))),
+    Column("carry",    "dapper_carry_pass_1", (("P", "p"), ("P_N", "p_n"), ("CI", "carry_in"),
+                                               ("CI_N", "carry_in_n"), ("G", "a"), ("G_N", "a_n"),
+                                               ("CO", "c_pass"), ("CO_N", "c_pass_n"))),
+    Column("keep",     "dapper_restore_1",   (("A", "c_pass"), ("A_N", "c_pass_n"), ("X", "carry"),
                                               ("X_N", "carry_n"))),
 )
 BIT_INPUTS   = ("a", "a_n", "b", "b_n")
@@ -111,6 +125,8 @@ _MACRO = re.compile(r"^\s*MACRO\s+(\S+)\s*$")
 _SIZE  = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;\s*$")
 _PIN   = re.compile(r"^\s*PIN\s+(\S+)\s*$")
 _END   = re.compile(r"^\s*END\s+(\S+)\s*$")
+_LAYER = re.compile(r"^\s*LAYER\s+(\S+)\s*;\s*$")
+_RECT  = re.compile(r"^\s*RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;\s*$")
 
 
 def _length(path, number, text):
@@ -125,19 +141,33 @@ def _length(path, number, text):
 
 
 def read_lef(paths):
-    """Each macro's size and pin names, by macro name."""
+    """Each macro's size, pin names and met1 obstructions, by macro name."""
     masters = {}
     for path in map(Path, paths):
         if not path.is_file():
             raise TilingError(f"{path}: file not found")
         name, size, pins, start = None, None, set(), 0
+        section, layer, straps = None, None, []
         for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
             if found := _MACRO.match(line):
                 if name is not None:
                     raise TilingError(f"{path}:{number}: MACRO {found[1]} inside MACRO {name}")
                 name, size, pins, start = found[1], None, set(), number
+                section, layer, straps = None, None, []
             elif name is None:
                 continue
+            elif line.split()[:1] == ["OBS"]:
+                section, layer = "OBS", None
+            elif section == "OBS" and (found := _LAYER.match(line)):
+                layer = found[1]
+            elif section == "OBS" and line.split()[:1] == ["RECT"]:
+                found = _RECT.match(line)
+                if not found:
+                    raise TilingError(f"{path}:{number}: cannot read '{line.strip()}'")
+                if layer == "met1":
+                    straps.append((_length(path, number, found[2]), _length(path, number, found[4])))
+            elif section == "OBS" and line.strip() == "END":
+                section = None
             elif found := _SIZE.match(line):
                 size = (_length(path, number, found[1]), _length(path, number, found[2]))
             elif line.split()[:1] == ["SIZE"]:
@@ -147,7 +177,7 @@ def read_lef(paths):
             elif (found := _END.match(line)) and found[1] == name:
                 if size is None:
                     raise TilingError(f"{path}:{start}: MACRO {name} has no SIZE")
-                masters[name] = Master(name, *size, frozenset(pins), str(path), start)
+                masters[name] = Master(name, *size, frozenset(pins), str(path), start, tuple(straps))
                 name = None
         if name is not None:
             raise TilingError(f"{path}:{start}: MACRO {name} has no END")
@@ -182,7 +212,7 @@ def with_taps(columns, masters, tap):
 
     def add_tap():
         nonlocal x, run, taps
-        slots.append(Slot(f"tap{taps}", tap, x, tap_width, True))
+        slots.append(Slot(f"tap{taps}", tap, x, tap_width, True, masters[tap].blocked()))
         x, run, taps = x + tap_width, 0, taps + 1
 
     add_tap()
@@ -193,7 +223,7 @@ def with_taps(columns, masters, tap):
                               f"{to_um(template.TAP_SPACING_MAX)} um allowed between taps")
         if run + width > template.TAP_SPACING_MAX:
             add_tap()
-        slots.append(Slot(column.name, column.cell, x, width, False))
+        slots.append(Slot(column.name, column.cell, x, width, False, masters[column.cell].blocked()))
         x, run = x + width, run + width
     add_tap()
     return slots
@@ -275,7 +305,23 @@ def track_text(block):
              f"{'edge_um':<10}{'left':<10}{'right':<10}tracks"]
     lines += [f"{to_um(x):<10.3f}{left:<10}{right:<10}{count} of {tracks}" for x, left, right, count in edges]
     lines.append(f"{'worst':<10}{to_um(edges[most][0]):<20.3f}{edges[most][3]} of {tracks}")
+
+    # cells whose own met1 closes tracks over them
+    closed = [(slot, passing) for slot, passing in zip(block.slots, passing_over(block)) if slot.blocked]
+    if closed:
+        lines += ["", f"{'cell':<10}{'closed':<10}passing over"]
+        lines += [f"{slot.name:<10}{len(slot.blocked):<10}{count} of {tracks - len(slot.blocked)}"
+                  for slot, count in closed]
     return "\n".join(lines) + "\n"
+
+
+def passing_over(block):
+    """Nets that run over each slot without a pin there, in the row with the most."""
+    counts = []
+    for number in range(len(block.slots)):
+        counts.append(max(sum(min(touched) < number < max(touched) and number not in touched
+                              for touched in row.values()) for row in bit_rows(block)))
+    return counts
 
 
 # ------------------------------------------------------------------------------

@@ -1,196 +1,110 @@
 # ==============================================================================
-# tracks.py  In-cell li1 and poly track assignment by z3
+# tracks.py  In-cell routing on a li1, poly and met1 grid by z3
 # ==============================================================================
 
+import heapq
+import math
 import itertools
 from dataclasses import dataclass, field
 
 import z3
 
 from dapper import template
-from dapper.geometry import (DIFF_PAST, LI_HALF, LICON_HALF, PAD_LI_HALF, PAD_POLY_X, PAD_POLY_Y,
-                             POLY_HALF, RAIL_HALF, TRACKS, Rect, clash, clashes, column_x,
-                             cut_rows, diff_span, gate_column)
-from dapper.netlist import SUPPLIES
+from dapper.frame import Frame, RoutingError, build_frame
+from dapper.geometry import (LI_HALF, LICON_HALF, PAD_LI_HALF, PAD_POLY_X, PAD_POLY_Y, POLY_HALF, Rect,
+                             clashes, column_x)
 from dapper.template import RULES
 
-SEED        = 0
-PAD_REACH   = 8
-LI_SPACE    = RULES["li_space"]
-ENDCAP      = RULES["poly_endcap"]
-POLY_CLEAR  = RULES["poly_diff_space"]
-RAIL_OF     = {"nfet": "VGND", "pfet": "VPWR"}
-MET1_SPACE  = template.RULES["met1_space"]
-JUMPER_END  = LICON_HALF + template.RULES["met1_mcon_end"]
-JUMPER_SIDE = LICON_HALF + template.RULES["met1_mcon_side"]
+__all__ = ["Frame", "Routed", "RoutingError", "Unroutable", "build_frame", "route"]
+
+SEED           = 0
+LEVEL_PITCH    = RULES["li_width"]
+LEVELS         = template.CELL_HEIGHT // LEVEL_PITCH
+PAD_REACH      = 4
+NET_REACH      = 3
+ACCESS_POINTS  = 2
+ROUTING_ROUNDS = 100
+PRESSURE_FIRST  = 0.5
+PRESSURE_GROWTH = 1.5
+PRESSURE_MAX    = 64
+HISTORY_STEP    = 1
+
+LI_COST        = 1
+MET1_COST      = 4
+MCON_COST      = 3
+CONTACT_COST   = 2
+
+MET1_HALF      = RULES["met1_width"] // 2
+LAND_X         = LICON_HALF + RULES["met1_mcon_end"]
+LAND_Y         = LICON_HALF + RULES["met1_mcon_side"]
+POLY_CLEAR     = RULES["poly_diff_space"]
+TRACK_LEVELS   = {y // LEVEL_PITCH: number for number, y in enumerate(template.MET1_TRACKS)}
+
+# In-cell met1 keeps off the tracks over the diffusion rows, where the pins' stubs offer a router its mcons.
+STRAP_TRACKS   = range(0, len(template.MET1_TRACKS))
+
+assert LEVELS * LEVEL_PITCH == template.CELL_HEIGHT
+assert all(y % LEVEL_PITCH == 0 for y in template.MET1_TRACKS)
 
 
-class RoutingError(RuntimeError):
-    pass
+class Unroutable(RoutingError):
+    """No routing joins the named nets on this placement."""
 
-
-@dataclass
-class Group:
-    net:     str
-    columns: dict
-    options: list = field(default_factory=list)
-
-
-@dataclass
-class Frame:
-    """Everything fixed by the placement: diffusion, gates, contacts and rails."""
-    width_columns: int
-    shapes:        list
-    stubs:         list
-    groups:        list
-    nets:          list
+    def __init__(self, cell, nets, why):
+        self.nets = sorted(nets)
+        super().__init__(f"{cell}: {why} for net {', '.join(self.nets)}")
 
 
 @dataclass
 class Routed:
-    frame:   Frame
-    tracks:  dict
-    shapes:  list
-    used:    int
-    jumpers: int = 0
+    frame:    Frame
+    shapes:   list
+    nodes:    int = 0
+    jumpers:  int = 0
+    contacts: int = 0
+    rounds:   int = 0
+    cost:     int = 0
+    nets:     dict = field(default_factory=dict)
 
 
 # ------------------------------------------------------------------------------
-# Frame from the placement
+# Grid shapes
 # ------------------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class Finger:
-    slot:  int
-    gate:  str
-    left:  str
-    right: str
-    width: int
+def level_y(level):
+    return level * LEVEL_PITCH
 
 
-def _fingers(row):
-    """A row's fingers from the left, each device's split as the order drew it."""
-    found = []
-    for placed in row:
-        for slot, left, right in placed.fingers():
-            found.append(Finger(slot, placed.device.gate, left, right, placed.device.finger_width))
-    return sorted(found, key=lambda finger: finger.slot)
+def li_square(column, level, net=""):
+    x, y = column_x(column), level_y(level)
+    return Rect("li", x - LI_HALF, y - LI_HALF, x + LI_HALF, y + LI_HALF, net)
 
 
-def build_frame(cell, placement):
-    shapes, stubs = [], []
-    terminals = {}
-    for row in placement.rows.values():
-        for placed in row:
-            device = placed.device
-            for net in (device.drain, device.gate, device.source):
-                terminals[net] = terminals.get(net, 0) + 1
-
-    last = max(gate_column(p.slot) + 1 for row in placement.rows.values() for p in row)
-    width = column_x(last + 2)
-    shapes.append(Rect("li", 0, -RAIL_HALF, width, RAIL_HALF, "VGND"))
-    shapes.append(Rect("li", 0, template.CELL_HEIGHT - RAIL_HALF, width,
-                       template.CELL_HEIGHT + RAIL_HALF, "VPWR"))
-
-    # diffusion chains and their contacts, finger by finger
-    gate_rows = {}
-    fingers = {kind: _fingers(row) for kind, row in placement.rows.items()}
-    for kind, row in fingers.items():
-        chains = []
-        for finger in row:
-            if chains and finger.slot == chains[-1][-1].slot + 1:
-                chains[-1].append(finger)
-            else:
-                chains.append([finger])
-        for chain in chains:
-            device_width = chain[0].width
-            bottom, top = diff_span(kind, device_width)
-            first = gate_column(chain[0].slot) - 1
-            final = gate_column(chain[-1].slot) + 1
-            shapes.append(Rect("ndiff" if kind == "nfet" else "pdiff", column_x(first) - DIFF_PAST, bottom,
-                               column_x(final) + DIFF_PAST, top))
-            nodes = [(first, chain[0].left)] + [(gate_column(f.slot) + 1, f.right) for f in chain]
-            for column, net in nodes:
-                shared = column not in (first, final)
-                if net not in cell.ports and terminals[net] <= 1 + shared:
-                    continue
-                if net in SUPPLIES and net != RAIL_OF[kind]:
-                    raise RoutingError(f"{cell.name}: {net} reaches a {kind} diffusion, "
-                                       f"which only {RAIL_OF[kind]} may")
-                x = column_x(column)
-                cuts = cut_rows(kind, device_width)
-                for cut in cuts:
-                    shapes.append(Rect("diffcon", x - LICON_HALF, cut, x + LICON_HALF,
-                                       cut + 2 * LICON_HALF, net))
-                low = cuts[0] - RULES["li_licon_end"]
-                high = cuts[-1] + 2 * LICON_HALF + RULES["li_licon_end"]
-                if net == "VGND":
-                    shapes.append(Rect("li", x - LI_HALF, 0, x + LI_HALF, high, net))
-                elif net == "VPWR":
-                    shapes.append(Rect("li", x - LI_HALF, low, x + LI_HALF,
-                                       template.CELL_HEIGHT, net))
-                else:
-                    stubs.append((net, kind, x, low, high))
-
-            # gates, with a bar between neighbours on one gate net
-            for index, finger in enumerate(chain):
-                column = gate_column(finger.slot)
-                gate_rows.setdefault(column, {})[kind] = (finger.gate, bottom, top)
-                if index and chain[index - 1].gate == finger.gate:
-                    left = column_x(column - 2) - POLY_HALF
-                    right = column_x(column) + POLY_HALF
-                    if kind == "nfet":
-                        bar = (top + POLY_CLEAR, top + POLY_CLEAR + RULES["poly_width"])
-                    else:
-                        bar = (bottom - POLY_CLEAR - RULES["poly_width"], bottom - POLY_CLEAR)
-                    shapes.append(Rect("poly", left, bar[0], right, bar[1], finger.gate))
-
-    # gate poly, through the channel where both rows share the net, and the groups that it joins
-    parent = {}
-
-    def find(key):
-        while parent[key] != key:
-            key = parent[key]
-        return key
-
-    pieces = {}
-    for column, rows in sorted(gate_rows.items()):
-        for kind, (net, bottom, top) in rows.items():
-            pieces.setdefault((column, net), {})[kind] = (net, bottom, top)
-    for (column, net), rows in sorted(pieces.items()):
-        parent[(column, net)] = (column, net)
-        low = min(bottom for _, bottom, _ in rows.values()) - ENDCAP
-        high = max(top for _, _, top in rows.values()) + ENDCAP
-        x = column_x(column)
-        shapes.append(Rect("poly", x - POLY_HALF, low, x + POLY_HALF, high, net))
-    for row in fingers.values():
-        for left, right in zip(row, row[1:]):
-            if right.slot == left.slot + 1 and left.gate == right.gate:
-                parent[find((gate_column(right.slot), left.gate))] = find((gate_column(left.slot), left.gate))
-
-    members = {}
-    for key in pieces:
-        members.setdefault(find(key), []).append(key)
-    groups = []
-    for (_, net), keys in sorted(members.items()):
-        groups.append(Group(net, {column: pieces[(column, net)] for column, _ in sorted(keys)}))
-
-    nets = sorted({g.net for g in groups} | {s[0] for s in stubs})
-    return Frame(last + 2, shapes, stubs, groups, nets)
+def li_bridge(column, level, net):
+    """li1 from one node to its right-hand neighbour."""
+    x, y = column_x(column), level_y(level)
+    return Rect("li", x, y - LI_HALF, column_x(column + 1), y + LI_HALF, net)
 
 
-# ------------------------------------------------------------------------------
-# Candidate shapes
-# ------------------------------------------------------------------------------
+def met1_square(column, track, net):
+    x, y = column_x(column), template.MET1_TRACKS[track]
+    return Rect("met1", x - MET1_HALF, y - MET1_HALF, x + MET1_HALF, y + MET1_HALF, net)
 
-def stub_shape(stub, y):
-    net, kind, x, low, high = stub
-    if kind == "nfet":
-        return Rect("li", x - LI_HALF, low, x + LI_HALF, max(high, y + LI_HALF), net)
-    return Rect("li", x - LI_HALF, min(low, y - LI_HALF), x + LI_HALF, high, net)
+
+def met1_bridge(column, track, net):
+    x, y = column_x(column), template.MET1_TRACKS[track]
+    return Rect("met1", x, y - MET1_HALF, column_x(column + 1), y + MET1_HALF, net)
+
+
+def landing(column, track, net):
+    """An mcon and its met1 enclosure, wider along the track."""
+    x, y = column_x(column), template.MET1_TRACKS[track]
+    return [Rect("met1", x - LAND_X, y - LAND_Y, x + LAND_X, y + LAND_Y, net),
+            Rect("mcon", x - LICON_HALF, y - LICON_HALF, x + LICON_HALF, y + LICON_HALF, net)]
 
 
 def pad_shapes(group, anchor, pad, y):
+    """A poly contact at column pad and height y, joined to the group's gate at column anchor."""
     net = group.net
     xa, xp = column_x(anchor), column_x(pad)
     shapes = [
@@ -213,159 +127,536 @@ def pad_shapes(group, anchor, pad, y):
     return shapes
 
 
-def _segment(net, low, high, y):
-    return Rect("li", low - LI_HALF, y - LI_HALF, high + LI_HALF, y + LI_HALF, net)
+def _overlap(a, b):
+    return min(a.x2, b.x2) > max(a.x1, b.x1) and min(a.y2, b.y2) > max(a.y1, b.y1)
+
+
+def _li_clash(a, b):
+    """True where two li1 shapes of different nets come closer than the spacing (square metric)."""
+    dx, dy = a.gap(b)
+    return dx < RULES["li_space"] and dy < RULES["li_space"]
 
 
 # ------------------------------------------------------------------------------
-# Track assignment
+# Grid
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Option:
+    group:  int
+    net:    str
+    pad:    int
+    level:  int
+    shapes: list
+
+
+class Grid:
+    """Nodes, the nets that each may carry, and the legal poly contacts."""
+
+    def __init__(self, cell, frame):
+        self.cell    = cell
+        self.frame   = frame
+        self.columns = range(1, frame.width_columns)
+        self.nets    = list(frame.nets)
+        fixed_li = [s for s in frame.shapes if s.layer == "li"]
+
+        # nodes under a stub or rail belong to its net
+        self.forced = {}
+        for column in self.columns:
+            for level in range(LEVELS + 1):
+                square = li_square(column, level)
+                owners = {s.net for s in fixed_li if _overlap(square, s)}
+                if len(owners) > 1:
+                    raise RoutingError(f"{cell.name}: li1 of {', '.join(sorted(owners))} meet at column "
+                                       f"{column}, level {level}")
+                if owners:
+                    self.forced[(column, level)] = owners.pop()
+        blockers = fixed_li + [li_square(c, l, net) for (c, l), net in self.forced.items()]
+
+        # reach of each net
+        spans = {net: [] for net in self.nets}
+        for stub in frame.stubs:
+            spans[stub.net].append(stub.column)
+        for group in frame.groups:
+            spans[group.net] += list(group.columns)
+        self.reach = {net: (min(columns) - NET_REACH, max(columns) + NET_REACH) for net, columns in spans.items()}
+
+        # Nets are taken in an order fixed by where their terminals lie, so that names never change a routing.
+        def place(net):
+            stubs = sorted((stub.column, stub.kind) for stub in frame.stubs if stub.net == net)
+            gates = sorted(sorted(group.columns) for group in frame.groups if group.net == net)
+            return min(spans[net]), max(spans[net]), stubs, gates
+        self.nets = sorted(self.nets, key=place)
+
+        # li1 nodes
+        self.li = {}
+        for column in self.columns:
+            for level in range(LEVELS + 1):
+                key = (column, level)
+                if key in self.forced:
+                    if self.forced[key] in self.reach:
+                        self.li[key] = [self.forced[key]]
+                    continue
+                square = li_square(column, level)
+                near = {s.net for s in blockers if _li_clash(square, s)}
+                self.li[key] = [net for net in self.nets if near <= {net} and self._within(net, column)]
+        self.li = {key: nets for key, nets in self.li.items() if nets}
+
+        # met1 nodes, whose mcons land on li1 nodes at track height
+        self.met1 = {}
+        for column in self.columns:
+            for level, track in TRACK_LEVELS.items():
+                if track not in STRAP_TRACKS:
+                    continue
+                nets = [net for net in self.nets if self._within(net, column)]
+                if nets:
+                    self.met1[(column, track)] = nets
+        self.landable = {(c, t): [n for n in nets if n in self.li.get((c, level_of(t)), [])]
+                         for (c, t), nets in self.met1.items()}
+
+        # poly contacts
+        fixed = list(frame.shapes) + [li_square(c, l, net) for (c, l), net in self.forced.items()]
+        self.options = []
+        for index, group in enumerate(frame.groups):
+            for anchor in group.columns:
+                for pad in range(anchor - PAD_REACH, anchor + PAD_REACH + 1, 2):
+                    if pad < 3 or pad > frame.width_columns - 3:
+                        continue
+                    for level in range(LEVELS + 1):
+                        if group.net not in self.li.get((pad, level), []) or (pad, level) in self.forced:
+                            continue
+                        shapes = pad_shapes(group, anchor, pad, level_y(level))
+                        if not clashes(shapes, fixed) and not notched(shapes, fixed):
+                            self.options.append(Option(index, group.net, pad, level, shapes))
+
+    def _within(self, net, column):
+        low, high = self.reach[net]
+        return low <= column <= high
+
+
+def notched(shapes, others):
+    """True where a contact's poly pad stands closer than the poly spacing to poly of its own net that it does
+    not touch, which leaves a notch in the one polygon that both belong to."""
+    pad = shapes[1]
+    for other in others:
+        if other.layer != "poly" or other.net != pad.net or other is pad or pad.touches(other):
+            continue
+        dx, dy = pad.gap(other)
+        if dx < RULES["poly_space"] and dy < RULES["poly_space"]:
+            return True
+    return False
+
+
+def level_of(track):
+    return template.MET1_TRACKS[track] // LEVEL_PITCH
+
+
+def contact_clear(frame, group, anchor, pad, y):
+    """True where a poly contact at (pad, y) keeps every rule against the fixed frame."""
+    return not clashes(pad_shapes(group, anchor, pad, y), frame.shapes)
+
+
+# ------------------------------------------------------------------------------
+# Candidate trees
+# ------------------------------------------------------------------------------
+
+AROUND = [(dc, dl) for dc in (-1, 0, 1) for dl in (-1, 0, 1)]
+
+
+@dataclass
+class Candidate:
+    """One way to join every terminal of a net, with the space it keeps from other nets."""
+    net:         str
+    li:          frozenset
+    met1:        frozenset
+    land:        frozenset
+    contacts:    frozenset
+    access:      tuple
+    cost:        int
+    li_halo:     frozenset = frozenset()
+    met1_halo:   frozenset = frozenset()
+    land_halo:   frozenset = frozenset()
+    met1_keep:   frozenset = frozenset()
+    land_keep:   frozenset = frozenset()
+
+    def __post_init__(self):
+        self.li_halo = frozenset((c + dc, l + dl) for c, l in self.li for dc, dl in AROUND)
+        self.met1_halo = frozenset((c + dc, t) for c, t in self.met1 for dc in (-1, 0, 1))
+        self.land_halo = frozenset((c + dc, t + dt) for c, t in self.land for dc in (-1, 0, 1) for dt in (-1, 0, 1))
+        self.met1_keep = frozenset((c + dc, t) for c, t in self.access for dc in (-1, 0, 1))
+        self.land_keep = frozenset((c + dc, t + dt) for c, t in self.access for dc in (-1, 0, 1) for dt in (-1, 1))
+
+    @property
+    def key(self):
+        return (self.li, self.met1, self.land, self.contacts, self.access)
+
+
+class Router:
+    """Trees for each net by least-cost search, with a cost on space that other nets hold."""
+
+    def __init__(self, grid):
+        self.grid     = grid
+        self.graphs   = {net: self._graph(net) for net in grid.nets}
+        self.clashing = {}
+        self.history  = {}
+        self.pressure = PRESSURE_FIRST
+
+    def _graph(self, net):
+        grid, edges = self.grid, {}
+
+        def join(a, b, price, via=None):
+            edges.setdefault(a, []).append((b, price, via))
+            edges.setdefault(b, []).append((a, price, via))
+
+        li = {key for key, nets in grid.li.items() if net in nets}
+        met1 = {key for key, nets in grid.met1.items() if net in nets}
+        for key in sorted(li):
+            edges.setdefault(("li", key), [])
+            for dc, dl in ((1, 0), (0, 1)):
+                other = (key[0] + dc, key[1] + dl)
+                if other in li:
+                    join(("li", key), ("li", other), 0)
+        for key in sorted(met1):
+            edges.setdefault(("met1", key), [])
+            if (key[0] + 1, key[1]) in met1:
+                join(("met1", key), ("met1", (key[0] + 1, key[1])), 0)
+        for key, nets in sorted(grid.landable.items()):
+            if net in nets:
+                join(("li", (key[0], level_of(key[1]))), ("met1", key), MCON_COST, ("land", key))
+        for number, option in enumerate(grid.options):
+            if option.net == net:
+                join(("group", option.group), ("li", (option.pad, option.level)), CONTACT_COST, ("contact", number))
+        for index, group in enumerate(grid.frame.groups):
+            if group.net == net:
+                edges.setdefault(("group", index), [])
+        return edges
+
+    def terminals(self, net):
+        """Each stub's nodes and each gate group, as vertex sets."""
+        found = []
+        for stub in self.grid.frame.stubs:
+            if stub.net == net:
+                found.append(frozenset(("li", key) for key, owner in self.grid.forced.items()
+                                       if owner == net and key[0] == stub.column
+                                       and stub.low < level_y(key[1]) + LI_HALF
+                                       and level_y(key[1]) - LI_HALF < stub.high))
+        for index, group in enumerate(self.grid.frame.groups):
+            if group.net == net:
+                found.append(frozenset({("group", index)}))
+        return sorted(found, key=sorted)
+
+    def clash(self, first, second):
+        key = (min(first, second), max(first, second))
+        if key not in self.clashing:
+            a, b = self.grid.options[first], self.grid.options[second]
+            self.clashing[key] = (clashes(a.shapes, b.shapes) or notched(a.shapes, b.shapes)
+                                  or notched(b.shapes, a.shapes))
+        return self.clashing[key]
+
+    # --------------------------------------------------------------------------
+    # Search
+    # --------------------------------------------------------------------------
+
+    def _price(self, vertex, net, held):
+        kind, key = vertex
+        if kind == "group":
+            return 0
+        if kind == "li":
+            base = 0 if self.grid.forced.get(key) == net else LI_COST
+        else:
+            base = MET1_COST
+        return (base + self.history.get(vertex, 0)) * (1 + self.pressure * held.get(vertex, 0))
+
+    def _search(self, net, tree, targets, held, contact_price, layers=("li", "met1", "group"), taken=()):
+        """Least-cost path from the tree to any target vertex, as a list of (vertex, via).
+
+        A poly contact that would break a rule against one of the tree's own contacts, or against one taken
+        earlier on the same path, is not taken.
+        """
+        edges = self.graphs[net]
+        best = {vertex: 0 for vertex in tree}
+        before = {}
+        carried = {vertex: () for vertex in tree}
+        queue = [(0, vertex) for vertex in sorted(tree)]
+        heapq.heapify(queue)
+        while queue:
+            cost, vertex = heapq.heappop(queue)
+            if cost > best.get(vertex, cost):
+                continue
+            if vertex in targets:
+                path = []
+                while vertex not in tree:
+                    vertex, via, came = before[vertex]
+                    path.append((came, via))
+                return path
+            for other, price, via in edges.get(vertex, ()):
+                if other[0] not in layers or (other[0] == "li" and self._pinched(net, other[1], tree)):
+                    continue
+                step = price + self._price(other, net, held)
+                contacts = carried[vertex]
+                if via is not None and via[0] == "contact":
+                    number = via[1]
+                    earlier = [n for n in list(taken) + list(contacts) if n != number]
+                    if any(self.clash(number, n) for n in earlier):
+                        continue
+                    step += contact_price(number)
+                    contacts = contacts + (number,)
+                total = cost + step
+                if total < best.get(other, math.inf):
+                    best[other] = total
+                    before[other] = (vertex, via, other)
+                    carried[other] = contacts
+                    heapq.heappush(queue, (total, other))
+        return None
+
+    def build(self, net, held, contact_price):
+        grid = self.grid
+        self.why = "no path"
+        terminals = self.terminals(net)
+        tree = set(terminals[0])
+        vias = set()
+        waiting = [set(t) for t in terminals[1:]]
+        while waiting:
+            targets = set().union(*waiting)
+            taken = {data for kind, data in vias if kind == "contact"}
+            path = self._search(net, tree, targets, held, contact_price, taken=taken)
+            if path is None:
+                return None
+            for vertex, via in path:
+                tree.add(vertex)
+                if via is not None:
+                    vias.add(via)
+            reached = next(t for t in waiting if path[0][0] in t)
+            tree |= reached
+            waiting.remove(reached)
+
+        # pin access points on the net's own li1 at met1 track height
+        access = []
+        if net in grid.cell.ports:
+            for _ in range(2 * ACCESS_POINTS):
+                access = self._access(tree, vias, held)
+                if len(access) >= ACCESS_POINTS and not any(self._crowd(c, t, held) for c, t in access):
+                    break
+                spots = {(c, level): self._crowd(c, t, held) for c in grid.columns for level, t in TRACK_LEVELS.items()
+                         if ("li", (c, level)) in self.graphs[net] and ("li", (c, level)) not in tree
+                         and self._spot(c, t, tree, vias) and (c, t) not in access}
+                clear = {key for key, crowd in spots.items() if not crowd} or set(spots)
+                taken = {data for kind, data in vias if kind == "contact"}
+                path = self._search(net, tree, {("li", key) for key in clear}, held, contact_price, ("li",),
+                                    taken)
+                if path is None:
+                    break
+                for vertex, via in path:
+                    tree.add(vertex)
+                    if via is not None:
+                        vias.add(via)
+            access = self._access(tree, vias, held)
+            if len(access) < ACCESS_POINTS:
+                self.why = "access"
+                return None
+
+        contacts = sorted(data for kind, data in vias if kind == "contact")
+        if any(self.clash(a, b) for a, b in itertools.combinations(contacts, 2)):
+            self.why = "contacts"
+            return None
+        li = {key for kind, key in tree if kind == "li"}
+        if not self._fill_corners(net, li):
+            self.why = "corner"
+            return None
+        met1 = frozenset(key for kind, key in tree if kind == "met1")
+        land = frozenset(data for kind, data in vias if kind == "land")
+        contacts = frozenset(data for kind, data in vias if kind == "contact")
+        cost = (LI_COST * sum(1 for key in li if grid.forced.get(key) != net) + MET1_COST * len(met1)
+                + MCON_COST * len(land) + CONTACT_COST * len(contacts))
+        return Candidate(net, frozenset(li), met1, land, contacts, tuple(access[:ACCESS_POINTS]), cost)
+
+    def _spot(self, column, track, tree, vias):
+        """True where a router's mcon at (column, track) lands clear of the net's own met1 and mcons."""
+        if any(("met1", (column + dc, track)) in tree for dc in (-1, 0, 1)):
+            return False
+        return not any(("land", (column + dc, track + dt)) in vias for dc in (-1, 0, 1) for dt in (-1, 1))
+
+    def _crowd(self, column, track, held):
+        return sum(held.get(("met1", (column + dc, track)), 0) for dc in (-1, 0, 1))
+
+    def _access(self, tree, vias, held):
+        """Two places where a router's mcon lands on the net's li1, least crowded by other nets' met1 first."""
+        found = sorted((self._crowd(key[0], TRACK_LEVELS[key[1]], held), key[0], TRACK_LEVELS[key[1]])
+                       for kind, key in tree if kind == "li" and key[1] in TRACK_LEVELS
+                       and self._spot(key[0], TRACK_LEVELS[key[1]], tree, vias))
+        if not found:
+            return []
+        first = found[0][1:]
+        rest = sorted(found[1:], key=lambda spot: (spot[0], -abs(spot[1] - first[0])))
+        return [first, rest[0][1:]] if rest else [first]
+
+    def _pinched(self, net, key, tree):
+        """True where a node would stand diagonal to the tree with neither corner free for the net."""
+        column, level = key
+        for dc in (-1, 1):
+            for dl in (-1, 1):
+                if ("li", (column + dc, level + dl)) not in tree:
+                    continue
+                corners = [("li", (column + dc, level)), ("li", (column, level + dl))]
+                if not any(corner in tree or net in self.grid.li.get(corner[1], ()) for corner in corners):
+                    return True
+        return False
+
+    def _fill_corners(self, net, li):
+        """Join each pair of diagonal neighbours through a node beside both, where none does yet."""
+        allowed = {key for key, nets in self.grid.li.items() if net in nets}
+        changed = True
+        while changed:
+            changed = False
+            for column, level in sorted(li):
+                for dl in (-1, 1):
+                    if (column + 1, level + dl) not in li:
+                        continue
+                    corners = [(column + 1, level), (column, level + dl)]
+                    if any(corner in li for corner in corners):
+                        continue
+                    usable = [corner for corner in corners if corner in allowed]
+                    if not usable:
+                        return False
+                    li.add(usable[0])
+                    changed = True
+        return True
+
+
+def conflict(router, a, b):
+    """True where two nets' candidates cannot both be drawn."""
+    if a.li & b.li_halo or a.met1 & b.met1_halo or a.land & b.land_halo:
+        return True
+    if a.met1 & b.met1_keep or b.met1 & a.met1_keep or a.land & b.land_keep or b.land & a.land_keep:
+        return True
+    return any(router.clash(first, second) for first in a.contacts for second in b.contacts)
+
+
+# ------------------------------------------------------------------------------
+# Selection by z3
+# ------------------------------------------------------------------------------
+
+def select(router, pools, seed):
+    """One candidate a net, no two in conflict, least cost first; or the nets of an unsat core."""
+    z3.set_param("smt.random_seed", seed)
+    z3.set_param("sat.random_seed", seed)
+    context = z3.Context()
+    index = {net: number for number, net in enumerate(pools)}
+    need = {net: z3.Bool(f"need_{index[net]}", context) for net in pools}
+    chosen = {(net, number): z3.Bool(f"pick_{index[net]}_{number}", context)
+              for net, pool in pools.items() for number in range(len(pool))}
+    rules = []
+    for net, pool in pools.items():
+        literals = [chosen[(net, number)] for number in range(len(pool))]
+        rules.append(z3.Implies(need[net], z3.Or(literals)))
+        if len(literals) > 1:
+            rules.append(z3.AtMost(*literals, 1))
+    for first, second in itertools.combinations(pools, 2):
+        for i, a in enumerate(pools[first]):
+            for j, b in enumerate(pools[second]):
+                if conflict(router, a, b):
+                    rules.append(z3.Not(z3.And(chosen[(first, i)], chosen[(second, j)])))
+
+    solver = z3.Solver(ctx=context)
+    solver.set("random_seed", seed)
+    solver.add(rules)
+    if solver.check(*need.values()) != z3.sat:
+        core = {literal.decl().name() for literal in solver.unsat_core()}
+        return None, sorted(net for net, literal in need.items() if literal.decl().name() in core)
+
+    optimiser = z3.Optimize(ctx=context)
+    optimiser.add(rules)
+    optimiser.add(list(need.values()))
+    optimiser.minimize(z3.Sum([z3.If(chosen[(net, number)], candidate.cost, 0)
+                               for net, pool in pools.items() for number, candidate in enumerate(pool)]))
+    if optimiser.check() != z3.sat:
+        raise RoutingError(f"{router.grid.cell.name}: z3 found no least routing after finding one")
+    model = optimiser.model()
+    return {net: next(candidate for number, candidate in enumerate(pool)
+                      if z3.is_true(model.eval(chosen[(net, number)], model_completion=True)))
+            for net, pool in pools.items()}, []
+
+
+# ------------------------------------------------------------------------------
+# Routing
 # ------------------------------------------------------------------------------
 
 def route(cell, placement, seed=SEED):
     frame = build_frame(cell, placement)
-    fixed = frame.shapes
-    tracks = range(len(TRACKS))
-    last_pad = frame.width_columns - 3
-
-    # legal options against the fixed frame
-    for group in frame.groups:
-        for anchor in group.columns:
-            for pad in range(max(3, anchor - PAD_REACH), min(last_pad, anchor + PAD_REACH) + 1, 2):
-                for track in tracks:
-                    shapes = pad_shapes(group, anchor, pad, TRACKS[track])
-                    if not clashes(shapes, fixed):
-                        group.options.append((anchor, pad, track, shapes))
-    stub_options = {}
-    for index, stub in enumerate(frame.stubs):
-        stub_options[index] = {t: stub_shape(stub, TRACKS[t]) for t in tracks
-                               if not clashes([stub_shape(stub, TRACKS[t])], fixed)}
-
-    dead = sorted({g.net for g in frame.groups if not g.options} |
-                  {frame.stubs[i][0] for i, options in stub_options.items() if not options})
+    grid = Grid(cell, frame)
+    dead = sorted({frame.groups[index].net for index in range(len(frame.groups))
+                   if not any(option.group == index for option in grid.options)})
     if dead:
-        raise RoutingError(f"{cell.name}: no legal track for net {', '.join(dead)}")
+        raise Unroutable(cell.name, dead, "no legal poly contact")
 
-    # A context of its own keeps one call's answer free of any earlier call's state.
-    z3.set_param("smt.random_seed", seed)
-    z3.set_param("sat.random_seed", seed)
-    context = z3.Context()
-    solver = z3.Optimize(ctx=context)
-    solver.set("maxsat_engine", "wmax")
-    track_of = {net: z3.Int(f"track_{net}", context) for net in frame.nets}
-    low = {net: z3.Int(f"low_{net}", context) for net in frame.nets}
-    high = {net: z3.Int(f"high_{net}", context) for net in frame.nets}
-    for net in frame.nets:
-        solver.add(track_of[net] >= 0, track_of[net] < len(TRACKS))
+    router = Router(grid)
+    pools = {net: [] for net in grid.nets}
+    seen = {net: set() for net in grid.nets}
+    current = {}
+    core = grid.nets
+    for round_number in range(ROUTING_ROUNDS):
+        turn = round_number % len(grid.nets)
+        for net in grid.nets[turn:] + grid.nets[:turn]:
+            held, contacts = {}, []
+            for other, candidate in current.items():
+                if other == net:
+                    continue
+                for key in candidate.li_halo:
+                    held[("li", key)] = held.get(("li", key), 0) + 1
+                for key in candidate.met1_halo | candidate.met1_keep | candidate.land_halo:
+                    held[("met1", key)] = held.get(("met1", key), 0) + 1
+                contacts += candidate.contacts
+            price = lambda number: (CONTACT_COST + router.history.get(("contact", number), 0)) * (
+                1 + router.pressure * sum(router.clash(number, other) for other in contacts))
+            candidate = router.build(net, held, price)
+            if candidate is None:
+                raise Unroutable(cell.name, [net], f"no tree joins every terminal ({router.why})")
+            current[net] = candidate
+            if candidate.key not in seen[net]:
+                seen[net].add(candidate.key)
+                pools[net].append(candidate)
 
-    # parts: (net, list of (condition, shapes, centre x))
-    parts = []
-    for index, group in enumerate(frame.groups):
-        choice = z3.Int(f"option_{index}", context)
-        solver.add(choice >= 0, choice < len(group.options))
-        alternatives = []
-        for number, (anchor, pad, track, shapes) in enumerate(group.options):
-            alternatives.append((choice == number, track, shapes, column_x(pad)))
-            solver.add(z3.Implies(choice == number, track_of[group.net] == track))
-        parts.append((group.net, alternatives))
-    for index, stub in enumerate(frame.stubs):
-        net = stub[0]
-        allowed = stub_options[index]
-        solver.add(z3.Or([track_of[net] == t for t in allowed]))
-        parts.append((net, [(track_of[net] == t, t, [shape], stub[2]) for t, shape in allowed.items()]))
+        picked, core = select(router, pools, seed)
+        if picked is not None:
+            return draw(grid, picked, round_number + 1)
 
-    # segment ends cover every part's centre
-    for net in frame.nets:
-        for part_net, alternatives in parts:
-            if part_net != net:
+        # history on the space that the current trees share
+        for first, second in itertools.combinations(grid.nets, 2):
+            a, b = current[first], current[second]
+            if not conflict(router, a, b):
                 continue
-            for condition, _, _, x in alternatives:
-                solver.add(z3.Implies(condition, z3.And(low[net] <= x, high[net] >= x)))
+            for key in (a.li & b.li_halo) | (b.li & a.li_halo):
+                router.history[("li", key)] = router.history.get(("li", key), 0) + HISTORY_STEP
+            for key in (a.met1 & (b.met1_halo | b.met1_keep)) | (b.met1 & (a.met1_halo | a.met1_keep)):
+                router.history[("met1", key)] = router.history.get(("met1", key), 0) + HISTORY_STEP
+            for first_contact in a.contacts:
+                for second_contact in b.contacts:
+                    if router.clash(first_contact, second_contact):
+                        for number in (first_contact, second_contact):
+                            router.history[("contact", number)] = router.history.get(("contact", number), 0) + HISTORY_STEP
+        router.pressure = min(router.pressure * PRESSURE_GROWTH, PRESSURE_MAX)
+    raise Unroutable(cell.name, core, f"no routing within {ROUTING_ROUNDS} rounds joins every terminal")
 
-    # parts against parts
-    for (net_a, alts_a), (net_b, alts_b) in itertools.combinations(parts, 2):
-        for cond_a, track_a, shapes_a, _ in alts_a:
-            for cond_b, track_b, shapes_b, _ in alts_b:
-                if net_a == net_b and track_a != track_b:
-                    continue
-                if clashes(shapes_a, shapes_b):
-                    solver.add(z3.Not(z3.And(cond_a, cond_b)))
 
-    # A segment runs on li1, or on met1 as a jumper over li1 that it could not cross. A jumper
-    # lands on each of its net's stubs and pads through an mcon at the track's height.
-    metal = {net: z3.Bool(f"metal_{net}", context) for net in frame.nets}
+def draw(grid, picked, rounds):
+    shapes = list(grid.frame.shapes)
+    li = {(net, key) for net, candidate in picked.items() for key in candidate.li}
+    met1 = {(net, key) for net, candidate in picked.items() for key in candidate.met1}
+    for net, (column, level) in sorted(li):
+        shapes.append(li_square(column, level, net))
+        if (net, (column + 1, level)) in li:
+            shapes.append(li_bridge(column, level, net))
+    for net, candidate in sorted(picked.items()):
+        for number in sorted(candidate.contacts):
+            shapes += grid.options[number].shapes
+        for column, track in sorted(candidate.land):
+            shapes += landing(column, track, net)
+    for net, (column, track) in sorted(met1):
+        shapes.append(met1_square(column, track, net))
+        if (net, (column + 1, track)) in met1:
+            shapes.append(met1_bridge(column, track, net))
 
-    # li1 segments against parts, segments and the frame
-    for net in frame.nets:
-        for track in tracks:
-            y = TRACKS[track]
-            on_track = z3.And(track_of[net] == track, z3.Not(metal[net]))
-            probe = _segment(net, 0, 0, y)
-            for part_net, alternatives in parts:
-                if part_net == net:
-                    continue
-                for condition, _, shapes, _ in alternatives:
-                    for shape in shapes:
-                        if shape.layer != "li" or probe.gap(shape)[1] >= LI_SPACE:
-                            continue
-                        solver.add(z3.Implies(z3.And(on_track, condition),
-                                              z3.Or(high[net] + LI_HALF + LI_SPACE <= shape.x1,
-                                                    low[net] - LI_HALF - LI_SPACE >= shape.x2)))
-            for shape in fixed:
-                if shape.layer != "li" or shape.net == net or probe.gap(shape)[1] >= LI_SPACE:
-                    continue
-                solver.add(z3.Implies(on_track, z3.Or(high[net] + LI_HALF + LI_SPACE <= shape.x1,
-                                                      low[net] - LI_HALF - LI_SPACE >= shape.x2)))
-    for net_a, net_b in itertools.combinations(frame.nets, 2):
-        both_li = z3.And(z3.Not(metal[net_a]), z3.Not(metal[net_b]))
-        solver.add(z3.Implies(z3.And(both_li, track_of[net_a] == track_of[net_b]),
-                              z3.Or(high[net_a] + 2 * LI_HALF + LI_SPACE <= low[net_b],
-                                    high[net_b] + 2 * LI_HALF + LI_SPACE <= low[net_a])))
-
-        # met1 jumpers on the same or neighbouring tracks keep met1 spacing
-        close = z3.And(track_of[net_a] - track_of[net_b] <= 1, track_of[net_b] - track_of[net_a] <= 1)
-        solver.add(z3.Implies(z3.And(metal[net_a], metal[net_b], close),
-                              z3.Or(high[net_a] + 2 * JUMPER_END + MET1_SPACE <= low[net_b],
-                                    high[net_b] + 2 * JUMPER_END + MET1_SPACE <= low[net_a])))
-
-    # Each pin offers a router two places on met1 track heights to drop an mcon. An nfet stub
-    # always does, at y = 0.51 um and at its own track; any other pin's segment spans two columns.
-    reached = {stub[0] for stub in frame.stubs if stub[1] == "nfet"}
-    for net in frame.nets:
-        if net in cell.ports and net not in reached:
-            solver.add(high[net] - low[net] >= column_x(2))
-
-    # fewest jumpers, then fewest tracks, then shortest segments
-    span = z3.Int("span", context)
-    for net in frame.nets:
-        solver.add(span >= track_of[net])
-    solver.minimize(z3.Sum([z3.If(metal[net], 1, 0) for net in frame.nets]))
-    solver.minimize(span)
-    solver.minimize(z3.Sum([high[net] - low[net] for net in frame.nets]))
-
-    verdict = solver.check()
-    if verdict == z3.unknown:
-        raise RoutingError(f"{cell.name}: z3 gave no answer ({solver.reason_unknown()})")
-    if verdict == z3.unsat:
-        return None
-
-    model = solver.model()
-    chosen = list(fixed)
-    assigned = {net: model.eval(track_of[net]).as_long() for net in frame.nets}
-    for net_part, alternatives in parts:
-        for condition, _, shapes, _ in alternatives:
-            if z3.is_true(model.eval(condition)):
-                chosen.extend(shapes)
-    jumpers = 0
-    for net in frame.nets:
-        y = TRACKS[assigned[net]]
-        left, right = model.eval(low[net]).as_long(), model.eval(high[net]).as_long()
-        if not z3.is_true(model.eval(metal[net])):
-            chosen.append(_segment(net, left, right, y))
-            continue
-        jumpers += 1
-        chosen.append(Rect("met1", left - JUMPER_END, y - JUMPER_SIDE, right + JUMPER_END, y + JUMPER_SIDE, net))
-        landings = sorted({x for part_net, alternatives in parts if part_net == net
-                           for condition, _, _, x in alternatives if z3.is_true(model.eval(condition))})
-        chosen.extend(Rect("mcon", x - LICON_HALF, y - LICON_HALF, x + LICON_HALF, y + LICON_HALF, net)
-                      for x in landings)
-    return Routed(frame, assigned, chosen, model.eval(span).as_long() + 1, jumpers)
+    strips = sum(1 for net, (column, track) in met1 if (net, (column - 1, track)) not in met1)
+    return Routed(grid.frame, shapes, len(li), strips, sum(len(c.contacts) for c in picked.values()), rounds,
+                  sum(c.cost for c in picked.values()),
+                  {net: sorted(candidate.li) for net, candidate in picked.items()})

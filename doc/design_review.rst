@@ -125,9 +125,9 @@ the covering test or run by its path where it exists and otherwise the step that
        operand converter through the first stage's G input is as long and may be weaker, yet it is not run.
      - Wrong result
      - Rule 4 of section 3.
-     - In part. dapper/margin.py runs the carry margin from the buffer's stand-in and from the converter's
-       stand-in through the first stage's G input and reports the least. The bit-0 majority gate and the real
-       converter and buffer are missing, so the case stays on the pending list as review:R4.
+     - In part. dapper/margin.py runs the carry margin from the buffer's stand-in, from the converter's
+       stand-in through the first stage's G input and from the drawn bit-0 majority gate, and reports the least.
+       The real converter and buffer are missing, so the case stays on the pending list as review:R4.
    * - E1
      - signoff's routed check needs every row cell in one block, and the macro is that block. With keepers in
        place of restore cells the restore cell is used nowhere in the macro, and at m = 7 or 8 neither is the
@@ -143,9 +143,9 @@ the covering test or run by its path where it exists and otherwise the step that
      - Blocks a release
      - The locked rows dcvs_load_margin (at least 2.0 at both corners) and dcvs_load_margin_mismatch (1.5 over
        30 samples), and the majority trees drawn at W 0.84 um.
-     - Not built yet. The DCVS slice of the margin bench dapper/margin.py, which waits for the majority gate's
-       layout. Both rows are listed on the pending list as dapper:spec:dcvs_load_margin and
-       dapper:spec:dcvs_load_margin_mismatch.
+     - The DCVS slice of the margin bench dapper/margin.py bisects the loads of the drawn majority gate, with
+       its trees at W 0.84 um, against each of the six tree paths, and signoff judges both rows in every run of
+       `make test`. The figures are in the document Restorer ratio margin.
    * - E3
      - The CI budget's bench line was not recomputed for three drivers, segments of up to eight stages, three
        more slices and seven more bisection rounds, which put it at 15 to 20 minutes against 10.

@@ -10,24 +10,26 @@ down against it. The margin bench measures how far the restorer pfets could be w
 longer reaches 0.02 V within one addition's window, which is 5 ns at tt and 10 ns at ss and at any other section
 run at 1.6 V. The margin is the first failing restorer width over the drawn width. A margin of 1 means that the
 drawn restorer already fails, and a sweep that finds no failing width up to 64 times the drawn width fails the
-bench.
+bench. The cross-coupled loads of the DCVS majority gate dapper_maj3_1 are judged the same way against its two
+nfet trees.
 
 The bench is dapper/margin.py, which signoff runs as the command bench restorer once for each corner and mismatch
-sample, on the extracted netlists of dapper_xor2_1, dapper_restore_1 and dapper_carry_pass_1. Beside each
-restorer pfet of the restore cell under test it places a bank of parallel fingers, each a copy of the drawn
-device of 0.42 um by 0.15 um with its drawn diffusion areas, and it bisects the number of fingers. The restorer
-width therefore moves from the drawn width to 64 times it in steps of one drawn width, with no finger wider
-than 1 um.
+sample, on the extracted netlists of dapper_xor2_1, dapper_restore_1, dapper_carry_pass_1 and dapper_maj3_1. It
+stops with an error where the netlist holds no dapper_maj3_1. Beside each restorer pfet of the restore cell
+under test it places a bank of parallel fingers, each a copy of the drawn device of 0.42 um by 0.15 um with its
+drawn diffusion areas, and it bisects the number of fingers. The restorer width therefore moves from the drawn
+width to 64 times it in steps of one drawn width, with no finger wider than 1 um.
 
-One ngspice, loaded as a shared library, holds all three slices of section 2 in one circuit for the whole run,
-so the kit's models are read once. The three bisections run in step. Each round sets the finger counts with
+One ngspice, loaded as a shared library, holds all five slices of section 2 in one circuit for the whole run,
+so the kit's models are read once. The five bisections run in step. Each round sets the finger counts with
 alterparam and reset and runs one transient. A run keeps its mismatch sample across reset. At the drawn width
 each bank holds a millionth of a finger, because ngspice cannot solve a device with m = 0.
 
-Each node under test is read one window after the edge of the ideal source that starts its path. Edges in a
-slice are two windows apart. An edge that follows a failed edge in the same slice is not judged, since the slice
-then starts from the wrong state. The bench stops with an error on any ngspice error, on a missing or malformed
-vector, and on an edge that holds at a wider restorer than one at which it failed.
+Each node under test is read one window after the edge of the ideal source that starts its path. Successive edges
+in a slice are two windows apart, and the two copies of the DCVS slice switch at the same times. An edge that
+follows a failed edge in the same slice is not judged, since the slice then starts from the wrong state. The
+bench stops with an error on any ngspice error, on a missing or malformed vector, and on an edge that holds at a
+wider restorer than one at which it failed.
 
 2. Slices and stand-ins
 =======================
@@ -55,16 +57,81 @@ Only the restore cell under test carries the extra fingers, and every other rest
        stages propagate, and each carry node carries its own dapper_restore_1. The same operand drives an
        XOR2 with its restore cell, whose second operand follows the first so that P stays low.
      - The segment's carry falls, then its complement falls
+   * - Carry, majority
+     - The bit-0 dapper_maj3_1 drives CI of the first of four propagating stages, as the carry buffer stand-in
+       does in the buffer case. Stand-ins hold A high and the carry in low, and a third switches B, so one
+       path of each tree switches the gate.
+     - The segment's carry falls, then its complement falls
+   * - DCVS, maj3
+     - Two copies of dapper_maj3_1 alone, with each input driven by a stand-in. Each copy carries a bank beside
+       each of its cross-coupled loads.
+     - Each of the six tree paths pulls its inner node down once
 
 The converter dapper_to_dual_1 and the carry buffer dapper_carry_buf_1 are not built yet. Each stand-in is a
 dapper_restore_1 fed from ideal complementary sources, whose output inverters give full-rail complementary
 outputs from VPWR and VGND as the real cells will. Its inverters are of minimum size. The bench reports the
-lesser of the two carry cases as restorer.carry_margin, and each case under its own name.
+least of the three carry cases as restorer.carry_margin, and each case under its own name, as
+carry_chain_margin, carry_operand_margin and carry_majority_margin.
 
-Three parts of the macro are not in the slices yet. The segment ends in a restore cell and not in the carry
-buffer, so the buffer's own restorer pair has no margin, and the bit-0 majority gate does not drive a segment,
-since dapper_maj3_1 has no layout. The sum XOR3 does not load the operand or the restored carry, and the restore
-cells' outputs are left open.
+The loads of the majority gate lie inside the cell, so the bench writes a copy of the cell's subcircuit from the
+netlist it is given, with a bank of fingers beside each load inside the copy and the two inner nodes added as
+ports after the cell's own, which keep their declared order. A single parameter of the copy sets the finger count
+of both banks. Magic renames inner nets, so the bench finds the loads by their structure and not by the names Y
+and Y_N. It takes the one pair of pfets in which each joins VPWR to an inner node and takes the other's node as
+its gate, with any fingers in parallel, and it stops with an error where it finds no such pair or more than one,
+or where the two sides differ in size. The inner node that the nfets gated by A, B and C pull down is the one
+that the true tree discharges, and the other is the complement tree's. The output inverters' pfets are not
+mistaken for loads, because no pfet is gated by the output that they drive.
+
+The table below gives the input states of the two copies. Each copy starts from the state in the first row and
+steps to the next row at each edge, two windows apart. Each step turns on one path of one tree alone and turns
+the other tree off, and the two trees take turns, so the node under test was held high by its load before the
+edge. The node is judged by the restorer's own criterion.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 30 14 30
+
+   * - Edge
+     - Copy 1, A B C
+     - Copy 1, path
+     - Copy 2, A B C
+     - Copy 2, path
+   * - Start
+     - 0 0 0
+     - Complement tree on
+     - 1 1 1
+     - True tree on
+   * - First
+     - 1 1 0
+     - True tree A.B
+     - 0 1 0
+     - Complement tree C_N.A_N
+   * - Second
+     - 0 0 1
+     - Complement tree A_N.B_N
+     - 0 1 1
+     - True tree C.B
+   * - Third
+     - 1 0 1
+     - True tree C.A
+     - 1 0 0
+     - Complement tree C_N.B_N
+
+A load fights harder than a restorer of the same width. The pass network drives the far side of a restorer to
+within a threshold of VPWR, so the restorer that fights the falling node has little gate drive. The far node of a
+load is the other inner node, which is still low when the tree starts to pull, so the load fights with its gate
+at VGND until the far node rises.
+
+The six paths are split over two copies so that the slice needs no longer a transient than the P slice. The
+bench reports the slice's margin as dcvs_maj3_margin and the least margin over the DCVS gates as
+restorer.dcvs_margin, which is the same figure while dapper_maj3_1 is the only DCVS gate. It also prints the
+drawn width of one load as dcvs_load_width_um, the failing width as dcvs_fail_width_um and the highest node
+level at the drawn width as dcvs_drawn_level_v.
+
+Parts of the macro are not in the slices yet. The segment ends in a restore cell and not in the carry buffer, so
+the buffer's own restorer pair has no margin. The sum XOR3 does not load the operand or the restored carry, the
+majority gates of the DCVS slice drive no load, and the restore cells' outputs are left open.
 
 3. Runs
 =======
@@ -72,7 +139,9 @@ cells' outputs are left open.
 The figures at the sign-off corners and under mismatch come from `signoff run signoff/dapper.toml`, the sign-off
 step of `make test`, which `.ci/run` ran on a clean clone of commit 0a29097 under `taskset -c 0,1` with an empty
 HOME. Each figure is read from the bench's printed lines in that run's logs. The figures at fs and the saturation
-currents come from `make study-fs`, run in a clean tree of the same commit.
+currents come from `make study-fs`, run in a clean tree of the same commit. That commit's bench had neither the
+majority case nor the DCVS slice, so sections 4 to 6 give no figures for either, and their carry margin is the
+lesser of the buffer and operand cases.
 
 4. Sign-off corners
 ===================

@@ -151,11 +151,14 @@ no scnfet or scpfet). The table below gives the devices and their sizes.
 6. Routing tracks
 =================
 
-Data runs along the bit on met1 and met3, and the carry and control run across the bits on met2. The cells leave
-the met1 data tracks free. Inside a cell the wiring is li1, with met1 only where li1 cannot close a net, and any
-such met1 is an OBS in the LEF. Every pin is on li1 and offers at least two places on met1 track heights where a
-router can drop an mcon. An nfet contact stub offers y = 0.51 um and its own channel track, and any other pin
-has a channel segment that spans at least two columns. Each signal pin in the LEF carries ANTENNAGATEAREA, the
+Data runs along the bit on met1 and met3, and the carry and control run across the bits on met2. Inside a cell
+the wiring is li1, with met1 straps only where nets must cross, and every strap is an OBS in the LEF. A strap
+sits on one of the met1 track heights and closes that track over its length, because two nets whose terminals
+alternate along the row, as the outputs and tree nodes of a DCVS gate always do, cannot both stay on li1. The
+cells that need no strap leave every met1 track free. The tiler's track report lists, for each cell with straps,
+how many tracks the straps close and how many nets must pass over the cell. Every pin is on li1 and offers at
+least two places on met1 track heights, clear of the cell's own met1, where a router can drop an mcon. Each
+signal pin in the LEF carries ANTENNAGATEAREA, the
 area of poly over diffusion on its net, and ANTENNADIFFAREA, the source and drain diffusion that its contacts
 join, both taken from the drawn shapes, so that a router can judge and repair antennas on the wires it adds.
 
@@ -187,9 +190,9 @@ The table below gives the tracks.
    * - Met3 track pitch
      - 0.68 um
      - MET3_PITCH
-   * - In-cell li1 channel tracks
-     - at the heights of the met1 data tracks from y = 0.85 um up
-     - MET1_TRACKS
+   * - In-cell li1 levels
+     - 0.17 um apart from y = 0 to 2.72 um, the met1 track heights among them
+     - LEVEL_PITCH in dapper/tracks.py
    * - In-cell column grid
      - 0.23 um, with diffusion contacts on even columns from x = 0.46 um and gates on odd ones
      - COLUMN_PITCH
@@ -272,9 +275,6 @@ RULES table.
    * - Poly enclosure of a poly licon, ends
      - 0.08 um
      - polycon_poly_end
-   * - Poly licon to poly licon, which keeps their npc apart
-     - 0.47 um
-     - npc_pad_space
    * - Li1 width
      - 0.17 um
      - li_width
@@ -287,20 +287,36 @@ RULES table.
    * - Mcon size
      - 0.17 um
      - mcon_size
-   * - Met1 spacing between in-cell jumpers
+   * - Mcon spacing
+     - 0.19 um
+     - mcon_space
+   * - Met1 width of an in-cell strap between its mcons
+     - 0.14 um
+     - met1_width
+   * - Met1 spacing between in-cell straps
      - 0.14 um
      - met1_space
-   * - Met1 enclosure of an mcon at a jumper's ends
+   * - Met1 enclosure of an mcon along a strap
      - 0.06 um
      - met1_mcon_end
-   * - Met1 enclosure of an mcon at a jumper's sides
+   * - Met1 enclosure of an mcon across a strap
      - 0.03 um
      - met1_mcon_side
 
 A device wider than a row holds is drawn as parallel fingers, whose number the cell's parameter file gives
 beside the device's size. Where an nfet and a pfet in one column have different gate nets, the poly column is
-split in the channel and each part gets its own contact. A net that li1 and poly cannot close gets a met1 jumper
-on a channel track, and the LEF lists that met1 as an obstruction.
+split in the channel and each part gets its own contact.
+
+The router works on a grid. Li1 nodes stand on every column, 0.23 um apart, at levels 0.17 um apart from the
+VGND rail to the VPWR rail, so the six met1 track heights are levels too. Nodes of different nets keep one free
+column or one free level between them, which is the li1 spacing, and li1 may cross both diffusion rows wherever
+no contact of another net is near. Met1 nodes stand on the six track heights and join li1 through mcons. A poly
+contact may sit at any level where its licon keeps 0.19 um from n diffusion (licon.14) and 0.235 um from p
+diffusion (licon.9 with psdm.5a), 0.17 um from every other licon (licon.2), and where its pad keeps the poly
+spacing from all other poly, its own gate's included. Magic grows and bridges the npc layer around poly contacts
+itself, so no spacing between contacts is kept beyond these rules. Each net is a tree of these pieces, found by
+least-cost search with a growing cost on space that other nets hold, and z3 picks one tree a net so that no two
+break a rule, least cost first.
 
 9. Blocks
 =========

@@ -15,7 +15,8 @@ MACRO dapper_carry_pass_1
     ANTENNADIFFAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 0.375 0.255 0.545 0.935 ;
+        RECT 0.145 0.425 0.545 0.595 ;
+        RECT 0.375 0.255 0.545 0.425 ;
     END
   END CI
   PIN CI_N
@@ -24,7 +25,8 @@ MACRO dapper_carry_pass_1
     ANTENNADIFFAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 3.135 0.255 3.305 0.935 ;
+        RECT 3.135 0.255 3.305 0.425 ;
+        RECT 3.135 0.425 3.535 0.595 ;
     END
   END CI_N
   PIN CO
@@ -33,7 +35,8 @@ MACRO dapper_carry_pass_1
     ANTENNADIFFAREA 0.130200 ;
     PORT
       LAYER li1 ;
-        RECT 0.835 0.255 1.005 0.935 ;
+        RECT 0.605 0.765 1.005 0.935 ;
+        RECT 0.835 0.255 1.005 0.765 ;
     END
   END CO
   PIN CO_N
@@ -42,7 +45,8 @@ MACRO dapper_carry_pass_1
     ANTENNADIFFAREA 0.130200 ;
     PORT
       LAYER li1 ;
-        RECT 2.675 0.255 2.845 0.935 ;
+        RECT 2.675 0.255 2.845 0.765 ;
+        RECT 2.675 0.765 3.305 0.935 ;
     END
   END CO_N
   PIN G
@@ -51,7 +55,8 @@ MACRO dapper_carry_pass_1
     ANTENNADIFFAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 1.295 0.255 1.465 0.935 ;
+        RECT 1.295 0.255 1.465 0.425 ;
+        RECT 1.295 0.425 1.695 0.595 ;
     END
   END G
   PIN G_N
@@ -69,7 +74,7 @@ MACRO dapper_carry_pass_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 0.525 1.105 3.155 1.275 ;
+        RECT 1.445 2.125 2.695 2.295 ;
     END
   END P
   PIN P_N
@@ -78,7 +83,9 @@ MACRO dapper_carry_pass_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 1.065 1.445 1.775 1.615 ;
+        RECT 1.445 0.935 1.775 1.105 ;
+        RECT 1.525 0.765 1.695 0.935 ;
+        RECT 1.525 1.105 1.695 1.275 ;
     END
   END P_N
   PIN VGND

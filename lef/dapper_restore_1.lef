@@ -16,8 +16,8 @@ MACRO dapper_restore_1
     ANTENNADIFFAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 1.110 1.445 1.775 1.615 ;
-        RECT 1.295 1.615 1.465 2.370 ;
+        RECT 1.295 0.765 1.775 0.935 ;
+        RECT 1.295 0.935 1.465 2.465 ;
     END
   END A
   PIN A_N
@@ -27,8 +27,10 @@ MACRO dapper_restore_1
     ANTENNADIFFAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 1.905 0.765 2.535 0.935 ;
-        RECT 2.215 0.935 2.385 2.370 ;
+        RECT 1.905 1.445 2.235 1.615 ;
+        RECT 1.985 1.615 2.155 1.955 ;
+        RECT 1.985 1.955 2.385 2.125 ;
+        RECT 2.215 2.125 2.385 2.465 ;
     END
   END A_N
   PIN VGND
@@ -71,7 +73,7 @@ MACRO dapper_restore_1
     ANTENNADIFFAREA 0.252000 ;
     PORT
       LAYER li1 ;
-        RECT 0.375 0.255 0.545 2.370 ;
+        RECT 0.375 0.255 0.545 2.465 ;
     END
   END X
   PIN X_N
@@ -80,7 +82,7 @@ MACRO dapper_restore_1
     ANTENNADIFFAREA 0.252000 ;
     PORT
       LAYER li1 ;
-        RECT 3.135 0.255 3.305 2.370 ;
+        RECT 3.135 0.255 3.305 2.465 ;
     END
   END X_N
   OBS

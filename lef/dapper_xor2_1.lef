@@ -15,7 +15,8 @@ MACRO dapper_xor2_1
     ANTENNADIFFAREA 0.130200 ;
     PORT
       LAYER li1 ;
-        RECT 0.835 0.255 1.005 0.935 ;
+        RECT 0.605 0.765 1.005 0.935 ;
+        RECT 0.835 0.255 1.005 0.765 ;
     END
   END A
   PIN A_N
@@ -24,7 +25,8 @@ MACRO dapper_xor2_1
     ANTENNADIFFAREA 0.130200 ;
     PORT
       LAYER li1 ;
-        RECT 1.755 0.255 1.925 0.935 ;
+        RECT 1.755 0.255 1.925 0.765 ;
+        RECT 1.755 0.765 2.155 0.935 ;
     END
   END A_N
   PIN B
@@ -33,7 +35,8 @@ MACRO dapper_xor2_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 0.525 2.125 1.235 2.295 ;
+        RECT 1.295 2.125 1.695 2.295 ;
+        RECT 1.445 2.295 1.775 2.465 ;
     END
   END B
   PIN B_N
@@ -42,7 +45,7 @@ MACRO dapper_xor2_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 0.525 1.445 1.775 1.615 ;
+        RECT 0.525 1.785 1.775 1.955 ;
     END
   END B_N
   PIN VGND
@@ -85,9 +88,15 @@ MACRO dapper_xor2_1
     ANTENNADIFFAREA 0.252000 ;
     PORT
       LAYER li1 ;
-        RECT 0.375 0.255 0.545 1.105 ;
-        RECT 0.375 1.105 2.385 1.275 ;
-        RECT 2.215 0.255 2.385 1.105 ;
+        RECT 0.145 0.425 0.545 0.595 ;
+        RECT 0.145 0.595 0.315 1.445 ;
+        RECT 0.145 1.445 1.925 1.615 ;
+        RECT 0.375 0.255 0.545 0.425 ;
+        RECT 1.755 1.275 2.155 1.445 ;
+        RECT 1.985 1.105 2.615 1.275 ;
+        RECT 2.215 0.255 2.385 0.425 ;
+        RECT 2.215 0.425 2.615 0.595 ;
+        RECT 2.445 0.595 2.615 1.105 ;
     END
   END X
   PIN X_N
@@ -96,7 +105,7 @@ MACRO dapper_xor2_1
     ANTENNADIFFAREA 0.130200 ;
     PORT
       LAYER li1 ;
-        RECT 1.295 0.255 1.465 0.935 ;
+        RECT 1.295 0.255 1.465 1.275 ;
     END
   END X_N
   OBS

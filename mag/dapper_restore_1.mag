@@ -70,26 +70,26 @@ rect 535 424 569 458
 rect 627 424 661 458
 << poly >>
 rect 123 21 153 47
-rect 123 131 153 155
-rect 123 155 397 185
-rect 123 185 153 341
+rect 123 131 153 341
 rect 123 341 245 371
 rect 123 371 153 386
 rect 123 470 153 496
+rect 215 291 397 321
+rect 215 321 245 341
 rect 215 371 245 386
 rect 215 470 245 496
-rect 295 273 349 289
-rect 295 289 305 323
-rect 295 323 349 339
-rect 339 289 349 291
-rect 339 291 521 321
-rect 339 321 349 323
-rect 387 137 441 153
-rect 387 153 397 155
-rect 387 185 397 187
-rect 387 187 441 203
-rect 431 153 441 187
-rect 491 321 521 341
+rect 289 143 355 153
+rect 289 153 305 187
+rect 289 187 355 197
+rect 339 153 355 155
+rect 339 155 521 185
+rect 339 185 355 187
+rect 381 279 447 289
+rect 381 289 397 291
+rect 381 321 397 323
+rect 381 323 447 333
+rect 431 289 447 323
+rect 491 185 521 341
 rect 491 341 613 371
 rect 491 371 521 386
 rect 491 470 521 496
@@ -98,8 +98,8 @@ rect 583 131 613 341
 rect 583 371 613 386
 rect 583 470 613 496
 << polycont >>
-rect 305 289 339 323
-rect 397 153 431 187
+rect 305 153 339 187
+rect 397 289 431 323
 << locali >>
 rect 0 -17 29 17
 rect 0 527 29 561
@@ -107,27 +107,29 @@ rect 63 -17 121 17
 rect 63 527 121 561
 rect 75 51 109 67
 rect 75 101 109 424
-rect 75 458 109 474
+rect 75 458 109 493
 rect 155 -17 213 17
 rect 155 527 213 561
 rect 167 17 201 67
 rect 167 101 201 117
 rect 167 408 201 424
 rect 167 458 201 527
-rect 222 289 305 323
 rect 247 -17 305 17
 rect 247 527 305 561
-rect 259 323 293 424
-rect 259 458 293 474
+rect 259 153 305 187
+rect 259 187 293 424
+rect 259 458 293 493
 rect 339 -17 397 17
-rect 339 289 355 323
+rect 339 153 355 187
 rect 339 527 397 561
-rect 381 153 397 187
+rect 381 289 397 323
+rect 397 323 431 391
+rect 397 391 477 424
+rect 397 424 443 425
 rect 431 -17 489 17
-rect 431 153 507 187
+rect 431 289 447 323
 rect 431 527 489 561
-rect 443 187 477 424
-rect 443 458 477 474
+rect 443 458 477 493
 rect 523 -17 581 17
 rect 523 527 581 561
 rect 535 17 569 67
@@ -138,7 +140,7 @@ rect 615 -17 673 17
 rect 615 527 673 561
 rect 627 51 661 67
 rect 627 101 661 424
-rect 627 458 661 474
+rect 627 458 661 493
 rect 707 -17 736 17
 rect 707 527 736 561
 << viali >>
@@ -182,13 +184,13 @@ rect 615 527 673 561
 rect 707 -17 736 17
 rect 707 527 736 561
 << labels >>
-flabel locali s 289 289 355 323 0 FreeSans 200 0 0 0 A
+flabel locali s 259 408 293 474 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
-flabel locali s 381 153 447 187 0 FreeSans 200 0 0 0 A_N
+flabel locali s 443 408 477 474 0 FreeSans 200 0 0 0 A_N
 port 2 nsew signal input
-flabel locali s 75 51 109 187 0 FreeSans 200 0 0 0 X
+flabel locali s 75 51 109 117 0 FreeSans 200 0 0 0 X
 port 3 nsew signal output
-flabel locali s 627 51 661 187 0 FreeSans 200 0 0 0 X_N
+flabel locali s 627 51 661 117 0 FreeSans 200 0 0 0 X_N
 port 4 nsew signal output
 flabel metal1 s 0 -48 736 48 0 FreeSans 200 0 0 0 VGND
 port 5 nsew ground bidirectional abutment

@@ -39,61 +39,72 @@ rect 259 67 293 101
 rect 351 67 385 101
 rect 443 67 477 101
 << poly >>
-rect 111 273 165 289
-rect 111 289 121 323
-rect 111 323 165 339
-rect 111 409 165 425
-rect 111 425 121 459
-rect 111 459 165 475
+rect 105 347 171 357
+rect 105 357 121 391
+rect 105 391 171 401
 rect 123 21 153 47
-rect 123 131 153 273
-rect 155 289 165 323
-rect 155 425 165 427
-rect 155 427 429 457
-rect 155 457 165 459
+rect 123 131 153 347
+rect 155 357 171 391
 rect 215 21 245 47
-rect 215 131 245 427
-rect 295 273 349 289
-rect 295 289 305 323
-rect 295 323 349 339
+rect 215 131 245 461
+rect 215 461 305 491
+rect 289 347 355 357
+rect 289 357 305 391
+rect 289 391 355 401
+rect 289 449 355 459
+rect 289 459 305 461
+rect 289 491 305 493
+rect 289 493 355 503
 rect 307 21 337 47
-rect 307 131 337 273
-rect 339 289 349 323
+rect 307 131 337 347
+rect 339 357 355 391
+rect 339 459 355 461
+rect 339 461 429 491
+rect 339 491 355 493
 rect 399 21 429 47
-rect 399 131 429 427
+rect 399 131 429 461
 << polycont >>
-rect 121 289 155 323
-rect 121 425 155 459
-rect 305 289 339 323
+rect 121 357 155 391
+rect 305 357 339 391
+rect 305 459 339 493
 << locali >>
 rect 0 -17 29 17
 rect 0 527 29 561
+rect 29 85 75 101
+rect 29 101 109 119
+rect 29 119 63 289
+rect 29 289 385 323
 rect 63 -17 121 17
 rect 63 527 121 561
 rect 75 51 109 67
-rect 75 101 109 221
-rect 75 221 477 255
-rect 105 289 121 323
-rect 105 425 121 459
+rect 105 357 121 391
+rect 121 153 201 187
 rect 155 -17 213 17
-rect 155 289 305 323
-rect 155 425 247 459
+rect 155 357 305 391
 rect 155 527 213 561
 rect 167 51 201 67
-rect 167 101 201 187
+rect 167 101 201 153
 rect 247 -17 305 17
 rect 247 527 305 561
 rect 259 51 293 67
-rect 259 101 293 187
+rect 259 101 293 255
+rect 259 425 339 459
+rect 289 459 305 493
 rect 339 -17 397 17
-rect 339 289 355 323
+rect 339 357 355 391
+rect 339 459 355 493
 rect 339 527 397 561
 rect 351 51 385 67
-rect 351 101 385 187
+rect 351 101 385 153
+rect 351 153 431 187
+rect 351 255 431 289
+rect 397 221 523 255
 rect 431 -17 489 17
 rect 431 527 489 561
 rect 443 51 477 67
-rect 443 101 477 221
+rect 443 101 523 119
+rect 477 85 523 101
+rect 489 119 523 221
 rect 523 -17 552 17
 rect 523 527 552 561
 << viali >>
@@ -129,17 +140,17 @@ rect 431 527 489 561
 rect 523 -17 552 17
 rect 523 527 552 561
 << labels >>
-flabel locali s 167 51 201 187 0 FreeSans 200 0 0 0 A
+flabel locali s 167 51 201 117 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
-flabel locali s 351 51 385 187 0 FreeSans 200 0 0 0 A_N
+flabel locali s 351 51 385 117 0 FreeSans 200 0 0 0 A_N
 port 2 nsew signal input
-flabel locali s 105 425 171 459 0 FreeSans 200 0 0 0 B
+flabel locali s 259 425 293 459 0 FreeSans 200 0 0 0 B
 port 3 nsew signal input
-flabel locali s 105 289 171 323 0 FreeSans 200 0 0 0 B_N
+flabel locali s 121 357 155 391 0 FreeSans 200 0 0 0 B_N
 port 4 nsew signal input
-flabel locali s 75 51 109 255 0 FreeSans 200 0 0 0 X
+flabel locali s 75 51 109 117 0 FreeSans 200 0 0 0 X
 port 5 nsew signal output
-flabel locali s 259 51 293 187 0 FreeSans 200 0 0 0 X_N
+flabel locali s 259 51 293 117 0 FreeSans 200 0 0 0 X_N
 port 6 nsew signal output
 flabel metal1 s 0 -48 552 48 0 FreeSans 200 0 0 0 VGND
 port 7 nsew ground bidirectional abutment

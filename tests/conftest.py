@@ -7,7 +7,9 @@ import os
 import pytest
 
 from dapper.crosscheck import Context
+from dapper.netlist import read_cdl
 from dapper.ngspice import Corner
+from dapper.order import Placed, Placement
 
 TYPICAL = Corner("tt_025C_1v80", "tt", 1.8, 25.0, "lib/dapper_tt_025C_1v80.lib")
 
@@ -36,3 +38,23 @@ def check_context(tmp_path):
         return Context(**({"corner": TYPICAL} | paths | given))
     return make
 
+
+CROSSING = """\
+.SUBCKT crossing A B C P Q VGND VNB VPB VPWR
+XM1 P A Q VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XM2 P B Q VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XM3 P C Q VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ENDS
+"""
+
+
+@pytest.fixture
+def crossing(tmp_path):
+    """A cell placed by hand whose terminals run P, Q, P, Q from the left along one diffusion."""
+    path = tmp_path / "crossing.cdl"
+    path.write_text(CROSSING)
+    cell = read_cdl(path)
+    cell.directions = {port: "input" for port in cell.ports}
+    devices = {device.name: device for device in cell.devices}
+    row = [Placed(devices["XM1"], 0, False), Placed(devices["XM2"], 1, True), Placed(devices["XM3"], 2, False)]
+    return cell, Placement({"nfet": row, "pfet": []}, 3, 0)

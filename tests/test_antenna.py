@@ -196,7 +196,7 @@ def test_pin_on_no_device(tmp_path):
     shapes = frame.shapes + [Rect("li", 0, um(1.445), um(0.46), um(1.615), "P")]
 
     gate, diff = antenna_areas(shapes)
-    lef = write_lef(Routed(frame, {}, shapes, 0), cell, "test")
+    lef = write_lef(Routed(frame, shapes), cell, "test")
 
     assert "P" not in gate and "P" not in diff
     assert "ANTENNA" not in pin_block(lef, "P")

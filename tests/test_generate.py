@@ -12,6 +12,7 @@ import pytest
 from dapper import generate, tracks
 from dapper.mag import write_lef
 from dapper.netlist import load, read_cdl
+from dapper.template import um
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
@@ -123,10 +124,12 @@ def test_every_width_fails(monkeypatch):
 
     def refuse(cell, placement, seed=0):
         widths.add(placement.slots)
+        raise tracks.Unroutable(cell.name, ["X"], "refused here")
 
     monkeypatch.setattr(tracks, "route", refuse)
 
-    with pytest.raises(generate.GenerationError, match="dapper_xor2_1: no track assignment"):
+    with pytest.raises(generate.GenerationError, match=rf"^dapper_xor2_1: refused here for net X, and in every "
+                                                       rf"order tried within {generate.EXTRA_SLOTS} extra slots"):
         generate.generate(cell)
     assert min(widths) == 4 and len(widths) > 1
 
@@ -142,15 +145,51 @@ def test_inverter(tmp_path):
 
     _, routed = generate.generate(cell)
 
-    assert routed.used >= 1
+    assert sorted(routed.nets) == ["A", "Y"]
+    assert routed.contacts >= 1
 
 
 # ------------------------------------------------------------------------------
 # Fingers and met1 jumpers
 # ------------------------------------------------------------------------------
 
-def test_wide_restorer_gets_fingers_and_a_covered_jumper(tmp_path):
-    # The strong restorer fault's netlist needs both features, so it serves as the case here.
+def met1_sections(lef):
+    """Each pin's and the obstruction's met1 rectangles, in internal units."""
+    found = {}
+    for pin, body in re.findall(r"^  (PIN \S+|OBS)\n(.*?)^  END", lef, re.S | re.M):
+        name = pin.removeprefix("PIN ")
+        found[name] = []
+        for layer, rects in re.findall(r"LAYER (\S+) ;\n((?: +RECT .*\n)*)", body):
+            if layer == "met1":
+                found[name] += [tuple(um(float(value)) for value in line.split()[1:5])
+                                for line in rects.splitlines()]
+    return found
+
+
+def covered(shape, rects):
+    """True where disjoint rects cover the shape's whole area."""
+    area = 0
+    for x1, y1, x2, y2 in rects:
+        width, height = min(x2, shape.x2) - max(x1, shape.x1), min(y2, shape.y2) - max(y1, shape.y1)
+        if width > 0 and height > 0:
+            area += width * height
+    return area == (shape.x2 - shape.x1) * (shape.y2 - shape.y1)
+
+
+def check_met1(routed, cell, lef):
+    """In-cell met1 lies under the obstruction and never in a signal pin."""
+    sections = met1_sections(lef)
+    inside = [shape for shape in routed.shapes if shape.layer == "met1" and shape.net not in ("VPWR", "VGND")]
+    for port in cell.ports:
+        if port not in ("VPWR", "VGND"):
+            assert sections[port] == [], port
+    assert bool(sections["OBS"]) == bool(inside)
+    for shape in inside:
+        assert covered(shape, sections["OBS"]), shape
+
+
+def test_wide_restorer_gets_fingers_and_covers_its_met1(tmp_path):
+    # The strong restorer fault's netlist has pfets wide enough for fingers, so it serves as the case here.
     for name in ("dapper_restore_1.cdl", "dapper_restore_1.toml"):
         (tmp_path / name).write_text((CELLS / name).read_text())
     subprocess.run(["patch", "-p2", "-s", "-d", str(tmp_path)],
@@ -160,7 +199,18 @@ def test_wide_restorer_gets_fingers_and_a_covered_jumper(tmp_path):
     placement, routed = generate.generate(cell)
     lef = write_lef(routed, cell, generate.GENERATOR)
 
-    assert sum(len(placed.fingers()) for placed in placement.rows["pfet"]) == 34
+    pfets = [device for device in cell.devices if device.kind == "pfet"]
+    assert max(device.fingers for device in pfets) > 1
+    assert sum(len(placed.fingers()) for placed in placement.rows["pfet"]) == sum(device.fingers for device in pfets)
+    check_met1(routed, cell, lef)
+
+
+def test_crossing_nets_get_a_covered_jumper(crossing):
+    # terminals P, Q, P, Q along one diffusion, which li1 alone cannot join
+    cell, placement = crossing
+
+    routed = tracks.route(cell, placement)
+    lef = write_lef(routed, cell, generate.GENERATOR)
+
     assert routed.jumpers >= 1
-    obstruction = lef.split("  OBS")[1]
-    assert "LAYER met1 ;" in obstruction
+    check_met1(routed, cell, lef)

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import ctypes
+import itertools
 import math
 import re
 
@@ -40,6 +41,33 @@ X2 CO P CI VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 X3 CI_N P CO_N VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends
 """
+
+# Inner nets as Magic names them, a_27_47# for Y_N and a_300_47# for Y, with the ports in another order than the
+# schematic's.
+MAJ3 = """\
+.subckt dapper_maj3_1 A B C A_N B_N C_N X X_N VGND VNB VPB VPWR
+X0 a_27_47# A a_110_47# VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+X1 a_110_47# B VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+X2 a_27_47# C a_190_47# VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+X3 VGND A a_190_47# VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+X4 a_190_47# B VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+X5 a_300_47# A_N a_400_47# VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+X6 a_400_47# B_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+X7 a_480_47# C_N a_300_47# VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+X8 a_480_47# A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+X9 VGND B_N a_480_47# VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+X10 a_27_47# a_300_47# VPWR VPB sky130_fd_pr__pfet_01v8 ad=0.0651 pd=0.73 as=0.126 ps=1.44 w=0.42 l=0.15
+X11 VPWR a_27_47# a_300_47# VPB sky130_fd_pr__pfet_01v8 ad=0.126 pd=1.44 as=0.0651 ps=0.73 w=0.42 l=0.15
+X12 X a_27_47# VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+X13 X a_27_47# VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X14 VPWR a_300_47# X_N VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+X15 X_N a_300_47# VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Cw0 a_27_47# a_300_47# 1.21e-16
+Cw1 a_27_47# VGND 8.4e-17
+.ends dapper_maj3_1
+"""
+TRUE_LOAD       = next(line for line in MAJ3.splitlines(True) if line.startswith("X10 "))
+COMPLEMENT_LOAD = next(line for line in MAJ3.splitlines(True) if line.startswith("X11 "))
 
 
 def limit_at(first, edges=("edge",)):
@@ -172,73 +200,102 @@ def test_other_section_at_another_supply_has_no_window():
         margin.window_ns("ff", 1.95)
 
 
-@pytest.mark.parametrize("chain, operand", [(25, 19), (19, 25)])
-def test_carry_margin_is_the_least_case(chain, operand):
-    results = {"p": (50, {"edge": 1e-6}), "chain": (chain, {"edge": 2e-6}), "operand": (operand, {"edge": 3e-6})}
+CARRY_CASES = ("chain", "operand", "majority")
 
-    figures = dict(line.replace(" ", "").split("=") for line in margin.report(results, 0.42, 5.0).split("\n"))
+
+def results_of(**cases):
+    """Results of every slice at a margin of 20 and a drawn level of 1 uV, but for the given slices."""
+    return {name: (20, {"edge": 1e-6}) for name in ("p", "chain", "operand", "majority", "maj3")} | cases
+
+
+def report_figures(results, load_width_um=0.42):
+    text = margin.report(results, 0.42, load_width_um, 5.0)
+    return dict(line.replace(" ", "").split("=") for line in text.split("\n"))
+
+
+@pytest.mark.parametrize("margins", list(itertools.permutations((25, 19, 31))))
+def test_carry_margin_is_the_least_case(margins):
+    results = results_of(p=(50, {"edge": 1e-6}),
+                         **{name: (ratio, {"edge": 2e-6}) for name, ratio in zip(CARRY_CASES, margins)})
+
+    figures = report_figures(results)
 
     assert figures["window_ns"] == "5"
     assert figures["carry_margin"] == "19"
     assert figures["carry_fail_width_um"] == "7.98"
     assert figures["p_fail_width_um"] == "21.00"
-    assert float(figures["carry_drawn_level_v"]) == 3e-6
 
 
-def report_figures(results):
-    return dict(line.replace(" ", "").split("=") for line in margin.report(results, 0.42, 5.0).split("\n"))
-
-
-@pytest.mark.parametrize("chain, operand", [(7, 8), (8, 7)])
-def test_carry_margin_one_apart_is_the_least_case(chain, operand):
-    results = {"p": (50, {"edge": 1e-6}), "chain": (chain, {"edge": 1e-6}), "operand": (operand, {"edge": 1e-6})}
+@pytest.mark.parametrize("margins", list(itertools.permutations((7, 8, 9))))
+def test_carry_margin_one_apart_is_the_least_case(margins):
+    results = results_of(**{name: (ratio, {"edge": 1e-6}) for name, ratio in zip(CARRY_CASES, margins)})
 
     figures = report_figures(results)
 
-    assert (figures["carry_chain_margin"], figures["carry_operand_margin"]) == (str(chain), str(operand))
+    reported = (figures["carry_chain_margin"], figures["carry_operand_margin"], figures["carry_majority_margin"])
+    assert reported == tuple(map(str, margins))
     assert figures["carry_margin"] == "7"
     assert figures["carry_fail_width_um"] == "2.94"
 
 
 @pytest.mark.parametrize("levels", [(4e-3, 9e-3), (9e-3, 4e-3)])
 def test_p_drawn_level_is_the_highest_edge(levels):
-    results = {"p": (50, {"data": levels[0], "gate": levels[1]}), "chain": (20, {"edge": 1e-6}),
-               "operand": (20, {"edge": 1e-6})}
+    results = results_of(p=(50, {"data": levels[0], "gate": levels[1]}))
 
     assert float(report_figures(results)["p_drawn_level_v"]) == 9e-3
 
 
-@pytest.mark.parametrize("chain, operand", [
-    ((2e-3, 6e-3), (1e-3, 5e-3)),
-    ((6e-3, 2e-3), (5e-3, 1e-3)),
-    ((1e-3, 5e-3), (2e-3, 6e-3)),
-    ((5e-3, 1e-3), (6e-3, 2e-3)),
-])
-def test_carry_drawn_level_is_the_highest_edge_of_either_case(chain, operand):
-    results = {"p": (50, {"edge": 1e-6}),
-               "chain": (20, {"falls": chain[0], "complement falls": chain[1]}),
-               "operand": (30, {"falls": operand[0], "complement falls": operand[1]})}
+@pytest.mark.parametrize("highest", CARRY_CASES)
+@pytest.mark.parametrize("edge", ["falls", "complement falls"])
+def test_carry_drawn_level_is_the_highest_edge_of_any_case(highest, edge):
+    results = results_of(**{name: (20 + number, {"falls": 2e-3, "complement falls": 1e-3})
+                            for number, name in enumerate(CARRY_CASES)})
+    results[highest][1][edge] = 6e-3
 
     assert float(report_figures(results)["carry_drawn_level_v"]) == 6e-3
 
 
 @pytest.mark.parametrize("levels", [(-2e-3, -5e-3), (-5e-3, -2e-3)])
 def test_drawn_level_below_ground_keeps_its_sign(levels):
-    results = {"p": (50, {"data": levels[0], "gate": levels[1]}), "chain": (20, {"edge": levels[0]}),
-               "operand": (20, {"edge": levels[1]})}
+    results = results_of(p=(50, {"data": levels[0], "gate": levels[1]}), chain=(20, {"edge": levels[0]}),
+                         operand=(20, {"edge": levels[1]}), majority=(20, {"edge": levels[1]}),
+                         maj3=(5, {"first": levels[1], "second": levels[0]}))
 
     figures = report_figures(results)
 
     assert float(figures["p_drawn_level_v"]) == -2e-3
     assert float(figures["carry_drawn_level_v"]) == -2e-3
+    assert float(figures["dcvs_drawn_level_v"]) == -2e-3
+
+
+@pytest.mark.parametrize("levels", [(3e-5, 8e-5), (8e-5, 3e-5)])
+def test_dcvs_figures_come_from_the_majority_gate(levels):
+    results = results_of(maj3=(6, {"true tree A.B": levels[0], "complement tree A_N.B_N": levels[1]}))
+
+    figures = report_figures(results, load_width_um=0.84)
+
+    assert (figures["dcvs_maj3_margin"], figures["dcvs_margin"]) == ("6", "6")
+    assert figures["dcvs_load_width_um"] == "0.84"
+    assert figures["dcvs_fail_width_um"] == "5.04"
+    assert float(figures["dcvs_drawn_level_v"]) == 8e-5
+    assert figures["carry_margin"] == "20"
+
+
+def test_dcvs_margin_does_not_enter_the_carry_margin():
+    results = results_of(chain=(25, {"edge": 1e-6}), operand=(25, {"edge": 1e-6}),
+                         majority=(25, {"edge": 1e-6}), maj3=(3, {"edge": 1e-6}))
+
+    figures = report_figures(results)
+
+    assert (figures["carry_margin"], figures["dcvs_margin"]) == ("25", "3")
 
 
 # ------------------------------------------------------------------------------
 # Cells and deck
 # ------------------------------------------------------------------------------
 
-def cells(restore=RESTORE):
-    return margin.read_subckts(restore + XOR2 + CARRY)
+def cells(restore=RESTORE, maj3=MAJ3):
+    return margin.read_subckts(restore + XOR2 + CARRY + maj3)
 
 
 def test_restorer_pair_is_found_with_its_terminals():
@@ -308,12 +365,13 @@ def test_deck_puts_banks_only_beside_the_cells_under_test():
     text = "\n".join(deck.lines)
 
     banks = [line for line in deck.lines if "restorer_bank_" in line and line.startswith("X")]
-    assert sorted(line.split()[0] for line in banks) == ["XCR4F0", "XCR4F1", "XGR4F0", "XGR4F1", "XPRF0",
-                                                         "XPRF1"]
+    assert sorted(line.split()[0] for line in banks) == ["XCR4F0", "XCR4F1", "XGR4F0", "XGR4F1", "XMR4F0",
+                                                         "XMR4F1", "XPRF0", "XPRF1"]
     assert "XPRF0 p_x p_x_n vdd vdd restorer_bank_0 count={p_fingers}" in text
     assert "XPRF1 vdd p_x p_x_n vdd restorer_bank_1 count={p_fingers}" in text
     assert "XCR4F0 c_c4 c_c4_n vdd vdd restorer_bank_0 count={chain_fingers}" in text
-    assert [item.name for item in slices] == ["p", "chain", "operand"]
+    assert "XMR4F0 m_c4 m_c4_n vdd vdd restorer_bank_0 count={majority_fingers}" in text
+    assert [item.name for item in slices] == ["p", "chain", "operand", "majority", "maj3"]
     assert stop == pytest.approx(margin.LEAD_NS + 3 * 10.0 + 5.0 + margin.LEAD_NS)
 
 
@@ -335,6 +393,200 @@ def test_carry_stage_one_of_the_operand_case_selects_g():
 def test_netlist_without_a_cell_fails():
     with pytest.raises(MarginError, match="holds no dapper_carry_pass_1"):
         margin.build(margin.read_subckts(RESTORE + XOR2), 5.0, "header.spice", "cells.spice")
+
+
+def test_netlist_without_the_majority_gate_fails():
+    with pytest.raises(MarginError, match="holds no dapper_maj3_1"):
+        margin.build(margin.read_subckts(RESTORE + XOR2 + CARRY), 5.0, "header.spice", "cells.spice")
+
+
+# ------------------------------------------------------------------------------
+# DCVS loads
+# ------------------------------------------------------------------------------
+
+def maj3_cell(text=MAJ3):
+    return margin.read_subckts(text)["dapper_maj3_1"]
+
+
+@pytest.mark.parametrize("first, second", [(TRUE_LOAD, COMPLEMENT_LOAD), (COMPLEMENT_LOAD, TRUE_LOAD)])
+def test_loads_are_found_with_the_pair_in_either_order(first, second):
+    loads = margin.dcvs_loads(maj3_cell(MAJ3.replace(TRUE_LOAD + COMPLEMENT_LOAD, first + second)))
+
+    assert (loads.true_node, loads.complement_node) == ("a_27_47#", "a_300_47#")
+    assert [device.name for device in loads.devices["a_27_47#"]] == ["X10"]
+    assert [device.name for device in loads.devices["a_300_47#"]] == ["X11"]
+    assert margin.drawn_width_um(loads.devices) == pytest.approx(0.42)
+
+
+def test_loads_do_not_depend_on_the_schematic_names():
+    renamed = MAJ3.replace("a_27_47#", "Y").replace("a_300_47#", "Y_N")
+
+    loads = margin.dcvs_loads(maj3_cell(renamed))
+
+    assert (loads.true_node, loads.complement_node) == ("Y", "Y_N")
+
+
+def test_output_inverter_pfets_are_not_taken_for_loads():
+    loads = margin.dcvs_loads(maj3_cell())
+
+    names = {device.name for devices in loads.devices.values() for device in devices}
+    assert names == {"X10", "X11"}
+
+
+def test_loads_drawn_as_fingers_count_every_finger():
+    fingers = (TRUE_LOAD + COMPLEMENT_LOAD
+               + "X16 a_27_47# a_300_47# VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n"
+               + "X17 a_300_47# a_27_47# VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n")
+
+    loads = margin.dcvs_loads(maj3_cell(MAJ3.replace(TRUE_LOAD + COMPLEMENT_LOAD, fingers)))
+
+    assert margin.drawn_width_um(loads.devices) == pytest.approx(0.84)
+
+
+@pytest.mark.parametrize("missing", [TRUE_LOAD, COMPLEMENT_LOAD])
+def test_missing_load_fails(missing):
+    with pytest.raises(MarginError, match="expected one pair of cross-coupled load pfets from VPWR, found 0"):
+        margin.dcvs_loads(maj3_cell(MAJ3.replace(missing, "")))
+
+
+@pytest.mark.parametrize("widened", [TRUE_LOAD, COMPLEMENT_LOAD])
+def test_unequal_loads_fail(widened):
+    text = MAJ3.replace(widened, widened.replace("w=0.42", "w=0.84"))
+
+    with pytest.raises(MarginError, match="the two loads differ in size"):
+        margin.dcvs_loads(maj3_cell(text))
+
+
+def test_load_with_an_extra_finger_on_one_side_fails():
+    text = MAJ3.replace(TRUE_LOAD, TRUE_LOAD + "X16 a_27_47# a_300_47# VPWR VPB sky130_fd_pr__pfet_01v8 "
+                                              "w=0.42 l=0.15\n")
+
+    with pytest.raises(MarginError, match="the two loads differ in size"):
+        margin.dcvs_loads(maj3_cell(text))
+
+
+def test_load_one_grid_step_past_a_finger_fails():
+    text = MAJ3.replace(TRUE_LOAD, TRUE_LOAD.replace("w=0.42", "w=1.005")).replace(
+        COMPLEMENT_LOAD, COMPLEMENT_LOAD.replace("w=0.42", "w=1.005"))
+
+    with pytest.raises(MarginError, match="load X1[01] is 1.005 um wide, more than one finger"):
+        margin.dcvs_loads(maj3_cell(text))
+
+
+def test_second_cross_coupled_pair_fails():
+    text = MAJ3.replace(TRUE_LOAD, TRUE_LOAD
+                        + "X16 X X_N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n"
+                        + "X17 X_N X VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n")
+
+    with pytest.raises(MarginError, match="found 2"):
+        margin.dcvs_loads(maj3_cell(text))
+
+
+def test_tree_gated_by_both_rails_fails():
+    text = MAJ3.replace("X5 a_300_47# A_N a_400_47#", "X5 a_300_47# A a_400_47#")
+
+    with pytest.raises(MarginError, match="cannot tell the true tree from its complement"):
+        margin.dcvs_loads(maj3_cell(text))
+
+
+def test_load_on_a_port_fails():
+    inverter = [line for line in MAJ3.splitlines(True) if line.startswith(("X14 ", "X15 "))]
+    text = MAJ3.replace("".join(inverter), "").replace("a_300_47#", "X_N")
+    deck = margin.Deck(cells(maj3=text), {})
+
+    with pytest.raises(MarginError, match="a load holds a port"):
+        deck.probed("dapper_maj3_1")
+
+
+# ------------------------------------------------------------------------------
+# Majority and DCVS slices
+# ------------------------------------------------------------------------------
+
+def conducting(state):
+    """The paths of each tree of the majority gate that conduct with A, B and C at the given levels."""
+    a, b, c = state
+    true = {"A.B": a and b, "C.A": c and a, "C.B": c and b}
+    complement = {"A_N.B_N": not a and not b, "C_N.A_N": not c and not a, "C_N.B_N": not c and not b}
+    return {"true": {path for path, on in true.items() if on},
+            "complement": {path for path, on in complement.items() if on}}
+
+
+def test_maj3_states_turn_on_each_path_alone_once():
+    seen = []
+    for states in margin.MAJ3_PATHS:
+        for (before, tree_before, _), (state, tree, path) in zip(states, states[1:]):
+            paths = conducting(state)
+            assert paths[tree] == {path}
+            assert paths[{"true": "complement", "complement": "true"}[tree]] == set()
+            assert tree != tree_before
+            seen.append(path)
+        first = conducting(states[0][0])
+        assert not first[states[1][1]]
+    assert sorted(seen) == ["A.B", "A_N.B_N", "C.A", "C.B", "C_N.A_N", "C_N.B_N"]
+
+
+def test_majority_gate_drives_the_segment_with_ports_as_the_cell_declares():
+    deck, slices, _ = margin.build(cells(), 5.0, "header.spice", "cells.spice")
+
+    assert "XMG m_a m_b m_cin m_a_n m_b_n m_cin_n m_c0 m_c0_n 0 0 vdd vdd dapper_maj3_1" in deck.lines
+    assert "XMS1 vdd 0 m_c0 m_c0_n 0 vdd m_c1 m_c1_n 0 0 vdd vdd dapper_carry_pass_1" in deck.lines
+    assert "VMB  m_b_in    0  PWL(0n {vdd} 0.99n {vdd} 1.01n 0 10.99n 0 11.01n {vdd})" in deck.lines
+    assert "VMA  m_a_in    0  PWL(0n {vdd})" in deck.lines
+    assert "VMC  m_cin_in    0  PWL(0n 0)" in deck.lines
+    majority = slices[[item.name for item in slices].index("majority")]
+    assert [(edge.time_ns, edge.node) for edge in majority.edges] == [(1.0, "m_c4"), (11.0, "m_c4_n")]
+
+
+def probed_copy(lines):
+    start = lines.index(next(line for line in lines if line.startswith(".subckt dapper_maj3_1_probed ")))
+    return lines[start:lines.index(".ends", start) + 1]
+
+
+def test_probed_copy_holds_the_cell_and_the_banks_inside_it():
+    deck, _, _ = margin.build(cells(), 5.0, "header.spice", "cells.spice")
+
+    copy = probed_copy(deck.lines)
+    assert copy[0] == (".subckt dapper_maj3_1_probed A B C A_N B_N C_N X X_N VGND VNB VPB VPWR a_27_47# a_300_47# "
+                       "count=1")
+    assert copy[1:-3] == [line for line in MAJ3.splitlines()[1:-1]]
+    assert copy[-3:] == [
+        "XLOADBANK0 a_27_47# a_300_47# VPWR VPB dapper_maj3_1_load_bank_0 count={count}",
+        "XLOADBANK1 VPWR a_27_47# a_300_47# VPB dapper_maj3_1_load_bank_1 count={count}",
+        ".ends",
+    ]
+    bank = deck.lines[deck.lines.index(".subckt dapper_maj3_1_load_bank_1 d g s b count=1") + 1]
+    assert bank == ("X1 d g s b sky130_fd_pr__pfet_01v8 ad=0.126 pd=1.44 as=0.0651 ps=0.73 w=0.42 l=0.15 "
+                    "m={count} mult={max(count,1)}")
+
+
+def test_probed_copies_are_joined_as_the_copy_declares():
+    deck, _, _ = margin.build(cells(), 5.0, "header.spice", "cells.spice")
+
+    assert ("XD1 d1_a d1_b d1_c d1_a_n d1_b_n d1_c_n d1_x d1_x_n 0 0 vdd vdd d1_y_n d1_y dapper_maj3_1_probed "
+            "count={dcvs_fingers}") in deck.lines
+    assert ("XD2 d2_a d2_b d2_c d2_a_n d2_b_n d2_c_n d2_x d2_x_n 0 0 vdd vdd d2_y_n d2_y dapper_maj3_1_probed "
+            "count={dcvs_fingers}") in deck.lines
+    assert "dcvs_fingers=1e-06" in next(line for line in deck.lines if line.startswith(".param "))
+
+
+def test_maj3_edges_probe_the_node_that_each_tree_pulls_down():
+    deck, slices, stop = margin.build(cells(), 5.0, "header.spice", "cells.spice")
+
+    maj3 = slices[-1]
+    assert (maj3.name, maj3.parameter) == ("maj3", "dcvs_fingers")
+    assert [(edge.time_ns, edge.node) for edge in maj3.edges] == [
+        (1.0, "d1_y_n"), (1.0, "d2_y"), (11.0, "d1_y"), (11.0, "d2_y_n"), (21.0, "d1_y_n"), (21.0, "d2_y")]
+    assert "VD1A  d1_a_in    0  PWL(0n 0 0.99n 0 1.01n {vdd} 10.99n {vdd} 11.01n 0 20.99n 0 21.01n {vdd})" in deck.lines
+    assert "VD2B  d2_b_in    0  PWL(0n {vdd} 20.99n {vdd} 21.01n 0)" in deck.lines
+    assert stop == pytest.approx(margin.LEAD_NS + 3 * 10.0 + 5.0 + margin.LEAD_NS)
+
+
+def test_deck_does_not_change_the_cells_it_was_given():
+    given = cells()
+
+    margin.build(given, 5.0, "header.spice", "cells.spice")
+
+    assert "dapper_maj3_1_probed" not in given
 
 
 # ------------------------------------------------------------------------------
@@ -425,8 +677,9 @@ class SteppedSpice:
 
 
 @pytest.mark.parametrize("limits", [
-    {"p_fingers": 9, "chain_fingers": 30, "operand_fingers": 17},
-    {"p_fingers": 30, "chain_fingers": 17, "operand_fingers": 9},
+    {"p_fingers": 9, "chain_fingers": 30, "operand_fingers": 17, "majority_fingers": 21, "dcvs_fingers": 5},
+    {"p_fingers": 30, "chain_fingers": 17, "operand_fingers": 9, "majority_fingers": 12, "dcvs_fingers": 40},
+    {"p_fingers": 30, "chain_fingers": 17, "operand_fingers": 19, "majority_fingers": 8, "dcvs_fingers": 2},
 ])
 def test_slices_are_bisected_in_step_each_to_its_own_limit(limits):
     deck, slices, stop = margin.build(cells(), 5.0, "header.spice", "cells.spice")
@@ -436,10 +689,12 @@ def test_slices_are_bisected_in_step_each_to_its_own_limit(limits):
     results = margin.run(spice, slices, 5.0, stop)
 
     assert {name: ratio for name, (ratio, _) in results.items()} == {
-        "p": limits["p_fingers"], "chain": limits["chain_fingers"], "operand": limits["operand_fingers"]}
+        item.name: limits[item.parameter] for item in slices}
     assert spice.transients <= 2 + math.ceil(math.log2(63))
-    figures = dict(line.replace(" ", "").split("=") for line in margin.report(results, 0.42, 5.0).split("\n"))
-    assert figures["carry_margin"] == str(min(limits["chain_fingers"], limits["operand_fingers"]))
+    figures = report_figures(results)
+    assert figures["carry_margin"] == str(min(limits[name] for name in ("chain_fingers", "operand_fingers",
+                                                                        "majority_fingers")))
+    assert figures["dcvs_margin"] == str(limits["dcvs_fingers"])
 
 
 # ------------------------------------------------------------------------------
@@ -515,7 +770,7 @@ def test_missing_vector_from_the_library_fails(tmp_path):
 # Whole bench
 # ------------------------------------------------------------------------------
 
-def environment(tmp_path, header_text, netlist_text=RESTORE + XOR2 + CARRY, process="tt", vdd="1.8"):
+def environment(tmp_path, header_text, netlist_text=RESTORE + XOR2 + CARRY + MAJ3, process="tt", vdd="1.8"):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text(header_text)
     netlist.write_text(netlist_text)
@@ -534,6 +789,14 @@ def test_missing_setting_fails(tmp_path, capsys):
 def test_missing_cell_fails_before_ngspice(tmp_path, capsys):
     assert margin.main(environment(tmp_path, ".temp 25\n", RESTORE)) == 1
     assert "holds no dapper_xor2_1" in capsys.readouterr().err
+
+
+def test_missing_majority_gate_fails_before_ngspice(tmp_path, capsys):
+    assert margin.main(environment(tmp_path, ".temp 25\n", RESTORE + XOR2 + CARRY)) == 1
+    captured = capsys.readouterr()
+    assert "dapper.margin: the netlist holds no dapper_maj3_1" in captured.err
+    assert "margin" not in captured.out
+    assert not (tmp_path / "ngspice.log").exists()
 
 
 def test_models_that_cannot_be_read_fail_the_run(tmp_path, capsys):

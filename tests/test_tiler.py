@@ -12,7 +12,8 @@ from dapper.template import to_um, um
 from dapper.tiler import Column, Instance, TilingError
 
 ROOT  = Path(__file__).resolve().parent.parent
-CELLS = [ROOT / "lef/dapper_xor2_1.lef", ROOT / "lef/dapper_restore_1.lef", ROOT / "lef/dapper_carry_pass_1.lef"]
+CELLS = [ROOT / f"lef/{name}.lef" for name in ("dapper_maj3_1", "dapper_xor2_1", "dapper_restore_1",
+                                               "dapper_carry_pass_1")]
 TAP   = template.TAP_CELL
 
 MACRO = """\
@@ -109,11 +110,12 @@ def test_slots_abut(tmp_path):
 # Real cells
 # ------------------------------------------------------------------------------
 
-def test_bit_rows_are_tap_xor_restore_carry_keep_tap(real):
-    assert [slot.name for slot in real.slots] == ["tap0", "xor", "restore", "carry", "keep", "tap1"]
-    assert [instance.name for instance in real.instances[:6]] == ["bit0_tap0", "bit0_xor", "bit0_restore",
-                                                                  "bit0_carry", "bit0_keep", "bit0_tap1"]
-    assert len(real.instances) == 24
+def test_bit_rows_are_tap_majority_xor_restore_carry_keep_tap(real):
+    assert [slot.name for slot in real.slots] == ["tap0", "majority", "xor", "restore", "carry", "keep", "tap1"]
+    assert [instance.name for instance in real.instances[:7]] == ["bit0_tap0", "bit0_majority", "bit0_xor",
+                                                                  "bit0_restore", "bit0_carry", "bit0_keep",
+                                                                  "bit0_tap1"]
+    assert len(real.instances) == 28
 
 
 def test_carry_chains_from_bit_to_bit(real):
@@ -121,6 +123,15 @@ def test_carry_chains_from_bit_to_bit(real):
 
     assert (carries[0]["CI"], carries[0]["CI_N"]) == ("ci", "ci_n")
     assert (carries[2]["CI"], carries[2]["CI_N"]) == ("carry[1]", "carry_n[1]")
+
+
+def test_majority_reads_the_carry_of_the_bit_below(real):
+    gates = {instance.bit: dict(instance.pins) for instance in real.instances
+             if instance.name.endswith("_majority")}
+
+    assert (gates[0]["C"], gates[0]["C_N"]) == ("ci", "ci_n")
+    assert (gates[3]["C"], gates[3]["C_N"]) == ("carry[2]", "carry_n[2]")
+    assert (gates[1]["A"], gates[1]["B_N"], gates[1]["X"]) == ("a[1]", "b_n[1]", "generate[1]")
 
 
 def test_odd_bits_flip_and_rows_abut(real):
@@ -147,6 +158,7 @@ def test_verilog_declares_every_net(real):
     assert "  input  [3:0] b_n;" in text
     assert "  output [3:0] p_n;" in text
     assert "  wire   [3:0] p_pass_n;" in text
+    assert "  wire   [3:0] generate_n;" in text
     assert ("  dapper_restore_1 bit3_restore (.A(p_pass[3]), .A_N(p_pass_n[3]), .X(p[3]), .X_N(p_n[3]));"
             in text)
     assert f"  {TAP} bit2_tap1 ();" in text
@@ -156,17 +168,17 @@ def test_placement_is_on_the_site_grid(real):
     text = tiler.placement(real)
     places = re.findall(r"\{(bit\S+)\s+(\S+)\s+(\S+)\s+(\S+)\}", text)
 
-    assert len(places) == 24
+    assert len(places) == 28
     assert all(um(float(x)) % template.SITE_WIDTH == 0 for _, x, _, _ in places)
-    assert ("bit1_xor", "0.920", "2.720", "MX") in places
-    assert "set die_area    {0.000 0.000 15.640 10.880}" in text
-    assert "set tap_columns {0.000 14.260}" in text
+    assert ("bit1_xor", "13.800", "2.720", "MX") in places
+    assert "set die_area    {0.000 0.000 28.520 10.880}" in text
+    assert "set tap_columns {0.000 27.140}" in text
     assert "set bottom_pins {ci ci_n}" in text
 
 
 def test_off_site_x_is_refused(real):
     x = template.SITE_WIDTH + um(0.005)
-    real.instances[1] = Instance("bit0_xor", "dapper_xor2_1", 0, 1, x, 0, "R0", ())
+    real.instances[2] = Instance("bit0_xor", "dapper_xor2_1", 0, 2, x, 0, "R0", ())
 
     refused(tiler.placement, real, match="bit0_xor at x = 0.925 um is off the 0.46 um site")
 
@@ -188,13 +200,16 @@ def test_off_site_x_fails(x):
 def test_real_block_track_report(real):
     edges, most = tiler.track_report(real)
 
-    # Worked from the bit row: the four operand rails reach the xor, a and a_n go on to the carry's G, the
-    # pass pair joins xor and restore, p and p_n run from the restore to the right edge, the carry pass pair
-    # joins carry and keep, and the restored carry leaves on the right, so every edge carries four.
-    assert [count for *_, count in edges] == [4, 4, 4, 4, 4, 4, 4]
-    assert most == 0
-    assert edges[2][1:3] == ("xor", "restore")
-    assert tiler.track_text(real).splitlines()[-1].split() == ["worst", "0.000", "4", "of", "6"]
+    # Worked from the bit row: the four operand rails reach the majority gate and the xor, a and a_n go on to
+    # the carry's G, and the carry of the bit below reaches the majority gate and the carry stage, so the
+    # three edges from the majority gate to the carry stage carry six. The pass pair joins xor and restore,
+    # p and p_n run from the restore to the right edge, the carry pass pair joins carry and keep, and the
+    # restored carry leaves on the right, so every other edge carries four.
+    assert [count for *_, count in edges] == [4, 4, 6, 6, 6, 4, 4, 4]
+    assert most == 2
+    assert edges[2][1:3] == ("majority", "xor")
+    worst = next(line for line in tiler.track_text(real).splitlines() if line.startswith("worst"))
+    assert worst.split() == ["worst", "13.340", "6", "of", "6"]
 
 
 @pytest.mark.parametrize("counts, expected", [([5, 2, 3], 0), ([3, 2, 5], 2), ([2, 5, 3], 1)])
@@ -310,4 +325,57 @@ def test_main_writes_three_files(tmp_path, capsys):
 
     assert status == 0
     assert all(path.read_text() for path in outputs)
-    assert "at most 4 of 6 met1 tracks" in capsys.readouterr().out
+    assert "at most 6 of 6 met1 tracks" in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------
+# Met1 obstructions
+# ------------------------------------------------------------------------------
+
+OBSTRUCTED = """\
+MACRO strap
+  CLASS CORE ;
+  SIZE 0.92 BY 2.72 ;
+  PIN A
+  END A
+  OBS
+      LAYER li1 ;
+        RECT 0.100 0.300 0.300 2.400 ;
+      LAYER met1 ;
+        RECT 0.100 {low} 0.800 {high} ;
+  END
+END strap
+"""
+
+
+@pytest.mark.parametrize("low, high, closed", [
+    (1.075, 1.305, {2}),        # a strap landing on the 1.19 um track
+    (1.400, 1.660, {3}),        # a wire on 1.19 or 1.87 um keeps exactly the met1 spacing from it
+    (0.980, 1.400, {1, 2, 3}),  # comes within the spacing of the tracks on both sides
+])
+def test_met1_obstruction_closes_its_tracks(tmp_path, low, high, closed):
+    path = tmp_path / "strap.lef"
+    path.write_text(OBSTRUCTED.format(low=f"{low:.3f}", high=f"{high:.3f}"))
+
+    assert set(tiler.read_lef([path])["strap"].blocked()) == closed
+
+
+def test_li1_obstruction_closes_nothing(tmp_path):
+    path = tmp_path / "strap.lef"
+    path.write_text(OBSTRUCTED.replace("LAYER met1", "LAYER li1").format(low="1.075", high="1.305"))
+
+    assert tiler.read_lef([path])["strap"].blocked() == frozenset()
+
+
+def test_garbled_obstruction_fails(tmp_path):
+    path = tmp_path / "strap.lef"
+    path.write_text(OBSTRUCTED.format(low="1.075", high="x"))
+
+    refused(tiler.read_lef, [path], match=r"strap.lef:10: cannot read length 'x'")
+
+
+def test_real_block_reports_the_majority_straps(real):
+    text = tiler.track_text(real)
+
+    assert text.splitlines()[-2].split() == ["cell", "closed", "passing", "over"]
+    assert text.splitlines()[-1].split()[0] == "majority"

@@ -31,8 +31,8 @@ module dapper_restore_1 (
     assign X_N = ~A;
 
     specify
-        (A_N -=> X) = (0.1252, 0.0705);
-        (A -=> X_N) = (0.1247, 0.0702);
+        (A_N -=> X) = (0.1250, 0.0704);
+        (A -=> X_N) = (0.1255, 0.0706);
     endspecify
 endmodule
 `endcelldefine

@@ -32,38 +32,38 @@ the supply, over the characteriser's runs at the smallest input transition and l
      - input
      - gate input, true rail
      -
-     - 1.75 fF
-     - 1.73 fF
+     - 1.91 fF
+     - 1.88 fF
    * - P_N
      - input
      - gate input, complement rail
      -
-     - 1.73 fF
-     - 1.71 fF
+     - 1.44 fF
+     - 1.41 fF
    * - CI
      - input
      - data input, carry in, true rail
      -
-     - 5.02 fF
-     - 5.24 fF
+     - 5.16 fF
+     - 5.39 fF
    * - CI_N
      - input
      - data input, carry in, complement rail
      -
-     - 5.10 fF
-     - 5.33 fF
+     - 5.09 fF
+     - 5.32 fF
    * - G
      - input
      - data input, true rail
      -
-     - 5.05 fF
-     - 5.27 fF
+     - 5.19 fF
+     - 5.42 fF
    * - G_N
      - input
      - data input, complement rail
      -
-     - 5.13 fF
-     - 5.36 fF
+     - 5.11 fF
+     - 5.34 fF
    * - CO
      - output
      - carry out, true rail, reduced swing
@@ -155,54 +155,54 @@ The table below gives the figures at these points.
      - dapper_carry_pass_1, ss_100C_1v60
      - sky130_fd_sc_hd__mux2_1, ss_100C_1v60
    * - Delay, output rising, 2 fF
-     - 78.0 ps
+     - 78.4 ps
      - 109.1 ps
-     - 134.4 ps
+     - 135.0 ps
      - 206.2 ps
    * - Delay, output falling, 2 fF
-     - 47.3 ps
+     - 48.1 ps
      - 278.6 ps
-     - 70.2 ps
+     - 71.6 ps
      - 627.0 ps
    * - Transition, output rising, 2 fF
-     - 149.2 ps
+     - 150.7 ps
      - 39.1 ps
-     - 220.1 ps
+     - 222.1 ps
      - 71.0 ps
    * - Transition, output falling, 2 fF
-     - 37.1 ps
+     - 37.9 ps
      - 51.7 ps
-     - 66.0 ps
+     - 67.5 ps
      - 104.7 ps
    * - Energy per input cycle, 2 fF
-     - 35.94 fJ
+     - 36.47 fJ
      - 19.24 fJ
-     - 30.09 fJ
+     - 30.52 fJ
      - 16.23 fJ
    * - Delay, output rising, 10 fF
-     - 171.8 ps
+     - 172.2 ps
      - 163.6 ps
-     - 310.1 ps
+     - 310.5 ps
      - 298.4 ps
    * - Delay, output falling, 10 fF
-     - 92.7 ps
+     - 93.5 ps
      - 334.9 ps
-     - 148.8 ps
+     - 150.2 ps
      - 734.4 ps
    * - Transition, output rising, 10 fF
-     - 313.1 ps
+     - 314.7 ps
      - 102.7 ps
-     - 482.7 ps
+     - 484.7 ps
      - 170.6 ps
    * - Transition, output falling, 10 fF
-     - 97.8 ps
+     - 98.7 ps
      - 92.2 ps
-     - 173.5 ps
+     - 175.2 ps
      - 181.8 ps
    * - Energy per input cycle, 10 fF
-     - 41.43 fJ
+     - 41.97 fJ
      - 20.96 fJ
-     - 35.98 fJ
+     - 36.42 fJ
      - 17.44 fJ
    * - Leakage, mean over input states
      - 68.2 pW
@@ -210,7 +210,7 @@ The table below gives the figures at these points.
      - 411 pW
      - 6130 pW
    * - Capacitance of CI and A1
-     - 5.02 fF
+     - 5.16 fF
      - 1.88 fF
-     - 5.24 fF
+     - 5.39 fF
      - 1.83 fF

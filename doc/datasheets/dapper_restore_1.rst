@@ -32,14 +32,14 @@ the supply, over the characteriser's runs at the smallest input transition and l
      - input
      - input, true rail
      -
-     - 2.99 fF
-     - 2.94 fF
+     - 3.11 fF
+     - 3.06 fF
    * - A_N
      - input
      - input, complement rail
      -
-     - 3.08 fF
-     - 3.03 fF
+     - 3.01 fF
+     - 2.96 fF
    * - X
      - output
      - output, true rail, full swing
@@ -121,54 +121,54 @@ The table below gives the figures at these points.
      - dapper_restore_1, ss_100C_1v60
      - sky130_fd_sc_hd__buf_1, ss_100C_1v60
    * - Delay, output rising, 2 fF
-     - 60.3 ps
+     - 60.1 ps
      - 72.3 ps
-     - 80.2 ps
+     - 79.8 ps
      - 126.1 ps
    * - Delay, output falling, 2 fF
-     - 33.2 ps
+     - 33.0 ps
      - 80.8 ps
-     - 47.9 ps
+     - 47.6 ps
      - 138.9 ps
    * - Transition, output rising, 2 fF
-     - 55.7 ps
+     - 56.0 ps
      - 36.7 ps
-     - 78.4 ps
+     - 78.9 ps
      - 61.0 ps
    * - Transition, output falling, 2 fF
-     - 22.0 ps
+     - 22.1 ps
      - 23.3 ps
-     - 33.5 ps
+     - 33.7 ps
      - 44.0 ps
    * - Energy per input cycle, 2 fF
-     - 10.68 fJ
+     - 10.79 fJ
      - 16.04 fJ
-     - 8.15 fJ
+     - 8.24 fJ
      - 13.68 fJ
    * - Delay, output rising, 10 fF
-     - 166.0 ps
+     - 165.6 ps
      - 136.3 ps
-     - 227.3 ps
+     - 226.7 ps
      - 230.9 ps
    * - Delay, output falling, 10 fF
-     - 74.5 ps
+     - 74.4 ps
      - 118.1 ps
-     - 116.6 ps
+     - 116.3 ps
      - 208.0 ps
    * - Transition, output rising, 10 fF
-     - 210.2 ps
+     - 210.6 ps
      - 127.7 ps
-     - 291.5 ps
+     - 292.0 ps
      - 205.4 ps
    * - Transition, output falling, 10 fF
-     - 73.7 ps
+     - 73.8 ps
      - 65.6 ps
-     - 124.5 ps
+     - 124.7 ps
      - 126.8 ps
    * - Energy per input cycle, 10 fF
-     - 11.39 fJ
+     - 11.50 fJ
      - 16.39 fJ
-     - 8.58 fJ
+     - 8.67 fJ
      - 13.94 fJ
    * - Leakage, mean over input states
      - 55.2 pW
@@ -176,7 +176,7 @@ The table below gives the figures at these points.
      - 396 pW
      - 4390 pW
    * - Capacitance of A_N and A
-     - 3.08 fF
+     - 3.01 fF
      - 2.10 fF
-     - 3.03 fF
+     - 2.96 fF
      - 2.06 fF

@@ -32,26 +32,26 @@ the supply, over the characteriser's runs at the smallest input transition and l
      - input
      - data input, true rail
      -
-     - 5.86 fF
-     - 6.13 fF
+     - 6.16 fF
+     - 6.44 fF
    * - A_N
      - input
      - data input, complement rail
      -
-     - 5.86 fF
-     - 6.13 fF
+     - 6.14 fF
+     - 6.42 fF
    * - B
      - input
      - gate input, true rail
      -
-     - 2.08 fF
-     - 2.05 fF
+     - 2.16 fF
+     - 2.13 fF
    * - B_N
      - input
      - gate input, complement rail
      -
-     - 1.97 fF
-     - 1.94 fF
+     - 2.18 fF
+     - 2.16 fF
    * - X
      - output
      - output, true rail, reduced swing
@@ -141,54 +141,54 @@ The table below gives the figures at these points.
      - dapper_xor2_1, ss_100C_1v60
      - sky130_fd_sc_hd__xor2_1, ss_100C_1v60
    * - Delay, output rising, 2 fF
-     - 81.6 ps
+     - 82.9 ps
      - 112.8 ps
-     - 141.4 ps
+     - 143.5 ps
      - 193.9 ps
    * - Delay, output falling, 2 fF
-     - 50.7 ps
+     - 52.1 ps
      - 146.8 ps
-     - 76.2 ps
+     - 78.7 ps
      - 269.9 ps
    * - Transition, output rising, 2 fF
-     - 156.6 ps
+     - 160.0 ps
      - 84.2 ps
-     - 231.5 ps
+     - 236.4 ps
      - 139.7 ps
    * - Transition, output falling, 2 fF
-     - 41.0 ps
+     - 42.8 ps
      - 33.6 ps
-     - 73.5 ps
+     - 76.6 ps
      - 62.8 ps
    * - Energy per input cycle, 2 fF
-     - 39.76 fJ
+     - 41.01 fJ
      - 16.89 fJ
-     - 33.31 fJ
+     - 34.33 fJ
      - 14.16 fJ
    * - Delay, output rising, 10 fF
-     - 176.1 ps
+     - 177.4 ps
      - 223.4 ps
-     - 317.7 ps
+     - 319.9 ps
      - 372.9 ps
    * - Delay, output falling, 10 fF
-     - 96.1 ps
+     - 97.6 ps
      - 182.5 ps
-     - 154.9 ps
+     - 157.4 ps
      - 335.4 ps
    * - Transition, output rising, 10 fF
-     - 320.9 ps
+     - 324.4 ps
      - 233.3 ps
-     - 494.5 ps
+     - 499.5 ps
      - 378.3 ps
    * - Transition, output falling, 10 fF
-     - 101.8 ps
+     - 103.6 ps
      - 66.3 ps
-     - 180.9 ps
+     - 184.1 ps
      - 124.0 ps
    * - Energy per input cycle, 10 fF
-     - 45.32 fJ
+     - 46.59 fJ
      - 17.04 fJ
-     - 39.24 fJ
+     - 40.28 fJ
      - 14.26 fJ
    * - Leakage, mean over input states
      - 68.3 pW
@@ -196,7 +196,7 @@ The table below gives the figures at these points.
      - 410 pW
      - 4690 pW
    * - Capacitance of A
-     - 5.86 fF
+     - 6.16 fF
      - 4.38 fF
-     - 6.13 fF
+     - 6.44 fF
      - 4.41 fF

@@ -6,8 +6,9 @@ cross-coupled pfet_01v8 pairs, beside differential cascode voltage switch gates.
 per addition at 1.8 V, compared with the same adder synthesised from sky130_fd_sc_hd.
 
 Every leaf layout is generated from a hand-written CDL netlist and a small parameter file. OR-Tools CP-SAT
-orders the devices and shares their diffusion, z3 assigns the in-cell li1 and poly tracks, and the result is
-written as a Magic layout and a LEF abstract. The row template that both the generator and the tiler follow is
+orders the devices and shares their diffusion, the router joins each net on a grid of li1, poly contacts and
+met1 straps, with z3 choosing one tree a net so that no two break a rule, and the result is written as a Magic
+layout and a LEF abstract. The row template that both the generator and the tiler follow is
 described in doc/template.rst.
 
 ## 1. Cells
@@ -19,10 +20,10 @@ The cells built so far are listed below with the files that describe them.
 | dapper_xor2_1 | X = A xor B on both rails, four nfet_01v8 pass devices | cells/dapper_xor2_1.cdl, .toml | mag/dapper_xor2_1.mag, lef/dapper_xor2_1.lef |
 | dapper_restore_1 | restores a pass pair with a cross-coupled pfet_01v8 pair and drives it through two inverters | cells/dapper_restore_1.cdl, .toml | mag/dapper_restore_1.mag, lef/dapper_restore_1.lef |
 | dapper_carry_pass_1 | CO = P ? CI : G on both rails, four nfet_01v8 pass devices | cells/dapper_carry_pass_1.cdl, .toml | mag/dapper_carry_pass_1.mag, lef/dapper_carry_pass_1.lef |
+| dapper_maj3_1 | X = maj(A, B, C) on both rails, a DCVS gate with cross-coupled pfet_01v8 loads and two output inverters | cells/dapper_maj3_1.cdl, .toml | mag/dapper_maj3_1.mag, lef/dapper_maj3_1.lef |
 
-The schematic of the DCVS majority gate dapper_maj3_1 is in cells/ too, but the generator does not yet find a
-layout for it, so it is on the pending list. Each drawn cell has Liberty for both sign-off corners in lib/ and a
-Verilog model in verilog/, and the datasheets in doc/datasheets/ compare them with the kit's cells.
+Each cell has Liberty for both sign-off corners in lib/ and a Verilog model in verilog/, and the datasheets in
+doc/datasheets/ compare them with the kit's cells.
 
 The layouts, abstracts, Liberty and Verilog models are generated files. They are committed so that a change to
 a generator shows in review, and sign-off checks that a rebuild reproduces them.
