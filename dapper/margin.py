@@ -26,7 +26,10 @@ STAGES          = 4
 LEAD_NS         = 1.0
 EDGE_NS         = 0.02
 STEP_NS         = 0.01
-MAX_STEP_NS     = 0.02
+
+# A step limit of 0.05 ns gives the same margins as 0.02 ns at both corners in half the time, and moves the
+# levels read at the drawn width by a few uV against the 20 mV criterion. At 0.1 ns the P margin moves.
+MAX_STEP_NS     = 0.05
 
 RESTORE         = "dapper_restore_1"
 XOR2            = "dapper_xor2_1"
@@ -401,21 +404,27 @@ class Deck:
 
 
 def p_slice(deck, window):
-    """P restore cell behind one XOR2 pass device."""
-    spacing = 2 * window
-    times = [LEAD_NS + number * spacing for number in range(4)]
+    """P restore cell behind one XOR2 pass device, data edges in one copy and gate edges in another.
 
-    # stand-ins for dapper_to_dual_1
-    a, a_n = deck.stand_in("PA", "p_a", True, times[0:2])
-    b, b_n = deck.stand_in("PB", "p_b", False, times[2:4])
+    Two copies, each with two edges, keep the transient as short as the carry slices'.
+    """
+    times = [LEAD_NS, LEAD_NS + 2 * window]
 
+    # stand-ins for dapper_to_dual_1, A switching in the first copy and B in the second
+    a, a_n = deck.stand_in("PA", "p_a", True, times)
+    b, b_n = deck.stand_in("PB", "p_b", False, [])
     deck.instance("XPX", XOR2, A=a, A_N=a_n, B=b, B_N=b_n, X="p_x", X_N="p_x_n")
     deck.restore("XPR", "p_x", "p_fingers")
+
+    c, c_n = deck.stand_in("PC", "p_c", True, [])
+    d, d_n = deck.stand_in("PD", "p_d", False, times)
+    deck.instance("XPY", XOR2, A=c, A_N=c_n, B=d, B_N=d_n, X="p_y", X_N="p_y_n")
+    deck.restore("XPS", "p_y", "p_fingers")
     return Slice("p", "p_fingers", [
         Edge("data edge, X falls",   times[0], "p_x"),
+        Edge("gate edge, X falls",   times[0], "p_y"),
         Edge("data edge, X_N falls", times[1], "p_x_n"),
-        Edge("gate edge, X falls",   times[2], "p_x"),
-        Edge("gate edge, X_N falls", times[3], "p_x_n"),
+        Edge("gate edge, X_N falls", times[1], "p_y_n"),
     ])
 
 
@@ -495,11 +504,12 @@ def majority_slice(deck, window):
 MAJ3_PATHS = [
     [((0, 0, 0), None,         None),
      ((1, 1, 0), "true",       "A.B"),
-     ((0, 0, 1), "complement", "A_N.B_N"),
-     ((1, 0, 1), "true",       "C.A")],
+     ((0, 0, 1), "complement", "A_N.B_N")],
     [((1, 1, 1), None,         None),
      ((0, 1, 0), "complement", "C_N.A_N"),
-     ((0, 1, 1), "true",       "C.B"),
+     ((0, 1, 1), "true",       "C.B")],
+    [((0, 0, 0), None,         None),
+     ((1, 0, 1), "true",       "C.A"),
      ((1, 0, 0), "complement", "C_N.B_N")],
 ]
 
@@ -507,8 +517,8 @@ MAJ3_PATHS = [
 def maj3_slice(deck, window):
     """dapper_maj3_1 alone, each pull-down path of each tree against the cross-coupled loads.
 
-    The six paths are split over two copies of the gate, so that the slice needs no longer a run than the P
-    slice. Both copies take the same finger count.
+    The six paths are split over three copies of the gate, two edges each, so that the slice needs no longer a
+    run than the carry slices. Every copy takes the same finger count.
     """
     cell = deck.probed(MAJ3)
     loads = deck.loads

@@ -366,13 +366,28 @@ def test_deck_puts_banks_only_beside_the_cells_under_test():
 
     banks = [line for line in deck.lines if "restorer_bank_" in line and line.startswith("X")]
     assert sorted(line.split()[0] for line in banks) == ["XCR4F0", "XCR4F1", "XGR4F0", "XGR4F1", "XMR4F0",
-                                                         "XMR4F1", "XPRF0", "XPRF1"]
+                                                         "XMR4F1", "XPRF0", "XPRF1", "XPSF0", "XPSF1"]
     assert "XPRF0 p_x p_x_n vdd vdd restorer_bank_0 count={p_fingers}" in text
     assert "XPRF1 vdd p_x p_x_n vdd restorer_bank_1 count={p_fingers}" in text
+    assert "XPSF0 p_y p_y_n vdd vdd restorer_bank_0 count={p_fingers}" in text
     assert "XCR4F0 c_c4 c_c4_n vdd vdd restorer_bank_0 count={chain_fingers}" in text
     assert "XMR4F0 m_c4 m_c4_n vdd vdd restorer_bank_0 count={majority_fingers}" in text
     assert [item.name for item in slices] == ["p", "chain", "operand", "majority", "maj3"]
-    assert stop == pytest.approx(margin.LEAD_NS + 3 * 10.0 + 5.0 + margin.LEAD_NS)
+
+    # every slice switches twice, two windows apart, and is read one window after its last edge
+    assert stop == pytest.approx(margin.LEAD_NS + 10.0 + 5.0 + margin.LEAD_NS)
+
+
+def test_p_slice_takes_data_edges_in_one_copy_and_gate_edges_in_the_other():
+    deck, slices, _ = margin.build(cells(), 5.0, "header.spice", "cells.spice")
+
+    assert [(edge.name, edge.time_ns, edge.node) for edge in slices[0].edges] == [
+        ("data edge, X falls", 1.0, "p_x"), ("gate edge, X falls", 1.0, "p_y"),
+        ("data edge, X_N falls", 11.0, "p_x_n"), ("gate edge, X_N falls", 11.0, "p_y_n")]
+    assert "VPA  p_a_in    0  PWL(0n {vdd} 0.99n {vdd} 1.01n 0 10.99n 0 11.01n {vdd})" in deck.lines
+    assert "VPB  p_b_in    0  PWL(0n 0)" in deck.lines
+    assert "VPC  p_c_in    0  PWL(0n {vdd})" in deck.lines
+    assert "VPD  p_d_in    0  PWL(0n 0 0.99n 0 1.01n {vdd} 10.99n {vdd} 11.01n 0)" in deck.lines
 
 
 def test_bank_fingers_copy_the_drawn_device():
@@ -575,10 +590,11 @@ def test_maj3_edges_probe_the_node_that_each_tree_pulls_down():
     maj3 = slices[-1]
     assert (maj3.name, maj3.parameter) == ("maj3", "dcvs_fingers")
     assert [(edge.time_ns, edge.node) for edge in maj3.edges] == [
-        (1.0, "d1_y_n"), (1.0, "d2_y"), (11.0, "d1_y"), (11.0, "d2_y_n"), (21.0, "d1_y_n"), (21.0, "d2_y")]
-    assert "VD1A  d1_a_in    0  PWL(0n 0 0.99n 0 1.01n {vdd} 10.99n {vdd} 11.01n 0 20.99n 0 21.01n {vdd})" in deck.lines
-    assert "VD2B  d2_b_in    0  PWL(0n {vdd} 20.99n {vdd} 21.01n 0)" in deck.lines
-    assert stop == pytest.approx(margin.LEAD_NS + 3 * 10.0 + 5.0 + margin.LEAD_NS)
+        (1.0, "d1_y_n"), (1.0, "d2_y"), (1.0, "d3_y_n"), (11.0, "d1_y"), (11.0, "d2_y_n"), (11.0, "d3_y")]
+    assert "VD1A  d1_a_in    0  PWL(0n 0 0.99n 0 1.01n {vdd} 10.99n {vdd} 11.01n 0)" in deck.lines
+    assert "VD2B  d2_b_in    0  PWL(0n {vdd})" in deck.lines
+    assert "VD3C  d3_c_in    0  PWL(0n 0 0.99n 0 1.01n {vdd} 10.99n {vdd} 11.01n 0)" in deck.lines
+    assert stop == pytest.approx(margin.LEAD_NS + 10.0 + 5.0 + margin.LEAD_NS)
 
 
 def test_deck_does_not_change_the_cells_it_was_given():
