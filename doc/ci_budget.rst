@@ -13,9 +13,9 @@ its line is cut back before anything else is added.
 =================
 
 The table below gives the wall time of each step that exists so far. The figures come from one run of
-`.ci/run` on a clean clone of commit 0a29097, with an empty HOME and every step under `taskset -c 0,1`, read from
-the times at which each step wrote its last file. Other work shared the machine during the first two minutes of
-that run. The steps add up to 1084 s, about 18 minutes.
+`.ci/run` on a clean clone of commit 411fdb2, with an empty HOME and every step under `taskset -c 2,3`, read from
+the times at which each step wrote its last file. Other work ran on the machine's other cores during the run. The
+steps add up to 1672 s, about 28 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -26,28 +26,28 @@ that run. The steps add up to 1084 s, about 18 minutes.
      - Measured
    * - Python venv and pip packages
      - 2
-     - 24 s
-   * - Generate three cells' layouts and LEF, stream GDS with Magic
+     - 30 s
+   * - Generate four cells' layouts and LEF, stream GDS with Magic
      - 2
-     - 18 s
-   * - Extract and characterise three cells at two corners, write Verilog models
+     - 58 s
+   * - Extract and characterise four cells at two corners, write Verilog models
      - 6
-     - 162 s
+     - 256 s
    * - Tile and route the block of four bit rows, with its antenna check
      - 3
-     - 8 s
+     - 14 s
    * - Pass resistance study, which the second simulations read
      - none
-     - 22 s
+     - 16 s
    * - pytest
      - 2
-     - 38 s
+     - 55 s
    * - signoff whole
      - 4, 8, 18 and 3
-     - 774 s
+     - 1213 s
    * - Second simulations at tt
      - none
-     - 37 s
+     - 30 s
 
 The signoff line covers the lines that the plan budgets separately. The table below splits it by signoff's own
 report of each group's time, where groups run side by side, so the parts add up to more than the whole.
@@ -61,21 +61,60 @@ report of each group's time, where groups run side by side, so the parts add up 
      - Measured
    * - Drawn checks, the routed block, rebuilt views and lock
      - 4
-     - 113 s
-   * - Logic and arcs of three cells
+     - 34 s
+   * - Logic and arcs of four cells
      - 8
-     - 294 s
+     - 374 s
    * - Swing and restorer margin benches, with 30 mismatch samples at tt
      - 18
-     - 546 s
+     - 658 s
    * - Faults, the swapped carry rails and the strong restorer
      - 3
-     - 225 s
+     - 556 s
 
-The arcs check now runs 355 items against 291 in the run before, since every output has its arcs from each rail
-that drives it.
+The arcs check runs 570 items, 215 of them on dapper_maj3_1. The faults line is past its plan, and it is the
+first to be cut back before anything else is added. The strong
+restorer fault runs the margin bench with a restore cell of fifteen 0.84 um fingers a side on every carry and P
+node, and its DCVS slice goes on bisecting after the carry slices have failed. The run of commit edcf3ca, whose
+bench ran the P and DCVS slices with up to four edges in one copy and a step limit of 0.02 ns, took 3477 s in
+all, with 1724 s in the spec group and 1241 s in the faults group.
 
-3. Steps not built yet
+3. Generator run time
+=====================
+
+The table below gives each cell's generation time, with its area, from one run of `python -m dapper.generate` a
+cell under `taskset` on one core while other work shared the machine, for the generator of commit ed6c03e and
+that of commit 411fdb2. The earlier generator assigned each net one li1 trunk on a channel track, and it found no
+assignment for dapper_maj3_1 with trees of W 0.84 um after trying every width and order it allows. The areas of
+the three earlier cells are unchanged. Ordering dapper_maj3_1 by CP-SAT takes about 45 s of its 54 s, and the
+router then takes 20 rounds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Cell
+     - Commit ed6c03e
+     - Commit 411fdb2
+     - Area, both
+   * - dapper_xor2_1
+     - 1.91 s
+     - 1.48 s
+     - 2.76 by 2.72 um
+   * - dapper_restore_1
+     - 1.43 s
+     - 1.12 s
+     - 3.68 by 2.72 um
+   * - dapper_carry_pass_1
+     - 2.35 s
+     - 1.48 s
+     - 3.68 by 2.72 um
+   * - dapper_maj3_1
+     - no layout, stopped after 437 s
+     - 54.09 s
+     - 12.88 by 2.72 um, new
+
+4. Steps not built yet
 ======================
 
 The reference flow has no measurement yet, and its planned 4 minutes stand until it lands.

@@ -25,9 +25,13 @@ so the kit's models are read once. The five bisections run in step. Each round s
 alterparam and reset and runs one transient. A run keeps its mismatch sample across reset. At the drawn width
 each bank holds a millionth of a finger, because ngspice cannot solve a device with m = 0.
 
-Each node under test is read one window after the edge of the ideal source that starts its path. Successive edges
-in a slice are two windows apart, and the two copies of the DCVS slice switch at the same times. An edge that
-follows a failed edge in the same slice is not judged, since the slice then starts from the wrong state. The
+Each node under test is read one window after the edge of the ideal source that starts its path. Every copy in a
+slice has at most two edges, two windows apart, and the copies switch at the same times, so each transient ends
+one window and one lead time after the second edge. The transient's step is limited to 0.05 ns. Runs of the bench
+on the extracted netlists of commit edcf3ca at tt and ss gave the same margins with a limit of 0.05 ns as with
+0.02 ns in about half the time, with levels at the drawn width a few uV apart, while at 0.1 ns the P margin at tt
+moved from 49 to 50. An edge that follows a failed edge in the same slice is not judged, since the slice then
+starts from the wrong state. The
 bench stops with an error on any ngspice error, on a missing or malformed vector, and on an edge that holds at a
 wider restorer than one at which it failed.
 
@@ -45,9 +49,10 @@ Only the restore cell under test carries the extra fingers, and every other rest
      - Path to the node under test
      - Edges judged
    * - P
-     - Two converter stand-ins drive A and B of one dapper_xor2_1, whose outputs carry the P restore cell under
-       test.
-     - A data edge with B low and a gate edge with the source already low, each once on X and once on X_N
+     - Two copies of one dapper_xor2_1 whose outputs carry the P restore cell under test, each with converter
+       stand-ins on A and B. In the first copy A switches with B low, and in the second B switches with A high.
+     - Data edges in the first copy and gate edges with the source already low in the second, each once on X
+       and once on X_N
    * - Carry, buffer
      - A carry buffer stand-in drives CI of the first of four dapper_carry_pass_1 stages with P high and G held
        low. Each carry node carries its own dapper_restore_1, and the last node's is under test.
@@ -63,7 +68,7 @@ Only the restore cell under test carries the extra fingers, and every other rest
        path of each tree switches the gate.
      - The segment's carry falls, then its complement falls
    * - DCVS, maj3
-     - Two copies of dapper_maj3_1 alone, with each input driven by a stand-in. Each copy carries a bank beside
+     - Three copies of dapper_maj3_1 alone, with each input driven by a stand-in. Each copy carries a bank beside
        each of its cross-coupled loads.
      - Each of the six tree paths pulls its inner node down once
 
@@ -83,38 +88,41 @@ or where the two sides differ in size. The inner node that the nfets gated by A,
 that the true tree discharges, and the other is the complement tree's. The output inverters' pfets are not
 mistaken for loads, because no pfet is gated by the output that they drive.
 
-The table below gives the input states of the two copies. Each copy starts from the state in the first row and
+The table below gives the input states of the three copies. Each copy starts from the state in the first row and
 steps to the next row at each edge, two windows apart. Each step turns on one path of one tree alone and turns
 the other tree off, and the two trees take turns, so the node under test was held high by its load before the
 edge. The node is judged by the restorer's own criterion.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 14 30 14 30
+   :widths: 10 10 20 10 20 10 20
 
    * - Edge
      - Copy 1, A B C
      - Copy 1, path
      - Copy 2, A B C
      - Copy 2, path
+     - Copy 3, A B C
+     - Copy 3, path
    * - Start
      - 0 0 0
      - Complement tree on
      - 1 1 1
      - True tree on
+     - 0 0 0
+     - Complement tree on
    * - First
      - 1 1 0
      - True tree A.B
      - 0 1 0
      - Complement tree C_N.A_N
+     - 1 0 1
+     - True tree C.A
    * - Second
      - 0 0 1
      - Complement tree A_N.B_N
      - 0 1 1
      - True tree C.B
-   * - Third
-     - 1 0 1
-     - True tree C.A
      - 1 0 0
      - Complement tree C_N.B_N
 
@@ -123,7 +131,7 @@ within a threshold of VPWR, so the restorer that fights the falling node has lit
 load is the other inner node, which is still low when the tree starts to pull, so the load fights with its gate
 at VGND until the far node rises.
 
-The six paths are split over two copies so that the slice needs no longer a transient than the P slice. The
+The six paths are split over three copies so that the slice needs no longer a transient than the carry slices. The
 bench reports the slice's margin as dcvs_maj3_margin and the least margin over the DCVS gates as
 restorer.dcvs_margin, which is the same figure while dapper_maj3_1 is the only DCVS gate. It also prints the
 drawn width of one load as dcvs_load_width_um, the failing width as dcvs_fail_width_um and the highest node
@@ -137,18 +145,17 @@ majority gates of the DCVS slice drive no load, and the restore cells' outputs a
 =======
 
 The figures at the sign-off corners and under mismatch come from `signoff run signoff/dapper.toml`, the sign-off
-step of `make test`, which `.ci/run` ran on a clean clone of commit 0a29097 under `taskset -c 0,1` with an empty
+step of `make test`, which `.ci/run` ran on a clean clone of commit 411fdb2 under `taskset -c 2,3` with an empty
 HOME. Each figure is read from the bench's printed lines in that run's logs. The figures at fs and the saturation
-currents come from `make study-fs`, run in a clean tree of the same commit. That commit's bench had neither the
-majority case nor the DCVS slice, so sections 4 to 6 give no figures for either, and their carry margin is the
-lesser of the buffer and operand cases.
+currents come from `make study-fs`, run in a clean tree of the same commit.
 
 4. Sign-off corners
 ===================
 
-The table below gives the bench's figures at both sign-off corners with no mismatch. Both margin rows are met by
-a wide factor. At tt a hand-written deck of its own confirms both failing ratios to the finger, as the document
-Second simulations gives in its section on the restorer margin.
+The table below gives the bench's figures at both sign-off corners with no mismatch. Every margin row is met.
+The majority gate's path gives the least carry margin at both corners, one drawn width below the buffer and
+operand cases. At tt a hand-written deck of its own gives the same failing ratio for the P slice and the buffer
+case, as the document Second simulations gives in its section on the restorer margin.
 
 .. list-table::
    :header-rows: 1
@@ -163,16 +170,16 @@ Second simulations gives in its section on the restorer margin.
      - 10 ns
      -
    * - p_margin
-     - 50
+     - 49
      - 31
      - at least 2.0
    * - P restorer failing width
-     - 21.00 um
+     - 20.58 um
      - 13.02 um
      -
    * - P node level at the drawn width
-     - 0.58 uV
-     - 3.0 uV
+     - 3.6 uV
+     - 10.8 uV
      -
    * - Carry margin, buffer case
      - 25
@@ -182,24 +189,41 @@ Second simulations gives in its section on the restorer margin.
      - 25
      - 15
      -
+   * - Carry margin, majority case
+     - 24
+     - 14
+     -
    * - carry_margin
-     - 25
-     - 15
+     - 24
+     - 14
      - at least 2.0
    * - Carry restorer failing width
-     - 10.50 um
-     - 6.30 um
+     - 10.08 um
+     - 5.88 um
      -
    * - Carry node level at the drawn width
-     - 0.64 uV
-     - 10.6 uV
+     - 5.2 uV
+     - 7.6 uV
+     -
+   * - dcvs_margin, the loads of dapper_maj3_1
+     - 4
+     - 4
+     - at least 2.0
+   * - Load failing width
+     - 1.68 um
+     - 1.68 um
+     -
+   * - Inner node level at the drawn width
+     - 5.4 uV
+     - 4.5 uV
      -
 
 5. Mismatch
 ===========
 
-The table below summarises the 30 mismatch samples at tt_025C_1v80. Both mismatch rows are met, with a least P
-margin of 23 in sample 10 (a failing width of 9.66 um) and a least carry margin of 13 in sample 1 (5.46 um).
+The table below summarises the 30 mismatch samples at tt_025C_1v80. Every mismatch row is met, with a least P
+margin of 23 in sample 29 (a failing width of 9.66 um), a least carry margin of 12 in samples 4 and 10
+(5.04 um), and a DCVS load margin of 4 in every sample.
 
 .. list-table::
    :header-rows: 1
@@ -214,44 +238,60 @@ margin of 23 in sample 10 (a failing width of 9.66 um) and a least carry margin 
      - Bound
    * - p_margin
      - 23
-     - 41
-     - 40.9
-     - 7.7
-     - 62
+     - 37
+     - 38.5
+     - 7.4
+     - 55
      - at least 1.5
    * - Carry margin, buffer case
-     - 14
-     - 22.5
-     - 22.4
-     - 4.1
-     - 31
+     - 15
+     - 23.5
+     - 22.8
+     - 4.6
+     - 32
      -
    * - Carry margin, operand case
-     - 13
-     - 23
+     - 15
+     - 22
      - 22.6
-     - 5.2
-     - 33
+     - 4.3
+     - 32
+     -
+   * - Carry margin, majority case
+     - 12
+     - 21.5
+     - 21.4
+     - 4.5
+     - 28
      -
    * - carry_margin
-     - 13
-     - 20
-     - 19.9
-     - 3.5
-     - 27
+     - 12
+     - 19
+     - 18.6
+     - 3.2
+     - 25
+     - at least 1.5
+   * - dcvs_margin
+     - 4
+     - 4
+     - 4.0
+     - 0.0
+     - 4
      - at least 1.5
 
-The operand case gave the lesser carry margin in 18 samples and the buffer case in 12, so neither path alone
-bounds the carry restorer. The medians lie below the margins without mismatch, 41 against 50 for P and 20
-against 25 for the carry. The greatest P margin, 62 in sample 9, lies two drawn widths below the top of the
+The majority case alone gave the least carry margin in 10 samples, the operand case in 9 and the buffer case in
+8, and in the other 3 two or more cases tied, so no one driver bounds the carry restorer. The medians lie below the
+margins without mismatch, 37 against 49 for P and 19 against 24 for the carry. The DCVS load margin does not
+move with mismatch at the resolution of one drawn width, because the loads fail between three and four times
+their width in every sample. The greatest P margin, 55 in sample 17, lies nine drawn widths below the top of the
 sweep. A sample whose margin passed 64 would fail the bench although its margin is then larger.
 
 6. Slow nfet and fast pfet
 ==========================
 
 The table below gives the bench's figures in the kit's section fs at 1.6 V and 100 C, with the 10 ns window,
-against the project's bound of 1.5 there. Both margins meet the bound. The section lowers the P margin from 31
-at ss to 18 and the carry margin from 15 to 7.
+against the project's bound of 1.5 there. Every margin meets the bound. The section lowers the P margin from 31
+at ss to 17 and the carry margin from 14 to 7, while the DCVS load margin rises from 4 to 5.
 
 .. list-table::
    :header-rows: 1
@@ -262,16 +302,16 @@ at ss to 18 and the carry margin from 15 to 7.
      - ss_100C_1v60
      - Bound at fs
    * - p_margin
-     - 18
+     - 17
      - 31
      - at least 1.5
    * - P restorer failing width
-     - 7.56 um
+     - 7.14 um
      - 13.02 um
      -
    * - P node level at the drawn width
-     - 84 uV
-     - 3.0 uV
+     - 87 uV
+     - 10.8 uV
      -
    * - Carry margin, buffer case
      - 7
@@ -281,17 +321,29 @@ at ss to 18 and the carry margin from 15 to 7.
      - 7
      - 15
      -
+   * - Carry margin, majority case
+     - 7
+     - 14
+     -
    * - carry_margin
      - 7
-     - 15
+     - 14
      - at least 1.5
    * - Carry restorer failing width
      - 2.94 um
-     - 6.30 um
+     - 5.88 um
      -
    * - Carry node level at the drawn width
      - 0.45 mV
-     - 10.6 uV
+     - 7.6 uV
+     -
+   * - dcvs_margin
+     - 5
+     - 4
+     - at least 1.5
+   * - Load failing width
+     - 2.10 um
+     - 1.68 um
      -
 
 7. Saturation currents
@@ -334,7 +386,7 @@ even be drawn with W/L below 1.
 Dapper draws both restorer pfets at the kit's minimum width of 0.42 um and the template's length of 0.15 um. The
 bench bears out the first point, since every slice fails once its restorer is widened far enough. It agrees with
 the last point in direction, since without mismatch the carry restorer behind four series pass devices fails at
-half the width of the P restorer behind one, or less, at every corner. The least margins found, 7 at fs and 13
+half the width of the P restorer behind one, or less, at every corner. The least margins found, 7 at fs and 12
 under mismatch at tt, leave the drawn restorer far from its limit, so the present slices give no reason for a
 weaker restorer. In this kit a restorer with W/L below 1 would need a channel longer than 0.42 um, because the
 width cannot go below 0.42 um.
@@ -343,5 +395,6 @@ width cannot go below 0.42 um.
 ===========
 
 With two corners and 30 mismatch samples, the bench ran 32 times. In the run of section 3 signoff's spec group,
-which also holds the swing bench, took 546 s on two cores that other work shared. `make study-fs` and
-`make resistance` together took 100 s on the same machine.
+which also holds the swing bench, took 658 s on two cores, while other work ran on the machine's other cores. The
+same group took 1724 s in a run of commit edcf3ca, whose bench ran the P slice with four edges and the DCVS
+slice with three in one copy each, under a step limit of 0.02 ns.
