@@ -9,6 +9,7 @@ from dapper.template import UNIT_NM, to_um
 HEADER_TIMESTAMP = 1767225600
 MCON_HALF        = template.RULES["mcon_size"] // 2 + template.RULES["mcon_size"] % 2
 RAIL_MET1_HALF   = template.RAIL_MET1_WIDTH // 2
+MAGIC_DIRECTIONS = {"inout": "bidirectional"}
 
 
 # ------------------------------------------------------------------------------
@@ -190,7 +191,7 @@ def write_mag(routed, cell, generator):
             shape = _label_rect(routed, port)
             box = (shape.x1, shape.y1, shape.x2, shape.y2)
             layer = "locali"
-            attributes = f"signal {cell.directions[port]}"
+            attributes = f"signal {MAGIC_DIRECTIONS.get(cell.directions[port], cell.directions[port])}"
         lines.append(f"flabel {layer} s {box[0]} {box[1]} {box[2]} {box[3]} 0 FreeSans 200 0 0 0 {port}")
         lines.append(f"port {index} nsew {attributes}")
 

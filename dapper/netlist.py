@@ -12,6 +12,7 @@ from dapper import template
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 BODY     = {"nfet": "VNB", "pfet": "VPB"}
 SIDES    = ("left", "right", "any")
+DIRECTIONS = ("input", "output", "inout")
 
 
 class InputError(ValueError):
@@ -189,8 +190,8 @@ def read_params(path, cell):
         line = _line_of(text, port)
         if port not in signals:
             raise InputError(path, line, f"pin {port} is not a signal port of {cell.name}")
-        if not isinstance(entry, dict) or entry.get("direction") not in ("input", "output"):
-            raise InputError(path, line, f"pin {port} needs direction input or output")
+        if not isinstance(entry, dict) or entry.get("direction") not in DIRECTIONS:
+            raise InputError(path, line, f"pin {port} needs direction input, output or inout")
         side = entry.get("side", "any")
         if side not in SIDES:
             raise InputError(path, line, f"pin {port} side '{side}' is not one of {SIDES}")

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from dapper import generate, tracks
-from dapper.mag import write_lef
+from dapper.mag import write_lef, write_mag
 from dapper.netlist import load, read_cdl
 from dapper.template import um
 
@@ -214,3 +214,25 @@ def test_crossing_nets_get_a_covered_jumper(crossing):
 
     assert routed.jumpers >= 1
     check_met1(routed, cell, lef)
+
+
+# ------------------------------------------------------------------------------
+# Pins both held and sensed
+# ------------------------------------------------------------------------------
+
+def test_inout_pins_are_bidirectional_in_both_views(tmp_path):
+    path = tmp_path / "pair.cdl"
+    path.write_text(".SUBCKT pair A A_N VGND VNB VPB VPWR\n"
+                    "XP1 A   A_N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n"
+                    "XP2 A_N A   VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n"
+                    ".ENDS\n")
+    cell = read_cdl(path)
+    cell.directions = {"A": "inout", "A_N": "inout"}
+
+    _, routed = generate.generate(cell)
+    mag = write_mag(routed, cell, generate.GENERATOR)
+    lef = write_lef(routed, cell, generate.GENERATOR)
+
+    assert re.findall(r"^port \d+ nsew signal (\S+)$", mag, re.M) == ["bidirectional", "bidirectional"]
+    assert "    DIRECTION INOUT ;" in pin_block(lef, "A")
+    assert "    DIRECTION INOUT ;" in pin_block(lef, "A_N")

@@ -204,6 +204,27 @@ def test_pin_without_direction(tmp_path):
     assert "pin X needs direction" in error.message
 
 
+def test_inout_pin_needs_no_function(tmp_path):
+    text = TOML.format(width=0.42, length=0.15).replace('direction = "output", function = "!A"',
+                                                        'direction = "inout"')
+    cdl_path, toml_path = write(tmp_path, toml=text)
+
+    cell = load(cdl_path, toml_path)
+
+    assert cell.directions == {"A": "input", "X": "inout"}
+    assert "X" not in cell.functions
+
+
+@pytest.mark.parametrize("direction", ["in_out", "bidirectional", "INOUT"])
+def test_unknown_direction_fails(tmp_path, direction):
+    text = TOML.format(width=0.42, length=0.15).replace('direction = "output"', f'direction = "{direction}"')
+    cdl_path, toml_path = write(tmp_path, toml=text)
+
+    error = refused(cdl_path, toml_path)
+
+    assert "pin X needs direction input, output or inout" in error.message
+
+
 def test_pin_table_without_direction(tmp_path):
     text = TOML.format(width=0.42, length=0.15).replace(
         'X = { direction = "output", function = "!A" }\n', '\n[pins.X]\nside = "left"\n')
