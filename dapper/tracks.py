@@ -40,7 +40,8 @@ LAND_Y         = LICON_HALF + RULES["met1_mcon_side"]
 POLY_CLEAR     = RULES["poly_diff_space"]
 TRACK_LEVELS   = {y // LEVEL_PITCH: number for number, y in enumerate(template.MET1_TRACKS)}
 
-# In-cell met1 keeps off the tracks over the diffusion rows, where the pins' stubs offer a router its mcons.
+# In-cell met1 may use every track height, because the DCVS gates need the tracks over the diffusion rows
+# to cross their nets. A pin's access points keep clear of it.
 STRAP_TRACKS   = range(0, len(template.MET1_TRACKS))
 
 assert LEVELS * LEVEL_PITCH == template.CELL_HEIGHT

@@ -421,8 +421,9 @@ TRIAL_ROUNDS = 20
 
 
 @pytest.mark.xfail(strict=True, raises=tracks.Unroutable,
-                   reason="on the least order of the trial, 15 to 20 pairs of nets still hold the same space "
-                          "after 40 rounds of negotiation, so no tree a net is free of conflict")
+                   reason="on the least order of the trial, 15 to 20 pairs of nets still held the same space "
+                          "after 40 rounds of negotiation in a run outside this test, and the test's 20 rounds "
+                          "leave it unrouted too")
 def test_xor3_trial_routes_every_net(monkeypatch):
     # The limit is a count of negotiation rounds, kept below the generator's so that the miss stays short.
     monkeypatch.setattr(tracks, "ROUTING_ROUNDS", TRIAL_ROUNDS)
