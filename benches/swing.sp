@@ -9,13 +9,13 @@
 VDD   vdd  0  {vdd}
 
 * ------------------------------------------------------------------------------
-* Restore cell input capacitance
+* Keeper input capacitance
 * ------------------------------------------------------------------------------
 
 * A edges at 0.2 and 1.2 ns
 VCA   ca   0  PWL(0 0           0.19n 0       0.21n {vdd}   1.19n {vdd}   1.21n 0)
 VCAN  can  0  PWL(0 {vdd}       0.19n {vdd}   0.21n 0       1.19n 0       1.21n {vdd})
-XCIN  ca can cx cxn 0 0 vdd vdd  dapper_restore_1
+XCIN  ca can 0 0 vdd vdd  dapper_keeper_1
 
 * ------------------------------------------------------------------------------
 * XOR2 inputs
@@ -42,17 +42,19 @@ VBN   b_n  0  PWL(0 {vdd}       10.99n {vdd}  11.01n 0      30.99n 0      31.01n
 * ------------------------------------------------------------------------------
 
 XB    a a_n b b_n xb xnb 0 0 vdd vdd  dapper_xor2_1
-* restore cell input loads
+* keeper loads
 * The 1 fF values are replaced by the measured ones before the run.
 CXB   xb   0  1f
 CXNB  xnb  0  1f
 
 * ------------------------------------------------------------------------------
-* XOR2 with a restore cell
+* XOR2 with its keeper, and with a restore cell
 * ------------------------------------------------------------------------------
 
 XR    a a_n b b_n xr xnr 0 0 vdd vdd  dapper_xor2_1
-XRR   xr xnr rx rxn 0 0 vdd vdd       dapper_restore_1
+XRK   xr xnr 0 0 vdd vdd              dapper_keeper_1
+XS    a a_n b b_n xs xns 0 0 vdd vdd  dapper_xor2_1
+XSR   xs xns sx sxn 0 0 vdd vdd       dapper_restore_1
 
 * ------------------------------------------------------------------------------
 * Carry pass inputs
@@ -83,17 +85,19 @@ VGN   g_n  0  PWL(0 0           40.99n 0      41.01n {vdd}  80.99n {vdd}  81.01n
 * ------------------------------------------------------------------------------
 
 XCB   p p_n ci ci_n g g_n cob conb 0 0 vdd vdd  dapper_carry_pass_1
-* restore cell input loads
+* keeper loads
 * The 1 fF values are replaced by the measured ones before the run.
 CCB   cob  0  1f
 CCNB  conb 0  1f
 
 * ------------------------------------------------------------------------------
-* Carry pass stage with a restore cell
+* Carry pass stage with its keeper, and with a restore cell
 * ------------------------------------------------------------------------------
 
 XCR   p p_n ci ci_n g g_n cor conr 0 0 vdd vdd  dapper_carry_pass_1
-XCRR  cor conr crx crxn 0 0 vdd vdd             dapper_restore_1
+XCRK  cor conr 0 0 vdd vdd                      dapper_keeper_1
+XCS   p p_n ci ci_n g g_n cos cons 0 0 vdd vdd  dapper_carry_pass_1
+XCSR  cos cons csx csxn 0 0 vdd vdd             dapper_restore_1
 
 * ------------------------------------------------------------------------------
 * Lone pass device for vth
@@ -111,7 +115,7 @@ VMS   vs   0  0
 .control
 
 * input capacitance from charge
-* The restorer pfet on each input helps its rising edge and fights its falling
+* The keeper pfet on each input helps its rising edge and fights its falling
 * one, so the mean of the two edges' charge is taken.
 tran 1p 2.2n
 meas tran q_a_rise   integ i(vca)   from=0.1n to=1.1n
@@ -121,9 +125,9 @@ meas tran q_an_rise  integ i(vcan)  from=1.1n to=2.1n
 let vsup   = v(vdd)[0]
 let cin_a  = (q_a_fall  - q_a_rise)  / (2 * vsup)
 let cin_an = (q_an_fall - q_an_rise) / (2 * vsup)
-let restore_cin_a_ff  = cin_a  * 1e15
-let restore_cin_an_ff = cin_an * 1e15
-print restore_cin_a_ff restore_cin_an_ff
+let keeper_cin_a_ff  = cin_a  * 1e15
+let keeper_cin_an_ff = cin_an * 1e15
+print keeper_cin_a_ff keeper_cin_an_ff
 alter cxb  = cin_a
 alter cxnb = cin_an
 alter ccb  = cin_a
@@ -136,6 +140,8 @@ let high_b  = vector(8)
 let low_b   = vector(8)
 let high_r  = vector(8)
 let low_r   = vector(8)
+let high_s  = vector(8)
+let low_s   = vector(8)
 
 * X expected after each edge, from the A and B table
 * These are made after the transient, because each analysis opens a plot of
@@ -149,17 +155,23 @@ repeat 8
   meas tran vxnb  find v(xnb)  at=$&tm
   meas tran vxr   find v(xr)   at=$&tm
   meas tran vxnr  find v(xnr)  at=$&tm
+  meas tran vxs   find v(xs)   at=$&tm
+  meas tran vxns  find v(xns)  at=$&tm
   * output the stimulus drives high, and its complement
   if x_high[k]
     let high_b[k] = vxb
     let low_b[k]  = vxnb
     let high_r[k] = vxr
     let low_r[k]  = vxnr
+    let high_s[k] = vxs
+    let low_s[k]  = vxns
   else
     let high_b[k] = vxnb
     let low_b[k]  = vxb
     let high_r[k] = vxnr
     let low_r[k]  = vxr
+    let high_s[k] = vxns
+    let low_s[k]  = vxs
   end
   let k = k + 1
 end
@@ -170,13 +182,18 @@ let xor2_loss_v          = vsup - xor2_high_v
 let xor2_low_v           = vecmax(low_b)
 let xor2_restored_loss_v = vsup - vecmin(high_r)
 let xor2_restored_low_v  = vecmax(low_r)
+let xor2_restore_cell_loss_v = vsup - vecmin(high_s)
+let xor2_restore_cell_low_v  = vecmax(low_s)
 print xor2_high_v xor2_loss_v xor2_low_v xor2_restored_loss_v xor2_restored_low_v
+print xor2_restore_cell_loss_v xor2_restore_cell_low_v
 
 * carry levels 5 ns after each measured edge
 let high_cb = vector(8)
 let low_cb  = vector(8)
 let high_cr = vector(8)
 let low_cr  = vector(8)
+let high_cs = vector(8)
+let low_cs  = vector(8)
 
 * CO expected after each edge, from the P, CI and G table
 compose co_high values 0 1 0 1 0 0 1 0 1
@@ -190,17 +207,23 @@ repeat 9
     meas tran vconb  find v(conb)  at=$&tm
     meas tran vcor   find v(cor)   at=$&tm
     meas tran vconr  find v(conr)  at=$&tm
+    meas tran vcos   find v(cos)   at=$&tm
+    meas tran vcons  find v(cons)  at=$&tm
     * output the stimulus drives high, and its complement
     if co_high[k]
       let high_cb[j] = vcob
       let low_cb[j]  = vconb
       let high_cr[j] = vcor
       let low_cr[j]  = vconr
+      let high_cs[j] = vcos
+      let low_cs[j]  = vcons
     else
       let high_cb[j] = vconb
       let low_cb[j]  = vcob
       let high_cr[j] = vconr
       let low_cr[j]  = vcor
+      let high_cs[j] = vcons
+      let low_cs[j]  = vcos
     end
     let j = j + 1
   end
@@ -212,7 +235,10 @@ let carry_loss_v          = vsup - vecmin(high_cb)
 let carry_low_v           = vecmax(low_cb)
 let carry_restored_loss_v = vsup - vecmin(high_cr)
 let carry_restored_low_v  = vecmax(low_cr)
+let carry_restore_cell_loss_v = vsup - vecmin(high_cs)
+let carry_restore_cell_low_v  = vecmax(low_cs)
 print carry_loss_v carry_low_v carry_restored_loss_v carry_restored_low_v
+print carry_restore_cell_loss_v carry_restore_cell_low_v
 
 * pass device vth at that bias
 alter vms dc = xor2_high_v

@@ -47,6 +47,7 @@ class Job:
     slews:     list
     loads:     list
     fixture_netlist: str = ""
+    fixture_ports:   list = field(default_factory=list)
     cases:     list = field(default_factory=list)
     leakages:  list = field(default_factory=list)
 
@@ -133,6 +134,16 @@ def probes(job):
     return volts + amps, inputs
 
 
+def fixture_nets(job):
+    """The fixture's first two signal ports on the cell's output pair, its others on nets of their own."""
+    signals = [port for port in job.fixture_ports if port not in SUPPLY_VOLTS]
+    if len(signals) < 2:
+        raise CharacteriseError(f"{job.fixture} has {len(signals)} signal ports; a fixture takes an output pair")
+    pair = dict(zip(signals, outputs(job.cell)[:2]))
+    return [port if port in SUPPLY_VOLTS else pair.get(port, f"fixture_{port.lower()}")
+            for port in job.fixture_ports]
+
+
 def deck(job, models):
     cell, corner = job.cell, job.corner
     vdd = corner.vdd
@@ -149,8 +160,7 @@ def deck(job, models):
         lines.append(f"{_source(pin)} {pin} 0 pwl(0 0 1 0)")
     lines.append(f"xdut {' '.join(cell.ports)} {cell.name}")
     if job.fixture:
-        first, second = outputs(cell)[:2]
-        lines.append(f"xfixture {first} {second} fixture_x fixture_x_n VGND VNB VPB VPWR {job.fixture}")
+        lines.append(f"xfixture {' '.join(fixture_nets(job))} {job.fixture}")
     for pin in outputs(cell):
         lines.append(f"c_{pin.lower()} {pin} 0 1f")
 
@@ -278,6 +288,8 @@ def make_job(cell, corner, extracted, build):
     job = Job(cell, corner, str(Path(extracted, f"{cell.name}.spice").resolve()), fixture,
               str(Path(build, cell.name, corner.name).resolve()), slews, loads)
     job.fixture_netlist = str(Path(extracted, f"{fixture}.spice").resolve()) if fixture else ""
+    if fixture:
+        job.fixture_ports = netlist.read_cdl(Path(cell.path).parent / f"{fixture}.cdl").ports
     for path in [job.netlist] + ([job.fixture_netlist] if fixture else []):
         if not Path(path).is_file():
             raise CharacteriseError(f"{path}: extracted netlist not found; run signoff extract first")

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from dapper import netlist, order, tracks
+from dapper import netlist, order, tap, tracks
 from dapper.mag import write_lef, write_mag
 
 GENERATOR     = "dapper.generate"
@@ -59,6 +59,8 @@ def main(argv=None):
     parser.add_argument("--mag", required=True)
     parser.add_argument("--lef", required=True)
     args = parser.parse_args(argv)
+    if tap.holds_no_devices(args.cdl):
+        return tap.main(args.cdl, args.params, args.mag, args.lef, GENERATOR)
 
     try:
         cell = netlist.load(args.cdl, args.params)

@@ -84,7 +84,7 @@ def _size(path, number, text):
         raise InputError(path, number, str(error)) from None
 
 
-def read_cdl(path):
+def read_cdl(path, empty=False):
     path = Path(path)
     if not path.is_file():
         raise InputError(path, 0, "file not found")
@@ -141,7 +141,7 @@ def read_cdl(path):
         raise InputError(path, len(lines), "no .SUBCKT")
     if not ended:
         raise InputError(path, len(lines), "no .ENDS")
-    if not cell.devices:
+    if not cell.devices and not empty:
         raise InputError(path, len(lines), "the cell has no devices")
     return cell
 
@@ -252,8 +252,8 @@ def check_rules(cell, params_path):
                              f"the generator draws l={template.to_um(template.PASS_LENGTH)} um")
 
 
-def load(cdl_path, params_path):
-    cell = read_cdl(cdl_path)
+def load(cdl_path, params_path, empty=False):
+    cell = read_cdl(cdl_path, empty)
     read_params(params_path, cell)
     check_rules(cell, params_path)
     return cell

@@ -20,17 +20,26 @@ def _condition(when):
     return f"if ({' && '.join(terms)}) "
 
 
+def _port_list(signals):
+    if not signals:
+        return ["`ifdef USE_POWER_PINS", "    " + ",\n    ".join(SUPPLIES), "`endif"]
+    return ["    " + ",\n    ".join(signals), "`ifdef USE_POWER_PINS", "    ," + ",\n    ".join(SUPPLIES), "`endif"]
+
+
 def model(cell, arcs, source):
     signals = [p for p in cell.ports if p not in SUPPLIES]
     inputs = [p for p in signals if cell.directions[p] == "input"]
     outputs = [p for p in signals if cell.directions[p] == "output"]
+    both = [p for p in signals if cell.directions[p] == "inout"]
     rule = "// " + "=" * 78
     lines = [rule, f"// {cell.name}.v  written by {GENERATOR} from {source}; do not edit", rule, "",
-             "`timescale 1ns / 1ps", "`celldefine", f"module {cell.name} (",
-             "    " + ",\n    ".join(signals), "`ifdef USE_POWER_PINS",
-             "    ," + ",\n    ".join(SUPPLIES), "`endif", ");"]
+             "`timescale 1ns / 1ps", "`celldefine", f"module {cell.name} ("]
+    lines += _port_list(signals) + [");"]
     lines += [f"    input  {pin};" for pin in inputs] + [f"    output {pin};" for pin in outputs]
+    lines += [f"    inout  {pin};" for pin in both]
     lines += ["`ifdef USE_POWER_PINS"] + [f"    inout  {pin};" for pin in SUPPLIES] + ["`endif", ""]
+    if not outputs:
+        return "\n".join(lines + ["endmodule", "`endcelldefine"]) + "\n"
 
     # function
     for pin in outputs:
@@ -62,10 +71,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         for name in args.cells:
-            cell = netlist.load(f"cells/{name}.cdl", f"cells/{name}.toml")
-            arcs = liberty.read_arcs(args.lib, name)
+            cell = netlist.load(f"cells/{name}.cdl", f"cells/{name}.toml", empty=True)
+            if logic.outputs(cell):
+                arcs, source = liberty.read_arcs(args.lib, name), Path(args.lib).name
+            else:
+                arcs, source = {}, f"{name}.cdl"
             Path(args.out).mkdir(parents=True, exist_ok=True)
-            Path(args.out, f"{name}.v").write_text(model(cell, arcs, Path(args.lib).name))
+            Path(args.out, f"{name}.v").write_text(model(cell, arcs, source))
     except (ValueError, netlist.InputError) as error:
         print(f"{GENERATOR}: {error}", file=sys.stderr)
         return 1

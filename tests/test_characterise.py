@@ -66,8 +66,9 @@ def test_make_job_accepts_cell_settings(restore_job):
 def test_make_job_finds_fixture(xor, corners, tmp_path):
     job = characterise.make_job(xor, corners["tt_025C_1v80"], EXTRACTED, tmp_path)
 
-    assert job.fixture == "dapper_restore_1"
-    assert job.fixture_netlist == str(EXTRACTED / "dapper_restore_1.spice")
+    assert job.fixture == "dapper_keeper_1"
+    assert job.fixture_netlist == str(EXTRACTED / "dapper_keeper_1.spice")
+    assert job.fixture_ports == ["A", "A_N", "VGND", "VNB", "VPB", "VPWR"]
     assert job.folder == str(tmp_path / "dapper_xor2_1" / "tt_025C_1v80")
 
 
@@ -160,8 +161,25 @@ def test_deck_loads_xor_with_fixture(xor, corners, tmp_path):
 
     text = characterise.deck(job, "/models.lib")
 
-    assert f'.include "{EXTRACTED / "dapper_restore_1.spice"}"' in text
-    assert "xfixture X X_N fixture_x fixture_x_n VGND VNB VPB VPWR dapper_restore_1" in text
+    assert f'.include "{EXTRACTED / "dapper_keeper_1.spice"}"' in text
+    assert "xfixture X X_N VGND VNB VPB VPWR dapper_keeper_1" in text
+
+
+def test_restore_fixture_leaves_its_outputs_apart(xor, corners, tmp_path):
+    job = characterise.make_job(xor, corners["tt_025C_1v80"], EXTRACTED, tmp_path)
+    job = replace(job, fixture="dapper_restore_1", fixture_ports=["A", "A_N", "X", "X_N", "VGND", "VNB", "VPB",
+                                                                  "VPWR"])
+
+    assert characterise.fixture_nets(job) == ["X", "X_N", "fixture_x", "fixture_x_n", "VGND", "VNB", "VPB",
+                                              "VPWR"]
+
+
+def test_fixture_without_a_pair_fails(xor, corners, tmp_path):
+    job = characterise.make_job(xor, corners["tt_025C_1v80"], EXTRACTED, tmp_path)
+    job = replace(job, fixture="dapper_tap_1", fixture_ports=["VGND", "VNB", "VPB", "VPWR"])
+
+    with pytest.raises(CharacteriseError, match="0 signal ports"):
+        characterise.fixture_nets(job)
 
 
 # ------------------------------------------------------------------------------

@@ -44,26 +44,26 @@ the supply, over the characteriser's runs at the smallest input transition and l
      - input
      - data input, carry in, true rail
      -
-     - 5.16 fF
-     - 5.39 fF
+     - 3.69 fF
+     - 3.92 fF
    * - CI_N
      - input
      - data input, carry in, complement rail
      -
-     - 5.09 fF
-     - 5.32 fF
+     - 3.56 fF
+     - 3.79 fF
    * - G
      - input
      - data input, true rail
      -
-     - 5.19 fF
-     - 5.42 fF
+     - 3.72 fF
+     - 3.95 fF
    * - G_N
      - input
      - data input, complement rail
      -
-     - 5.11 fF
-     - 5.34 fF
+     - 3.58 fF
+     - 3.81 fF
    * - CO
      - output
      - carry out, true rail, reduced swing
@@ -155,62 +155,62 @@ The table below gives the figures at these points.
      - dapper_carry_pass_1, ss_100C_1v60
      - sky130_fd_sc_hd__mux2_1, ss_100C_1v60
    * - Delay, output rising, 2 fF
-     - 78.4 ps
+     - 64.6 ps
      - 109.1 ps
-     - 135.0 ps
+     - 110.6 ps
      - 206.2 ps
    * - Delay, output falling, 2 fF
-     - 48.1 ps
+     - 41.7 ps
      - 278.6 ps
-     - 71.6 ps
+     - 60.7 ps
      - 627.0 ps
    * - Transition, output rising, 2 fF
-     - 150.7 ps
+     - 119.5 ps
      - 39.1 ps
-     - 222.1 ps
+     - 173.0 ps
      - 71.0 ps
    * - Transition, output falling, 2 fF
-     - 37.9 ps
+     - 29.3 ps
      - 51.7 ps
-     - 67.5 ps
+     - 51.8 ps
      - 104.7 ps
    * - Energy per input cycle, 2 fF
-     - 36.47 fJ
+     - 20.26 fJ
      - 19.24 fJ
-     - 30.52 fJ
+     - 17.45 fJ
      - 16.23 fJ
    * - Delay, output rising, 10 fF
-     - 172.2 ps
+     - 156.8 ps
      - 163.6 ps
-     - 310.5 ps
+     - 284.0 ps
      - 298.4 ps
    * - Delay, output falling, 10 fF
-     - 93.5 ps
+     - 86.8 ps
      - 334.9 ps
-     - 150.2 ps
+     - 138.9 ps
      - 734.4 ps
    * - Transition, output rising, 10 fF
-     - 314.7 ps
+     - 283.1 ps
      - 102.7 ps
-     - 484.7 ps
+     - 435.3 ps
      - 170.6 ps
    * - Transition, output falling, 10 fF
-     - 98.7 ps
+     - 88.6 ps
      - 92.2 ps
-     - 175.2 ps
+     - 157.4 ps
      - 181.8 ps
    * - Energy per input cycle, 10 fF
-     - 41.97 fJ
+     - 24.96 fJ
      - 20.96 fJ
-     - 36.42 fJ
+     - 23.04 fJ
      - 17.44 fJ
    * - Leakage, mean over input states
-     - 68.2 pW
+     - 39 pW
      - 4.03 pW
-     - 411 pW
+     - 211 pW
      - 6130 pW
    * - Capacitance of CI and A1
-     - 5.16 fF
+     - 3.69 fF
      - 1.88 fF
-     - 5.39 fF
+     - 3.92 fF
      - 1.83 fF

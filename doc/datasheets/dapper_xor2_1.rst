@@ -32,14 +32,14 @@ the supply, over the characteriser's runs at the smallest input transition and l
      - input
      - data input, true rail
      -
-     - 6.16 fF
-     - 6.44 fF
+     - 4.69 fF
+     - 4.97 fF
    * - A_N
      - input
      - data input, complement rail
      -
-     - 6.14 fF
-     - 6.42 fF
+     - 4.67 fF
+     - 4.95 fF
    * - B
      - input
      - gate input, true rail
@@ -141,62 +141,62 @@ The table below gives the figures at these points.
      - dapper_xor2_1, ss_100C_1v60
      - sky130_fd_sc_hd__xor2_1, ss_100C_1v60
    * - Delay, output rising, 2 fF
-     - 82.9 ps
+     - 68.9 ps
      - 112.8 ps
-     - 143.5 ps
+     - 118.7 ps
      - 193.9 ps
    * - Delay, output falling, 2 fF
-     - 52.1 ps
+     - 45.6 ps
      - 146.8 ps
-     - 78.7 ps
+     - 67.8 ps
      - 269.9 ps
    * - Transition, output rising, 2 fF
-     - 160.0 ps
+     - 128.6 ps
      - 84.2 ps
-     - 236.4 ps
+     - 187.2 ps
      - 139.7 ps
    * - Transition, output falling, 2 fF
-     - 42.8 ps
+     - 33.9 ps
      - 33.6 ps
-     - 76.6 ps
+     - 60.8 ps
      - 62.8 ps
    * - Energy per input cycle, 2 fF
-     - 41.01 fJ
+     - 24.77 fJ
      - 16.89 fJ
-     - 34.33 fJ
+     - 21.24 fJ
      - 14.16 fJ
    * - Delay, output rising, 10 fF
-     - 177.4 ps
+     - 162.0 ps
      - 223.4 ps
-     - 319.9 ps
+     - 293.2 ps
      - 372.9 ps
    * - Delay, output falling, 10 fF
-     - 97.6 ps
+     - 90.8 ps
      - 182.5 ps
-     - 157.4 ps
+     - 146.1 ps
      - 335.4 ps
    * - Transition, output rising, 10 fF
-     - 324.4 ps
+     - 292.8 ps
      - 233.3 ps
-     - 499.5 ps
+     - 450.1 ps
      - 378.3 ps
    * - Transition, output falling, 10 fF
-     - 103.6 ps
+     - 93.5 ps
      - 66.3 ps
-     - 184.1 ps
+     - 166.3 ps
      - 124.0 ps
    * - Energy per input cycle, 10 fF
-     - 46.59 fJ
+     - 29.54 fJ
      - 17.04 fJ
-     - 40.28 fJ
+     - 26.88 fJ
      - 14.26 fJ
    * - Leakage, mean over input states
-     - 68.3 pW
+     - 39 pW
      - 4.28 pW
-     - 410 pW
+     - 210 pW
      - 4690 pW
    * - Capacitance of A
-     - 6.16 fF
+     - 4.69 fF
      - 4.38 fF
-     - 6.44 fF
+     - 4.97 fF
      - 4.41 fF

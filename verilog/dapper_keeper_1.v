@@ -1,0 +1,27 @@
+// ==============================================================================
+// dapper_keeper_1.v  written by dapper.verilog from dapper_keeper_1.cdl; do not edit
+// ==============================================================================
+
+`timescale 1ns / 1ps
+`celldefine
+module dapper_keeper_1 (
+    A,
+    A_N
+`ifdef USE_POWER_PINS
+    ,VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    inout  A;
+    inout  A_N;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`endif
+
+endmodule
+`endcelldefine
