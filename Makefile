@@ -6,7 +6,7 @@ PYTHON   ?= .venv/bin/python
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS    := dapper_xor2_1 dapper_restore_1 dapper_carry_pass_1 dapper_maj3_1 dapper_keeper_1 \
             dapper_to_dual_1 dapper_tap_1
-TIMED    := dapper_xor2_1 dapper_restore_1 dapper_carry_pass_1 dapper_maj3_1 dapper_to_dual_1
+TIMED    := dapper_xor2_1 dapper_restore_1 dapper_carry_pass_1 dapper_maj3_1 dapper_keeper_1 dapper_to_dual_1
 DRAWING  := $(addprefix dapper/,generate.py order.py frame.py tracks.py geometry.py mag.py netlist.py template.py \
               tap.py)
 MODELING := $(addprefix dapper/,characterise.py liberty.py logic.py netlist.py ngspice.py)
@@ -57,7 +57,7 @@ $(SPICE) &: $(CELLS:%=mag/%.mag) $(CELLS:%=cells/%.cdl) signoff/dapper.toml
 	mkdir -p build
 	signoff extract signoff/dapper.toml $(CELLS) > build/extract.log 2>&1
 
-# The keeper and the tap have no output, so they have no Liberty.
+# The tap has no signal pin, so it has no Liberty.
 $(LIB) &: $(SPICE) $(CELLS:%=cells/%.toml) signoff/dapper.limits.toml $(MODELING)
 	$(PYTHON) -m dapper.characterise --limits signoff/dapper.limits.toml --cells $(TIMED) --workers $(WORKERS)
 
@@ -69,7 +69,6 @@ $(VERILOG) &: build/lib/dapper_tt_025C_1v80.lib dapper/verilog.py
 # ------------------------------------------------------------------------------
 
 KIT_HD     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-KIT_TAP    := sky130_fd_sc_hd__tapvpwrvgnd_1
 BLOCK_TOP  := dapper_block
 BLOCK_BITS := 4
 TILED      := build/block/$(BLOCK_TOP).v build/block/placement.tcl build/block/tracks.txt
@@ -103,9 +102,9 @@ endef
 antennas:
 	@$(ANTENNA_CHECK)
 
+# The tiler takes the template's tap cell, whose LEF is one of the cells'.
 $(TILED) &: $(LEF) dapper/tiler.py dapper/template.py
-	$(PYTHON) -m dapper.tiler --bits $(BLOCK_BITS) --tap $(KIT_TAP) --top $(BLOCK_TOP) \
-	  --lef $(LEF) $(KIT_HD)/lef/sky130_fd_sc_hd.lef \
+	$(PYTHON) -m dapper.tiler --bits $(BLOCK_BITS) --top $(BLOCK_TOP) --lef $(LEF) \
 	  --verilog build/block/$(BLOCK_TOP).v --placement build/block/placement.tcl --tracks build/block/tracks.txt
 
 build/block/6_final.odb build/block/6_final.def &: $(TILED) $(LEF) flow/block.tcl
@@ -117,8 +116,7 @@ build/block/6_final.odb build/block/6_final.def &: $(TILED) $(LEF) flow/block.tc
 build/block/6_final.gds: build/block/6_final.def $(GDS) flow/stream_block.py
 	$(PYTHON) flow/stream_block.py $< --top $(BLOCK_TOP) \
 	  --map $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.map \
-	  --lef $(KIT_HD)/techlef/sky130_fd_sc_hd__nom.tlef $(LEF) $(KIT_HD)/lef/sky130_fd_sc_hd.lef \
-	  --gds $(GDS) $(KIT_HD)/gds/sky130_fd_sc_hd.gds --output $@
+	  --lef $(KIT_HD)/techlef/sky130_fd_sc_hd__nom.tlef $(LEF) --gds $(GDS) --output $@
 
 # ------------------------------------------------------------------------------
 # Datasheets and the pass resistance study

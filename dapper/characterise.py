@@ -74,13 +74,19 @@ def feeding_inputs(cell):
         if not {device.drain, device.source} & set(netlist.SUPPLIES):
             joined[find(device.drain)] = find(device.source)
     driven = {find(pin) for pin in outputs(cell)}
-    return [port for port in cell.ports if cell.directions.get(port) == "input" and find(port) in driven]
+    return [port for port in logic.driven(cell) if find(port) in driven]
 
 
 def plan_cases(cell, slews, loads):
     pins = primaries(cell)
     function = functions(cell)
     cases = []
+
+    # A cell without outputs, a keeper, is run only for its pin capacitance, at the sharpest edge.
+    if not function:
+        return [Case(related, tuple(sorted(side.items())), edge, 0, 0) for related in sorted(pins)
+                for side in logic.states({pin: pair for pin, pair in pins.items() if pin != related})
+                for edge in (1, 0)]
     for related in sorted(pins):
         others = {pin: pair for pin, pair in pins.items() if pin != related}
         for side in logic.states(others):
@@ -128,7 +134,7 @@ def stimulus(job, case):
 
 
 def probes(job):
-    inputs = [p for p in job.cell.ports if job.cell.directions.get(p) == "input"]
+    inputs = logic.driven(job.cell)
     volts = [f"v({pin})" for pin in inputs + outputs(job.cell)]
     amps = [f"i({_source(pin)})" for pin in inputs + list(SUPPLY_VOLTS)]
     return volts + amps, inputs

@@ -22,7 +22,7 @@ DECKS          = Path(__file__).resolve().parents[1] / "benches" / "crosscheck"
 
 # The inputs carry about a tenth of the pass cell's leakage in every state, so 5% catches a figure without them.
 LEAKAGE_CELL      = "dapper_xor2_1"
-LEAKAGE_FIXTURE   = "dapper_restore_1"
+LEAKAGE_FIXTURE   = "dapper_keeper_1"
 LEAKAGE_STATE     = {"A": 1, "B": 0}
 LEAKAGE_TOLERANCE = 0.05
 
@@ -32,7 +32,7 @@ VTH_TOLERANCE     = 0.20
 
 # Liberty point of a pass cell driven by kit buffers
 POINT_CELL        = "dapper_xor2_1"
-POINT_FIXTURE     = "dapper_restore_1"
+POINT_FIXTURE     = "dapper_keeper_1"
 POINT_RELATED     = "A"
 POINT_WHEN        = "!B"
 POINT_OUTPUTS     = ("X", "X_N")

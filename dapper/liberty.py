@@ -33,6 +33,7 @@ class CellView:
     leakages:    list
     slews:       list
     loads:       list
+    directions:  dict = field(default_factory=dict)
 
     @staticmethod
     def build(job, results, leakages):
@@ -44,7 +45,7 @@ class CellView:
 
         # input capacitance, the largest charge over swing at the lightest point
         inputs = {}
-        for pin in (p for p in cell.ports if cell.directions.get(p) == "input"):
+        for pin in logic.driven(cell):
             values = [abs(r["charges"][pin]) / vdd for case, r in results.items()
                       if case.slew == 0 and case.load == 0 and pin in _moved(pins, case)]
             if not values:
@@ -88,7 +89,7 @@ class CellView:
         states = [(logic.condition(state), power * 1e9) for state, power in leakages]
         return CellView(cell.name, area, inputs, {p: cell.functions[p] for p in logic.outputs(cell)},
                         list(arcs.values()), [(key, tables) for key, tables in energies.items()],
-                        states, job.slews, job.loads)
+                        states, job.slews, job.loads, {pin: cell.directions[pin] for pin in inputs})
 
 
 def largest(values):
@@ -220,7 +221,8 @@ def _cell(view, template):
         lines += [f"    pg_pin ({name}) {{", f"      voltage_name : {name};", f"      pg_type : {kind};",
                   '      physical_connection : "device_layer";', "    }"]
     for pin, cap in view.inputs.items():
-        lines += [f"    pin ({pin}) {{", "      direction : input;", f"      capacitance : {cap:.5g};",
+        direction = view.directions.get(pin, "input")
+        lines += [f"    pin ({pin}) {{", f"      direction : {direction};", f"      capacitance : {cap:.5g};",
                   '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";', "    }"]
     for pin, function in view.outputs.items():
         lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{function}";',

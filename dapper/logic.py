@@ -133,8 +133,13 @@ def rails(inputs):
     return found
 
 
+def driven(cell):
+    """Ports that a bench drives: inputs, and the held pins of a keeper."""
+    return [port for port in cell.ports if cell.directions.get(port) in ("input", "inout")]
+
+
 def primaries(cell):
-    return rails([port for port in cell.ports if cell.directions.get(port) == "input"])
+    return rails(driven(cell))
 
 
 def outputs(cell):

@@ -65,19 +65,25 @@ class Instance:
     pins:   tuple
 
 
+@dataclass(frozen=True)
+class Edge:
+    bit:   int
+    x:     int
+    left:  str
+    right: str
+    nets:  int
+
+
 @dataclass
 class Block:
     top:       str
     bits:      int
-    slots:     list
+    rows:      list
     instances: list
-    inputs:    tuple
-    outputs:   tuple
-    internal:  tuple
 
     @property
     def width(self):
-        return self.slots[-1].x + self.slots[-1].width
+        return self.rows[0][-1].x + self.rows[0][-1].width
 
     @property
     def height(self):
@@ -85,35 +91,53 @@ class Block:
 
 
 # ------------------------------------------------------------------------------
-# Bit row
+# Bit rows
 # ------------------------------------------------------------------------------
 
-# A pin on carry_in takes the carry of the bit below, and in bit 0 the block's carry input. The majority gate
-# reads it as bit 0's gate does, and its outputs end in the row, which keeps each column edge within the six
-# met1 tracks.
-BIT_COLUMNS = (
-    Column("majority", "dapper_maj3_1",      (("A", "a"), ("A_N", "a_n"), ("B", "b"), ("B_N", "b_n"),
-                                              ("C", "carry_in"), ("C_N", "carry_in_n"), ("X", "generate"),
-                                              ("X_N", "generate_n"))),
-    Column("xor",      "dapper_xor2_1",      (("A", "a"), ("A_N", "a_n"), ("B", "b"), ("B_N", "b_n"),
-                                              ("X", "p_pass"), ("X_N", "p_pass_n"))),
-    Column("restore",  "dapper_restore_1",   (("A", "p_pass"), ("A_N", "p_pass_n"), ("X", "p"), ("X_N", "p_n"))),
-    Column("carry",    "dapper_carry_pass_1", (("P", "p"), ("P_N", "p_n"), ("CI", "carry_in"),
-                                               ("CI_N", "carry_in_n"), ("G", "a"), ("G_N", "a_n"),
-                                               ("CO", "c_pass"), ("CO_N", "c_pass_n"))),
-    Column("keep",     "dapper_restore_1",   (("A", "c_pass"), ("A_N", "c_pass_n"), ("X", "carry"),
-                                              ("X_N", "carry_n"))),
-)
-BIT_INPUTS   = ("a", "a_n", "b", "b_n")
-BIT_OUTPUTS  = ("p", "p_n", "carry", "carry_n")
-CHAIN        = {"carry_in": ("ci", "carry"), "carry_in_n": ("ci_n", "carry_n")}
-CHAIN_INPUTS = tuple(first for first, _ in CHAIN.values())
+# Each bit takes its operands on single rails and converts them in the row. A pin on carry_in takes the carry of
+# the bit below, and in bit 0 the converted carry input. The restore cell stands in for the carry buffer, so
+# every carry the next bit reads is driven, and the carry keeper sits on that node as it will on a pass node.
+CONVERT_A  = Column("convert_a",  "dapper_to_dual_1",    (("A", "a"), ("X", "a_rail"), ("X_N", "a_rail_n")))
+CONVERT_B  = Column("convert_b",  "dapper_to_dual_1",    (("A", "b"), ("X", "b_rail"), ("X_N", "b_rail_n")))
+CONVERT_CI = Column("convert_ci", "dapper_to_dual_1",    (("A", "ci"), ("X", "carry_in"), ("X_N", "carry_in_n")))
+XOR        = Column("xor",        "dapper_xor2_1",       (("A", "a_rail"), ("A_N", "a_rail_n"), ("B", "b_rail"),
+                                                          ("B_N", "b_rail_n"), ("X", "p"), ("X_N", "p_n")))
+KEEP_P     = Column("keep_p",     "dapper_keeper_1",     (("A", "p"), ("A_N", "p_n")))
+MAJORITY   = Column("majority",   "dapper_maj3_1",       (("A", "a_rail"), ("A_N", "a_rail_n"), ("B", "b_rail"),
+                                                          ("B_N", "b_rail_n"), ("C", "carry_in"),
+                                                          ("C_N", "carry_in_n"), ("X", "carry_node"),
+                                                          ("X_N", "carry_node_n")))
+CARRY      = Column("carry",      "dapper_carry_pass_1", (("P", "p"), ("P_N", "p_n"), ("CI", "carry_in"),
+                                                          ("CI_N", "carry_in_n"), ("G", "a_rail"),
+                                                          ("G_N", "a_rail_n"), ("CO", "carry_node"),
+                                                          ("CO_N", "carry_node_n")))
+BUFFER     = Column("buffer",     "dapper_restore_1",    (("A", "carry_node"), ("A_N", "carry_node_n"),
+                                                          ("X", "carry"), ("X_N", "carry_n")))
+KEEP_CARRY = Column("keep_carry", "dapper_keeper_1",     (("A", "carry_in"), ("A_N", "carry_in_n")))
+
+# The block has no row under bit 0, so the carry input's converter takes the place that bit 0 leaves free of the
+# XOR2. Bit 1 reads a carry that bit 0 drives full rail, so it needs no carry keeper.
+BIT_ZERO   = (CONVERT_A, CONVERT_B, CONVERT_CI, MAJORITY, BUFFER)
+BIT_ONE    = (CONVERT_A, CONVERT_B, XOR, KEEP_P, CARRY, BUFFER)
+BIT_OTHER  = (CONVERT_A, CONVERT_B, XOR, KEEP_P, CARRY, BUFFER, KEEP_CARRY)
+
+BIT_INPUTS    = ("a", "b")
+CARRY_INPUTS  = ("ci",)
+BIT_OUTPUTS   = ("carry", "carry_n")
+CHAIN         = {"carry_in": ("ci_rail", "carry"), "carry_in_n": ("ci_rail_n", "carry_n")}
+EMPTY         = "empty"
+
+
+def bit_columns(bit):
+    return (BIT_ZERO, BIT_ONE)[bit] if bit < 2 else BIT_OTHER
 
 
 def net_name(net, bit):
     if net in CHAIN:
         first, below = CHAIN[net]
         return first if bit == 0 else f"{below}[{bit - 1}]"
+    if net in CARRY_INPUTS:
+        return net
     return f"{net}[{bit}]"
 
 
@@ -229,31 +253,53 @@ def with_taps(columns, masters, tap):
     return slots
 
 
+# A row shorter than the block ends in its own tap and leaves the rest empty. A tap beyond the gap would stand in
+# an n-well of its own, since the kit's tap reach grows only through n-well, and the cells before the gap would
+# have a tap on one side only.
+def padded(rows):
+    """The rows with an empty slot after each one shorter than the longest."""
+    width = max(row[-1].x + row[-1].width for row in rows)
+    return [row + [Slot(EMPTY, None, row[-1].x + row[-1].width, width - row[-1].x - row[-1].width, False)]
+            if row[-1].x + row[-1].width < width else row for row in rows]
+
+
+def strap_columns(block):
+    """Tap columns that a supply strap may cover: where every row has a tap, and the block's right end, which
+    holds the longest rows' end taps and nothing but empty space or a tap in the others."""
+    tap_width = block.rows[0][0].width
+    shared = set.intersection(*({slot.x for slot in row if slot.tap} for row in block.rows))
+    return sorted(shared | {block.width - tap_width})
+
+
 # ------------------------------------------------------------------------------
 # Block
 # ------------------------------------------------------------------------------
 
-def tile(bits, masters, tap, columns=BIT_COLUMNS, top=TOP):
+def tile(bits, masters, tap, columns=bit_columns, top=TOP):
+    """The block of the given bits, where columns(bit) gives each row's columns left to right."""
     if bits < 1:
         raise TilingError(f"a block needs at least one bit, not {bits}")
-    for column in columns:
+    rows = [columns(bit) for bit in range(bits)]
+    for column in dict.fromkeys(column for row in rows for column in row):
         missing = {pin for pin, _ in column.pins} - row_cell(masters, column.cell).pins
         if missing:
             raise TilingError(f"column {column.name}: {column.cell} has no pin {' '.join(sorted(missing))}")
-    slots = with_taps(columns, masters, tap)
-    pins = {column.name: column.pins for column in columns}
+    slots = padded([with_taps(row, masters, tap) for row in rows])
+    pins = [{column.name: column.pins for column in row} for row in rows]
 
     instances = []
-    for bit in range(bits):
+    for bit, row in enumerate(slots):
         orient = template.ODD_ROW_FLIP if bit % 2 else "R0"
-        for number, slot in enumerate(slots):
-            nets = tuple((pin, net_name(net, bit)) for pin, net in pins.get(slot.name, ()))
+        for number, slot in enumerate(row):
+            if slot.cell is None:
+                continue
+            nets = tuple((pin, net_name(net, bit)) for pin, net in pins[bit].get(slot.name, ()))
             instances.append(Instance(f"bit{bit}_{slot.name}", slot.cell, bit, number, slot.x,
                                       bit * template.BIT_PITCH, orient, nets))
 
-    named = dict.fromkeys(net for column in columns for _, net in column.pins if net not in CHAIN)
-    internal = tuple(net for net in named if net not in BIT_INPUTS + BIT_OUTPUTS)
-    return Block(top, bits, slots, instances, BIT_INPUTS, BIT_OUTPUTS, internal)
+    block = Block(top, bits, slots, instances)
+    check_tracks(block)
+    return block
 
 
 def check_site(name, x):
@@ -264,25 +310,52 @@ def check_site(name, x):
 
 
 # ------------------------------------------------------------------------------
+# Nets and ports
+# ------------------------------------------------------------------------------
+
+_BUS_BIT = re.compile(r"^(\w+)\[(\d+)\]$")
+
+
+def nets(block):
+    """Each net name of the block's pins, as its bus name and the bits used, in order of first use."""
+    found = {}
+    for instance in block.instances:
+        for _, net in instance.pins:
+            bus = _BUS_BIT.match(net)
+            name, bit = (bus[1], int(bus[2])) if bus else (net, None)
+            found.setdefault(name, set())
+            if bit is not None:
+                found[name].add(bit)
+    return found
+
+
+def ports(block):
+    """The block's left, bottom and right pins that some instance uses."""
+    used = nets(block)
+    left = [net for net in BIT_INPUTS if net in used]
+    right = [net for net in BIT_OUTPUTS if net in used]
+    return left, [net for net in CARRY_INPUTS if net in used], right
+
+
+# ------------------------------------------------------------------------------
 # Track report
 # ------------------------------------------------------------------------------
 
-def crossings(slots, rows):
-    """Nets over each of the slots + 1 column edges, in the row with the most there. A row maps each net to
-    the slots it touches, -1 for a pin on the left side and slots for one on the right."""
-    return [max(sum(min(touched) < edge <= max(touched) for touched in row.values()) for row in rows)
-            for edge in range(slots + 1)]
+def crossings(slots, row):
+    """Nets over each of the slots + 1 column edges of one row, where the row maps each net to the slots it
+    touches, -1 for a pin on the left side and slots for one on the right."""
+    return [sum(min(touched) < edge <= max(touched) for touched in row.values()) for edge in range(slots + 1)]
 
 
 def worst(counts):
-    """The leftmost edge with the most nets."""
+    """The first edge with the most nets."""
     return max(range(len(counts)), key=lambda edge: (counts[edge], -edge))
 
 
 def bit_rows(block):
-    left, right = -1, len(block.slots)
-    rows = [{f"{net}[{bit}]": {left} for net in block.inputs}
-            | {f"{net}[{bit}]": {right} for net in block.outputs} for bit in range(block.bits)]
+    left, _, right = ports(block)
+    rows = [{f"{net}[{bit}]": {-1} for net in left} | {f"{net}[{bit}]": {len(slots)} for net in right}
+            for bit, slots in enumerate(block.rows)]
     for instance in block.instances:
         for _, net in instance.pins:
             rows[instance.bit].setdefault(net, set()).add(instance.slot)
@@ -290,38 +363,53 @@ def bit_rows(block):
 
 
 def track_report(block):
-    """Each column edge as (x, left slot, right slot, nets), and the index of the worst."""
-    counts = crossings(len(block.slots), bit_rows(block))
-    names = ["-"] + [slot.name for slot in block.slots] + ["-"]
-    edges = [slot.x for slot in block.slots] + [block.width]
-    report = [(edges[edge], names[edge], names[edge + 1], count) for edge, count in enumerate(counts)]
-    return report, worst(counts)
+    """Every column edge of every row, bit 0 first and left to right, and the index of the worst."""
+    edges = []
+    for bit, (slots, row) in enumerate(zip(block.rows, bit_rows(block))):
+        names = ["-"] + [slot.name for slot in slots] + ["-"]
+        xs = [slot.x for slot in slots] + [block.width]
+        edges += [Edge(bit, xs[edge], names[edge], names[edge + 1], count)
+                  for edge, count in enumerate(crossings(len(slots), row))]
+    return edges, worst([edge.nets for edge in edges])
+
+
+def check_tracks(block):
+    edges, most = track_report(block)
+    tracks = len(template.MET1_TRACKS)
+    over = sum(edge.nets > tracks for edge in edges)
+    if over:
+        edge = edges[most]
+        more = f"; {over} edges are past it in all" if over > 1 else ""
+        raise TilingError(f"bit {edge.bit} needs {edge.nets} met1 tracks at x = {to_um(edge.x)} um between "
+                          f"{edge.left} and {edge.right}, past the {tracks} that the template gives{more}")
+
+
+def passing_over(block):
+    """Nets that run over each slot of each row without a pin there."""
+    return [[sum(min(touched) < number < max(touched) and number not in touched for touched in row.values())
+             for number in range(len(slots))]
+            for slots, row in zip(block.rows, bit_rows(block))]
 
 
 def track_text(block):
     edges, most = track_report(block)
     tracks = len(template.MET1_TRACKS)
     lines = [f"# {block.top} met1 tracks at each column edge, x from the row's left end; written by {TILER}",
-             f"{'edge_um':<10}{'left':<10}{'right':<10}tracks"]
-    lines += [f"{to_um(x):<10.3f}{left:<10}{right:<10}{count} of {tracks}" for x, left, right, count in edges]
-    lines.append(f"{'worst':<10}{to_um(edges[most][0]):<20.3f}{edges[most][3]} of {tracks}")
+             f"{'bit':<5}{'edge_um':<10}{'left':<12}{'right':<12}tracks"]
+    lines += [f"{edge.bit:<5}{to_um(edge.x):<10.3f}{edge.left:<12}{edge.right:<12}{edge.nets} of {tracks}"
+              for edge in edges]
+    edge = edges[most]
+    lines.append(f"worst: bit {edge.bit} at x = {to_um(edge.x):.3f} um, {edge.left} to {edge.right}, "
+                 f"{edge.nets} of {tracks}")
 
     # cells whose own met1 closes tracks over them
-    closed = [(slot, passing) for slot, passing in zip(block.slots, passing_over(block)) if slot.blocked]
+    closed = [(bit, slot, passing) for bit, (slots, counts) in enumerate(zip(block.rows, passing_over(block)))
+              for slot, passing in zip(slots, counts) if slot.blocked]
     if closed:
-        lines += ["", f"{'cell':<10}{'closed':<10}passing over"]
-        lines += [f"{slot.name:<10}{len(slot.blocked):<10}{count} of {tracks - len(slot.blocked)}"
-                  for slot, count in closed]
+        lines += ["", f"{'bit':<5}{'cell':<12}{'closed':<10}passing over"]
+        lines += [f"{bit:<5}{slot.name:<12}{len(slot.blocked):<10}{count} of {tracks - len(slot.blocked)}"
+                  for bit, slot, count in closed]
     return "\n".join(lines) + "\n"
-
-
-def passing_over(block):
-    """Nets that run over each slot without a pin there, in the row with the most."""
-    counts = []
-    for number in range(len(block.slots)):
-        counts.append(max(sum(min(touched) < number < max(touched) and number not in touched
-                              for touched in row.values()) for row in bit_rows(block)))
-    return counts
 
 
 # ------------------------------------------------------------------------------
@@ -329,14 +417,18 @@ def passing_over(block):
 # ------------------------------------------------------------------------------
 
 def verilog(block):
-    bus = f"[{block.bits - 1}:0]"
-    chained = CHAIN_INPUTS if any(net in CHAIN_INPUTS for i in block.instances for _, net in i.pins) else ()
+    used = nets(block)
+    left, bottom, right = ports(block)
+
+    def declared(kind, name):
+        bits = used[name]
+        return f"  {kind:<6} {f'[{max(bits)}:{min(bits)}] ' if bits else ''}{name};"
+
     lines = [f"// {block.top}.v  written by {TILER}; do not edit",
-             f"module {block.top} ({', '.join(block.inputs + chained + block.outputs)});"]
-    lines += [f"  input  {bus} {net};" for net in block.inputs]
-    lines += [f"  input  {net};" for net in chained]
-    lines += [f"  output {bus} {net};" for net in block.outputs]
-    lines += [f"  wire   {bus} {net};" for net in block.internal]
+             f"module {block.top} ({', '.join(left + bottom + right)});"]
+    lines += [declared("input", name) for name in left + bottom]
+    lines += [declared("output", name) for name in right]
+    lines += [declared("wire", name) for name in used if name not in left + bottom + right]
     lines.append("")
     for instance in block.instances:
         pins = ", ".join(f".{pin}({net})" for pin, net in instance.pins)
@@ -354,18 +446,19 @@ def placement(block):
     corner in the die."""
     left = template.BLOCK_MARGIN_X
     core = (left, 0, left + block.width, block.height)
-    taps = [slot for slot in block.slots if slot.tap]
+    straps = strap_columns(block)
+    west, south, east = ports(block)
     width = max(len(instance.name) for instance in block.instances)
     lines = [f"# {block.top} placement written by {TILER}; do not edit",
              f"set site        {template.SITE_NAME}",
              f"set rail_width  {to_um(template.RAIL_MET1_WIDTH):.3f}",
              f"set die_area    {_tcl_list((0, 0, core[2] + template.BLOCK_MARGIN_X, core[3]))}",
              f"set core_area   {_tcl_list(core)}",
-             f"set tap_width   {to_um(taps[0].width):.3f}",
-             f"set tap_columns {_tcl_list(slot.x for slot in taps)}",
-             f"set left_pins   {{{' '.join(f'{net}[{bit}]' for net in block.inputs for bit in range(block.bits))}}}",
-             f"set right_pins  {{{' '.join(f'{net}[{bit}]' for net in block.outputs for bit in range(block.bits))}}}",
-             f"set bottom_pins {{{' '.join(sorted({net for i in block.instances for _, net in i.pins} & set(CHAIN_INPUTS)))}}}",
+             f"set tap_width   {to_um(block.rows[0][0].width):.3f}",
+             f"set tap_columns {_tcl_list(straps)}",
+             f"set left_pins   {{{' '.join(f'{net}[{bit}]' for net in west for bit in range(block.bits))}}}",
+             f"set right_pins  {{{' '.join(f'{net}[{bit}]' for net in east for bit in range(block.bits))}}}",
+             f"set bottom_pins {{{' '.join(south)}}}",
              "set placements {"]
     for instance in block.instances:
         x = check_site(instance.name, left + instance.x)
@@ -399,9 +492,9 @@ def main(argv=None):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         Path(path).write_text(text)
     edges, most = track_report(block)
-    x, _, _, count = edges[most]
-    print(f"{block.top}: {block.bits} bits of {len(block.slots)} columns, {to_um(block.width)} um; "
-          f"at most {count} of {len(template.MET1_TRACKS)} met1 tracks, at x = {to_um(x)} um")
+    edge = edges[most]
+    print(f"{block.top}: {block.bits} bits, {to_um(block.width)} um by {to_um(block.height)} um; at most "
+          f"{edge.nets} of {len(template.MET1_TRACKS)} met1 tracks, in bit {edge.bit} at x = {to_um(edge.x)} um")
     return 0
 
 

@@ -30,11 +30,11 @@ the covering test or run by its path where it exists and otherwise the step that
      - The sum XOR3 read the carry straight from a pass node. At ss the reduced carry high never flipped it, so
        0xFF + 0x01 gave a wrong sum.
      - Blocks release 2
-     - Every carry node carries a restore cell, and the XOR3 reads its full-rail output. No gate in the design is
-       driven from a reduced-swing node.
-     - Row add8_errors at ss and the logic check of dapper_xor3_1 in release 2 (remaining cells, tiler, routed
-       macro, vector bench). The carry swing rows carry_loss, carry_low, carry_restored_loss and
-       carry_restored_low of benches/swing.sp, which pass at both corners.
+     - Every carry node but the first carries a keeper, the majority gate drives the first full rail, and the
+       XOR3 reads the kept node. No gate in the design is driven from a reduced-swing node that nothing holds.
+     - Row add8_errors at ss and the logic check of dapper_xor3_1 in release 2 (XOR3, routed macro, vector
+       bench). The carry swing rows carry_loss, carry_low, carry_restored_loss and carry_restored_low of
+       benches/swing.sp, whose restored rows read the node that dapper_keeper_1 holds and pass at both corners.
    * - D2
      - The strong-restorer fault was aimed at a swing row driven by ideal sources. That row still passed with
        restorer pfets well past the real limit, so the fault would not be caught.
@@ -70,7 +70,8 @@ the covering test or run by its path where it exists and otherwise the step that
      - Release 1 is built in steps of about three hours, and a small routed block of the first cells follows
        the first step.
      - The routed block that dapper/tiler.py and flow/block.tcl build, which signoff's routed check judges. It
-       uses every drawn row cell.
+       uses every drawn row cell, dapper_keeper_1, dapper_to_dual_1 and dapper_tap_1 among them, with
+       dapper_tap_1 in place of the kit's tap.
    * - D6
      - In a bit with a carry buffer, eight nets must cross one column boundary, but met1 leaves only six free
        tracks.

@@ -335,3 +335,101 @@ as the table below gives.
    * - Margin from the outer tap columns to the block's side
      - 0.46 um, one site, which holds the n-well's 0.19 um overhang
      - BLOCK_MARGIN_X
+
+Each bit row holds the columns in the table below, from left to right. The operands arrive on single rails and
+are split into true and complement rails in the row. Bit 0 generates its carry with the majority gate from the
+converted operands and the converted carry input, so it needs no XOR2, P keeper or carry keeper, and the carry
+input's converter takes the place of the XOR2 there. Bit 1 reads a carry that bit 0 drives full rail and has no
+carry keeper. A restore cell stands in the carry-buffer column of every bit, so each carry that the next bit
+reads is driven, and the carry keeper of that bit holds a driven node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 14 48
+
+   * - Column
+     - Cell
+     - Bits
+     - Connections
+   * - tap0
+     - dapper_tap_1
+     - all
+     - left end of the row
+   * - convert_a
+     - dapper_to_dual_1
+     - all
+     - reads a, drives a_rail and a_rail_n
+   * - convert_b
+     - dapper_to_dual_1
+     - all
+     - reads b, drives b_rail and b_rail_n
+   * - convert_ci
+     - dapper_to_dual_1
+     - 0
+     - reads ci, drives ci_rail and ci_rail_n
+   * - xor
+     - dapper_xor2_1
+     - 1 to 3
+     - reads the a and b rail pairs, drives p and p_n
+   * - keep_p
+     - dapper_keeper_1
+     - 1 to 3
+     - holds p and p_n
+   * - majority
+     - dapper_maj3_1
+     - 0
+     - reads the a, b and ci rail pairs, drives carry_node and carry_node_n
+   * - carry
+     - dapper_carry_pass_1
+     - 1 to 3
+     - P from p, CI from the carry of the bit below, G from the a rail pair, CO to carry_node
+   * - buffer
+     - dapper_restore_1
+     - all
+     - reads carry_node, drives carry and carry_n
+   * - keep_carry
+     - dapper_keeper_1
+     - 2 and 3
+     - holds the carry of the bit below
+   * - tap1
+     - dapper_tap_1
+     - all
+     - right end of the row
+
+The rows differ in length, and each ends in its own tap. A shorter row leaves the rest of the block's width empty
+after that tap. A tap placed beyond the empty stretch would stand in an n-well of its own, because the n-well
+breaks there, and it would tap none of the row's cells. A met2 strap as wide as the tap covers the left tap
+column and joins the VGND rails, and a second covers the block's right end, where the longest row has its end
+tap and the others are empty, and joins the VPWR rails. Each strap is its net's pin.
+
+The block has no sum gate, so its outputs are the carry pairs of the bits. Its pins are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 15 40
+
+   * - Pin
+     - Edge
+     - Layer
+     - Function
+   * - a, b
+     - left
+     - met3
+     - operands, one single-rail pin a bit
+   * - ci
+     - bottom
+     - met2
+     - carry input, single rail
+   * - carry, carry_n
+     - right
+     - met3
+     - carry pair of each bit, driven by its buffer column
+   * - VGND, VPWR
+     - straps
+     - met2
+     - supply
+
+In the four-bit block that ``make block`` tiles, bit 0's row is the longest at 26.68 um, so the die is 27.6 um
+by 10.88 um with its margins. The tiler's track report for that block gives six nets at the left edge of bit 0's
+majority gate, where three rail pairs enter, and at most four at every other column edge, against the six met1
+tracks of section 6. The tiler stops, naming the edge, when an edge needs more tracks than that.

@@ -8,8 +8,8 @@ set output  $::env(OUTPUT_DIR)
 set kit     $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 source $::env(PLACEMENT)
 
+# The block holds no kit cell, so the kit's technology LEF is the only one read besides the cells' own.
 read_lef $kit/techlef/sky130_fd_sc_hd__nom.tlef
-read_lef $kit/lef/sky130_fd_sc_hd.lef
 foreach lef [split $::env(CELL_LEFS)] {
     read_lef $lef
 }
@@ -40,7 +40,8 @@ add_global_connection -net VGND -pin_pattern {^VNB$}
 global_connect
 
 # A met2 strap over each tap column joins the rails of one net, VGND and VPWR in turn, and becomes that net's
-# pin. pdngen refuses a strap whose offset plus width passes the core, so the right-hand one needs
+# pin. The right-hand column holds the end taps of the longest rows and lies over empty space in the shorter
+# ones. pdngen refuses a strap whose offset plus width passes the core, so the right-hand one needs
 # -allow_out_of_core although it lies inside.
 set_voltage_domain -name CORE -power VPWR -ground VGND
 define_pdn_grid -name rows -voltage_domains CORE -pins met2
@@ -59,8 +60,9 @@ pdngen
 # Pins and routing
 # ------------------------------------------------------------------------------
 
-# The operands fill every met3 track on the left edge and the outputs every one on the right, so the pins keep
-# no extra distance from each other or from the corners. The carry enters at the bottom on met2.
+# The single-rail operands take two of the four met3 tracks a bit on the left edge, and the carry pairs two on
+# the right. The pins keep no extra distance from each other or from the corners, so an edge with four pins a
+# bit still fits. The carry enters at the bottom on met2.
 set_io_pin_constraint -pin_names $left_pins -region left:*
 set_io_pin_constraint -pin_names $right_pins -region right:*
 if {[llength $bottom_pins]} {

@@ -424,3 +424,59 @@ def test_main_stops_on_library_without_cell_fall(tmp_path, monkeypatch, capsys):
 
     assert status == 1
     assert "dapper_restore_1: the arc from A_N to X when 1 has no cell_fall table" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Cells without outputs
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def keeper_job(corner, tmp_path):
+    return characterise.make_job(load_cell("dapper_keeper_1"), corner, REPOSITORY / "build" / "extracted", tmp_path)
+
+
+def keeper_results(job, rising_charge, falling_charge):
+    return {case: {"outputs": {}, "charges": {"A": rising_charge if case.edge else -falling_charge,
+                                              "A_N": -falling_charge if case.edge else rising_charge},
+                   "energy": 1e-15, "window": 4e-9} for case in job.cases}
+
+
+def test_keeper_runs_only_the_sharpest_edges(keeper_job):
+    assert [(case.related, case.edge, case.slew, case.load) for case in keeper_job.cases] == [
+        ("A", 1, 0, 0), ("A", 0, 0, 0)]
+    assert keeper_job.leakages == [{"A": 0}, {"A": 1}]
+
+
+@pytest.mark.parametrize("rising_charge, falling_charge", [(3.6e-15, 1.8e-15), (1.8e-15, 3.6e-15)])
+def test_keeper_pins_are_inout_with_largest_charge(keeper_job, corner, monkeypatch, rising_charge, falling_charge):
+    monkeypatch.chdir(REPOSITORY)
+
+    view = liberty.CellView.build(keeper_job, keeper_results(keeper_job, rising_charge, falling_charge), LEAKAGES)
+    text = liberty.write(corner, [view])
+
+    # 3.6e-15 C over 1.8 V
+    assert view.inputs == pytest.approx({"A": 0.002, "A_N": 0.002}, rel=1e-9)
+    assert view.arcs == [] and view.energies == []
+    assert text.count("direction : inout;") == 2
+    assert "direction : input;" not in text and "timing ()" not in text
+
+
+def test_keeper_without_a_run_has_no_capacitance(keeper_job, monkeypatch):
+    monkeypatch.chdir(REPOSITORY)
+
+    with pytest.raises(ValueError, match="no run moves A"):
+        liberty.CellView.build(keeper_job, {}, LEAKAGES)
+
+
+@pytest.mark.parametrize("name, ports", [
+    ("dapper_keeper_1", ["    inout  A;", "    inout  A_N;"]),
+    ("dapper_tap_1", []),
+])
+def test_model_of_a_cell_without_outputs(name, ports):
+    cell = netlist.load(REPOSITORY / "cells" / f"{name}.cdl", REPOSITORY / "cells" / f"{name}.toml", empty=True)
+
+    text = verilog.model(cell, {}, f"{name}.cdl")
+
+    assert [line for line in text.splitlines() if line.startswith("    inout  A")] == ports
+    assert "specify" not in text and "assign" not in text
+    assert text == (REPOSITORY / "verilog" / f"{name}.v").read_text()

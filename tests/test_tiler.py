@@ -13,7 +13,8 @@ from dapper.tiler import Column, Instance, TilingError
 
 ROOT  = Path(__file__).resolve().parent.parent
 CELLS = [ROOT / f"lef/{name}.lef" for name in ("dapper_maj3_1", "dapper_xor2_1", "dapper_restore_1",
-                                               "dapper_carry_pass_1")]
+                                               "dapper_carry_pass_1", "dapper_keeper_1", "dapper_to_dual_1",
+                                               "dapper_tap_1")]
 TAP   = template.TAP_CELL
 
 MACRO = """\
@@ -21,18 +22,15 @@ MACRO {name}
   CLASS CORE ;
   SIZE {width} BY {height} ;
   SITE unithd ;
-  PIN A
-  END A
-  PIN X
-  END X
-END {name}
+{pins}END {name}
 """
 
 
-def lef(tmp_path, *macros, name="cells.lef"):
-    """A LEF file of (name, width, height) macros, each with pins A and X."""
+def lef(tmp_path, *macros, name="cells.lef", pins=("A", "X")):
+    """A LEF file of (name, width, height) macros, each with the given pins."""
     path = tmp_path / name
-    path.write_text("".join(MACRO.format(name=macro, width=width, height=height)
+    text = "".join(f"  PIN {pin}\n  END {pin}\n" for pin in pins)
+    path.write_text("".join(MACRO.format(name=macro, width=width, height=height, pins=text)
                             for macro, width, height in macros))
     return path
 
@@ -46,6 +44,18 @@ def cells(tmp_path, widths, height=2.72):
     return tiler.read_lef([path]), columns
 
 
+def wires(tmp_path, width=2.76):
+    """Masters for a tap and a cell of seven pins P0 to P6."""
+    path = lef(tmp_path, (TAP, 0.46, 2.72), ("wide", width, 2.72), pins=[f"P{index}" for index in range(7)])
+    return tiler.read_lef([path])
+
+
+def pair(nets):
+    """Two columns of the wide cell joined by the given number of nets."""
+    pins = tuple((f"P{index}", f"n{index}") for index in range(nets))
+    return (Column("source", "wide", pins), Column("sink", "wide", pins))
+
+
 def refused(call, *args, match, **kwargs):
     with pytest.raises(TilingError, match=match):
         call(*args, **kwargs)
@@ -55,10 +65,18 @@ def taps(slots):
     return [slot.name for slot in slots if slot.tap]
 
 
+def names(row):
+    return [slot.name for slot in row]
+
+
 @pytest.fixture
-def real(tmp_path):
-    masters = tiler.read_lef(CELLS + [lef(tmp_path, (TAP, 0.46, 2.72), name="tap.lef")])
-    return tiler.tile(4, masters, TAP)
+def real():
+    return tiler.tile(4, tiler.read_lef(CELLS), TAP)
+
+
+@pytest.fixture
+def pins(real):
+    return {instance.name: dict(instance.pins) for instance in real.instances}
 
 
 # ------------------------------------------------------------------------------
@@ -107,31 +125,117 @@ def test_slots_abut(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Rows of unequal length
+# ------------------------------------------------------------------------------
+
+def test_shorter_row_ends_in_its_own_tap_then_empty_space(tmp_path):
+    masters, columns = cells(tmp_path, [4.6, 2.76])
+
+    rows = tiler.padded([tiler.with_taps(columns, masters, TAP), tiler.with_taps(columns[:1], masters, TAP)])
+
+    assert names(rows[0]) == ["tap0", "c0", "c1", "tap1"]
+    assert names(rows[1]) == ["tap0", "c0", "tap1", "empty"]
+    assert (rows[1][3].x, rows[1][3].width, rows[1][3].cell) == (um(5.52), um(2.76), None)
+    assert rows[0][-1].x + rows[0][-1].width == rows[1][-1].x + rows[1][-1].width == um(8.28)
+
+
+def test_longer_row_sets_the_width_first_or_last(tmp_path):
+    masters, columns = cells(tmp_path, [4.6, 0.46])
+    long, short = tiler.with_taps(columns, masters, TAP), tiler.with_taps(columns[:1], masters, TAP)
+
+    for rows in ([long, short], [short, long]):
+        padded = tiler.padded(rows)
+        assert {row[-1].x + row[-1].width for row in padded} == {um(5.98)}
+        assert [row[-1].name for row in padded] == ["tap1" if row is long else "empty" for row in rows]
+
+
+def test_rows_of_equal_length_get_no_empty_slot(tmp_path):
+    masters, columns = cells(tmp_path, [4.6])
+    row = tiler.with_taps(columns, masters, TAP)
+
+    assert tiler.padded([row, row]) == [row, row]
+
+
+def test_straps_cover_shared_tap_columns_and_the_right_end(tmp_path):
+    masters, columns = cells(tmp_path, [13.8, 14.26, 0.92])
+    rows = [columns, columns[:2]]
+
+    block = tiler.tile(2, masters, TAP, columns=lambda bit: rows[bit])
+
+    assert [taps(row) for row in block.rows] == [["tap0", "tap1", "tap2"], ["tap0", "tap1", "tap2"]]
+    assert block.rows[0][-1].x == um(29.9)
+    assert block.rows[1][-2].x == um(28.98)
+    assert tiler.strap_columns(block) == [0, um(14.26), um(29.9)]
+
+
+# ------------------------------------------------------------------------------
 # Real cells
 # ------------------------------------------------------------------------------
 
-def test_bit_rows_are_tap_majority_xor_restore_carry_keep_tap(real):
-    assert [slot.name for slot in real.slots] == ["tap0", "majority", "xor", "restore", "carry", "keep", "tap1"]
-    assert [instance.name for instance in real.instances[:7]] == ["bit0_tap0", "bit0_majority", "bit0_xor",
-                                                                  "bit0_restore", "bit0_carry", "bit0_keep",
-                                                                  "bit0_tap1"]
-    assert len(real.instances) == 28
+def test_bit_rows_follow_the_slice_order(real):
+    assert names(real.rows[0]) == ["tap0", "convert_a", "convert_b", "convert_ci", "majority", "buffer", "tap1"]
+    assert names(real.rows[1]) == ["tap0", "convert_a", "convert_b", "xor", "keep_p", "carry", "buffer", "tap1",
+                                   "empty"]
+    for bit in (2, 3):
+        assert names(real.rows[bit]) == ["tap0", "convert_a", "convert_b", "xor", "keep_p", "carry", "buffer",
+                                         "keep_carry", "tap1", "empty"]
+    assert len(real.instances) == 7 + 8 + 9 + 9
 
 
-def test_carry_chains_from_bit_to_bit(real):
-    carries = {instance.bit: dict(instance.pins) for instance in real.instances if instance.name.endswith("_carry")}
+def test_block_uses_every_row_cell_and_the_project_tap(real):
+    assert {instance.cell for instance in real.instances} == {
+        "dapper_xor2_1", "dapper_restore_1", "dapper_carry_pass_1", "dapper_maj3_1", "dapper_keeper_1",
+        "dapper_to_dual_1", "dapper_tap_1"}
 
-    assert (carries[0]["CI"], carries[0]["CI_N"]) == ("ci", "ci_n")
-    assert (carries[2]["CI"], carries[2]["CI_N"]) == ("carry[1]", "carry_n[1]")
+
+def test_tap_width_comes_from_its_lef(real, tmp_path):
+    wide_tap = lef(tmp_path, (TAP, 1.38, 2.72), name="tap.lef", pins=("VPWR", "VGND"))
+    masters = tiler.read_lef(CELLS[:-1] + [wide_tap])
+
+    assert real.rows[0][0].width == um(0.92)
+    assert tiler.tile(4, masters, TAP).rows[0][1].x == um(1.38)
 
 
-def test_majority_reads_the_carry_of_the_bit_below(real):
-    gates = {instance.bit: dict(instance.pins) for instance in real.instances
-             if instance.name.endswith("_majority")}
+def test_operands_enter_on_single_rails_through_converters(pins):
+    for bit in range(4):
+        assert pins[f"bit{bit}_convert_a"] == {"A": f"a[{bit}]", "X": f"a_rail[{bit}]", "X_N": f"a_rail_n[{bit}]"}
+        assert pins[f"bit{bit}_convert_b"] == {"A": f"b[{bit}]", "X": f"b_rail[{bit}]", "X_N": f"b_rail_n[{bit}]"}
+    assert pins["bit0_convert_ci"] == {"A": "ci", "X": "ci_rail", "X_N": "ci_rail_n"}
 
-    assert (gates[0]["C"], gates[0]["C_N"]) == ("ci", "ci_n")
-    assert (gates[3]["C"], gates[3]["C_N"]) == ("carry[2]", "carry_n[2]")
-    assert (gates[1]["A"], gates[1]["B_N"], gates[1]["X"]) == ("a[1]", "b_n[1]", "generate[1]")
+
+def test_majority_reads_the_converted_operands_and_carry(pins):
+    gate = pins["bit0_majority"]
+
+    assert (gate["A"], gate["A_N"], gate["B_N"]) == ("a_rail[0]", "a_rail_n[0]", "b_rail_n[0]")
+    assert (gate["C"], gate["C_N"]) == ("ci_rail", "ci_rail_n")
+    assert (gate["X"], gate["X_N"]) == ("carry_node[0]", "carry_node_n[0]")
+
+
+def test_carry_chains_from_bit_to_bit_through_the_buffers(pins):
+    for bit in (1, 2, 3):
+        stage = pins[f"bit{bit}_carry"]
+        assert (stage["CI"], stage["CI_N"]) == (f"carry[{bit - 1}]", f"carry_n[{bit - 1}]")
+        assert (stage["G"], stage["G_N"]) == (f"a_rail[{bit}]", f"a_rail_n[{bit}]")
+        assert (stage["CO"], stage["CO_N"]) == (f"carry_node[{bit}]", f"carry_node_n[{bit}]")
+    for bit in range(4):
+        assert pins[f"bit{bit}_buffer"] == {"A": f"carry_node[{bit}]", "A_N": f"carry_node_n[{bit}]",
+                                            "X": f"carry[{bit}]", "X_N": f"carry_n[{bit}]"}
+
+
+def test_xor_outputs_carry_the_p_keeper_and_steer_the_carry(pins):
+    for bit in (1, 2, 3):
+        assert (pins[f"bit{bit}_xor"]["X"] == pins[f"bit{bit}_keep_p"]["A"] == pins[f"bit{bit}_carry"]["P"]
+                == f"p[{bit}]")
+        assert (pins[f"bit{bit}_xor"]["X_N"] == pins[f"bit{bit}_keep_p"]["A_N"] == pins[f"bit{bit}_carry"]["P_N"]
+                == f"p_n[{bit}]")
+        assert pins[f"bit{bit}_xor"]["B_N"] == f"b_rail_n[{bit}]"
+
+
+def test_carry_keeper_holds_the_incoming_carry_from_bit_two(pins):
+    assert not any(name.startswith(("bit0_keep", "bit1_keep_carry", "bit0_xor")) for name in pins)
+    for bit in (2, 3):
+        assert pins[f"bit{bit}_keep_carry"] == {"A": pins[f"bit{bit}_carry"]["CI"],
+                                                "A_N": pins[f"bit{bit}_carry"]["CI_N"]}
 
 
 def test_odd_bits_flip_and_rows_abut(real):
@@ -140,47 +244,44 @@ def test_odd_bits_flip_and_rows_abut(real):
         assert instance.y == instance.bit * um(2.72)
 
 
-def test_xor_outputs_feed_the_restore_cell(real):
-    pins = {instance.name: dict(instance.pins) for instance in real.instances}
-
-    for bit in range(4):
-        assert pins[f"bit{bit}_xor"]["X"] == pins[f"bit{bit}_restore"]["A"] == f"p_pass[{bit}]"
-        assert pins[f"bit{bit}_xor"]["X_N"] == pins[f"bit{bit}_restore"]["A_N"] == f"p_pass_n[{bit}]"
-        assert pins[f"bit{bit}_restore"]["X"] == f"p[{bit}]"
-        assert pins[f"bit{bit}_xor"]["B_N"] == f"b_n[{bit}]"
-
-
 def test_verilog_declares_every_net(real):
     text = tiler.verilog(real)
 
-    assert "module dapper_block (a, a_n, b, b_n, ci, ci_n, p, p_n, carry, carry_n);" in text
+    assert "module dapper_block (a, b, ci, carry, carry_n);" in text
+    assert "  input  [3:0] a;" in text
     assert "  input  ci;" in text
-    assert "  input  [3:0] b_n;" in text
-    assert "  output [3:0] p_n;" in text
-    assert "  wire   [3:0] p_pass_n;" in text
-    assert "  wire   [3:0] generate_n;" in text
-    assert ("  dapper_restore_1 bit3_restore (.A(p_pass[3]), .A_N(p_pass_n[3]), .X(p[3]), .X_N(p_n[3]));"
-            in text)
+    assert "  output [3:0] carry_n;" in text
+    assert "  wire   [3:0] a_rail_n;" in text
+    assert "  wire   [3:1] p_n;" in text
+    assert "  wire   ci_rail;" in text
+    assert ("  dapper_restore_1 bit3_buffer (.A(carry_node[3]), .A_N(carry_node_n[3]), .X(carry[3]), "
+            ".X_N(carry_n[3]));" in text)
+    assert "  dapper_keeper_1 bit2_keep_carry (.A(carry[1]), .A_N(carry_n[1]));" in text
     assert f"  {TAP} bit2_tap1 ();" in text
+    assert len(re.findall(r"^  \w+ bit\d_\w+ \(", text, re.M)) == 33
 
 
 def test_placement_is_on_the_site_grid(real):
     text = tiler.placement(real)
     places = re.findall(r"\{(bit\S+)\s+(\S+)\s+(\S+)\s+(\S+)\}", text)
 
-    assert len(places) == 28
+    assert len(places) == 33
     assert all(um(float(x)) % template.SITE_WIDTH == 0 for _, x, _, _ in places)
-    assert ("bit1_xor", "13.800", "2.720", "MX") in places
-    assert "set die_area    {0.000 0.000 28.520 10.880}" in text
-    assert "set tap_columns {0.000 27.140}" in text
-    assert "set bottom_pins {ci ci_n}" in text
+    assert ("bit1_xor", "6.900", "2.720", "MX") in places
+    assert ("bit0_tap1", "26.220", "0.000", "R0") in places
+    assert ("bit2_tap1", "20.700", "5.440", "R0") in places
+    assert "set die_area    {0.000 0.000 27.600 10.880}" in text
+    assert "set tap_width   0.920" in text
+    assert "set tap_columns {0.000 25.760}" in text
+    assert "set left_pins   {a[0] a[1] a[2] a[3] b[0] b[1] b[2] b[3]}" in text
+    assert "set bottom_pins {ci}" in text
 
 
 def test_off_site_x_is_refused(real):
     x = template.SITE_WIDTH + um(0.005)
-    real.instances[2] = Instance("bit0_xor", "dapper_xor2_1", 0, 2, x, 0, "R0", ())
+    real.instances[2] = Instance("bit0_convert_b", "dapper_to_dual_1", 0, 2, x, 0, "R0", ())
 
-    refused(tiler.placement, real, match="bit0_xor at x = 0.925 um is off the 0.46 um site")
+    refused(tiler.placement, real, match="bit0_convert_b at x = 0.925 um is off the 0.46 um site")
 
 
 @pytest.mark.parametrize("x", [0, template.SITE_WIDTH, 7 * template.SITE_WIDTH])
@@ -199,17 +300,20 @@ def test_off_site_x_fails(x):
 
 def test_real_block_track_report(real):
     edges, most = tiler.track_report(real)
+    counts = {bit: [edge.nets for edge in edges if edge.bit == bit] for bit in range(4)}
 
-    # Worked from the bit row: the four operand rails reach the majority gate and the xor, a and a_n go on to
-    # the carry's G, and the carry of the bit below reaches the majority gate and the carry stage, so the
-    # three edges from the majority gate to the carry stage carry six. The pass pair joins xor and restore,
-    # p and p_n run from the restore to the right edge, the carry pass pair joins carry and keep, and the
-    # restored carry leaves on the right, so every other edge carries four.
-    assert [count for *_, count in edges] == [4, 4, 6, 6, 6, 4, 4, 4]
-    assert most == 2
-    assert edges[2][1:3] == ("majority", "xor")
+    # Worked from the rows. The single-rail a and b enter from the left, a to the first converter and b to the
+    # second. Each converted pair runs to every cell that reads it, a to the XOR2 and the carry's G, or to the
+    # majority gate in bit 0, whose converted carry-in pair joins it there, so six nets meet at its left edge.
+    # P runs from the XOR2 past its keeper to the carry stage, the carry node pair from the carry column to the
+    # buffer, and the driven carry pair from the buffer to the right edge. From bit 2 on, the incoming carry
+    # pair runs from the carry stage to its keeper past the buffer.
+    assert counts[0] == [2, 2, 3, 4, 6, 2, 2, 2]
+    assert counts[1] == [2, 2, 3, 4, 4, 4, 2, 2, 2, 2]
+    assert counts[2] == counts[3] == [2, 2, 3, 4, 4, 4, 4, 4, 2, 2, 2]
+    assert (edges[most].bit, edges[most].left, edges[most].right) == (0, "convert_ci", "majority")
     worst = next(line for line in tiler.track_text(real).splitlines() if line.startswith("worst"))
-    assert worst.split() == ["worst", "13.340", "6", "of", "6"]
+    assert worst == "worst: bit 0 at x = 9.200 um, convert_ci to majority, 6 of 6"
 
 
 @pytest.mark.parametrize("counts, expected", [([5, 2, 3], 0), ([3, 2, 5], 2), ([2, 5, 3], 1)])
@@ -221,15 +325,41 @@ def test_worst_edge_tie_goes_left():
     assert tiler.worst([1, 4, 2, 4]) == 1
 
 
-def test_crossings_take_the_busier_row_first_or_last():
-    busy = {"n1": {-1, 1}, "n2": {-1, 1}, "n3": {0, 2}}
-    quiet = {"n1": {-1, 0}}
-
-    assert tiler.crossings(2, [busy, quiet]) == tiler.crossings(2, [quiet, busy]) == [2, 3, 1]
-
-
 def test_crossings_count_only_the_span_of_a_net():
-    assert tiler.crossings(3, [{"n": {0, 2}}]) == [0, 1, 1, 0]
+    assert tiler.crossings(3, {"n": {0, 2}}) == [0, 1, 1, 0]
+
+
+def test_crossings_count_pins_on_both_sides():
+    assert tiler.crossings(2, {"in": {-1, 0}, "out": {1, 2}, "through": {-1, 2}}) == [2, 1, 2]
+
+
+@pytest.mark.parametrize("busy", [0, 1])
+def test_worst_edge_is_in_the_busier_row_first_or_last(tmp_path, busy):
+    rows = [pair(2), pair(2)]
+    rows[busy] = pair(5)
+
+    edges, most = tiler.track_report(tiler.tile(2, wires(tmp_path), TAP, columns=lambda bit: rows[bit]))
+
+    assert (edges[most].bit, edges[most].nets, edges[most].left) == (busy, 5, "source")
+
+
+def test_six_nets_at_an_edge_fit(tmp_path):
+    block = tiler.tile(1, wires(tmp_path), TAP, columns=lambda bit: pair(6))
+
+    assert max(edge.nets for edge in tiler.track_report(block)[0]) == 6
+
+
+def test_seven_nets_at_an_edge_stop_the_tiler(tmp_path):
+    refused(tiler.tile, 1, wires(tmp_path), TAP, columns=lambda bit: pair(7),
+            match=r"^bit 0 needs 7 met1 tracks at x = 3.22 um between source and sink, past the 6 that the "
+                  r"template gives$")
+
+
+def test_every_edge_past_the_limit_is_counted(tmp_path):
+    rows = [pair(7), pair(2), pair(7)]
+
+    refused(tiler.tile, 3, wires(tmp_path), TAP, columns=lambda bit: rows[bit],
+            match=r"^bit 0 needs 7 met1 tracks .*; 2 edges are past it in all$")
 
 
 # ------------------------------------------------------------------------------
@@ -254,21 +384,21 @@ def test_size_off_the_grid_fails(tmp_path):
 
 def test_size_without_by_fails(tmp_path):
     path = tmp_path / "cells.lef"
-    path.write_text(MACRO.format(name=TAP, width=0.46, height=2.72).replace(" BY ", " "))
+    path.write_text(MACRO.format(name=TAP, width=0.46, height=2.72, pins="").replace(" BY ", " "))
 
     refused(tiler.read_lef, [path], match=r"cells.lef:3: cannot read 'SIZE 0.46 2.72 ;'")
 
 
 def test_macro_without_end_fails(tmp_path):
     path = tmp_path / "cells.lef"
-    path.write_text(MACRO.format(name=TAP, width=0.46, height=2.72).replace(f"END {TAP}\n", ""))
+    path.write_text(MACRO.format(name=TAP, width=0.46, height=2.72, pins="").replace(f"END {TAP}\n", ""))
 
     refused(tiler.read_lef, [path], match=f"cells.lef:1: MACRO {TAP} has no END")
 
 
 def test_macro_without_size_fails(tmp_path):
     path = tmp_path / "cells.lef"
-    path.write_text(MACRO.format(name=TAP, width=0.46, height=2.72).replace("  SIZE 0.46 BY 2.72 ;\n", ""))
+    path.write_text(MACRO.format(name=TAP, width=0.46, height=2.72, pins="").replace("  SIZE 0.46 BY 2.72 ;\n", ""))
 
     refused(tiler.read_lef, [path], match=f"cells.lef:1: MACRO {TAP} has no SIZE")
 
@@ -296,14 +426,14 @@ def test_column_pin_missing_from_the_cell_fails(tmp_path):
     masters, _ = cells(tmp_path, [4.6])
     columns = (Column("c0", "cell0", (("A", "in"), ("Y", "out"))),)
 
-    refused(tiler.tile, 1, masters, TAP, columns, match="column c0: cell0 has no pin Y")
+    refused(tiler.tile, 1, masters, TAP, lambda bit: columns, match="column c0: cell0 has no pin Y")
 
 
 @pytest.mark.parametrize("bits", [0, -1])
 def test_no_bits_fails(tmp_path, bits):
     masters, columns = cells(tmp_path, [4.6])
 
-    refused(tiler.tile, bits, masters, TAP, columns, match="at least one bit")
+    refused(tiler.tile, bits, masters, TAP, lambda bit: columns, match="at least one bit")
 
 
 def test_main_reports_an_input_error(tmp_path, capsys):
@@ -317,15 +447,36 @@ def test_main_reports_an_input_error(tmp_path, capsys):
 
 
 def test_main_writes_three_files(tmp_path, capsys):
-    tap = lef(tmp_path, (TAP, 0.46, 2.72), name="tap.lef")
     outputs = [tmp_path / "out" / name for name in ("b.v", "p.tcl", "t.txt")]
 
-    status = tiler.main(["--bits", "2", "--lef", *map(str, CELLS), str(tap), "--verilog", str(outputs[0]),
+    status = tiler.main(["--bits", "2", "--lef", *map(str, CELLS), "--verilog", str(outputs[0]),
                          "--placement", str(outputs[1]), "--tracks", str(outputs[2])])
 
     assert status == 0
     assert all(path.read_text() for path in outputs)
-    assert "at most 6 of 6 met1 tracks" in capsys.readouterr().out
+    assert "26.68 um by 5.44 um; at most 6 of 6 met1 tracks, in bit 0 at x = 9.2 um" in capsys.readouterr().out
+
+
+def test_main_without_the_tap_lef_fails(tmp_path, capsys):
+    status = tiler.main(["--bits", "2", "--lef", *map(str, CELLS[:-1]), "--verilog", str(tmp_path / "b.v"),
+                         "--placement", str(tmp_path / "p.tcl"), "--tracks", str(tmp_path / "t.txt")])
+
+    assert status == 1
+    assert capsys.readouterr().err == f"dapper.tiler: no LEF given holds MACRO {TAP}\n"
+    assert not (tmp_path / "t.txt").exists()
+
+
+def test_main_with_a_garbled_cell_lef_fails(tmp_path, capsys):
+    garbled = tmp_path / "dapper_keeper_1.lef"
+    garbled.write_text(CELLS[4].read_text().replace("SIZE 1.840 BY 2.720", "SIZE 1.840 2.720"))
+
+    status = tiler.main(["--bits", "2", "--lef", *map(str, CELLS[:4]), str(garbled), *map(str, CELLS[5:]),
+                         "--verilog", str(tmp_path / "b.v"), "--placement", str(tmp_path / "p.tcl"),
+                         "--tracks", str(tmp_path / "t.txt")])
+
+    assert status == 1
+    assert re.fullmatch(r"dapper.tiler: \S+dapper_keeper_1.lef:\d+: cannot read 'SIZE 1.840 2.720 ;'\n",
+                        capsys.readouterr().err)
 
 
 # ------------------------------------------------------------------------------
@@ -377,5 +528,5 @@ def test_garbled_obstruction_fails(tmp_path):
 def test_real_block_reports_the_majority_straps(real):
     text = tiler.track_text(real)
 
-    assert text.splitlines()[-2].split() == ["cell", "closed", "passing", "over"]
-    assert text.splitlines()[-1].split()[0] == "majority"
+    assert text.splitlines()[-2].split() == ["bit", "cell", "closed", "passing", "over"]
+    assert text.splitlines()[-1].split() == ["0", "majority", "4", "0", "of", "2"]

@@ -16,11 +16,11 @@ V_B     b     0  {b_level * vdd}
 V_BN    b_n   0  {(1 - b_level) * vdd}
 
 * ------------------------------------------------------------------------------
-* Cell and the restore cell on its outputs
+* Cell and the keeper on its outputs
 * ------------------------------------------------------------------------------
 
 XCELL     a a_n b b_n x x_n vgnd vnb vpb vpwr                dapper_xor2_1
-XFIXTURE  x x_n fixture_x fixture_x_n vgnd vnb vpb vpwr      dapper_restore_1
+XFIXTURE  x x_n vgnd vnb vpb vpwr                          dapper_keeper_1
 
 * ------------------------------------------------------------------------------
 * Power from every source at its level

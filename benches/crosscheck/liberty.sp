@@ -55,11 +55,11 @@ V_B   b    0  0
 V_BN  b_n  0  {vdd}
 
 * ------------------------------------------------------------------------------
-* Cell, restore cell and loads
+* Cell, keeper and loads
 * ------------------------------------------------------------------------------
 
 XCELL     a a_n b b_n x x_n vgnd vnb vpb vpwr                dapper_xor2_1
-XFIXTURE  x x_n fixture_x fixture_x_n vgnd vnb vpb vpwr      dapper_restore_1
+XFIXTURE  x x_n vgnd vnb vpb vpwr                          dapper_keeper_1
 C_X       x    0  {load}
 C_XN      x_n  0  {load}
 

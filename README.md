@@ -21,9 +21,13 @@ The cells built so far are listed below with the files that describe them.
 | dapper_restore_1 | restores a pass pair with a cross-coupled pfet_01v8 pair and drives it through two inverters | cells/dapper_restore_1.cdl, .toml | mag/dapper_restore_1.mag, lef/dapper_restore_1.lef |
 | dapper_carry_pass_1 | CO = P ? CI : G on both rails, four nfet_01v8 pass devices | cells/dapper_carry_pass_1.cdl, .toml | mag/dapper_carry_pass_1.mag, lef/dapper_carry_pass_1.lef |
 | dapper_maj3_1 | X = maj(A, B, C) on both rails, a DCVS gate with cross-coupled pfet_01v8 loads and two output inverters | cells/dapper_maj3_1.cdl, .toml | mag/dapper_maj3_1.mag, lef/dapper_maj3_1.lef |
+| dapper_keeper_1 | holds a pass pair at full rail with a cross-coupled pfet_01v8 pair alone; A and A_N are inout | cells/dapper_keeper_1.cdl, .toml | mag/dapper_keeper_1.mag, lef/dapper_keeper_1.lef |
+| dapper_to_dual_1 | X = A and X_N = !A from two inverters on VPWR and VGND; A drives gates only | cells/dapper_to_dual_1.cdl, .toml | mag/dapper_to_dual_1.mag, lef/dapper_to_dual_1.lef |
+| dapper_tap_1 | n-well tap to VPWR and substrate tap to VGND, two sites wide | cells/dapper_tap_1.cdl, .toml | mag/dapper_tap_1.mag, lef/dapper_tap_1.lef |
 
-Each cell has Liberty for both sign-off corners in lib/ and a Verilog model in verilog/, and the datasheets in
-doc/datasheets/ compare them with the kit's cells.
+Each cell with an output has Liberty for both sign-off corners in lib/, and every cell has a Verilog model in
+verilog/. The keeper and the tap have no output and so no Liberty. The datasheets in doc/datasheets/ compare the
+cells with the kit's.
 
 The layouts, abstracts, Liberty and Verilog models are generated files. They are committed so that a change to
 a generator shows in review, and sign-off checks that a rebuild reproduces them.
