@@ -21,7 +21,7 @@ SPICE    := $(CELLS:%=build/extracted/%.spice)
 LIB      := $(CORNERS:%=build/lib/dapper_%.lib)
 VERILOG  := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all views gds models block datasheets resistance study-fs test clean
+.PHONY: all views gds models block datasheets resistance sizing records study-fs test clean
 
 all: views gds models block
 
@@ -122,15 +122,44 @@ build/block/6_final.gds: build/block/6_final.def $(GDS) flow/stream_block.py
 # Datasheets and the pass resistance study
 # ------------------------------------------------------------------------------
 
-SHEET_CELLS := dapper_xor2_1 dapper_carry_pass_1 dapper_restore_1 dapper_maj3_1
+SHEET_CELLS := dapper_xor2_1 dapper_carry_pass_1 dapper_restore_1 dapper_maj3_1 \
+               dapper_to_dual_1 dapper_keeper_1 dapper_tap_1
 SHEETS      := $(SHEET_CELLS:%=doc/datasheets/%.rst)
 PICTURES    := $(SHEET_CELLS:%=doc/datasheets/%.png)
 COLOURS     := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+RECORDS     := doc/datasheets/runs
+MARGIN_RUNS := build/signoff/dapper/spec/restorer
 
 datasheets: $(SHEETS) $(PICTURES)
 
-$(SHEETS) &: $(CORNERS:%=lib/dapper_%.lib) signoff/dapper.limits.toml dapper/datasheet.py dapper/liberty.py
-	$(PYTHON) -m dapper.datasheet --cells $(SHEET_CELLS) --out doc/datasheets
+$(SHEETS) &: $(CORNERS:%=lib/dapper_%.lib) signoff/dapper.limits.toml dapper/datasheet.py dapper/liberty.py \
+             dapper/sizing.py $(wildcard $(RECORDS)/*.txt) cells/dapper_to_dual_1.cdl cells/dapper_keeper_1.cdl \
+             lef/dapper_keeper_1.lef lef/dapper_tap_1.lef mag/dapper_tap_1.mag
+	$(PYTHON) -m dapper.datasheet --cells $(SHEET_CELLS) --out doc/datasheets --runs $(RECORDS)
+
+# ------------------------------------------------------------------------------
+# Records of the runs that the datasheets read
+# ------------------------------------------------------------------------------
+
+# The sizing grid takes about half an hour on one core, so it runs only when asked.
+sizing: $(SPICE)
+	mkdir -p $(RECORDS)
+	$(PYTHON) -m dapper.sizing --runs build/sizing --out $(RECORDS)/sizing.txt
+	$(PYTHON) -m dapper.sizing --extracted build/extracted --runs build/sizing_extracted \
+	  --out $(RECORDS)/sizing_extracted.txt
+
+build/keeper_cin.txt: build/extracted/dapper_keeper_1.spice signoff/dapper.limits.toml dapper/keeper.py dapper/ngspice.py
+	$(PYTHON) -m dapper.keeper --out $@
+
+# The margin records are the margin bench's output of the last sign-off run, so they follow it.
+records: build/keeper_cin.txt
+	test -s $(MARGIN_RUNS)/tt_025C_1v80/command.log
+	cp build/keeper_cin.txt $(RECORDS)/keeper_cin.txt
+	for run in $(MARGIN_RUNS)/*/; do \
+	  name=$$(basename $$run); \
+	  { echo "# dapper.margin output of sign-off run $$name, copied by make records"; \
+	    cat $$run/command.log; } > $(RECORDS)/margin_$$name.txt || exit 1; \
+	done
 
 doc/datasheets/%.png: build/gds/%.gds flow/picture.py
 	$(PYTHON) flow/picture.py $< --layers $(COLOURS) --output $@
@@ -175,7 +204,7 @@ $(STUDY_FS)/saturation_%.txt: benches/saturation.sp
 # ------------------------------------------------------------------------------
 
 # The cross-checks read the figures of the sign-off run just made, so they follow it.
-test: all build/pass_resistance.txt
+test: all build/pass_resistance.txt build/keeper_cin.txt
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/dapper.toml
 	$(PYTHON) -m dapper.crosscheck --workers $(WORKERS)

@@ -10,7 +10,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from dapper import liberty, logic, ngspice
+from dapper import liberty, logic, ngspice, sizing
 from dapper.ngspice import SpiceError
 from dapper.template import ADDITION_WINDOW_NS
 
@@ -52,15 +52,28 @@ POINT_ENERGY_TOLERANCE = 0.20
 # Restorer margin
 # No tolerance, since a ratio one finger off in either direction is already a different margin.
 MARGIN_LOW_V      = 0.02
-MARGIN_RESTORE    = "dapper_restore_1"
-MARGIN_CELLS      = (MARGIN_RESTORE, "dapper_xor2_1", "dapper_carry_pass_1")
+MARGIN_KEEPER     = "dapper_keeper_1"
+MARGIN_CELLS      = (MARGIN_KEEPER, "dapper_to_dual_1", "dapper_restore_1", "dapper_xor2_1", "dapper_carry_pass_1")
 MARGIN_PFET       = "sky130_fd_pr__pfet_01v8"
 MARGIN_SIDES      = {"A": "A_N", "A_N": "A"}
 MARGIN_BOUND      = "falls at N-1, fails at N"
 MARGIN_SLICES     = {
-    "carry_margin": ("carry_chain_margin", "chain_ratio", ("carry", "carry_n"), "carry chain restorer"),
-    "p_margin":     ("p_margin", "p_ratio", ("data_p", "data_p_n", "gate_p", "gate_p_n"), "P restorer"),
+    "carry_margin": ("carry_chain_margin", "chain_ratio", ("carry", "carry_n"), "carry chain keeper"),
+    "p_margin":     ("p_margin", "p_ratio", ("data_p", "data_p_n", "gate_p", "gate_p_n"), "P keeper"),
 }
+
+# Keeper input capacitance
+# The small signal samples the gate capacitance at the two held states and the swing bench's charge takes it over
+# the whole swing; they lie 7 and 10% apart at tt, so 15% still catches a factor of 2.
+KEEPER_PINS          = ("a", "an")
+KEEPER_TOLERANCE     = 0.15
+
+# Input energy of the sizing bench
+# The bench's input charge and the Liberty's pin capacitance come from different runs of the same extracted
+# converter; they lie within 1%, so 10% catches a factor of 2 in either or an energy counted per edge.
+SIZING_CELL          = "dapper_to_dual_1"
+SIZING_RECORD        = "sizing_extracted.txt"
+SIZING_TOLERANCE     = 0.10
 
 # Pass resistance study
 RESISTANCE_CELLS  = ("dapper_carry_pass_1", "dapper_restore_1")
@@ -101,6 +114,8 @@ class Context:
     signoff:    Path
     resistance: Path
     folder:     Path
+    keeper:     Path = Path("build/keeper_cin.txt")
+    records:    Path = Path("doc/datasheets/runs")
 
 
 def relative(name, figure, project, second, unit, tolerance):
@@ -268,8 +283,8 @@ def liberty_point(context):
 # Restorer margin
 # ------------------------------------------------------------------------------
 
-def restorer_copies(path):
-    """Deck parameters that copy each restorer pfet of the restore cell, its diffusion named by side.
+def keeper_copies(path):
+    """Deck parameters that copy each pfet of the keeper, its diffusion named by side.
 
     The deck draws every finger with its drain on the node, so a drawn device with its source on the node
     gives its source diffusion to the finger's drain.
@@ -283,7 +298,7 @@ def restorer_copies(path):
         if not words:
             continue
         if words[0].lower() in (".subckt", ".ends"):
-            inside = words[0].lower() == ".subckt" and words[1:2] == [MARGIN_RESTORE]
+            inside = words[0].lower() == ".subckt" and words[1:2] == [MARGIN_KEEPER]
             continue
         if not inside or len(words) < 6 or words[0][0].lower() not in "xm" or words[5] != MARGIN_PFET:
             continue
@@ -296,11 +311,11 @@ def restorer_copies(path):
     params = {}
     for side, devices in found.items():
         if len(devices) != 1:
-            raise CrosscheckError(f"{path}: {MARGIN_RESTORE} has {len(devices)} restorer pfets on {side}, "
+            raise CrosscheckError(f"{path}: {MARGIN_KEEPER} has {len(devices)} keeper pfets on {side}, "
                                   f"and the deck copies exactly one")
         name, drain_on_node, values = devices[0]
         if {"m", "mult", "nf"} & {key.lower() for key in values}:
-            raise CrosscheckError(f"{path}: restorer {name} already has a multiplier")
+            raise CrosscheckError(f"{path}: keeper {name} already has a multiplier")
         node, supply = ("d", "s") if drain_on_node else ("s", "d")
         prefix = side.lower()
         try:
@@ -308,7 +323,7 @@ def restorer_copies(path):
                                ("supply_area", f"a{supply}"), ("supply_perim", f"p{supply}")):
                 params[f"{prefix}_{key}"] = float(values[value])
         except (KeyError, ValueError):
-            raise CrosscheckError(f"{path}: restorer {name} has no readable w, l, areas and perimeters") from None
+            raise CrosscheckError(f"{path}: keeper {name} has no readable w, l, areas and perimeters") from None
     return params
 
 
@@ -340,7 +355,7 @@ def first_failing(ratio, falls_below, falls_at):
 
 
 def margin(context):
-    """The margin bench's failing ratios against a deck with the restorers one drawn width below and at them."""
+    """The margin bench's failing ratios against a deck with the keepers one drawn width below and at them."""
     if context.corner.process not in ADDITION_WINDOW_NS:
         raise CrosscheckError(f"no addition window for process {context.corner.process}")
     figures = printed(signoff_log(context, "restorer", "command.log"),
@@ -348,7 +363,7 @@ def margin(context):
 
     # both probes in one run
     params = {"window_ns": ADDITION_WINDOW_NS[context.corner.process]}
-    params |= restorer_copies(context.extracted / f"{MARGIN_RESTORE}.spice")
+    params |= keeper_copies(context.extracted / f"{MARGIN_KEEPER}.spice")
     ratios, names = {}, []
     for name, (figure, parameter, edges, _) in MARGIN_SLICES.items():
         ratios[name] = params[parameter] = reported_ratio(figures, figure)
@@ -364,6 +379,57 @@ def margin(context):
         comparisons.append(Comparison(name, text, ratios[name], second, "", MARGIN_BOUND,
                                       second == ratios[name]))
     return comparisons
+
+
+# ------------------------------------------------------------------------------
+# Keeper input capacitance
+# ------------------------------------------------------------------------------
+
+def keeper_capacitance(context):
+    """The keeper's small-signal input capacitance against the swing bench's charge over a full swing."""
+    names = [f"keeper_cin_{pin}_ff" for pin in KEEPER_PINS]
+    project = printed(context.keeper, names, f"{context.corner.name}.")
+    second = printed(signoff_log(context, "swing", "run.log"), names)
+    return [relative(f"keeper_cin_{pin}", f"dapper_keeper_1 input capacitance of {label}, small signal against "
+                     f"charge over a swing", project[name], second[name], "fF", KEEPER_TOLERANCE)
+            for pin, label, name in zip(KEEPER_PINS, ("A", "A_N"), names)]
+
+
+def keeper_liberty(context):
+    """The keeper's Liberty pin capacitance, which no arc check simulates again, against the small signal."""
+    names = [f"keeper_cin_{pin}_ff" for pin in KEEPER_PINS]
+    second = printed(context.keeper, names, f"{context.corner.name}.")
+    cell = liberty.read_cell(context.library, MARGIN_KEEPER)
+    return [relative(f"keeper_liberty_{pin}", f"{MARGIN_KEEPER} Liberty capacitance of {label}, largest charge over "
+                     f"a swing, against the small signal", cell.pin(label).number("capacitance") * 1e3,
+                     second[name], "fF", KEEPER_TOLERANCE)
+            for pin, label, name in zip(KEEPER_PINS, ("A", "A_N"), names)]
+
+
+# ------------------------------------------------------------------------------
+# Input energy of the sizing bench
+# ------------------------------------------------------------------------------
+
+def sizing_input(context):
+    """The sizing bench's input energy a cycle on the extracted converter against C V squared from Liberty."""
+    path = context.records / SIZING_RECORD
+    if not path.is_file():
+        raise CrosscheckError(f"{path}: file not found")
+    try:
+        rows = [row for row in sizing.read_rows(path.read_text())
+                if row["run"] == "grid" and row["corner"] == context.corner.name and row["ratio"] == "1"]
+    except sizing.SizingError as error:
+        raise CrosscheckError(f"{path}: {error}") from None
+    if len(rows) != 1:
+        raise CrosscheckError(f"{path}: {len(rows)} rows of the drawn point at {context.corner.name}, not one")
+    try:
+        project = float(rows[0]["input_fj"])
+    except ValueError:
+        raise CrosscheckError(f"{path}: cannot read input_fj '{rows[0]['input_fj']}'") from None
+    capacitance = liberty.read_cell(context.library, SIZING_CELL).pin("A").number("capacitance")
+    second = capacitance * 1e3 * context.corner.vdd ** 2
+    return [relative("sizing_input", f"{SIZING_CELL} input energy a cycle in the sizing bench, against the "
+                     f"Liberty capacitance of A times VDD squared", project, second, "fJ", SIZING_TOLERANCE)]
 
 
 # ------------------------------------------------------------------------------
@@ -425,11 +491,14 @@ def pass_resistance(context):
 # ------------------------------------------------------------------------------
 
 CHECKS = {
-    "leakage":       leakage,
-    "threshold":     threshold,
-    "liberty_point": liberty_point,
-    "margin":        margin,
-    "resistance":    pass_resistance,
+    "leakage":        leakage,
+    "threshold":      threshold,
+    "liberty_point":  liberty_point,
+    "margin":         margin,
+    "resistance":     pass_resistance,
+    "keeper":         keeper_capacitance,
+    "keeper_liberty": keeper_liberty,
+    "sizing":         sizing_input,
 }
 
 
@@ -494,6 +563,8 @@ def main(argv=None):
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--signoff", default="build/signoff/dapper")
     parser.add_argument("--resistance", default="build/pass_resistance.txt")
+    parser.add_argument("--keeper", default="build/keeper_cin.txt")
+    parser.add_argument("--records", default="doc/datasheets/runs")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--runs", default="build/crosscheck")
     parser.add_argument("--out", default="build/crosscheck/report.txt")
@@ -509,7 +580,8 @@ def main(argv=None):
         names = args.only or list(CHECKS)
         contexts = [Context(corner, ngspice.models(), Path(args.extracted).resolve(), Path(corner.lib).resolve(),
                             Path(args.signoff).resolve(), Path(args.resistance).resolve(),
-                            Path(args.runs, name).resolve()) for name in names]
+                            Path(args.runs, name).resolve(), Path(args.keeper).resolve(),
+                            Path(args.records).resolve()) for name in names]
         rows = listed(args.pending)
         with ProcessPoolExecutor(max_workers=args.workers) as pool:
             found = list(pool.map(run_check, names, contexts))

@@ -31,12 +31,15 @@ STEP_NS         = 0.01
 # levels read at the drawn width by a few uV against the 20 mV criterion. At 0.1 ns the P margin moves.
 MAX_STEP_NS     = 0.05
 
+KEEPER          = "dapper_keeper_1"
+CONVERTER       = "dapper_to_dual_1"
 RESTORE         = "dapper_restore_1"
 XOR2            = "dapper_xor2_1"
 CARRY           = "dapper_carry_pass_1"
 MAJ3            = "dapper_maj3_1"
+NEEDED          = (KEEPER, CONVERTER, RESTORE, XOR2, CARRY, MAJ3)
 SUPPLY_NETS     = {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd"}
-RESTORER_SIDES  = {"A": "A_N", "A_N": "A"}
+KEEPER_SIDES    = {"A": "A_N", "A_N": "A"}
 TRUE_INPUTS     = {"A", "B", "C"}
 COMPLEMENT      = {"A_N", "B_N", "C_N"}
 CARRY_SLICES    = ("chain", "operand", "majority")
@@ -62,7 +65,7 @@ class Search:
 
     Each probe reports, for each edge of a slice, whether its node fell in time, and a ratio fails when any
     edge fails. The first probe is the drawn width and the second the widest. A response that is seen to pass
-    at a wider restorer than one at which the same edge failed is refused, because bisection cannot then
+    at a wider keeper than one at which the same edge failed is refused, because bisection cannot then
     find the first failing width.
     """
 
@@ -109,7 +112,7 @@ class Search:
         if self.failing == self.low:
             self.result = self.low
         elif self.passing == self.high:
-            raise MarginError(f"no restorer width up to {self.high} times the drawn one fails, so the sweep "
+            raise MarginError(f"no keeper width up to {self.high} times the drawn one fails, so the sweep "
                               f"found no limit")
         elif self.passing is not None and self.failing is not None and self.failing - self.passing == 1:
             self.result = self.failing
@@ -209,23 +212,23 @@ def microns(text):
     return value * 1e6 if value < 1e-3 else value
 
 
-def restorer_devices(cell):
-    """The cross-coupled pfets, {input: [devices]}: each joins VPWR to one input and takes the other as gate.
+def keeper_devices(cell):
+    """The cross-coupled pfets, {pin: [devices]}: each joins VPWR to one pin and takes the other as gate.
 
-    A restorer may be drawn as several fingers in parallel, and the two inputs' restorers must match.
+    A keeper may be drawn as several fingers in parallel, and the two pins' pfets must match.
     """
-    found = {side: [] for side in RESTORER_SIDES}
+    found = {side: [] for side in KEEPER_SIDES}
     for device in cell.devices:
         drain, gate, source, _ = device.terminals
         if "pfet" not in device.model:
             continue
-        for side, other in RESTORER_SIDES.items():
+        for side, other in KEEPER_SIDES.items():
             if gate == other and {drain, source} == {side, "VPWR"}:
                 found[side].append(device)
     if not all(found.values()):
         counts = ", ".join(f"{len(devices)} on {side}" for side, devices in found.items())
-        raise MarginError(f"{cell.name}: expected a restorer pfet on each input, found {counts}")
-    check_pair(cell, found, "restorer")
+        raise MarginError(f"{cell.name}: expected a keeper pfet on each pin, found {counts}")
+    check_pair(cell, found, "keeper")
     return found
 
 
@@ -319,11 +322,12 @@ def pwl(high_first, toggles_ns):
 
 
 class Deck:
-    def __init__(self, cells, restorer):
-        self.cells    = dict(cells)
-        self.restorer = restorer
-        self.loads    = None
-        self.lines    = []
+    def __init__(self, cells, keeper):
+        self.cells  = dict(cells)
+        self.keeper = keeper
+        self.loads  = None
+        self.lines  = []
+        self.banked = False
 
     def add(self, line):
         self.lines.append(line)
@@ -338,32 +342,41 @@ class Deck:
         self.add(f"{name} {' '.join(nets[port] for port in ports)} {cell} {parameters}".rstrip())
         return nets
 
-    def stand_in(self, name, net, high_first, toggles_ns):
-        """A driver that is not drawn yet: a restore cell fed from ideal complementary sources.
+    def converter(self, name, net, high_first, toggles_ns):
+        """dapper_to_dual_1 with its input from an ideal source; X follows the source and X_N opposes it."""
+        self.add(f"V{name}  {net}_in  0  {pwl(high_first, toggles_ns)}")
+        self.instance(f"X{name}", CONVERTER, A=f"{net}_in", X=net, X_N=f"{net}_n")
+        return net, f"{net}_n"
 
-        Its inverters give full-rail complementary outputs from VPWR and VGND, as dapper_to_dual_1 and
-        dapper_carry_buf_1 will.
+    def stand_in(self, name, net, high_first, toggles_ns):
+        """The carry buffer, not drawn yet: a restore cell fed from ideal complementary sources.
+
+        Its inverters give full-rail complementary outputs from VPWR and VGND, as dapper_carry_buf_1 will.
         """
         self.add(f"V{name}  {net}_in    0  {pwl(high_first, toggles_ns)}")
         self.add(f"V{name}N {net}_in_n  0  {pwl(not high_first, toggles_ns)}")
         self.instance(f"X{name}", RESTORE, A=f"{net}_in", A_N=f"{net}_in_n", X=net, X_N=f"{net}_n")
         return net, f"{net}_n"
 
-    def restore(self, name, node, parameter=None):
-        nets = self.instance(name, RESTORE, A=node, A_N=f"{node}_n", X=f"{node}_r", X_N=f"{node}_r_n")
+    def keep(self, name, node, parameter=None):
+        """A keeper on the node pair, with a bank of fingers beside each of its pfets where a parameter is given."""
+        nets = self.instance(name, KEEPER, A=node, A_N=f"{node}_n")
         if parameter is None:
             return
+        if not self.banked:
+            self.banks()
+            self.banked = True
         for number, device in enumerate(self.drawn()):
             try:
                 terminals = " ".join(nets[terminal] for terminal in device.terminals)
             except KeyError as missing:
-                raise MarginError(f"restorer {device.name} reaches the inner node {missing}") from None
-            self.add(f"{name}F{number} {terminals} restorer_bank_{number} count={{{parameter}}}")
+                raise MarginError(f"keeper {device.name} reaches the inner node {missing}") from None
+            self.add(f"{name}F{number} {terminals} keeper_bank_{number} count={{{parameter}}}")
 
     def drawn(self):
-        return [device for devices in self.restorer.values() for device in devices]
+        return [device for devices in self.keeper.values() for device in devices]
 
-    def banks(self, prefix="restorer_bank", devices=None):
+    def banks(self, prefix="keeper_bank", devices=None):
         """One bank of parallel fingers beside each given pfet, each finger a copy of the drawn device.
 
         ngspice takes m only from a subcircuit parameter, so each bank is a subcircuit. The kit scales the
@@ -404,22 +417,22 @@ class Deck:
 
 
 def p_slice(deck, window):
-    """P restore cell behind one XOR2 pass device, data edges in one copy and gate edges in another.
+    """P keeper behind one XOR2 pass device, data edges in one copy and gate edges in another.
 
     Two copies, each with two edges, keep the transient as short as the carry slices'.
     """
     times = [LEAD_NS, LEAD_NS + 2 * window]
 
-    # stand-ins for dapper_to_dual_1, A switching in the first copy and B in the second
-    a, a_n = deck.stand_in("PA", "p_a", True, times)
-    b, b_n = deck.stand_in("PB", "p_b", False, [])
+    # operand converters, A switching in the first copy and B in the second
+    a, a_n = deck.converter("PA", "p_a", True, times)
+    b, b_n = deck.converter("PB", "p_b", False, [])
     deck.instance("XPX", XOR2, A=a, A_N=a_n, B=b, B_N=b_n, X="p_x", X_N="p_x_n")
-    deck.restore("XPR", "p_x", "p_fingers")
+    deck.keep("XPK", "p_x", "p_fingers")
 
-    c, c_n = deck.stand_in("PC", "p_c", True, [])
-    d, d_n = deck.stand_in("PD", "p_d", False, times)
+    c, c_n = deck.converter("PC", "p_c", True, [])
+    d, d_n = deck.converter("PD", "p_d", False, times)
     deck.instance("XPY", XOR2, A=c, A_N=c_n, B=d, B_N=d_n, X="p_y", X_N="p_y_n")
-    deck.restore("XPS", "p_y", "p_fingers")
+    deck.keep("XPL", "p_y", "p_fingers")
     return Slice("p", "p_fingers", [
         Edge("data edge, X falls",   times[0], "p_x"),
         Edge("gate edge, X falls",   times[0], "p_y"),
@@ -429,19 +442,19 @@ def p_slice(deck, window):
 
 
 def carry_segment(deck, prefix, first_stage, parameter):
-    """STAGES carry pass stages, each carry node with its own restore cell; the last node's carries the fingers."""
+    """STAGES carry pass stages, each output node with its own keeper; the last node's carries the fingers."""
     propagate = {"P": "vdd", "P_N": "0", "G": "0", "G_N": "vdd"}
     pins, node = first_stage, None
     for stage in range(1, STAGES + 1):
         node = f"{prefix}_c{stage}"
         deck.instance(f"X{prefix.upper()}S{stage}", CARRY, CO=node, CO_N=f"{node}_n", **pins)
-        deck.restore(f"X{prefix.upper()}R{stage}", node, parameter if stage == STAGES else None)
+        deck.keep(f"X{prefix.upper()}K{stage}", node, parameter if stage == STAGES else None)
         pins = propagate | {"CI": node, "CI_N": f"{node}_n"}
     return node
 
 
 def chain_slice(deck, window):
-    """Carry restore cell at the end of a segment that every stage propagates."""
+    """Carry keeper at the end of a segment that every stage propagates, driven by the carry buffer."""
     times = [LEAD_NS, LEAD_NS + 2 * window]
 
     # stand-in for dapper_carry_buf_1
@@ -456,20 +469,20 @@ def chain_slice(deck, window):
 
 
 def operand_slice(deck, window):
-    """Carry restore cell at the end of a segment pulled low from the operand through the first G input.
+    """Carry keeper at the end of a segment pulled low from the operand converter through the first G input.
 
     The first stage has P low and selects the operand, and the other stages propagate. The operand also drives
-    an XOR2 with its P restore cell, whose second operand follows the first so that P stays low.
+    an XOR2 with its P keeper, whose second operand follows the first so that P stays low.
     """
     times = [LEAD_NS, LEAD_NS + 2 * window]
 
-    # stand-ins for dapper_to_dual_1
-    a, a_n = deck.stand_in("GA", "g_a", True, times)
-    b, b_n = deck.stand_in("GB", "g_b", True, times)
+    # operand converters
+    a, a_n = deck.converter("GA", "g_a", True, times)
+    b, b_n = deck.converter("GB", "g_b", True, times)
 
     # operand fan-out
     deck.instance("XGX", XOR2, A=a, A_N=a_n, B=b, B_N=b_n, X="g_p", X_N="g_p_n")
-    deck.restore("XGXR", "g_p")
+    deck.keep("XGXK", "g_p")
 
     first_stage = {"P": "0", "P_N": "vdd", "G": a, "G_N": a_n, "CI": "vdd", "CI_N": "0"}
     last = carry_segment(deck, "g", first_stage, "operand_fingers")
@@ -480,16 +493,17 @@ def operand_slice(deck, window):
 
 
 def majority_slice(deck, window):
-    """Carry restore cell at the end of a segment that the bit-0 majority gate drives.
+    """Carry keeper at the end of a segment that the bit-0 majority gate drives.
 
-    A stays high and the carry in low, so B alone switches the gate, through one path of each tree.
+    A stays high and the carry in low, so B alone switches the gate, through one path of each tree. The gate
+    drives the first carry node full rail, so that node has no keeper.
     """
     times = [LEAD_NS, LEAD_NS + 2 * window]
 
-    # stand-ins for dapper_to_dual_1 and the carry in
-    a, a_n = deck.stand_in("MA", "m_a", True, [])
-    b, b_n = deck.stand_in("MB", "m_b", True, times)
-    c, c_n = deck.stand_in("MC", "m_cin", False, [])
+    # converters of the operands and the carry in
+    a, a_n = deck.converter("MA", "m_a", True, [])
+    b, b_n = deck.converter("MB", "m_b", True, times)
+    c, c_n = deck.converter("MC", "m_cin", False, [])
 
     deck.instance("XMG", MAJ3, A=a, A_N=a_n, B=b, B_N=b_n, C=c, C_N=c_n, X="m_c0", X_N="m_c0_n")
     first_stage = {"P": "vdd", "P_N": "0", "G": "0", "G_N": "vdd", "CI": "m_c0", "CI_N": "m_c0_n"}
@@ -527,11 +541,11 @@ def maj3_slice(deck, window):
         times = [LEAD_NS + number * 2 * window for number in range(len(states) - 1)]
         nets = {}
 
-        # stand-ins for dapper_to_dual_1 and the carry in
+        # converters of the operands and the carry in
         for bit, pin in enumerate("ABC"):
             levels = [state[bit] for state, _, _ in states]
             toggles = [time for time, before, after in zip(times, levels, levels[1:]) if before != after]
-            true, complement = deck.stand_in(f"D{copy}{pin}", f"d{copy}_{pin.lower()}", levels[0], toggles)
+            true, complement = deck.converter(f"D{copy}{pin}", f"d{copy}_{pin.lower()}", levels[0], toggles)
             nets |= {pin: true, f"{pin}_N": complement}
 
         node = {"true": f"d{copy}_y_n", "complement": f"d{copy}_y"}
@@ -543,24 +557,40 @@ def maj3_slice(deck, window):
     return Slice("maj3", "dcvs_fingers", edges)
 
 
+@dataclass
+class Circuit:
+    name:   str
+    deck:   Deck
+    slices: list
+
+
+# Each circuit is bisected on its own, so that a circuit whose slices are decided costs no more transients. The
+# carry cases share one circuit because their least is one figure, and ngspice draws every circuit's mismatch
+# from the start of the same seed.
+CIRCUITS = (("p",     (p_slice,)),
+            ("carry", (chain_slice, operand_slice, majority_slice)),
+            ("dcvs",  (maj3_slice,)))
+
+
 def build(cells, window, header, netlist, title="restorer ratio margin"):
-    """The deck of all five slices, and the slices."""
-    if RESTORE not in cells:
-        raise MarginError(f"the netlist holds no {RESTORE}")
-    deck = Deck(cells, restorer_devices(cells[RESTORE]))
-    deck.add(f"* {title}")
-    deck.add(f'.include "{header}"')
-    deck.add(f'.include "{netlist}"')
-    deck.banks()
-    deck.add(".param " + " ".join(f"{name}={NO_FINGER:g}" for name in ("p_fingers", "chain_fingers",
-                                                                      "operand_fingers", "majority_fingers",
-                                                                      "dcvs_fingers")))
-    deck.add("VDD vdd 0 {vdd}")
-    slices = [p_slice(deck, window), chain_slice(deck, window), operand_slice(deck, window),
-              majority_slice(deck, window), maj3_slice(deck, window)]
-    deck.add(".end")
-    stop = max(edge.time_ns for item in slices for edge in item.edges) + window + LEAD_NS
-    return deck, slices, stop
+    """The deck of each circuit with its slices, and the time at which every transient stops."""
+    missing = [cell for cell in NEEDED if cell not in cells]
+    if missing:
+        raise MarginError(f"the netlist holds no {' and no '.join(missing)}")
+    keeper = keeper_devices(cells[KEEPER])
+    circuits = []
+    for name, makers in CIRCUITS:
+        deck = Deck(cells, keeper)
+        deck.add(f"* {title}, {name} circuit")
+        deck.add(f'.include "{header}"')
+        deck.add(f'.include "{netlist}"')
+        deck.add("VDD vdd 0 {vdd}")
+        slices = [make(deck, window) for make in makers]
+        deck.lines.insert(3, ".param " + " ".join(f"{item.parameter}={NO_FINGER:g}" for item in slices))
+        deck.add(".end")
+        circuits.append(Circuit(name, deck, slices))
+    stop = max(edge.time_ns for circuit in circuits for item in circuit.slices for edge in item.edges)
+    return circuits, stop + window + LEAD_NS
 
 
 def finger_count(ratio):
@@ -707,8 +737,11 @@ def verdicts(found):
     return judged
 
 
-def run(spice, slices, window, stop_ns):
-    """Bisect every slice in step, one transient for each round of probes. Returns {slice: (ratio, levels)}."""
+def bisect(spice, slices, window, stop_ns):
+    """Bisect every slice of a circuit in step, one transient for each round of probes.
+
+    Returns {slice: (ratio, levels at the drawn width)}.
+    """
     searches = {item.name: Search() for item in slices}
     drawn = {}
     while True:
@@ -733,6 +766,18 @@ def run(spice, slices, window, stop_ns):
             searches[item.name].record(wanted[item.name], verdicts(found))
         spice.command("destroy all")
     return {name: (search.result, drawn[name]) for name, search in searches.items()}
+
+
+def run(spice, circuits, window, stop_ns, folder):
+    """Each circuit's deck written, read and bisected in turn, then dropped. Returns {slice: (ratio, levels)}."""
+    results = {}
+    for circuit in circuits:
+        path = Path(folder) / f"margin_{circuit.name}.sp"
+        path.write_text("\n".join(circuit.deck.lines) + "\n")
+        spice.command(f"source {path}")
+        results |= bisect(spice, circuit.slices, window, stop_ns)
+        spice.command("remcirc")
+    return results
 
 
 def setting(environment, name):
@@ -788,18 +833,16 @@ def main(environment=None):
             if not path.is_file():
                 raise MarginError(f"{path}: file not found")
 
-        # deck
+        # decks
         cells = read_subckts(netlist.read_text())
         title = f"restorer ratio margin, process {process}, {vdd:g} V, mismatch sample {seed}"
-        deck, slices, stop_ns = build(cells, window, header, netlist, title)
-        deck_path = folder / "margin.sp"
-        deck_path.write_text("\n".join(deck.lines) + "\n")
+        circuits, stop_ns = build(cells, window, header, netlist, title)
+        loads = next(circuit.deck.loads for circuit in circuits if circuit.deck.loads is not None)
 
         # bisection
         spice = Ngspice(folder / "ngspice.log")
-        spice.command(f"source {deck_path}")
-        results = run(spice, slices, window, stop_ns)
-        print(report(results, drawn_width_um(deck.restorer), drawn_width_um(deck.loads.devices), window))
+        results = run(spice, circuits, window, stop_ns, folder)
+        print(report(results, drawn_width_um(circuits[0].deck.keeper), drawn_width_um(loads.devices), window))
     except MarginError as error:
         print(f"dapper.margin: {error}", file=sys.stderr)
         return 1

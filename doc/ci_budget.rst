@@ -73,11 +73,14 @@ report of each group's time, where groups run side by side, so the parts add up 
      - 556 s
 
 The arcs check runs 570 items, 215 of them on dapper_maj3_1. The faults line is past its plan, and it is the
-first to be cut back before anything else is added. The strong
-restorer fault runs the margin bench with a restore cell of fifteen 0.84 um fingers a side on every carry and P
-node, and its DCVS slice goes on bisecting after the carry slices have failed. The run of commit edcf3ca, whose
-bench ran the P and DCVS slices with up to four edges in one copy and a step limit of 0.02 ns, took 3477 s in
-all, with 1724 s in the spec group and 1241 s in the faults group.
+first to be cut back before anything else is added. In that run the strong restorer fault ran the margin bench
+with a restore cell of fifteen 0.84 um fingers a side on every carry and P node, and its DCVS slice went on
+bisecting after the carry slices had failed. The fault now widens the keeper instead, and the bench drops each of
+its three circuits once that circuit's slices are decided. In `signoff run signoff/dapper.toml --only faults`
+on a clone of commit 2f87dda with that change, under `taskset -c 2,3,4`, the faulted run took 46 s and the group
+464 s, most of it in signoff's clean runs of the logic group (375 s) and the spec group (405 s), which ran side by
+side. The run of commit edcf3ca, whose bench ran the P and DCVS slices with up to four edges in one copy and a
+step limit of 0.02 ns, took 3477 s in all, with 1724 s in the spec group and 1241 s in the faults group.
 
 3. Generator run time
 =====================

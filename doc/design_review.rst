@@ -39,11 +39,11 @@ the covering test or run by its path where it exists and otherwise the step that
      - The strong-restorer fault was aimed at a swing row driven by ideal sources. That row still passed with
        restorer pfets well past the real limit, so the fault would not be caught.
      - Blocks release 1
-     - The margin bench drives each restore cell from the cells that really drive it in the slice and bisects
-       the restorer width. The fault widens the restorer pfets to 1.25 times the failing width found at tt and
-       must fail the margin row.
+     - The margin bench drives each keeper from the cells that really drive it in the slice and bisects the
+       keeper width. The fault widens the keeper pfets to 1.25 times the failing width found at tt and must fail
+       the margin row.
      - The margin bench dapper/margin.py, run by signoff as the bench restorer, and the fault strong_restorer,
-       tests/faults/strong_restorer.patch, which widens the restorer pfets to 1.25 times the carry failing width
+       tests/faults/strong_restorer.patch, which widens the keeper pfets to 1.25 times the carry failing width
        at tt and fails carry_restorer_margin.
    * - D3
      - The converter passed its input pin to the true rail through a transmission gate, so the bench drivers'
@@ -126,9 +126,9 @@ the covering test or run by its path where it exists and otherwise the step that
        operand converter through the first stage's G input is as long and may be weaker, yet it is not run.
      - Wrong result
      - Rule 4 of section 3.
-     - In part. dapper/margin.py runs the carry margin from the buffer's stand-in, from the converter's
-       stand-in through the first stage's G input and from the drawn bit-0 majority gate, and reports the least.
-       The real converter and buffer are missing, so the case stays on the pending list as review:R4.
+     - In part. dapper/margin.py runs the carry margin from the buffer's stand-in, from the drawn converter
+       dapper_to_dual_1 through the first stage's G input and from the drawn bit-0 majority gate, and reports
+       the least. The real buffer is missing, so the case stays on the pending list as review:R4.
    * - E1
      - signoff's routed check needs every row cell in one block, and the macro is that block. With keepers in
        place of restore cells the restore cell is used nowhere in the macro, and at m = 7 or 8 neither is the

@@ -21,7 +21,10 @@ crosscheck:NAME with both figures, and a row that stands over a comparison that 
 ==============
 
 The table below gives every comparison. Its figures come from the `.ci/run` of a clean clone of commit 0a29097,
-run under `taskset -c 0,1` with an empty HOME, whose last step wrote them to build/crosscheck/report.txt.
+run under `taskset -c 0,1` with an empty HOME, whose last step wrote them to build/crosscheck/report.txt. The
+two margin rows come instead from `python -m dapper.crosscheck --only margin`, run after
+`signoff run signoff/dapper.toml --only spec` in a clone of commit 2f87dda with the change that put keepers in
+the margin bench.
 
 .. list-table::
    :header-rows: 1
@@ -70,13 +73,13 @@ run under `taskset -c 0,1` with an empty HOME, whose last step wrote them to bui
      - within 20%
      - agrees
    * - carry_margin
-     - first failing ratio of the carry chain restorer
-     - 25
-     - 25
+     - first failing ratio of the carry chain keeper
+     - 27
+     - 27
      - falls at N-1, fails at N
      - agrees
    * - p_margin
-     - first failing ratio of the P restorer
+     - first failing ratio of the P keeper
      - 50
      - 50
      - falls at N-1, fails at N
@@ -111,6 +114,29 @@ run under `taskset -c 0,1` with an empty HOME, whose last step wrote them to bui
      - 154.1 ps
      - within 25%
      - agrees
+   * - keeper_cin_a
+     - dapper_keeper_1, capacitance of A, small signal against charge over a swing
+     - 1.816 fF
+     - 1.703 fF
+     - within 15%
+     - agrees
+   * - keeper_cin_an
+     - the same, A_N
+     - 1.691 fF
+     - 1.536 fF
+     - within 15%
+     - agrees
+   * - sizing_input
+     - dapper_to_dual_1 input energy a cycle in the sizing bench, extracted, against C V squared
+     - 5.657 fJ
+     - 5.663 fJ
+     - within 10%
+     - agrees
+
+The last three rows come from a later run on commit 2f87dda with these comparisons added, under
+`taskset -c 5`. `python -m dapper.keeper` and `python -m dapper.sizing --extracted build/extracted` wrote the
+project's figures, `signoff sim signoff/dapper.toml swing --corner tt_025C_1v80` ran the swing bench, and
+`python -m dapper.crosscheck --only keeper sizing` compared them.
 
 3. Methods
 ==========
@@ -146,12 +172,14 @@ since rise is twice fall at this point, and 20% on energy, whose rise and fall l
 3.4 Restorer margin
 -------------------
 
-The deck builds the carry chain slice and the P slice of the margin bench by hand, from the extracted cells. Its
-fingers copy the restore cell's restorer pfets as extracted, with their diffusion areas and perimeters. It runs
-each restorer one drawn width below the ratio that the bench reported at tt and at that ratio, and reads each
-falling node one window after its edge against 0.02 V. The comparison agrees only where the node falls at the
-lower ratio and fails at the reported one. At the lower ratio the P node stands at 18.8 mV and the carry node at
-9.7 mV, so the check is close by nature and a change of one finger in the real limit shows at once.
+The deck builds the carry chain slice and the P slice of the margin bench by hand, from the extracted cells. Each
+pass node carries a dapper_keeper_1, the P slice's XOR2 takes its operands from two dapper_to_dual_1, and a
+restore cell on ideal complementary sources stands in for the carry buffer, as in the bench. Its fingers copy the
+keeper's pfets as extracted, with their diffusion areas and perimeters. It runs each keeper one drawn width below
+the ratio that the bench reported at tt and at that ratio, and reads each falling node one window after its edge
+against 0.02 V. The comparison agrees only where the node falls at the lower ratio and fails at the reported one.
+At the lower ratio the P node stands at 9.5 mV and the carry node at 14.3 mV, so the check is close by nature and
+a change of one finger in the real limit shows at once.
 
 3.5 Pass resistance study
 -------------------------
@@ -186,6 +214,27 @@ The table below gives every segment of that run, from CI at 50% to X of the last
    * - 4
      - 490.7 ps
      - 544.4 ps
+
+3.6 Keeper input capacitance
+----------------------------
+
+dapper.keeper drives both pins of the extracted dapper_keeper_1 from ideal sources with a small signal of 0.1 GHz
+in antiphase, in each of the two held states, and takes each pin's capacitance as the imaginary part of its
+admittance over the angular frequency, as the mean of the two states. The swing bench drives the same pins with
+complementary full-swing edges and takes the charge that each pin's source delivers over a swing, as the mean of
+the rising and the falling edge, divided by the supply. The small signal sees the gate capacitance of the far
+pfet only at the two ends of the swing, where the charge sees it across the whole swing, and the two lie 7% and
+10% apart. The bound is 15%, which still catches a factor of 2.
+
+3.7 Input energy of the sizing bench
+------------------------------------
+
+The sizing bench charges each converter input for the charge that its ideal source delivers while the input is
+high, times the supply, and reports the mean of the A and B converters per input cycle. On the extracted
+converter this must equal the capacitance of pin A in the committed Liberty times the supply squared, which the
+characteriser took from its own runs. The two lie within 1%, and the bound of 10% catches a factor of 2, such as
+an energy counted on both edges of a cycle. The comparison holds the bench's energy accounting only for the
+inputs. Its supplies are integrated the same way and have no second figure of their own.
 
 4. Differences
 ==============

@@ -7,7 +7,7 @@ import math
 import pytest
 
 from dapper import crosscheck
-from dapper.crosscheck import CrosscheckError, fell, first_failing, reported_ratio, restorer_copies
+from dapper.crosscheck import CrosscheckError, fell, first_failing, keeper_copies, reported_ratio
 from dapper.ngspice import Corner, SpiceError
 
 CORNER   = Corner("tt_025C_1v80", "tt", 1.8, 25.0, "lib/dapper_tt_025C_1v80.lib")
@@ -15,19 +15,16 @@ REPORTED = {"window_ns": "5", "p_margin": "50", "carry_chain_margin": "25", "car
             "carry_margin": "25"}
 EDGES    = {"carry_margin": ("carry", "carry_n"), "p_margin": ("data_p", "data_p_n", "gate_p", "gate_p_n")}
 
-ON_A     = "X3 A A_N VPWR VPB sky130_fd_pr__pfet_01v8 ad=0.126 pd=1.44 as=0.0651 ps=0.73 w=0.42 l=0.15"
-ON_A_N   = "X0 VPWR A A_N VPB sky130_fd_pr__pfet_01v8 ad=0.0651 pd=0.73 as=0.126 ps=1.44 w=0.42 l=0.15"
-RESTORE  = f"""\
-* dapper_restore_1, extracted by Magic
-.subckt dapper_restore_1 A A_N X X_N VGND VNB VPB VPWR
-{ON_A_N}
-X1 VPWR A_N X VPB sky130_fd_pr__pfet_01v8 ad=0.0651 pd=0.73 as=0.126 ps=1.44 w=0.42 l=0.15
-X2 X_N A VPWR VPB sky130_fd_pr__pfet_01v8 ad=0.126 pd=1.44 as=0.0651 ps=0.73 w=0.42 l=0.15
+ON_A     = "X0 A A_N VPWR VPB sky130_fd_pr__pfet_01v8 ad=0.126 pd=1.44 as=0.0651 ps=0.73 w=0.42 l=0.15"
+ON_A_N   = "X1 VPWR A A_N VPB sky130_fd_pr__pfet_01v8 ad=0.0651 pd=0.73 as=0.126 ps=1.44 w=0.42 l=0.15"
+KEEPER   = f"""\
+* dapper_keeper_1, extracted by Magic
+.subckt dapper_keeper_1 A A_N VGND VNB VPB VPWR
 {ON_A}
-X4 VGND A_N X VNB sky130_fd_pr__nfet_01v8 ad=0.126 pd=1.44 as=0.126 ps=1.44 w=0.42 l=0.15
-X5 X_N A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.126 pd=1.44 as=0.126 ps=1.44 w=0.42 l=0.15
-Cw0 A A_N 1.3493e-16
-.ends dapper_restore_1
+{ON_A_N}
+Cw0 A A_N 1.6324e-16
+Cw1 A VNB 2.5099e-16
+.ends dapper_keeper_1
 """
 
 
@@ -53,9 +50,9 @@ def deck_prints(stand_in, found):
     stand_in("cat <<'EOF'\n" + "".join(f"{name} = {value}\n" for name, value in found.items()) + "EOF")
 
 
-def extracted(folder, text=RESTORE):
+def extracted(folder, text=KEEPER):
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "dapper_restore_1.spice"
+    path = folder / "dapper_keeper_1.spice"
     path.write_text(text)
     return path
 
@@ -130,11 +127,11 @@ def test_ratio_that_is_not_whole_fails(ratio):
 
 
 # ------------------------------------------------------------------------------
-# Copies of the restorer pfets
+# Copies of the keeper pfets
 # ------------------------------------------------------------------------------
 
 def test_copies_take_each_side_of_the_drawn_device(tmp_path):
-    params = restorer_copies(extracted(tmp_path))
+    params = keeper_copies(extracted(tmp_path))
 
     for side in ("a", "a_n"):
         assert params[f"{side}_w"] == 0.42
@@ -145,11 +142,11 @@ def test_copies_take_each_side_of_the_drawn_device(tmp_path):
 
 
 @pytest.mark.parametrize("drawn, node_area, supply_area", [
-    ("X3 A A_N VPWR VPB sky130_fd_pr__pfet_01v8 ad=0.2 pd=1 as=0.1 ps=1 w=0.42 l=0.15", 0.2, 0.1),
-    ("X3 VPWR A_N A VPB sky130_fd_pr__pfet_01v8 ad=0.2 pd=1 as=0.1 ps=1 w=0.42 l=0.15", 0.1, 0.2),
+    ("X0 A A_N VPWR VPB sky130_fd_pr__pfet_01v8 ad=0.2 pd=1 as=0.1 ps=1 w=0.42 l=0.15", 0.2, 0.1),
+    ("X0 VPWR A_N A VPB sky130_fd_pr__pfet_01v8 ad=0.2 pd=1 as=0.1 ps=1 w=0.42 l=0.15", 0.1, 0.2),
 ])
 def test_copies_follow_the_node_in_either_terminal_order(tmp_path, drawn, node_area, supply_area):
-    params = restorer_copies(extracted(tmp_path, RESTORE.replace(ON_A, drawn)))
+    params = keeper_copies(extracted(tmp_path, KEEPER.replace(ON_A, drawn)))
 
     assert (params["a_node_area"], params["a_supply_area"]) == (node_area, supply_area)
 
@@ -157,46 +154,59 @@ def test_copies_follow_the_node_in_either_terminal_order(tmp_path, drawn, node_a
 def test_copies_read_continuation_lines(tmp_path):
     drawn = ON_A.replace(" w=0.42", "\n+ w=0.5")
 
-    assert restorer_copies(extracted(tmp_path, RESTORE.replace(ON_A, drawn)))["a_w"] == 0.5
+    assert keeper_copies(extracted(tmp_path, KEEPER.replace(ON_A, drawn)))["a_w"] == 0.5
 
 
 def test_copies_ignore_other_subcircuits(tmp_path):
     other = ".subckt other A A_N VPWR VPB\n" + ON_A.replace("w=0.42", "w=5") + "\n.ends other\n"
 
-    assert restorer_copies(extracted(tmp_path, other + RESTORE))["a_w"] == 0.42
+    assert keeper_copies(extracted(tmp_path, other + KEEPER))["a_w"] == 0.42
 
 
 def test_missing_extracted_cell_fails(tmp_path):
-    with pytest.raises(CrosscheckError, match="dapper_restore_1.spice: file not found"):
-        restorer_copies(tmp_path / "dapper_restore_1.spice")
+    with pytest.raises(CrosscheckError, match="dapper_keeper_1.spice: file not found"):
+        keeper_copies(tmp_path / "dapper_keeper_1.spice")
 
 
-def test_fingered_restorer_fails(tmp_path):
-    text = RESTORE.replace(ON_A, ON_A + "\n" + ON_A.replace("X3", "X6"))
+def test_fingered_keeper_fails(tmp_path):
+    text = KEEPER.replace(ON_A, ON_A + "\n" + ON_A.replace("X0", "X6"))
 
-    with pytest.raises(CrosscheckError, match="has 2 restorer pfets on A, and the deck copies exactly one"):
-        restorer_copies(extracted(tmp_path, text))
-
-
-def test_cell_without_a_restorer_fails(tmp_path):
-    with pytest.raises(CrosscheckError, match="has 0 restorer pfets on A_N"):
-        restorer_copies(extracted(tmp_path, RESTORE.replace(ON_A_N + "\n", "")))
+    with pytest.raises(CrosscheckError, match="has 2 keeper pfets on A, and the deck copies exactly one"):
+        keeper_copies(extracted(tmp_path, text))
 
 
-def test_restorer_with_a_multiplier_fails(tmp_path):
-    with pytest.raises(CrosscheckError, match="restorer X3 already has a multiplier"):
-        restorer_copies(extracted(tmp_path, RESTORE.replace(ON_A, ON_A + " m=2")))
+def test_cell_without_a_keeper_pfet_fails(tmp_path):
+    with pytest.raises(CrosscheckError, match="has 0 keeper pfets on A_N"):
+        keeper_copies(extracted(tmp_path, KEEPER.replace(ON_A_N + "\n", "")))
+
+
+def test_keeper_with_a_multiplier_fails(tmp_path):
+    with pytest.raises(CrosscheckError, match="keeper X0 already has a multiplier"):
+        keeper_copies(extracted(tmp_path, KEEPER.replace(ON_A, ON_A + " m=2")))
 
 
 @pytest.mark.parametrize("drawn", [ON_A.replace(" as=0.0651", ""), ON_A.replace("w=0.42", "w=wide")])
-def test_restorer_without_readable_sizes_fails(tmp_path, drawn):
-    with pytest.raises(CrosscheckError, match="restorer X3 has no readable w, l, areas and perimeters"):
-        restorer_copies(extracted(tmp_path, RESTORE.replace(ON_A, drawn)))
+def test_keeper_without_readable_sizes_fails(tmp_path, drawn):
+    with pytest.raises(CrosscheckError, match="keeper X0 has no readable w, l, areas and perimeters"):
+        keeper_copies(extracted(tmp_path, KEEPER.replace(ON_A, drawn)))
 
 
 # ------------------------------------------------------------------------------
 # Check against a stand-in ngspice
 # ------------------------------------------------------------------------------
+
+def test_deck_keeps_every_node_under_test_and_stands_in_only_for_the_carry_buffer():
+    instances = {}
+    for line in (crosscheck.DECKS / "margin.sp").read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("X") and words[-1].startswith("dapper_"):
+            instances.setdefault(words[-1], []).append(words[1:-1])
+
+    assert sorted(nets[0] for nets in instances["dapper_keeper_1"]) == ["c1", "c2", "c3", "c4", "p"]
+    assert instances["dapper_restore_1"] == [["cin", "cin_n", "c0", "c0_n", "0", "0", "vdd", "vdd"]]
+    assert [nets[:3] for nets in instances["dapper_to_dual_1"]] == [["ain", "a", "a_n"], ["bin", "b", "b_n"]]
+    assert set(instances) == set(crosscheck.MARGIN_CELLS)
+
 
 def test_check_is_registered():
     assert crosscheck.CHECKS["margin"] is crosscheck.margin
@@ -343,9 +353,9 @@ def test_failure_is_named_by_the_check(context, stand_in):
 def test_missing_extracted_cell_fails_the_check(context, stand_in):
     bench_log(context.signoff)
     deck_prints(stand_in, levels())
-    (context.extracted / "dapper_restore_1.spice").unlink()
+    (context.extracted / "dapper_keeper_1.spice").unlink()
 
-    with pytest.raises(CrosscheckError, match="dapper_restore_1.spice: file not found"):
+    with pytest.raises(CrosscheckError, match="dapper_keeper_1.spice: file not found"):
         crosscheck.margin(context)
 
 

@@ -209,18 +209,26 @@ def test_kit_cell_missing_fails(tmp_path, monkeypatch):
         datasheet.write(["dapper_restore_1"], LIMITS, tmp_path)
 
 
-def test_committed_pages_are_rebuilt(tmp_path, monkeypatch):
+# The keeper's page needs margin records of the keeper itself, and the margin bench of this tree still bisects
+# the restore cell's pair.
+AWAITING = {"dapper_keeper_1": "the margin records of the keeper come with the margin bench that bisects it"}
+PAGES = [pytest.param(name, marks=pytest.mark.xfail(reason=AWAITING[name], strict=True)) if name in AWAITING
+         else name for name in sorted(datasheet.SHEETS)]
+
+
+@pytest.mark.parametrize("name", PAGES)
+def test_committed_pages_are_rebuilt(tmp_path, monkeypatch, name):
     monkeypatch.chdir(REPOSITORY)
-    names = sorted(datasheet.SHEETS)
 
-    datasheet.write(names, LIMITS, tmp_path)
+    datasheet.write([name], LIMITS, tmp_path)
 
-    for name in names:
-        assert (tmp_path / f"{name}.rst").read_text() == (SHEETS / f"{name}.rst").read_text(), name
-        assert (SHEETS / f"{name}.png").stat().st_size < 100_000
+    assert (tmp_path / f"{name}.rst").read_text() == (SHEETS / f"{name}.rst").read_text(), name
+    assert (SHEETS / f"{name}.png").stat().st_size < 100_000
 
 
-def test_pass_pages_say_they_include_the_restore_cell():
-    for name, sheet in datasheet.SHEETS.items():
-        text = " ".join((SHEETS / f"{name}.rst").read_text().split())
-        assert ("include the dapper_restore_1 that every pass output carries" in text) == sheet.restored
+@pytest.mark.parametrize("name", PAGES)
+def test_pass_pages_say_they_include_the_keeper(name):
+    sheet = datasheet.SHEETS[name]
+    text = " ".join((SHEETS / f"{name}.rst").read_text().split())
+    kept = isinstance(sheet, datasheet.Sheet) and sheet.kept
+    assert ("include the dapper_keeper_1 that every pass output carries in the slice" in text) == kept

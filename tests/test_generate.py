@@ -188,13 +188,13 @@ def check_met1(routed, cell, lef):
         assert covered(shape, sections["OBS"]), shape
 
 
-def test_wide_restorer_gets_fingers_and_covers_its_met1(tmp_path):
+def test_wide_keeper_gets_fingers_and_covers_its_met1(tmp_path):
     # The strong restorer fault's netlist has pfets wide enough for fingers, so it serves as the case here.
-    for name in ("dapper_restore_1.cdl", "dapper_restore_1.toml"):
+    for name in ("dapper_keeper_1.cdl", "dapper_keeper_1.toml"):
         (tmp_path / name).write_text((CELLS / name).read_text())
     subprocess.run(["patch", "-p2", "-s", "-d", str(tmp_path)],
                    input=(ROOT / "tests/faults/strong_restorer.patch").read_text(), text=True, check=True)
-    cell = load(tmp_path / "dapper_restore_1.cdl", tmp_path / "dapper_restore_1.toml")
+    cell = load(tmp_path / "dapper_keeper_1.cdl", tmp_path / "dapper_keeper_1.toml")
 
     placement, routed = generate.generate(cell)
     lef = write_lef(routed, cell, generate.GENERATOR)

@@ -1,16 +1,36 @@
 # ==============================================================================
-# test_margin.py  Restorer margin bisection, deck and ngspice output
+# test_margin.py  Keeper margin bisection, deck and ngspice output
 # ==============================================================================
 
 import ctypes
 import itertools
 import math
 import re
+from pathlib import Path
 
 import pytest
 
 from dapper import margin
 from dapper.margin import MarginError, Search, first_failing
+
+# Pairs as Magic extracts them, X0 with its source on the node and X1 with its drain there.
+KEEPER = """\
+.subckt dapper_keeper_1 A A_N VGND VNB VPB VPWR
+X0 VPWR A_N A VPB sky130_fd_pr__pfet_01v8 ad=0.0651 pd=0.73 as=0.126 ps=1.44 w=0.42 l=0.15
+X1 A_N A VPWR VPB sky130_fd_pr__pfet_01v8 ad=0.126 pd=1.44 as=0.0651 ps=0.73 w=0.42 l=0.15
+Cw0 A A_N 1.6324e-16
+Cw1 A VNB 2.5099e-16
+.ends dapper_keeper_1
+"""
+
+CONVERTER = """\
+.subckt dapper_to_dual_1 A X X_N VGND VNB VPB VPWR
+X0 VGND A X_N VNB sky130_fd_pr__nfet_01v8 ad=0.126 pd=1.44 as=0.126 ps=1.44 w=0.42 l=0.15
+X1 VPWR A X_N VPB sky130_fd_pr__pfet_01v8 ad=0.192 pd=1.88 as=0.192 ps=1.88 w=0.64 l=0.15
+X2 VGND X_N X VNB sky130_fd_pr__nfet_01v8 ad=0.126 pd=1.44 as=0.126 ps=1.44 w=0.42 l=0.15
+X3 VPWR X_N X VPB sky130_fd_pr__pfet_01v8 ad=0.192 pd=1.88 as=0.192 ps=1.88 w=0.64 l=0.15
+.ends dapper_to_dual_1
+"""
 
 RESTORE = """\
 .subckt dapper_restore_1 A A_N X X_N VGND VNB VPB VPWR
@@ -102,7 +122,7 @@ def test_limit_just_inside_the_range_is_found():
 
 
 def test_limit_just_outside_the_range_fails():
-    with pytest.raises(MarginError, match="no restorer width up to 64 times"):
+    with pytest.raises(MarginError, match="no keeper width up to 64 times"):
         first_failing(limit_at(65))
 
 
@@ -294,125 +314,239 @@ def test_dcvs_margin_does_not_enter_the_carry_margin():
 # Cells and deck
 # ------------------------------------------------------------------------------
 
-def cells(restore=RESTORE, maj3=MAJ3):
-    return margin.read_subckts(restore + XOR2 + CARRY + maj3)
+CELL_TEXTS = {"dapper_keeper_1": KEEPER, "dapper_to_dual_1": CONVERTER, "dapper_restore_1": RESTORE,
+              "dapper_xor2_1": XOR2, "dapper_carry_pass_1": CARRY, "dapper_maj3_1": MAJ3}
 
 
-def test_restorer_pair_is_found_with_its_terminals():
-    devices = margin.restorer_devices(cells()["dapper_restore_1"])
+def netlist(**changed):
+    """Every cell that the bench needs, with the given cells' text changed or, where None, left out."""
+    changed = {f"dapper_{name}": value for name, value in changed.items()}
+    if set(changed) - set(CELL_TEXTS):
+        raise KeyError(f"no cell {' '.join(sorted(set(changed) - set(CELL_TEXTS)))}")
+    texts = CELL_TEXTS | changed
+    return "".join(value for value in texts.values() if value is not None)
 
-    assert [device.terminals for device in devices["A"]] == [("A", "A_N", "VPWR", "VPB")]
-    assert [device.terminals for device in devices["A_N"]] == [("VPWR", "A", "A_N", "VPB")]
+
+def cells(**changed):
+    return margin.read_subckts(netlist(**changed))
+
+
+def keeper_cell(text):
+    return margin.read_subckts(text)["dapper_keeper_1"]
+
+
+def circuits_of(**changed):
+    """The bench's circuits on the test cells, by name, and the time at which each transient stops."""
+    circuits, stop = margin.build(cells(**changed), 5.0, "header.spice", "cells.spice")
+    return {circuit.name: circuit for circuit in circuits}, stop
+
+
+def deck_of(name, **changed):
+    return circuits_of(**changed)[0][name].deck
+
+
+def every_line():
+    return [line for circuit in circuits_of()[0].values() for line in circuit.deck.lines]
+
+
+def test_keeper_pair_is_found_with_its_terminals():
+    devices = margin.keeper_devices(keeper_cell(KEEPER))
+
+    assert [device.terminals for device in devices["A"]] == [("VPWR", "A_N", "A", "VPB")]
+    assert [device.terminals for device in devices["A_N"]] == [("A_N", "A", "VPWR", "VPB")]
     assert margin.drawn_width_um(devices) == pytest.approx(0.42)
 
 
-def test_restorer_drawn_as_fingers_counts_every_finger():
-    restore = RESTORE.replace("X4 VGND", "X6 VPWR A A_N VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n"
-                                         "X7 A A_N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\nX4 VGND")
-    devices = margin.restorer_devices(cells(restore)["dapper_restore_1"])
+def test_keeper_drawn_as_fingers_counts_every_finger():
+    keeper = KEEPER.replace("Cw0", "X2 A A_N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n"
+                                   "X3 VPWR A A_N VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\nCw0")
+    devices = margin.keeper_devices(keeper_cell(keeper))
 
     assert margin.drawn_width_um(devices) == pytest.approx(0.84)
-    deck, _, _ = margin.build(cells(restore), 5.0, "header.spice", "cells.spice")
-    assert sum(line.startswith("XPRF") for line in deck.lines) == 4
+    assert sum(line.startswith("XPKF") for line in deck_of("p", keeper_1=keeper).lines) == 4
 
 
-def test_missing_restorer_fails():
-    restore = RESTORE.replace("X3 A A_N VPWR", "X3 A X VPWR")
+@pytest.mark.parametrize("broken, counts", [
+    ("X0 VPWR A_N X_N VPB", "0 on A, 1 on A_N"),
+    ("X1 A_N VGND VPWR VPB", "1 on A, 0 on A_N"),
+])
+def test_missing_keeper_pfet_fails(broken, counts):
+    keeper = re.sub(rf"^{broken.split()[0]} \S+ \S+ \S+ \S+", broken, KEEPER, flags=re.M)
 
-    with pytest.raises(MarginError, match="0 on A, 1 on A_N"):
-        margin.restorer_devices(cells(restore)["dapper_restore_1"])
+    with pytest.raises(MarginError, match=counts):
+        margin.keeper_devices(keeper_cell(keeper))
 
 
-def test_restorer_wider_than_a_finger_fails():
-    restore = RESTORE.replace("ps=0.73 w=0.42 l=0.15\nX4", "ps=0.73 w=1.05 l=0.15\nX4")
+def test_keeper_pfet_on_ground_is_not_taken_for_the_pair():
+    keeper = KEEPER.replace("X0 VPWR A_N A", "X0 VGND A_N A")
 
+    with pytest.raises(MarginError, match="expected a keeper pfet on each pin, found 0 on A, 1 on A_N"):
+        margin.keeper_devices(keeper_cell(keeper))
+
+
+def with_keeper_width(width, names="01"):
+    """The named keeper pfets drawn at the given width."""
+    return re.sub(rf"^(X[{names}] .*) w=0\.42 ", rf"\1 w={width} ", KEEPER, flags=re.M)
+
+
+def test_keeper_wider_than_a_finger_fails():
     with pytest.raises(MarginError, match="more than one finger"):
-        margin.restorer_devices(cells(restore)["dapper_restore_1"])
-
-
-def with_restorer_width(width):
-    """Both restorer pfets, X0 and X3, drawn at the given width."""
-    return re.sub(r"^(X[03] .*) w=0\.42 ", rf"\1 w={width} ", RESTORE, flags=re.M)
+        margin.keeper_devices(keeper_cell(with_keeper_width("1.05")))
 
 
 @pytest.mark.parametrize("width, microns", [("1.0", 1.0), ("1e-06", 1.0)])
-def test_restorer_of_one_whole_finger_passes(width, microns):
-    devices = margin.restorer_devices(cells(with_restorer_width(width))["dapper_restore_1"])
+def test_keeper_of_one_whole_finger_passes(width, microns):
+    devices = margin.keeper_devices(keeper_cell(with_keeper_width(width)))
 
     assert margin.drawn_width_um(devices) == pytest.approx(microns)
 
 
 @pytest.mark.parametrize("width", ["1.005", "1.005e-06"])
-def test_restorer_one_grid_step_past_a_finger_fails(width):
+def test_keeper_one_grid_step_past_a_finger_fails(width):
     with pytest.raises(MarginError, match="is 1.005 um wide, more than one finger of 1 um"):
-        margin.restorer_devices(cells(with_restorer_width(width))["dapper_restore_1"])
+        margin.keeper_devices(keeper_cell(with_keeper_width(width)))
 
 
-def test_unequal_restorers_fail():
-    restore = RESTORE.replace("ps=0.73 w=0.42 l=0.15\nX4", "ps=0.73 w=0.84 l=0.15\nX4")
+@pytest.mark.parametrize("widened", ["0", "1"])
+def test_unequal_keeper_pfets_fail_either_way_round(widened):
+    with pytest.raises(MarginError, match="the two keepers differ in size"):
+        margin.keeper_devices(keeper_cell(with_keeper_width("0.84", widened)))
 
-    with pytest.raises(MarginError, match="differ in size"):
-        margin.restorer_devices(cells(restore)["dapper_restore_1"])
+
+def test_keeper_with_a_multiplier_fails():
+    with pytest.raises(MarginError, match="keeper X1 already has a multiplier"):
+        margin.keeper_devices(keeper_cell(KEEPER.replace("l=0.15\nCw0", "l=0.15 m=2\nCw0")))
+
+
+def test_keeper_on_an_inner_well_fails():
+    keeper = KEEPER.replace("X1 A_N A VPWR VPB", "X1 A_N A VPWR a_5_9#")
+
+    with pytest.raises(MarginError, match="keeper X1 reaches the inner node 'a_5_9#'"):
+        margin.build(cells(keeper_1=keeper), 5.0, "header.spice", "cells.spice")
 
 
 def test_subckt_without_ends_fails():
     with pytest.raises(MarginError, match="no .ends"):
-        margin.read_subckts(RESTORE.replace(".ends dapper_restore_1\n", ""))
+        margin.read_subckts(KEEPER.replace(".ends dapper_keeper_1\n", ""))
 
 
-def test_deck_puts_banks_only_beside_the_cells_under_test():
-    deck, slices, stop = margin.build(cells(), 5.0, "header.spice", "cells.spice")
-    text = "\n".join(deck.lines)
+def test_circuits_hold_p_the_carry_cases_and_the_dcvs_gate_apart():
+    circuits, stop = circuits_of()
 
-    banks = [line for line in deck.lines if "restorer_bank_" in line and line.startswith("X")]
-    assert sorted(line.split()[0] for line in banks) == ["XCR4F0", "XCR4F1", "XGR4F0", "XGR4F1", "XMR4F0",
-                                                         "XMR4F1", "XPRF0", "XPRF1", "XPSF0", "XPSF1"]
-    assert "XPRF0 p_x p_x_n vdd vdd restorer_bank_0 count={p_fingers}" in text
-    assert "XPRF1 vdd p_x p_x_n vdd restorer_bank_1 count={p_fingers}" in text
-    assert "XPSF0 p_y p_y_n vdd vdd restorer_bank_0 count={p_fingers}" in text
-    assert "XCR4F0 c_c4 c_c4_n vdd vdd restorer_bank_0 count={chain_fingers}" in text
-    assert "XMR4F0 m_c4 m_c4_n vdd vdd restorer_bank_0 count={majority_fingers}" in text
-    assert [item.name for item in slices] == ["p", "chain", "operand", "majority", "maj3"]
+    assert {name: [item.name for item in circuit.slices] for name, circuit in circuits.items()} == {
+        "p": ["p"], "carry": ["chain", "operand", "majority"], "dcvs": ["maj3"]}
+    for name, circuit in circuits.items():
+        lines = circuit.deck.lines
+        assert lines[0] == f"* restorer ratio margin, {name} circuit"
+        assert lines[1:3] == ['.include "header.spice"', '.include "cells.spice"']
+        assert lines[3] == ".param " + " ".join(f"{item.parameter}=1e-06" for item in circuit.slices)
+        assert lines[4] == "VDD vdd 0 {vdd}"
+        assert lines[-1] == ".end"
+    assert not any("keeper_bank" in line for line in circuits["dcvs"].deck.lines)
 
     # every slice switches twice, two windows apart, and is read one window after its last edge
     assert stop == pytest.approx(margin.LEAD_NS + 10.0 + 5.0 + margin.LEAD_NS)
 
 
-def test_p_slice_takes_data_edges_in_one_copy_and_gate_edges_in_the_other():
-    deck, slices, _ = margin.build(cells(), 5.0, "header.spice", "cells.spice")
+def test_deck_puts_banks_only_beside_the_keepers_under_test():
+    lines = every_line()
+    text = "\n".join(lines)
 
-    assert [(edge.name, edge.time_ns, edge.node) for edge in slices[0].edges] == [
+    banks = [line for line in lines if "keeper_bank_" in line and line.startswith("X")]
+    assert sorted(line.split()[0] for line in banks) == ["XCK4F0", "XCK4F1", "XGK4F0", "XGK4F1", "XMK4F0",
+                                                         "XMK4F1", "XPKF0", "XPKF1", "XPLF0", "XPLF1"]
+    assert "XPKF0 vdd p_x_n p_x vdd keeper_bank_0 count={p_fingers}" in text
+    assert "XPKF1 p_x_n p_x vdd vdd keeper_bank_1 count={p_fingers}" in text
+    assert "XPLF0 vdd p_y_n p_y vdd keeper_bank_0 count={p_fingers}" in text
+    assert "XCK4F0 vdd c_c4_n c_c4 vdd keeper_bank_0 count={chain_fingers}" in text
+    assert "XGK4F1 g_c4_n g_c4 vdd vdd keeper_bank_1 count={operand_fingers}" in text
+    assert "XMK4F0 vdd m_c4_n m_c4 vdd keeper_bank_0 count={majority_fingers}" in text
+
+
+def instances_of(lines, cell):
+    return [line for line in lines if line.startswith("X") and line.split()[-1] == cell]
+
+
+def test_every_p_node_and_every_carry_node_but_the_first_carries_a_keeper():
+    lines = every_line()
+
+    kept = sorted(line.split()[1] for line in instances_of(lines, "dapper_keeper_1"))
+    carry = [f"{prefix}_c{stage}" for prefix in "cgm" for stage in range(1, 5)]
+    assert kept == sorted(["p_x", "p_y", "g_p"] + carry)
+    assert "XCK1 c_c1 c_c1_n 0 0 vdd vdd dapper_keeper_1" in lines
+    for first in ("c_c0", "m_c0"):
+        assert not any(line.split()[1] == first for line in instances_of(lines, "dapper_keeper_1"))
+
+
+def test_only_the_carry_buffer_stand_in_is_a_restore_cell():
+    lines = deck_of("carry").lines
+
+    assert instances_of(every_line(), "dapper_restore_1") == ["XCB c_c0_in c_c0_in_n c_c0 c_c0_n 0 0 vdd vdd "
+                                                              "dapper_restore_1"]
+    assert "VCB  c_c0_in    0  PWL(0n {vdd} 0.99n {vdd} 1.01n 0 10.99n 0 11.01n {vdd})" in lines
+    assert "VCBN c_c0_in_n  0  PWL(0n 0 0.99n 0 1.01n {vdd} 10.99n {vdd} 11.01n 0)" in lines
+    assert "XCS1 vdd 0 c_c0 c_c0_n 0 vdd c_c1 c_c1_n 0 0 vdd vdd dapper_carry_pass_1" in lines
+
+
+def test_every_operand_comes_from_a_converter_on_an_ideal_source():
+    lines = every_line()
+
+    converters = instances_of(lines, "dapper_to_dual_1")
+    names = sorted(line.split()[0] for line in converters)
+    assert names == sorted(["XPA", "XPB", "XPC", "XPD", "XGA", "XGB", "XMA", "XMB", "XMC"]
+                           + [f"XD{copy}{pin}" for copy in (1, 2, 3) for pin in "ABC"])
+    sources = {line.split()[1] for line in lines if line.startswith("V")}
+    for line in converters:
+        name, source, true, complement = line.split()[:4]
+        assert (source, complement) == (f"{true}_in", f"{true}_n")
+        assert source in sources
+
+
+def test_p_slice_takes_data_edges_in_one_copy_and_gate_edges_in_the_other():
+    circuit = circuits_of()[0]["p"]
+    deck = circuit.deck
+
+    assert [(edge.name, edge.time_ns, edge.node) for edge in circuit.slices[0].edges] == [
         ("data edge, X falls", 1.0, "p_x"), ("gate edge, X falls", 1.0, "p_y"),
         ("data edge, X_N falls", 11.0, "p_x_n"), ("gate edge, X_N falls", 11.0, "p_y_n")]
-    assert "VPA  p_a_in    0  PWL(0n {vdd} 0.99n {vdd} 1.01n 0 10.99n 0 11.01n {vdd})" in deck.lines
-    assert "VPB  p_b_in    0  PWL(0n 0)" in deck.lines
-    assert "VPC  p_c_in    0  PWL(0n {vdd})" in deck.lines
-    assert "VPD  p_d_in    0  PWL(0n 0 0.99n 0 1.01n {vdd} 10.99n {vdd} 11.01n 0)" in deck.lines
+    assert "VPA  p_a_in  0  PWL(0n {vdd} 0.99n {vdd} 1.01n 0 10.99n 0 11.01n {vdd})" in deck.lines
+    assert "VPB  p_b_in  0  PWL(0n 0)" in deck.lines
+    assert "VPC  p_c_in  0  PWL(0n {vdd})" in deck.lines
+    assert "VPD  p_d_in  0  PWL(0n 0 0.99n 0 1.01n {vdd} 10.99n {vdd} 11.01n 0)" in deck.lines
+    assert "XPA p_a_in p_a p_a_n 0 0 vdd vdd dapper_to_dual_1" in deck.lines
+    assert "XPX p_a p_a_n p_b p_b_n p_x p_x_n 0 0 vdd vdd dapper_xor2_1" in deck.lines
+    assert "XPK p_x p_x_n 0 0 vdd vdd dapper_keeper_1" in deck.lines
 
 
-def test_bank_fingers_copy_the_drawn_device():
-    deck, _, _ = margin.build(cells(), 5.0, "header.spice", "cells.spice")
+@pytest.mark.parametrize("circuit", ["p", "carry"])
+def test_bank_fingers_copy_the_drawn_device(circuit):
+    lines = deck_of(circuit).lines
 
-    bank = deck.lines[deck.lines.index(".subckt restorer_bank_0 d g s b count=1") + 1]
-    assert bank == ("X1 d g s b sky130_fd_pr__pfet_01v8 ad=0.126 pd=1.44 as=0.0651 ps=0.73 w=0.42 l=0.15 "
+    assert lines.count(".subckt keeper_bank_0 d g s b count=1") == 1
+    bank = lines[lines.index(".subckt keeper_bank_0 d g s b count=1") + 1]
+    assert bank == ("X1 d g s b sky130_fd_pr__pfet_01v8 ad=0.0651 pd=0.73 as=0.126 ps=1.44 w=0.42 l=0.15 "
                     "m={count} mult={max(count,1)}")
 
 
 def test_carry_stage_one_of_the_operand_case_selects_g():
-    deck, _, _ = margin.build(cells(), 5.0, "header.spice", "cells.spice")
+    deck = deck_of("carry")
 
+    assert "VGA  g_a_in  0  PWL(0n {vdd} 0.99n {vdd} 1.01n 0 10.99n 0 11.01n {vdd})" in deck.lines
     assert "XGS1 0 vdd vdd 0 g_a g_a_n g_c1 g_c1_n 0 0 vdd vdd dapper_carry_pass_1" in deck.lines
     assert "XGS2 vdd 0 g_c1 g_c1_n 0 vdd g_c2 g_c2_n 0 0 vdd vdd dapper_carry_pass_1" in deck.lines
+    assert "XGX g_a g_a_n g_b g_b_n g_p g_p_n 0 0 vdd vdd dapper_xor2_1" in deck.lines
+    assert "XGXK g_p g_p_n 0 0 vdd vdd dapper_keeper_1" in deck.lines
 
 
-def test_netlist_without_a_cell_fails():
-    with pytest.raises(MarginError, match="holds no dapper_carry_pass_1"):
-        margin.build(margin.read_subckts(RESTORE + XOR2), 5.0, "header.spice", "cells.spice")
+@pytest.mark.parametrize("missing", margin.NEEDED)
+def test_netlist_without_a_needed_cell_fails(missing):
+    with pytest.raises(MarginError, match=f"the netlist holds no {missing}$"):
+        margin.build(cells(**{missing.removeprefix("dapper_"): None}), 5.0, "header.spice", "cells.spice")
 
 
-def test_netlist_without_the_majority_gate_fails():
-    with pytest.raises(MarginError, match="holds no dapper_maj3_1"):
-        margin.build(margin.read_subckts(RESTORE + XOR2 + CARRY), 5.0, "header.spice", "cells.spice")
+def test_netlist_without_two_cells_names_both():
+    with pytest.raises(MarginError, match="holds no dapper_keeper_1 and no dapper_to_dual_1"):
+        margin.build(cells(keeper_1=None, to_dual_1=None), 5.0, "header.spice", "cells.spice")
 
 
 # ------------------------------------------------------------------------------
@@ -507,7 +641,7 @@ def test_tree_gated_by_both_rails_fails():
 def test_load_on_a_port_fails():
     inverter = [line for line in MAJ3.splitlines(True) if line.startswith(("X14 ", "X15 "))]
     text = MAJ3.replace("".join(inverter), "").replace("a_300_47#", "X_N")
-    deck = margin.Deck(cells(maj3=text), {})
+    deck = margin.Deck(cells(maj3_1=text), {})
 
     with pytest.raises(MarginError, match="a load holds a port"):
         deck.probed("dapper_maj3_1")
@@ -541,13 +675,14 @@ def test_maj3_states_turn_on_each_path_alone_once():
 
 
 def test_majority_gate_drives_the_segment_with_ports_as_the_cell_declares():
-    deck, slices, _ = margin.build(cells(), 5.0, "header.spice", "cells.spice")
+    circuit = circuits_of()[0]["carry"]
+    deck, slices = circuit.deck, circuit.slices
 
     assert "XMG m_a m_b m_cin m_a_n m_b_n m_cin_n m_c0 m_c0_n 0 0 vdd vdd dapper_maj3_1" in deck.lines
     assert "XMS1 vdd 0 m_c0 m_c0_n 0 vdd m_c1 m_c1_n 0 0 vdd vdd dapper_carry_pass_1" in deck.lines
-    assert "VMB  m_b_in    0  PWL(0n {vdd} 0.99n {vdd} 1.01n 0 10.99n 0 11.01n {vdd})" in deck.lines
-    assert "VMA  m_a_in    0  PWL(0n {vdd})" in deck.lines
-    assert "VMC  m_cin_in    0  PWL(0n 0)" in deck.lines
+    assert "VMB  m_b_in  0  PWL(0n {vdd} 0.99n {vdd} 1.01n 0 10.99n 0 11.01n {vdd})" in deck.lines
+    assert "VMA  m_a_in  0  PWL(0n {vdd})" in deck.lines
+    assert "VMC  m_cin_in  0  PWL(0n 0)" in deck.lines
     majority = slices[[item.name for item in slices].index("majority")]
     assert [(edge.time_ns, edge.node) for edge in majority.edges] == [(1.0, "m_c4"), (11.0, "m_c4_n")]
 
@@ -558,7 +693,7 @@ def probed_copy(lines):
 
 
 def test_probed_copy_holds_the_cell_and_the_banks_inside_it():
-    deck, _, _ = margin.build(cells(), 5.0, "header.spice", "cells.spice")
+    deck = deck_of("dcvs")
 
     copy = probed_copy(deck.lines)
     assert copy[0] == (".subckt dapper_maj3_1_probed A B C A_N B_N C_N X X_N VGND VNB VPB VPWR a_27_47# a_300_47# "
@@ -575,7 +710,7 @@ def test_probed_copy_holds_the_cell_and_the_banks_inside_it():
 
 
 def test_probed_copies_are_joined_as_the_copy_declares():
-    deck, _, _ = margin.build(cells(), 5.0, "header.spice", "cells.spice")
+    deck = deck_of("dcvs")
 
     assert ("XD1 d1_a d1_b d1_c d1_a_n d1_b_n d1_c_n d1_x d1_x_n 0 0 vdd vdd d1_y_n d1_y dapper_maj3_1_probed "
             "count={dcvs_fingers}") in deck.lines
@@ -585,15 +720,15 @@ def test_probed_copies_are_joined_as_the_copy_declares():
 
 
 def test_maj3_edges_probe_the_node_that_each_tree_pulls_down():
-    deck, slices, stop = margin.build(cells(), 5.0, "header.spice", "cells.spice")
+    circuits, stop = circuits_of()
+    deck, maj3 = circuits["dcvs"].deck, circuits["dcvs"].slices[0]
 
-    maj3 = slices[-1]
     assert (maj3.name, maj3.parameter) == ("maj3", "dcvs_fingers")
     assert [(edge.time_ns, edge.node) for edge in maj3.edges] == [
         (1.0, "d1_y_n"), (1.0, "d2_y"), (1.0, "d3_y_n"), (11.0, "d1_y"), (11.0, "d2_y_n"), (11.0, "d3_y")]
-    assert "VD1A  d1_a_in    0  PWL(0n 0 0.99n 0 1.01n {vdd} 10.99n {vdd} 11.01n 0)" in deck.lines
-    assert "VD2B  d2_b_in    0  PWL(0n {vdd})" in deck.lines
-    assert "VD3C  d3_c_in    0  PWL(0n 0 0.99n 0 1.01n {vdd} 10.99n {vdd} 11.01n 0)" in deck.lines
+    assert "VD1A  d1_a_in  0  PWL(0n 0 0.99n 0 1.01n {vdd} 10.99n {vdd} 11.01n 0)" in deck.lines
+    assert "VD2B  d2_b_in  0  PWL(0n {vdd})" in deck.lines
+    assert "VD3C  d3_c_in  0  PWL(0n 0 0.99n 0 1.01n {vdd} 10.99n {vdd} 11.01n 0)" in deck.lines
     assert stop == pytest.approx(margin.LEAD_NS + 10.0 + 5.0 + margin.LEAD_NS)
 
 
@@ -675,13 +810,20 @@ class SteppedSpice:
     def __init__(self, limits, nodes, stop_ns):
         self.limits, self.nodes, self.stop_ns = limits, nodes, stop_ns
         self.counts, self.transients = {}, 0
+        self.circuit, self.rounds, self.commands = None, {}, []
 
     def command(self, text):
+        self.commands.append(text.split()[0])
         if text.startswith("alterparam"):
             name, value = text.split()[1].split("=")
             self.counts[name] = float(value)
         elif text.startswith("tran"):
             self.transients += 1
+            self.rounds[self.circuit] = self.rounds.get(self.circuit, 0) + 1
+        elif text.startswith("source"):
+            self.circuit = Path(text.split()[1]).stem
+        elif text == "remcirc":
+            self.circuit = None
 
     def vector(self, name):
         points = int(self.stop_ns * 2) + 1
@@ -697,20 +839,48 @@ class SteppedSpice:
     {"p_fingers": 30, "chain_fingers": 17, "operand_fingers": 9, "majority_fingers": 12, "dcvs_fingers": 40},
     {"p_fingers": 30, "chain_fingers": 17, "operand_fingers": 19, "majority_fingers": 8, "dcvs_fingers": 2},
 ])
-def test_slices_are_bisected_in_step_each_to_its_own_limit(limits):
-    deck, slices, stop = margin.build(cells(), 5.0, "header.spice", "cells.spice")
+def test_slices_are_bisected_in_step_each_to_its_own_limit(tmp_path, limits):
+    circuits, stop = margin.build(cells(), 5.0, "header.spice", "cells.spice")
+    slices = [item for circuit in circuits for item in circuit.slices]
     nodes = {edge.node: item.parameter for item in slices for edge in item.edges}
     spice = SteppedSpice(limits, nodes, stop)
 
-    results = margin.run(spice, slices, 5.0, stop)
+    results = margin.run(spice, circuits, 5.0, stop, tmp_path)
 
     assert {name: ratio for name, (ratio, _) in results.items()} == {
         item.name: limits[item.parameter] for item in slices}
-    assert spice.transients <= 2 + math.ceil(math.log2(63))
+    assert set(spice.rounds) == {"margin_p", "margin_carry", "margin_dcvs"}
+    assert all(rounds <= 2 + math.ceil(math.log2(63)) for rounds in spice.rounds.values())
+    assert spice.commands.count("source") == spice.commands.count("remcirc") == 3
     figures = report_figures(results)
     assert figures["carry_margin"] == str(min(limits[name] for name in ("chain_fingers", "operand_fingers",
                                                                         "majority_fingers")))
     assert figures["dcvs_margin"] == str(limits["dcvs_fingers"])
+
+
+def test_circuit_whose_drawn_keepers_fail_takes_one_transient(tmp_path):
+    limits = {"p_fingers": 2, "chain_fingers": 1, "operand_fingers": 1, "majority_fingers": 1, "dcvs_fingers": 4}
+    circuits, stop = margin.build(cells(), 5.0, "header.spice", "cells.spice")
+    nodes = {edge.node: item.parameter for circuit in circuits for item in circuit.slices for edge in item.edges}
+    spice = SteppedSpice(limits, nodes, stop)
+
+    results = margin.run(spice, circuits, 5.0, stop, tmp_path)
+
+    assert spice.rounds["margin_carry"] == 1
+    assert spice.rounds["margin_p"] == 7
+    assert report_figures(results)["carry_margin"] == "1"
+
+
+def test_each_circuit_is_written_beside_the_log(tmp_path):
+    circuits, stop = margin.build(cells(), 5.0, "header.spice", "cells.spice")
+    limits = {"p_fingers": 9, "chain_fingers": 9, "operand_fingers": 9, "majority_fingers": 9, "dcvs_fingers": 9}
+    nodes = {edge.node: item.parameter for circuit in circuits for item in circuit.slices for edge in item.edges}
+
+    margin.run(SteppedSpice(limits, nodes, stop), circuits, 5.0, stop, tmp_path)
+
+    for circuit in circuits:
+        written = (tmp_path / f"margin_{circuit.name}.sp").read_text()
+        assert written == "\n".join(circuit.deck.lines) + "\n"
 
 
 # ------------------------------------------------------------------------------
@@ -786,11 +956,11 @@ def test_missing_vector_from_the_library_fails(tmp_path):
 # Whole bench
 # ------------------------------------------------------------------------------
 
-def environment(tmp_path, header_text, netlist_text=RESTORE + XOR2 + CARRY + MAJ3, process="tt", vdd="1.8"):
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+def environment(tmp_path, header_text, netlist_text=netlist(), process="tt", vdd="1.8"):
+    header, cells_path = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text(header_text)
-    netlist.write_text(netlist_text)
-    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
+    cells_path.write_text(netlist_text)
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(cells_path), "SIGNOFF_DIR": str(tmp_path),
             "SIGNOFF_PROCESS": process, "SIGNOFF_VDD": vdd, "SIGNOFF_SEED": ""}
 
 
@@ -802,15 +972,13 @@ def test_missing_setting_fails(tmp_path, capsys):
     assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
 
 
-def test_missing_cell_fails_before_ngspice(tmp_path, capsys):
-    assert margin.main(environment(tmp_path, ".temp 25\n", RESTORE)) == 1
-    assert "holds no dapper_xor2_1" in capsys.readouterr().err
+@pytest.mark.parametrize("missing", margin.NEEDED)
+def test_missing_cell_fails_before_ngspice(tmp_path, capsys, missing):
+    settings = environment(tmp_path, ".temp 25\n", netlist(**{missing.removeprefix("dapper_"): None}))
 
-
-def test_missing_majority_gate_fails_before_ngspice(tmp_path, capsys):
-    assert margin.main(environment(tmp_path, ".temp 25\n", RESTORE + XOR2 + CARRY)) == 1
+    assert margin.main(settings) == 1
     captured = capsys.readouterr()
-    assert "dapper.margin: the netlist holds no dapper_maj3_1" in captured.err
+    assert f"dapper.margin: the netlist holds no {missing}\n" in captured.err
     assert "margin" not in captured.out
     assert not (tmp_path / "ngspice.log").exists()
 

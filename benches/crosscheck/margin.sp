@@ -1,14 +1,14 @@
 * ==============================================================================
-* margin.sp  Restorers one drawn width below and at the reported ratio
+* margin.sp  Keepers one drawn width below and at the reported ratio
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
 * Probes and timing
 * ------------------------------------------------------------------------------
 
-* Probe 0 widens each restorer under test to one drawn width below its reported
-* ratio, and probe 1 to the reported ratio. A restorer at its drawn width keeps
-* a millionth of a finger beside it, because ngspice cannot solve m = 0.
+* Probe 0 widens each keeper under test to one drawn width below its reported
+* ratio, and probe 1 to the reported ratio. A keeper at its drawn width keeps a
+* millionth of a finger beside it, because ngspice cannot solve m = 0.
 .param probe         = 0
 .param chain_fingers = {max(chain_ratio - 2 + probe, 1e-6)}
 .param p_fingers     = {max(p_ratio - 2 + probe, 1e-6)}
@@ -27,61 +27,60 @@ V_VDD  vdd  0  {vdd}
 * Fingers
 * ------------------------------------------------------------------------------
 
-* Each finger copies the restore cell's restorer pfet on A or on A_N as
-* extracted, with its drain on the node, so the areas and perimeters come in
-* by side. Pins are node, gate, supply and well.
-.subckt restorer_a  node gate supply well  count=1
+* Each finger copies the keeper's pfet on A or on A_N as extracted, with its
+* drain on the node, so the areas and perimeters come in by side. Pins are
+* node, gate, supply and well.
+.subckt keeper_a  node gate supply well  count=1
 XFINGER  node gate supply well  sky130_fd_pr__pfet_01v8  w={a_w} l={a_l}
 + ad={a_node_area} pd={a_node_perim} as={a_supply_area} ps={a_supply_perim} m={count}
-.ends restorer_a
+.ends keeper_a
 
-.subckt restorer_a_n  node gate supply well  count=1
+.subckt keeper_a_n  node gate supply well  count=1
 XFINGER  node gate supply well  sky130_fd_pr__pfet_01v8  w={a_n_w} l={a_n_l}
 + ad={a_n_node_area} pd={a_n_node_perim} as={a_n_supply_area} ps={a_n_supply_perim} m={count}
-.ends restorer_a_n
+.ends keeper_a_n
 
 * ------------------------------------------------------------------------------
 * Carry chain, buffer stand-in and four propagating stages
 * ------------------------------------------------------------------------------
 
 * The buffer stand-in is a restore cell on ideal complementary sources. The
-* carry falls at lead and rises two windows later.
+* carry falls at lead and rises two windows later. Every stage's output node
+* carries a keeper, and the stand-in drives the first node full rail.
 V_CIN    cin    0  PULSE({vdd} 0 {lead - edge/2} {edge} {edge} {2*window - edge} {period})
 V_CIN_N  cin_n  0  PULSE(0 {vdd} {lead - edge/2} {edge} {edge} {2*window - edge} {period})
 XCBUF    cin cin_n c0 c0_n                   0 0 vdd vdd  dapper_restore_1
 
 XCS1     vdd 0 c0 c0_n 0 vdd c1 c1_n         0 0 vdd vdd  dapper_carry_pass_1
-XCR1     c1 c1_n c1_out c1_out_n             0 0 vdd vdd  dapper_restore_1
+XCK1     c1 c1_n                             0 0 vdd vdd  dapper_keeper_1
 XCS2     vdd 0 c1 c1_n 0 vdd c2 c2_n         0 0 vdd vdd  dapper_carry_pass_1
-XCR2     c2 c2_n c2_out c2_out_n             0 0 vdd vdd  dapper_restore_1
+XCK2     c2 c2_n                             0 0 vdd vdd  dapper_keeper_1
 XCS3     vdd 0 c2 c2_n 0 vdd c3 c3_n         0 0 vdd vdd  dapper_carry_pass_1
-XCR3     c3 c3_n c3_out c3_out_n             0 0 vdd vdd  dapper_restore_1
+XCK3     c3 c3_n                             0 0 vdd vdd  dapper_keeper_1
 XCS4     vdd 0 c3 c3_n 0 vdd c4 c4_n         0 0 vdd vdd  dapper_carry_pass_1
-XCR4     c4 c4_n c4_out c4_out_n             0 0 vdd vdd  dapper_restore_1
+XCK4     c4 c4_n                             0 0 vdd vdd  dapper_keeper_1
 
-* fingers beside the restorers of c4
-XCF      c4   c4_n vdd vdd  restorer_a    count={chain_fingers}
-XCF_N    c4_n c4   vdd vdd  restorer_a_n  count={chain_fingers}
+* fingers beside the keeper of c4
+XCF      c4   c4_n vdd vdd  keeper_a    count={chain_fingers}
+XCF_N    c4_n c4   vdd vdd  keeper_a_n  count={chain_fingers}
 
 * ------------------------------------------------------------------------------
-* P slice, one XOR2 between two converter stand-ins
+* P slice, one XOR2 between two converters
 * ------------------------------------------------------------------------------
 
 * A falls at lead and rises two windows later with B low, and B rises four
 * windows after lead and falls two windows later with A high.
 V_AIN    ain    0  PULSE({vdd} 0 {lead - edge/2} {edge} {edge} {2*window - edge} {period})
-V_AIN_N  ain_n  0  PULSE(0 {vdd} {lead - edge/2} {edge} {edge} {2*window - edge} {period})
 V_BIN    bin    0  PULSE(0 {vdd} {lead + 4*window - edge/2} {edge} {edge} {2*window - edge} {period})
-V_BIN_N  bin_n  0  PULSE({vdd} 0 {lead + 4*window - edge/2} {edge} {edge} {2*window - edge} {period})
-XPA      ain ain_n a a_n                     0 0 vdd vdd  dapper_restore_1
-XPB      bin bin_n b b_n                     0 0 vdd vdd  dapper_restore_1
+XPA      ain a a_n                           0 0 vdd vdd  dapper_to_dual_1
+XPB      bin b b_n                           0 0 vdd vdd  dapper_to_dual_1
 
 XPX      a a_n b b_n p p_n                   0 0 vdd vdd  dapper_xor2_1
-XPR      p p_n p_out p_out_n                 0 0 vdd vdd  dapper_restore_1
+XPK      p p_n                               0 0 vdd vdd  dapper_keeper_1
 
-* fingers beside the restorers of p
-XPF      p    p_n  vdd vdd  restorer_a    count={p_fingers}
-XPF_N    p_n  p    vdd vdd  restorer_a_n  count={p_fingers}
+* fingers beside the keeper of p
+XPF      p    p_n  vdd vdd  keeper_a    count={p_fingers}
+XPF_N    p_n  p    vdd vdd  keeper_a_n  count={p_fingers}
 
 * ------------------------------------------------------------------------------
 * Level of each falling node one window after its source edge

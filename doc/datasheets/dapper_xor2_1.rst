@@ -12,7 +12,7 @@ dapper_xor2_1
 dapper_xor2_1 is the complementary pass-transistor XOR2 that forms the propagate signal of each bit. Four
 nfet_01v8 pass devices give X = A xor B and its complement X_N from dual-rail inputs. A and A_N reach the outputs
 through the pass devices, and B and B_N drive their gates only. The outputs are reduced-swing nodes, and the
-dapper_restore_1 that always sits on them restores them to full rail.
+dapper_keeper_1 that sits on them in the slice holds them at full rail.
 
 The table below lists the pins. Functions and capacitances are read from lib/dapper_tt_025C_1v80.lib and
 lib/dapper_ss_100C_1v60.lib. Each capacitance is the largest charge that the pin draws over its swing, divided by
@@ -71,8 +71,8 @@ the supply, over the characteriser's runs at the smallest input transition and l
      -
      -
 
-The capacitance of a data input includes the charge that passes through an on pass device into the restore cell
-and the load on the output.
+The capacitance of a data input includes the charge that passes through an on pass device into the keeper and the
+load on the output.
 
 2. Layout
 =========
@@ -94,8 +94,8 @@ drive. The areas are read from the tt_025C_1v80 Liberty files named in section 3
      - Area
    * - dapper_xor2_1
      - 7.51 um2
-   * - dapper_xor2_1 with its dapper_restore_1
-     - 17.52 um2
+   * - dapper_xor2_1 with its dapper_keeper_1
+     - 12.51 um2
    * - sky130_fd_sc_hd__xor2_1
      - 8.76 um2
 
@@ -107,10 +107,10 @@ input transition of 40 ps and loads of 2 fF and 10 fF. Every figure is read by b
 Liberty tables. Delay is measured at half the supply and transition from 20% to 80% of it. Energy is one rise and
 one fall of the input, without the energy that charges the load, as the kit's internal_power tables count it.
 dapper_xor2_1 carries the load on each of its outputs, and its energy is summed over both outputs. The figures of
-dapper_xor2_1 include the dapper_restore_1 that every pass output carries, attached when the cell was
-characterised, so its energy counts the restore cell's supply and the energy that the data inputs deliver through
-the pass devices. The characteriser drives every input from an ideal source, so a delay from a data input leaves
-out the driving cell, whose resistance is in series with the pass device in use.
+dapper_xor2_1 include the dapper_keeper_1 that every pass output carries in the slice, attached when the cell was
+characterised, so its energy counts the keeper's supply and the energy that the data inputs deliver through the
+pass devices. The characteriser drives every input from an ideal source, so a delay from a data input leaves out
+the driving cell, whose resistance is in series with the pass device in use.
 
 The columns come from these files, the kit's in libs.ref/sky130_fd_sc_hd/lib under the kit's root.
 

@@ -47,9 +47,11 @@ of their own at tt, and write build/crosscheck/report.txt. They read the figures
 build/pass_resistance.txt. A comparison that misses its stated tolerance fails the test unless the pending list
 holds it with both figures.
 
-Two further targets are not part of the test. `make datasheets` rewrites the datasheets and their layout
-pictures from the committed Liberty and the built GDS, and `make study-fs` runs the restorer margin bench in the
-kit's section fs at 1.6 V and 100 C.
+Four further targets are not part of the test. `make datasheets` rewrites the datasheets and their layout
+pictures from the committed Liberty, the built GDS and the records of runs in doc/datasheets/runs. `make sizing`
+runs the sizing bench of the dual-rail converter and the keeper, about half an hour on one core, and writes its
+records there. `make records` copies there the keeper's input capacitance and the margin bench's output of the
+last sign-off run. `make study-fs` runs the restorer margin bench in the kit's section fs at 1.6 V and 100 C.
 
 `signoff` is the sign-off tool that the project needs. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which says
