@@ -94,6 +94,48 @@ def _joined(a, b, shapes, others):
 
 
 # ------------------------------------------------------------------------------
+# Gaps between shapes
+# ------------------------------------------------------------------------------
+
+def facing(a, b):
+    """The space between two shapes that face each other across a gap along one axis, or None.
+
+    Shapes that touch, or that stand diagonal to each other, even with edges in line, face across no such space.
+    """
+    dx, dy = a.gap(b)
+    if dx == 0 and dy > 0:
+        x1, x2 = max(a.x1, b.x1), min(a.x2, b.x2)
+        y1, y2 = min(a.y2, b.y2), max(a.y1, b.y1)
+    elif dy == 0 and dx > 0:
+        x1, x2 = min(a.x2, b.x2), max(a.x1, b.x1)
+        y1, y2 = max(a.y1, b.y1), min(a.y2, b.y2)
+    else:
+        return None
+    if x1 >= x2 or y1 >= y2:
+        return None
+    return Rect(a.layer, x1, y1, x2, y2, a.net)
+
+
+def covered(region, pieces):
+    """True where the pieces together cover every point of the region, which must have an area."""
+    if region.x1 >= region.x2 or region.y1 >= region.y2:
+        return False
+    inside = [piece for piece in pieces
+              if piece.x1 < region.x2 and region.x1 < piece.x2 and piece.y1 < region.y2 and region.y1 < piece.y2]
+
+    # cells between every edge that falls inside the region
+    xs = sorted({region.x1, region.x2} | {x for piece in inside for x in (piece.x1, piece.x2)
+                                          if region.x1 < x < region.x2})
+    ys = sorted({region.y1, region.y2} | {y for piece in inside for y in (piece.y1, piece.y2)
+                                          if region.y1 < y < region.y2})
+    for x1, x2 in zip(xs, xs[1:]):
+        for y1, y2 in zip(ys, ys[1:]):
+            if not any(piece.x1 <= x1 and x2 <= piece.x2 and piece.y1 <= y1 and y2 <= piece.y2 for piece in inside):
+                return False
+    return True
+
+
+# ------------------------------------------------------------------------------
 # Columns and rows
 # ------------------------------------------------------------------------------
 

@@ -12,7 +12,7 @@ import z3
 from dapper import template
 from dapper.frame import Frame, RoutingError, build_frame
 from dapper.geometry import (LI_HALF, LICON_HALF, PAD_LI_HALF, PAD_POLY_X, PAD_POLY_Y, POLY_HALF, Rect,
-                             clashes, column_x)
+                             clashes, column_x, covered, facing)
 from dapper.template import RULES
 
 __all__ = ["Frame", "Routed", "RoutingError", "Unroutable", "build_frame", "route"]
@@ -216,7 +216,7 @@ class Grid:
                          for (c, t), nets in self.met1.items()}
 
         # poly contacts
-        fixed = list(frame.shapes) + [li_square(c, l, net) for (c, l), net in self.forced.items()]
+        self.fixed = list(frame.shapes) + [li_square(c, l, net) for (c, l), net in self.forced.items()]
         self.options = []
         for index, group in enumerate(frame.groups):
             for anchor in group.columns:
@@ -227,7 +227,7 @@ class Grid:
                         if group.net not in self.li.get((pad, level), []) or (pad, level) in self.forced:
                             continue
                         shapes = pad_shapes(group, anchor, pad, level_y(level))
-                        if not clashes(shapes, fixed) and not notched(shapes, fixed):
+                        if contact_clear(shapes, self.fixed):
                             self.options.append(Option(index, group.net, pad, level, shapes))
 
     def _within(self, net, column):
@@ -236,25 +236,38 @@ class Grid:
 
 
 def notched(shapes, others):
-    """True where a contact's poly pad stands closer than the poly spacing to poly of its own net that it does
-    not touch, which leaves a notch in the one polygon that both belong to."""
-    pad = shapes[1]
-    for other in others:
-        if other.layer != "poly" or other.net != pad.net or other is pad or pad.touches(other):
-            continue
-        dx, dy = pad.gap(other)
-        if dx < RULES["poly_space"] and dy < RULES["poly_space"]:
-            return True
+    """True where a contact's poly stands closer than the poly spacing to poly of its own net that it does not
+    touch, which leaves a notch in the one polygon that both belong to.
+
+    The pad, the strap to a pad beside its gate and the stub from the gate's end cap are each tested, because
+    each is joined to the gate and so passes the spacing test against the net's other poly. Where the net's poly
+    fills the whole space that two pieces face across, as the stub from a gate's end cap up to its pad does, the
+    polygon has no notch there.
+    """
+    net = shapes[1].net
+    poly = [shape for shape in shapes if shape.layer == "poly"]
+    own = poly + [shape for shape in others if shape.layer == "poly" and shape.net == net]
+    for piece in poly:
+        for other in others:
+            if other.layer != "poly" or other.net != net or other in poly or piece.touches(other):
+                continue
+            dx, dy = piece.gap(other)
+            if dx >= RULES["poly_space"] or dy >= RULES["poly_space"]:
+                continue
+            space = facing(piece, other)
+            if space is None or not covered(space, own):
+                return True
     return False
+
+
+def contact_clear(shapes, others):
+    """True where a poly contact's shapes keep every spacing rule against the others and leave no notch in the
+    poly of their net."""
+    return not clashes(shapes, others) and not notched(shapes, others)
 
 
 def level_of(track):
     return template.MET1_TRACKS[track] // LEVEL_PITCH
-
-
-def contact_clear(frame, group, anchor, pad, y):
-    """True where a poly contact at (pad, y) keeps every rule against the fixed frame."""
-    return not clashes(pad_shapes(group, anchor, pad, y), frame.shapes)
 
 
 # ------------------------------------------------------------------------------
@@ -350,8 +363,7 @@ class Router:
         key = (min(first, second), max(first, second))
         if key not in self.clashing:
             a, b = self.grid.options[first], self.grid.options[second]
-            self.clashing[key] = (clashes(a.shapes, b.shapes) or notched(a.shapes, b.shapes)
-                                  or notched(b.shapes, a.shapes))
+            self.clashing[key] = not (contact_clear(a.shapes, b.shapes) and contact_clear(b.shapes, a.shapes))
         return self.clashing[key]
 
     # --------------------------------------------------------------------------

@@ -312,11 +312,13 @@ VGND rail to the VPWR rail, so the six met1 track heights are levels too. Nodes 
 column or one free level between them, which is the li1 spacing, and li1 may cross both diffusion rows wherever
 no contact of another net is near. Met1 nodes stand on the six track heights and join li1 through mcons. A poly
 contact may sit at any level where its licon keeps 0.19 um from n diffusion (licon.14) and 0.235 um from p
-diffusion (licon.9 with psdm.5a), 0.17 um from every other licon (licon.2), and where its pad keeps the poly
-spacing from all other poly, its own gate's included. Magic grows and bridges the npc layer around poly contacts
-itself, so no spacing between contacts is kept beyond these rules. Each net is a tree of these pieces, found by
-least-cost search with a growing cost on space that other nets hold, and z3 picks one tree a net so that no two
-break a rule, least cost first.
+diffusion (licon.9 with psdm.5a), 0.17 um from every other licon (licon.2), and where its pad, the strap to a
+pad beside its gate and the stub from its gate's end cap keep the poly spacing from all other poly, their own
+gate's included. Where poly of the same net fills the whole space between two such shapes, as the stub from a
+gate's end cap up to its pad does, there is no gap to keep. Magic grows and bridges the npc layer around poly
+contacts itself, so no spacing between contacts is kept beyond these rules. Each net is a tree of these pieces,
+found by least-cost search with a growing cost on space that other nets hold, and z3 picks one tree a net so
+that no two break a rule, least cost first.
 
 9. Blocks
 =========

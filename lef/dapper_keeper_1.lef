@@ -16,8 +16,8 @@ MACRO dapper_keeper_1
     ANTENNADIFFAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 0.765 0.855 0.935 ;
-        RECT 0.145 0.935 0.315 1.955 ;
+        RECT 0.145 0.935 0.855 1.105 ;
+        RECT 0.145 1.105 0.315 1.955 ;
         RECT 0.145 1.955 0.545 2.125 ;
         RECT 0.375 2.125 0.545 2.465 ;
     END
@@ -29,8 +29,7 @@ MACRO dapper_keeper_1
     ANTENNADIFFAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 0.525 1.275 1.005 1.445 ;
-        RECT 0.835 1.445 1.005 1.615 ;
+        RECT 0.525 1.445 1.005 1.615 ;
         RECT 0.835 1.615 1.465 1.785 ;
         RECT 1.295 1.785 1.465 2.465 ;
     END

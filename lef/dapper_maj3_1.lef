@@ -45,7 +45,7 @@ MACRO dapper_maj3_1
     ANTENNAGATEAREA 0.252000 ;
     PORT
       LAYER li1 ;
-        RECT 6.045 1.445 6.525 1.615 ;
+        RECT 5.435 1.445 5.915 1.615 ;
     END
   END B_N
   PIN C
@@ -119,11 +119,11 @@ MACRO dapper_maj3_1
     ANTENNADIFFAREA 0.252000 ;
     PORT
       LAYER li1 ;
-        RECT 2.905 1.275 3.305 1.445 ;
-        RECT 2.905 1.445 3.075 1.955 ;
-        RECT 2.905 1.955 3.305 2.295 ;
+        RECT 2.905 1.275 3.305 1.615 ;
+        RECT 2.905 1.615 3.075 1.955 ;
+        RECT 2.905 1.955 3.305 2.125 ;
         RECT 3.135 0.255 3.305 1.275 ;
-        RECT 3.135 2.295 3.305 2.465 ;
+        RECT 3.135 2.125 3.305 2.465 ;
     END
   END X_N
   OBS
@@ -146,7 +146,7 @@ MACRO dapper_maj3_1
         RECT 4.055 0.255 4.225 0.595 ;
         RECT 4.055 1.955 4.225 2.295 ;
         RECT 4.055 2.295 5.145 2.465 ;
-        RECT 4.285 1.105 6.985 1.275 ;
+        RECT 4.285 1.105 6.295 1.275 ;
         RECT 4.515 0.085 4.685 0.585 ;
         RECT 4.975 0.255 5.145 0.765 ;
         RECT 4.975 2.125 5.375 2.295 ;
@@ -154,9 +154,10 @@ MACRO dapper_maj3_1
         RECT 5.205 1.955 5.375 2.125 ;
         RECT 5.435 0.085 5.605 0.585 ;
         RECT 5.895 0.255 6.065 0.595 ;
+        RECT 6.125 1.275 6.525 1.445 ;
         RECT 6.355 0.085 6.525 0.585 ;
+        RECT 6.355 1.445 6.985 1.615 ;
         RECT 6.815 0.255 6.985 0.595 ;
-        RECT 6.815 1.275 6.985 1.615 ;
         RECT 7.275 0.085 7.445 0.585 ;
         RECT 7.275 1.105 9.595 1.275 ;
         RECT 7.275 1.275 7.445 1.785 ;

@@ -27,39 +27,38 @@ rect 75 424 109 458
 rect 167 424 201 458
 rect 259 424 293 458
 << poly >>
-rect 105 143 171 153
-rect 105 153 121 187
-rect 105 187 171 197
-rect 105 245 171 255
-rect 105 255 121 289
-rect 105 289 171 299
-rect 123 299 153 386
+rect 105 177 171 187
+rect 105 187 121 221
+rect 105 221 171 231
+rect 105 279 171 289
+rect 105 289 121 323
+rect 105 323 171 333
+rect 123 333 153 386
 rect 123 470 153 496
-rect 155 153 171 155
-rect 155 155 245 185
-rect 155 185 171 187
-rect 155 255 171 289
-rect 215 185 245 386
+rect 155 187 171 189
+rect 155 189 245 219
+rect 155 219 171 221
+rect 155 289 171 323
+rect 215 219 245 386
 rect 215 470 245 496
 << polycont >>
-rect 121 153 155 187
-rect 121 255 155 289
+rect 121 187 155 221
+rect 121 289 155 323
 << locali >>
 rect 0 -17 29 17
 rect 0 527 29 561
-rect 29 153 121 187
-rect 29 187 63 391
+rect 29 187 121 221
+rect 29 221 63 391
 rect 29 391 109 424
 rect 29 424 75 425
 rect 63 -17 121 17
 rect 63 527 121 561
 rect 75 458 109 493
-rect 105 255 121 289
+rect 105 289 121 323
 rect 155 -17 213 17
-rect 155 153 171 187
-rect 155 255 201 289
+rect 155 187 171 221
+rect 155 289 201 323
 rect 155 527 213 561
-rect 167 289 201 323
 rect 167 323 293 357
 rect 167 408 201 424
 rect 167 458 201 527

@@ -253,19 +253,19 @@ rect 983 323 999 357
 rect 1043 21 1073 47
 rect 1043 131 1073 146
 rect 1043 176 1073 291
-rect 1043 291 1225 321
+rect 1043 291 1133 321
+rect 1117 279 1183 289
+rect 1117 289 1133 291
+rect 1117 321 1133 323
+rect 1117 323 1183 333
 rect 1135 21 1165 47
 rect 1135 131 1165 146
-rect 1209 279 1275 289
-rect 1209 289 1225 291
-rect 1209 321 1225 323
-rect 1209 323 1275 333
+rect 1167 289 1183 323
 rect 1209 415 1275 425
 rect 1209 425 1225 459
 rect 1209 459 1275 469
 rect 1227 21 1257 47
 rect 1227 131 1257 146
-rect 1259 289 1275 323
 rect 1259 425 1275 427
 rect 1259 427 1349 457
 rect 1259 457 1275 459
@@ -341,7 +341,7 @@ rect 489 187 523 221
 rect 489 357 523 391
 rect 765 255 799 289
 rect 949 323 983 357
-rect 1225 289 1259 323
+rect 1133 289 1167 323
 rect 1225 425 1259 459
 rect 1685 289 1719 323
 rect 1869 221 1903 255
@@ -381,16 +381,15 @@ rect 523 -17 581 17
 rect 523 187 539 221
 rect 523 357 539 391
 rect 523 527 581 561
-rect 581 255 661 289
-rect 581 289 615 391
+rect 581 255 661 323
+rect 581 323 615 391
 rect 581 391 661 424
-rect 581 424 627 458
-rect 581 458 661 459
+rect 581 424 627 425
 rect 615 -17 673 17
 rect 615 527 673 561
 rect 627 51 661 67
 rect 627 101 661 255
-rect 627 459 661 493
+rect 627 458 661 493
 rect 707 -17 765 17
 rect 707 527 765 561
 rect 719 17 753 67
@@ -406,7 +405,7 @@ rect 811 51 845 67
 rect 811 391 845 424
 rect 811 458 845 459
 rect 811 459 1029 493
-rect 857 221 1397 255
+rect 857 221 1259 255
 rect 891 -17 949 17
 rect 891 527 949 561
 rect 903 17 937 67
@@ -424,21 +423,22 @@ rect 1075 -17 1133 17
 rect 1075 527 1133 561
 rect 1087 17 1121 67
 rect 1087 101 1121 117
+rect 1087 289 1133 323
 rect 1167 -17 1225 17
+rect 1167 289 1183 323
 rect 1167 527 1225 561
 rect 1179 51 1213 67
 rect 1179 425 1225 459
-rect 1209 289 1225 323
+rect 1225 255 1305 289
 rect 1259 -17 1317 17
-rect 1259 289 1305 323
 rect 1259 425 1275 459
 rect 1259 527 1317 561
 rect 1271 17 1305 67
 rect 1271 101 1305 117
+rect 1271 289 1363 323
 rect 1351 -17 1409 17
 rect 1351 527 1409 561
 rect 1363 51 1397 67
-rect 1363 255 1397 289
 rect 1443 -17 1501 17
 rect 1443 527 1501 561
 rect 1455 17 1489 67
@@ -748,7 +748,7 @@ flabel locali s 351 357 385 391 0 FreeSans 200 0 0 0 A_N
 port 2 nsew signal input
 flabel locali s 1179 425 1213 459 0 FreeSans 200 0 0 0 B
 port 3 nsew signal input
-flabel locali s 1225 289 1259 323 0 FreeSans 200 0 0 0 B_N
+flabel locali s 1087 289 1121 323 0 FreeSans 200 0 0 0 B_N
 port 4 nsew signal input
 flabel locali s 2191 289 2225 323 0 FreeSans 200 0 0 0 C
 port 5 nsew signal input

@@ -158,7 +158,7 @@ def test_arc_table_picks_related_pin_and_state(tmp_path):
 def test_arc_table_of_the_committed_liberty():
     # by hand from the cell_fall rows at 10 and 40 ps, between 2 and 5 fF
     cell = liberty.read_cell(TYPICAL, "dapper_xor2_1")
-    rows = [0.032649 + (0.049987 - 0.032649) * 2 / 3, 0.04564 + (0.062466 - 0.04564) * 2 / 3]
+    rows = [0.032284 + (0.049618 - 0.032284) * 2 / 3, 0.045292 + (0.062119 - 0.045292) * 2 / 3]
     expected = rows[0] + (rows[1] - rows[0]) * (0.0161 - 0.01) / 0.03
 
     found = crosscheck.arc_table(cell, "X", "timing", "cell_fall", "A", "!B").at(0.0161, 0.004)

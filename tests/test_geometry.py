@@ -5,7 +5,8 @@
 import pytest
 
 from dapper import template
-from dapper.geometry import CONNECTED, LICON, N_CUT_FLOOR, P_CUT_ROOF, SPACING, Rect, clash, clashes, cut_rows
+from dapper.geometry import (CONNECTED, LICON, N_CUT_FLOOR, P_CUT_ROOF, SPACING, Rect, clash, clashes, covered,
+                             cut_rows, facing)
 from dapper.template import RULES, um
 
 SIDE  = 40
@@ -159,6 +160,84 @@ def test_chain_of_one_net_does_not_excuse_another():
     stranger = Rect("li", 50, -60, 90, -20, "B")
 
     assert clashes([LEFT, BRIDGE, RIGHT], [stranger]) is True
+
+
+# ------------------------------------------------------------------------------
+# Space between two shapes
+# ------------------------------------------------------------------------------
+
+LOWER = Rect("poly", 0, 0, 40, 40, "A")
+
+
+@pytest.mark.parametrize("upper, space", [
+    (Rect("poly", 10, 50, 30, 90, "A"),  (10, 40, 30, 50)),
+    (Rect("poly", -20, 50, 10, 90, "A"), (0, 40, 10, 50)),
+    (Rect("poly", 50, 10, 90, 30, "A"),  (40, 10, 50, 30)),
+    (Rect("poly", 50, 30, 90, 70, "A"),  (40, 30, 50, 40)),
+], ids=["above", "above and left", "right", "right and up"])
+def test_facing_space_in_either_order(upper, space):
+    for first, second in ((LOWER, upper), (upper, LOWER)):
+        found = facing(first, second)
+
+        assert (found.x1, found.y1, found.x2, found.y2) == space
+
+
+@pytest.mark.parametrize("other", [
+    Rect("poly", 40, 0, 80, 40, "A"),
+    Rect("poly", 20, 20, 60, 60, "A"),
+    Rect("poly", 50, 50, 90, 90, "A"),
+    Rect("poly", 40, 50, 80, 90, "A"),
+    Rect("poly", 50, 40, 90, 80, "A"),
+], ids=["abutting", "overlapping", "diagonal", "corner in line across x", "corner in line across y"])
+def test_shapes_that_touch_or_stand_diagonal_face_no_space(other):
+    assert facing(LOWER, other) is None
+    assert facing(other, LOWER) is None
+
+
+REGION = Rect("poly", 0, 0, 40, 20)
+
+
+@pytest.mark.parametrize("piece", [
+    Rect("poly", 1, 0, 40, 20),
+    Rect("poly", 0, 0, 39, 20),
+    Rect("poly", 0, 1, 40, 20),
+    Rect("poly", 0, 0, 40, 19),
+], ids=["left", "right", "bottom", "top"])
+def test_piece_one_unit_short_of_the_region_leaves_it_open(piece):
+    assert not covered(REGION, [piece])
+    assert covered(REGION, [Rect("poly", -5, -5, 45, 25)])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pieces_cover_together_in_either_order(order):
+    halves = [Rect("poly", 0, -5, 20, 25), Rect("poly", 20, 0, 45, 20)][::order]
+    apart = [Rect("poly", 0, -5, 20, 25), Rect("poly", 21, 0, 45, 20)][::order]
+    across = [Rect("poly", 0, 0, 40, 10), Rect("poly", 0, 10, 40, 20), Rect("poly", 10, 5, 30, 15)][::order]
+
+    assert covered(REGION, halves)
+    assert not covered(REGION, apart)
+    assert covered(REGION, across)
+
+
+def test_hole_of_one_unit_inside_the_pieces_leaves_the_region_open():
+    ring = [Rect("poly", 0, 0, 40, 5), Rect("poly", 0, 15, 40, 20), Rect("poly", 0, 0, 15, 20),
+            Rect("poly", 16, 0, 40, 20)]
+
+    assert covered(REGION, ring) is False
+    assert covered(REGION, ring + [Rect("poly", 15, 5, 16, 15)]) is True
+
+
+@pytest.mark.parametrize("region", [
+    Rect("poly", 0, 0, 0, 20),
+    Rect("poly", 0, 20, 40, 20),
+    Rect("poly", 40, 0, 0, 20),
+], ids=["no width", "no height", "reversed"])
+def test_region_without_area_is_never_covered(region):
+    assert not covered(region, [Rect("poly", -100, -100, 100, 100)])
+
+
+def test_region_without_pieces_is_open():
+    assert not covered(REGION, [])
 
 
 # ------------------------------------------------------------------------------

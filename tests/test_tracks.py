@@ -28,6 +28,13 @@ XM1 X A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ENDS
 """
 
+SHARED_GATE = """\
+.SUBCKT shared A X VGND VNB VPB VPWR
+XM1 X A n1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XM2 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+.ENDS
+"""
+
 APART = """\
 .SUBCKT apart P X Y VGND VNB VPB VPWR
 XM1 X P VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -99,32 +106,77 @@ def test_alternating_terminals_cross_on_met1(crossing):
 # Poly contacts beside diffusion
 # ------------------------------------------------------------------------------
 
-def test_contact_keeps_licon_14_from_n_diffusion(tmp_path):
-    # n diffusion 0.42 um wide tops out at 0.655 um; a contact of 0.17 um at 0.19 um above it is centred at 0.93 um
-    cell = cell_of(tmp_path, NFET_ONLY)
-    frame = tracks.build_frame(cell, placed(cell, nfet=[("XM1", 0, False)]))
-    group = frame.groups[0]
+def gate_contact(tmp_path, text, kind, y):
+    """A contact on the gate's own column at height y, and the grid whose fixed shapes it must clear."""
+    cell = cell_of(tmp_path, text)
+    grid = grid_of(cell, placed(cell, **{kind: [("XM1", 0, False)]}))
+    group = grid.frame.groups[0]
     anchor = next(iter(group.columns))
-    top = max(shape.y2 for shape in frame.shapes if shape.layer == "ndiff")
-    assert top == um(0.655)
+    return tracks.pad_shapes(group, anchor, anchor, y), grid
+
+
+def gate_levels(grid):
+    anchor = next(iter(grid.frame.groups[0].columns))
+    return sorted(found.level for found in grid.options if found.pad == anchor)
+
+
+@pytest.mark.parametrize("y, clear", [(um(0.93), True), (um(0.925), False)])
+def test_contact_keeps_licon_14_from_n_diffusion(tmp_path, y, clear):
+    # n diffusion 0.42 um wide tops out at 0.655 um; a contact of 0.17 um at 0.19 um above it is centred at 0.93 um.
+    # The gate's end cap stops 0.01 um under the pad there, with the stub between them.
+    shapes, grid = gate_contact(tmp_path, NFET_ONLY, "nfet", y)
+    assert max(shape.y2 for shape in grid.fixed if shape.layer == "ndiff") == um(0.655)
     assert RULES["polycon_diff_space"] == um(0.19)
 
-    assert tracks.contact_clear(frame, group, anchor, anchor, um(0.93))
-    assert not tracks.contact_clear(frame, group, anchor, anchor, um(0.925))
+    assert tracks.contact_clear(shapes, grid.fixed) is clear
+    assert not tracks.notched(shapes, grid.fixed)
 
 
-def test_contact_keeps_licon_9_from_p_diffusion(tmp_path):
+@pytest.mark.parametrize("y, clear", [(um(1.61), True), (um(1.615), False)])
+def test_contact_keeps_licon_9_from_p_diffusion(tmp_path, y, clear):
     # p diffusion 0.42 um wide starts at 1.93 um; a contact of 0.17 um at 0.235 um below it is centred at 1.61 um
-    cell = cell_of(tmp_path, PFET_ONLY)
-    frame = tracks.build_frame(cell, placed(cell, pfet=[("XM1", 0, False)]))
-    group = frame.groups[0]
-    anchor = next(iter(group.columns))
-    bottom = min(shape.y1 for shape in frame.shapes if shape.layer == "pdiff")
-    assert bottom == um(1.93)
+    shapes, grid = gate_contact(tmp_path, PFET_ONLY, "pfet", y)
+    assert min(shape.y1 for shape in grid.fixed if shape.layer == "pdiff") == um(1.93)
     assert RULES["polycon_pdiff_space"] == um(0.235)
 
-    assert tracks.contact_clear(frame, group, anchor, anchor, um(1.61))
-    assert not tracks.contact_clear(frame, group, anchor, anchor, um(1.615))
+    assert tracks.contact_clear(shapes, grid.fixed) is clear
+    assert not tracks.notched(shapes, grid.fixed)
+
+
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("gap, clear", [(RULES["licon_space"], True), (RULES["licon_space"] - 1, False)])
+def test_contact_keeps_licon_2_from_another_licon(tmp_path, axis, gap, clear):
+    # A licon without poly of its own, so that no poly rule decides the case.
+    shapes, grid = gate_contact(tmp_path, NFET_ONLY, "nfet", um(1.19))
+    licon = shapes[0]
+    side = licon.x2 - licon.x1
+    if axis == "x":
+        other = Rect("polycon", licon.x2 + gap, licon.y1, licon.x2 + gap + side, licon.y2, "B")
+    else:
+        other = Rect("polycon", licon.x1, licon.y2 + gap, licon.x2, licon.y2 + gap + side, "B")
+    assert RULES["licon_space"] == um(0.17)
+
+    assert tracks.contact_clear(shapes, grid.fixed + [other]) is clear
+
+
+def test_grid_offers_the_first_level_past_licon_14(tmp_path):
+    # The licon's centre must stand at 0.655 + 0.19 + 0.085 = 0.93 um at least, so 1.02 um, level 6, is the
+    # first of the 0.17 um levels. The gate's end cap lies under the stub there.
+    cell = cell_of(tmp_path, NFET_ONLY)
+    grid = grid_of(cell, placed(cell, nfet=[("XM1", 0, False)]))
+
+    assert gate_levels(grid)[0] == 6
+    assert tracks.level_y(6) == um(1.02)
+
+
+def test_grid_offers_the_last_level_short_of_licon_9(tmp_path):
+    # The licon's centre must stand at 1.93 - 0.235 - 0.085 = 1.61 um at most, so 1.53 um, level 9, is the
+    # last of the 0.17 um levels. The gate's end cap lies over the stub there.
+    cell = cell_of(tmp_path, PFET_ONLY)
+    grid = grid_of(cell, placed(cell, pfet=[("XM1", 0, False)]))
+
+    assert gate_levels(grid)[-1] == 9
+    assert tracks.level_y(9) == um(1.53)
 
 
 # ------------------------------------------------------------------------------
@@ -150,9 +202,10 @@ def test_one_round_too_few_names_the_cell_and_nets(monkeypatch):
 
 
 def test_grid_below_the_contact_height_leaves_the_gate_unroutable(monkeypatch, pass_device):
-    # Levels cut to the lowest 0.51 um, where licon.14 leaves the gate of an nfet no contact.
+    # Levels cut to the lowest 0.85 um, one level short of the first where licon.14 leaves the gate of an nfet
+    # a contact.
     cell, placement = pass_device
-    monkeypatch.setattr(tracks, "LEVELS", 3)
+    monkeypatch.setattr(tracks, "LEVELS", 5)
 
     with pytest.raises(tracks.Unroutable, match=r"^one: no legal poly contact for net A$") as failure:
         tracks.route(cell, placement)
@@ -277,6 +330,46 @@ def test_poly_of_another_net_or_touching_is_no_notch(pass_device):
     assert RULES["poly_space"] == um(0.21)
     assert not tracks.notched(shapes, [near])
     assert not tracks.notched(shapes, [touching])
+
+
+@pytest.mark.parametrize("left, right, notch", [(0, 0, False), (1, 0, True), (0, 1, True)])
+def test_poly_under_the_pad_is_a_notch_where_it_passes_the_stub(pass_device, left, right, notch):
+    # A bar of the net across the stub, 0.05 um under the pad. The stub fills the space between them only as
+    # wide as itself.
+    shapes = pad_of(*pass_device)
+    pad, stub = shapes[1], shapes[3]
+    other = Rect("poly", stub.x1 - left, pad.y1 - 10 - RULES["poly_width"], stub.x2 + right, pad.y1 - 10, "A")
+    assert stub.y1 < other.y1 and other.y2 < stub.y2
+
+    assert tracks.notched(shapes, [other]) is notch
+
+
+@pytest.mark.parametrize("short, notch", [(0, False), (1, True)])
+def test_poly_below_the_stub_is_a_notch_where_the_stub_stops_short(tmp_path, short, notch):
+    # At 0.93 um the stub reaches 0.065 um below the pad. Poly of the net in line with it further down faces
+    # the pad across the stub, or across the stub and a gap of one unit.
+    shapes, _ = gate_contact(tmp_path, NFET_ONLY, "nfet", um(0.93))
+    pad, stub = shapes[1], shapes[3]
+    other = Rect("poly", stub.x1, stub.y1 - short - RULES["poly_width"], stub.x2, stub.y1 - short, "A")
+    assert pad.y1 - stub.y1 == um(0.065)
+
+    assert tracks.notched(shapes, [other]) is notch
+
+
+@pytest.mark.parametrize("gap, clear", [(RULES["poly_space"] - 1, False), (RULES["poly_space"], True)])
+def test_strap_under_the_bar_of_its_own_gate(tmp_path, gap, clear):
+    # The strap to a pad two gates to the right runs under the bar that joins the gate to its neighbour, and the
+    # pad stands clear of both. The stub up from the strap fills the space between them only as wide as itself.
+    cell = cell_of(tmp_path, SHARED_GATE)
+    grid = grid_of(cell, placed(cell, pfet=[("XM1", 0, False), ("XM2", 1, False)]))
+    group = grid.frame.groups[0]
+    bar = next(shape for shape in grid.fixed if shape.layer == "poly" and shape.y2 - shape.y1 == RULES["poly_width"])
+    shapes = tracks.pad_shapes(group, 3, 7, bar.y1 - gap - tracks.POLY_HALF)
+    pad, strap = shapes[1], shapes[3]
+    assert strap.y2 == bar.y1 - gap and strap.x1 < bar.x2
+    assert pad.gap(bar)[0] >= RULES["poly_space"]
+
+    assert tracks.contact_clear(shapes, grid.fixed) is clear
 
 
 # ------------------------------------------------------------------------------

@@ -44,26 +44,26 @@ the supply, over the characteriser's runs at the smallest input transition and l
      - input
      - data input, carry in, true rail
      -
-     - 3.69 fF
-     - 3.92 fF
+     - 3.62 fF
+     - 3.84 fF
    * - CI_N
      - input
      - data input, carry in, complement rail
      -
-     - 3.56 fF
-     - 3.79 fF
+     - 3.49 fF
+     - 3.71 fF
    * - G
      - input
      - data input, true rail
      -
-     - 3.72 fF
-     - 3.95 fF
+     - 3.64 fF
+     - 3.87 fF
    * - G_N
      - input
      - data input, complement rail
      -
-     - 3.58 fF
-     - 3.81 fF
+     - 3.51 fF
+     - 3.73 fF
    * - CO
      - output
      - carry out, true rail, reduced swing
@@ -155,54 +155,54 @@ The table below gives the figures at these points.
      - dapper_carry_pass_1, ss_100C_1v60
      - sky130_fd_sc_hd__mux2_1, ss_100C_1v60
    * - Delay, output rising, 2 fF
-     - 64.6 ps
+     - 63.7 ps
      - 109.1 ps
-     - 110.6 ps
+     - 109.0 ps
      - 206.2 ps
    * - Delay, output falling, 2 fF
-     - 41.7 ps
+     - 41.3 ps
      - 278.6 ps
-     - 60.7 ps
+     - 60.1 ps
      - 627.0 ps
    * - Transition, output rising, 2 fF
-     - 119.5 ps
+     - 118.2 ps
      - 39.1 ps
-     - 173.0 ps
+     - 170.9 ps
      - 71.0 ps
    * - Transition, output falling, 2 fF
-     - 29.3 ps
+     - 29.0 ps
      - 51.7 ps
-     - 51.8 ps
+     - 51.0 ps
      - 104.7 ps
    * - Energy per input cycle, 2 fF
-     - 20.26 fJ
+     - 19.79 fJ
      - 19.24 fJ
-     - 17.45 fJ
+     - 17.05 fJ
      - 16.23 fJ
    * - Delay, output rising, 10 fF
-     - 156.8 ps
+     - 155.9 ps
      - 163.6 ps
-     - 284.0 ps
+     - 282.4 ps
      - 298.4 ps
    * - Delay, output falling, 10 fF
-     - 86.8 ps
+     - 86.4 ps
      - 334.9 ps
-     - 138.9 ps
+     - 138.3 ps
      - 734.4 ps
    * - Transition, output rising, 10 fF
-     - 283.1 ps
+     - 281.7 ps
      - 102.7 ps
-     - 435.3 ps
+     - 433.1 ps
      - 170.6 ps
    * - Transition, output falling, 10 fF
-     - 88.6 ps
+     - 88.2 ps
      - 92.2 ps
-     - 157.4 ps
+     - 156.6 ps
      - 181.8 ps
    * - Energy per input cycle, 10 fF
-     - 24.96 fJ
+     - 24.47 fJ
      - 20.96 fJ
-     - 23.04 fJ
+     - 22.63 fJ
      - 17.44 fJ
    * - Leakage, mean over input states
      - 39 pW
@@ -210,7 +210,7 @@ The table below gives the figures at these points.
      - 211 pW
      - 6130 pW
    * - Capacitance of CI and A1
-     - 3.69 fF
+     - 3.62 fF
      - 1.88 fF
-     - 3.92 fF
+     - 3.84 fF
      - 1.83 fF

@@ -45,14 +45,14 @@ the supply, over the characteriser's runs at the smallest input transition and l
      - input
      - input, true rail
      -
-     - 3.25 fF
-     - 3.15 fF
+     - 3.21 fF
+     - 3.11 fF
    * - B_N
      - input
      - input, complement rail
      -
-     - 3.18 fF
-     - 3.08 fF
+     - 3.07 fF
+     - 2.97 fF
    * - C
      - input
      - input, carry in, true rail
@@ -146,19 +146,19 @@ The table below gives the figures at these points.
      - dapper_maj3_1, ss_100C_1v60
      - sky130_fd_sc_hd__maj3_1, ss_100C_1v60
    * - Delay, output rising, 2 fF
-     - 145.9 ps
+     - 146.0 ps
      - 137.2 ps
-     - 258.1 ps
+     - 258.4 ps
      - 264.3 ps
    * - Delay, output falling, 2 fF
-     - 308.5 ps
+     - 308.8 ps
      - 329.8 ps
-     - 522.5 ps
+     - 523.1 ps
      - 707.5 ps
    * - Transition, output rising, 2 fF
-     - 78.4 ps
+     - 78.5 ps
      - 43.7 ps
-     - 127.2 ps
+     - 127.4 ps
      - 77.6 ps
    * - Transition, output falling, 2 fF
      - 43.6 ps
@@ -166,34 +166,34 @@ The table below gives the figures at these points.
      - 67.1 ps
      - 126.7 ps
    * - Energy per input cycle, 2 fF
-     - 97.12 fJ
+     - 97.27 fJ
      - 26.02 fJ
-     - 86.85 fJ
+     - 87.00 fJ
      - 20.06 fJ
    * - Delay, output rising, 10 fF
-     - 263.0 ps
+     - 263.1 ps
      - 196.8 ps
-     - 431.0 ps
+     - 431.4 ps
      - 363.1 ps
    * - Delay, output falling, 10 fF
-     - 366.9 ps
+     - 367.2 ps
      - 387.4 ps
-     - 613.0 ps
+     - 613.5 ps
      - 833.4 ps
    * - Transition, output rising, 10 fF
-     - 221.1 ps
+     - 221.2 ps
      - 115.5 ps
-     - 313.8 ps
+     - 313.9 ps
      - 190.3 ps
    * - Transition, output falling, 10 fF
      - 95.0 ps
      - 97.8 ps
-     - 152.7 ps
+     - 152.8 ps
      - 214.8 ps
    * - Energy per input cycle, 10 fF
-     - 97.95 fJ
+     - 98.10 fJ
      - 28.12 fJ
-     - 87.42 fJ
+     - 87.57 fJ
      - 21.72 fJ
    * - Leakage, mean over input states
      - 74.5 pW

@@ -32,14 +32,14 @@ the supply, over the characteriser's runs at the smallest input transition and l
      - input
      - data input, true rail
      -
-     - 4.69 fF
-     - 4.97 fF
+     - 4.61 fF
+     - 4.89 fF
    * - A_N
      - input
      - data input, complement rail
      -
-     - 4.67 fF
-     - 4.95 fF
+     - 4.60 fF
+     - 4.87 fF
    * - B
      - input
      - gate input, true rail
@@ -141,54 +141,54 @@ The table below gives the figures at these points.
      - dapper_xor2_1, ss_100C_1v60
      - sky130_fd_sc_hd__xor2_1, ss_100C_1v60
    * - Delay, output rising, 2 fF
-     - 68.9 ps
+     - 68.0 ps
      - 112.8 ps
-     - 118.7 ps
+     - 117.2 ps
      - 193.9 ps
    * - Delay, output falling, 2 fF
-     - 45.6 ps
+     - 45.3 ps
      - 146.8 ps
-     - 67.8 ps
+     - 67.2 ps
      - 269.9 ps
    * - Transition, output rising, 2 fF
-     - 128.6 ps
+     - 127.2 ps
      - 84.2 ps
-     - 187.2 ps
+     - 185.0 ps
      - 139.7 ps
    * - Transition, output falling, 2 fF
-     - 33.9 ps
+     - 33.5 ps
      - 33.6 ps
-     - 60.8 ps
+     - 60.1 ps
      - 62.8 ps
    * - Energy per input cycle, 2 fF
-     - 24.77 fJ
+     - 24.29 fJ
      - 16.89 fJ
-     - 21.24 fJ
+     - 20.85 fJ
      - 14.16 fJ
    * - Delay, output rising, 10 fF
-     - 162.0 ps
+     - 161.1 ps
      - 223.4 ps
-     - 293.2 ps
+     - 291.6 ps
      - 372.9 ps
    * - Delay, output falling, 10 fF
-     - 90.8 ps
+     - 90.5 ps
      - 182.5 ps
-     - 146.1 ps
+     - 145.5 ps
      - 335.4 ps
    * - Transition, output rising, 10 fF
-     - 292.8 ps
+     - 291.4 ps
      - 233.3 ps
-     - 450.1 ps
+     - 447.9 ps
      - 378.3 ps
    * - Transition, output falling, 10 fF
-     - 93.5 ps
+     - 93.0 ps
      - 66.3 ps
-     - 166.3 ps
+     - 165.5 ps
      - 124.0 ps
    * - Energy per input cycle, 10 fF
-     - 29.54 fJ
+     - 29.05 fJ
      - 17.04 fJ
-     - 26.88 fJ
+     - 26.48 fJ
      - 14.26 fJ
    * - Leakage, mean over input states
      - 39 pW
@@ -196,7 +196,7 @@ The table below gives the figures at these points.
      - 210 pW
      - 4690 pW
    * - Capacitance of A
-     - 4.69 fF
+     - 4.61 fF
      - 4.38 fF
-     - 4.97 fF
+     - 4.89 fF
      - 4.41 fF
