@@ -20,7 +20,7 @@ DECKS          = Path(__file__).resolve().parents[1] / "benches" / "crosscheck"
 
 # Leakage of a pass cell
 
-# The inputs carry about a tenth of the pass cell's leakage in every state, so 5% catches a figure without them.
+# The inputs carry about a sixth of the pass cell's leakage in the state compared, so 5% catches a figure without them.
 LEAKAGE_CELL      = "dapper_xor2_1"
 LEAKAGE_FIXTURE   = "dapper_keeper_1"
 LEAKAGE_STATE     = {"A": 1, "B": 0}

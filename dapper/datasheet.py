@@ -736,8 +736,9 @@ def keeper_page(name, corners, limits, runs):
     # function and devices
     lines += _title("1. Function", "=")
     lines += _wrap(sheet.summary)
-    lines += _wrap("The table below lists the pins. The keeper has no output of its own and no Liberty, since "
-                   "its pins are the nodes that it holds.")
+    lines += _wrap("The table below lists the pins. The keeper has no output of its own, since its pins are the "
+                   "nodes that it holds. Its Liberty gives both pins as inout, with their capacitance and the "
+                   "cell's leakage, and no arc.")
     rows = [[pin, "inout", role] for pin, role in sheet.roles.items()]
     rows.append([", ".join(SUPPLY_PINS), "supply", "power, ground and wells, as in the kit's cells"])
     lines += _table([24, 16, 60], ["Pin", "Direction", "Use"], rows)

@@ -13,9 +13,9 @@ its line is cut back before anything else is added.
 =================
 
 The table below gives the wall time of each step that exists so far. The figures come from one run of
-`.ci/run` on a clean clone of commit 411fdb2, with an empty HOME and every step under `taskset -c 2,3`, read from
+`.ci/run` on a clean clone of commit a568450, with an empty HOME and every step under `taskset -c 0,1`, read from
 the times at which each step wrote its last file. Other work ran on the machine's other cores during the run. The
-steps add up to 1672 s, about 28 minutes.
+steps add up to 633 s, about 11 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -26,28 +26,28 @@ steps add up to 1672 s, about 28 minutes.
      - Measured
    * - Python venv and pip packages
      - 2
-     - 30 s
-   * - Generate four cells' layouts and LEF, stream GDS with Magic
+     - 20 s
+   * - Generate seven cells' layouts and LEF, stream GDS with Magic
      - 2
-     - 58 s
-   * - Extract and characterise four cells at two corners, write Verilog models
+     - 44 s
+   * - Extract seven cells, characterise six at two corners, write Verilog models
      - 6
-     - 256 s
+     - 189 s
    * - Tile and route the block of four bit rows, with its antenna check
      - 3
-     - 14 s
-   * - Pass resistance study, which the second simulations read
+     - 7 s
+   * - Pass resistance study and keeper capacitance, which the second simulations read
      - none
-     - 16 s
+     - 26 s
    * - pytest
      - 2
-     - 55 s
+     - 41 s
    * - signoff whole
      - 4, 8, 18 and 3
-     - 1213 s
+     - 286 s
    * - Second simulations at tt
      - none
-     - 30 s
+     - 20 s
 
 The signoff line covers the lines that the plan budgets separately. The table below splits it by signoff's own
 report of each group's time, where groups run side by side, so the parts add up to more than the whole.
@@ -61,26 +61,24 @@ report of each group's time, where groups run side by side, so the parts add up 
      - Measured
    * - Drawn checks, the routed block, rebuilt views and lock
      - 4
-     - 34 s
-   * - Logic and arcs of four cells
+     - 52 s
+   * - Logic and arcs of seven cells
      - 8
-     - 374 s
+     - 242 s and 132 s
    * - Swing and restorer margin benches, with 30 mismatch samples at tt
      - 18
-     - 658 s
+     - 242 s
    * - Faults, the swapped carry rails and the strong restorer
      - 3
-     - 556 s
+     - 41 s
 
-The arcs check runs 570 items, 215 of them on dapper_maj3_1. The faults line is past its plan, and it is the
-first to be cut back before anything else is added. In that run the strong restorer fault ran the margin bench
-with a restore cell of fifteen 0.84 um fingers a side on every carry and P node, and its DCVS slice went on
-bisecting after the carry slices had failed. The fault now widens the keeper instead, and the bench drops each of
-its three circuits once that circuit's slices are decided. In `signoff run signoff/dapper.toml --only faults`
-on a clone of commit 2f87dda with that change, under `taskset -c 2,3,4`, the faulted run took 46 s and the group
-464 s, most of it in signoff's clean runs of the logic group (375 s) and the spec group (405 s), which ran side by
-side. The run of commit edcf3ca, whose bench ran the P and DCVS slices with up to four edges in one copy and a
-step limit of 0.02 ns, took 3477 s in all, with 1724 s in the spec group and 1241 s in the faults group.
+The arcs check runs 610 items, and the keeper's logic and arcs are stood in for by the margin bench. Every line
+is now within its plan. The faults line was 556 s in the run of commit 411fdb2, when the strong restorer fault ran
+the margin bench with a restore cell of fifteen 0.84 um fingers a side on every carry and P node and its DCVS
+slice went on bisecting after the carry slices had failed. The fault now widens the keeper instead, and the bench
+drops each of its three circuits once that circuit's slices are decided. The run of commit edcf3ca, whose bench
+ran the P and DCVS slices with up to four edges in one copy and a step limit of 0.02 ns, took 3477 s in all, with
+1724 s in the spec group and 1241 s in the faults group.
 
 3. Generator run time
 =====================
@@ -116,6 +114,12 @@ router then takes 20 rounds.
      - no layout, stopped after 437 s
      - 54.09 s
      - 12.88 by 2.72 um, new
+
+The three cells of release 2 and the router's single contact check came later. Three runs of each cell on one
+core, with the contact check of commit a568450 but before its strap and stub test was added, took 7.5 to 10.7 s
+for dapper_to_dual_1, about 1 s each for dapper_keeper_1 and dapper_tap_1, and 29.5 to 34.0 s for dapper_maj3_1.
+dapper_to_dual_1 is 2.76 by 2.72 um and dapper_keeper_1 1.84 by 2.72 um, and dapper_tap_1, which the tap writer
+draws without the placer, is 0.92 by 2.72 um.
 
 4. Steps not built yet
 ======================

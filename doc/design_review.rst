@@ -53,8 +53,10 @@ the covering test or run by its path where it exists and otherwise the step that
      - The converter drives both rails from the macro's own supply. Energy counts the drivers' supply less an
        unloaded run for both adders, and the reference leaves its ports unbuffered. The cross-check counts the
        same sources.
-     - Row add8_energy_check in release 2 and row kit8_energy_check in release 3 (reference adder and
-       comparison).
+     - The drawn dapper_to_dual_1, whose two inverters drive X and X_N from VPWR and VGND and whose input
+       drives gates only, as test_converter_drives_both_rails_from_its_supply in tests/test_netlist.py holds
+       and signoff's lvs matches. Row add8_energy_check in release 2 and row kit8_energy_check in release 3
+       (reference adder and comparison).
    * - D4
      - CI came to 60 to 90 minutes on two cores, mostly from the vector count, unbounded logic runs, a
        comparison bench that simulated both adders again and a fault that rerouted the macro.

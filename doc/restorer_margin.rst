@@ -160,6 +160,11 @@ spec`, and each is read from the bench's printed lines in that run's logs. The f
 document gave before, `signoff run signoff/dapper.toml` as the sign-off step of `.ci/run` on a clean clone of
 commit 411fdb2 and `make study-fs` on the same commit.
 
+The keeper was then redrawn with its poly contacts one level higher, in commit a568450. The sign-off step of
+`.ci/run` on a clean clone of that commit, under `taskset -c 0,1`, gave the same margin in every case at both
+corners, and the same least margins under mismatch in the same samples. `make study-fs` in that clone gave the
+same margins at fs. The node levels at the drawn width moved by a few microvolts, the P node at tt to 84.7 uV.
+
 4. Sign-off corners
 ===================
 

@@ -20,11 +20,10 @@ crosscheck:NAME with both figures, and a row that stands over a comparison that 
 2. Comparisons
 ==============
 
-The table below gives every comparison. Its figures come from the `.ci/run` of a clean clone of commit 0a29097,
+The table below gives every comparison. Its figures come from the `.ci/run` of a clean clone of commit a568450,
 run under `taskset -c 0,1` with an empty HOME, whose last step wrote them to build/crosscheck/report.txt. The
-two margin rows come instead from `python -m dapper.crosscheck --only margin`, run after
-`signoff run signoff/dapper.toml --only spec` in a clone of commit 2f87dda with the change that put keepers in
-the margin bench.
+sizing_input row reads the record of the sizing bench that doc/datasheets/runs holds, which was run on the
+extracted cells of commit 2f87dda, whose converter is unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -37,39 +36,39 @@ the margin bench.
      - Bound
      - Verdict
    * - leakage
-     - dapper_xor2_1 with its fixture, A high and B low
-     - 68.29 pW
-     - 68.29 pW
+     - dapper_xor2_1 with its keeper, A high and B low
+     - 39.03 pW
+     - 39.03 pW
      - within 5%
      - agrees
    * - vth
-     - lone pass device at the XOR2's high level of 1.095 V
-     - 0.932 V
-     - 0.795 V
+     - lone pass device at the XOR2's high level of 1.107 V
+     - 0.934 V
+     - 0.797 V
      - within 20%
      - agrees
    * - point_delay_rise
      - dapper_xor2_1, X rises from A with B low, 4 fF
-     - 113.0 ps
-     - 123.1 ps
+     - 97.6 ps
+     - 104.7 ps
      - within 25%
      - agrees
    * - point_delay_fall
      - the same, X falls
-     - 52.0 ps
-     - 75.2 ps
+     - 46.5 ps
+     - 66.6 ps
      - within 25%
      - differs, listed
    * - point_energy_rise
      - rise_power of X and fall_power of X_N on that edge
-     - 20.82 fJ
-     - 21.24 fJ
+     - 13.72 fJ
+     - 13.98 fJ
      - within 20%
      - agrees
    * - point_energy_fall
      - fall_power of X and rise_power of X_N on the other edge
-     - 20.65 fJ
-     - 20.45 fJ
+     - 12.07 fJ
+     - 11.74 fJ
      - within 20%
      - agrees
    * - carry_margin
@@ -86,44 +85,56 @@ the margin bench.
      - agrees
    * - r_high
      - R_eq of the carry pass device passing a high
-     - 38.67 kohm
-     - 40.72 kohm
+     - 37.94 kohm
+     - 40.42 kohm
      - within 15%
      - agrees
    * - r_low
      - R_eq of the same device passing a low
-     - 7.568 kohm
-     - 7.582 kohm
+     - 7.572 kohm
+     - 7.601 kohm
      - within 15%
      - agrees
    * - t_pbuf
      - restore cell from A_N to X at 100 ps and the carry node's C
-     - 89.32 ps
-     - 89.71 ps
+     - 90.68 ps
+     - 91.02 ps
      - within 10%
      - agrees
    * - chain_low
      - segment of 3 stages, rising carry, the notes' delay with R_eq passing a low
-     - 219.8 ps
-     - 315.9 ps
+     - 226.0 ps
+     - 318.4 ps
      - within 25%
      - differs, listed
    * - chain_high
      - segment of 1 stage, falling carry, the notes' delay with R_eq passing a high
-     - 200.5 ps
-     - 154.1 ps
+     - 203.7 ps
+     - 156.6 ps
      - within 25%
      - agrees
    * - keeper_cin_a
      - dapper_keeper_1, capacitance of A, small signal against charge over a swing
-     - 1.816 fF
-     - 1.703 fF
+     - 1.745 fF
+     - 1.633 fF
      - within 15%
      - agrees
    * - keeper_cin_an
      - the same, A_N
-     - 1.691 fF
-     - 1.536 fF
+     - 1.627 fF
+     - 1.472 fF
+     - within 15%
+     - agrees
+   * - keeper_liberty_a
+     - dapper_keeper_1, Liberty capacitance of A, largest charge over a swing, against the small signal
+     - 1.702 fF
+     - 1.745 fF
+     - within 15%
+     - agrees
+   * - keeper_liberty_an
+     - the same, A_N
+     - 1.541 fF
+     - 1.627 fF
      - within 15%
      - agrees
    * - sizing_input
@@ -133,10 +144,8 @@ the margin bench.
      - within 10%
      - agrees
 
-The last three rows come from a later run on commit 2f87dda with these comparisons added, under
-`taskset -c 5`. `python -m dapper.keeper` and `python -m dapper.sizing --extracted build/extracted` wrote the
-project's figures, `signoff sim signoff/dapper.toml swing --corner tt_025C_1v80` ran the swing bench, and
-`python -m dapper.crosscheck --only keeper sizing` compared them.
+The keeper's Liberty capacitance is compared here because the arcs check, which simulates every other
+cell's pin capacitance again, leaves the keeper to the margin bench.
 
 3. Methods
 ==========
@@ -146,9 +155,10 @@ project's figures, `signoff sim signoff/dapper.toml swing --corner tt_025C_1v80`
 
 The characteriser counts the supplies and every input source at its level, since a pass cell has no device on
 VPWR and its own devices leak from one data input to another. The deck takes an operating point of the same
-extracted XOR2 and restore cell and sums the power of every source. The inputs carry about a tenth of this
-cell's leakage in every state, so the 5% bound catches a figure that leaves them out. The supplies alone give
-61.8 pW at the same point.
+extracted XOR2 and keeper and sums the power of every source. The inputs carry about a sixth of this
+cell's leakage in the state compared, so the 5% bound catches a figure that leaves them out. The supplies alone
+give 32.5 pW at the same point, from the same deck with the supplies' share printed on its own, run on the
+extracted netlists of commit a568450.
 
 3.2 Threshold
 -------------
@@ -162,7 +172,7 @@ and the bound is 20%.
 3.3 One Liberty point of a pass cell
 ------------------------------------
 
-The deck drives A and A_N of an extracted dapper_xor2_1, which carries its restore cell, each from a kit
+The deck drives A and A_N of an extracted dapper_xor2_1, which carries its keeper, each from a kit
 sky130_fd_sc_hd__buf_1 on a supply that is not counted, with B low and 4 fF on both outputs. The A_N source is
 moved so that the two rails cross half the supply within 5 ps of each other, as they switch together in the
 characteriser. The deck measures the slew of the A pin, the delay from A to X and the energy by the
@@ -178,7 +188,7 @@ restore cell on ideal complementary sources stands in for the carry buffer, as i
 keeper's pfets as extracted, with their diffusion areas and perimeters. It runs each keeper one drawn width below
 the ratio that the bench reported at tt and at that ratio, and reads each falling node one window after its edge
 against 0.02 V. The comparison agrees only where the node falls at the lower ratio and fails at the reported one.
-At the lower ratio the P node stands at 9.5 mV and the carry node at 14.3 mV, so the check is close by nature and
+At the lower ratio the P node stands at 9.1 mV and the carry node at 13.2 mV, so the check is close by nature and
 a change of one finger in the real limit shows at once.
 
 3.5 Pass resistance study

@@ -211,9 +211,7 @@ def test_kit_cell_missing_fails(tmp_path, monkeypatch):
 
 # The keeper's page needs margin records of the keeper itself, and the margin bench of this tree still bisects
 # the restore cell's pair.
-AWAITING = {"dapper_keeper_1": "the margin records of the keeper come with the margin bench that bisects it"}
-PAGES = [pytest.param(name, marks=pytest.mark.xfail(reason=AWAITING[name], strict=True)) if name in AWAITING
-         else name for name in sorted(datasheet.SHEETS)]
+PAGES = sorted(datasheet.SHEETS)
 
 
 @pytest.mark.parametrize("name", PAGES)

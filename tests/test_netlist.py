@@ -2,6 +2,8 @@
 # test_netlist.py  CDL and parameter readers
 # ==============================================================================
 
+from pathlib import Path
+
 import pytest
 
 from dapper import template
@@ -255,3 +257,47 @@ def test_misspelt_table(tmp_path):
     error = refused(cdl_path, toml_path)
 
     assert (error.path, error.line) == (str(toml_path), 8)
+
+
+# ------------------------------------------------------------------------------
+# Converter rails from the cell's own supply
+# ------------------------------------------------------------------------------
+
+CELLS = Path(__file__).resolve().parents[1] / "cells"
+
+# The converter's input once passed to the true rail through a transmission gate, so a bench driver charged the rails.
+TRANSMISSION_GATE = """\
+.SUBCKT dapper_to_dual_1 A X X_N VGND VNB VPB VPWR
+XP1 X_N A   VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XN1 X_N A   VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP2 X   X_N A    VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XN2 X   VPWR A   VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ENDS
+"""
+
+
+def rails_off_the_supply(cell):
+    """Channel terminals of the outputs' devices that lie on neither VPWR nor VGND, and inputs on a channel."""
+    found = []
+    for device in cell.devices:
+        ends = {device.drain, device.source}
+        for end in ends & {"X", "X_N"}:
+            other = (ends - {end}) or {end}
+            found += [f"{device.name} joins {end} to {net}" for net in other if net not in ("VPWR", "VGND")]
+        found += [f"{device.name} passes A" for net in ends if net == "A"]
+    return found
+
+
+def test_converter_drives_both_rails_from_its_supply():
+    cell = read_cdl(CELLS / "dapper_to_dual_1.cdl")
+
+    assert rails_off_the_supply(cell) == []
+    assert {device.gate for device in cell.devices} == {"A", "X_N"}
+
+
+def test_transmission_gate_converter_is_told_apart(tmp_path):
+    path = tmp_path / "dapper_to_dual_1.cdl"
+    path.write_text(TRANSMISSION_GATE)
+
+    assert rails_off_the_supply(read_cdl(path)) == ["XP2 joins X to A", "XP2 passes A", "XN2 joins X to A",
+                                                    "XN2 passes A"]
