@@ -645,6 +645,10 @@ def converter_page(name, corners, cells, kit_cells, kit_files, runs):
         lines += _wrap(f"The table below gives output {pairing.arc.pin} of {name} beside {pairing.kit}, "
                        f"{pairing.kit_role}.")
         lines += _table([28] + [18] * len(columns), header, rows)
+    lines += _wrap(f"The kit's two cells draw their pfet as pfet_01v8_hvt, and the template allows pfet_01v8 only, "
+                   f"so {name} leaks far more at tt_025C_1v80. One ngspice operating point of the kit's SPICE inv_1 "
+                   f"and of the extracted {name} of commit e5c5055, at tt_025C_1v80, gave 3.5 and 6.0 pW for the "
+                   f"inverter with A low and high, against 201 pW for {name} in both states.")
 
     lines += converter_sizing(name, corners, runs)
     return "\n".join(lines).rstrip() + "\n"

@@ -255,6 +255,11 @@ smallest drive.
      - 1.72 fF
      - 2.24 fF
 
+The kit's two cells draw their pfet as pfet_01v8_hvt, and the template allows pfet_01v8 only, so dapper_to_dual_1
+leaks far more at tt_025C_1v80. One ngspice operating point of the kit's SPICE inv_1 and of the extracted
+dapper_to_dual_1 of commit e5c5055, at tt_025C_1v80, gave 3.5 and 6.0 pW for the inverter with A low and high,
+against 201 pW for dapper_to_dual_1 in both states.
+
 4. Sizing
 =========
 
