@@ -19,8 +19,8 @@ netlists at both sign-off corners.
 2. Results
 ==========
 
-The table below gives the figures of `signoff run signoff/dapper.toml` on a clone of commit 2f87dda, run under
-`taskset -c 0,1`. The rows with a restore cell gave the same figures as the kept rows to every digit shown,
+The table below gives the figures of the sign-off step of `.ci/run` on a clean clone of commit e5c5055, run under
+`taskset -c 0,1` with an empty HOME. The rows with a restore cell gave the same figures as the kept rows to every digit shown,
 since the keeper is the restore cell's own pfet pair.
 
 .. list-table::
@@ -32,16 +32,16 @@ since the keeper is the restore cell's own pfet pair.
      - ss_100C_1v60
      - Bound
    * - Keeper input capacitance, A, mean of both edges
-     - 1.70 fF
-     - 1.71 fF
+     - 1.63 fF
+     - 1.64 fF
      -
    * - XOR2 pass high level, no keeper
-     - 1.106 V
-     - 0.906 V
+     - 1.107 V
+     - 0.907 V
      -
    * - xor2_loss, VDD less that level
-     - 0.694 V
-     - 0.694 V
+     - 0.693 V
+     - 0.693 V
      - at most 0.8 V
    * - xor2_low
      - 0.54 uV
@@ -56,8 +56,8 @@ since the keeper is the restore cell's own pfet pair.
      - 0.48 uV
      - at most 0.02 V
    * - carry_loss
-     - 0.685 V
      - 0.684 V
+     - 0.683 V
      - at most 0.8 V
    * - carry_low
      - 0.07 nV
@@ -77,7 +77,7 @@ since the keeper is the restore cell's own pfet pair.
      -
    * - loss_vs_vth
      - 0.240 V
-     - 0.241 V
+     - 0.242 V
      - at most 0.05 V
 
 3. Threshold loss against vth
@@ -90,6 +90,6 @@ VDD less vth, as the figures for 1, 5 and 20 ns in section 7.1 of the Dapper arc
 figures. The keeper removes the loss entirely at both corners, as the restore cell does.
 
 The threshold that this row uses is compared with a second simulation at tt, the gate voltage of the same device
-at 0.1 uA a square at the same bias, which gives 0.795 V against 0.932 V. The document Second simulations gives
+at 0.1 uA a square at the same bias, which gives 0.797 V against 0.934 V. The document Second simulations gives
 it in its section on the threshold.
 
