@@ -5,8 +5,9 @@
 PYTHON   ?= .venv/bin/python
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS    := dapper_xor2_1 dapper_restore_1 dapper_carry_pass_1 dapper_maj3_1 dapper_keeper_1 \
-            dapper_to_dual_1 dapper_tap_1
-TIMED    := dapper_xor2_1 dapper_restore_1 dapper_carry_pass_1 dapper_maj3_1 dapper_keeper_1 dapper_to_dual_1
+            dapper_to_dual_1 dapper_tap_1 dapper_carry_buf_1 dapper_to_single_1
+TIMED    := dapper_xor2_1 dapper_restore_1 dapper_carry_pass_1 dapper_maj3_1 dapper_keeper_1 dapper_to_dual_1 \
+            dapper_carry_buf_1 dapper_to_single_1
 DRAWING  := $(addprefix dapper/,generate.py order.py frame.py tracks.py geometry.py mag.py netlist.py template.py \
               tap.py)
 MODELING := $(addprefix dapper/,characterise.py liberty.py logic.py netlist.py ngspice.py)
@@ -21,7 +22,7 @@ SPICE    := $(CELLS:%=build/extracted/%.spice)
 LIB      := $(CORNERS:%=build/lib/dapper_%.lib)
 VERILOG  := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all views gds models block datasheets resistance sizing records study-fs test clean
+.PHONY: all views gds models block datasheets resistance sizing records study-fs study-cold test clean
 
 all: views gds models block
 
@@ -123,7 +124,7 @@ build/block/6_final.gds: build/block/6_final.def $(GDS) flow/stream_block.py
 # ------------------------------------------------------------------------------
 
 SHEET_CELLS := dapper_xor2_1 dapper_carry_pass_1 dapper_restore_1 dapper_maj3_1 \
-               dapper_to_dual_1 dapper_keeper_1 dapper_tap_1
+               dapper_to_dual_1 dapper_keeper_1 dapper_tap_1 dapper_carry_buf_1 dapper_to_single_1
 SHEETS      := $(SHEET_CELLS:%=doc/datasheets/%.rst)
 PICTURES    := $(SHEET_CELLS:%=doc/datasheets/%.png)
 COLOURS     := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
@@ -134,8 +135,11 @@ datasheets: $(SHEETS) $(PICTURES)
 
 $(SHEETS) &: $(CORNERS:%=lib/dapper_%.lib) signoff/dapper.limits.toml dapper/datasheet.py dapper/liberty.py \
              dapper/sizing.py $(wildcard $(RECORDS)/*.txt) cells/dapper_to_dual_1.cdl cells/dapper_keeper_1.cdl \
-             lef/dapper_keeper_1.lef lef/dapper_tap_1.lef mag/dapper_tap_1.mag
+             lef/dapper_keeper_1.lef lef/dapper_tap_1.lef mag/dapper_tap_1.mag \
+             dapper/buffer_sizing.py cells/dapper_carry_buf_1.cdl
 	$(PYTHON) -m dapper.datasheet --cells $(SHEET_CELLS) --out doc/datasheets --runs $(RECORDS)
+
+$(SHEETS): dapper/single.py cells/dapper_to_single_1.cdl
 
 # ------------------------------------------------------------------------------
 # Records of the runs that the datasheets read
@@ -147,6 +151,18 @@ sizing: $(SPICE)
 	$(PYTHON) -m dapper.sizing --runs build/sizing --out $(RECORDS)/sizing.txt
 	$(PYTHON) -m dapper.sizing --extracted build/extracted --runs build/sizing_extracted \
 	  --out $(RECORDS)/sizing_extracted.txt
+	$(PYTHON) -m dapper.buffer_sizing --runs build/buffer_sizing --out $(RECORDS)/buffer_sizing.txt
+	$(PYTHON) -m dapper.buffer_sizing --extracted build/extracted --runs build/buffer_sizing_extracted \
+	  --out $(RECORDS)/buffer_sizing_extracted.txt
+
+# The output buffer's grid runs only when asked. Its extracted record keeps the rows of the dummies drawn before
+# the committed one, so the dummy's widths can be set against the layout.
+.PHONY: single
+single: $(SPICE)
+	mkdir -p $(RECORDS)
+	$(PYTHON) -m dapper.single --runs build/single --out $(RECORDS)/single.txt
+	$(PYTHON) -m dapper.single --extracted build/extracted --runs build/single_extracted --append \
+	  --out $(RECORDS)/single_extracted.txt
 
 build/keeper_cin.txt: build/extracted/dapper_keeper_1.spice signoff/dapper.limits.toml dapper/keeper.py dapper/ngspice.py
 	$(PYTHON) -m dapper.keeper --out $@
@@ -170,25 +186,36 @@ build/pass_resistance.txt: $(SPICE) $(CORNERS:%=lib/dapper_%.lib) signoff/dapper
 	$(PYTHON) -m dapper.resistance --out $@
 
 # ------------------------------------------------------------------------------
-# Restorer margin at the slow-nfet, fast-pfet section
+# Restorer margin studies off the sign-off corners
 # ------------------------------------------------------------------------------
 
-MODELS    := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
-STUDY_FS  := build/study/fs_100C_1v60
-SECTIONS  := tt fs sf
+MODELS     := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+STUDY_FS   := build/study/fs_100C_1v60
+STUDY_COLD := build/study/ss_n40C_1v60
+SECTIONS   := tt fs sf
 
 study-fs: $(STUDY_FS)/margin.txt $(SECTIONS:%=$(STUDY_FS)/saturation_%.txt)
 	@cat $^
 
-# fs is a section of the kit's library and no sign-off corner, so its header is written here
+study-cold: $(STUDY_COLD)/margin.txt
+	@cat $^
+
+# A study runs at no sign-off corner, so its header is written here: $(call MARGIN_STUDY,section,temp,vdd).
+define MARGIN_STUDY
+mkdir -p $(@D)
+cat $(SPICE) > $(@D)/cells.spice
+printf '.lib $(MODELS) $(1)\n.option seed=1\n.temp $(2)\n.param vdd=$(3)\n' > $(@D)/header.spice
+SIGNOFF_HEADER=$(@D)/header.spice SIGNOFF_NETLIST=$(@D)/cells.spice SIGNOFF_DIR=$(@D) \
+  SIGNOFF_PROCESS=$(1) SIGNOFF_VDD=$(3) SIGNOFF_TEMP=$(2) SIGNOFF_SEED= \
+  $(PYTHON) -m dapper.margin > $@.part
+mv $@.part $@
+endef
+
 $(STUDY_FS)/margin.txt: $(SPICE) dapper/margin.py dapper/template.py
-	mkdir -p $(STUDY_FS)
-	cat $(SPICE) > $(STUDY_FS)/cells.spice
-	printf '.lib $(MODELS) fs\n.option seed=1\n.temp 100\n.param vdd=1.6\n' > $(STUDY_FS)/header.spice
-	SIGNOFF_HEADER=$(STUDY_FS)/header.spice SIGNOFF_NETLIST=$(STUDY_FS)/cells.spice SIGNOFF_DIR=$(STUDY_FS) \
-	  SIGNOFF_PROCESS=fs SIGNOFF_VDD=1.6 SIGNOFF_TEMP=100 SIGNOFF_SEED= \
-	  $(PYTHON) -m dapper.margin > $@.part
-	mv $@.part $@
+	$(call MARGIN_STUDY,fs,100,1.6)
+
+$(STUDY_COLD)/margin.txt: $(SPICE) dapper/margin.py dapper/template.py
+	$(call MARGIN_STUDY,ss,-40,1.6)
 
 $(STUDY_FS)/saturation_%.txt: benches/saturation.sp
 	mkdir -p $(STUDY_FS)

@@ -10,9 +10,9 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from dapper import liberty, logic, ngspice, sizing
+from dapper import liberty, logic, ngspice, single, sizing
 from dapper.ngspice import SpiceError
-from dapper.template import ADDITION_WINDOW_NS
+from dapper.template import addition_window_ns
 
 CORNER         = "tt_025C_1v80"
 PENDING_PREFIX = "crosscheck:"
@@ -51,15 +51,21 @@ POINT_ENERGY_TOLERANCE = 0.20
 
 # Restorer margin
 # No tolerance, since a ratio one finger off in either direction is already a different margin.
-MARGIN_LOW_V      = 0.02
-MARGIN_KEEPER     = "dapper_keeper_1"
-MARGIN_CELLS      = (MARGIN_KEEPER, "dapper_to_dual_1", "dapper_restore_1", "dapper_xor2_1", "dapper_carry_pass_1")
-MARGIN_PFET       = "sky130_fd_pr__pfet_01v8"
-MARGIN_SIDES      = {"A": "A_N", "A_N": "A"}
-MARGIN_BOUND      = "falls at N-1, fails at N"
-MARGIN_SLICES     = {
-    "carry_margin": ("carry_chain_margin", "chain_ratio", ("carry", "carry_n"), "carry chain keeper"),
-    "p_margin":     ("p_margin", "p_ratio", ("data_p", "data_p_n", "gate_p", "gate_p_n"), "P keeper"),
+MARGIN_LOW_V        = 0.02
+MARGIN_KEEPER       = "dapper_keeper_1"
+MARGIN_BUFFER       = "dapper_carry_buf_1"
+MARGIN_CELLS        = (MARGIN_KEEPER, "dapper_to_dual_1", MARGIN_BUFFER, "dapper_xor2_1", "dapper_carry_pass_1")
+MARGIN_PFET         = "sky130_fd_pr__pfet_01v8"
+MARGIN_SIDES        = {"A": "A_N", "A_N": "A"}
+MARGIN_BUFFER_SIDES = {"CI": "CI_N", "CI_N": "CI"}
+MARGIN_BOUND        = "falls at N-1, fails at N"
+MARGIN_SLICES       = {
+    "carry_chain_margin":        ("carry_chain_margin", "chain_ratio", ("kept", "kept_n", "carry", "carry_n"),
+                                  "carry keeper behind three stages from the carry buffer"),
+    "carry_buffer_chain_margin": ("carry_buffer_chain_margin", "buffer_ratio", ("buffer", "buffer_n"),
+                                  "carry buffer pair behind four stages from the carry buffer"),
+    "p_margin":                  ("p_margin", "p_ratio", ("data_p", "data_p_n", "gate_p", "gate_p_n"),
+                                  "P keeper"),
 }
 
 # Keeper input capacitance
@@ -74,6 +80,23 @@ KEEPER_TOLERANCE     = 0.15
 SIZING_CELL          = "dapper_to_dual_1"
 SIZING_RECORD        = "sizing_extracted.txt"
 SIZING_TOLERANCE     = 0.10
+
+# Output buffer bench
+# The bench's rail charge and the Liberty's pin capacitance come from different runs of the same extracted cell,
+# with different loads on X, so 10% still catches a factor of 2.
+SINGLE_CELL          = single.CELL
+SINGLE_RECORD        = "single_extracted.txt"
+SINGLE_KIT_LIBRARY   = "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
+SINGLE_CAP_TOLERANCE = 0.10
+
+# The bench's rails come from a pass stage and a keeper, whose edges have tails that a straight ramp of the same
+# slew lacks. The Liberty's rise stands 1.3 times its fall at the bench's slews, so 25% catches a swap on the
+# rising edge, and a factor of 2 on either.
+SINGLE_DELAY_TOLERANCE  = 0.25
+
+# The hand sum takes the kit inverter's Liberty capacitance, an average over its swing; 15% catches a factor of 2
+# and an energy counted per edge.
+SINGLE_ENERGY_TOLERANCE = 0.15
 
 # Pass resistance study
 RESISTANCE_CELLS  = ("dapper_carry_pass_1", "dapper_restore_1")
@@ -116,6 +139,7 @@ class Context:
     folder:     Path
     keeper:     Path = Path("build/keeper_cin.txt")
     records:    Path = Path("doc/datasheets/runs")
+    root:       Path = Path(".")
 
 
 def relative(name, figure, project, second, unit, tolerance):
@@ -283,8 +307,8 @@ def liberty_point(context):
 # Restorer margin
 # ------------------------------------------------------------------------------
 
-def keeper_copies(path):
-    """Deck parameters that copy each pfet of the keeper, its diffusion named by side.
+def keeper_copies(path, cell=MARGIN_KEEPER, sides=MARGIN_SIDES):
+    """Deck parameters that copy each pfet of a cell's cross-coupled pair, its diffusion named by side.
 
     The deck draws every finger with its drain on the node, so a drawn device with its source on the node
     gives its source diffusion to the finger's drain.
@@ -292,18 +316,18 @@ def keeper_copies(path):
     path = Path(path)
     if not path.is_file():
         raise CrosscheckError(f"{path}: file not found")
-    found, inside = {side: [] for side in MARGIN_SIDES}, False
+    found, inside = {side: [] for side in sides}, False
     for line in re.sub(r"\n\s*\+", " ", path.read_text()).splitlines():
         words = line.split()
         if not words:
             continue
         if words[0].lower() in (".subckt", ".ends"):
-            inside = words[0].lower() == ".subckt" and words[1:2] == [MARGIN_KEEPER]
+            inside = words[0].lower() == ".subckt" and words[1:2] == [cell]
             continue
         if not inside or len(words) < 6 or words[0][0].lower() not in "xm" or words[5] != MARGIN_PFET:
             continue
         drain, gate, source, _ = words[1:5]
-        for side, other in MARGIN_SIDES.items():
+        for side, other in sides.items():
             if gate == other and {drain, source} == {side, "VPWR"}:
                 values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
                 found[side].append((words[0], drain == side, values))
@@ -311,7 +335,7 @@ def keeper_copies(path):
     params = {}
     for side, devices in found.items():
         if len(devices) != 1:
-            raise CrosscheckError(f"{path}: {MARGIN_KEEPER} has {len(devices)} keeper pfets on {side}, "
+            raise CrosscheckError(f"{path}: {cell} has {len(devices)} keeper pfets on {side}, "
                                   f"and the deck copies exactly one")
         name, drain_on_node, values = devices[0]
         if {"m", "mult", "nf"} & {key.lower() for key in values}:
@@ -355,15 +379,22 @@ def first_failing(ratio, falls_below, falls_at):
 
 
 def margin(context):
-    """The margin bench's failing ratios against a deck with the keepers one drawn width below and at them."""
-    if context.corner.process not in ADDITION_WINDOW_NS:
-        raise CrosscheckError(f"no addition window for process {context.corner.process}")
+    """The margin bench's failing ratios against a deck with the pairs one drawn width below and at them."""
+    corner = context.corner
+    try:
+        window = addition_window_ns(corner.process, corner.vdd, corner.temp)
+    except ValueError as error:
+        raise CrosscheckError(str(error)) from None
     figures = printed(signoff_log(context, "restorer", "command.log"),
-                      [figure for figure, _, _, _ in MARGIN_SLICES.values()])
+                      ["window_ns"] + [figure for figure, _, _, _ in MARGIN_SLICES.values()])
+    if figures["window_ns"] != window:
+        raise CrosscheckError(f"the bench ran with a window of {figures['window_ns']:g} ns, and {corner.name} "
+                              f"has {window:g} ns")
 
     # both probes in one run
-    params = {"window_ns": ADDITION_WINDOW_NS[context.corner.process]}
+    params = {"window_ns": window}
     params |= keeper_copies(context.extracted / f"{MARGIN_KEEPER}.spice")
+    params |= keeper_copies(context.extracted / f"{MARGIN_BUFFER}.spice", MARGIN_BUFFER, MARGIN_BUFFER_SIDES)
     ratios, names = {}, []
     for name, (figure, parameter, edges, _) in MARGIN_SLICES.items():
         ratios[name] = params[parameter] = reported_ratio(figures, figure)
@@ -433,6 +464,63 @@ def sizing_input(context):
 
 
 # ------------------------------------------------------------------------------
+# Output buffer bench
+# ------------------------------------------------------------------------------
+
+def single_drawn_row(context):
+    """The drawn cell's extracted row of the output buffer bench at the checked corner."""
+    path = context.records / SINGLE_RECORD
+    if not path.is_file():
+        raise CrosscheckError(f"{path}: file not found")
+    try:
+        window = addition_window_ns(context.corner.process, context.corner.vdd, context.corner.temp)
+    except ValueError as error:
+        raise CrosscheckError(str(error)) from None
+    try:
+        drawn = single.drawn(context.root)
+        rows = [single.from_row(row, window) for row in single.read_rows(path.read_text())
+                if row["corner"] == context.corner.name and row["run"] == "extracted"]
+    except sizing.SizingError as error:
+        raise CrosscheckError(f"{path}: {error}") from None
+    found = [row for row in rows if row.variant == drawn]
+    if len(found) != 1:
+        raise CrosscheckError(f"{path}: {len(found)} rows of the drawn {drawn.label()} at {context.corner.name}, "
+                              f"not one")
+    return found[0]
+
+
+def single_point(context):
+    """The output buffer bench's rails, delays and cell energy against Liberty and a hand sum of C V squared."""
+    found = single_drawn_row(context)
+    cell = liberty.read_cell(context.library, SINGLE_CELL)
+    kit = Path(context.models).parents[2] / SINGLE_KIT_LIBRARY.format(corner=context.corner.name)
+    if not kit.is_file():
+        raise CrosscheckError(f"{kit}: file not found")
+    load_pf = single.WIRE_FF * 1e-3 + liberty.read_cell(kit, single.LOAD_CELL).pin("A").number("capacitance")
+    vdd = context.corner.vdd
+
+    comparisons = [relative(f"single_cap_{key}", f"{SINGLE_CELL} capacitance of {pin}, bench rail charge against "
+                            f"the Liberty", value, cell.pin(pin).number("capacitance") * 1e3, "fF",
+                            SINGLE_CAP_TOLERANCE)
+                   for key, pin, value in (("a", "A", found.cap_a), ("an", "A_N", found.cap_an))]
+
+    # X rises when A_N falls, so each edge is looked up at the slew of A_N on that edge
+    internal = 0.0
+    for edge in single.EDGES:
+        slew = found.slew[edge]
+        delay = arc_table(cell, "X", "timing", f"cell_{edge}", "A_N", "1").at(slew, load_pf)
+        internal += arc_table(cell, "X", "internal_power", f"{edge}_power", "A", "1").at(slew, load_pf)
+        comparisons.append(relative(f"single_delay_{edge}", f"{SINGLE_CELL} X {edge}s from A_N at "
+                                    f"{slew * 1e3:.0f} ps into {load_pf * 1e3:.2f} fF, bench against cell_{edge}",
+                                    found.delay[edge] * 1e3, delay * 1e3, "ps", SINGLE_DELAY_TOLERANCE))
+    hand = internal * 1e3 + load_pf * 1e3 * vdd ** 2
+    comparisons.append(relative("single_energy", f"{SINGLE_CELL} supply a cycle in the bench, against its Liberty "
+                                f"internal energy and the load's C V squared", found.energy["cell"] / single.CYCLES,
+                                hand, "fJ", SINGLE_ENERGY_TOLERANCE))
+    return comparisons
+
+
+# ------------------------------------------------------------------------------
 # Pass resistance study
 # ------------------------------------------------------------------------------
 
@@ -499,6 +587,7 @@ CHECKS = {
     "keeper":         keeper_capacitance,
     "keeper_liberty": keeper_liberty,
     "sizing":         sizing_input,
+    "single":         single_point,
 }
 
 
@@ -581,7 +670,7 @@ def main(argv=None):
         contexts = [Context(corner, ngspice.models(), Path(args.extracted).resolve(), Path(corner.lib).resolve(),
                             Path(args.signoff).resolve(), Path(args.resistance).resolve(),
                             Path(args.runs, name).resolve(), Path(args.keeper).resolve(),
-                            Path(args.records).resolve()) for name in names]
+                            Path(args.records).resolve(), Path(".").resolve()) for name in names]
         rows = listed(args.pending)
         with ProcessPoolExecutor(max_workers=args.workers) as pool:
             found = list(pool.map(run_check, names, contexts))

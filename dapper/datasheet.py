@@ -12,7 +12,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from dapper import liberty, logic, ngspice, sizing, template
+from dapper import buffer_sizing, liberty, logic, ngspice, single, sizing, template
 from dapper.ngspice import SpiceError
 from dapper.sizing import SizingError
 
@@ -53,6 +53,7 @@ class Sheet:
     kit_arc:  Arc
     roles:    dict
     kept:     bool
+    note:     str = ""
 
 
 SHEETS = {
@@ -115,6 +116,28 @@ SHEETS = {
                "X": "output, true rail, full swing", "X_N": "output, complement rail, full swing"},
         kept=False),
 }
+
+
+@dataclass(frozen=True)
+class BufferSheet(Sheet):
+    """A page like a pass cell's, with the sizing run of the carry chain after it."""
+
+
+SHEETS["dapper_carry_buf_1"] = BufferSheet(
+    kit="sky130_fd_sc_hd__buf_1",
+    summary="dapper_carry_buf_1 restores the carry pair after a segment of carry pass stages and drives the next "
+            "segment. A cross-coupled pfet_01v8 pair on CI and CI_N, kept as weak as dapper_keeper_1, lifts "
+            "whichever input is high to VPWR, and two inverters from VPWR and VGND give CO, which follows CI, "
+            "and CO_N, which follows CI_N. CI, CI_N, CO and CO_N lie under the met2 tracks of the template's "
+            "carry column, so a column of buffers lines up with the carry pass stages above and below it.",
+    kit_role="the kit's buffer of the smallest drive",
+    arc=Arc("CO", "CI_N", "1", "negative_unate"),
+    kit_arc=Arc("X", "A", None, "positive_unate"),
+    roles={"CI": "carry in, true rail, kept node", "CI_N": "carry in, complement rail, kept node",
+           "CO": "carry out, true rail, full swing", "CO_N": "carry out, complement rail, full swing"},
+    kept=False,
+    note="The kit's buffer draws both of its pfets as pfet_01v8_hvt in its SPICE netlist, and the template allows "
+         "pfet_01v8 only, so dapper_carry_buf_1 leaks far more at tt_025C_1v80.")
 
 
 # ------------------------------------------------------------------------------
@@ -224,14 +247,14 @@ def _wrap(text, width=114):
     return textwrap.wrap(text, width) + [""]
 
 
-def page(name, corners, cells, kit_cells, kit_files):
+def page(name, corners, cells, kit_cells, kit_files, source="Liberty", sections=()):
     """The datasheet of one cell; cells and kit_cells map corner names to LibraryCell."""
     sheet = SHEETS[name]
     first = corners[0].name
     own, kit = cells[first], kit_cells[first]
     own_files = [Path(corner.lib).as_posix() for corner in corners]
     rule = ".. " + "=" * 78
-    lines = [rule, f".. {name}.rst  written by {GENERATOR} from Liberty; do not edit", rule, ""]
+    lines = [rule, f".. {name}.rst  written by {GENERATOR} from {source}; do not edit", rule, ""]
     lines += ["=" * len(name), name, "=" * len(name), ""]
 
     # function and pins
@@ -317,6 +340,9 @@ def page(name, corners, cells, kit_cells, kit_files):
                 + [f"{column['capacitance'] * 1e3:.2f} fF" for column in columns])
     lines += _wrap("The table below gives the figures at these points.")
     lines += _table([28] + [18] * len(columns), header, rows)
+    if sheet.note:
+        lines += _wrap(sheet.note)
+    lines += list(sections)
     return "\n".join(lines).rstrip() + "\n"
 
 
@@ -353,6 +379,11 @@ class KeeperSheet:
 
 
 @dataclass(frozen=True)
+class SingleSheet(Sheet):
+    pass
+
+
+@dataclass(frozen=True)
 class TapSheet:
     kit:     str
     summary: str
@@ -379,6 +410,19 @@ SHEETS |= {
                 "bit row one keeper sits on the XOR2 outputs that carry P and one on every carry node after the "
                 "first.",
         roles={"A": "kept node, true rail", "A_N": "kept node, complement rail"}),
+    "dapper_to_single_1": SingleSheet(
+        kit="sky130_fd_sc_hd__buf_1",
+        summary="dapper_to_single_1 turns a kept dual-rail pair into one full-rail output. An inverter from the "
+                "complement rail A_N gives X, so X follows A. A pfet with both terminals on VPWR and an nfet with "
+                "both terminals on VGND load the true rail A with their gates alone, so that both rails of the "
+                "pair carry the same capacitance. In the adder macro the cell reads the last carry node, which a "
+                "dapper_keeper_1 holds, and drives the carry-out pin.",
+        kit_role="the kit's buffer of the smallest drive",
+        arc=Arc("X", "A_N", "1", "negative_unate"),
+        kit_arc=Arc("X", "A", None, "positive_unate"),
+        roles={"A": "input, true rail, gate loads only", "A_N": "input, complement rail",
+               "X": "output, single rail, full swing"},
+        kept=False),
     "dapper_tap_1": TapSheet(
         kit="sky130_fd_sc_hd__tapvpwrvgnd_1",
         summary="dapper_tap_1 ties the n-well to VPWR and the substrate to VGND. It holds no devices. A row of n "
@@ -860,6 +904,290 @@ def keeper_sizing(corners, runs, devices):
     return lines
 
 
+def single_rows(path, corners):
+    """The rows of an output buffer record as results, by run and corner."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: file not found")
+    windows = {corner.name: template.addition_window_ns(corner.process, corner.vdd, corner.temp) for corner in corners}
+    found = {}
+    try:
+        for row in single.read_rows(path.read_text()):
+            if windows.get(row["corner"]) is None:
+                raise DatasheetError(f"{path}: a row at {row['corner']}, which is no sign-off corner with a window")
+            found.setdefault((row["run"], row["corner"]), []).append(single.from_row(row, windows[row["corner"]]))
+    except SizingError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    if not found:
+        raise DatasheetError(f"{path}: no rows")
+    return found
+
+
+def buffer_rows(path):
+    """The rows of a carry buffer sizing report, keyed by run, corner, length and variant."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: file not found")
+    found = {}
+    try:
+        for row in buffer_sizing.read_rows(path.read_text()):
+            variant = buffer_sizing.Variant(float(row["pfet"]), float(row["nfet"]))
+            found[(row["run"], row["corner"], int(row["stages"]), variant)] = row
+    except (SizingError, KeyError, ValueError) as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    if not found:
+        raise DatasheetError(f"{path}: no rows")
+    return found
+
+
+def _runs(rows, path, run, corner):
+    if (run, corner) not in rows:
+        raise DatasheetError(f"{path}: no {run} rows at {corner}")
+    return rows[(run, corner)]
+
+
+def _of(results, variant, path):
+    for result in results:
+        if result.variant == variant:
+            return result
+    raise DatasheetError(f"{path}: no row for {variant.label()}")
+
+
+def _dummy(variant):
+    if variant.form == "inverter":
+        return "identical inverter"
+    if variant.form == "gates":
+        return f"gate loads {variant.xp2:g}, {variant.xn2:g}"
+    return "none"
+
+
+def _farads(value):
+    return f"{round(value, 3) + 0.0:.3f} fF"
+
+
+def _inverter(variant):
+    return f"XP1 of {variant.xp1:g} um and XN1 of {variant.xn1:g} um"
+
+
+def _apart(*results):
+    return f"{max(result.imbalance for result in results):.1%}"
+
+
+def single_sizing(name, corners, runs):
+    path, extracted = Path(runs, "single.txt"), Path(runs, "single_extracted.txt")
+    rows, drawn_rows = single_rows(path, corners), single_rows(extracted, corners)
+    first, second = corners[0].name, corners[1].name
+    typical, slow = _runs(rows, path, "grid", first), _runs(rows, path, "grid", second)
+    confirm = _runs(rows, path, "confirm", first)
+    cells_typical = _runs(drawn_rows, extracted, "extracted", first)
+    cells_slow = _runs(drawn_rows, extracted, "extracted", second)
+    try:
+        best, nearest = single.choice(typical, slow, confirm, cells_typical, cells_slow)
+        drawn = single.drawn(".")
+    except SizingError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    if drawn != nearest:
+        raise DatasheetError(f"{extracted}: the extracted dummy nearest to matching is {nearest.label()}, not the "
+                             f"drawn {drawn.label()}")
+    nearest_grid = single.closest(typical, slow)
+    tight = {result.variant: result for result in confirm}
+    scales = f"{single.SCALES[0]:g} to {single.SCALES[-1]:g}"
+    step = single.SCALES[1] - single.SCALES[0]
+
+    lines = _title("4. Sizing", "=")
+    lines += _wrap(f"The inverter and the dummy were chosen by the sizing bench, dapper.single, on the schematics "
+                   f"with the kit's models. A {single.CONVERTER} drives the G pair of a {single.CARRY}, whose "
+                   f"select holds it on G, into a node that a {single.KEEPER} holds, and the cell turns that node "
+                   f"into X. X carries {single.WIRE_FF:g} fF of wiring and the input of the kit's "
+                   f"{single.LOAD_CELL}, the load that the adder's vector bench puts on the carry-out pin with an "
+                   f"allowance for its routing. The bench "
+                   f"steps the converter's input through one cycle. Energy is the charge drawn from the supplies of "
+                   f"the cell, the keeper and the converter and from the sources that hold the pass stage's other "
+                   f"terminals, with the charge that the ideal source delivers while the input is high, times the "
+                   f"supply, per input cycle. The supply of the kit's inverter is left out. A second copy of the "
+                   f"cell with the same load has its rails driven in antiphase from ideal sources, and the "
+                   f"capacitance of each rail is the charge that its source delivers over the rail's rising edge, "
+                   f"divided by the supply.")
+    lines += _wrap(f"The bench swept XP1 over {', '.join(f'{w:g}' for w in single.PFET_UM)} um and XN1 over "
+                   f"{', '.join(f'{w:g}' for w in single.NFET_UM)} um, all at L {single.LENGTH_UM:g} um, each with "
+                   f"three forms of dummy on A. These are none, an identical inverter whose output is an inner "
+                   f"net, and gate loads at {scales} times the inverter's widths in steps of {step:g}. For each "
+                   f"inverter and form the bench keeps the dummy whose rails stand nearest to each other at the "
+                   f"worse corner. It chooses among those whose rails lie within {single.MATCH:.0%} of each other and "
+                   f"whose output settles to within {single.SETTLE_V * 1e3:g} mV of its rail inside one addition's "
+                   f"window at both corners. The {_count(single.CONFIRMED)} least of them were run again at {first} "
+                   f"with a tenth of the relative tolerance and half the time step, and the inverter of "
+                   f"{_inverter(best)} with {_dummy(best)} um has the least energy in that run.")
+
+    lines += _wrap(f"The table below gives the three forms of dummy at the chosen inverter, from {path.as_posix()}. "
+                   f"The gate loads are those nearest to matching. The cell's own supply is the part of the energy "
+                   f"that an identical inverter raises, since its inner output switches too. The last column gives "
+                   f"the share by which the rails' capacitances differ, at the worse corner.")
+    table = []
+    for form in single.FORMS:
+        variant = nearest_grid[(best.inverter, form)]
+        one, two = _of(typical, variant, path), _of(slow, variant, path)
+        again = tight.get(variant)
+        table.append([_dummy(variant) + (", chosen" if variant == best else ""), f"{one.energy_fj:.2f} fJ",
+                      f"{again.energy_fj:.2f} fJ" if again else "", f"{two.energy_fj:.2f} fJ",
+                      f"{one.energy['cell'] / single.CYCLES:.2f} fJ", _farads(one.cap_a), _farads(one.cap_an),
+                      _apart(one, two)])
+    lines += _table([22, 11, 11, 11, 11, 11, 11, 12],
+                    ["Dummy on A (um)", f"Energy, {first}", f"Energy, {first}, tighter run", f"Energy, {second}",
+                     f"Cell supply, {first}", f"A, {first}", f"A_N, {first}", "Rails apart"], table)
+
+    lines += _wrap(f"The table below gives every inverter with its nearest gate loads. Delay is the longer of the "
+                   f"two times from A_N crossing half the supply to X crossing it, and settling the time from the "
+                   f"input edge to X within {single.SETTLE_V * 1e3:g} mV of its rail. The column of the tighter run "
+                   f"is filled for the points that it repeated.")
+    table = []
+    for xp1 in single.PFET_UM:
+        for xn1 in single.NFET_UM:
+            variant = nearest_grid[((xp1, xn1), best.form)]
+            one, two = _of(typical, variant, path), _of(slow, variant, path)
+            again = tight.get(variant)
+            table.append([f"{xp1:g}, {xn1:g}" + (", chosen" if variant == best else ""),
+                          f"{variant.xp2:g}, {variant.xn2:g}", f"{one.energy_fj:.2f} fJ",
+                          f"{again.energy_fj:.2f} fJ" if again else "", f"{two.energy_fj:.2f} fJ",
+                          f"{one.worst_delay_ns * 1e3:.0f} ps", f"{one.worst_settle_ns * 1e3:.0f} ps",
+                          f"{two.worst_settle_ns * 1e3:.0f} ps", _apart(one, two)])
+    lines += _table([14, 14, 11, 11, 11, 10, 10, 10, 9],
+                    ["XP1, XN1 (um)", "XP2, XN2 (um)", f"Energy, {first}", f"Energy, {first}, tighter run",
+                     f"Energy, {second}", f"Delay, {first}", f"Settling, {first}", f"Settling, {second}",
+                     "Rails apart"], table)
+
+    schematic_pick = nearest_grid[(best.inverter, best.form)]
+    at_pick = [result for result in cells_typical if result.variant == schematic_pick]
+    twin = [result for result in cells_typical if result.variant.inverter == best.inverter
+            and result.variant.form == "inverter"]
+    drawn_typical = _of(cells_typical, drawn, extracted)
+    sentence = (f"Layout wiring and the coupling of A_N to X load the complement rail more than the true rail, so "
+                f"the widths of the dummy were set on the extracted cell. The cell was drawn with each dummy in the "
+                f"table below in turn, extracted by signoff and run in the same bench with the extracted "
+                f"netlists of the converter, the pass stage and the keeper, from {extracted.as_posix()}.")
+    if at_pick:
+        sentence += (f" At the schematic's nearest gate loads, {schematic_pick.xp2:g} um, the extracted rails stand "
+                     f"{at_pick[0].imbalance:.1%} apart at {first}.")
+    sentence += (f" The drawn gate loads of {drawn.xp2:g} um stand nearest, {drawn_typical.imbalance:.1%} apart "
+                 f"at {first}.")
+    if twin:
+        sentence += (f" An identical inverter takes {twin[0].energy_fj:.2f} fJ extracted against "
+                     f"{drawn_typical.energy_fj:.2f} fJ for the drawn cell, so the gate loads keep the lower energy "
+                     f"after extraction. They are wider than the inverter and cannot share its diffusion, so the cell "
+                     f"is wider than one with an identical inverter.")
+    lines += _wrap(sentence)
+    table = []
+    slow_by = {result.variant: result for result in cells_slow}
+    for result in sorted(cells_typical, key=lambda item: item.variant.key):
+        other = slow_by.get(result.variant)
+        if other is None:
+            raise DatasheetError(f"{extracted}: no row for {result.variant.label()} at {second}")
+        table.append([_dummy(result.variant) + (", drawn" if result.variant == drawn else ""),
+                      f"{result.energy_fj:.2f} fJ", f"{other.energy_fj:.2f} fJ", _farads(result.cap_a),
+                      _farads(result.cap_an), f"{result.imbalance:.1%}", f"{other.imbalance:.1%}",
+                      f"{result.worst_delay_ns * 1e3:.0f} ps"])
+    lines += _table([24, 11, 11, 11, 11, 10, 10, 12],
+                    ["Dummy on A (um)", f"Energy, {first}", f"Energy, {second}", f"A, {first}", f"A_N, {first}",
+                     f"Apart, {first}", f"Apart, {second}", f"Delay, {first}"], table)
+    return lines
+
+
+def buffer_pick(rows, run, corner, stages, variant, path):
+    key = (run, corner, stages, variant)
+    if key not in rows:
+        raise DatasheetError(f"{path}: no {run} row for {variant.label()} at {corner}, {stages} stages")
+    return rows[key]
+
+
+def least_buffer(rows, corners, path):
+    """The least energy at the first corner, summed over the lengths, of the tighter run among the points that
+    settle in every grid row."""
+    first = corners[0].name
+    fit = []
+    for variant in {key[3] for key in rows if key[0] == "confirm"}:
+        grid = [buffer_pick(rows, "grid", corner.name, stages, variant, path) for corner in corners
+                for stages in buffer_sizing.STAGES]
+        tight = [buffer_pick(rows, "confirm", first, stages, variant, path) for stages in buffer_sizing.STAGES]
+        if all(_settled(row) for row in grid + tight):
+            fit.append((round(sum(float(row["energy_fj"]) for row in tight), 6), variant.pfet, variant.nfet, variant))
+    if not fit:
+        raise DatasheetError(f"{path}: no confirmed point of the carry buffer settles everywhere")
+    return min(fit)[3]
+
+
+def buffer_sizing_section(name, corners, runs):
+    path = Path(runs, "buffer_sizing.txt")
+    rows = buffer_rows(path)
+    sizes = drawn_sizes(name)
+    pfets, nfets = {sizes["XP3"][0], sizes["XP4"][0]}, {sizes["XN3"][0], sizes["XN4"][0]}
+    if len(pfets) != 1 or len(nfets) != 1:
+        raise DatasheetError(f"cells/{name}.cdl: the two inverters differ in size")
+    drawn = buffer_sizing.Variant(pfets.pop(), nfets.pop())
+    best = least_buffer(rows, corners, path)
+    if best != drawn:
+        raise DatasheetError(f"{path}: the least energy that settles is at {best.label()}, not at the drawn "
+                             f"{drawn.label()}")
+    first, second = corners[0].name, corners[1].name
+    short, long = buffer_sizing.STAGES[0], buffer_sizing.STAGES[-1]
+    points = [buffer_sizing.Variant(p, n) for p in buffer_sizing.PFET_UM for n in buffer_sizing.NFET_UM]
+    settled = sum(all(_settled(buffer_pick(rows, "grid", corner.name, stages, variant, path)) for corner in corners
+                      for stages in buffer_sizing.STAGES) for variant in points)
+    neighbours = [drawn] + [buffer_sizing.Variant(p, drawn.nfet) for p in buffer_sizing.PFET_UM if p != drawn.pfet]
+    neighbours += [buffer_sizing.Variant(drawn.pfet, n) for n in buffer_sizing.NFET_UM if n != drawn.nfet]
+
+    lines = _title("4. Sizing", "=")
+    lines += _wrap(f"The inverter widths were chosen by the carry buffer sizing bench, dapper.buffer_sizing, on the "
+                   f"schematics with the kit's models. An ideal carry drives a buffer, which drives a segment of "
+                   f"carry pass stages with a dapper_keeper_1 on every node. The segment ends in a second buffer, "
+                   f"which drives a second segment, and a third buffer ends that one and drives the first stage of "
+                   f"the next. Every stage propagates, and all three buffers take the point under test. Energy is "
+                   f"the charge drawn from the supply of the second buffer and of the keepers of its segment, times "
+                   f"the supply, over one carry cycle of a rise and a fall, because that buffer reads a kept node "
+                   f"as a buffer in the chain does. Settling is the longest time for a segment's last node to come "
+                   f"within {sizing.SETTLE_V * 1e3:g} mV of its rails, the first segment from the ideal edge and "
+                   f"the second from the first segment's last node crossing half the supply.")
+    lines += _wrap(f"The bench swept XP3 and XP4 together over {', '.join(f'{w:g}' for w in buffer_sizing.PFET_UM)} "
+                   f"um and XN3 and XN4 together over {', '.join(f'{w:g}' for w in buffer_sizing.NFET_UM)} um, all "
+                   f"at L 0.15 um with the keeper pair at 0.42/0.15 um, in segments of {short} and {long} stages at "
+                   f"both corners. {'All' if settled == len(points) else _count(settled) + ' of the'} "
+                   f"{len(points)} points settle within one addition's window in every run, and the choice is made "
+                   f"among those by the energy at {first} summed over the two lengths. The bench ran the "
+                   f"{_count(buffer_sizing.CONFIRMED)} least of them again at {first} with a tenth of the relative "
+                   f"tolerance and half the time step, and the drawn point has the least energy in that run.")
+    lines += _wrap(f"The table below gives the drawn point and every point that differs from it in one width, from "
+                   f"{path.as_posix()}. Energies are those of the grid run, and the column of the tighter run, "
+                   f"summed over both lengths, is filled for the points that it repeated.")
+    header = ["XP3 and XP4, XN3 and XN4 (um)", f"Energy, {first}, {short} stages", f"Energy, {first}, {long} stages",
+              f"Energy, {first}, both, tighter run", f"Energy, {second}, {long} stages",
+              f"Settling, {first}, {long} stages", f"Settling, {second}, {long} stages"]
+    table = []
+    for variant in neighbours:
+        one = buffer_pick(rows, "grid", first, short, variant, path)
+        two = buffer_pick(rows, "grid", first, long, variant, path)
+        slow = buffer_pick(rows, "grid", second, long, variant, path)
+        tight = [rows.get(("confirm", first, stages, variant)) for stages in buffer_sizing.STAGES]
+        label = f"{variant.pfet:g}, {variant.nfet:g}" + (", drawn" if variant == drawn else "")
+        table.append([label, f"{float(one['energy_fj']):.2f} fJ", f"{float(two['energy_fj']):.2f} fJ",
+                      f"{sum(float(row['energy_fj']) for row in tight):.2f} fJ" if all(tight) else "",
+                      f"{float(slow['energy_fj']):.2f} fJ", _settle_text(two), _settle_text(slow)])
+    lines += _table([22, 13, 13, 13, 13, 13, 13], header, table)
+
+    extracted = Path(runs, "buffer_sizing_extracted.txt")
+    found = buffer_rows(extracted)
+    lines += _wrap(f"The table below repeats the drawn point on the extracted netlists of {name}, the carry pass "
+                   f"stage and the keeper, from {extracted.as_posix()}, beside the schematic figure.")
+    table = []
+    for corner in corners:
+        for stages in buffer_sizing.STAGES:
+            own = buffer_pick(found, "grid", corner.name, stages, drawn, extracted)
+            plan = buffer_pick(rows, "grid", corner.name, stages, drawn, path)
+            table.append([f"{corner.name}, {stages} stages", f"{float(plan['energy_fj']):.2f} fJ",
+                          f"{float(own['energy_fj']):.2f} fJ", _settle_text(plan), _settle_text(own)])
+    lines += _table([24, 19, 19, 19, 19], ["Corner and segment", "Energy, schematic", "Energy, extracted",
+                                            "Settling, schematic", "Settling, extracted"], table)
+    return lines
+
+
 def tap_page(name, corners):
     sheet = SHEETS[name]
     own_lef, own_mag = Path("lef", f"{name}.lef"), Path("mag", f"{name}.mag")
@@ -926,6 +1254,18 @@ def write(names, limits, out, runs=RUNS):
             text = keeper_page(name, corners, limits, runs)
         elif isinstance(sheet, TapSheet):
             text = tap_page(name, corners)
+        elif isinstance(sheet, SingleSheet):
+            cells = {corner.name: check_conventions(liberty.read_cell(corner.lib, name)) for corner in corners}
+            kit_cells = {corner.name: check_conventions(liberty.read_cell(path, sheet.kit))
+                         for corner, path in zip(corners, kit_files)}
+            text = page(name, corners, cells, kit_cells, [path.name for path in kit_files],
+                        "Liberty and the sizing runs", single_sizing(name, corners, runs))
+        elif isinstance(sheet, BufferSheet):
+            cells = {corner.name: check_conventions(liberty.read_cell(corner.lib, name)) for corner in corners}
+            kit_cells = {corner.name: check_conventions(liberty.read_cell(path, sheet.kit))
+                         for corner, path in zip(corners, kit_files)}
+            text = page(name, corners, cells, kit_cells, [path.name for path in kit_files])
+            text += "\n" + "\n".join(buffer_sizing_section(name, corners, runs)).rstrip() + "\n"
         elif isinstance(sheet, ConverterSheet):
             cells = {corner.name: check_conventions(liberty.read_cell(corner.lib, name)) for corner in corners}
             kit_cells = {corner.name: {pairing.kit: check_conventions(liberty.read_cell(path, pairing.kit))

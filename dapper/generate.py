@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 from dapper import netlist, order, tap, tracks
-from dapper.mag import write_lef, write_mag
+from dapper.geometry import column_x
+from dapper.mag import rails, write_lef, write_mag
 
 GENERATOR     = "dapper.generate"
 EXTRA_SLOTS   = 4
@@ -29,7 +30,7 @@ def generate(cell):
         raise GenerationError(f"{cell.name}: no legal device order")
     failures = []
     try:
-        return base, tracks.route(cell, base)
+        return base, checked(cell, tracks.route(cell, base))
     except tracks.Unroutable as error:
         failures.append((base.key, set(error.nets)))
         last = error
@@ -44,12 +45,19 @@ def generate(cell):
             if placement is None:
                 break
             try:
-                return placement, tracks.route(cell, placement)
+                return placement, checked(cell, tracks.route(cell, placement))
             except tracks.Unroutable as error:
                 failures.append((placement.key, set(error.nets)))
                 last = error
     raise GenerationError(f"{last}, and in every order tried within {EXTRA_SLOTS} extra slots "
                           f"and {TRIES_A_WIDTH} orders a width")
+
+
+def checked(cell, routed):
+    """The routing, once every pin on a met2 track is found under it."""
+    width = column_x(routed.frame.width_columns)
+    tracks.check_tracks(cell, routed.shapes + rails(width))
+    return routed
 
 
 def main(argv=None):

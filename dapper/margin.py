@@ -8,10 +8,11 @@ import os
 import re
 import sys
 from dataclasses import dataclass, field
+from functools import partial
 from pathlib import Path
 
 from dapper.ngspice import SPICE_INIT
-from dapper.template import ADDITION_WINDOW_NS
+from dapper.template import addition_window_ns
 
 NGSPICE_LIBRARY = "/usr/local/lib/libngspice.so"
 
@@ -20,8 +21,10 @@ LOW_RATIO       = 1
 HIGH_RATIO      = 64
 FINGER_MAX_UM   = 1.0
 NO_FINGER       = 1e-6
-LOW_VDD_V       = 1.6
 STAGES          = 4
+
+# Where no width up to HIGH_RATIO fails, the top doubles this many times, to 128, 256, 512 and 1024.
+DOUBLINGS       = 4
 
 LEAD_NS         = 1.0
 EDGE_NS         = 0.02
@@ -33,16 +36,20 @@ MAX_STEP_NS     = 0.05
 
 KEEPER          = "dapper_keeper_1"
 CONVERTER       = "dapper_to_dual_1"
-RESTORE         = "dapper_restore_1"
+BUFFER          = "dapper_carry_buf_1"
 XOR2            = "dapper_xor2_1"
 CARRY           = "dapper_carry_pass_1"
 MAJ3            = "dapper_maj3_1"
-NEEDED          = (KEEPER, CONVERTER, RESTORE, XOR2, CARRY, MAJ3)
+NEEDED          = (KEEPER, CONVERTER, BUFFER, XOR2, CARRY, MAJ3)
 SUPPLY_NETS     = {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd"}
 KEEPER_SIDES    = {"A": "A_N", "A_N": "A"}
+BUFFER_SIDES    = {"CI": "CI_N", "CI_N": "CI"}
 TRUE_INPUTS     = {"A", "B", "C"}
 COMPLEMENT      = {"A_N", "B_N", "C_N"}
-CARRY_SLICES    = ("chain", "operand", "majority")
+DRIVERS         = ("chain", "operand", "majority")
+KEEPER_SLICES   = DRIVERS
+BUFFER_SLICES   = tuple(f"{driver}_buffer" for driver in DRIVERS)
+CARRY_SLICES    = KEEPER_SLICES + BUFFER_SLICES
 DCVS_SLICES     = ("maj3",)
 
 SPICE_ERROR = re.compile(
@@ -61,19 +68,22 @@ class MarginError(RuntimeError):
 # ------------------------------------------------------------------------------
 
 class Search:
-    """The first failing ratio between low and high, by bisection over whole fingers.
+    """The first failing ratio from low up, by bisection over whole fingers.
 
     Each probe reports, for each edge of a slice, whether its node fell in time, and a ratio fails when any
-    edge fails. The first probe is the drawn width and the second the widest. A response that is seen to pass
-    at a wider keeper than one at which the same edge failed is refused, because bisection cannot then
-    find the first failing width.
+    edge fails. The first probe is the drawn width and the second the top of the range. While the top passes,
+    it doubles, at most the given number of times. A response that is seen to pass at a wider keeper than one
+    at which the same edge failed is refused, because bisection cannot then find the first failing width.
     """
 
-    def __init__(self, low=LOW_RATIO, high=HIGH_RATIO):
+    def __init__(self, low=LOW_RATIO, high=HIGH_RATIO, doublings=DOUBLINGS):
         if not (isinstance(low, int) and isinstance(high, int) and 1 <= low < high):
             raise ValueError(f"a search needs whole ratios 1 <= low < high, not {low} and {high}")
+        if not (isinstance(doublings, int) and doublings >= 0):
+            raise ValueError(f"a search needs a whole count of doublings, not {doublings}")
         self.low     = low
         self.high    = high
+        self.last    = high * 2 ** doublings
         self.passing = None
         self.failing = None
         self.result  = None
@@ -111,9 +121,11 @@ class Search:
 
         if self.failing == self.low:
             self.result = self.low
-        elif self.passing == self.high:
-            raise MarginError(f"no keeper width up to {self.high} times the drawn one fails, so the sweep "
+        elif self.passing == self.last:
+            raise MarginError(f"no keeper width up to {self.last} times the drawn one fails, so the sweep "
                               f"found no limit")
+        elif self.passing == self.high:
+            self.high *= 2
         elif self.passing is not None and self.failing is not None and self.failing - self.passing == 1:
             self.result = self.failing
 
@@ -126,9 +138,9 @@ class Search:
                                   f"{max(held)}, so the response is not monotonic")
 
 
-def first_failing(probe, low=LOW_RATIO, high=HIGH_RATIO):
+def first_failing(probe, low=LOW_RATIO, high=HIGH_RATIO, doublings=DOUBLINGS):
     """Bisect one response, probe(ratio) -> {edge: passed}."""
-    search = Search(low, high)
+    search = Search(low, high, doublings)
     while not search.done:
         ratio = search.next_ratio()
         search.record(ratio, probe(ratio))
@@ -139,13 +151,11 @@ def first_failing(probe, low=LOW_RATIO, high=HIGH_RATIO):
 # Corner
 # ------------------------------------------------------------------------------
 
-def window_ns(process, vdd):
-    """One addition's window; any other section at the low supply takes the slow corner's."""
-    if process in ADDITION_WINDOW_NS:
-        return ADDITION_WINDOW_NS[process]
-    if math.isclose(vdd, LOW_VDD_V):
-        return ADDITION_WINDOW_NS["ss"]
-    raise MarginError(f"no addition window for process {process} at {vdd:g} V")
+def window_ns(process, vdd, temp):
+    try:
+        return addition_window_ns(process, vdd, temp)
+    except ValueError as error:
+        raise MarginError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------
@@ -212,17 +222,17 @@ def microns(text):
     return value * 1e6 if value < 1e-3 else value
 
 
-def keeper_devices(cell):
+def keeper_devices(cell, sides=KEEPER_SIDES):
     """The cross-coupled pfets, {pin: [devices]}: each joins VPWR to one pin and takes the other as gate.
 
     A keeper may be drawn as several fingers in parallel, and the two pins' pfets must match.
     """
-    found = {side: [] for side in KEEPER_SIDES}
+    found = {side: [] for side in sides}
     for device in cell.devices:
         drain, gate, source, _ = device.terminals
         if "pfet" not in device.model:
             continue
-        for side, other in KEEPER_SIDES.items():
+        for side, other in sides.items():
             if gate == other and {drain, source} == {side, "VPWR"}:
                 found[side].append(device)
     if not all(found.values()):
@@ -322,12 +332,12 @@ def pwl(high_first, toggles_ns):
 
 
 class Deck:
-    def __init__(self, cells, keeper):
+    def __init__(self, cells, keeper, buffer=None):
         self.cells  = dict(cells)
-        self.keeper = keeper
+        self.pairs  = {"keeper": keeper, "buffer": buffer}
         self.loads  = None
         self.lines  = []
-        self.banked = False
+        self.banked = set()
 
     def add(self, line):
         self.lines.append(line)
@@ -348,41 +358,50 @@ class Deck:
         self.instance(f"X{name}", CONVERTER, A=f"{net}_in", X=net, X_N=f"{net}_n")
         return net, f"{net}_n"
 
-    def stand_in(self, name, net, high_first, toggles_ns):
-        """The carry buffer, not drawn yet: a restore cell fed from ideal complementary sources.
-
-        Its inverters give full-rail complementary outputs from VPWR and VGND, as dapper_carry_buf_1 will.
-        """
+    def driver(self, name, net, high_first, toggles_ns):
+        """dapper_carry_buf_1 fed from ideal complementary sources, as the buffer that starts a segment."""
         self.add(f"V{name}  {net}_in    0  {pwl(high_first, toggles_ns)}")
         self.add(f"V{name}N {net}_in_n  0  {pwl(not high_first, toggles_ns)}")
-        self.instance(f"X{name}", RESTORE, A=f"{net}_in", A_N=f"{net}_in_n", X=net, X_N=f"{net}_n")
+        self.instance(f"X{name}", BUFFER, CI=f"{net}_in", CI_N=f"{net}_in_n", CO=net, CO_N=f"{net}_n")
         return net, f"{net}_n"
 
     def keep(self, name, node, parameter=None):
         """A keeper on the node pair, with a bank of fingers beside each of its pfets where a parameter is given."""
         nets = self.instance(name, KEEPER, A=node, A_N=f"{node}_n")
-        if parameter is None:
-            return
-        if not self.banked:
-            self.banks()
-            self.banked = True
-        for number, device in enumerate(self.drawn()):
+        if parameter is not None:
+            self.widen(name, "keeper", nets, parameter)
+
+    def buffer(self, name, node, out, parameter=None):
+        """A carry buffer on the node pair that drives out, with banks beside its pair where a parameter is given."""
+        nets = self.instance(name, BUFFER, CI=node, CI_N=f"{node}_n", CO=out, CO_N=f"{out}_n")
+        if parameter is not None:
+            self.widen(name, "buffer", nets, parameter)
+
+    def widen(self, name, kind, nets, parameter):
+        """Fingers beside each pfet of an instance's cross-coupled pair, joined to the instance's nets."""
+        if not self.pairs[kind]:
+            raise MarginError(f"the deck has no {kind} pair to widen")
+        devices = self.drawn(kind)
+        if kind not in self.banked:
+            self.banks(f"{kind}_bank", devices)
+            self.banked.add(kind)
+        for number, device in enumerate(devices):
             try:
                 terminals = " ".join(nets[terminal] for terminal in device.terminals)
             except KeyError as missing:
-                raise MarginError(f"keeper {device.name} reaches the inner node {missing}") from None
-            self.add(f"{name}F{number} {terminals} keeper_bank_{number} count={{{parameter}}}")
+                raise MarginError(f"{kind} {device.name} reaches the inner node {missing}") from None
+            self.add(f"{name}F{number} {terminals} {kind}_bank_{number} count={{{parameter}}}")
 
-    def drawn(self):
-        return [device for devices in self.keeper.values() for device in devices]
+    def drawn(self, kind="keeper"):
+        return [device for devices in self.pairs[kind].values() for device in devices]
 
-    def banks(self, prefix="keeper_bank", devices=None):
+    def banks(self, prefix, devices):
         """One bank of parallel fingers beside each given pfet, each finger a copy of the drawn device.
 
         ngspice takes m only from a subcircuit parameter, so each bank is a subcircuit. The kit scales the
         mismatch of a device by mult, so mult follows the finger count.
         """
-        for number, device in enumerate(self.drawn() if devices is None else devices):
+        for number, device in enumerate(devices):
             params = " ".join(f"{key}={value}" for key, value in device.params.items())
             self.add(f".subckt {prefix}_{number} d g s b count=1")
             self.add(f"X1 d g s b {device.model} {params} m={{count}} mult={{max(count,1)}}")
@@ -441,77 +460,105 @@ def p_slice(deck, window):
     ])
 
 
-def carry_segment(deck, prefix, first_stage, parameter):
-    """STAGES carry pass stages, each output node with its own keeper; the last node's carries the fingers."""
-    propagate = {"P": "vdd", "P_N": "0", "G": "0", "G_N": "vdd"}
-    pins, node = first_stage, None
+PROPAGATE = {"P": "vdd", "P_N": "0", "G": "0", "G_N": "vdd"}
+PREFIXES  = {"chain": "c", "operand": "g", "majority": "m"}
+
+
+def carry_case(driver, widened):
+    """Slice name, finger parameter and net prefix of one carry case."""
+    if driver not in PREFIXES or widened not in ("keeper", "buffer"):
+        raise MarginError(f"no carry case of driver {driver} with the {widened} widened")
+    name = driver if widened == "keeper" else f"{driver}_buffer"
+    prefix = PREFIXES[driver] + ("" if widened == "keeper" else "b")
+    return name, f"{name}_fingers", prefix
+
+
+def carry_segment(deck, prefix, first_stage, parameter, widened):
+    """STAGES carry pass stages that end in a carry buffer, every node before the last with its own keeper.
+
+    The buffer's own pair holds the last node, as in the macro, where the next bit's keeper sits on the buffer's
+    output. Either the keeper of the node before the last or the buffer's pair carries the fingers. The buffer
+    drives the first stage of the next segment. Returns the nodes to judge, the widened pair's node and then the
+    last.
+    """
+    pins, nodes, tag = first_stage, [], prefix.upper()
     for stage in range(1, STAGES + 1):
         node = f"{prefix}_c{stage}"
-        deck.instance(f"X{prefix.upper()}S{stage}", CARRY, CO=node, CO_N=f"{node}_n", **pins)
-        deck.keep(f"X{prefix.upper()}K{stage}", node, parameter if stage == STAGES else None)
-        pins = propagate | {"CI": node, "CI_N": f"{node}_n"}
-    return node
+        deck.instance(f"X{tag}S{stage}", CARRY, CO=node, CO_N=f"{node}_n", **pins)
+        nodes.append(node)
+        pins = PROPAGATE | {"CI": node, "CI_N": f"{node}_n"}
+        if stage < STAGES:
+            widen = widened == "keeper" and stage == STAGES - 1
+            deck.keep(f"X{tag}K{stage}", node, parameter if widen else None)
+    deck.buffer(f"X{tag}E", nodes[-1], f"{prefix}_d", parameter if widened == "buffer" else None)
+
+    # next segment
+    deck.instance(f"X{tag}S{STAGES + 1}", CARRY, CO=f"{prefix}_e", CO_N=f"{prefix}_e_n",
+                  **(PROPAGATE | {"CI": f"{prefix}_d", "CI_N": f"{prefix}_d_n"}))
+    deck.keep(f"X{tag}K{STAGES + 1}", f"{prefix}_e")
+    return nodes[-2:] if widened == "keeper" else nodes[-1:]
 
 
-def chain_slice(deck, window):
-    """Carry keeper at the end of a segment that every stage propagates, driven by the carry buffer."""
+def segment_edges(label, times, nodes):
+    """Each judged node falls at the first edge, and its complement at the second."""
+    return ([Edge(f"{label} carry falls at {node}", times[0], node) for node in nodes] +
+            [Edge(f"{label} carry complement falls at {node}_n", times[1], f"{node}_n") for node in nodes])
+
+
+def chain_slice(deck, window, widened="keeper"):
+    """A segment that every stage propagates, driven by a carry buffer on ideal complementary sources."""
+    name, parameter, prefix = carry_case("chain", widened)
     times = [LEAD_NS, LEAD_NS + 2 * window]
 
-    # stand-in for dapper_carry_buf_1
-    carry, carry_n = deck.stand_in("CB", "c_c0", True, times)
-
-    first_stage = {"P": "vdd", "P_N": "0", "G": "0", "G_N": "vdd", "CI": carry, "CI_N": carry_n}
-    last = carry_segment(deck, "c", first_stage, "chain_fingers")
-    return Slice("chain", "chain_fingers", [
-        Edge("segment carry falls",            times[0], last),
-        Edge("segment carry complement falls", times[1], f"{last}_n"),
-    ])
+    carry, carry_n = deck.driver(f"{prefix.upper()}D", f"{prefix}_c0", True, times)
+    first_stage = PROPAGATE | {"CI": carry, "CI_N": carry_n}
+    judged = carry_segment(deck, prefix, first_stage, parameter, widened)
+    return Slice(name, parameter, segment_edges("segment", times, judged))
 
 
-def operand_slice(deck, window):
-    """Carry keeper at the end of a segment pulled low from the operand converter through the first G input.
+def operand_slice(deck, window, widened="keeper"):
+    """A segment pulled low from the operand converter through the first stage's G input.
 
     The first stage has P low and selects the operand, and the other stages propagate. The operand also drives
     an XOR2 with its P keeper, whose second operand follows the first so that P stays low.
     """
+    name, parameter, prefix = carry_case("operand", widened)
     times = [LEAD_NS, LEAD_NS + 2 * window]
+    tag = prefix.upper()
 
     # operand converters
-    a, a_n = deck.converter("GA", "g_a", True, times)
-    b, b_n = deck.converter("GB", "g_b", True, times)
+    a, a_n = deck.converter(f"{tag}A", f"{prefix}_a", True, times)
+    b, b_n = deck.converter(f"{tag}B", f"{prefix}_b", True, times)
 
     # operand fan-out
-    deck.instance("XGX", XOR2, A=a, A_N=a_n, B=b, B_N=b_n, X="g_p", X_N="g_p_n")
-    deck.keep("XGXK", "g_p")
+    deck.instance(f"X{tag}X", XOR2, A=a, A_N=a_n, B=b, B_N=b_n, X=f"{prefix}_p", X_N=f"{prefix}_p_n")
+    deck.keep(f"X{tag}XK", f"{prefix}_p")
 
     first_stage = {"P": "0", "P_N": "vdd", "G": a, "G_N": a_n, "CI": "vdd", "CI_N": "0"}
-    last = carry_segment(deck, "g", first_stage, "operand_fingers")
-    return Slice("operand", "operand_fingers", [
-        Edge("operand carry falls",            times[0], last),
-        Edge("operand carry complement falls", times[1], f"{last}_n"),
-    ])
+    judged = carry_segment(deck, prefix, first_stage, parameter, widened)
+    return Slice(name, parameter, segment_edges("operand", times, judged))
 
 
-def majority_slice(deck, window):
-    """Carry keeper at the end of a segment that the bit-0 majority gate drives.
+def majority_slice(deck, window, widened="keeper"):
+    """A segment that the bit-0 majority gate drives.
 
     A stays high and the carry in low, so B alone switches the gate, through one path of each tree. The gate
     drives the first carry node full rail, so that node has no keeper.
     """
+    name, parameter, prefix = carry_case("majority", widened)
     times = [LEAD_NS, LEAD_NS + 2 * window]
+    tag = prefix.upper()
 
     # converters of the operands and the carry in
-    a, a_n = deck.converter("MA", "m_a", True, [])
-    b, b_n = deck.converter("MB", "m_b", True, times)
-    c, c_n = deck.converter("MC", "m_cin", False, [])
+    a, a_n = deck.converter(f"{tag}A", f"{prefix}_a", True, [])
+    b, b_n = deck.converter(f"{tag}B", f"{prefix}_b", True, times)
+    c, c_n = deck.converter(f"{tag}C", f"{prefix}_cin", False, [])
 
-    deck.instance("XMG", MAJ3, A=a, A_N=a_n, B=b, B_N=b_n, C=c, C_N=c_n, X="m_c0", X_N="m_c0_n")
-    first_stage = {"P": "vdd", "P_N": "0", "G": "0", "G_N": "vdd", "CI": "m_c0", "CI_N": "m_c0_n"}
-    last = carry_segment(deck, "m", first_stage, "majority_fingers")
-    return Slice("majority", "majority_fingers", [
-        Edge("majority carry falls",            times[0], last),
-        Edge("majority carry complement falls", times[1], f"{last}_n"),
-    ])
+    deck.instance(f"X{tag}G", MAJ3, A=a, A_N=a_n, B=b, B_N=b_n, C=c, C_N=c_n, X=f"{prefix}_c0",
+                  X_N=f"{prefix}_c0_n")
+    first_stage = PROPAGATE | {"CI": f"{prefix}_c0", "CI_N": f"{prefix}_c0_n"}
+    judged = carry_segment(deck, prefix, first_stage, parameter, widened)
+    return Slice(name, parameter, segment_edges("majority", times, judged))
 
 
 # Each copy of the gate starts from its first state, and each later state turns on one path of one tree alone.
@@ -567,9 +614,11 @@ class Circuit:
 # Each circuit is bisected on its own, so that a circuit whose slices are decided costs no more transients. The
 # carry cases share one circuit because their least is one figure, and ngspice draws every circuit's mismatch
 # from the start of the same seed.
-CIRCUITS = (("p",     (p_slice,)),
-            ("carry", (chain_slice, operand_slice, majority_slice)),
-            ("dcvs",  (maj3_slice,)))
+CARRY_MAKERS = tuple(partial(make, widened=widened) for widened in ("keeper", "buffer")
+                     for make in (chain_slice, operand_slice, majority_slice))
+CIRCUITS     = (("p",     (p_slice,)),
+                ("carry", CARRY_MAKERS),
+                ("dcvs",  (maj3_slice,)))
 
 
 def build(cells, window, header, netlist, title="restorer ratio margin"):
@@ -578,9 +627,10 @@ def build(cells, window, header, netlist, title="restorer ratio margin"):
     if missing:
         raise MarginError(f"the netlist holds no {' and no '.join(missing)}")
     keeper = keeper_devices(cells[KEEPER])
+    buffer = keeper_devices(cells[BUFFER], BUFFER_SIDES)
     circuits = []
     for name, makers in CIRCUITS:
-        deck = Deck(cells, keeper)
+        deck = Deck(cells, keeper, buffer)
         deck.add(f"* {title}, {name} circuit")
         deck.add(f'.include "{header}"')
         deck.add(f'.include "{netlist}"')
@@ -787,31 +837,55 @@ def setting(environment, name):
     return value
 
 
-def report(results, width_um, load_width_um, window):
-    """The figures as name = value lines."""
+def least_case(results, names, widths):
+    """The least margin over the named slices, and its failing width; a tie takes the narrower width."""
+    ratio = min(results[name][0] for name in names)
+    width = min(ratio * widths[name] for name in names if results[name][0] == ratio)
+    return ratio, width
+
+
+def report(results, widths, window):
+    """The figures as name = value lines; widths gives the drawn width of each slice's widened pair."""
     p_ratio, p_levels = results["p"]
-    carry_ratio = min(results[name][0] for name in CARRY_SLICES)
+    carry_ratio, carry_width = least_case(results, CARRY_SLICES, widths)
+    buffer_ratio = min(results[name][0] for name in BUFFER_SLICES)
     carry_levels = [level for name in CARRY_SLICES for level in results[name][1].values()]
-    dcvs_ratio = min(results[name][0] for name in DCVS_SLICES)
+    dcvs_ratio, dcvs_width = least_case(results, DCVS_SLICES, widths)
     dcvs_levels = [level for name in DCVS_SLICES for level in results[name][1].values()]
     figures = [
-        ("window_ns",             f"{window:g}"),
-        ("p_margin",              f"{p_ratio}"),
-        ("p_fail_width_um",       f"{p_ratio * width_um:.2f}"),
-        ("p_drawn_level_v",       f"{max(p_levels.values()):.4g}"),
-        ("carry_chain_margin",    f"{results['chain'][0]}"),
-        ("carry_operand_margin",  f"{results['operand'][0]}"),
-        ("carry_majority_margin", f"{results['majority'][0]}"),
-        ("carry_margin",          f"{carry_ratio}"),
-        ("carry_fail_width_um",   f"{carry_ratio * width_um:.2f}"),
-        ("carry_drawn_level_v",   f"{max(carry_levels):.4g}"),
-        ("dcvs_maj3_margin",      f"{results['maj3'][0]}"),
-        ("dcvs_margin",           f"{dcvs_ratio}"),
-        ("dcvs_load_width_um",    f"{load_width_um:.2f}"),
-        ("dcvs_fail_width_um",    f"{dcvs_ratio * load_width_um:.2f}"),
-        ("dcvs_drawn_level_v",    f"{max(dcvs_levels):.4g}"),
+        ("window_ns",                    f"{window:g}"),
+        ("p_margin",                     f"{p_ratio}"),
+        ("p_fail_width_um",              f"{p_ratio * widths['p']:.2f}"),
+        ("p_drawn_level_v",              f"{max(p_levels.values()):.4g}"),
+        ("carry_chain_margin",           f"{results['chain'][0]}"),
+        ("carry_operand_margin",         f"{results['operand'][0]}"),
+        ("carry_majority_margin",        f"{results['majority'][0]}"),
+        ("carry_buffer_chain_margin",    f"{results['chain_buffer'][0]}"),
+        ("carry_buffer_operand_margin",  f"{results['operand_buffer'][0]}"),
+        ("carry_buffer_majority_margin", f"{results['majority_buffer'][0]}"),
+        ("carry_buffer_margin",          f"{buffer_ratio}"),
+        ("carry_margin",                 f"{carry_ratio}"),
+        ("carry_fail_width_um",          f"{carry_width:.2f}"),
+        ("carry_drawn_level_v",          f"{max(carry_levels):.4g}"),
+        ("dcvs_maj3_margin",             f"{results['maj3'][0]}"),
+        ("dcvs_margin",                  f"{dcvs_ratio}"),
+        ("dcvs_load_width_um",           f"{widths['maj3']:.2f}"),
+        ("dcvs_fail_width_um",           f"{dcvs_width:.2f}"),
+        ("dcvs_drawn_level_v",           f"{max(dcvs_levels):.4g}"),
     ]
-    return "\n".join(f"{name:<22}= {value}" for name, value in figures)
+    return "\n".join(f"{name:<29}= {value}" for name, value in figures)
+
+
+def pair_widths(circuits):
+    """The drawn width of the pair that each slice widens, by slice."""
+    deck = circuits[0].deck
+    loads = next((circuit.deck.loads for circuit in circuits if circuit.deck.loads is not None), None)
+    if loads is None:
+        raise MarginError("no circuit holds the loads of a DCVS gate")
+    widths = {"p": drawn_width_um(deck.pairs["keeper"]), "maj3": drawn_width_um(loads.devices)}
+    widths |= {name: widths["p"] for name in KEEPER_SLICES}
+    widths |= {name: drawn_width_um(deck.pairs["buffer"]) for name in BUFFER_SLICES}
+    return widths
 
 
 def main(environment=None):
@@ -827,22 +901,26 @@ def main(environment=None):
             vdd = float(setting(environment, "SIGNOFF_VDD"))
         except ValueError:
             raise MarginError(f"SIGNOFF_VDD is not a number: {environment['SIGNOFF_VDD']}") from None
+        try:
+            temp = float(setting(environment, "SIGNOFF_TEMP"))
+        except ValueError:
+            raise MarginError(f"SIGNOFF_TEMP is not a number: {environment['SIGNOFF_TEMP']}") from None
         seed = environment.get("SIGNOFF_SEED", "") or "none"
-        window = window_ns(process, vdd)
+        window = window_ns(process, vdd, temp)
         for path in (header, netlist):
             if not path.is_file():
                 raise MarginError(f"{path}: file not found")
 
         # decks
         cells = read_subckts(netlist.read_text())
-        title = f"restorer ratio margin, process {process}, {vdd:g} V, mismatch sample {seed}"
+        title = f"restorer ratio margin, process {process}, {vdd:g} V, {temp:g} C, mismatch sample {seed}"
         circuits, stop_ns = build(cells, window, header, netlist, title)
-        loads = next(circuit.deck.loads for circuit in circuits if circuit.deck.loads is not None)
+        widths = pair_widths(circuits)
 
         # bisection
         spice = Ngspice(folder / "ngspice.log")
         results = run(spice, circuits, window, stop_ns, folder)
-        print(report(results, drawn_width_um(circuits[0].deck.keeper), drawn_width_um(loads.devices), window))
+        print(report(results, widths, window))
     except MarginError as error:
         print(f"dapper.margin: {error}", file=sys.stderr)
         return 1

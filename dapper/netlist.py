@@ -50,6 +50,7 @@ class Cell:
     path:        str = ""
     directions:  dict = field(default_factory=dict)
     sides:       dict = field(default_factory=dict)
+    tracks:      dict = field(default_factory=dict)
     functions:   dict = field(default_factory=dict)
     characterise: dict = field(default_factory=dict)
 
@@ -159,6 +160,21 @@ def _line_of(text, key):
     return 0
 
 
+def _track(path, line, port, value):
+    """A pin's met2 track: the template's carry column, or a track counted from the cell's left edge."""
+    if value == "carry":
+        if port not in template.CARRY_TRACKS:
+            raise InputError(path, line, f"pin {port} has no track in the carry column, which holds "
+                             f"{', '.join(template.CARRY_TRACKS)}")
+        return template.CARRY_TRACKS[port]
+    try:
+        template.met2_track_x(value)
+    except ValueError:
+        raise InputError(path, line, f"pin {port} track {value!r} is neither \"carry\" nor a whole number "
+                         f"from 0") from None
+    return value
+
+
 def read_params(path, cell):
     path = Path(path)
     if not path.is_file():
@@ -197,6 +213,10 @@ def read_params(path, cell):
             raise InputError(path, line, f"pin {port} side '{side}' is not one of {SIDES}")
         cell.directions[port] = entry["direction"]
         cell.sides[port] = side
+        if "track" in entry:
+            if side != "any":
+                raise InputError(path, line, f"pin {port} takes a track or a side, not both")
+            cell.tracks[port] = _track(path, line, port, entry["track"])
         if entry["direction"] == "output":
             if not isinstance(entry.get("function"), str):
                 raise InputError(path, line, f"output {port} needs a function")

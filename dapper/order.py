@@ -12,6 +12,7 @@ BREAK_WEIGHT   = 10000
 WIDTH_WEIGHT   = 100
 SHARE_DISTANCE = 1
 BREAK_DISTANCE = 3
+TRACK_WEIGHT   = 10
 
 
 class PlacementError(RuntimeError):
@@ -164,6 +165,22 @@ def place(cell, seed=SEED, exclude=(), slots=None, breaks_at_most=None):
         if not any(net in (d.drain, d.source) for d in devices):
             sides.extend(slot[i] if side == "left" else last - slot[i] for i in gated)
 
+    # a pin on a met2 track draws one of its devices to the slot beside the track
+    reaches = []
+    for net, track in sorted(cell.tracks.items()):
+        distances = []
+        for index, device in enumerate(devices):
+            if net not in (device.drain, device.gate, device.source):
+                continue
+            distance = model.NewIntVar(0, horizon + track, "")
+            model.AddAbsEquality(distance, slot[index] - track)
+            distances.append(distance)
+        if not distances:
+            raise PlacementError(f"{cell.name}: pin {net} on track {track} reaches no device")
+        nearest = model.NewIntVar(0, horizon + track, f"track_{net}")
+        model.AddMinEquality(nearest, distances)
+        reaches.append(nearest)
+
     spans = []
     for net in sorted(cell.nets() - {"VPWR", "VGND", "VPB", "VNB"}):
         members = [slot[i] for i, d in enumerate(devices) if net in (d.drain, d.gate, d.source)]
@@ -175,7 +192,8 @@ def place(cell, seed=SEED, exclude=(), slots=None, breaks_at_most=None):
         model.AddMaxEquality(high, members)
         spans.append(high - low)
     if breaks_at_most is None:
-        model.Minimize(BREAK_WEIGHT * breaks + WIDTH_WEIGHT * last + sum(spans) + sum(sides))
+        model.Minimize(BREAK_WEIGHT * breaks + WIDTH_WEIGHT * last + sum(spans) + sum(sides)
+                       + TRACK_WEIGHT * sum(reaches))
     else:
         model.Add(breaks <= breaks_at_most)
 

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from dapper import ngspice
 from dapper.ngspice import SpiceError
-from dapper.template import ADDITION_WINDOW_NS
+from dapper.template import addition_window_ns
 
 GENERATOR      = "dapper.sizing"
 CONVERTER      = "dapper_to_dual_1"
@@ -297,6 +297,13 @@ def bank():
             f"x2 a_n a vpwr vpwr {device}", ".ends"]
 
 
+def corner_window(corner):
+    try:
+        return addition_window_ns(corner.process, corner.vdd, corner.temp)
+    except ValueError as error:
+        raise SizingError(str(error)) from None
+
+
 def deck(corner, variants, models, cells, schematic=True, run="grid"):
     """The deck of every variant at one corner; cells maps a subcircuit name to its netlist text."""
     if not variants:
@@ -304,9 +311,7 @@ def deck(corner, variants, models, cells, schematic=True, run="grid"):
     if not schematic and any(v.converter != variants[0].converter or v.keeper != variants[0].keeper
                              for v in variants):
         raise SizingError("extracted cells take their drawn sizes, so every variant must be the drawn one")
-    window = ADDITION_WINDOW_NS.get(corner.process)
-    if window is None:
-        raise SizingError(f"no addition window for process {corner.process}")
+    window = corner_window(corner)
     if run not in SETTINGS:
         raise SizingError(f"no settings for a {run} run")
     options, step = SETTINGS[run]
@@ -388,7 +393,7 @@ def result(number, variant, corner, window, values, run="grid"):
 
 def simulate(corner, variants, models, cells, folder, schematic=True, run="grid"):
     """Every variant at one corner, CHUNK variants to an ngspice run."""
-    window = ADDITION_WINDOW_NS[corner.process]
+    window = corner_window(corner)
     found = []
     for start in range(0, len(variants), CHUNK):
         part = variants[start:start + CHUNK]

@@ -3,6 +3,8 @@
 # ==============================================================================
 """All lengths are integers in Magic's internal unit of 5 nm (magscale 1 2)."""
 
+import math
+
 UNIT_NM = 5
 
 
@@ -78,6 +80,13 @@ MET2_OFFSET     = um(0.23)
 MET2_PITCH      = um(0.46)
 
 # ------------------------------------------------------------------------------
+# Carry column
+# ------------------------------------------------------------------------------
+
+# met2 track of each carry pin, counted from the cell's left edge
+CARRY_TRACKS    = {"CI": 0, "CO": 0, "CI_N": 3, "CO_N": 3}
+
+# ------------------------------------------------------------------------------
 # Taps
 # ------------------------------------------------------------------------------
 
@@ -89,8 +98,39 @@ TAP_REACH_MAX   = um(14.0)
 # Vector timing
 # ------------------------------------------------------------------------------
 
-# one addition's window, keyed by process
-ADDITION_WINDOW_NS = {"tt": 5.0, "ss": 10.0}
+# One addition's window at each corner of the kit's Liberty, with the kit full adder's ripple stage delay there.
+# The table is written by dapper.windows, whose --check holds it to the kit.
+ADDITION_WINDOW_NS = {
+    ("ff", 1.56,  -40):    5,    #  250.8 ps
+    ("ff", 1.65,  -40):    5,    #  218.9 ps
+    ("ff", 1.65,  100):    5,    #  206.9 ps
+    ("ff", 1.76,  -40):    5,    #  190.5 ps
+    ("ff", 1.95,  -40):    5,    #  158.0 ps
+    ("ff", 1.95,  100):    5,    #  163.5 ps
+    ("ss", 1.28,  -40):   39,    # 2284.3 ps
+    ("ss", 1.35,  -40):   27,    # 1565.9 ps
+    ("ss", 1.40,  -40):   22,    # 1252.6 ps
+    ("ss", 1.40,  100):   16,    #  892.5 ps
+    ("ss", 1.44,  -40):   18,    # 1067.4 ps
+    ("ss", 1.60,  -40):   12,    #  658.1 ps
+    ("ss", 1.60,  100):   10,    #  594.4 ps
+    ("ss", 1.76,  -40):    8,    #  464.2 ps
+    ("tt", 1.80,   25):    5,    #  275.6 ps
+    ("tt", 1.80,  100):    5,    #  272.0 ps
+}
+
+# The kit has no Liberty for its skewed sections, so each takes the window of ss at the same supply and temperature.
+SKEWED_SECTIONS = {"fs": "ss", "sf": "ss"}
+
+
+def addition_window_ns(process, vdd, temp):
+    """One addition's window at a process section, supply and temperature."""
+    section = SKEWED_SECTIONS.get(process, process)
+    for (known, known_vdd, known_temp), window in ADDITION_WINDOW_NS.items():
+        if known == section and math.isclose(vdd, known_vdd, abs_tol=1e-6) and \
+                math.isclose(temp, known_temp, abs_tol=1e-6):
+            return window
+    raise ValueError(f"no addition window for process {process} at {vdd:g} V and {temp:g} C")
 
 # ------------------------------------------------------------------------------
 # Blocks
@@ -127,6 +167,13 @@ RULES = {
     "met1_mcon_side":      um(0.03),
     "edge_diff_space":     um(0.135),
 }
+
+
+def met2_track_x(track):
+    """Centre of a met2 track from the cell's left edge."""
+    if isinstance(track, bool) or not isinstance(track, int) or track < 0:
+        raise ValueError(f"met2 track {track!r} is not a whole number from 0")
+    return MET2_OFFSET + track * MET2_PITCH
 
 
 def check_cell_width(width):

@@ -6,6 +6,7 @@ import argparse
 import re
 import sys
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 from dapper import template
@@ -94,51 +95,69 @@ class Block:
 # Bit rows
 # ------------------------------------------------------------------------------
 
-# Each bit takes its operands on single rails and converts them in the row. A pin on carry_in takes the carry of
-# the bit below, and in bit 0 the converted carry input. The restore cell stands in for the carry buffer, so
-# every carry the next bit reads is driven, and the carry keeper sits on that node as it will on a pass node.
-CONVERT_A  = Column("convert_a",  "dapper_to_dual_1",    (("A", "a"), ("X", "a_rail"), ("X_N", "a_rail_n")))
-CONVERT_B  = Column("convert_b",  "dapper_to_dual_1",    (("A", "b"), ("X", "b_rail"), ("X_N", "b_rail_n")))
-CONVERT_CI = Column("convert_ci", "dapper_to_dual_1",    (("A", "ci"), ("X", "carry_in"), ("X_N", "carry_in_n")))
-XOR        = Column("xor",        "dapper_xor2_1",       (("A", "a_rail"), ("A_N", "a_rail_n"), ("B", "b_rail"),
-                                                          ("B_N", "b_rail_n"), ("X", "p"), ("X_N", "p_n")))
-KEEP_P     = Column("keep_p",     "dapper_keeper_1",     (("A", "p"), ("A_N", "p_n")))
-MAJORITY   = Column("majority",   "dapper_maj3_1",       (("A", "a_rail"), ("A_N", "a_rail_n"), ("B", "b_rail"),
-                                                          ("B_N", "b_rail_n"), ("C", "carry_in"),
-                                                          ("C_N", "carry_in_n"), ("X", "carry_node"),
-                                                          ("X_N", "carry_node_n")))
-CARRY      = Column("carry",      "dapper_carry_pass_1", (("P", "p"), ("P_N", "p_n"), ("CI", "carry_in"),
-                                                          ("CI_N", "carry_in_n"), ("G", "a_rail"),
-                                                          ("G_N", "a_rail_n"), ("CO", "carry_node"),
-                                                          ("CO_N", "carry_node_n")))
-BUFFER     = Column("buffer",     "dapper_restore_1",    (("A", "carry_node"), ("A_N", "carry_node_n"),
-                                                          ("X", "carry"), ("X_N", "carry_n")))
-KEEP_CARRY = Column("keep_carry", "dapper_keeper_1",     (("A", "carry_in"), ("A_N", "carry_in_n")))
-
-# The block has no row under bit 0, so the carry input's converter takes the place that bit 0 leaves free of the
-# XOR2. Bit 1 reads a carry that bit 0 drives full rail, so it needs no carry keeper.
-BIT_ZERO   = (CONVERT_A, CONVERT_B, CONVERT_CI, MAJORITY, BUFFER)
-BIT_ONE    = (CONVERT_A, CONVERT_B, XOR, KEEP_P, CARRY, BUFFER)
-BIT_OTHER  = (CONVERT_A, CONVERT_B, XOR, KEEP_P, CARRY, BUFFER, KEEP_CARRY)
-
+# Each bit takes its operands on single rails and converts them in the row. Bit 0 generates the first carry with
+# the majority gate from the converted operands and carry input. Every later bit propagates it through a carry
+# pass stage, and a carry buffer re-drives it after every SPACING stages. A carry node that a pass stage drives
+# carries a keeper, either in the next bit's keeper column or in the buffer that reads it. The last node carries
+# its own keeper and leaves through the output buffer.
+SPACING       = 2
 BIT_INPUTS    = ("a", "b")
 CARRY_INPUTS  = ("ci",)
-BIT_OUTPUTS   = ("carry", "carry_n")
-CHAIN         = {"carry_in": ("ci_rail", "carry"), "carry_in_n": ("ci_rail_n", "carry_n")}
+BLOCK_OUTPUTS = ("co",)
 EMPTY         = "empty"
 
 
-def bit_columns(bit):
-    return (BIT_ZERO, BIT_ONE)[bit] if bit < 2 else BIT_OTHER
+def buffered(bit, bits, spacing=SPACING):
+    """True where bit's pass stage ends a segment of spacing stages and a later bit reads it."""
+    return 0 < bit < bits - 1 and bit % spacing == 0
 
 
-def net_name(net, bit):
-    if net in CHAIN:
-        first, below = CHAIN[net]
-        return first if bit == 0 else f"{below}[{bit - 1}]"
-    if net in CARRY_INPUTS:
-        return net
-    return f"{net}[{bit}]"
+def carry_out(bit, bits, spacing=SPACING):
+    """The pair that bit hands to the bit above: its buffer's output, or its carry node."""
+    return (f"carry[{bit}]", f"carry_n[{bit}]") if buffered(bit, bits, spacing) else \
+        (f"carry_node[{bit}]", f"carry_node_n[{bit}]")
+
+
+def bit_columns(bit, bits, spacing=SPACING):
+    """The columns of one bit row, left to right, in the order of the plan's bit row."""
+    if spacing < 1:
+        raise TilingError(f"a carry buffer needs at least one pass stage before it, not {spacing}")
+    a, b = f"a[{bit}]", f"b[{bit}]"
+    rails = {"a": (f"a_rail[{bit}]", f"a_rail_n[{bit}]"), "b": (f"b_rail[{bit}]", f"b_rail_n[{bit}]")}
+    node = (f"carry_node[{bit}]", f"carry_node_n[{bit}]")
+    columns = [Column("convert_a", "dapper_to_dual_1", (("A", a), ("X", rails["a"][0]), ("X_N", rails["a"][1]))),
+               Column("convert_b", "dapper_to_dual_1", (("A", b), ("X", rails["b"][0]), ("X_N", rails["b"][1])))]
+    operands = (("A", rails["a"][0]), ("A_N", rails["a"][1]), ("B", rails["b"][0]), ("B_N", rails["b"][1]))
+
+    # bit 0: the carry input's converter, which the plan puts under bit 0, and the majority gate
+    if bit == 0:
+        columns += [Column("convert_ci", "dapper_to_dual_1", (("A", "ci"), ("X", "ci_rail"), ("X_N", "ci_rail_n"))),
+                    Column("majority", "dapper_maj3_1", operands + (("C", "ci_rail"), ("C_N", "ci_rail_n"),
+                                                                    ("X", node[0]), ("X_N", node[1])))]
+        return tuple(columns)
+
+    # later bits: P and its keeper, the pass stage, its buffer, the incoming carry's keeper
+    incoming = carry_out(bit - 1, bits, spacing)
+    p = (f"p[{bit}]", f"p_n[{bit}]")
+    columns += [Column("xor", "dapper_xor2_1", operands + (("X", p[0]), ("X_N", p[1]))),
+                Column("keep_p", "dapper_keeper_1", (("A", p[0]), ("A_N", p[1]))),
+                Column("carry", "dapper_carry_pass_1", (("P", p[0]), ("P_N", p[1]), ("CI", incoming[0]),
+                                                        ("CI_N", incoming[1]), ("G", rails["a"][0]),
+                                                        ("G_N", rails["a"][1]), ("CO", node[0]), ("CO_N", node[1])))]
+    if buffered(bit, bits, spacing):
+        carry = carry_out(bit, bits, spacing)
+        columns.append(Column("buffer", "dapper_carry_buf_1", (("CI", node[0]), ("CI_N", node[1]),
+                                                                ("CO", carry[0]), ("CO_N", carry[1]))))
+    if bit > 1 and not buffered(bit - 1, bits, spacing):
+        columns.append(Column("keep_carry", "dapper_keeper_1", (("A", incoming[0]), ("A_N", incoming[1]))))
+
+    # last bit: the last node's keeper, the carry out, and the spare restore cell on P
+    if bit == bits - 1:
+        columns += [Column("keep_last", "dapper_keeper_1", (("A", node[0]), ("A_N", node[1]))),
+                    Column("carry_out", "dapper_to_single_1", (("A", node[0]), ("A_N", node[1]), ("X", "co"))),
+                    Column("spare", "dapper_restore_1", (("A", p[0]), ("A_N", p[1]), ("X", "spare_x"),
+                                                         ("X_N", "spare_x_n")))]
+    return tuple(columns)
 
 
 # ------------------------------------------------------------------------------
@@ -277,9 +296,9 @@ def strap_columns(block):
 
 def tile(bits, masters, tap, columns=bit_columns, top=TOP):
     """The block of the given bits, where columns(bit) gives each row's columns left to right."""
-    if bits < 1:
-        raise TilingError(f"a block needs at least one bit, not {bits}")
-    rows = [columns(bit) for bit in range(bits)]
+    if bits < 2:
+        raise TilingError(f"a block needs at least two bits, one to generate the carry and one to pass it, not {bits}")
+    rows = [columns(bit, bits) for bit in range(bits)]
     for column in dict.fromkeys(column for row in rows for column in row):
         missing = {pin for pin, _ in column.pins} - row_cell(masters, column.cell).pins
         if missing:
@@ -293,7 +312,7 @@ def tile(bits, masters, tap, columns=bit_columns, top=TOP):
         for number, slot in enumerate(row):
             if slot.cell is None:
                 continue
-            nets = tuple((pin, net_name(net, bit)) for pin, net in pins[bit].get(slot.name, ()))
+            nets = pins[bit].get(slot.name, ())
             instances.append(Instance(f"bit{bit}_{slot.name}", slot.cell, bit, number, slot.x,
                                       bit * template.BIT_PITCH, orient, nets))
 
@@ -333,7 +352,7 @@ def ports(block):
     """The block's left, bottom and right pins that some instance uses."""
     used = nets(block)
     left = [net for net in BIT_INPUTS if net in used]
-    right = [net for net in BIT_OUTPUTS if net in used]
+    right = [net for net in BLOCK_OUTPUTS if net in used]
     return left, [net for net in CARRY_INPUTS if net in used], right
 
 
@@ -354,7 +373,8 @@ def worst(counts):
 
 def bit_rows(block):
     left, _, right = ports(block)
-    rows = [{f"{net}[{bit}]": {-1} for net in left} | {f"{net}[{bit}]": {len(slots)} for net in right}
+    last = block.bits - 1
+    rows = [{f"{net}[{bit}]": {-1} for net in left} | {net: {len(slots)} for net in right if bit == last}
             for bit, slots in enumerate(block.rows)]
     for instance in block.instances:
         for _, net in instance.pins:
@@ -457,7 +477,7 @@ def placement(block):
              f"set tap_width   {to_um(block.rows[0][0].width):.3f}",
              f"set tap_columns {_tcl_list(straps)}",
              f"set left_pins   {{{' '.join(f'{net}[{bit}]' for net in west for bit in range(block.bits))}}}",
-             f"set right_pins  {{{' '.join(f'{net}[{bit}]' for net in east for bit in range(block.bits))}}}",
+             f"set right_pins  {{{' '.join(east)}}}",
              f"set bottom_pins {{{' '.join(south)}}}",
              "set placements {"]
     for instance in block.instances:
@@ -471,6 +491,7 @@ def placement(block):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=TILER)
     parser.add_argument("--bits", type=int, required=True)
+    parser.add_argument("--spacing", type=int, default=SPACING)
     parser.add_argument("--tap", default=template.TAP_CELL)
     parser.add_argument("--top", default=TOP)
     parser.add_argument("--lef", nargs="+", required=True)
@@ -480,7 +501,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        block = tile(args.bits, read_lef(args.lef), args.tap, top=args.top)
+        block = tile(args.bits, read_lef(args.lef), args.tap, partial(bit_columns, spacing=args.spacing), args.top)
         texts = {args.verilog:   verilog(block),
                  args.placement: placement(block),
                  args.tracks:    track_text(block)}

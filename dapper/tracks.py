@@ -23,6 +23,7 @@ LEVELS         = template.CELL_HEIGHT // LEVEL_PITCH
 PAD_REACH      = 4
 NET_REACH      = 3
 ACCESS_POINTS  = 2
+TRACK_ACCESS   = 1
 ROUTING_ROUNDS = 100
 PRESSURE_FIRST  = 0.5
 PRESSURE_GROWTH = 1.5
@@ -182,6 +183,18 @@ class Grid:
             spans[group.net] += list(group.columns)
         self.reach = {net: (min(columns) - NET_REACH, max(columns) + NET_REACH) for net, columns in spans.items()}
 
+        # a pin on a met2 track reaches the track's column
+        self.track_columns = {}
+        for net, track in sorted(cell.tracks.items()):
+            column = track_column(track)
+            if column not in self.columns:
+                raise Unroutable(cell.name, [net], f"met2 track {track} lies outside the cell's "
+                                 f"{frame.width_columns // 2} tracks")
+            if net in self.reach:
+                low, high = self.reach[net]
+                self.reach[net] = (min(low, column - NET_REACH), max(high, column + NET_REACH))
+            self.track_columns[net] = column
+
         # Nets are taken in an order fixed by where their terminals lie, so that names never change a routing.
         def place(net):
             stubs = sorted((stub.column, stub.kind) for stub in frame.stubs if stub.net == net)
@@ -268,6 +281,13 @@ def contact_clear(shapes, others):
 
 def level_of(track):
     return template.MET1_TRACKS[track] // LEVEL_PITCH
+
+
+def track_column(track):
+    """The grid column under a met2 track."""
+    x = template.met2_track_x(track)
+    assert x % template.COLUMN_PITCH == 0
+    return x // template.COLUMN_PITCH
 
 
 # ------------------------------------------------------------------------------
@@ -446,11 +466,15 @@ class Router:
         # pin access points on the net's own li1 at met1 track height
         access = []
         if net in grid.cell.ports:
+            # A pin on a met2 track takes its first spot under the track, and its second wherever the search finds
+            # one, because two under the track would crowd the channel.
+            on_track = grid.track_columns.get(net)
             for _ in range(2 * ACCESS_POINTS):
-                access = self._access(tree, vias, held)
+                access = self._access(tree, vias, held, on_track)
                 if len(access) >= ACCESS_POINTS and not any(self._crowd(c, t, held) for c, t in access):
                     break
-                spots = {(c, level): self._crowd(c, t, held) for c in grid.columns for level, t in TRACK_LEVELS.items()
+                columns = [on_track] if on_track is not None and not access else grid.columns
+                spots = {(c, level): self._crowd(c, t, held) for c in columns for level, t in TRACK_LEVELS.items()
                          if ("li", (c, level)) in self.graphs[net] and ("li", (c, level)) not in tree
                          and self._spot(c, t, tree, vias) and (c, t) not in access}
                 clear = {key for key, crowd in spots.items() if not crowd} or set(spots)
@@ -463,7 +487,7 @@ class Router:
                     tree.add(vertex)
                     if via is not None:
                         vias.add(via)
-            access = self._access(tree, vias, held)
+            access = self._access(tree, vias, held, on_track)
             if len(access) < ACCESS_POINTS:
                 self.why = "access"
                 return None
@@ -492,16 +516,20 @@ class Router:
     def _crowd(self, column, track, held):
         return sum(held.get(("met1", (column + dc, track)), 0) for dc in (-1, 0, 1))
 
-    def _access(self, tree, vias, held):
-        """Two places where a router's mcon lands on the net's li1, least crowded by other nets' met1 first."""
-        found = sorted((self._crowd(key[0], TRACK_LEVELS[key[1]], held), key[0], TRACK_LEVELS[key[1]])
+    def _access(self, tree, vias, held, column=None):
+        """Two places where a router's mcon lands on the net's li1, least crowded by other nets' met1 first.
+
+        Where the pin is on a met2 track, the first lies under the track and the second does too where it can.
+        """
+        found = sorted((column not in (None, key[0]), self._crowd(key[0], TRACK_LEVELS[key[1]], held), key[0],
+                        TRACK_LEVELS[key[1]])
                        for kind, key in tree if kind == "li" and key[1] in TRACK_LEVELS
                        and self._spot(key[0], TRACK_LEVELS[key[1]], tree, vias))
-        if not found:
+        if not found or found[0][0]:
             return []
-        first = found[0][1:]
-        rest = sorted(found[1:], key=lambda spot: (spot[0], -abs(spot[1] - first[0])))
-        return [first, rest[0][1:]] if rest else [first]
+        first = found[0][2:]
+        rest = sorted(found[1:], key=lambda spot: (spot[0], spot[1], -abs(spot[2] - first[0])))
+        return [first, rest[0][2:]] if rest else [first]
 
     def _pinched(self, net, key, tree):
         """True where a node would stand diagonal to the tree with neither corner free for the net."""
@@ -543,6 +571,36 @@ def conflict(router, a, b):
     if a.met1 & b.met1_keep or b.met1 & a.met1_keep or a.land & b.land_keep or b.land & a.land_keep:
         return True
     return any(router.clash(first, second) for first in a.contacts for second in b.contacts)
+
+
+# ------------------------------------------------------------------------------
+# Pins on met2 tracks
+# ------------------------------------------------------------------------------
+
+def track_places(shapes, net, track):
+    """The met1 track heights where a router's mcon under the met2 track lands on the net's li1, with its met1
+    clear of every other met1 shape."""
+    x = template.met2_track_x(track)
+    half = RULES["mcon_size"] // 2 + RULES["mcon_size"] % 2
+    li = [shape for shape in shapes if shape.layer == "li" and shape.net == net]
+    metal = [shape for shape in shapes if shape.layer == "met1"]
+    places = []
+    for y in template.MET1_TRACKS:
+        cut = Rect("mcon", x - half, y - half, x + half, y + half, net)
+        land = Rect("met1", x - LAND_X, y - LAND_Y, x + LAND_X, y + LAND_Y, net)
+        if covered(cut, li) and all(max(land.gap(other)) >= RULES["met1_space"] for other in metal):
+            places.append(y)
+    return places
+
+
+def check_tracks(cell, shapes):
+    """Every pin on a met2 track offers an access point under that track."""
+    for net, track in sorted(cell.tracks.items()):
+        places = track_places(shapes, net, track)
+        if len(places) < TRACK_ACCESS:
+            raise RoutingError(f"{cell.name}: pin {net} offers no access point under met2 track {track} at "
+                               f"x = {template.to_um(template.met2_track_x(track)):g} um")
+    return cell
 
 
 # ------------------------------------------------------------------------------

@@ -121,6 +121,10 @@ for dapper_to_dual_1, about 1 s each for dapper_keeper_1 and dapper_tap_1, and 2
 dapper_to_dual_1 is 2.76 by 2.72 um and dapper_keeper_1 1.84 by 2.72 um, and dapper_tap_1, which the tap writer
 draws without the placer, is 0.92 by 2.72 um.
 
+dapper_to_single_1 came after them. Three runs of its generator on one core, on commit e499f69 with the cell
+added, took 0.94 to 1.00 s, and the cell is 2.76 by 2.72 um. The steps of the table above have not been measured
+again with it.
+
 4. Steps not built yet
 ======================
 

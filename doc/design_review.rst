@@ -121,16 +121,20 @@ the covering test or run by its path where it exists and otherwise the step that
        widens only the carry restore cell. A weak buffer margin would pass both carry margin rows.
      - Wrong result
      - Rule 3 of section 3.
-     - Not built yet, and listed as review:R3 in the pending list. The margin bench exists, and the buffer comes
-       with release 2.
+     - The carry cases of dapper/margin.py end every segment in dapper_carry_buf_1 on its last node and bisect
+       the buffer's own pair from each of the three drivers, as carry_buffer_chain_margin,
+       carry_buffer_operand_margin and carry_buffer_majority_margin. The least of these and of the keeper cases
+       is restorer.carry_margin, which both carry margin rows judge. The figures are in the document Restorer
+       ratio margin, sections 5 to 8.
    * - R4
      - The carry margin bench drives the chain only from the carry buffer. A segment pulled low from the
        operand converter through the first stage's G input is as long and may be weaker, yet it is not run.
      - Wrong result
      - Rule 4 of section 3.
-     - In part. dapper/margin.py runs the carry margin from the buffer's stand-in, from the drawn converter
-       dapper_to_dual_1 through the first stage's G input and from the drawn bit-0 majority gate, and reports
-       the least. The real buffer is missing, so the case stays on the pending list as review:R4.
+     - dapper/margin.py runs the carry margin from dapper_carry_buf_1 on ideal complementary sources, from the
+       drawn converter dapper_to_dual_1 through the first stage's G input and from the drawn bit-0 majority
+       gate, each for the keeper and for the buffer's pair, and reports the least as restorer.carry_margin. No
+       stand-in remains.
    * - E1
      - signoff's routed check needs every row cell in one block, and the macro is that block. With keepers in
        place of restore cells the restore cell is used nowhere in the macro, and at m = 7 or 8 neither is the

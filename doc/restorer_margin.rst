@@ -6,31 +6,35 @@ Restorer ratio margin
 =========
 
 A keeper, dapper_keeper_1, is the cross-coupled pfet_01v8 pair alone. It holds a pass node pair at full rail, and
-the pass network must pull one node of the pair down against the pfet that still holds it high. Every P node and
-every carry node but the first carries a keeper. The margin bench measures how far both keeper pfets could be
-widened before a falling node no longer reaches 0.02 V within one addition's window, which is 5 ns at tt and
-10 ns at ss and at any other section run at 1.6 V. The margin is the first failing keeper width over the drawn
-width. A margin of 1 means that the drawn keeper already fails, and a sweep that finds no failing width up to 64
-times the drawn width fails the bench. The cross-coupled loads of the DCVS majority gate dapper_maj3_1 are judged
-the same way against its two nfet trees.
+the pass network must pull one node of the pair down against the pfet that still holds it high. The carry
+buffer dapper_carry_buf_1 holds the last node of a carry segment with a pair of its own before its two output
+inverters drive the next segment. The margin bench measures how far both pfets of a pair could be widened before
+a falling node no longer reaches 0.02 V within one addition's window at the corner, which section 2 gives. The
+margin is the first failing width over the drawn width. A margin of 1 means that the drawn pair already fails.
+The cross-coupled loads of the DCVS majority gate dapper_maj3_1 are judged the same way against its two nfet
+trees.
 
 The bench is dapper/margin.py, which signoff runs as the command bench restorer once for each corner and mismatch
-sample, on the extracted netlists of dapper_xor2_1, dapper_restore_1, dapper_carry_pass_1, dapper_maj3_1,
-dapper_keeper_1 and dapper_to_dual_1. It stops with an error, before any simulation, where the netlist lacks any
-of these cells. Beside each pfet of the keeper under test it places a bank of parallel fingers, each a copy of
-the drawn device of 0.42 um by 0.15 um with its drawn diffusion areas, and it bisects the number of fingers. The
-keeper width therefore moves from the drawn width to 64 times it in steps of one drawn width, with no finger wider
-than 1 um.
+sample, on the extracted netlists of dapper_xor2_1, dapper_carry_pass_1, dapper_maj3_1, dapper_keeper_1,
+dapper_to_dual_1 and dapper_carry_buf_1. It stops with an error, before any simulation, where the netlist lacks
+any of these cells or where no window is given for the corner. Beside each pfet of the pair under test it places
+a bank of parallel fingers, each a copy of the drawn device of 0.42 um by 0.15 um with its drawn diffusion areas,
+and it bisects the number of fingers. No finger is wider than 1 um.
 
-One ngspice, loaded as a shared library, runs the bench. The slices of section 2 form three circuits, the P
-slice, the three carry cases and the DCVS slice, which ngspice reads and bisects one after the other. Within a
+The bisection first runs the drawn width and 64 times it. Where 64 times the drawn width still passes, the top
+of the range doubles, to 128, 256, 512 and at most 1024 times the drawn width, so the bench reports a margin past
+64 where one exists. A sweep that finds no failing width up to 1024 times the drawn width fails the bench. The
+count of four doublings is a constant of the bench, and no limit of time enters the search.
+
+One ngspice, loaded as a shared library, runs the bench. The slices of section 3 form three circuits, the P
+slice, the six carry cases and the DCVS slice, which ngspice reads and bisects one after the other. Within a
 circuit the slices are bisected in step. Each round sets the finger counts with alterparam and reset and runs
-one transient, and a circuit is dropped as soon as every slice in it is decided. A circuit whose keepers fail at
+one transient, and a circuit is dropped as soon as every slice in it is decided. A circuit whose pairs fail at
 the drawn width therefore costs one transient. ngspice starts the mismatch draws of every circuit that it reads
-from the same seed, so cases in separate circuits would share their draws. The three carry cases, whose least is
+from the same seed, so cases in separate circuits would share their draws. The six carry cases, whose least is
 one figure, therefore share one circuit, and no figure combines the P, carry and DCVS circuits. A run keeps its
-mismatch sample across reset. At the drawn width each bank holds a
-millionth of a finger, because ngspice cannot solve a device with m = 0.
+mismatch sample across reset. At the drawn width each bank holds a millionth of a finger, because ngspice cannot
+solve a device with m = 0.
 
 Each node under test is read one window after the edge of the ideal source that starts its path. Every copy in a
 slice has at most two edges, two windows apart, and the copies switch at the same times, so each transient ends
@@ -39,15 +43,95 @@ on the extracted netlists of commit edcf3ca at tt and ss gave the same margins w
 0.02 ns in about half the time, with levels at the drawn width a few uV apart, while at 0.1 ns the P margin at tt
 moved from 49 to 50. An edge that follows a failed edge in the same slice is not judged, since the slice then
 starts from the wrong state. The bench stops with an error on any ngspice error, on a missing or malformed
-vector, and on an edge that holds at a wider keeper than one at which it failed.
+vector, and on an edge that holds at a wider pair than one at which it failed.
 
-2. Slices and drivers
+2. Addition windows
+===================
+
+The window is the time that the vector bench allows one addition at a corner. The plan fixes it at 5 ns at
+tt_025C_1v80 and 10 ns at ss_100C_1v60. Every other corner of the kit's Liberty for sky130_fd_sc_hd scales the
+slow corner's 10 ns by the kit full adder's carry delay there against ss_100C_1v60, rounds the result up to a
+whole ns and takes at least 5 ns. The carry delay is that of one stage deep in a ripple of
+sky130_fd_sc_hd__fa_1 from CIN to COUT, as the mean of its rise and fall delay. The stage is loaded with the
+capacitance of the next stage's CIN, and its input slew is the stage's own output transition on the same edge,
+which settles within a few stages. The rule gives both of the plan's values by itself, since the tt delay is 0.46
+times the slow corner's.
+
+The table below gives the carry delay and the window of each corner. dapper/windows.py computes both from the
+kit's Liberty files, and template.py holds the windows with the delays beside them. The test of the rule runs it
+on the kit and fails where the table differs. The bench looks the window up by process section, supply and
+temperature, and it fails on any other corner. The kit gives no Liberty for its skewed sections fs and sf, so
+each takes the window of ss at the same supply and temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - Carry delay
+     - Window
+   * - ff_n40C_1v56
+     - 250.8 ps
+     - 5 ns
+   * - ff_n40C_1v65
+     - 218.9 ps
+     - 5 ns
+   * - ff_100C_1v65
+     - 206.9 ps
+     - 5 ns
+   * - ff_n40C_1v76
+     - 190.5 ps
+     - 5 ns
+   * - ff_n40C_1v95
+     - 158.0 ps
+     - 5 ns
+   * - ff_100C_1v95
+     - 163.5 ps
+     - 5 ns
+   * - ss_n40C_1v28
+     - 2284.3 ps
+     - 39 ns
+   * - ss_n40C_1v35
+     - 1565.9 ps
+     - 27 ns
+   * - ss_n40C_1v40
+     - 1252.6 ps
+     - 22 ns
+   * - ss_100C_1v40
+     - 892.5 ps
+     - 16 ns
+   * - ss_n40C_1v44
+     - 1067.4 ps
+     - 18 ns
+   * - ss_n40C_1v60
+     - 658.1 ps
+     - 12 ns
+   * - ss_100C_1v60
+     - 594.4 ps
+     - 10 ns
+   * - ss_n40C_1v76
+     - 464.2 ps
+     - 8 ns
+   * - tt_025C_1v80
+     - 275.6 ps
+     - 5 ns
+   * - tt_100C_1v80
+     - 272.0 ps
+     - 5 ns
+
+3. Slices and drivers
 =====================
 
-Each keeper is driven through the pull-down path that it sees in the macro, from the cells that drive it there,
-as the table below shows. Every operand and the carry in enter through a dapper_to_dual_1 whose input comes
-from an ideal source. Only the keeper under test carries the extra fingers, and every other keeper keeps its
-drawn size.
+Each pair is driven through the pull-down path that it sees in the macro, from the cells that drive it there, as
+the table below shows. Every operand and the carry in enter through a dapper_to_dual_1 whose input comes from an
+ideal source. Only the pair under test carries the extra fingers, and every other pair keeps its drawn size.
+
+Every carry segment has four dapper_carry_pass_1 stages. The nodes after the first three stages carry their own
+dapper_keeper_1, and the fourth node ends in a dapper_carry_buf_1, whose pair alone holds it, since in the macro
+the next bit's keeper sits on the buffer's output. The buffer drives one propagating stage of the next segment
+with its keeper. Each driver runs two copies of its segment. In the keeper case the keeper of the third node
+carries the fingers, and the bench judges both the third node and the fourth behind it. In the buffer case the
+end buffer's pair carries the fingers, and the bench judges the fourth node.
 
 .. list-table::
    :header-rows: 1
@@ -61,14 +145,14 @@ drawn size.
        B. In the first copy A switches with B low, and in the second B switches with A high.
      - Data edges in the first copy and gate edges with the source already low in the second, each once on X
        and once on X_N
-   * - Carry, buffer
-     - The carry buffer's stand-in drives CI of the first of four dapper_carry_pass_1 stages with P high and G
-       held low. Each stage's output node carries its own dapper_keeper_1, and the last node's is under test.
+   * - Carry, chain
+     - A dapper_carry_buf_1 on ideal complementary sources drives CI of the first stage. Every stage has P high
+       and G held low.
      - The segment's carry falls, then its complement falls
    * - Carry, operand
      - A converter drives G of the first stage, which has P low and CI held high. The other three stages
-       propagate, and each stage's output node carries its own keeper. The same converter drives an XOR2 with its
-       P keeper, whose second operand follows the first so that P stays low.
+       propagate. The same converter drives an XOR2 with its P keeper, whose second operand follows the first so
+       that P stays low.
      - The segment's carry falls, then its complement falls
    * - Carry, majority
      - The bit-0 dapper_maj3_1 drives CI of the first of four propagating stages. The gate drives this first
@@ -80,10 +164,12 @@ drawn size.
        each of its cross-coupled loads.
      - Each of the six tree paths pulls its inner node down once
 
-The carry buffer dapper_carry_buf_1 is not built yet. Its stand-in is a dapper_restore_1 fed from ideal
-complementary sources, whose minimum-size output inverters give full-rail complementary outputs from VPWR and
-VGND as the buffer will. The bench reports the least of the three carry cases as restorer.carry_margin, and each
-case under its own name, as carry_chain_margin, carry_operand_margin and carry_majority_margin.
+The bench prints the keeper cases as carry_chain_margin, carry_operand_margin and carry_majority_margin, and the
+buffer cases as carry_buffer_chain_margin, carry_buffer_operand_margin and carry_buffer_majority_margin, with the
+least buffer case as carry_buffer_margin. It reports the least of all six as restorer.carry_margin, with the
+failing width of that case as carry_fail_width_um. The buffer's pair is found as the keeper's is, as the pfets
+that join VPWR to CI or CI_N and take the other pin as gate, and the two sides must match. The pfets of its
+output inverters join VPWR to CO and CO_N, so they are not mistaken for the pair.
 
 The loads of the majority gate lie inside the cell, so the bench writes a copy of the cell's subcircuit from the
 netlist it is given, with a bank of fingers beside each load inside the copy and the two inner nodes added as
@@ -93,8 +179,7 @@ and Y_N. It takes the one pair of pfets in which each joins VPWR to an inner nod
 its gate, with any fingers in parallel, and it stops with an error where it finds no such pair or more than one,
 or where the two sides differ in size. The inner node that the nfets gated by A, B and C pull down is the one
 that the true tree discharges, and the other is the complement tree's. The output inverters' pfets are not
-mistaken for loads, because no pfet is gated by the output that they drive. The keeper's pair is found the same
-way, as the pfets that join VPWR to A or A_N and take the other pin as gate.
+mistaken for loads, because no pfet is gated by the output that they drive.
 
 The table below gives the input states of the three copies. Each copy starts from the state in the first row and
 steps to the next row at each edge, two windows apart. Each step turns on one path of one tree alone and turns
@@ -145,33 +230,32 @@ restorer.dcvs_margin, which is the same figure while dapper_maj3_1 is the only D
 drawn width of one load as dcvs_load_width_um, the failing width as dcvs_fail_width_um and the highest node
 level at the drawn width as dcvs_drawn_level_v.
 
-Parts of the macro are not in the slices yet. The segment ends in a keeper and not in the carry buffer, so the
-buffer's own keeper pair has no margin, and the buffer itself is a stand-in. The sum XOR3 does not load the
-operand or the kept carry, and the majority gates of the DCVS slice drive no load.
+Parts of the macro are not in the slices yet. The sum XOR3 does not load the operand or the kept carry, and the
+majority gates of the DCVS slice drive no load.
 
-3. Runs
+4. Runs
 =======
 
-Every figure in sections 4 to 6 comes from a clone of commit 2f87dda with the change that brought in this form
-of the bench, built with `make all` and run under `taskset -c 2,3,4` while other work ran on the machine's other
-cores. The figures at the sign-off corners and under mismatch come from `signoff run signoff/dapper.toml --only
-spec`, and each is read from the bench's printed lines in that run's logs. The figures at fs come from
-`make study-fs` in the same clone. The figures of section 7 with restore cells come from the run that this
-document gave before, `signoff run signoff/dapper.toml` as the sign-off step of `.ci/run` on a clean clone of
-commit 411fdb2 and `make study-fs` on the same commit.
+Every figure in sections 5 to 9 comes from a clone of commit e499f69 with the change that brought in this form
+of the bench, built with `make all` and run under `taskset -c 6,7` while other work ran on the machine's other
+cores. In that clone dapper_carry_buf_1 was drawn by the project's generator with its pair and both output
+inverters at 0.42 um by 0.15 um. The figures at the sign-off corners and under mismatch come from
+`signoff run signoff/dapper.toml --only spec,faults`, and each is read from the bench's printed lines in that
+run's logs. An earlier run of the same command, before the fault of section 11 took its present width, printed
+the same lines in all 32 runs of the bench. The figures at fs come from `make study-fs` and those at ss, 1.6 V
+and -40 C from `make study-cold` in the same clone. The figures of earlier forms in section 10 are those that
+this document gave before, from the sign-off step of `.ci/run` and `make study-fs` on clean clones of commits
+411fdb2 and a568450.
 
-The keeper was then redrawn with its poly contacts one level higher, in commit a568450. The sign-off step of
-`.ci/run` on a clean clone of that commit, under `taskset -c 0,1`, gave the same margin in every case at both
-corners, and the same least margins under mismatch in the same samples. `make study-fs` in that clone gave the
-same margins at fs. The node levels at the drawn width moved by a few microvolts, the P node at tt to 84.7 uV.
-
-4. Sign-off corners
+5. Sign-off corners
 ===================
 
 The table below gives the bench's figures at both sign-off corners with no mismatch. Every margin row is met.
-The majority gate's path gives the least carry margin at tt, one drawn width below the buffer and operand cases,
-and the three cases tie at ss. At tt a hand-written deck of its own gives the same failing ratio for the P slice
-and the buffer case, as the document Second simulations gives in its section on the restorer margin.
+The buffer's pair gives the least carry margin at both corners. Its cases lie two to four drawn widths below
+the keeper cases, since its node lies one stage further down the segment. At tt the majority gate's path gives
+the least of each kind, and at ss the three drivers tie. At tt a hand-written
+deck of its own gives the same failing ratio for the P slice, the chain's keeper case and the chain's buffer
+case, as the document Second simulations gives in its section on the restorer margin.
 
 .. list-table::
    :header-rows: 1
@@ -194,32 +278,48 @@ and the buffer case, as the document Second simulations gives in its section on 
      - 13.44 um
      -
    * - P node level at the drawn width
-     - 80.3 uV
-     - 29.7 uV
+     - 84.7 uV
+     - 31.8 uV
      -
-   * - Carry margin, buffer case
-     - 27
-     - 16
+   * - Keeper case, chain
+     - 30
+     - 17
      -
-   * - Carry margin, operand case
-     - 27
-     - 16
+   * - Keeper case, operand
+     - 29
+     - 17
      -
-   * - Carry margin, majority case
+   * - Keeper case, majority
+     - 28
+     - 17
+     -
+   * - Buffer case, chain
      - 26
-     - 16
+     - 15
+     -
+   * - Buffer case, operand
+     - 26
+     - 15
+     -
+   * - Buffer case, majority
+     - 25
+     - 15
+     -
+   * - carry_buffer_margin
+     - 25
+     - 15
      -
    * - carry_margin
-     - 26
-     - 16
+     - 25
+     - 15
      - at least 2.0
-   * - Carry keeper failing width
-     - 10.92 um
-     - 6.72 um
+   * - Carry failing width
+     - 10.50 um
+     - 6.30 um
      -
    * - Carry node level at the drawn width
-     - 101 uV
-     - 16.9 uV
+     - 65.5 uV
+     - 11.0 uV
      -
    * - dcvs_margin, the loads of dapper_maj3_1
      - 4
@@ -230,16 +330,17 @@ and the buffer case, as the document Second simulations gives in its section on 
      - 1.68 um
      -
    * - Inner node level at the drawn width
-     - 19.1 uV
+     - 18.8 uV
      - 7.2 uV
      -
 
-5. Mismatch
+6. Mismatch
 ===========
 
 The table below summarises the 30 mismatch samples at tt_025C_1v80. Every mismatch row is met, with a least P
-margin of 24 in sample 2 (a failing width of 10.08 um), a least carry margin of 12 in sample 5 (5.04 um), set by
-the majority case, and a DCVS load margin of 4 in every sample.
+margin of 24 in sample 2 (a failing width of 10.08 um), a least carry margin of 12 in sample 1 (5.04 um), set by
+the chain's buffer case, and a DCVS load margin of 4 in every sample. The standard deviations are those of the
+30 samples.
 
 .. list-table::
    :header-rows: 1
@@ -255,37 +356,58 @@ the majority case, and a DCVS load margin of 4 in every sample.
    * - p_margin
      - 24
      - 40.5
-     - 40.2
+     - 40.3
      - 8.8
      - 56
      - at least 1.5
-   * - Carry margin, buffer case
-     - 14
-     - 25.5
-     - 25.2
+   * - Keeper case, chain
+     - 16
+     - 25
+     - 25.7
      - 6.0
-     - 37
+     - 41
      -
-   * - Carry margin, operand case
+   * - Keeper case, operand
+     - 15
+     - 25
+     - 25.9
+     - 6.5
+     - 40
+     -
+   * - Keeper case, majority
      - 16
      - 24
-     - 23.8
-     - 4.3
-     - 32
+     - 24.6
+     - 5.7
+     - 36
      -
-   * - Carry margin, majority case
+   * - Buffer case, chain
      - 12
      - 21.5
-     - 20.9
-     - 4.5
-     - 32
+     - 22.2
+     - 5.0
+     - 33
+     -
+   * - Buffer case, operand
+     - 14
+     - 21.5
+     - 22.0
+     - 4.8
+     - 34
+     -
+   * - Buffer case, majority
+     - 15
+     - 24
+     - 23.4
+     - 4.9
+     - 37
      -
    * - carry_margin
      - 12
-     - 19
-     - 19.0
-     - 3.3
-     - 25
+     - 18
+     - 17.7
+     - 2.8
+     - 26
      - at least 1.5
    * - dcvs_margin
      - 4
@@ -295,19 +417,22 @@ the majority case, and a DCVS load margin of 4 in every sample.
      - 4
      - at least 1.5
 
-The majority case alone gave the least carry margin in 15 samples, the buffer case in 8 and the operand case in
-5, and in the other 2 the operand and majority cases tied, so no one driver bounds the carry keeper. The medians
-lie below the margins without mismatch, 40.5 against 50 for P and 19 against 26 for the carry. The DCVS load
-margin does not move with mismatch at the resolution of one drawn width, because the loads fail between three
-and four times their width in every sample. The greatest P margin, 56 in sample 17, lies eight drawn widths below
-the top of the sweep. A sample whose margin passed 64 would fail the bench although its margin is then larger.
+The buffer cases alone set the least carry margin in 18 samples and the keeper cases alone in 10, and in the
+other 2 a keeper case and a buffer case tied. Among the drivers the operand path set or shared the least in 13
+samples, the chain in 11 and the majority gate in 10, so neither one pair nor one driver bounds the carry
+margin. The medians lie below the
+margins without mismatch, 40.5 against 50 for P and 18 against 25 for the carry. The DCVS load margin does not
+move with mismatch at the resolution of one drawn width, because the loads fail between three and four times
+their width in every sample. The greatest P margin, 56 in sample 17, lies within the first range of 64, so no
+sample needed a doubling.
 
-6. Slow nfet and fast pfet
+7. Slow nfet and fast pfet
 ==========================
 
-The table below gives the bench's figures in the kit's section fs at 1.6 V and 100 C, with the 10 ns window,
-against the project's bound of 1.5 there. Every margin meets the bound. The section lowers the P margin from 32
-at ss to 19 and the carry margin from 16 to 8, while the DCVS load margin rises from 4 to 5.
+The table below gives the bench's figures in the kit's section fs at 1.6 V and 100 C, with the 10 ns window of
+ss at that supply and temperature, against the project's bound of 1.5 there. Every margin meets the bound. The
+section lowers the P margin from 32 at ss to 19 and the carry margin from 15 to 7, while the DCVS load margin
+rises from 4 to 5.
 
 .. list-table::
    :header-rows: 1
@@ -326,32 +451,36 @@ at ss to 19 and the carry margin from 16 to 8, while the DCVS load margin rises 
      - 13.44 um
      -
    * - P node level at the drawn width
-     - 146 uV
-     - 29.7 uV
+     - 148 uV
+     - 31.8 uV
      -
-   * - Carry margin, buffer case
-     - 8
-     - 16
+   * - Keeper case, chain
+     - 9
+     - 17
      -
-   * - Carry margin, operand case
-     - 8
-     - 16
+   * - Keeper case, operand
+     - 9
+     - 17
      -
-   * - Carry margin, majority case
+   * - Keeper case, majority
      - 8
-     - 16
+     - 17
+     -
+   * - Buffer case, each driver
+     - 7
+     - 15
      -
    * - carry_margin
-     - 8
-     - 16
+     - 7
+     - 15
      - at least 1.5
-   * - Carry keeper failing width
-     - 3.36 um
-     - 6.72 um
+   * - Carry failing width
+     - 2.94 um
+     - 6.30 um
      -
    * - Carry node level at the drawn width
-     - 0.49 mV
-     - 16.9 uV
+     - 0.48 mV
+     - 11.0 uV
      -
    * - dcvs_margin
      - 5
@@ -388,68 +517,66 @@ the corner where the pull-down is weakest against the keeper.
      - 158.5 uA/um
      - 3.25
 
-7. Keepers in place of restore cells
-====================================
+8. Slow corner at -40 C
+=======================
 
-Before this form of the bench, every kept node carried a dapper_restore_1, whose restorer pair is the same
-0.42 um by 0.15 um pair as the keeper's and whose two output inverters also loaded the node, and every operand
-came from a restore cell on ideal complementary sources. Now every P node and every carry node but the first
-carries dapper_keeper_1, the bisected pair is the keeper's, and every operand and carry in comes from
-dapper_to_dual_1 on one ideal source. Only the carry buffer is still a stand-in. The slices split into three
-circuits at the same time, and the keeper and the converter joined the cells that the bench requires.
-
-The table below sets the figures of the two forms side by side. Every margin rose or held, by one or two drawn
-widths, and the least under mismatch stayed at 12.
+At ss, 1.6 V and -40 C the form of the bench of commit e499f69, whose search stopped at 64 times the drawn width,
+found no failing P keeper with its 10 ns window and stopped with an error, in a run on the same extracted cells
+in the same clone. The study `make study-cold` runs the present bench there, in the kit's section ss with
+`.temp -40` and the corner's 12 ns window. The doubled range finds a limit in every case. The P keeper fails at
+109 times its drawn width, after one doubling to 128, and the carry keepers at 66 to 68 times theirs. The
+buffer's pair, at 58 and 59, stays within the first range. The DCVS load margin falls to 3, one drawn width
+below the sign-off corners, which is still above the bound of 2.0 that holds at those corners. The table below
+gives the figures beside those at ss_100C_1v60.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 40 30 30
 
    * - Figure
-     - Restore cells, 411fdb2
-     - Keepers, section 3
-     - Corner
+     - ss, 1.6 V, -40 C
+     - ss_100C_1v60
+   * - Addition window
+     - 12 ns
+     - 10 ns
    * - p_margin
-     - 49
-     - 50
-     - tt
-   * - carry_margin
-     - 24
-     - 26
-     - tt
-   * - p_margin
-     - 31
+     - 109
      - 32
-     - ss
-   * - carry_margin
-     - 14
-     - 16
-     - ss
-   * - p_margin
+   * - P keeper failing width
+     - 45.78 um
+     - 13.44 um
+   * - Keeper case, chain
+     - 68
      - 17
-     - 19
-     - fs
+   * - Keeper case, operand
+     - 68
+     - 17
+   * - Keeper case, majority
+     - 66
+     - 17
+   * - Buffer case, chain
+     - 59
+     - 15
+   * - Buffer case, operand
+     - 59
+     - 15
+   * - Buffer case, majority
+     - 58
+     - 15
    * - carry_margin
-     - 7
-     - 8
-     - fs
-   * - Least p_margin under mismatch
-     - 23
-     - 24
-     - tt
-   * - Least carry_margin under mismatch
-     - 12
-     - 12
-     - tt
+     - 58
+     - 15
+   * - Carry failing width
+     - 24.36 um
+     - 6.30 um
    * - dcvs_margin
+     - 3
      - 4
-     - 4
-     - tt and ss
+   * - Load failing width
+     - 1.26 um
+     - 1.68 um
 
-The samples of the two forms are not compared one by one, because the changed circuits take their mismatch
-draws in another order.
-
-8. Against the reference notes
+9. Against the reference notes
 ==============================
 
 The reference notes, Basic Characteristics of Transmission Gates, advise in their section on level restoration
@@ -457,22 +584,97 @@ of NMOS transmission gates that the restorer pfet must not be too large or the c
 it at minimum size, which adds the least drain capacitance, and say that behind many series pass stages it may
 even be drawn with W/L below 1.
 
-Dapper draws both keeper pfets at the kit's minimum width of 0.42 um and the template's length of 0.15 um. The
-bench bears out the first point, since every slice fails once its keeper is widened far enough. It agrees with
-the last point in direction, since without mismatch the carry keeper behind four series pass devices fails at
-about half the width of the P keeper behind one, or less, at every corner. The least margins found, 8 at fs and
-12 under mismatch at tt, leave the drawn keeper far from its limit, so the present slices give no reason for a
-weaker keeper. In this kit a pfet with W/L below 1 would need a channel longer than 0.42 um, because the width
-cannot go below 0.42 um.
+Dapper draws both keeper pfets and the carry buffer's pair at the kit's minimum width of 0.42 um and the
+template's length of 0.15 um. The bench bears out the first point, since every slice fails once its pair is
+widened far enough. It agrees with the last point in direction, since without mismatch the buffer's pair behind
+four series pass devices fails at about half the width of the P keeper behind one, or less, at every corner
+run. The least margins found, 7 at fs and 12 under mismatch at tt, leave the drawn pairs far from their limit,
+so the present slices give no reason for a weaker keeper. In this kit a pfet with W/L below 1 would need a
+channel longer than 0.42 um, because the width cannot go below 0.42 um.
 
-9. Run time
-===========
+10. Earlier forms of the bench
+==============================
 
-With two corners and 30 mismatch samples, the bench ran 32 times. In the run of section 3 signoff's spec group,
-which also holds the swing bench, took 138 s on three cores. An earlier run of the same change with all five
-slices in one circuit took 222 s for the group on the same cores. The deliberate fault strong_restorer widens
-both keeper pfets to 13.65 um, 1.25 times the carry failing width at tt, in 21 fingers of 0.65 um. Its
-simulation of the row carry_restorer_margin at both corners took 46 s in
-`signoff run signoff/dapper.toml --only faults` in the same clone, against 295 s with the one-circuit bench,
-whose P and DCVS slices went on bisecting with every faulted keeper in the circuit. The whole faults group took
-464 s, of which signoff's clean runs of the logic and spec groups took 375 s and 405 s side by side.
+At commit 411fdb2 every kept node carried a dapper_restore_1, whose restorer pair is the same 0.42 um by
+0.15 um pair as the keeper's and whose two output inverters also loaded the node, and every operand came from a
+restore cell on ideal complementary sources. At commit a568450 every P node and every carry node but the first
+carried dapper_keeper_1, every operand and carry in came from dapper_to_dual_1, and a restore cell on ideal
+sources stood in for the carry buffer at the head of the chain's segment. The last node of each segment then
+carried a keeper behind four stages, and no case judged the buffer's pair.
+
+The table below sets the least figures of the three forms side by side. The keepers behind three stages gain up
+to three drawn widths over those that stood behind four, and the buffer's pair behind four stages lies one drawn
+width below the keeper that held the same node before at every corner, since the buffer's inverters add their
+gates to the node. The least carry margin under mismatch stays at 12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Restore cells, 411fdb2
+     - Stand-in, a568450
+     - Carry buffer, section 4
+     - Corner
+   * - p_margin
+     - 49
+     - 50
+     - 50
+     - tt
+   * - carry_margin
+     - 24
+     - 26
+     - 25
+     - tt
+   * - p_margin
+     - 31
+     - 32
+     - 32
+     - ss
+   * - carry_margin
+     - 14
+     - 16
+     - 15
+     - ss
+   * - p_margin
+     - 17
+     - 19
+     - 19
+     - fs
+   * - carry_margin
+     - 7
+     - 8
+     - 7
+     - fs
+   * - Least p_margin under mismatch
+     - 23
+     - 24
+     - 24
+     - tt
+   * - Least carry_margin under mismatch
+     - 12
+     - 12
+     - 12
+     - tt
+   * - dcvs_margin
+     - 4
+     - 4
+     - 4
+     - tt and ss
+
+The P circuit is the same in the last two forms, and its margin agrees in each of the 30 samples with the records
+of the run of commit a568450 that the keeper's datasheet reads. The carry samples of the forms are not compared
+one by one, because the changed circuits take their mismatch draws in another order.
+
+11. Run time
+============
+
+With two corners and 30 mismatch samples, the bench ran 32 times. In the run of section 4 signoff's spec group,
+which also holds the swing bench, took 460 s on two cores, and an earlier run of the same bench in the same clone
+took 396 s. The carry circuit holds six segments where it held three. The bench alone at tt on the same
+extracted cells took 94 s on one core, against 73 s for the form of commit e499f69 run beside it on another core.
+The deliberate fault strong_restorer widens both keeper pfets to 13.125 um, 1.25 times the carry failing width
+at tt, in 21 fingers of 0.625 um. It brings every carry case to a margin of 1 at both corners, since the widened
+keepers of the first three nodes also hold back the buffer's node. Its simulation of the row
+carry_restorer_margin at both corners took 82 s, in a faults group of 694 s that includes signoff's clean runs of
+the logic and spec groups.

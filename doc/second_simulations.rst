@@ -23,7 +23,11 @@ crosscheck:NAME with both figures, and a row that stands over a comparison that 
 The table below gives every comparison. Its figures come from the `.ci/run` of a clean clone of commit a568450,
 run under `taskset -c 0,1` with an empty HOME, whose last step wrote them to build/crosscheck/report.txt. The
 sizing_input row reads the record of the sizing bench that doc/datasheets/runs holds, which was run on the
-extracted cells of commit 2f87dda, whose converter is unchanged.
+extracted cells of commit 2f87dda, whose converter is unchanged. The five rows of the output buffer read the
+extracted record of its sizing bench in the same folder, made on the cells of commit e499f69 with
+dapper_to_single_1 added, and were printed by `python -m dapper.crosscheck --only single` on that tree. The
+three rows of the restorer margin come from `python -m dapper.crosscheck --only margin` on the logs of the
+sign-off run that the document Restorer ratio margin gives in its section 4.
 
 .. list-table::
    :header-rows: 1
@@ -71,10 +75,16 @@ extracted cells of commit 2f87dda, whose converter is unchanged.
      - 11.74 fJ
      - within 20%
      - agrees
-   * - carry_margin
-     - first failing ratio of the carry chain keeper
-     - 27
-     - 27
+   * - carry_chain_margin
+     - first failing ratio of the carry keeper behind three stages from the carry buffer
+     - 30
+     - 30
+     - falls at N-1, fails at N
+     - agrees
+   * - carry_buffer_chain_margin
+     - first failing ratio of the carry buffer's pair behind four stages from the carry buffer
+     - 26
+     - 26
      - falls at N-1, fails at N
      - agrees
    * - p_margin
@@ -143,6 +153,36 @@ extracted cells of commit 2f87dda, whose converter is unchanged.
      - 5.663 fJ
      - within 10%
      - agrees
+   * - single_cap_a
+     - dapper_to_single_1, capacitance of A in its sizing bench, against the Liberty
+     - 1.645 fF
+     - 1.644 fF
+     - within 10%
+     - agrees
+   * - single_cap_an
+     - the same, A_N
+     - 1.639 fF
+     - 1.638 fF
+     - within 10%
+     - agrees
+   * - single_delay_rise
+     - dapper_to_single_1, X rises from A_N at 63 ps into 5.30 fF, against cell_rise
+     - 121.4 ps
+     - 115.4 ps
+     - within 25%
+     - agrees
+   * - single_delay_fall
+     - the same, X falls from A_N at 170 ps
+     - 68.8 ps
+     - 88.8 ps
+     - within 25%
+     - differs, listed
+   * - single_energy
+     - dapper_to_single_1 supply a cycle in its sizing bench, against Liberty internal energy and C V squared
+     - 20.34 fJ
+     - 21.14 fJ
+     - within 15%
+     - agrees
 
 The keeper's Liberty capacitance is compared here because the arcs check, which simulates every other
 cell's pin capacitance again, leaves the keeper to the margin bench.
@@ -182,14 +222,18 @@ since rise is twice fall at this point, and 20% on energy, whose rise and fall l
 3.4 Restorer margin
 -------------------
 
-The deck builds the carry chain slice and the P slice of the margin bench by hand, from the extracted cells. Each
-pass node carries a dapper_keeper_1, the P slice's XOR2 takes its operands from two dapper_to_dual_1, and a
-restore cell on ideal complementary sources stands in for the carry buffer, as in the bench. Its fingers copy the
-keeper's pfets as extracted, with their diffusion areas and perimeters. It runs each keeper one drawn width below
-the ratio that the bench reported at tt and at that ratio, and reads each falling node one window after its edge
-against 0.02 V. The comparison agrees only where the node falls at the lower ratio and fails at the reported one.
-At the lower ratio the P node stands at 9.1 mV and the carry node at 13.2 mV, so the check is close by nature and
-a change of one finger in the real limit shows at once.
+The deck builds the two cases of the carry chain slice and the P slice of the margin bench by hand, from the
+extracted cells. Each chain runs from a dapper_carry_buf_1 on ideal complementary sources through four carry
+stages, the first three nodes carry a dapper_keeper_1, and the fourth ends in a second dapper_carry_buf_1, as in
+the bench. The P slice's XOR2 takes its operands from two dapper_to_dual_1. Its fingers copy the keeper's pfets
+and the buffer's pair as extracted, with their diffusion areas and perimeters, the keeper's beside the third node
+of one chain and the buffer's beside the fourth node of the other. It runs each pair one drawn width below the
+ratio that the bench reported at tt and at that ratio, and reads each falling node one window after its edge
+against 0.02 V, the third and fourth nodes in the keeper's chain and the fourth in the buffer's. The window is
+the one that template.py gives the corner, and the check fails where the bench printed another. The comparison
+agrees only where the nodes fall at the lower ratio and one fails at the reported one. At the lower ratio the P
+node stands at 9.1 mV, the keeper's chain at 19.7 mV and the buffer's node at 12.4 mV, so the check is close by
+nature and a change of one finger in the real limit shows at once.
 
 3.5 Pass resistance study
 -------------------------
@@ -246,10 +290,30 @@ characteriser took from its own runs. The two lie within 1%, and the bound of 10
 an energy counted on both edges of a cycle. The comparison holds the bench's energy accounting only for the
 inputs. Its supplies are integrated the same way and have no second figure of their own.
 
+3.8 Output buffer bench
+-----------------------
+
+The output buffer's sizing bench, dapper.single, drives the extracted dapper_to_single_1 from a pass stage into
+a kept node, with 3 fF and the input of a kit sky130_fd_sc_hd__inv_1 on X, and a second copy with the same load
+from ideal rails in antiphase. The second copy's charge over each rail's rising edge, divided by the supply, is
+set against the capacitance of that pin in the committed Liberty, which the characteriser took at its smallest
+load. The two lie within 0.1%, and the bound of 10% catches a factor of 2. The rails are matched by design, so
+this comparison cannot tell A from A_N.
+
+The bench's delay from A_N at half the supply to X at half the supply, on each edge, is set against the
+Liberty's cell_rise and cell_fall read at the 20% to 80% slew of A_N that the bench measured on that edge, and at
+the wiring plus the kit inverter's Liberty capacitance. The Liberty's rise stands 1.3 times its fall at these
+slews, so the bound of 25% catches a swap on the rising edge and a factor of 2 on either.
+
+The energy that the cell's own supply delivers per input cycle in the bench is set against a hand sum, the
+Liberty's rise_power and fall_power at the same slews and load plus the load times the supply squared. The kit
+inverter's capacitance is an average over its swing, and the bound of 15% catches a factor of 2 and an energy
+counted on both edges.
+
 4. Differences
 ==============
 
-Two comparisons miss their bounds and stand on the pending list with both figures.
+Three comparisons miss their bounds and stand on the pending list with both figures.
 
 The segment of three stages takes 44% longer than the notes' estimate. Fitting a + b m(m+1)/2 to the segments of
 one and two stages gives b = 45.5 ps, about twice the 21.8 ps of 0.69 R C with R passing a low, and predicts the
@@ -264,3 +328,11 @@ device returns the output's charge through the buffer's pull-down, so the A pin 
 its 20% to 80% edge, which a straight ramp of the same slew does not have. A data input of a pass cell behind a
 weak driver is therefore slower than its Liberty says, by about half on the falling edge at this point, while the
 rising edge stays within 10%.
+
+In the output buffer's bench X falls 23% sooner after A_N than the Liberty gives at the slew of A_N. The rail
+rises from the pass stage in 116 ps from 20% to 50% of the supply and in 54 ps from 50% to 80%, where a straight
+ramp of the same 20% to 80% slew takes 85 ps for each half. Past half the supply the real rail therefore drives
+the inverter harder than the ramp does, and the cell's switching point of 0.83 V lies below half the supply, so X
+has begun to fall by the time A_N reaches it. The switching point is from an ngspice sweep of A_N on the extracted
+cell at tt_025C_1v80, as the voltage at which X equals A_N. On the rising edge the rail falls through the pass
+device at an even rate, and the two agree within 6%.

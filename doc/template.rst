@@ -197,6 +197,42 @@ The table below gives the tracks.
      - 0.23 um, with diffusion contacts on even columns from x = 0.46 um and gates on odd ones
      - COLUMN_PITCH
 
+The carry runs across the bits on met2, so every carry cell puts its carry pins under the same met2 tracks,
+counted from the cell's left edge. The true rail enters and leaves on one track and the complement rail on
+another, so that carry cells standing in one column of the block have their carry pins under the same two
+tracks in every bit. The table below gives the carry column, which the module holds as CARRY_TRACKS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Pin
+     - Met2 track
+     - x from the left edge
+     - Rail
+   * - CI, CO
+     - 0
+     - 0.23 um
+     - true
+   * - CI_N, CO_N
+     - 3
+     - 1.61 um
+     - complement
+
+A pin's entry in the cell's parameter file takes ``track = "carry"`` for its track in the carry column, or
+``track = K`` for the met2 track K counted from 0 at the left edge, in place of a side. The generator then
+draws one of the pin's devices towards that track, and the router takes the pin's first access point on the
+grid column under the track, so that the pin's li1 covers an mcon centred on the track at a met1 track height,
+clear of the cell's own met1. The second access point lies wherever the router finds one, because two points
+under one track would fill the channel between the rows. A pin that offers no access point under its track
+stops the generator, as does a track that is neither ``carry`` nor a whole number from 0, a carry track on a
+pin that the carry column does not hold, and a track together with a side.
+
+Rows of odd bits are flipped about the x axis, which reverses the order of a cell's CI and CO access points
+along their track. A met2 wire that runs straight up the track from one bit's CO to the next bit's CI therefore
+passes over the CO access point of the bit above, so two carry cells of neighbouring bits cannot be joined on
+one straight track alone.
+
 7. Tap rule
 ===========
 
@@ -338,12 +374,17 @@ as the table below gives.
      - 0.46 um, one site, which holds the n-well's 0.19 um overhang
      - BLOCK_MARGIN_X
 
-Each bit row holds the columns in the table below, from left to right. The operands arrive on single rails and
-are split into true and complement rails in the row. Bit 0 generates its carry with the majority gate from the
-converted operands and the converted carry input, so it needs no XOR2, P keeper or carry keeper, and the carry
-input's converter takes the place of the XOR2 there. Bit 1 reads a carry that bit 0 drives full rail and has no
-carry keeper. A restore cell stands in the carry-buffer column of every bit, so each carry that the next bit
-reads is driven, and the carry keeper of that bit holds a driven node.
+Each bit row holds the columns in the table below, from left to right, in the order of the architecture's bit
+row. The operands arrive on single rails and are split into true and complement rails in the row. Bit 0
+generates its carry with the majority gate from the converted operands and the converted carry input, so it
+needs no XOR2, P keeper or carry keeper, and the carry input's converter takes the place of the XOR2 there,
+since the block has no row under bit 0. Every later bit propagates the carry through a pass stage, and a carry
+buffer re-drives it after every m pass stages (m = 2 in the block that ``make block`` tiles, set by the
+tiler's --spacing). A node that a pass stage drives carries one keeper, either in the keeper column of the
+bit that reads it or inside the buffer that reads it, and a node that the majority gate or a buffer drives
+carries none. The last bit holds the last node's keeper, the output buffer that drives the block's single-rail
+carry out, and a spare restore cell, which reads that bit's P pair and drives nothing, so that the block uses
+every row cell.
 
 .. list-table::
    :header-rows: 1
@@ -369,30 +410,42 @@ reads is driven, and the carry keeper of that bit holds a driven node.
      - dapper_to_dual_1
      - 0
      - reads ci, drives ci_rail and ci_rail_n
-   * - xor
-     - dapper_xor2_1
-     - 1 to 3
-     - reads the a and b rail pairs, drives p and p_n
-   * - keep_p
-     - dapper_keeper_1
-     - 1 to 3
-     - holds p and p_n
    * - majority
      - dapper_maj3_1
      - 0
      - reads the a, b and ci rail pairs, drives carry_node and carry_node_n
+   * - xor
+     - dapper_xor2_1
+     - 1 and up
+     - reads the a and b rail pairs, drives p and p_n
+   * - keep_p
+     - dapper_keeper_1
+     - 1 and up
+     - holds p and p_n
    * - carry
      - dapper_carry_pass_1
-     - 1 to 3
-     - P from p, CI from the carry of the bit below, G from the a rail pair, CO to carry_node
+     - 1 and up
+     - P from p, CI from the pair that the bit below hands up, G from the a rail pair, CO to carry_node
    * - buffer
-     - dapper_restore_1
-     - all
-     - reads carry_node, drives carry and carry_n
+     - dapper_carry_buf_1
+     - every m-th, not the last
+     - reads and holds carry_node, drives carry and carry_n, which the bit above reads
    * - keep_carry
      - dapper_keeper_1
-     - 2 and 3
-     - holds the carry of the bit below
+     - 2 and up, where the bit below has no buffer
+     - holds the carry node of the bit below
+   * - keep_last
+     - dapper_keeper_1
+     - last
+     - holds the last carry node
+   * - carry_out
+     - dapper_to_single_1
+     - last
+     - reads the last carry node, drives co
+   * - spare
+     - dapper_restore_1
+     - last
+     - reads p and p_n, its outputs left open
    * - tap1
      - dapper_tap_1
      - all
@@ -404,7 +457,7 @@ breaks there, and it would tap none of the row's cells. A met2 strap as wide as 
 column and joins the VGND rails, and a second covers the block's right end, where the longest row has its end
 tap and the others are empty, and joins the VPWR rails. Each strap is its net's pin.
 
-The block has no sum gate, so its outputs are the carry pairs of the bits. Its pins are given in the table below.
+The block has no sum gate, so its only output is the carry out. Its pins are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -422,16 +475,16 @@ The block has no sum gate, so its outputs are the carry pairs of the bits. Its p
      - bottom
      - met2
      - carry input, single rail
-   * - carry, carry_n
+   * - co
      - right
      - met3
-     - carry pair of each bit, driven by its buffer column
+     - carry out, single rail, from the output buffer
    * - VGND, VPWR
      - straps
      - met2
      - supply
 
-In the four-bit block that ``make block`` tiles, bit 0's row is the longest at 26.68 um, so the die is 27.6 um
+In the four-bit block that ``make block`` tiles, bit 3's row is the longest at 23.92 um, so the die is 24.84 um
 by 10.88 um with its margins. The tiler's track report for that block gives six nets at the left edge of bit 0's
 majority gate, where three rail pairs enter, and at most four at every other column edge, against the six met1
 tracks of section 6. The tiler stops, naming the edge, when an edge needs more tracks than that.

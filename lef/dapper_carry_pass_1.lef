@@ -25,8 +25,10 @@ MACRO dapper_carry_pass_1
     ANTENNADIFFAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 3.135 0.255 3.305 0.425 ;
-        RECT 3.135 0.425 3.535 0.595 ;
+        RECT 1.525 0.765 2.155 0.935 ;
+        RECT 1.985 0.425 2.385 0.595 ;
+        RECT 1.985 0.595 2.155 0.765 ;
+        RECT 2.215 0.255 2.385 0.425 ;
     END
   END CI_N
   PIN CO
@@ -35,7 +37,7 @@ MACRO dapper_carry_pass_1
     ANTENNADIFFAREA 0.130200 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.765 1.005 0.935 ;
+        RECT 0.145 0.765 1.005 0.935 ;
         RECT 0.835 0.255 1.005 0.765 ;
     END
   END CO
@@ -45,8 +47,10 @@ MACRO dapper_carry_pass_1
     ANTENNADIFFAREA 0.130200 ;
     PORT
       LAYER li1 ;
+        RECT 1.525 1.105 2.615 1.275 ;
+        RECT 2.445 0.765 2.845 0.935 ;
+        RECT 2.445 0.935 2.615 1.105 ;
         RECT 2.675 0.255 2.845 0.765 ;
-        RECT 2.675 0.765 3.305 0.935 ;
     END
   END CO_N
   PIN G
@@ -65,7 +69,8 @@ MACRO dapper_carry_pass_1
     ANTENNADIFFAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 2.215 0.255 2.385 0.935 ;
+        RECT 3.135 0.255 3.305 0.425 ;
+        RECT 3.135 0.425 3.535 0.595 ;
     END
   END G_N
   PIN P
@@ -74,7 +79,7 @@ MACRO dapper_carry_pass_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 1.445 2.125 2.695 2.295 ;
+        RECT 0.525 1.445 1.775 1.615 ;
     END
   END P
   PIN P_N
@@ -83,9 +88,7 @@ MACRO dapper_carry_pass_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 1.445 0.935 1.775 1.105 ;
-        RECT 1.525 0.765 1.695 0.935 ;
-        RECT 1.525 1.105 1.695 1.275 ;
+        RECT 1.905 2.125 2.615 2.295 ;
     END
   END P_N
   PIN VGND

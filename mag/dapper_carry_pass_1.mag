@@ -44,48 +44,48 @@ rect 443 67 477 101
 rect 535 67 569 101
 rect 627 67 661 101
 << poly >>
+rect 105 279 171 289
+rect 105 289 121 323
+rect 105 323 171 333
 rect 123 21 153 47
-rect 123 131 153 427
-rect 123 427 305 457
+rect 123 131 153 279
+rect 155 289 171 323
 rect 215 21 245 47
-rect 215 131 245 189
-rect 215 189 305 219
-rect 289 177 355 187
-rect 289 187 305 189
-rect 289 219 305 221
-rect 289 221 355 231
-rect 289 415 355 425
-rect 289 425 305 427
-rect 289 457 305 459
-rect 289 459 355 469
-rect 339 187 355 189
-rect 339 189 521 219
-rect 339 219 355 221
-rect 339 425 355 459
-rect 473 415 539 425
-rect 473 425 489 459
-rect 473 459 539 469
+rect 215 131 245 427
+rect 215 427 397 457
+rect 289 279 355 289
+rect 289 289 305 323
+rect 289 323 355 333
+rect 339 289 355 291
+rect 339 291 521 321
+rect 339 321 355 323
+rect 381 415 447 425
+rect 381 425 397 427
+rect 381 457 397 459
+rect 381 459 447 469
+rect 431 425 447 427
+rect 431 427 613 457
+rect 431 457 447 459
 rect 491 21 521 47
-rect 491 131 521 189
-rect 523 425 539 427
-rect 523 427 613 457
-rect 523 457 539 459
+rect 491 131 521 291
 rect 583 21 613 47
 rect 583 131 613 427
 << polycont >>
-rect 305 187 339 221
-rect 305 425 339 459
-rect 489 425 523 459
+rect 121 289 155 323
+rect 305 289 339 323
+rect 397 425 431 459
 << locali >>
 rect 0 -17 29 17
 rect 0 527 29 561
 rect 29 85 75 101
 rect 29 101 109 119
+rect 29 153 201 187
 rect 63 -17 121 17
 rect 63 527 121 561
 rect 75 51 109 67
-rect 121 153 201 187
+rect 105 289 121 323
 rect 155 -17 213 17
+rect 155 289 305 323
 rect 155 527 213 561
 rect 167 51 201 67
 rect 167 101 201 153
@@ -93,25 +93,26 @@ rect 247 -17 305 17
 rect 247 527 305 561
 rect 259 51 293 67
 rect 259 101 339 119
-rect 289 187 305 221
-rect 289 425 305 459
 rect 293 85 339 101
-rect 305 153 339 187
-rect 305 221 339 255
+rect 305 153 431 187
+rect 305 221 523 255
 rect 339 -17 397 17
-rect 339 187 355 221
-rect 339 425 489 459
+rect 339 289 355 323
 rect 339 527 397 561
+rect 381 425 397 459
+rect 397 85 443 101
+rect 397 101 477 119
+rect 397 119 431 153
 rect 431 -17 489 17
+rect 431 425 523 459
 rect 431 527 489 561
 rect 443 51 477 67
-rect 443 101 477 187
+rect 489 153 569 187
+rect 489 187 523 221
 rect 523 -17 581 17
-rect 523 425 539 459
 rect 523 527 581 561
 rect 535 51 569 67
 rect 535 101 569 153
-rect 535 153 661 187
 rect 615 -17 673 17
 rect 615 527 673 561
 rect 627 51 661 67
@@ -160,17 +161,17 @@ rect 615 527 673 561
 rect 707 -17 736 17
 rect 707 527 736 561
 << labels >>
-flabel locali s 305 425 339 459 0 FreeSans 200 0 0 0 P
+flabel locali s 121 289 155 323 0 FreeSans 200 0 0 0 P
 port 1 nsew signal input
-flabel locali s 305 153 339 187 0 FreeSans 200 0 0 0 P_N
+flabel locali s 397 425 431 459 0 FreeSans 200 0 0 0 P_N
 port 2 nsew signal input
 flabel locali s 75 51 109 117 0 FreeSans 200 0 0 0 CI
 port 3 nsew signal input
-flabel locali s 627 51 661 117 0 FreeSans 200 0 0 0 CI_N
+flabel locali s 443 51 477 117 0 FreeSans 200 0 0 0 CI_N
 port 4 nsew signal input
 flabel locali s 259 51 293 117 0 FreeSans 200 0 0 0 G
 port 5 nsew signal input
-flabel locali s 443 51 477 117 0 FreeSans 200 0 0 0 G_N
+flabel locali s 627 51 661 117 0 FreeSans 200 0 0 0 G_N
 port 6 nsew signal input
 flabel locali s 167 51 201 117 0 FreeSans 200 0 0 0 CO
 port 7 nsew signal output

@@ -6,6 +6,7 @@ import ctypes
 import itertools
 import math
 import re
+from collections import Counter
 from pathlib import Path
 
 import pytest
@@ -32,16 +33,18 @@ X3 VPWR X_N X VPB sky130_fd_pr__pfet_01v8 ad=0.192 pd=1.88 as=0.192 ps=1.88 w=0.
 .ends dapper_to_dual_1
 """
 
-RESTORE = """\
-.subckt dapper_restore_1 A A_N X X_N VGND VNB VPB VPWR
-X0 VPWR A A_N VPB sky130_fd_pr__pfet_01v8 ad=0.0651 pd=0.73 as=0.126 ps=1.44 w=0.42 l=0.15
-X1 VPWR A_N X VPB sky130_fd_pr__pfet_01v8 ad=0.0651 pd=0.73 as=0.126 ps=1.44 w=0.42 l=0.15
-X2 X_N A VPWR VPB sky130_fd_pr__pfet_01v8 ad=0.126 pd=1.44 as=0.0651 ps=0.73 w=0.42 l=0.15
-X3 A A_N VPWR VPB sky130_fd_pr__pfet_01v8 ad=0.126 pd=1.44 as=0.0651 ps=0.73 w=0.42 l=0.15
-X4 VGND A_N X VNB sky130_fd_pr__nfet_01v8 ad=0.126 pd=1.44 as=0.126 ps=1.44 w=0.42 l=0.15
-X5 X_N A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.126 pd=1.44 as=0.126 ps=1.44 w=0.42 l=0.15
-Cw0 A A_N 1.3493e-16
-.ends dapper_restore_1
+# The buffer's pair as Magic extracts it, X3 with its drain on CI and X0 with its source on CI_N, beside the
+# pfets of the output inverters, which also join VPWR and take CI or CI_N as gate.
+BUFFER = """\
+.subckt dapper_carry_buf_1 CI CI_N CO CO_N VGND VNB VPB VPWR
+X0 VPWR CI CI_N VPB sky130_fd_pr__pfet_01v8 ad=0.0651 pd=0.73 as=0.126 ps=1.44 w=0.42 l=0.15
+X1 VPWR CI_N CO VPB sky130_fd_pr__pfet_01v8 ad=0.0651 pd=0.73 as=0.126 ps=1.44 w=0.42 l=0.15
+X2 CO_N CI VPWR VPB sky130_fd_pr__pfet_01v8 ad=0.126 pd=1.44 as=0.0651 ps=0.73 w=0.42 l=0.15
+X3 CI CI_N VPWR VPB sky130_fd_pr__pfet_01v8 ad=0.126 pd=1.44 as=0.0651 ps=0.73 w=0.42 l=0.15
+X4 VGND CI_N CO VNB sky130_fd_pr__nfet_01v8 ad=0.126 pd=1.44 as=0.126 ps=1.44 w=0.42 l=0.15
+X5 CO_N CI VGND VNB sky130_fd_pr__nfet_01v8 ad=0.126 pd=1.44 as=0.126 ps=1.44 w=0.42 l=0.15
+Cw0 CI CI_N 1.4799e-16
+.ends dapper_carry_buf_1
 """
 
 XOR2 = """\
@@ -121,14 +124,52 @@ def test_limit_just_inside_the_range_is_found():
     assert 63 in probes
 
 
-def test_limit_just_outside_the_range_fails():
-    with pytest.raises(MarginError, match="no keeper width up to 64 times"):
-        first_failing(limit_at(65))
+def test_limit_just_past_the_first_range_is_found_after_one_doubling():
+    probe, probes = counted(limit_at(65))
+
+    assert first_failing(probe) == 65
+    assert probes[:3] == [1, 64, 128]
+    assert 256 not in probes
 
 
-def test_response_that_never_fails_fails():
+@pytest.mark.parametrize("first", [127, 128, 129, 256, 257, 511, 512, 513, 1000, 1023])
+def test_limit_past_64_is_found_within_the_doublings(first):
+    assert first_failing(limit_at(first)) == first
+
+
+def test_limit_at_exactly_the_last_doubling_is_found():
+    probe, probes = counted(limit_at(1024))
+
+    assert first_failing(probe) == 1024
+    assert probes[:6] == [1, 64, 128, 256, 512, 1024]
+    assert 1023 in probes
+
+
+def test_limit_just_past_the_last_doubling_fails():
+    probe, probes = counted(limit_at(1025))
+
+    with pytest.raises(MarginError, match="no keeper width up to 1024 times the drawn one fails"):
+        first_failing(probe)
+    assert probes == [1, 64, 128, 256, 512, 1024]
+
+
+def test_response_that_never_fails_fails_after_the_stated_count_of_doublings():
+    probe, probes = counted(lambda ratio: {"edge": True})
+
     with pytest.raises(MarginError, match="found no limit"):
-        first_failing(lambda ratio: {"edge": True})
+        first_failing(probe)
+    assert len(probes) == 2 + margin.DOUBLINGS
+
+
+def test_search_without_doublings_stops_at_its_top():
+    with pytest.raises(MarginError, match="no keeper width up to 64 times"):
+        first_failing(limit_at(65), doublings=0)
+
+
+@pytest.mark.parametrize("doublings", [-1, 1.5])
+def test_count_of_doublings_must_be_whole(doublings):
+    with pytest.raises(ValueError, match="whole count of doublings"):
+        Search(doublings=doublings)
 
 
 def test_drawn_width_failing_gives_one_after_one_probe():
@@ -180,6 +221,16 @@ def test_ratio_off_the_range_is_refused(ratio):
         Search().record(ratio, {"edge": True})
 
 
+def test_ratio_past_a_doubled_top_is_refused():
+    search = Search()
+    search.record(1, {"edge": True})
+    search.record(64, {"edge": True})
+
+    assert search.next_ratio() == 128
+    with pytest.raises(MarginError, match="ratio 129 lies outside 1 to 128"):
+        search.record(129, {"edge": True})
+
+
 def test_probe_after_the_end_is_refused():
     search = Search()
     search.record(1, {"edge": False})
@@ -210,45 +261,52 @@ def test_drawn_width_uses_a_vanishing_bank():
 # Window and figures
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("process, vdd, window", [("tt", 1.8, 5.0), ("ss", 1.6, 10.0), ("fs", 1.6, 10.0)])
-def test_addition_window(process, vdd, window):
-    assert margin.window_ns(process, vdd) == window
+@pytest.mark.parametrize("process, vdd, temp, window", [
+    ("tt", 1.8, 25, 5), ("ss", 1.6, 100, 10), ("fs", 1.6, 100, 10), ("ss", 1.6, -40, 12), ("ff", 1.95, -40, 5)])
+def test_addition_window_is_looked_up_by_process_supply_and_temperature(process, vdd, temp, window):
+    assert margin.window_ns(process, vdd, temp) == window
 
 
-def test_other_section_at_another_supply_has_no_window():
-    with pytest.raises(MarginError, match="no addition window"):
-        margin.window_ns("ff", 1.95)
+@pytest.mark.parametrize("process, vdd, temp", [("ss", 1.8, 25), ("tt", 1.6, 100), ("nokit", 1.8, 25)])
+def test_corner_with_no_window_fails(process, vdd, temp):
+    with pytest.raises(MarginError, match=f"no addition window for process {process} at {vdd:g} V"):
+        margin.window_ns(process, vdd, temp)
 
 
-CARRY_CASES = ("chain", "operand", "majority")
+KEEPER_CASES = ("chain", "operand", "majority")
+BUFFER_CASES = ("chain_buffer", "operand_buffer", "majority_buffer")
+CARRY_CASES  = KEEPER_CASES + BUFFER_CASES
+WIDTHS       = {name: 0.42 for name in ("p", "maj3") + CARRY_CASES}
 
 
 def results_of(**cases):
     """Results of every slice at a margin of 20 and a drawn level of 1 uV, but for the given slices."""
-    return {name: (20, {"edge": 1e-6}) for name in ("p", "chain", "operand", "majority", "maj3")} | cases
+    return {name: (20, {"edge": 1e-6}) for name in ("p", "maj3") + CARRY_CASES} | cases
 
 
-def report_figures(results, load_width_um=0.42):
-    text = margin.report(results, 0.42, load_width_um, 5.0)
+def report_figures(results, **widths):
+    text = margin.report(results, WIDTHS | widths, 5)
     return dict(line.replace(" ", "").split("=") for line in text.split("\n"))
 
 
 @pytest.mark.parametrize("margins", list(itertools.permutations((25, 19, 31))))
-def test_carry_margin_is_the_least_case(margins):
+def test_carry_margin_is_the_least_keeper_case(margins):
     results = results_of(p=(50, {"edge": 1e-6}),
-                         **{name: (ratio, {"edge": 2e-6}) for name, ratio in zip(CARRY_CASES, margins)})
+                         **{name: (ratio, {"edge": 2e-6}) for name, ratio in zip(KEEPER_CASES, margins)},
+                         **{name: (40, {"edge": 2e-6}) for name in BUFFER_CASES})
 
     figures = report_figures(results)
 
     assert figures["window_ns"] == "5"
     assert figures["carry_margin"] == "19"
+    assert figures["carry_buffer_margin"] == "40"
     assert figures["carry_fail_width_um"] == "7.98"
     assert figures["p_fail_width_um"] == "21.00"
 
 
 @pytest.mark.parametrize("margins", list(itertools.permutations((7, 8, 9))))
-def test_carry_margin_one_apart_is_the_least_case(margins):
-    results = results_of(**{name: (ratio, {"edge": 1e-6}) for name, ratio in zip(CARRY_CASES, margins)})
+def test_carry_margin_one_apart_is_the_least_keeper_case(margins):
+    results = results_of(**{name: (ratio, {"edge": 1e-6}) for name, ratio in zip(KEEPER_CASES, margins)})
 
     figures = report_figures(results)
 
@@ -256,6 +314,53 @@ def test_carry_margin_one_apart_is_the_least_case(margins):
     assert reported == tuple(map(str, margins))
     assert figures["carry_margin"] == "7"
     assert figures["carry_fail_width_um"] == "2.94"
+
+
+@pytest.mark.parametrize("margins", list(itertools.permutations((12, 11, 13))))
+def test_carry_margin_is_the_least_buffer_case(margins):
+    results = results_of(**{name: (ratio, {"edge": 1e-6}) for name, ratio in zip(BUFFER_CASES, margins)})
+
+    figures = report_figures(results)
+
+    reported = tuple(figures[f"carry_buffer_{name}_margin"] for name in KEEPER_CASES)
+    assert reported == tuple(map(str, margins))
+    assert (figures["carry_buffer_margin"], figures["carry_margin"]) == ("11", "11")
+    assert figures["carry_fail_width_um"] == "4.62"
+
+
+@pytest.mark.parametrize("keeper, buffer, least", [(14, 15, "14"), (15, 14, "14")])
+def test_carry_margin_takes_a_keeper_or_a_buffer_case_one_apart(keeper, buffer, least):
+    results = results_of(operand=(keeper, {"edge": 1e-6}), majority_buffer=(buffer, {"edge": 1e-6}))
+
+    figures = report_figures(results)
+
+    assert figures["carry_margin"] == least
+    assert (figures["carry_operand_margin"], figures["carry_buffer_majority_margin"]) == (str(keeper), str(buffer))
+
+
+@pytest.mark.parametrize("keeper, buffer, width", [(0.42, 0.64, "5.04"), (0.64, 0.42, "5.04")])
+def test_carry_fail_width_of_a_tie_is_the_narrower_pair(keeper, buffer, width):
+    results = results_of(chain=(12, {"edge": 1e-6}), chain_buffer=(12, {"edge": 1e-6}))
+    widths = {name: keeper for name in KEEPER_CASES} | {name: buffer for name in BUFFER_CASES}
+
+    figures = report_figures(results, **widths)
+
+    assert figures["carry_margin"] == "12"
+    assert figures["carry_fail_width_um"] == width
+
+
+def test_carry_fail_width_follows_the_pair_of_the_least_case():
+    results = results_of(chain=(13, {"edge": 1e-6}), chain_buffer=(12, {"edge": 1e-6}))
+    widths = {name: 0.42 for name in KEEPER_CASES} | {name: 0.64 for name in BUFFER_CASES}
+
+    assert report_figures(results, **widths)["carry_fail_width_um"] == "7.68"
+
+
+def test_margin_past_64_is_reported():
+    figures = report_figures(results_of(p=(700, {"edge": 1e-6}), chain_buffer=(129, {"edge": 1e-6})))
+
+    assert (figures["p_margin"], figures["p_fail_width_um"]) == ("700", "294.00")
+    assert figures["carry_buffer_chain_margin"] == "129"
 
 
 @pytest.mark.parametrize("levels", [(4e-3, 9e-3), (9e-3, 4e-3)])
@@ -277,8 +382,8 @@ def test_carry_drawn_level_is_the_highest_edge_of_any_case(highest, edge):
 
 @pytest.mark.parametrize("levels", [(-2e-3, -5e-3), (-5e-3, -2e-3)])
 def test_drawn_level_below_ground_keeps_its_sign(levels):
-    results = results_of(p=(50, {"data": levels[0], "gate": levels[1]}), chain=(20, {"edge": levels[0]}),
-                         operand=(20, {"edge": levels[1]}), majority=(20, {"edge": levels[1]}),
+    results = results_of(p=(50, {"data": levels[0], "gate": levels[1]}),
+                         **{name: (20, {"edge": levels[number % 2]}) for number, name in enumerate(CARRY_CASES)},
                          maj3=(5, {"first": levels[1], "second": levels[0]}))
 
     figures = report_figures(results)
@@ -292,7 +397,7 @@ def test_drawn_level_below_ground_keeps_its_sign(levels):
 def test_dcvs_figures_come_from_the_majority_gate(levels):
     results = results_of(maj3=(6, {"true tree A.B": levels[0], "complement tree A_N.B_N": levels[1]}))
 
-    figures = report_figures(results, load_width_um=0.84)
+    figures = report_figures(results, maj3=0.84)
 
     assert (figures["dcvs_maj3_margin"], figures["dcvs_margin"]) == ("6", "6")
     assert figures["dcvs_load_width_um"] == "0.84"
@@ -302,8 +407,7 @@ def test_dcvs_figures_come_from_the_majority_gate(levels):
 
 
 def test_dcvs_margin_does_not_enter_the_carry_margin():
-    results = results_of(chain=(25, {"edge": 1e-6}), operand=(25, {"edge": 1e-6}),
-                         majority=(25, {"edge": 1e-6}), maj3=(3, {"edge": 1e-6}))
+    results = results_of(**{name: (25, {"edge": 1e-6}) for name in CARRY_CASES}, maj3=(3, {"edge": 1e-6}))
 
     figures = report_figures(results)
 
@@ -314,7 +418,7 @@ def test_dcvs_margin_does_not_enter_the_carry_margin():
 # Cells and deck
 # ------------------------------------------------------------------------------
 
-CELL_TEXTS = {"dapper_keeper_1": KEEPER, "dapper_to_dual_1": CONVERTER, "dapper_restore_1": RESTORE,
+CELL_TEXTS = {"dapper_keeper_1": KEEPER, "dapper_to_dual_1": CONVERTER, "dapper_carry_buf_1": BUFFER,
               "dapper_xor2_1": XOR2, "dapper_carry_pass_1": CARRY, "dapper_maj3_1": MAJ3}
 
 
@@ -430,11 +534,53 @@ def test_subckt_without_ends_fails():
         margin.read_subckts(KEEPER.replace(".ends dapper_keeper_1\n", ""))
 
 
+def buffer_cell(text=BUFFER):
+    return margin.read_subckts(text)["dapper_carry_buf_1"]
+
+
+def test_buffer_pair_is_found_apart_from_its_inverters():
+    devices = margin.keeper_devices(buffer_cell(), margin.BUFFER_SIDES)
+
+    assert [device.name for device in devices["CI"]] == ["X3"]
+    assert [device.name for device in devices["CI_N"]] == ["X0"]
+    assert margin.drawn_width_um(devices) == pytest.approx(0.42)
+
+
+@pytest.mark.parametrize("pfet, counts", [("X3", "0 on CI, 1 on CI_N"), ("X0", "1 on CI, 0 on CI_N")])
+def test_buffer_without_one_pfet_of_its_pair_fails_before_any_deck(pfet, counts):
+    text = re.sub(rf"^{pfet} .*\n", "", BUFFER, flags=re.M)
+
+    with pytest.raises(MarginError, match=f"dapper_carry_buf_1: expected a keeper pfet on each pin, found {counts}"):
+        margin.build(cells(carry_buf_1=text), 5.0, "header.spice", "cells.spice")
+
+
+@pytest.mark.parametrize("pfet", ["X3", "X0"])
+def test_unequal_buffer_pair_fails_either_way_round(pfet):
+    text = re.sub(rf"^({pfet} .*) w=0\.42 ", r"\1 w=0.64 ", BUFFER, flags=re.M)
+
+    with pytest.raises(MarginError, match="dapper_carry_buf_1: the two keepers differ in size"):
+        margin.build(cells(carry_buf_1=text), 5.0, "header.spice", "cells.spice")
+
+
+def test_buffer_pair_one_grid_step_past_a_finger_fails():
+    text = re.sub(r"^(X[03] .*) w=0\.42 ", r"\1 w=1.005 ", BUFFER, flags=re.M)
+
+    with pytest.raises(MarginError, match="is 1.005 um wide, more than one finger of 1 um"):
+        margin.keeper_devices(buffer_cell(text), margin.BUFFER_SIDES)
+
+
+def test_buffer_pair_on_an_inner_node_fails():
+    text = BUFFER.replace("X3 CI CI_N VPWR VPB", "X3 CI CI_N VPWR a_5_9#")
+
+    with pytest.raises(MarginError, match="buffer X3 reaches the inner node 'a_5_9#'"):
+        margin.build(cells(carry_buf_1=text), 5.0, "header.spice", "cells.spice")
+
+
 def test_circuits_hold_p_the_carry_cases_and_the_dcvs_gate_apart():
     circuits, stop = circuits_of()
 
     assert {name: [item.name for item in circuit.slices] for name, circuit in circuits.items()} == {
-        "p": ["p"], "carry": ["chain", "operand", "majority"], "dcvs": ["maj3"]}
+        "p": ["p"], "carry": list(CARRY_CASES), "dcvs": ["maj3"]}
     for name, circuit in circuits.items():
         lines = circuit.deck.lines
         assert lines[0] == f"* restorer ratio margin, {name} circuit"
@@ -443,49 +589,125 @@ def test_circuits_hold_p_the_carry_cases_and_the_dcvs_gate_apart():
         assert lines[4] == "VDD vdd 0 {vdd}"
         assert lines[-1] == ".end"
     assert not any("keeper_bank" in line for line in circuits["dcvs"].deck.lines)
+    assert not any("buffer_bank" in line for name in ("p", "dcvs") for line in circuits[name].deck.lines)
 
     # every slice switches twice, two windows apart, and is read one window after its last edge
     assert stop == pytest.approx(margin.LEAD_NS + 10.0 + 5.0 + margin.LEAD_NS)
 
 
-def test_deck_puts_banks_only_beside_the_keepers_under_test():
+def test_deck_puts_banks_only_beside_the_pairs_under_test():
     lines = every_line()
     text = "\n".join(lines)
 
     banks = [line for line in lines if "keeper_bank_" in line and line.startswith("X")]
-    assert sorted(line.split()[0] for line in banks) == ["XCK4F0", "XCK4F1", "XGK4F0", "XGK4F1", "XMK4F0",
-                                                         "XMK4F1", "XPKF0", "XPKF1", "XPLF0", "XPLF1"]
+    assert sorted(line.split()[0] for line in banks) == ["XCK3F0", "XCK3F1", "XGK3F0", "XGK3F1", "XMK3F0",
+                                                         "XMK3F1", "XPKF0", "XPKF1", "XPLF0", "XPLF1"]
     assert "XPKF0 vdd p_x_n p_x vdd keeper_bank_0 count={p_fingers}" in text
     assert "XPKF1 p_x_n p_x vdd vdd keeper_bank_1 count={p_fingers}" in text
     assert "XPLF0 vdd p_y_n p_y vdd keeper_bank_0 count={p_fingers}" in text
-    assert "XCK4F0 vdd c_c4_n c_c4 vdd keeper_bank_0 count={chain_fingers}" in text
-    assert "XGK4F1 g_c4_n g_c4 vdd vdd keeper_bank_1 count={operand_fingers}" in text
-    assert "XMK4F0 vdd m_c4_n m_c4 vdd keeper_bank_0 count={majority_fingers}" in text
+    assert "XCK3F0 vdd c_c3_n c_c3 vdd keeper_bank_0 count={chain_fingers}" in text
+    assert "XGK3F1 g_c3_n g_c3 vdd vdd keeper_bank_1 count={operand_fingers}" in text
+    assert "XMK3F0 vdd m_c3_n m_c3 vdd keeper_bank_0 count={majority_fingers}" in text
+
+
+def test_deck_puts_banks_beside_the_end_buffers_pair_in_the_buffer_cases():
+    lines = every_line()
+    text = "\n".join(lines)
+
+    banks = [line for line in lines if "buffer_bank_" in line and line.startswith("X")]
+    assert sorted(line.split()[0] for line in banks) == ["XCBEF0", "XCBEF1", "XGBEF0", "XGBEF1", "XMBEF0",
+                                                         "XMBEF1"]
+    assert "XCBEF0 cb_c4 cb_c4_n vdd vdd buffer_bank_0 count={chain_buffer_fingers}" in text
+    assert "XCBEF1 vdd cb_c4 cb_c4_n vdd buffer_bank_1 count={chain_buffer_fingers}" in text
+    assert "XGBEF0 gb_c4 gb_c4_n vdd vdd buffer_bank_0 count={operand_buffer_fingers}" in text
+    assert "XMBEF1 vdd mb_c4 mb_c4_n vdd buffer_bank_1 count={majority_buffer_fingers}" in text
+
+
+def test_buffer_bank_fingers_copy_the_buffers_own_pair():
+    lines = deck_of("carry").lines
+
+    assert lines.count(".subckt buffer_bank_0 d g s b count=1") == 1
+    assert lines[lines.index(".subckt buffer_bank_0 d g s b count=1") + 1] == (
+        "X1 d g s b sky130_fd_pr__pfet_01v8 ad=0.126 pd=1.44 as=0.0651 ps=0.73 w=0.42 l=0.15 "
+        "m={count} mult={max(count,1)}")
+    assert lines[lines.index(".subckt buffer_bank_1 d g s b count=1") + 1] == (
+        "X1 d g s b sky130_fd_pr__pfet_01v8 ad=0.0651 pd=0.73 as=0.126 ps=1.44 w=0.42 l=0.15 "
+        "m={count} mult={max(count,1)}")
 
 
 def instances_of(lines, cell):
     return [line for line in lines if line.startswith("X") and line.split()[-1] == cell]
 
 
-def test_every_p_node_and_every_carry_node_but_the_first_carries_a_keeper():
+def test_every_p_node_and_every_carry_node_but_the_first_and_the_last_carries_a_keeper():
     lines = every_line()
 
     kept = sorted(line.split()[1] for line in instances_of(lines, "dapper_keeper_1"))
-    carry = [f"{prefix}_c{stage}" for prefix in "cgm" for stage in range(1, 5)]
-    assert kept == sorted(["p_x", "p_y", "g_p"] + carry)
+    carry = [f"{prefix}_c{stage}" for prefix in ("c", "g", "m", "cb", "gb", "mb") for stage in range(1, 4)]
+    following = [f"{prefix}_e" for prefix in ("c", "g", "m", "cb", "gb", "mb")]
+    assert kept == sorted(["p_x", "p_y", "g_p", "gb_p"] + carry + following)
     assert "XCK1 c_c1 c_c1_n 0 0 vdd vdd dapper_keeper_1" in lines
-    for first in ("c_c0", "m_c0"):
+    for first in ("c_c0", "m_c0", "cb_c0", "mb_c0", "c_c4", "gb_c4"):
         assert not any(line.split()[1] == first for line in instances_of(lines, "dapper_keeper_1"))
 
 
-def test_only_the_carry_buffer_stand_in_is_a_restore_cell():
+def test_every_segment_ends_in_a_carry_buffer_that_drives_the_next_stage():
     lines = deck_of("carry").lines
 
-    assert instances_of(every_line(), "dapper_restore_1") == ["XCB c_c0_in c_c0_in_n c_c0 c_c0_n 0 0 vdd vdd "
-                                                              "dapper_restore_1"]
-    assert "VCB  c_c0_in    0  PWL(0n {vdd} 0.99n {vdd} 1.01n 0 10.99n 0 11.01n {vdd})" in lines
-    assert "VCBN c_c0_in_n  0  PWL(0n 0 0.99n 0 1.01n {vdd} 10.99n {vdd} 11.01n 0)" in lines
+    buffers = instances_of(lines, "dapper_carry_buf_1")
+    for prefix in ("c", "g", "m", "cb", "gb", "mb"):
+        tag = prefix.upper()
+        assert f"X{tag}E {prefix}_c4 {prefix}_c4_n {prefix}_d {prefix}_d_n 0 0 vdd vdd dapper_carry_buf_1" in buffers
+        assert (f"X{tag}S5 vdd 0 {prefix}_d {prefix}_d_n 0 vdd {prefix}_e {prefix}_e_n 0 0 vdd vdd "
+                f"dapper_carry_pass_1") in lines
+    assert not instances_of(every_line(), "dapper_restore_1")
+
+
+def test_chain_segments_start_from_a_carry_buffer_on_ideal_sources():
+    lines = deck_of("carry").lines
+
+    drivers = [line for line in instances_of(lines, "dapper_carry_buf_1") if line.split()[0].endswith("D")]
+    assert drivers == ["XCD c_c0_in c_c0_in_n c_c0 c_c0_n 0 0 vdd vdd dapper_carry_buf_1",
+                       "XCBD cb_c0_in cb_c0_in_n cb_c0 cb_c0_n 0 0 vdd vdd dapper_carry_buf_1"]
+    assert "VCD  c_c0_in    0  PWL(0n {vdd} 0.99n {vdd} 1.01n 0 10.99n 0 11.01n {vdd})" in lines
+    assert "VCDN c_c0_in_n  0  PWL(0n 0 0.99n 0 1.01n {vdd} 10.99n {vdd} 11.01n 0)" in lines
     assert "XCS1 vdd 0 c_c0 c_c0_n 0 vdd c_c1 c_c1_n 0 0 vdd vdd dapper_carry_pass_1" in lines
+
+
+@pytest.mark.parametrize("name, judged", [
+    ("chain",           ["c_c3", "c_c4"]),
+    ("operand",         ["g_c3", "g_c4"]),
+    ("majority",        ["m_c3", "m_c4"]),
+    ("chain_buffer",    ["cb_c4"]),
+    ("operand_buffer",  ["gb_c4"]),
+    ("majority_buffer", ["mb_c4"]),
+])
+def test_carry_cases_judge_the_widened_pairs_node_and_the_segments_last(name, judged):
+    slices = {item.name: item for item in circuits_of()[0]["carry"].slices}
+
+    edges = [(edge.time_ns, edge.node) for edge in slices[name].edges]
+    assert edges == [(1.0, node) for node in judged] + [(11.0, f"{node}_n") for node in judged]
+    assert slices[name].parameter == f"{name}_fingers"
+
+
+@pytest.mark.parametrize("driver, widened", [("nokit", "keeper"), ("chain", "converter")])
+def test_carry_case_that_does_not_exist_fails(driver, widened):
+    with pytest.raises(MarginError, match=f"no carry case of driver {driver} with the {widened} widened"):
+        margin.carry_case(driver, widened)
+
+
+def test_deck_without_a_buffer_pair_cannot_widen_one():
+    deck = margin.Deck(cells(), margin.keeper_devices(keeper_cell(KEEPER)))
+
+    with pytest.raises(MarginError, match="the deck has no buffer pair to widen"):
+        deck.buffer("XCE", "c_c4", "c_d", "chain_buffer_fingers")
+
+
+def test_every_instance_and_source_of_a_circuit_has_its_own_name():
+    for circuit in circuits_of()[0].values():
+        names = [line.split()[0] for line in circuit.deck.lines if line[:1] in ("X", "V")]
+        outside = [name for name, count in Counter(names).items() if count > 1 and name != "X1"]
+        assert outside == [], circuit.name
 
 
 def test_every_operand_comes_from_a_converter_on_an_ideal_source():
@@ -493,8 +715,8 @@ def test_every_operand_comes_from_a_converter_on_an_ideal_source():
 
     converters = instances_of(lines, "dapper_to_dual_1")
     names = sorted(line.split()[0] for line in converters)
-    assert names == sorted(["XPA", "XPB", "XPC", "XPD", "XGA", "XGB", "XMA", "XMB", "XMC"]
-                           + [f"XD{copy}{pin}" for copy in (1, 2, 3) for pin in "ABC"])
+    assert names == sorted(["XPA", "XPB", "XPC", "XPD", "XGA", "XGB", "XMA", "XMB", "XMC", "XGBA", "XGBB",
+                            "XMBA", "XMBB", "XMBC"] + [f"XD{copy}{pin}" for copy in (1, 2, 3) for pin in "ABC"])
     sources = {line.split()[1] for line in lines if line.startswith("V")}
     for line in converters:
         name, source, true, complement = line.split()[:4]
@@ -684,7 +906,8 @@ def test_majority_gate_drives_the_segment_with_ports_as_the_cell_declares():
     assert "VMA  m_a_in  0  PWL(0n {vdd})" in deck.lines
     assert "VMC  m_cin_in  0  PWL(0n 0)" in deck.lines
     majority = slices[[item.name for item in slices].index("majority")]
-    assert [(edge.time_ns, edge.node) for edge in majority.edges] == [(1.0, "m_c4"), (11.0, "m_c4_n")]
+    assert [(edge.time_ns, edge.node) for edge in majority.edges] == [
+        (1.0, "m_c3"), (1.0, "m_c4"), (11.0, "m_c3_n"), (11.0, "m_c4_n")]
 
 
 def probed_copy(lines):
@@ -834,10 +1057,17 @@ class SteppedSpice:
         return [0.0 if ratio < self.limits[parameter] else 1.8] * points
 
 
+def limits_of(p, keepers, buffers, dcvs):
+    """Finger parameters' limits, the carry cases in the order chain, operand and majority."""
+    return ({"p_fingers": p, "dcvs_fingers": dcvs}
+            | {f"{name}_fingers": limit for name, limit in zip(KEEPER_CASES, keepers)}
+            | {f"{name}_fingers": limit for name, limit in zip(BUFFER_CASES, buffers)})
+
+
 @pytest.mark.parametrize("limits", [
-    {"p_fingers": 9, "chain_fingers": 30, "operand_fingers": 17, "majority_fingers": 21, "dcvs_fingers": 5},
-    {"p_fingers": 30, "chain_fingers": 17, "operand_fingers": 9, "majority_fingers": 12, "dcvs_fingers": 40},
-    {"p_fingers": 30, "chain_fingers": 17, "operand_fingers": 19, "majority_fingers": 8, "dcvs_fingers": 2},
+    limits_of(9,  (30, 17, 21), (25, 26, 27), 5),
+    limits_of(30, (17, 9, 12),  (14, 13, 15), 40),
+    limits_of(30, (17, 19, 8),  (12, 7, 30),  2),
 ])
 def test_slices_are_bisected_in_step_each_to_its_own_limit(tmp_path, limits):
     circuits, stop = margin.build(cells(), 5.0, "header.spice", "cells.spice")
@@ -853,13 +1083,27 @@ def test_slices_are_bisected_in_step_each_to_its_own_limit(tmp_path, limits):
     assert all(rounds <= 2 + math.ceil(math.log2(63)) for rounds in spice.rounds.values())
     assert spice.commands.count("source") == spice.commands.count("remcirc") == 3
     figures = report_figures(results)
-    assert figures["carry_margin"] == str(min(limits[name] for name in ("chain_fingers", "operand_fingers",
-                                                                        "majority_fingers")))
+    assert figures["carry_margin"] == str(min(limits[f"{name}_fingers"] for name in CARRY_CASES))
+    assert figures["carry_buffer_margin"] == str(min(limits[f"{name}_fingers"] for name in BUFFER_CASES))
     assert figures["dcvs_margin"] == str(limits["dcvs_fingers"])
 
 
+def test_slice_past_64_goes_on_in_step_after_the_others_are_decided(tmp_path):
+    limits = limits_of(300, (17, 19, 18), (20, 70, 16), 4)
+    circuits, stop = margin.build(cells(), 5.0, "header.spice", "cells.spice")
+    slices = [item for circuit in circuits for item in circuit.slices]
+    nodes = {edge.node: item.parameter for item in slices for edge in item.edges}
+    spice = SteppedSpice(limits, nodes, stop)
+
+    results = margin.run(spice, circuits, 5.0, stop, tmp_path)
+
+    assert results["p"][0] == 300
+    assert results["operand_buffer"][0] == 70
+    assert report_figures(results)["carry_margin"] == "16"
+
+
 def test_circuit_whose_drawn_keepers_fail_takes_one_transient(tmp_path):
-    limits = {"p_fingers": 2, "chain_fingers": 1, "operand_fingers": 1, "majority_fingers": 1, "dcvs_fingers": 4}
+    limits = limits_of(2, (1, 1, 1), (1, 1, 1), 4)
     circuits, stop = margin.build(cells(), 5.0, "header.spice", "cells.spice")
     nodes = {edge.node: item.parameter for circuit in circuits for item in circuit.slices for edge in item.edges}
     spice = SteppedSpice(limits, nodes, stop)
@@ -873,7 +1117,7 @@ def test_circuit_whose_drawn_keepers_fail_takes_one_transient(tmp_path):
 
 def test_each_circuit_is_written_beside_the_log(tmp_path):
     circuits, stop = margin.build(cells(), 5.0, "header.spice", "cells.spice")
-    limits = {"p_fingers": 9, "chain_fingers": 9, "operand_fingers": 9, "majority_fingers": 9, "dcvs_fingers": 9}
+    limits = limits_of(9, (9, 9, 9), (9, 9, 9), 9)
     nodes = {edge.node: item.parameter for circuit in circuits for item in circuit.slices for edge in item.edges}
 
     margin.run(SteppedSpice(limits, nodes, stop), circuits, 5.0, stop, tmp_path)
@@ -956,20 +1200,38 @@ def test_missing_vector_from_the_library_fails(tmp_path):
 # Whole bench
 # ------------------------------------------------------------------------------
 
-def environment(tmp_path, header_text, netlist_text=netlist(), process="tt", vdd="1.8"):
+def environment(tmp_path, header_text, netlist_text=netlist(), process="tt", vdd="1.8", temp="25"):
     header, cells_path = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text(header_text)
     cells_path.write_text(netlist_text)
     return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(cells_path), "SIGNOFF_DIR": str(tmp_path),
-            "SIGNOFF_PROCESS": process, "SIGNOFF_VDD": vdd, "SIGNOFF_SEED": ""}
+            "SIGNOFF_PROCESS": process, "SIGNOFF_VDD": vdd, "SIGNOFF_TEMP": temp, "SIGNOFF_SEED": ""}
 
 
-def test_missing_setting_fails(tmp_path, capsys):
+@pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_TEMP"])
+def test_missing_setting_fails(tmp_path, capsys, name):
     settings = environment(tmp_path, ".temp 25\n")
-    del settings["SIGNOFF_HEADER"]
+    del settings[name]
 
     assert margin.main(settings) == 1
-    assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
+    assert f"{name} is not set" in capsys.readouterr().err
+
+
+def test_garbled_temperature_fails(tmp_path, capsys):
+    settings = environment(tmp_path, ".temp 25\n", temp="hot")
+
+    assert margin.main(settings) == 1
+    assert "SIGNOFF_TEMP is not a number: hot" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("process, vdd, temp", [("ss", "1.6", "27"), ("ff", "1.8", "25"), ("nokit", "1.8", "25")])
+def test_corner_with_no_window_fails_before_ngspice(tmp_path, capsys, process, vdd, temp):
+    settings = environment(tmp_path, ".temp 25\n", process=process, vdd=vdd, temp=temp)
+
+    assert margin.main(settings) == 1
+    assert f"dapper.margin: no addition window for process {process} at {vdd} V and {temp} C" in \
+        capsys.readouterr().err
+    assert not (tmp_path / "ngspice.log").exists()
 
 
 @pytest.mark.parametrize("missing", margin.NEEDED)

@@ -157,8 +157,8 @@ def test_extracted_deck_takes_the_drawn_point_only():
 
 def test_deck_refuses_a_corner_without_a_window():
     cells = {name: f".subckt {name} A\n.ends" for name in sizing.SCHEMATICS}
-    corner = Corner("nokit", "ff", 1.95, -40.0, "lib/nokit.lib")
-    with pytest.raises(SizingError, match="no addition window"):
+    corner = Corner("nokit", "ff", 1.8, 25.0, "lib/nokit.lib")
+    with pytest.raises(SizingError, match="no addition window for process ff at 1.8 V and 25 C"):
         sizing.deck(corner, [DRAWN], "/models.lib", cells)
 
 

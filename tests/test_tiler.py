@@ -14,7 +14,7 @@ from dapper.tiler import Column, Instance, TilingError
 ROOT  = Path(__file__).resolve().parent.parent
 CELLS = [ROOT / f"lef/{name}.lef" for name in ("dapper_maj3_1", "dapper_xor2_1", "dapper_restore_1",
                                                "dapper_carry_pass_1", "dapper_keeper_1", "dapper_to_dual_1",
-                                               "dapper_tap_1")]
+                                               "dapper_carry_buf_1", "dapper_to_single_1", "dapper_tap_1")]
 TAP   = template.TAP_CELL
 
 MACRO = """\
@@ -160,7 +160,7 @@ def test_straps_cover_shared_tap_columns_and_the_right_end(tmp_path):
     masters, columns = cells(tmp_path, [13.8, 14.26, 0.92])
     rows = [columns, columns[:2]]
 
-    block = tiler.tile(2, masters, TAP, columns=lambda bit: rows[bit])
+    block = tiler.tile(2, masters, TAP, columns=lambda bit, bits: rows[bit])
 
     assert [taps(row) for row in block.rows] == [["tap0", "tap1", "tap2"], ["tap0", "tap1", "tap2"]]
     assert block.rows[0][-1].x == um(29.9)
@@ -172,20 +172,20 @@ def test_straps_cover_shared_tap_columns_and_the_right_end(tmp_path):
 # Real cells
 # ------------------------------------------------------------------------------
 
-def test_bit_rows_follow_the_slice_order(real):
-    assert names(real.rows[0]) == ["tap0", "convert_a", "convert_b", "convert_ci", "majority", "buffer", "tap1"]
-    assert names(real.rows[1]) == ["tap0", "convert_a", "convert_b", "xor", "keep_p", "carry", "buffer", "tap1",
-                                   "empty"]
-    for bit in (2, 3):
-        assert names(real.rows[bit]) == ["tap0", "convert_a", "convert_b", "xor", "keep_p", "carry", "buffer",
-                                         "keep_carry", "tap1", "empty"]
-    assert len(real.instances) == 7 + 8 + 9 + 9
+def test_bit_rows_follow_the_plan_order(real):
+    assert names(real.rows[0]) == ["tap0", "convert_a", "convert_b", "convert_ci", "majority", "tap1", "empty"]
+    assert names(real.rows[1]) == ["tap0", "convert_a", "convert_b", "xor", "keep_p", "carry", "tap1", "empty"]
+    assert names(real.rows[2]) == ["tap0", "convert_a", "convert_b", "xor", "keep_p", "carry", "buffer",
+                                   "keep_carry", "tap1", "empty"]
+    assert names(real.rows[3]) == ["tap0", "convert_a", "convert_b", "xor", "keep_p", "carry", "keep_last",
+                                   "carry_out", "spare", "tap1"]
+    assert len(real.instances) == 6 + 7 + 9 + 10
 
 
 def test_block_uses_every_row_cell_and_the_project_tap(real):
     assert {instance.cell for instance in real.instances} == {
         "dapper_xor2_1", "dapper_restore_1", "dapper_carry_pass_1", "dapper_maj3_1", "dapper_keeper_1",
-        "dapper_to_dual_1", "dapper_tap_1"}
+        "dapper_to_dual_1", "dapper_carry_buf_1", "dapper_to_single_1", "dapper_tap_1"}
 
 
 def test_tap_width_comes_from_its_lef(real, tmp_path):
@@ -211,15 +211,17 @@ def test_majority_reads_the_converted_operands_and_carry(pins):
     assert (gate["X"], gate["X_N"]) == ("carry_node[0]", "carry_node_n[0]")
 
 
-def test_carry_chains_from_bit_to_bit_through_the_buffers(pins):
+def test_carry_runs_through_the_pass_stages_and_the_buffer(pins):
+    incoming = {1: ("carry_node[0]", "carry_node_n[0]"), 2: ("carry_node[1]", "carry_node_n[1]"),
+                3: ("carry[2]", "carry_n[2]")}
     for bit in (1, 2, 3):
         stage = pins[f"bit{bit}_carry"]
-        assert (stage["CI"], stage["CI_N"]) == (f"carry[{bit - 1}]", f"carry_n[{bit - 1}]")
+        assert (stage["CI"], stage["CI_N"]) == incoming[bit]
         assert (stage["G"], stage["G_N"]) == (f"a_rail[{bit}]", f"a_rail_n[{bit}]")
         assert (stage["CO"], stage["CO_N"]) == (f"carry_node[{bit}]", f"carry_node_n[{bit}]")
-    for bit in range(4):
-        assert pins[f"bit{bit}_buffer"] == {"A": f"carry_node[{bit}]", "A_N": f"carry_node_n[{bit}]",
-                                            "X": f"carry[{bit}]", "X_N": f"carry_n[{bit}]"}
+    assert pins["bit2_buffer"] == {"CI": "carry_node[2]", "CI_N": "carry_node_n[2]", "CO": "carry[2]",
+                                   "CO_N": "carry_n[2]"}
+    assert not any(name.endswith("_buffer") for name in pins if not name.startswith("bit2"))
 
 
 def test_xor_outputs_carry_the_p_keeper_and_steer_the_carry(pins):
@@ -231,11 +233,26 @@ def test_xor_outputs_carry_the_p_keeper_and_steer_the_carry(pins):
         assert pins[f"bit{bit}_xor"]["B_N"] == f"b_rail_n[{bit}]"
 
 
-def test_carry_keeper_holds_the_incoming_carry_from_bit_two(pins):
-    assert not any(name.startswith(("bit0_keep", "bit1_keep_carry", "bit0_xor")) for name in pins)
-    for bit in (2, 3):
-        assert pins[f"bit{bit}_keep_carry"] == {"A": pins[f"bit{bit}_carry"]["CI"],
-                                                "A_N": pins[f"bit{bit}_carry"]["CI_N"]}
+def test_every_pass_driven_node_has_one_keeper(pins):
+    # carry_node[2] is kept inside the buffer that reads it, and carry[2] is driven by that buffer
+    kept = [(net["A"], net["A_N"]) for name, net in pins.items() if "_keep_" in name and "keep_p" not in name]
+
+    assert sorted(kept) == [("carry_node[1]", "carry_node_n[1]"), ("carry_node[3]", "carry_node_n[3]")]
+    assert not {"bit0_keep_p", "bit1_keep_carry", "bit3_keep_carry"} & set(pins)
+
+
+def test_carry_out_and_spare_sit_in_the_last_bit(pins):
+    assert pins["bit3_carry_out"] == {"A": "carry_node[3]", "A_N": "carry_node_n[3]", "X": "co"}
+    assert pins["bit3_spare"] == {"A": "p[3]", "A_N": "p_n[3]", "X": "spare_x", "X_N": "spare_x_n"}
+
+
+@pytest.mark.parametrize("spacing, buffered", [(1, [1, 2]), (2, [2]), (3, []), (4, [])])
+def test_buffers_follow_the_spacing(spacing, buffered):
+    assert [bit for bit in range(4) if tiler.buffered(bit, 4, spacing)] == buffered
+
+
+def test_spacing_under_one_fails():
+    refused(tiler.bit_columns, 1, 4, 0, match="at least one pass stage")
 
 
 def test_odd_bits_flip_and_rows_abut(real):
@@ -247,33 +264,37 @@ def test_odd_bits_flip_and_rows_abut(real):
 def test_verilog_declares_every_net(real):
     text = tiler.verilog(real)
 
-    assert "module dapper_block (a, b, ci, carry, carry_n);" in text
+    assert "module dapper_block (a, b, ci, co);" in text
     assert "  input  [3:0] a;" in text
     assert "  input  ci;" in text
-    assert "  output [3:0] carry_n;" in text
+    assert "  output co;" in text
     assert "  wire   [3:0] a_rail_n;" in text
     assert "  wire   [3:1] p_n;" in text
+    assert "  wire   [2:2] carry;" in text
     assert "  wire   ci_rail;" in text
-    assert ("  dapper_restore_1 bit3_buffer (.A(carry_node[3]), .A_N(carry_node_n[3]), .X(carry[3]), "
-            ".X_N(carry_n[3]));" in text)
-    assert "  dapper_keeper_1 bit2_keep_carry (.A(carry[1]), .A_N(carry_n[1]));" in text
+    assert ("  dapper_carry_buf_1 bit2_buffer (.CI(carry_node[2]), .CI_N(carry_node_n[2]), .CO(carry[2]), "
+            ".CO_N(carry_n[2]));" in text)
+    assert "  dapper_to_single_1 bit3_carry_out (.A(carry_node[3]), .A_N(carry_node_n[3]), .X(co));" in text
+    assert "  dapper_keeper_1 bit2_keep_carry (.A(carry_node[1]), .A_N(carry_node_n[1]));" in text
     assert f"  {TAP} bit2_tap1 ();" in text
-    assert len(re.findall(r"^  \w+ bit\d_\w+ \(", text, re.M)) == 33
+    assert len(re.findall(r"^  \w+ bit\d_\w+ \(", text, re.M)) == 32
 
 
 def test_placement_is_on_the_site_grid(real):
     text = tiler.placement(real)
     places = re.findall(r"\{(bit\S+)\s+(\S+)\s+(\S+)\s+(\S+)\}", text)
 
-    assert len(places) == 33
+    assert len(places) == 32
     assert all(um(float(x)) % template.SITE_WIDTH == 0 for _, x, _, _ in places)
     assert ("bit1_xor", "6.900", "2.720", "MX") in places
-    assert ("bit0_tap1", "26.220", "0.000", "R0") in places
-    assert ("bit2_tap1", "20.700", "5.440", "R0") in places
-    assert "set die_area    {0.000 0.000 27.600 10.880}" in text
+    assert ("bit0_tap1", "22.540", "0.000", "R0") in places
+    assert ("bit2_buffer", "15.180", "5.440", "R0") in places
+    assert ("bit3_carry_out", "17.020", "8.160", "MX") in places
+    assert "set die_area    {0.000 0.000 24.840 10.880}" in text
     assert "set tap_width   0.920" in text
-    assert "set tap_columns {0.000 25.760}" in text
+    assert "set tap_columns {0.000 23.000}" in text
     assert "set left_pins   {a[0] a[1] a[2] a[3] b[0] b[1] b[2] b[3]}" in text
+    assert "set right_pins  {co}" in text
     assert "set bottom_pins {ci}" in text
 
 
@@ -305,12 +326,14 @@ def test_real_block_track_report(real):
     # Worked from the rows. The single-rail a and b enter from the left, a to the first converter and b to the
     # second. Each converted pair runs to every cell that reads it, a to the XOR2 and the carry's G, or to the
     # majority gate in bit 0, whose converted carry-in pair joins it there, so six nets meet at its left edge.
-    # P runs from the XOR2 past its keeper to the carry stage, the carry node pair from the carry column to the
-    # buffer, and the driven carry pair from the buffer to the right edge. From bit 2 on, the incoming carry
-    # pair runs from the carry stage to its keeper past the buffer.
-    assert counts[0] == [2, 2, 3, 4, 6, 2, 2, 2]
-    assert counts[1] == [2, 2, 3, 4, 4, 4, 2, 2, 2, 2]
-    assert counts[2] == counts[3] == [2, 2, 3, 4, 4, 4, 4, 4, 2, 2, 2]
+    # P runs from the XOR2 past its keeper to the carry stage. A carry node leaves its row upwards on met2, except
+    # in bit 2, where it runs to the buffer beside the pass stage, and bit 1's node runs from bit 2's pass stage
+    # past the buffer to its keeper. In bit 3 the node runs to its keeper and the output buffer, P runs on to the
+    # spare restore cell, and co leaves at the right edge.
+    assert counts[0] == [2, 2, 3, 4, 6, 0, 0, 0]
+    assert counts[1] == [2, 2, 3, 4, 4, 4, 0, 0, 0]
+    assert counts[2] == [2, 2, 3, 4, 4, 4, 4, 2, 0, 0, 0]
+    assert counts[3] == [2, 2, 3, 4, 4, 4, 4, 4, 3, 1, 1]
     assert (edges[most].bit, edges[most].left, edges[most].right) == (0, "convert_ci", "majority")
     worst = next(line for line in tiler.track_text(real).splitlines() if line.startswith("worst"))
     assert worst == "worst: bit 0 at x = 9.200 um, convert_ci to majority, 6 of 6"
@@ -338,19 +361,21 @@ def test_worst_edge_is_in_the_busier_row_first_or_last(tmp_path, busy):
     rows = [pair(2), pair(2)]
     rows[busy] = pair(5)
 
-    edges, most = tiler.track_report(tiler.tile(2, wires(tmp_path), TAP, columns=lambda bit: rows[bit]))
+    edges, most = tiler.track_report(tiler.tile(2, wires(tmp_path), TAP, columns=lambda bit, bits: rows[bit]))
 
     assert (edges[most].bit, edges[most].nets, edges[most].left) == (busy, 5, "source")
 
 
 def test_six_nets_at_an_edge_fit(tmp_path):
-    block = tiler.tile(1, wires(tmp_path), TAP, columns=lambda bit: pair(6))
+    block = tiler.tile(2, wires(tmp_path), TAP, columns=lambda bit, bits: pair(6))
 
     assert max(edge.nets for edge in tiler.track_report(block)[0]) == 6
 
 
 def test_seven_nets_at_an_edge_stop_the_tiler(tmp_path):
-    refused(tiler.tile, 1, wires(tmp_path), TAP, columns=lambda bit: pair(7),
+    rows = [pair(7), pair(2)]
+
+    refused(tiler.tile, 2, wires(tmp_path), TAP, columns=lambda bit, bits: rows[bit],
             match=r"^bit 0 needs 7 met1 tracks at x = 3.22 um between source and sink, past the 6 that the "
                   r"template gives$")
 
@@ -358,7 +383,7 @@ def test_seven_nets_at_an_edge_stop_the_tiler(tmp_path):
 def test_every_edge_past_the_limit_is_counted(tmp_path):
     rows = [pair(7), pair(2), pair(7)]
 
-    refused(tiler.tile, 3, wires(tmp_path), TAP, columns=lambda bit: rows[bit],
+    refused(tiler.tile, 3, wires(tmp_path), TAP, columns=lambda bit, bits: rows[bit],
             match=r"^bit 0 needs 7 met1 tracks .*; 2 edges are past it in all$")
 
 
@@ -426,14 +451,20 @@ def test_column_pin_missing_from_the_cell_fails(tmp_path):
     masters, _ = cells(tmp_path, [4.6])
     columns = (Column("c0", "cell0", (("A", "in"), ("Y", "out"))),)
 
-    refused(tiler.tile, 1, masters, TAP, lambda bit: columns, match="column c0: cell0 has no pin Y")
+    refused(tiler.tile, 2, masters, TAP, lambda bit, bits: columns, match="column c0: cell0 has no pin Y")
 
 
-@pytest.mark.parametrize("bits", [0, -1])
-def test_no_bits_fails(tmp_path, bits):
+@pytest.mark.parametrize("bits", [1, 0, -1])
+def test_fewer_than_two_bits_fail(tmp_path, bits):
     masters, columns = cells(tmp_path, [4.6])
 
-    refused(tiler.tile, bits, masters, TAP, lambda bit: columns, match="at least one bit")
+    refused(tiler.tile, bits, masters, TAP, lambda bit, bits: columns, match="at least two bits")
+
+
+def test_two_bits_pass(tmp_path):
+    masters, columns = cells(tmp_path, [4.6])
+
+    assert tiler.tile(2, masters, TAP, lambda bit, bits: columns).bits == 2
 
 
 def test_main_reports_an_input_error(tmp_path, capsys):
@@ -454,7 +485,7 @@ def test_main_writes_three_files(tmp_path, capsys):
 
     assert status == 0
     assert all(path.read_text() for path in outputs)
-    assert "26.68 um by 5.44 um; at most 6 of 6 met1 tracks, in bit 0 at x = 9.2 um" in capsys.readouterr().out
+    assert "2 bits, 23.92 um by 5.44 um; at most 6 of 6 met1 tracks, in bit 0 at x = 9.2 um" in capsys.readouterr().out
 
 
 def test_main_without_the_tap_lef_fails(tmp_path, capsys):
@@ -525,8 +556,9 @@ def test_garbled_obstruction_fails(tmp_path):
     refused(tiler.read_lef, [path], match=r"strap.lef:10: cannot read length 'x'")
 
 
-def test_real_block_reports_the_majority_straps(real):
+def test_real_block_reports_the_cells_that_close_tracks(real):
     text = tiler.track_text(real)
 
-    assert text.splitlines()[-2].split() == ["bit", "cell", "closed", "passing", "over"]
-    assert text.splitlines()[-1].split() == ["0", "majority", "4", "0", "of", "2"]
+    assert text.splitlines()[-3].split() == ["bit", "cell", "closed", "passing", "over"]
+    assert text.splitlines()[-2].split() == ["0", "majority", "4", "0", "of", "2"]
+    assert text.splitlines()[-1].split() == ["2", "buffer", "2", "2", "of", "4"]

@@ -32,38 +32,38 @@ the supply, over the characteriser's runs at the smallest input transition and l
      - input
      - gate input, true rail
      -
-     - 1.91 fF
-     - 1.88 fF
+     - 1.87 fF
+     - 1.84 fF
    * - P_N
      - input
      - gate input, complement rail
      -
-     - 1.44 fF
-     - 1.41 fF
+     - 2.04 fF
+     - 2.01 fF
    * - CI
      - input
      - data input, carry in, true rail
      -
-     - 3.62 fF
-     - 3.84 fF
+     - 3.65 fF
+     - 3.88 fF
    * - CI_N
      - input
      - data input, carry in, complement rail
      -
-     - 3.49 fF
-     - 3.71 fF
+     - 3.66 fF
+     - 3.89 fF
    * - G
      - input
      - data input, true rail
      -
-     - 3.64 fF
-     - 3.87 fF
+     - 3.71 fF
+     - 3.94 fF
    * - G_N
      - input
      - data input, complement rail
      -
-     - 3.51 fF
-     - 3.73 fF
+     - 3.65 fF
+     - 3.88 fF
    * - CO
      - output
      - carry out, true rail, reduced swing
@@ -155,54 +155,54 @@ The table below gives the figures at these points.
      - dapper_carry_pass_1, ss_100C_1v60
      - sky130_fd_sc_hd__mux2_1, ss_100C_1v60
    * - Delay, output rising, 2 fF
-     - 63.7 ps
+     - 64.4 ps
      - 109.1 ps
-     - 109.0 ps
+     - 110.5 ps
      - 206.2 ps
    * - Delay, output falling, 2 fF
-     - 41.3 ps
+     - 41.5 ps
      - 278.6 ps
-     - 60.1 ps
+     - 60.4 ps
      - 627.0 ps
    * - Transition, output rising, 2 fF
-     - 118.2 ps
+     - 119.7 ps
      - 39.1 ps
-     - 170.9 ps
+     - 173.5 ps
      - 71.0 ps
    * - Transition, output falling, 2 fF
-     - 29.0 ps
+     - 29.4 ps
      - 51.7 ps
-     - 51.0 ps
+     - 51.8 ps
      - 104.7 ps
    * - Energy per input cycle, 2 fF
-     - 19.79 fJ
+     - 20.47 fJ
      - 19.24 fJ
-     - 17.05 fJ
+     - 17.61 fJ
      - 16.23 fJ
    * - Delay, output rising, 10 fF
-     - 155.9 ps
+     - 156.6 ps
      - 163.6 ps
-     - 282.4 ps
+     - 283.9 ps
      - 298.4 ps
    * - Delay, output falling, 10 fF
-     - 86.4 ps
+     - 86.6 ps
      - 334.9 ps
-     - 138.3 ps
+     - 138.6 ps
      - 734.4 ps
    * - Transition, output rising, 10 fF
-     - 281.7 ps
+     - 283.3 ps
      - 102.7 ps
-     - 433.1 ps
+     - 436.1 ps
      - 170.6 ps
    * - Transition, output falling, 10 fF
-     - 88.2 ps
+     - 88.7 ps
      - 92.2 ps
-     - 156.6 ps
+     - 157.5 ps
      - 181.8 ps
    * - Energy per input cycle, 10 fF
-     - 24.47 fJ
+     - 25.15 fJ
      - 20.96 fJ
-     - 22.63 fJ
+     - 23.18 fJ
      - 17.44 fJ
    * - Leakage, mean over input states
      - 39 pW
@@ -210,7 +210,7 @@ The table below gives the figures at these points.
      - 211 pW
      - 6130 pW
    * - Capacitance of CI and A1
-     - 3.62 fF
+     - 3.65 fF
      - 1.88 fF
-     - 3.84 fF
+     - 3.88 fF
      - 1.83 fF

@@ -382,13 +382,13 @@ the carry pass stage, from doc/datasheets/runs/sizing_extracted.txt, beside the 
      - Settling, extracted
    * - tt_025C_1v80
      - 106.68 fJ
-     - 134.91 fJ
+     - 136.85 fJ
      - 302 ps
-     - 440 ps
+     - 445 ps
    * - ss_100C_1v60
      - 87.41 fJ
-     - 109.93 fJ
+     - 111.61 fJ
      - 503 ps
-     - 732 ps
+     - 744 ps
 
-The wiring and drawn diffusions of the extracted cells raise the energy by 26% at tt_025C_1v80.
+The wiring and drawn diffusions of the extracted cells raise the energy by 28% at tt_025C_1v80.

@@ -1,0 +1,149 @@
+# dapper_carry_buf_1.lef  written by dapper.generate; do not edit
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO dapper_carry_buf_1
+  CLASS CORE ;
+  FOREIGN dapper_carry_buf_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.680 BY 2.720 ;
+  SYMMETRY X Y ;
+  SITE unithd ;
+  PIN CI
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.252000 ;
+    ANTENNADIFFAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 1.105 1.235 1.275 ;
+        RECT 0.145 1.275 0.315 1.955 ;
+        RECT 0.145 1.955 0.545 2.125 ;
+        RECT 0.375 2.125 0.545 2.465 ;
+        RECT 1.905 0.765 2.235 0.935 ;
+        RECT 2.825 0.935 3.155 1.105 ;
+        RECT 2.905 1.105 3.075 1.275 ;
+    END
+  END CI
+  PIN CI_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.252000 ;
+    ANTENNADIFFAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.525 1.445 0.855 1.615 ;
+        RECT 0.605 1.615 1.695 1.785 ;
+        RECT 1.295 1.785 1.465 2.465 ;
+        RECT 1.445 1.275 1.775 1.445 ;
+        RECT 1.525 1.445 1.695 1.615 ;
+    END
+  END CI_N
+  PIN CO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.378000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 0.425 0.545 0.595 ;
+        RECT 0.375 0.255 0.545 0.425 ;
+        RECT 0.375 0.595 0.545 0.765 ;
+        RECT 0.375 0.765 0.775 0.935 ;
+        RECT 2.215 1.275 2.615 1.445 ;
+        RECT 2.215 1.445 2.385 2.465 ;
+        RECT 2.445 0.765 2.615 1.275 ;
+    END
+  END CO
+  PIN CO_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.378000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.295 0.255 3.305 0.425 ;
+        RECT 1.295 0.425 1.925 0.595 ;
+        RECT 3.135 0.425 3.535 0.765 ;
+        RECT 3.135 1.445 3.535 1.615 ;
+        RECT 3.135 1.615 3.305 1.785 ;
+        RECT 3.135 1.785 3.535 1.955 ;
+        RECT 3.135 1.955 3.305 2.465 ;
+        RECT 3.365 0.765 3.535 1.445 ;
+    END
+  END CO_N
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.680 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 3.870 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 3.680 2.960 ;
+    END
+  END VPWR
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 3.680 0.085 ;
+        RECT 0.000 2.635 3.680 2.805 ;
+        RECT 0.835 0.085 1.005 0.585 ;
+        RECT 0.835 2.040 1.005 2.635 ;
+        RECT 2.675 1.700 2.845 2.635 ;
+      LAYER mcon ;
+        RECT 1.065 1.105 1.235 1.275 ;
+        RECT 2.905 1.105 3.075 1.275 ;
+        RECT 0.605 0.765 0.775 0.935 ;
+        RECT 2.445 0.765 2.615 0.935 ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+        RECT 0.605 -0.085 0.775 0.085 ;
+        RECT 1.065 -0.085 1.235 0.085 ;
+        RECT 1.525 -0.085 1.695 0.085 ;
+        RECT 1.985 -0.085 2.155 0.085 ;
+        RECT 2.445 -0.085 2.615 0.085 ;
+        RECT 2.905 -0.085 3.075 0.085 ;
+        RECT 3.365 -0.085 3.535 0.085 ;
+        RECT 0.145 2.635 0.315 2.805 ;
+        RECT 0.605 2.635 0.775 2.805 ;
+        RECT 1.065 2.635 1.235 2.805 ;
+        RECT 1.525 2.635 1.695 2.805 ;
+        RECT 1.985 2.635 2.155 2.805 ;
+        RECT 2.445 2.635 2.615 2.805 ;
+        RECT 2.905 2.635 3.075 2.805 ;
+        RECT 3.365 2.635 3.535 2.805 ;
+      LAYER met1 ;
+        RECT 0.545 0.735 0.835 0.780 ;
+        RECT 0.545 0.780 2.675 0.920 ;
+        RECT 0.545 0.920 0.835 0.965 ;
+        RECT 1.005 1.075 1.295 1.120 ;
+        RECT 1.005 1.120 3.135 1.260 ;
+        RECT 1.005 1.260 1.295 1.305 ;
+        RECT 2.385 0.735 2.675 0.780 ;
+        RECT 2.385 0.920 2.675 0.965 ;
+        RECT 2.845 1.075 3.135 1.120 ;
+        RECT 2.845 1.260 3.135 1.305 ;
+  END
+END dapper_carry_buf_1
+
+END LIBRARY

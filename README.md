@@ -24,6 +24,8 @@ The cells built so far are listed below with the files that describe them.
 | dapper_keeper_1 | holds a pass pair at full rail with a cross-coupled pfet_01v8 pair alone; A and A_N are inout | cells/dapper_keeper_1.cdl, .toml | mag/dapper_keeper_1.mag, lef/dapper_keeper_1.lef |
 | dapper_to_dual_1 | X = A and X_N = !A from two inverters on VPWR and VGND; A drives gates only | cells/dapper_to_dual_1.cdl, .toml | mag/dapper_to_dual_1.mag, lef/dapper_to_dual_1.lef |
 | dapper_tap_1 | n-well tap to VPWR and substrate tap to VGND, two sites wide | cells/dapper_tap_1.cdl, .toml | mag/dapper_tap_1.mag, lef/dapper_tap_1.lef |
+| dapper_carry_buf_1 | restores the carry pair with a cross-coupled pfet_01v8 pair and drives CO and CO_N through two inverters; its carry pins lie on the template's carry column | cells/dapper_carry_buf_1.cdl, .toml | mag/dapper_carry_buf_1.mag, lef/dapper_carry_buf_1.lef |
+| dapper_to_single_1 | X = A from an inverter on A_N; gate loads on A match the two rails | cells/dapper_to_single_1.cdl, .toml | mag/dapper_to_single_1.mag, lef/dapper_to_single_1.lef |
 
 Each cell with an output has Liberty for both sign-off corners in lib/, and every cell has a Verilog model in
 verilog/. The keeper and the tap have no output and so no Liberty. The datasheets in doc/datasheets/ compare the
@@ -47,11 +49,15 @@ of their own at tt, and write build/crosscheck/report.txt. They read the figures
 build/pass_resistance.txt. A comparison that misses its stated tolerance fails the test unless the pending list
 holds it with both figures.
 
-Four further targets are not part of the test. `make datasheets` rewrites the datasheets and their layout
+Six further targets are not part of the test. `make datasheets` rewrites the datasheets and their layout
 pictures from the committed Liberty, the built GDS and the records of runs in doc/datasheets/runs. `make sizing`
-runs the sizing bench of the dual-rail converter and the keeper, about half an hour on one core, and writes its
-records there. `make records` copies there the keeper's input capacitance and the margin bench's output of the
-last sign-off run. `make study-fs` runs the restorer margin bench in the kit's section fs at 1.6 V and 100 C.
+runs the sizing bench of the dual-rail converter and the keeper, about half an hour on one core, and the sizing
+bench of the carry buffer's inverters, and writes their records there. `make single` runs the sizing bench of the output buffer, about three and a half minutes on one
+core, and adds the extracted cell as drawn to its records. `make records` copies there the keeper's input
+capacitance and the margin bench's output of the last sign-off run. `make study-fs` runs the restorer margin
+bench in the kit's section fs at 1.6 V and 100 C, and `make study-cold` runs it in the section ss at 1.6 V and
+-40 C. `python -m dapper.windows --check` holds the addition window of every corner of the kit's Liberty, in
+dapper/template.py, to the rule that makes it.
 
 `signoff` is the sign-off tool that the project needs. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which says
