@@ -825,7 +825,7 @@ def keeper_page(name, corners, limits, runs):
 MARGIN_ROWS = (("p_margin",     "p_restorer_margin",     "p_restorer_margin_mismatch",
                  "P keeper behind one XOR2 pass device"),
                ("carry_margin", "carry_restorer_margin", "carry_restorer_margin_mismatch",
-                 "carry keepers, least over the segment's drivers"))
+                 "carry keepers and the carry buffer's pair, least over the drivers"))
 
 
 def keeper_margin(corners, limits, runs):

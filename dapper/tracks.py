@@ -466,8 +466,8 @@ class Router:
         # pin access points on the net's own li1 at met1 track height
         access = []
         if net in grid.cell.ports:
-            # A pin on a met2 track takes its first spot under the track, and its second wherever the search finds
-            # one, because two under the track would crowd the channel.
+            # A pin on a met2 track takes its first spot under the track and its second wherever the search finds
+            # one. With both required under the track, the carry buffer's generator ran 15 minutes without a routing.
             on_track = grid.track_columns.get(net)
             for _ in range(2 * ACCESS_POINTS):
                 access = self._access(tree, vias, held, on_track)

@@ -13,9 +13,9 @@ its line is cut back before anything else is added.
 =================
 
 The table below gives the wall time of each step that exists so far. The figures come from one run of
-`.ci/run` on a clean clone of commit a568450, with an empty HOME and every step under `taskset -c 0,1`, read from
+`.ci/run` on a clean clone of commit afb8c44, with an empty HOME and every step under `taskset -c 0,1`, read from
 the times at which each step wrote its last file. Other work ran on the machine's other cores during the run. The
-steps add up to 633 s, about 11 minutes.
+run took 965 s, about 16 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -26,28 +26,28 @@ steps add up to 633 s, about 11 minutes.
      - Measured
    * - Python venv and pip packages
      - 2
-     - 20 s
-   * - Generate seven cells' layouts and LEF, stream GDS with Magic
+     - 27 s
+   * - Generate nine cells' layouts and LEF, stream GDS with Magic
      - 2
-     - 44 s
-   * - Extract seven cells, characterise six at two corners, write Verilog models
+     - 116 s
+   * - Extract nine cells, characterise eight at two corners, write Verilog models
      - 6
-     - 189 s
+     - 161 s
    * - Tile and route the block of four bit rows, with its antenna check
      - 3
-     - 7 s
+     - 6 s
    * - Pass resistance study and keeper capacitance, which the second simulations read
      - none
      - 26 s
    * - pytest
      - 2
-     - 41 s
+     - 112 s
    * - signoff whole
      - 4, 8, 18 and 3
-     - 286 s
+     - 492 s
    * - Second simulations at tt
      - none
-     - 20 s
+     - 24 s
 
 The signoff line covers the lines that the plan budgets separately. The table below splits it by signoff's own
 report of each group's time, where groups run side by side, so the parts add up to more than the whole.
@@ -61,24 +61,25 @@ report of each group's time, where groups run side by side, so the parts add up 
      - Measured
    * - Drawn checks, the routed block, rebuilt views and lock
      - 4
-     - 52 s
-   * - Logic and arcs of seven cells
+     - 56 s
+   * - Logic and arcs of nine cells
      - 8
-     - 242 s and 132 s
+     - 407 s and 218 s
    * - Swing and restorer margin benches, with 30 mismatch samples at tt
      - 18
-     - 242 s
+     - 407 s
    * - Faults, the swapped carry rails and the strong restorer
      - 3
-     - 41 s
+     - 83 s
 
-The arcs check runs 610 items, and the keeper's logic and arcs are stood in for by the margin bench. Every line
-is now within its plan. The faults line was 556 s in the run of commit 411fdb2, when the strong restorer fault ran
-the margin bench with a restore cell of fifteen 0.84 um fingers a side on every carry and P node and its DCVS
-slice went on bisecting after the carry slices had failed. The fault now widens the keeper instead, and the bench
-drops each of its three circuits once that circuit's slices are decided. The run of commit edcf3ca, whose bench
-ran the P and DCVS slices with up to four edges in one copy and a step limit of 0.02 ns, took 3477 s in all, with
-1724 s in the spec group and 1241 s in the faults group.
+The arcs check runs 666 items, and the keeper's logic and arcs are stood in for by the margin bench. Every line
+is within its plan, though the generate line is near its 2 minutes, since dapper_carry_buf_1 alone takes about
+65 s (section 3), and pytest is near its 2 minutes. The faults line was 556 s in the run of commit 411fdb2, when
+the strong restorer fault ran the margin bench with a restore cell of fifteen 0.84 um fingers a side on every
+carry and P node and its DCVS slice went on bisecting after the carry slices had failed. The fault now widens the
+keeper instead, and the bench drops each of its three circuits once that circuit's slices are decided. The run of
+commit edcf3ca, whose bench ran the P and DCVS slices with up to four edges in one copy and a step limit of
+0.02 ns, took 3477 s in all, with 1724 s in the spec group and 1241 s in the faults group.
 
 3. Generator run time
 =====================
@@ -122,8 +123,12 @@ dapper_to_dual_1 is 2.76 by 2.72 um and dapper_keeper_1 1.84 by 2.72 um, and dap
 draws without the placer, is 0.92 by 2.72 um.
 
 dapper_to_single_1 came after them. Three runs of its generator on one core, on commit e499f69 with the cell
-added, took 0.94 to 1.00 s, and the cell is 2.76 by 2.72 um. The steps of the table above have not been measured
-again with it.
+added, took 0.94 to 1.00 s, and the cell is 2.76 by 2.72 um.
+
+Once the carry pins were put on the template's carry column, three runs of each cell on one core took 62.0, 63.6
+and 67.7 s for dapper_carry_buf_1 and 1.1 to 1.3 s for dapper_carry_pass_1. The first two device orders of
+dapper_carry_buf_1 do not route with its pins on the carry column, and the router spends most of that time on them
+before the third order routes in 21 rounds. Both cells are 3.68 by 2.72 um.
 
 4. Steps not built yet
 ======================

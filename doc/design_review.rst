@@ -142,7 +142,10 @@ the covering test or run by its path where it exists and otherwise the step that
      - Blocks release 2
      - The macro's top row holds spare cells, one of every row cell that the adder does not use at the chosen
        m, with their inputs tied to the rails for metal-only fixes.
-     - Not built yet. The routed check of the macro in release 2, listed as plan:dapper_add8.
+     - In part. The routed block that dapper/tiler.py builds follows the order of a bit row and holds a spare
+       dapper_restore_1 in its last bit, so signoff's routed check finds every row cell in it
+       (tests/test_tiler.py, test_block_uses_every_row_cell_and_the_project_tap). The spare reads that bit's P
+       pair rather than the rails. The macro's spare row comes with it, listed as plan:dapper_add8.
    * - E2
      - The drawn majority gate, with two-high stacks of 0.42 um nfets against loads of 0.42 by 0.15 um, pulled
        its node down with a margin of only 1.5 to 1.6 at ss by the restorer criterion. The change leans on this

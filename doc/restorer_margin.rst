@@ -236,16 +236,11 @@ majority gates of the DCVS slice drive no load.
 4. Runs
 =======
 
-Every figure in sections 5 to 9 comes from a clone of commit e499f69 with the change that brought in this form
-of the bench, built with `make all` and run under `taskset -c 6,7` while other work ran on the machine's other
-cores. In that clone dapper_carry_buf_1 was drawn by the project's generator with its pair and both output
-inverters at 0.42 um by 0.15 um. The figures at the sign-off corners and under mismatch come from
-`signoff run signoff/dapper.toml --only spec,faults`, and each is read from the bench's printed lines in that
-run's logs. An earlier run of the same command, before the fault of section 11 took its present width, printed
-the same lines in all 32 runs of the bench. The figures at fs come from `make study-fs` and those at ss, 1.6 V
-and -40 C from `make study-cold` in the same clone. The figures of earlier forms in section 10 are those that
-this document gave before, from the sign-off step of `.ci/run` and `make study-fs` on clean clones of commits
-411fdb2 and a568450.
+Every figure in sections 5 and 6 comes from the sign-off step of `.ci/run` on a clean clone of commit afb8c44,
+under `taskset -c 0,1` with an empty HOME, and each is read from the bench's printed lines in that run's logs.
+The figures of sections 7 and 8 come from `make study-fs` and `make study-cold` in a tree of the same commit
+built with `make all`. The figures of earlier forms in section 10 are those that this document gave before, from
+the sign-off step of `.ci/run` and `make study-fs` on clean clones of commits 411fdb2 and a568450.
 
 5. Sign-off corners
 ===================
@@ -253,7 +248,7 @@ this document gave before, from the sign-off step of `.ci/run` and `make study-f
 The table below gives the bench's figures at both sign-off corners with no mismatch. Every margin row is met.
 The buffer's pair gives the least carry margin at both corners. Its cases lie two to four drawn widths below
 the keeper cases, since its node lies one stage further down the segment. At tt the majority gate's path gives
-the least of each kind, and at ss the three drivers tie. At tt a hand-written
+the least of each kind, and at ss the three drivers tie in the buffer cases. At tt a hand-written
 deck of its own gives the same failing ratio for the P slice, the chain's keeper case and the chain's buffer
 case, as the document Second simulations gives in its section on the restorer margin.
 
@@ -282,44 +277,44 @@ case, as the document Second simulations gives in its section on the restorer ma
      - 31.8 uV
      -
    * - Keeper case, chain
-     - 30
+     - 29
      - 17
      -
    * - Keeper case, operand
-     - 29
+     - 28
      - 17
      -
    * - Keeper case, majority
      - 28
-     - 17
+     - 16
      -
    * - Buffer case, chain
-     - 26
-     - 15
+     - 25
+     - 14
      -
    * - Buffer case, operand
-     - 26
-     - 15
+     - 25
+     - 14
      -
    * - Buffer case, majority
-     - 25
-     - 15
+     - 24
+     - 14
      -
    * - carry_buffer_margin
-     - 25
-     - 15
+     - 24
+     - 14
      -
    * - carry_margin
-     - 25
-     - 15
+     - 24
+     - 14
      - at least 2.0
    * - Carry failing width
-     - 10.50 um
-     - 6.30 um
+     - 10.08 um
+     - 5.88 um
      -
    * - Carry node level at the drawn width
-     - 65.5 uV
-     - 11.0 uV
+     - 52.6 uV
+     - 12.8 uV
      -
    * - dcvs_margin, the loads of dapper_maj3_1
      - 4
@@ -338,8 +333,8 @@ case, as the document Second simulations gives in its section on the restorer ma
 ===========
 
 The table below summarises the 30 mismatch samples at tt_025C_1v80. Every mismatch row is met, with a least P
-margin of 24 in sample 2 (a failing width of 10.08 um), a least carry margin of 12 in sample 1 (5.04 um), set by
-the chain's buffer case, and a DCVS load margin of 4 in every sample. The standard deviations are those of the
+margin of 24 in sample 2 (a failing width of 10.08 um), a least carry margin of 11 in sample 25 (4.62 um), set by
+the majority gate's buffer case, and a DCVS load margin of 4 in every sample. The standard deviations are those of the
 30 samples.
 
 .. list-table::
@@ -361,53 +356,53 @@ the chain's buffer case, and a DCVS load margin of 4 in every sample. The standa
      - 56
      - at least 1.5
    * - Keeper case, chain
-     - 16
-     - 25
-     - 25.7
-     - 6.0
-     - 41
+     - 14
+     - 25.5
+     - 26.0
+     - 6.4
+     - 39
      -
    * - Keeper case, operand
-     - 15
+     - 16
      - 25
-     - 25.9
-     - 6.5
-     - 40
+     - 25.2
+     - 5.3
+     - 36
      -
    * - Keeper case, majority
-     - 16
+     - 15
      - 24
-     - 24.6
+     - 24.8
      - 5.7
      - 36
      -
    * - Buffer case, chain
-     - 12
-     - 21.5
-     - 22.2
-     - 5.0
-     - 33
+     - 13
+     - 22
+     - 22.0
+     - 4.3
+     - 29
      -
    * - Buffer case, operand
      - 14
-     - 21.5
-     - 22.0
-     - 4.8
-     - 34
+     - 21
+     - 21.9
+     - 5.3
+     - 33
      -
    * - Buffer case, majority
-     - 15
-     - 24
-     - 23.4
-     - 4.9
-     - 37
+     - 11
+     - 21
+     - 21.6
+     - 4.7
+     - 30
      -
    * - carry_margin
-     - 12
-     - 18
-     - 17.7
-     - 2.8
-     - 26
+     - 11
+     - 17
+     - 17.3
+     - 3.2
+     - 25
      - at least 1.5
    * - dcvs_margin
      - 4
@@ -417,11 +412,11 @@ the chain's buffer case, and a DCVS load margin of 4 in every sample. The standa
      - 4
      - at least 1.5
 
-The buffer cases alone set the least carry margin in 18 samples and the keeper cases alone in 10, and in the
-other 2 a keeper case and a buffer case tied. Among the drivers the operand path set or shared the least in 13
-samples, the chain in 11 and the majority gate in 10, so neither one pair nor one driver bounds the carry
+The buffer cases alone set the least carry margin in 23 samples and the keeper cases alone in 4, and in the
+other 3 a keeper case and a buffer case tied. Among the drivers the chain set or shared the least in 14
+samples, the operand path in 12 and the majority gate in 12, so neither one pair nor one driver bounds the carry
 margin. The medians lie below the
-margins without mismatch, 40.5 against 50 for P and 18 against 25 for the carry. The DCVS load margin does not
+margins without mismatch, 40.5 against 50 for P and 17 against 24 for the carry. The DCVS load margin does not
 move with mismatch at the resolution of one drawn width, because the loads fail between three and four times
 their width in every sample. The greatest P margin, 56 in sample 17, lies within the first range of 64, so no
 sample needed a doubling.
@@ -431,7 +426,7 @@ sample needed a doubling.
 
 The table below gives the bench's figures in the kit's section fs at 1.6 V and 100 C, with the 10 ns window of
 ss at that supply and temperature, against the project's bound of 1.5 there. Every margin meets the bound. The
-section lowers the P margin from 32 at ss to 19 and the carry margin from 15 to 7, while the DCVS load margin
+section lowers the P margin from 32 at ss to 19 and the carry margin from 14 to 6, while the DCVS load margin
 rises from 4 to 5.
 
 .. list-table::
@@ -455,32 +450,41 @@ rises from 4 to 5.
      - 31.8 uV
      -
    * - Keeper case, chain
-     - 9
+     - 8
      - 17
      -
    * - Keeper case, operand
-     - 9
+     - 8
      - 17
      -
    * - Keeper case, majority
      - 8
-     - 17
+     - 16
      -
-   * - Buffer case, each driver
+   * - Buffer case, chain
      - 7
-     - 15
+     - 14
+     -
+   * - Buffer case, operand
+     - 7
+     - 14
+     -
+   * - Buffer case, majority
+     - 6
+     - 14
+     -
      -
    * - carry_margin
-     - 7
-     - 15
+     - 6
+     - 14
      - at least 1.5
    * - Carry failing width
-     - 2.94 um
-     - 6.30 um
+     - 2.52 um
+     - 5.88 um
      -
    * - Carry node level at the drawn width
-     - 0.48 mV
-     - 11.0 uV
+     - 0.49 mV
+     - 12.8 uV
      -
    * - dcvs_margin
      - 5
@@ -524,8 +528,8 @@ At ss, 1.6 V and -40 C the form of the bench of commit e499f69, whose search sto
 found no failing P keeper with its 10 ns window and stopped with an error, in a run on the same extracted cells
 in the same clone. The study `make study-cold` runs the present bench there, in the kit's section ss with
 `.temp -40` and the corner's 12 ns window. The doubled range finds a limit in every case. The P keeper fails at
-109 times its drawn width, after one doubling to 128, and the carry keepers at 66 to 68 times theirs. The
-buffer's pair, at 58 and 59, stays within the first range. The DCVS load margin falls to 3, one drawn width
+109 times its drawn width, after one doubling to 128, and the carry keepers at 65 to 67 times theirs. The
+buffer's pair, at 57 and 58, stays within the first range. The DCVS load margin falls to 3, one drawn width
 below the sign-off corners, which is still above the bound of 2.0 that holds at those corners. The table below
 gives the figures beside those at ss_100C_1v60.
 
@@ -546,29 +550,29 @@ gives the figures beside those at ss_100C_1v60.
      - 45.78 um
      - 13.44 um
    * - Keeper case, chain
-     - 68
+     - 67
      - 17
    * - Keeper case, operand
-     - 68
+     - 67
      - 17
    * - Keeper case, majority
-     - 66
-     - 17
+     - 65
+     - 16
    * - Buffer case, chain
-     - 59
-     - 15
+     - 58
+     - 14
    * - Buffer case, operand
-     - 59
-     - 15
+     - 58
+     - 14
    * - Buffer case, majority
-     - 58
-     - 15
+     - 57
+     - 14
    * - carry_margin
-     - 58
-     - 15
+     - 57
+     - 14
    * - Carry failing width
-     - 24.36 um
-     - 6.30 um
+     - 23.94 um
+     - 5.88 um
    * - dcvs_margin
      - 3
      - 4
@@ -588,7 +592,7 @@ Dapper draws both keeper pfets and the carry buffer's pair at the kit's minimum 
 template's length of 0.15 um. The bench bears out the first point, since every slice fails once its pair is
 widened far enough. It agrees with the last point in direction, since without mismatch the buffer's pair behind
 four series pass devices fails at about half the width of the P keeper behind one, or less, at every corner
-run. The least margins found, 7 at fs and 12 under mismatch at tt, leave the drawn pairs far from their limit,
+run. The least margins found, 6 at fs and 11 under mismatch at tt, leave the drawn pairs far from their limit,
 so the present slices give no reason for a weaker keeper. In this kit a pfet with W/L below 1 would need a
 channel longer than 0.42 um, because the width cannot go below 0.42 um.
 
@@ -670,11 +674,10 @@ one by one, because the changed circuits take their mismatch draws in another or
 ============
 
 With two corners and 30 mismatch samples, the bench ran 32 times. In the run of section 4 signoff's spec group,
-which also holds the swing bench, took 460 s on two cores, and an earlier run of the same bench in the same clone
-took 396 s. The carry circuit holds six segments where it held three. The bench alone at tt on the same
-extracted cells took 94 s on one core, against 73 s for the form of commit e499f69 run beside it on another core.
-The deliberate fault strong_restorer widens both keeper pfets to 13.125 um, 1.25 times the carry failing width
-at tt, in 21 fingers of 0.625 um. It brings every carry case to a margin of 1 at both corners, since the widened
-keepers of the first three nodes also hold back the buffer's node. Its simulation of the row
-carry_restorer_margin at both corners took 82 s, in a faults group of 694 s that includes signoff's clean runs of
-the logic and spec groups.
+which also holds the swing bench, took 407 s on two cores. The carry circuit holds six segments where it held
+three. The bench alone at tt on the extracted cells of commit afb8c44 took 84 s on one core.
+
+The deliberate fault strong_restorer widens both keeper pfets to 12.60 um, 1.25 times the carry failing width
+of 10.08 um at tt, in 15 fingers of 0.84 um. It brings every carry case to a margin of 1 at both corners, since
+the widened keepers of the first three nodes also hold back the buffer's node. In the run of section 4 the
+faults group took 83 s.

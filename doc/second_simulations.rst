@@ -20,14 +20,12 @@ crosscheck:NAME with both figures, and a row that stands over a comparison that 
 2. Comparisons
 ==============
 
-The table below gives every comparison. Its figures come from the `.ci/run` of a clean clone of commit a568450,
+The table below gives every comparison. Its figures come from the `.ci/run` of a clean clone of commit afb8c44,
 run under `taskset -c 0,1` with an empty HOME, whose last step wrote them to build/crosscheck/report.txt. The
-sizing_input row reads the record of the sizing bench that doc/datasheets/runs holds, which was run on the
-extracted cells of commit 2f87dda, whose converter is unchanged. The five rows of the output buffer read the
-extracted record of its sizing bench in the same folder, made on the cells of commit e499f69 with
-dapper_to_single_1 added, and were printed by `python -m dapper.crosscheck --only single` on that tree. The
-three rows of the restorer margin come from `python -m dapper.crosscheck --only margin` on the logs of the
-sign-off run that the document Restorer ratio margin gives in its section 4.
+sizing_input row reads the record of the converter's sizing bench in doc/datasheets/runs, run again on the
+extracted cells once the carry pass stage took its pins on the carry column, and the five rows of the output
+buffer read the extracted record of its sizing bench in the same folder, made on the cells of commit e499f69
+with dapper_to_single_1 added.
 
 .. list-table::
    :header-rows: 1
@@ -77,14 +75,14 @@ sign-off run that the document Restorer ratio margin gives in its section 4.
      - agrees
    * - carry_chain_margin
      - first failing ratio of the carry keeper behind three stages from the carry buffer
-     - 30
-     - 30
+     - 29
+     - 29
      - falls at N-1, fails at N
      - agrees
    * - carry_buffer_chain_margin
      - first failing ratio of the carry buffer's pair behind four stages from the carry buffer
-     - 26
-     - 26
+     - 25
+     - 25
      - falls at N-1, fails at N
      - agrees
    * - p_margin
@@ -95,32 +93,32 @@ sign-off run that the document Restorer ratio margin gives in its section 4.
      - agrees
    * - r_high
      - R_eq of the carry pass device passing a high
-     - 37.94 kohm
-     - 40.42 kohm
+     - 38.88 kohm
+     - 40.61 kohm
      - within 15%
      - agrees
    * - r_low
      - R_eq of the same device passing a low
-     - 7.572 kohm
-     - 7.601 kohm
+     - 7.586 kohm
+     - 7.594 kohm
      - within 15%
      - agrees
    * - t_pbuf
      - restore cell from A_N to X at 100 ps and the carry node's C
-     - 90.68 ps
-     - 91.02 ps
+     - 90.99 ps
+     - 91.32 ps
      - within 10%
      - agrees
    * - chain_low
      - segment of 3 stages, rising carry, the notes' delay with R_eq passing a low
-     - 226.0 ps
-     - 318.4 ps
+     - 227.5 ps
+     - 326.4 ps
      - within 25%
      - differs, listed
    * - chain_high
      - segment of 1 stage, falling carry, the notes' delay with R_eq passing a high
-     - 203.7 ps
-     - 156.6 ps
+     - 207.6 ps
+     - 158.6 ps
      - within 25%
      - agrees
    * - keeper_cin_a
@@ -149,7 +147,7 @@ sign-off run that the document Restorer ratio margin gives in its section 4.
      - agrees
    * - sizing_input
      - dapper_to_dual_1 input energy a cycle in the sizing bench, extracted, against C V squared
-     - 5.657 fJ
+     - 5.668 fJ
      - 5.663 fJ
      - within 10%
      - agrees
@@ -257,17 +255,17 @@ The table below gives every segment of that run, from CI at 50% to X of the last
      - Rising carry
      - Falling carry
    * - 1
-     - 90.4 ps
-     - 154.1 ps
+     - 93.4 ps
+     - 158.6 ps
    * - 2
-     - 181.4 ps
-     - 251.9 ps
+     - 187.0 ps
+     - 260.6 ps
    * - 3
-     - 315.9 ps
-     - 381.7 ps
+     - 326.4 ps
+     - 395.4 ps
    * - 4
-     - 490.7 ps
-     - 544.4 ps
+     - 507.9 ps
+     - 564.0 ps
 
 3.6 Keeper input capacitance
 ----------------------------

@@ -220,12 +220,12 @@ tracks in every bit. The table below gives the carry column, which the module ho
      - complement
 
 A pin's entry in the cell's parameter file takes ``track = "carry"`` for its track in the carry column, or
-``track = K`` for the met2 track K counted from 0 at the left edge, in place of a side. The generator then
-draws one of the pin's devices towards that track, and the router takes the pin's first access point on the
-grid column under the track, so that the pin's li1 covers an mcon centred on the track at a met1 track height,
-clear of the cell's own met1. The second access point lies wherever the router finds one, because two points
-under one track would fill the channel between the rows. A pin that offers no access point under its track
-stops the generator, as does a track that is neither ``carry`` nor a whole number from 0, a carry track on a
+``track = K`` for the met2 track K counted from 0 at the left edge, in place of a side. The generator then draws
+one of the pin's devices towards that track, and the router takes the pin's first access point on the grid column
+under the track, so that the pin's li1 covers an mcon centred on the track at a met1 track height, clear of the
+cell's own met1. The router takes the second access point under the track too where the pin's li1 already crosses
+it at a second met1 track height, and elsewhere on the pin otherwise. A pin that offers no access point under its
+track stops the generator, as does a track that is neither ``carry`` nor a whole number from 0, a carry track on a
 pin that the carry column does not hold, and a track together with a side.
 
 Rows of odd bits are flipped about the x axis, which reverses the order of a cell's CI and CO access points

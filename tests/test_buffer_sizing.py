@@ -153,6 +153,25 @@ def test_result_takes_energy_per_cycle_and_times_from_each_segments_start():
     assert found.settled
 
 
+@pytest.mark.parametrize("rising, falling", [(2.0, 3.0), (3.0, 2.0)])
+def test_settling_takes_the_later_rail_in_either_order(rising, falling):
+    found = values()
+    edge = bench.edge_ns(5.0, 0)
+    found["r_s_v0_e0"], found["f_s_v0_e0"] = (edge + rising) * 1e-9, (edge + falling) * 1e-9
+
+    result = bench.result(0, SMALL, TYPICAL, 4, 5.0, found)
+
+    assert result.settle["s_v0_e0"] == pytest.approx(3 - bench.EDGE_NS / 2)
+
+
+@pytest.mark.parametrize("first, second", [(1.5, 2.5), (2.5, 1.5)])
+def test_worst_settling_takes_the_later_edge_in_either_order(first, second):
+    found = row(SMALL)
+    found.settle = {"s_v0_e0": first, "s_v0_e1": second}
+
+    assert found.worst_settle_ns == 2.5
+
+
 def test_node_that_never_settles_is_late():
     found = bench.result(0, SMALL, TYPICAL, 4, 5.0, values(late="f_t_v0_e1"))
 

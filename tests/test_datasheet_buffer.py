@@ -2,8 +2,6 @@
 # test_datasheet_buffer.py  Carry buffer datasheet figures
 # ==============================================================================
 
-from pathlib import Path
-
 import pytest
 
 from dapper import buffer_sizing, datasheet

@@ -10,10 +10,11 @@ from dapper import generate, order, template, tracks
 from dapper.frame import RoutingError
 from dapper.geometry import Rect, column_x
 from dapper.mag import rails
-from dapper.netlist import InputError, load, read_cdl
+from dapper.netlist import InputError, load
 from dapper.template import um
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
+LEF = Path(__file__).resolve().parent.parent / "lef"
 CARRY_CELLS = ["dapper_carry_pass_1", "dapper_carry_buf_1"]
 
 CDL = """\
@@ -193,13 +194,46 @@ def test_track_past_the_cell_is_unroutable(tmp_path):
         tracks.route(cell, placement)
 
 
-@pytest.mark.parametrize("name", CARRY_CELLS)
-def test_carry_cells_put_their_carry_pins_on_the_column(name):
+def lef_shapes(path):
+    """Every li1 and met1 rectangle of a LEF macro, named by its pin, or left unnamed in the obstruction."""
+    shapes, net, layer = [], "", None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            net = words[1]
+        elif words[:1] == ["OBS"]:
+            net = ""
+        elif words[:1] == ["LAYER"]:
+            layer = {"li1": "li", "met1": "met1"}.get(words[1])
+        elif words[:1] == ["RECT"] and layer:
+            x1, y1, x2, y2 = (um(float(value)) for value in words[1:5])
+            shapes.append(Rect(layer, x1, y1, x2, y2, net))
+    return shapes
+
+
+def test_carry_pass_generates_with_its_carry_pins_on_the_column():
+    name = "dapper_carry_pass_1"
     cell = load(CELLS / f"{name}.cdl", CELLS / f"{name}.toml")
 
     _, routed = generate.generate(cell)
 
     shapes = routed.shapes + rails(column_x(routed.frame.width_columns))
     for pin in ("CI", "CI_N", "CO", "CO_N"):
+        assert tracks.track_places(shapes, pin, template.CARRY_TRACKS[pin]), pin
+
+
+@pytest.mark.parametrize("name", CARRY_CELLS)
+def test_committed_carry_cells_put_their_carry_pins_on_the_column(name):
+    cell = load(CELLS / f"{name}.cdl", CELLS / f"{name}.toml")
+    shapes = lef_shapes(LEF / f"{name}.lef")
+
+    for pin in ("CI", "CI_N", "CO", "CO_N"):
         assert cell.tracks[pin] == template.CARRY_TRACKS[pin]
         assert tracks.track_places(shapes, pin, cell.tracks[pin]), pin
+
+
+def test_lef_pin_one_step_off_the_column_fails():
+    shapes = [Rect(shape.layer, shape.x1 + 1, shape.y1, shape.x2 + 1, shape.y2, shape.net)
+              for shape in lef_shapes(LEF / "dapper_carry_buf_1.lef")]
+
+    assert not tracks.track_places(shapes, "CO", template.CARRY_TRACKS["CO"])

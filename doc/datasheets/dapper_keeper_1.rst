@@ -114,10 +114,10 @@ doc/datasheets/runs/margin_tt_025C_1v80_sample_*.txt. The bounds are the specifi
      - 24
      - at least 2
      - at least 1.5
-   * - carry keepers, least over the segment's drivers
-     - 26
-     - 16
-     - 12
+   * - carry keepers and the carry buffer's pair, least over the drivers
+     - 24
+     - 14
+     - 11
      - at least 2
      - at least 1.5
 
