@@ -27,9 +27,9 @@ The cells built so far are listed below with the files that describe them.
 | dapper_carry_buf_1 | restores the carry pair with a cross-coupled pfet_01v8 pair and drives CO and CO_N through two inverters; its carry pins lie on the template's carry column | cells/dapper_carry_buf_1.cdl, .toml | mag/dapper_carry_buf_1.mag, lef/dapper_carry_buf_1.lef |
 | dapper_to_single_1 | X = A from an inverter on A_N; gate loads on A match the two rails | cells/dapper_to_single_1.cdl, .toml | mag/dapper_to_single_1.mag, lef/dapper_to_single_1.lef |
 
-Each cell with an output has Liberty for both sign-off corners in lib/, and every cell has a Verilog model in
-verilog/. The keeper and the tap have no output and so no Liberty. The datasheets in doc/datasheets/ compare the
-cells with the kit's.
+Every cell but the tap has Liberty for both sign-off corners in lib/, the keeper's with its two inout pins and no
+arc, and every cell has a Verilog model in verilog/. The tap has no signal pin and so no Liberty. The datasheets
+in doc/datasheets/ compare the cells with the kit's.
 
 The layouts, abstracts, Liberty and Verilog models are generated files. They are committed so that a change to
 a generator shows in review, and sign-off checks that a rebuild reproduces them.
