@@ -247,6 +247,25 @@ def _wrap(text, width=114):
     return textwrap.wrap(text, width) + [""]
 
 
+TABLE_KINDS = {"cell_rise": "Delay, output rising", "cell_fall": "Delay, output falling",
+               "rise_transition": "Transition, output rising", "fall_transition": "Transition, output falling"}
+
+
+def figure_rows(columns, inputs):
+    """Delay, transition and energy at each load, then leakage and the capacitance of the named inputs."""
+    rows = []
+    for load in LOADS_PF:
+        for kind, label in TABLE_KINDS.items():
+            rows.append([f"{label}, {load * 1e3:g} fF"] + [f"{column[(kind, load)] * 1e3:.1f} ps"
+                                                           for column in columns])
+        rows.append([f"Energy per input cycle, {load * 1e3:g} fF"]
+                    + [f"{column[('energy', load)] * 1e3:.2f} fJ" for column in columns])
+    rows.append(["Leakage, mean over input states"] + [f"{_number(column['leakage'] * 1e3)} pW"
+                                                        for column in columns])
+    rows.append([f"Capacitance of {inputs}"] + [f"{column['capacitance'] * 1e3:.2f} fF" for column in columns])
+    return rows
+
+
 def page(name, corners, cells, kit_cells, kit_files, source="Liberty", sections=()):
     """The datasheet of one cell; cells and kit_cells map corner names to LibraryCell."""
     sheet = SHEETS[name]
@@ -323,21 +342,9 @@ def page(name, corners, cells, kit_cells, kit_files, source="Liberty", sections=
         columns.append(figures(cells[corner.name], sheet.arc, outputs_of(cells[corner.name])))
         columns.append(figures(kit_cells[corner.name], sheet.kit_arc, [sheet.kit_arc.pin]))
         header += [f"{name}, {corner.name}", f"{sheet.kit}, {corner.name}"]
-    names = {"cell_rise": "Delay, output rising", "cell_fall": "Delay, output falling",
-             "rise_transition": "Transition, output rising", "fall_transition": "Transition, output falling"}
-    rows = []
-    for load in LOADS_PF:
-        for kind, label in names.items():
-            rows.append([f"{label}, {load * 1e3:g} fF"] + [f"{column[(kind, load)] * 1e3:.1f} ps"
-                                                           for column in columns])
-        rows.append([f"Energy per input cycle, {load * 1e3:g} fF"] + [f"{column[('energy', load)] * 1e3:.2f} fJ"
-                                                             for column in columns])
-    rows.append(["Leakage, mean over input states"] + [f"{_number(column['leakage'] * 1e3)} pW"
-                                                        for column in columns])
     inputs = sheet.arc.related if sheet.arc.related == sheet.kit_arc.related else \
         f"{sheet.arc.related} and {sheet.kit_arc.related}"
-    rows.append([f"Capacitance of {inputs}"]
-                + [f"{column['capacitance'] * 1e3:.2f} fF" for column in columns])
+    rows = figure_rows(columns, inputs)
     lines += _wrap("The table below gives the figures at these points.")
     lines += _table([28] + [18] * len(columns), header, rows)
     if sheet.note:
@@ -668,24 +675,13 @@ def converter_page(name, corners, cells, kit_cells, kit_files, runs):
                     [[f"{label}, {corner.name}", source]
                      for corner, own_file, kit_file in zip(corners, own_files, kit_files)
                      for label, source in [(name, own_file)] + [(kit, kit_file) for kit in kits]])
-    names = {"cell_rise": "Delay, output rising", "cell_fall": "Delay, output falling",
-             "rise_transition": "Transition, output rising", "fall_transition": "Transition, output falling"}
     for pairing in sheet.pairings:
         columns, header = [], ["Figure"]
         for corner in corners:
             columns.append(figures(cells[corner.name], pairing.arc, outputs_of(cells[corner.name])))
             columns.append(figures(kit_cells[corner.name][pairing.kit], pairing.kit_arc, [pairing.kit_arc.pin]))
             header += [f"{name} {pairing.arc.pin}, {corner.name}", f"{pairing.kit}, {corner.name}"]
-        rows = []
-        for load in LOADS_PF:
-            for kind, label in names.items():
-                rows.append([f"{label}, {load * 1e3:g} fF"] + [f"{column[(kind, load)] * 1e3:.1f} ps"
-                                                               for column in columns])
-            rows.append([f"Energy per input cycle, {load * 1e3:g} fF"]
-                        + [f"{column[('energy', load)] * 1e3:.2f} fJ" for column in columns])
-        rows.append(["Leakage, mean over input states"] + [f"{_number(column['leakage'] * 1e3)} pW"
-                                                            for column in columns])
-        rows.append(["Capacitance of A"] + [f"{column['capacitance'] * 1e3:.2f} fF" for column in columns])
+        rows = figure_rows(columns, "A")
         lines += _wrap(f"The table below gives output {pairing.arc.pin} of {name} beside {pairing.kit}, "
                        f"{pairing.kit_role}.")
         lines += _table([28] + [18] * len(columns), header, rows)

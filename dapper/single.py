@@ -484,22 +484,7 @@ def row_text(row):
 
 def read_rows(text):
     """Rows of a written report, as dictionaries of strings."""
-    rows, header = [], None
-    for line in text.splitlines():
-        if not line.strip() or line.startswith("#"):
-            continue
-        words = line.split()
-        if header is None:
-            if tuple(words) != COLUMNS:
-                raise SizingError(f"unexpected header '{line.strip()}'")
-            header = words
-            continue
-        if len(words) != len(header):
-            raise SizingError(f"cannot read row '{line.strip()}'")
-        rows.append(dict(zip(header, words)))
-    if header is None:
-        raise SizingError("the report has no header")
-    return rows
+    return sizing.read_rows(text, COLUMNS)
 
 
 def row_variant(row):

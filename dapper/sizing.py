@@ -463,15 +463,15 @@ def row_text(row):
     return " ".join(values)
 
 
-def read_rows(text):
-    """Rows of a written report, as dictionaries of strings."""
+def read_rows(text, columns=COLUMNS):
+    """Rows of a written report with the given header, as dictionaries of strings."""
     rows, header = [], None
     for line in text.splitlines():
         if not line.strip() or line.startswith("#"):
             continue
         words = line.split()
         if header is None:
-            if tuple(words) != COLUMNS:
+            if tuple(words) != tuple(columns):
                 raise SizingError(f"unexpected header '{line.strip()}'")
             header = words
             continue
