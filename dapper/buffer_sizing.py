@@ -296,14 +296,7 @@ def read_rows(text):
 # ------------------------------------------------------------------------------
 
 def netlists(root, extracted=None):
-    cells = {name: parameterised(Path(root, path).read_text()) for name, path in SCHEMATICS.items()}
-    if extracted:
-        for name in SCHEMATICS:
-            path = Path(extracted, f"{name}.spice")
-            if not path.is_file():
-                raise SizingError(f"{path}: file not found")
-            cells[name] = path.read_text()
-    return cells
+    return sizing.netlists(root, extracted, SCHEMATICS, SCHEMATICS)
 
 
 def drawn(root):

@@ -533,15 +533,7 @@ def report(title, results):
 # ------------------------------------------------------------------------------
 
 def netlists(root, extracted=None):
-    cells = {name: sizing.parameterised(Path(root, path).read_text()) for name, path in SCHEMATICS.items()}
-    cells[LOAD_CELL] = kit_load()
-    if extracted:
-        for name in EXTRACTED:
-            path = Path(extracted, f"{name}.spice")
-            if not path.is_file():
-                raise SizingError(f"{path}: file not found")
-            cells[name] = path.read_text()
-    return cells
+    return sizing.netlists(root, extracted, SCHEMATICS, EXTRACTED) | {LOAD_CELL: kit_load()}
 
 
 def merged(path, title, results):

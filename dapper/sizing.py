@@ -493,10 +493,11 @@ def report(title, results):
 # Command line
 # ------------------------------------------------------------------------------
 
-def netlists(root, extracted=None):
-    cells = {name: parameterised(Path(root, path).read_text()) for name, path in SCHEMATICS.items()}
+def netlists(root, extracted=None, schematics=SCHEMATICS, drawn_cells=EXTRACTED):
+    """Each bench cell's schematic with its sizes as parameters, or the extracted netlist of a drawn one."""
+    cells = {name: parameterised(Path(root, path).read_text()) for name, path in schematics.items()}
     if extracted:
-        for name in EXTRACTED:
+        for name in drawn_cells:
             path = Path(extracted, f"{name}.spice")
             if not path.is_file():
                 raise SizingError(f"{path}: file not found")
