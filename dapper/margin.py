@@ -11,10 +11,8 @@ from dataclasses import dataclass, field
 from functools import partial
 from pathlib import Path
 
-from dapper.ngspice import SPICE_INIT
+from dapper.ngspice import SPICE_INIT, SpiceError, shared_library
 from dapper.template import addition_window_ns
-
-NGSPICE_LIBRARY = "/usr/local/lib/libngspice.so"
 
 LOW_LEVEL_V     = 0.02
 LOW_RATIO       = 1
@@ -697,7 +695,11 @@ def spice_errors(lines):
 class Ngspice:
     """ngspice as a shared library in this process, so the models are read once a run."""
 
-    def __init__(self, log, library=NGSPICE_LIBRARY):
+    def __init__(self, log, library=None):
+        try:
+            library = library or shared_library()
+        except SpiceError as error:
+            raise MarginError(str(error)) from None
         try:
             self.library = ctypes.CDLL(library)
         except OSError as error:

@@ -2,7 +2,9 @@
 # ngspice.py  Batch ngspice runs, corners and waveforms
 # ==============================================================================
 
+import ctypes.util
 import os
+import shutil
 import subprocess
 import tomllib
 from dataclasses import dataclass
@@ -11,6 +13,8 @@ from pathlib import Path
 import numpy as np
 
 SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
+LIBRARY    = "libngspice.so"
+LIBRARY_IN = ("lib", "lib64", "lib/x86_64-linux-gnu")
 
 
 class SpiceError(RuntimeError):
@@ -61,16 +65,49 @@ def read_corners(path):
 
 
 # ------------------------------------------------------------------------------
+# Installation
+# ------------------------------------------------------------------------------
+
+def executable():
+    found = shutil.which("ngspice")
+    if not found:
+        raise SpiceError("ngspice is not on PATH")
+    return found
+
+
+def shared_library():
+    """ngspice's shared library, from the installation of the ngspice on PATH or else from the loader's search."""
+    searched = []
+    command = shutil.which("ngspice")
+    if command:
+        prefix = Path(command).resolve().parents[1]
+        for folder in LIBRARY_IN:
+            path = prefix / folder / LIBRARY
+            if path.is_file():
+                return str(path)
+        searched.append(f"{prefix}/{{{','.join(LIBRARY_IN)}}}")
+    else:
+        searched.append("no ngspice on PATH")
+    found = ctypes.util.find_library("ngspice")
+    if found:
+        return found
+    searched.append("the loader's paths")
+    raise SpiceError(f"{LIBRARY} not found ({'; '.join(searched)}); the margin bench needs ngspice built with "
+                     f"its shared library")
+
+
+# ------------------------------------------------------------------------------
 # Batch run
 # ------------------------------------------------------------------------------
 
 def run(folder, text, name):
     """One batch ngspice run of text in its own folder, with one thread; a non-zero exit is an error."""
+    command = executable()
     folder = Path(folder)
     (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
     (folder / "deck.sp").write_text(text)
     with open(folder / "ngspice.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+        status = subprocess.run([command, "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                 env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
     if status.returncode:
         raise SpiceError(f"{name}: ngspice exited {status.returncode}, see {folder / 'ngspice.log'}")

@@ -4,14 +4,13 @@
 
 import math
 import re
-import shutil
 from pathlib import Path
 
 import pytest
 
 from dapper import buffer_sizing as bench
 from dapper.buffer_sizing import Result, Variant
-from dapper.ngspice import Corner
+from dapper.ngspice import Corner, SpiceError
 from dapper.sizing import SizingError
 
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -297,7 +296,6 @@ C2 A_N VGND 0.5p
 }
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_one_stage_of_rc_matches_the_hand_figures(tmp_path):
     models = tmp_path / "models.lib"
     models.write_text(".lib tt\n.endl tt\n")
@@ -310,3 +308,12 @@ def test_one_stage_of_rc_matches_the_hand_figures(tmp_path):
     assert found.delay["s_v0_e0"] == pytest.approx(tau * math.log(2) * 1e9, abs=0.01)
     assert found.delay["t_v0_e1"] == pytest.approx(tau * math.log(2) * 1e9, abs=0.01)
     assert found.worst_settle_ns == pytest.approx(tau * math.log(vdd / bench.SETTLE_V) * 1e9, abs=0.02)
+
+
+def test_bench_without_ngspice_fails(tmp_path, monkeypatch):
+    models = tmp_path / "models.lib"
+    models.write_text(".lib tt\n.endl tt\n")
+    monkeypatch.setenv("PATH", str(tmp_path))
+
+    with pytest.raises(SpiceError, match="ngspice is not on PATH"):
+        bench.simulate(TYPICAL, [SMALL], 1, models, STAND_INS, tmp_path / "run")

@@ -1252,3 +1252,17 @@ def test_models_that_cannot_be_read_fail_the_run(tmp_path, capsys):
     captured = capsys.readouterr()
     assert "dapper.margin: ngspice failed" in captured.err
     assert "margin =" not in captured.out
+
+
+def test_missing_shared_library_fails_with_its_name(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    monkeypatch.setattr("dapper.ngspice.ctypes.util.find_library", lambda name: None)
+
+    with pytest.raises(MarginError, match="libngspice.so not found"):
+        margin.Ngspice(tmp_path / "ngspice.log")
+    assert not (tmp_path / "ngspice.log").exists()
+
+
+def test_library_that_does_not_load_fails(tmp_path):
+    with pytest.raises(MarginError, match="cannot load"):
+        margin.Ngspice(tmp_path / "ngspice.log", library=str(tmp_path / "libngspice.so"))

@@ -140,3 +140,63 @@ def test_models_missing_file(tmp_path, monkeypatch):
 
     with pytest.raises(SpiceError, match="sky130.lib.spice: file not found"):
         ngspice.models()
+
+
+# ------------------------------------------------------------------------------
+# Installation
+# ------------------------------------------------------------------------------
+
+def installation(root, library=True):
+    """A stand-in ngspice installation under root, with or without its shared library."""
+    (root / "bin").mkdir(parents=True)
+    command = root / "bin" / "ngspice"
+    command.write_text("#!/bin/sh\nexit 0\n")
+    command.chmod(0o755)
+    if library:
+        (root / "lib").mkdir()
+        (root / "lib" / ngspice.LIBRARY).write_bytes(b"")
+    return root
+
+
+def test_run_without_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+
+    with pytest.raises(SpiceError, match="ngspice is not on PATH"):
+        ngspice.run(tmp_path, "* deck\n.end\n", "the deck")
+    assert not (tmp_path / "ngspice.log").exists()
+
+
+def test_library_beside_the_installation(tmp_path, monkeypatch):
+    root = installation(tmp_path / "ngspice")
+    monkeypatch.setenv("PATH", str(root / "bin"))
+
+    assert ngspice.shared_library() == str(root / "lib" / ngspice.LIBRARY)
+
+
+def test_library_from_the_loader_where_the_installation_lacks_it(tmp_path, monkeypatch):
+    root = installation(tmp_path / "ngspice", library=False)
+    monkeypatch.setenv("PATH", str(root / "bin"))
+    monkeypatch.setattr(ngspice.ctypes.util, "find_library", lambda name: "libngspice.so.0")
+
+    assert ngspice.shared_library() == "libngspice.so.0"
+
+
+def test_library_found_nowhere_fails(tmp_path, monkeypatch):
+    root = installation(tmp_path / "ngspice", library=False)
+    monkeypatch.setenv("PATH", str(root / "bin"))
+    monkeypatch.setattr(ngspice.ctypes.util, "find_library", lambda name: None)
+
+    with pytest.raises(SpiceError, match=f"libngspice.so not found .*{root}/"):
+        ngspice.shared_library()
+
+
+def test_library_without_ngspice_on_path_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    monkeypatch.setattr(ngspice.ctypes.util, "find_library", lambda name: None)
+
+    with pytest.raises(SpiceError, match="no ngspice on PATH"):
+        ngspice.shared_library()
+
+
+def test_installed_library_is_found():
+    assert Path(ngspice.shared_library()).name.startswith("libngspice")
