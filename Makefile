@@ -6,8 +6,6 @@ PYTHON   ?= .venv/bin/python
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS    := dapper_xor2_1 dapper_restore_1 dapper_carry_pass_1 dapper_maj3_1 dapper_keeper_1 \
             dapper_to_dual_1 dapper_tap_1 dapper_carry_buf_1 dapper_to_single_1
-TIMED    := dapper_xor2_1 dapper_restore_1 dapper_carry_pass_1 dapper_maj3_1 dapper_keeper_1 dapper_to_dual_1 \
-            dapper_carry_buf_1 dapper_to_single_1
 DRAWING  := $(addprefix dapper/,generate.py order.py frame.py tracks.py geometry.py mag.py netlist.py template.py \
               tap.py)
 MODELING := $(addprefix dapper/,characterise.py liberty.py logic.py netlist.py ngspice.py)
@@ -58,9 +56,8 @@ $(SPICE) &: $(CELLS:%=mag/%.mag) $(CELLS:%=cells/%.cdl) signoff/dapper.toml
 	mkdir -p build
 	signoff extract signoff/dapper.toml $(CELLS) > build/extract.log 2>&1
 
-# The tap has no signal pin, so it has no Liberty.
 $(LIB) &: $(SPICE) $(CELLS:%=cells/%.toml) signoff/dapper.limits.toml $(MODELING)
-	$(PYTHON) -m dapper.characterise --limits signoff/dapper.limits.toml --cells $(TIMED) --workers $(WORKERS)
+	$(PYTHON) -m dapper.characterise --limits signoff/dapper.limits.toml --cells $(CELLS) --workers $(WORKERS)
 
 $(VERILOG) &: build/lib/dapper_tt_025C_1v80.lib dapper/verilog.py
 	$(PYTHON) -m dapper.verilog --lib $< --cells $(CELLS) --out build/verilog

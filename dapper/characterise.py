@@ -317,8 +317,13 @@ def main(argv=None):
     try:
         models = ngspice.models()
         corners = ngspice.read_corners(args.limits)
-        cells = [netlist.load(f"cells/{name}.cdl", f"cells/{name}.toml") for name in args.cells]
-        jobs = [make_job(cell, corner, args.extracted, args.runs) for corner in corners for cell in cells]
+        cells = [netlist.load(f"cells/{name}.cdl", f"cells/{name}.toml", empty=True) for name in args.cells]
+        bare = [cell for cell in cells if not logic.driven(cell) and not outputs(cell)]
+        empty = [cell.name for cell in cells if not cell.devices and cell not in bare]
+        if empty:
+            raise CharacteriseError(f"{empty[0]} has signal pins and no devices")
+        jobs = [make_job(cell, corner, args.extracted, args.runs) for corner in corners for cell in cells
+                if cell not in bare]
         with ProcessPoolExecutor(max_workers=args.workers) as pool:
             done = list(pool.map(run_job, jobs, [models] * len(jobs)))
     except (CharacteriseError, ngspice.SpiceError, netlist.InputError, logic.FunctionError) as error:
@@ -331,6 +336,8 @@ def main(argv=None):
         try:
             views = [liberty.CellView.build(job, *by_key[(job.cell.name, corner.name)])
                      for job in jobs if job.corner == corner]
+            views += [liberty.CellView.supplies_only(cell) for cell in bare]
+            views.sort(key=lambda view: args.cells.index(view.name))
         except ValueError as error:
             print(f"dapper.characterise: {error}", file=sys.stderr)
             return 1

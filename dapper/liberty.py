@@ -38,9 +38,7 @@ class CellView:
     @staticmethod
     def build(job, results, leakages):
         cell, vdd = job.cell, job.corner.vdd
-        abstract = Path(cell.path).resolve().parents[1] / "lef" / f"{cell.name}.lef"
-        size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", abstract.read_text())
-        area = float(size.group(1)) * float(size.group(2))
+        area = abstract_area(cell)
         pins = logic.primaries(cell)
 
         # input capacitance, the largest charge over swing at the lightest point
@@ -90,6 +88,25 @@ class CellView:
         return CellView(cell.name, area, inputs, {p: cell.functions[p] for p in logic.outputs(cell)},
                         list(arcs.values()), [(key, tables) for key, tables in energies.items()],
                         states, job.slews, job.loads, {pin: cell.directions[pin] for pin in inputs})
+
+
+    @staticmethod
+    def supplies_only(cell):
+        """A cell with no signal pin, such as the tap: its area and supply pins, and nothing to simulate."""
+        if logic.driven(cell) or logic.outputs(cell):
+            raise ValueError(f"{cell.name} has signal pins, so it needs a characterised view")
+        return CellView(cell.name, abstract_area(cell), {}, {}, [], [], [], [], [])
+
+
+def abstract_area(cell):
+    """Width times height of the cell's committed LEF."""
+    abstract = Path(cell.path).resolve().parents[1] / "lef" / f"{cell.name}.lef"
+    if not abstract.is_file():
+        raise ValueError(f"{abstract}: file not found")
+    size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", abstract.read_text())
+    if not size:
+        raise ValueError(f"{abstract}: no SIZE")
+    return float(size.group(1)) * float(size.group(2))
 
 
 def largest(values):
@@ -186,7 +203,7 @@ def write(corner, views):
     templates = {}
     for view in views:
         key = (tuple(view.slews), tuple(view.loads))
-        if key not in templates:
+        if view.slews and key not in templates:
             templates[key] = f"table_{len(templates) + 1}"
             name = templates[key]
             lines += [f"  lu_table_template (delay_{name}) {{",
@@ -202,16 +219,18 @@ def write(corner, views):
                       f"    index_2 ({_index(view.loads)});",
                       "  }"]
     for view in views:
-        lines += _cell(view, templates[(tuple(view.slews), tuple(view.loads))])
+        lines += _cell(view, templates.get((tuple(view.slews), tuple(view.loads))))
     lines.append("}")
     return "\n".join(lines) + "\n"
 
 
 def _cell(view, template):
-    mean = float(np.mean([value for _, value in view.leakages]))
-    lines = [f"  cell ({view.name}) {{",
-             f"    area : {view.area:.4f};",
-             f"    cell_leakage_power : {mean:.5g};"]
+    lines = [f"  cell ({view.name}) {{", f"    area : {view.area:.4f};"]
+
+    # A cell without devices leaks nothing, which the library's default_cell_leakage_power of 0 states.
+    if view.leakages:
+        mean = float(np.mean([value for _, value in view.leakages]))
+        lines.append(f"    cell_leakage_power : {mean:.5g};")
     for when, value in view.leakages:
         lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {value:.5g};",
                   '      related_pg_pin : "VPWR";', "    }"]

@@ -10,7 +10,7 @@ MACRO dapper_keeper_1
   SYMMETRY X Y ;
   SITE unithd ;
   PIN A
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.063000 ;
     ANTENNADIFFAREA 0.126000 ;
@@ -23,7 +23,7 @@ MACRO dapper_keeper_1
     END
   END A
   PIN A_N
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.063000 ;
     ANTENNADIFFAREA 0.126000 ;

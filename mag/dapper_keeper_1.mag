@@ -94,9 +94,9 @@ rect 339 -17 368 17
 rect 339 527 368 561
 << labels >>
 flabel locali s 75 408 109 474 0 FreeSans 200 0 0 0 A
-port 1 nsew signal bidirectional
+port 1 nsew signal input
 flabel locali s 259 408 293 474 0 FreeSans 200 0 0 0 A_N
-port 2 nsew signal bidirectional
+port 2 nsew signal input
 flabel metal1 s 0 -48 368 48 0 FreeSans 200 0 0 0 VGND
 port 3 nsew ground bidirectional abutment
 flabel pwell s 29 -17 63 17 0 FreeSans 200 0 0 0 VNB

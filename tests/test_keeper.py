@@ -169,11 +169,11 @@ library (corner) {
   cell (dapper_keeper_1) {
     area : 5.0048;
     pin (A) {
-      direction : inout;
+      direction : input;
       capacitance : %s;
     }
     pin (A_N) {
-      direction : inout;
+      direction : input;
       capacitance : %s;
     }
   }

@@ -448,7 +448,7 @@ def test_keeper_runs_only_the_sharpest_edges(keeper_job):
 
 
 @pytest.mark.parametrize("rising_charge, falling_charge", [(3.6e-15, 1.8e-15), (1.8e-15, 3.6e-15)])
-def test_keeper_pins_are_inout_with_largest_charge(keeper_job, corner, monkeypatch, rising_charge, falling_charge):
+def test_keeper_pins_are_inputs_with_largest_charge(keeper_job, corner, monkeypatch, rising_charge, falling_charge):
     monkeypatch.chdir(REPOSITORY)
 
     view = liberty.CellView.build(keeper_job, keeper_results(keeper_job, rising_charge, falling_charge), LEAKAGES)
@@ -457,8 +457,8 @@ def test_keeper_pins_are_inout_with_largest_charge(keeper_job, corner, monkeypat
     # 3.6e-15 C over 1.8 V
     assert view.inputs == pytest.approx({"A": 0.002, "A_N": 0.002}, rel=1e-9)
     assert view.arcs == [] and view.energies == []
-    assert text.count("direction : inout;") == 2
-    assert "direction : input;" not in text and "timing ()" not in text
+    assert text.count("direction : input;") == 2
+    assert "direction : inout;" not in text and "timing ()" not in text
 
 
 def test_keeper_without_a_run_has_no_capacitance(keeper_job, monkeypatch):
@@ -469,7 +469,7 @@ def test_keeper_without_a_run_has_no_capacitance(keeper_job, monkeypatch):
 
 
 @pytest.mark.parametrize("name, ports", [
-    ("dapper_keeper_1", ["    inout  A;", "    inout  A_N;"]),
+    ("dapper_keeper_1", ["    input  A;", "    input  A_N;"]),
     ("dapper_tap_1", []),
 ])
 def test_model_of_a_cell_without_outputs(name, ports):
@@ -477,6 +477,72 @@ def test_model_of_a_cell_without_outputs(name, ports):
 
     text = verilog.model(cell, {}, f"{name}.cdl")
 
-    assert [line for line in text.splitlines() if line.startswith("    inout  A")] == ports
+    assert [line for line in text.splitlines() if line.startswith(("    inout  A", "    input  A"))] == ports
     assert "specify" not in text and "assign" not in text
     assert text == (REPOSITORY / "verilog" / f"{name}.v").read_text()
+
+
+# ------------------------------------------------------------------------------
+# A cell with no signal pin
+# ------------------------------------------------------------------------------
+
+def tap_cell():
+    return netlist.load(REPOSITORY / "cells" / "dapper_tap_1.cdl", REPOSITORY / "cells" / "dapper_tap_1.toml",
+                        empty=True)
+
+
+def test_tap_has_its_area_and_supply_pins_alone(corner, restore_job, monkeypatch):
+    monkeypatch.chdir(REPOSITORY)
+    restore = liberty.CellView.build(restore_job, synthetic_results(restore_job, 9e-15, 9e-15), LEAKAGES)
+
+    text = liberty.write(corner, [liberty.CellView.supplies_only(tap_cell()), restore])
+
+    tap = text[text.index("cell (dapper_tap_1)"):text.index("cell (dapper_restore_1)")]
+    assert "area : 2.5024;" in tap
+    assert re.findall(r"pg_pin \((\w+)\)", tap) == ["VPWR", "VGND", "VPB", "VNB"]
+    assert "pin (" not in tap.replace("pg_pin (", "") and "leakage" not in tap
+    assert text.count("lu_table_template") == 1 and "default_cell_leakage_power : 0;" in text
+    assert text.count("{") == text.count("}")
+
+
+def test_tap_alone_writes_no_table_template(corner):
+    text = liberty.write(corner, [liberty.CellView.supplies_only(tap_cell())])
+
+    assert "lu_table_template" not in text and "power_lut_template" not in text
+
+
+def test_cell_with_signal_pins_is_refused_a_bare_view():
+    with pytest.raises(ValueError, match="has signal pins"):
+        liberty.CellView.supplies_only(load_cell("dapper_keeper_1"))
+
+
+def test_bare_view_without_its_abstract_fails(tmp_path):
+    cell = tap_cell()
+    cell.path = str(tmp_path / "cells" / "dapper_tap_1.toml")
+
+    with pytest.raises(ValueError, match="dapper_tap_1.lef: file not found"):
+        liberty.CellView.supplies_only(cell)
+
+
+@pytest.mark.parametrize("path", [TYPICAL, SLOW])
+def test_committed_tap_is_in_each_corner(path):
+    cell = liberty.read_cell(path, "dapper_tap_1")
+
+    assert cell.group.number("area") == pytest.approx(0.92 * 2.72, abs=1e-4)
+    assert [group.kind for group in cell.group.groups] == ["pg_pin"] * 4
+
+
+def test_characteriser_refuses_signal_pins_without_devices(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "dapper_empty_1.cdl").write_text(".SUBCKT dapper_empty_1 A X VGND VNB VPB VPWR\n.ENDS\n")
+    (tmp_path / "cells" / "dapper_empty_1.toml").write_text(
+        '[cell]\nname = "dapper_empty_1"\n[pins]\nA = { direction = "input" }\n'
+        'X = { direction = "output", function = "A" }\n')
+
+    code = characterise.main(["--limits", str(REPOSITORY / "signoff" / "dapper.limits.toml"),
+                              "--cells", "dapper_empty_1", "--out", str(tmp_path / "lib")])
+
+    assert code == 1
+    assert "dapper_empty_1 has signal pins and no devices" in capsys.readouterr().err
+    assert not (tmp_path / "lib").exists()

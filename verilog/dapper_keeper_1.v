@@ -14,8 +14,8 @@ module dapper_keeper_1 (
     VNB
 `endif
 );
-    inout  A;
-    inout  A_N;
+    input  A;
+    input  A_N;
 `ifdef USE_POWER_PINS
     inout  VPWR;
     inout  VGND;

@@ -21,15 +21,16 @@ The cells built so far are listed below with the files that describe them.
 | dapper_restore_1 | restores a pass pair with a cross-coupled pfet_01v8 pair and drives it through two inverters | cells/dapper_restore_1.cdl, .toml | mag/dapper_restore_1.mag, lef/dapper_restore_1.lef |
 | dapper_carry_pass_1 | CO = P ? CI : G on both rails, four nfet_01v8 pass devices | cells/dapper_carry_pass_1.cdl, .toml | mag/dapper_carry_pass_1.mag, lef/dapper_carry_pass_1.lef |
 | dapper_maj3_1 | X = maj(A, B, C) on both rails, a DCVS gate with cross-coupled pfet_01v8 loads and two output inverters | cells/dapper_maj3_1.cdl, .toml | mag/dapper_maj3_1.mag, lef/dapper_maj3_1.lef |
-| dapper_keeper_1 | holds a pass pair at full rail with a cross-coupled pfet_01v8 pair alone; A and A_N are inout | cells/dapper_keeper_1.cdl, .toml | mag/dapper_keeper_1.mag, lef/dapper_keeper_1.lef |
+| dapper_keeper_1 | holds a pass pair at full rail with a cross-coupled pfet_01v8 pair alone; A and A_N are inputs to static timing | cells/dapper_keeper_1.cdl, .toml | mag/dapper_keeper_1.mag, lef/dapper_keeper_1.lef |
 | dapper_to_dual_1 | X = A and X_N = !A from two inverters on VPWR and VGND; A drives gates only | cells/dapper_to_dual_1.cdl, .toml | mag/dapper_to_dual_1.mag, lef/dapper_to_dual_1.lef |
 | dapper_tap_1 | n-well tap to VPWR and substrate tap to VGND, two sites wide | cells/dapper_tap_1.cdl, .toml | mag/dapper_tap_1.mag, lef/dapper_tap_1.lef |
 | dapper_carry_buf_1 | restores the carry pair with a cross-coupled pfet_01v8 pair and drives CO and CO_N through two inverters; its carry pins lie on the template's carry column | cells/dapper_carry_buf_1.cdl, .toml | mag/dapper_carry_buf_1.mag, lef/dapper_carry_buf_1.lef |
 | dapper_to_single_1 | X = A from an inverter on A_N; gate loads on A match the two rails | cells/dapper_to_single_1.cdl, .toml | mag/dapper_to_single_1.mag, lef/dapper_to_single_1.lef |
 
-Every cell but the tap has Liberty for both sign-off corners in lib/, the keeper's with its two inout pins and no
-arc, and every cell has a Verilog model in verilog/. The tap has no signal pin and so no Liberty. The datasheets
-in doc/datasheets/ compare the cells with the kit's.
+Every cell has Liberty for both sign-off corners in lib/ and a Verilog model in verilog/. The keeper's two pins are
+inputs with their capacitance and no arc, so that static timing takes a kept node's slew from the cell that drives
+it. The tap's Liberty holds its area and supply pins alone, so that a netlist which names it reads into Yosys and
+OpenROAD. The datasheets in doc/datasheets/ compare the cells with the kit's.
 
 The layouts, abstracts, Liberty and Verilog models are generated files. They are committed so that a change to
 a generator shows in review, and sign-off checks that a rebuild reproduces them.
