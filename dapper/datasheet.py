@@ -781,9 +781,10 @@ def keeper_page(name, corners, limits, runs):
     lines += _title("1. Function", "=")
     lines += _wrap(sheet.summary)
     lines += _wrap("The table below lists the pins. The keeper has no output of its own, since its pins are the "
-                   "nodes that it holds. Its Liberty gives both pins as inout, with their capacitance and the "
-                   "cell's leakage, and no arc.")
-    rows = [[pin, "inout", role] for pin, role in sheet.roles.items()]
+                   "nodes that it holds. Its Liberty gives both pins as inputs, with their capacitance and the "
+                   "cell's leakage, and no arc, so that static timing takes the slew of a kept node from the cell "
+                   "that drives it.")
+    rows = [[pin, "input", role] for pin, role in sheet.roles.items()]
     rows.append([", ".join(SUPPLY_PINS), "supply", "power, ground and wells, as in the kit's cells"])
     lines += _table([24, 16, 60], ["Pin", "Direction", "Use"], rows)
     lines += _wrap(f"The table below gives the devices as cells/{name}.cdl draws them.")
@@ -1222,14 +1223,24 @@ def tap_page(name, corners):
     rows = [[cell, f"{spacing:g} um", f"{sizes[cell][0] / spacing:.1%}"] for cell in sizes]
     lines += _table([40, 30, 30], ["Tap", "Column spacing", "Share of the row"], rows)
 
-    lines += _title("4. Sign-off", "=")
-    lines += _wrap("The cell passes signoff's drc, lvs, lef, pex and abutment checks, and it is the library's tap in "
-                   "the abutment array and in the routed block. signoff's original check leaves out cells with no "
-                   "device, so it does not compare this one with the kit's cells. In its place a test of the "
-                   "project, test_no_kit_cell_without_devices_equals_the_tap in tests/test_tap.py, compares the "
-                   "diffusion, tap, poly, contact, li1 and met1 shapes of the built GDS with every kit cell that has "
-                   "no poly, under every turn, mirror and move, and finds none equal. The cell has no output, so "
-                   "signoff's logic and arcs checks have nothing to simulate in it.")
+    lines += _title("4. Views", "=")
+    lines += _wrap("The Liberty of both corners holds the cell's area and its four supply pins, with no signal pin "
+                   "and no leakage, since the cell has no device. A gate-level netlist that places the tap therefore "
+                   "reads into Yosys and links in OpenROAD like any other cell of the library. The Verilog model "
+                   "has the supply ports alone.")
+
+    lines += _title("5. Sign-off", "=")
+    lines += _wrap("The cell passes signoff's drc, lvs, lef, pex, liberty and abutment checks, and it is the "
+                   "library's tap in the abutment array and in the routed block. signoff's original check leaves out "
+                   "cells with no device, so it does not compare this one with the kit's cells, and the pending list "
+                   "holds that as a fault of the tool. In its place a test of the project, "
+                   "test_no_kit_cell_without_devices_equals_the_tap in tests/test_tap.py, compares the diffusion, "
+                   "poly and first metal of the built GDS with every kit cell that has no poly, under every turn, "
+                   "mirror and move, and finds none equal. Diffusion is taken as diff and tap together, and first "
+                   "metal once as li1 and once as met1. Each tap's diffusion runs the width of the cell between the "
+                   "edge clearances, because a tap that ended at its contacts equalled "
+                   f"sky130_fd_sc_hd__tap_2 in diffusion, poly and met1. The cell has no output, so signoff's logic "
+                   "and arcs checks have nothing to simulate in it.")
     return "\n".join(lines).rstrip() + "\n"
 
 

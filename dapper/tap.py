@@ -38,9 +38,14 @@ NTAP_TOP      = template.CELL_HEIGHT - RAIL_IMPLANT - IMPLANT_PAST
 WIDTH         = SITES * template.SITE_WIDTH
 WIDTH_COLUMNS = WIDTH // template.COLUMN_PITCH
 
+# Each tap runs the whole width between the edge clearances, past its contacts by 0.01 um a side, so that its
+# diffusion is not that of the kit's two-site tap, which ends at the contacts.
+TAP_LEFT      = RULES["edge_diff_space"]
+TAP_RIGHT     = WIDTH - RULES["edge_diff_space"]
+
 # frame, room for one row of contacts, and the well rules diff/tap.10 and diff/tap.11
 assert column_x(WIDTH_COLUMNS) == WIDTH
-assert template.SITE_WIDTH // 2 - LICON_HALF >= RULES["edge_diff_space"]
+assert template.SITE_WIDTH // 2 - LICON_HALF >= TAP_LEFT
 assert PTAP_TOP - PTAP_BOTTOM >= 2 * TAP_ENCLOSE + LICON
 assert NTAP_BOTTOM - template.NWELL_BOTTOM >= um(0.18)
 assert template.NWELL_BOTTOM - PTAP_TOP >= um(0.13)
@@ -93,7 +98,7 @@ def _tap(kind, bottom, top, net):
     """One tap with its contacts and the li1 that joins them to the rail."""
     centres = _cut_columns()
     left, right = centres[0] - LICON_HALF, centres[-1] + LICON_HALF
-    shapes = [Rect(kind, left, bottom, right, top, net)]
+    shapes = [Rect(kind, TAP_LEFT, bottom, TAP_RIGHT, top, net)]
     cuts = cut_rows(bottom, top, net)
     for x in centres:
         for y in cuts:

@@ -7,15 +7,21 @@ rect -38 261 222 582
 << pwell >>
 rect 29 -17 63 17
 << psubdiff >>
-rect 29 64 155 88
-rect 29 122 155 169
+rect 27 64 157 88
+rect 27 88 29 122
+rect 27 122 157 169
 rect 63 88 121 122
+rect 155 88 157 122
 << nsubdiff >>
-rect 29 305 155 354
-rect 29 388 155 422
-rect 29 456 155 480
+rect 27 305 157 354
+rect 27 354 29 388
+rect 27 388 157 422
+rect 27 422 29 456
+rect 27 456 157 480
 rect 63 354 121 388
 rect 63 422 121 456
+rect 155 354 157 388
+rect 155 422 157 456
 << psubdiffcont >>
 rect 29 88 63 122
 rect 121 88 155 122

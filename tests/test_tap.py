@@ -4,6 +4,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -86,8 +87,8 @@ def test_wells_and_taps_keep_their_spacings(drawn):
     assert rects(mag, "nwell") == [(-38, 261, tap.WIDTH + 38, 582)]
     ptap = bounds(rects(mag, "psubdiff") + rects(mag, "psubdiffcont"))
     ntap = bounds(rects(mag, "nsubdiff") + rects(mag, "nsubdiffcont"))
-    assert ptap == (um(0.145), um(0.32), um(0.775), um(0.845))
-    assert ntap == (um(0.145), um(1.525), um(0.775), um(2.40))
+    assert ptap == (um(0.135), um(0.32), um(0.785), um(0.845))
+    assert ntap == (um(0.135), um(1.525), um(0.785), um(2.40))
     assert ntap[1] - template.NWELL_BOTTOM >= um(0.18)
     assert template.NWELL_BOTTOM - ptap[3] >= um(0.13)
     assert ptap[0] >= template.RULES["edge_diff_space"]
@@ -190,28 +191,42 @@ def test_read_cdl_names_the_line(tmp_path):
 # Kit cells without devices
 # ------------------------------------------------------------------------------
 
-# signoff's original check leaves out cells with no device, so this comparison stands in for the tap.
-KIT_GDS   = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds"
-TAP_GDS   = ROOT / "build" / "gds" / "dapper_tap_1.gds"
-COMPARED  = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li1": (67, 20),
-             "mcon": (67, 44), "met1": (68, 20)}
-TURNS     = [(rotation, mirror) for rotation in range(4) for mirror in (False, True)]
+# signoff's original check compares no cell without devices, so this comparison stands in for the tap. Like that
+# check it compares diffusion, poly and first metal. Diffusion is diff and tap merged, and first metal is taken
+# once as li1 and once as met1, so that a match under either reading counts.
+KIT_GDS    = Path("sky130A", "libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")
+TAP_GDS    = ROOT / "build" / "gds" / "dapper_tap_1.gds"
+LAYERS     = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "li1": (67, 20), "met1": (68, 20)}
+DIFFUSION  = ("diff", "tap")
+READINGS   = (("diffusion", "poly", "li1"), ("diffusion", "poly", "met1"))
+TURNS      = [(rotation, mirror) for rotation in range(4) for mirror in (False, True)]
+
+
+def kit_gds(environment=None):
+    environment = os.environ if environment is None else environment
+    if not environment.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set, so the kit's layouts cannot be found")
+    path = Path(environment["PDK_ROOT"]) / KIT_GDS
+    if not path.is_file():
+        pytest.fail(f"{path} is missing")
+    return path
 
 
 def compared_layers(layout, cell):
-    """Merged regions of the compared layers, one per layer, in the cell's own frame."""
+    """Merged regions of the compared layers in the cell's own frame, diffusion as one."""
     found = {}
-    for name, (layer, datatype) in COMPARED.items():
+    for name, (layer, datatype) in LAYERS.items():
         index = layout.find_layer(layer, datatype)
         region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
         found[name] = region.merged()
+    found["diffusion"] = (found["diff"] + found["tap"]).merged()
     return found
 
 
-def moved_alike(first, second):
-    """True when some turn or mirror and a move make every compared layer of the two equal."""
+def moved_alike(first, second, reading):
+    """True when some turn or mirror and a move make every layer of the reading equal in the two."""
     def placed(regions, transform):
-        turned = {name: region.transformed(transform) for name, region in regions.items()}
+        turned = {name: regions[name].transformed(transform) for name in reading}
         box = db.Box()
         for region in turned.values():
             box += region.bbox()
@@ -221,16 +236,18 @@ def moved_alike(first, second):
     target = placed(second, db.Trans())
     for rotation, mirror in TURNS:
         candidate = placed(first, db.Trans(rotation, mirror, 0, 0))
-        if all((candidate[name] ^ target[name]).is_empty() for name in COMPARED):
+        if all((candidate[name] ^ target[name]).is_empty() for name in reading):
             return True
     return False
 
 
+def alike(first, second):
+    return any(moved_alike(first, second, reading) for reading in READINGS)
+
+
 def kit_cells_without_devices():
-    if not KIT_GDS.is_file():
-        pytest.fail(f"{KIT_GDS} is missing")
     layout = db.Layout()
-    layout.read(str(KIT_GDS))
+    layout.read(str(kit_gds()))
     found = {}
     for cell in layout.each_cell():
         regions = compared_layers(layout, cell)
@@ -252,19 +269,126 @@ def test_no_kit_cell_without_devices_equals_the_tap():
     assert "sky130_fd_sc_hd__tapvpwrvgnd_1" in kit
     ours = tap_regions()
     assert not ours["tap"].is_empty()
-    assert [name for name, regions in kit.items() if moved_alike(ours, regions)] == []
+    assert [name for name, regions in kit.items() if alike(ours, regions)] == []
 
 
 def test_kit_tap_turned_and_moved_equals_itself():
     regions = kit_cells_without_devices()["sky130_fd_sc_hd__tapvpwrvgnd_1"]
     moved = {name: region.transformed(db.Trans(2, True, 700, -300)) for name, region in regions.items()}
-    assert moved_alike(moved, regions)
-    assert moved_alike(regions, moved)
+    assert alike(moved, regions)
+    assert alike(regions, moved)
 
 
-def test_one_contact_more_tells_the_kit_tap_apart():
+@pytest.mark.parametrize("layer", ["diffusion", "poly", "li1"])
+def test_one_shape_more_on_a_compared_layer_tells_the_kit_tap_apart(layer):
     regions = kit_cells_without_devices()["sky130_fd_sc_hd__tapvpwrvgnd_1"]
     changed = dict(regions)
-    changed["licon"] = regions["licon"] + db.Region(db.Box(0, 0, 170, 170))
-    assert not moved_alike(changed, regions)
-    assert not moved_alike(regions, changed)
+    changed[layer] = regions[layer] + db.Region(db.Box(0, 1000, 170, 1170))
+    assert not moved_alike(changed, regions, READINGS[0])
+    assert not moved_alike(regions, changed, READINGS[0])
+
+
+def test_first_metal_read_either_way_finds_a_match():
+    regions = kit_cells_without_devices()["sky130_fd_sc_hd__tapvpwrvgnd_1"]
+    other_met1 = dict(regions)
+    other_met1["met1"] = regions["met1"] + db.Region(db.Box(0, 1000, 170, 1170))
+    other_li1 = dict(regions)
+    other_li1["li1"] = regions["li1"] + db.Region(db.Box(0, 1000, 170, 1170))
+
+    assert alike(other_met1, regions) and alike(other_li1, regions)
+
+
+def test_contacts_are_not_compared():
+    regions = kit_cells_without_devices()["sky130_fd_sc_hd__tapvpwrvgnd_1"]
+    assert not {"licon", "mcon"} & set(LAYERS)
+    assert alike(dict(regions), regions)
+
+
+def test_kit_without_pdk_root_fails():
+    with pytest.raises(pytest.fail.Exception, match="PDK_ROOT is not set"):
+        kit_gds({})
+
+
+def test_kit_under_a_wrong_root_fails(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="sky130_fd_sc_hd.gds is missing"):
+        kit_gds({"PDK_ROOT": str(tmp_path / "nokit")})
+
+
+# ------------------------------------------------------------------------------
+# The tap in a gate-level netlist
+# ------------------------------------------------------------------------------
+
+LIBERTY     = ROOT / "lib" / "dapper_tt_025C_1v80.lib"
+BLOCK       = ROOT / "build" / "block" / "dapper_block.v"
+NO_LIBERTY  = ROOT / "tests" / "faults" / "tap_without_liberty.sed"
+KIT_TECHLEF = Path("sky130A", "libs.ref", "sky130_fd_sc_hd", "techlef", "sky130_fd_sc_hd__nom.tlef")
+
+
+def tool(name):
+    if shutil.which(name) is None:
+        pytest.fail(f"{name} is not on PATH")
+    return name
+
+
+def block_netlist():
+    if not BLOCK.is_file():
+        pytest.fail(f"{BLOCK} is missing; make block builds it")
+    assert "dapper_tap_1 " in BLOCK.read_text()
+    return BLOCK
+
+
+def yosys_reads(library, folder):
+    script = folder / "read.ys"
+    script.write_text(f"read_liberty -lib {library}\nread_verilog {block_netlist()}\n"
+                      f"hierarchy -check -top dapper_block\n")
+    return subprocess.run([tool("yosys"), "-q", "-s", str(script)], cwd=folder, capture_output=True, text=True,
+                          timeout=120)
+
+
+def planted_library(folder):
+    planted = folder / "no_tap.lib"
+    with open(planted, "w") as out:
+        subprocess.run([tool("sed"), "-f", str(NO_LIBERTY), str(LIBERTY)], stdout=out, check=True)
+    assert "cell (dapper_tap_1)" not in planted.read_text()
+    return planted
+
+
+def test_yosys_reads_a_netlist_that_places_the_tap(tmp_path):
+    run = yosys_reads(LIBERTY, tmp_path)
+
+    assert run.returncode == 0, run.stdout + run.stderr
+
+
+def test_yosys_stops_on_the_tap_without_its_liberty(tmp_path):
+    run = yosys_reads(planted_library(tmp_path), tmp_path)
+
+    assert run.returncode != 0
+    assert "dapper_tap_1" in run.stdout + run.stderr and "is not part of the design" in run.stdout + run.stderr
+
+
+def openroad_links(library, folder):
+    script = folder / "link.tcl"
+    lefs = " ".join(str(path) for path in sorted((ROOT / "lef").glob("*.lef")))
+    script.write_text(f"read_lef {Path(os.environ.get('PDK_ROOT', '')) / KIT_TECHLEF}\n"
+                      f"foreach lef {{{lefs}}} {{ read_lef $lef }}\n"
+                      f"read_liberty {library}\nread_verilog {block_netlist()}\nlink_design dapper_block\n"
+                      f"puts \"linked [llength [get_cells *]] instances\"\n")
+    return subprocess.run([tool("openroad"), "-no_init", "-exit", str(script)], cwd=folder, capture_output=True,
+                          text=True, timeout=120)
+
+
+def test_openroad_links_the_tap_with_its_liberty_cell(tmp_path):
+    kit_gds()
+    run = openroad_links(LIBERTY, tmp_path)
+
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "linked" in run.stdout
+    assert "ORD-2011" not in run.stdout + run.stderr and "no liberty cell" not in run.stdout + run.stderr
+
+
+def test_openroad_warns_of_the_tap_without_its_liberty(tmp_path):
+    kit_gds()
+    run = openroad_links(planted_library(tmp_path), tmp_path)
+
+    assert "dapper_tap_1" in run.stdout + run.stderr
+    assert "ORD-2011" in run.stdout + run.stderr or "no liberty cell" in run.stdout + run.stderr
