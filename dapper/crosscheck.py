@@ -68,6 +68,39 @@ MARGIN_SLICES       = {
                                   "P keeper"),
 }
 
+# Carry pairs behind the other two drivers
+DRIVER_CELLS        = MARGIN_CELLS + ("dapper_maj3_1",)
+DRIVER_SLICES       = {
+    "carry_operand_margin":         ("carry_operand_margin", "operand_ratio",
+                                     ("operand_kept", "operand_kept_n", "operand_carry", "operand_carry_n"),
+                                     "carry keeper behind three stages from an operand on G"),
+    "carry_majority_margin":        ("carry_majority_margin", "majority_ratio",
+                                     ("majority_kept", "majority_kept_n", "majority_carry", "majority_carry_n"),
+                                     "carry keeper behind three stages from the majority gate"),
+    "carry_buffer_operand_margin":  ("carry_buffer_operand_margin", "operand_buffer_ratio",
+                                     ("operand_buffer", "operand_buffer_n"),
+                                     "carry buffer pair behind four stages from an operand on G"),
+    "carry_buffer_majority_margin": ("carry_buffer_majority_margin", "majority_buffer_ratio",
+                                     ("majority_buffer", "majority_buffer_n"),
+                                     "carry buffer pair behind four stages from the majority gate"),
+}
+
+# Loads of the majority gate
+DCVS_CELL           = "dapper_maj3_1"
+DCVS_CELLS          = ("dapper_to_dual_1",)
+DCVS_COPY           = "maj3_loaded.spice"
+DCVS_PORTS          = ("A", "A_N", "B", "B_N", "C", "C_N", "X", "X_N", "VGND", "VNB", "VPB", "VPWR")
+DCVS_TRUE_GATES     = {"A", "B", "C"}
+DCVS_COMPLEMENT     = {"A_N", "B_N", "C_N"}
+DCVS_NFET           = "sky130_fd_pr__nfet_01v8"
+
+# The bench prints the load width to 0.01 um, so a difference of more than half of that is another device.
+DCVS_WIDTH_UM       = 0.005
+DCVS_SLICES         = {
+    "dcvs_maj3_margin": ("dcvs_maj3_margin", "dcvs_ratio", ("ab", "an_bn", "cn_an", "cb", "ca", "cn_bn"),
+                         "loads of dapper_maj3_1 against the six tree paths"),
+}
+
 # Keeper input capacitance
 # The small signal samples the gate capacitance at the two held states and the swing bench's charge takes it over
 # the whole swing; they lie 7 and 10% apart at tt, so 15% still catches a factor of 2.
@@ -307,48 +340,160 @@ def liberty_point(context):
 # Restorer margin
 # ------------------------------------------------------------------------------
 
+@dataclass(frozen=True)
+class Device:
+    name:   str
+    drain:  str
+    gate:   str
+    source: str
+    bulk:   str
+    model:  str
+    params: dict
+    words:  tuple
+
+
+@dataclass(frozen=True)
+class Loads:
+    true:       str
+    complement: str
+    devices:    tuple
+    width_um:   float
+    body:       tuple
+
+
+def read_subckt(path, cell):
+    """The ports of one subcircuit of a netlist and the lines of its body, with continuation lines joined."""
+    path = Path(path)
+    if not path.is_file():
+        raise CrosscheckError(f"{path}: file not found")
+    ports, body, inside = None, [], False
+    for line in re.sub(r"\n\s*\+", " ", path.read_text()).splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1:2] == [cell]
+            if inside and ports is not None:
+                raise CrosscheckError(f"{path}: {cell} is defined twice")
+            if inside:
+                ports = [word for word in words[2:] if "=" not in word]
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            body.append(line.strip())
+    if ports is None:
+        raise CrosscheckError(f"{path}: no subcircuit {cell}")
+    return ports, body
+
+
+def devices(body, model):
+    """The devices of one model in a subcircuit's body, each as drain, gate, source and bulk."""
+    found = []
+    for line in body:
+        words = line.split()
+        if len(words) < 6 or words[0][0].lower() not in "xm" or words[5] != model:
+            continue
+        params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        found.append(Device(words[0], *words[1:6], params, tuple(words)))
+    return found
+
+
 def keeper_copies(path, cell=MARGIN_KEEPER, sides=MARGIN_SIDES):
     """Deck parameters that copy each pfet of a cell's cross-coupled pair, its diffusion named by side.
 
     The deck draws every finger with its drain on the node, so a drawn device with its source on the node
     gives its source diffusion to the finger's drain.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise CrosscheckError(f"{path}: file not found")
-    found, inside = {side: [] for side in sides}, False
-    for line in re.sub(r"\n\s*\+", " ", path.read_text()).splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() in (".subckt", ".ends"):
-            inside = words[0].lower() == ".subckt" and words[1:2] == [cell]
-            continue
-        if not inside or len(words) < 6 or words[0][0].lower() not in "xm" or words[5] != MARGIN_PFET:
-            continue
-        drain, gate, source, _ = words[1:5]
+    _, body = read_subckt(path, cell)
+    found = {side: [] for side in sides}
+    for device in devices(body, MARGIN_PFET):
         for side, other in sides.items():
-            if gate == other and {drain, source} == {side, "VPWR"}:
-                values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
-                found[side].append((words[0], drain == side, values))
+            if device.gate == other and {device.drain, device.source} == {side, "VPWR"}:
+                found[side].append(device)
 
     params = {}
-    for side, devices in found.items():
-        if len(devices) != 1:
-            raise CrosscheckError(f"{path}: {cell} has {len(devices)} keeper pfets on {side}, "
+    for side, pfets in found.items():
+        if len(pfets) != 1:
+            raise CrosscheckError(f"{path}: {cell} has {len(pfets)} keeper pfets on {side}, "
                                   f"and the deck copies exactly one")
-        name, drain_on_node, values = devices[0]
-        if {"m", "mult", "nf"} & {key.lower() for key in values}:
-            raise CrosscheckError(f"{path}: keeper {name} already has a multiplier")
-        node, supply = ("d", "s") if drain_on_node else ("s", "d")
+        device = pfets[0]
+        if {"m", "mult", "nf"} & {key.lower() for key in device.params}:
+            raise CrosscheckError(f"{path}: keeper {device.name} already has a multiplier")
+        node, supply = ("d", "s") if device.drain == side else ("s", "d")
         prefix = side.lower()
         try:
             for key, value in (("w", "w"), ("l", "l"), ("node_area", f"a{node}"), ("node_perim", f"p{node}"),
                                ("supply_area", f"a{supply}"), ("supply_perim", f"p{supply}")):
-                params[f"{prefix}_{key}"] = float(values[value])
+                params[f"{prefix}_{key}"] = float(device.params[value])
         except (KeyError, ValueError):
-            raise CrosscheckError(f"{path}: keeper {name} has no readable w, l, areas and perimeters") from None
+            raise CrosscheckError(f"{path}: keeper {device.name} has no readable w, l, areas and perimeters") from None
     return params
+
+
+def dcvs_loads(path, cell=DCVS_CELL):
+    """The cross-coupled loads of a DCVS gate, found by structure, since Magic renames the inner nets.
+
+    Each load joins VPWR to one inner node and takes the other as gate, and a load may be drawn as several
+    fingers. The true node is the one that the nfets gated by A, B and C pull down.
+    """
+    ports, body = read_subckt(path, cell)
+    if sorted(ports) != sorted(DCVS_PORTS):
+        raise CrosscheckError(f"{path}: {cell} has ports {' '.join(ports)}, and the deck joins "
+                              f"{' '.join(DCVS_PORTS)}")
+
+    # pfets from VPWR by held node and gate
+    held = {}
+    for device in devices(body, MARGIN_PFET):
+        if "VPWR" in (device.drain, device.source) and device.drain != device.source:
+            node = device.source if device.drain == "VPWR" else device.drain
+            held.setdefault((node, device.gate), []).append(device)
+    pairs = sorted({tuple(sorted(key)) for key in held if key[0] != key[1] and key[::-1] in held})
+    if len(pairs) != 1:
+        raise CrosscheckError(f"{path}: {cell} has {len(pairs)} cross-coupled pairs of pfets from VPWR, "
+                              f"and the deck widens exactly one")
+    first, second = pairs[0]
+    sides = {first: held[first, second], second: held[second, first]}
+    if set(sides) & set(ports):
+        raise CrosscheckError(f"{path}: {cell} holds its port {' and '.join(sorted(set(sides) & set(ports)))} "
+                              f"with a cross-coupled pfet, where an inner node was expected")
+
+    # both sides alike
+    sizes = {}
+    for node, loads in sides.items():
+        for device in loads:
+            if {"m", "mult", "nf"} & {key.lower() for key in device.params}:
+                raise CrosscheckError(f"{path}: load {device.name} already has a multiplier")
+            try:
+                sizes.setdefault(node, []).append((float(device.params["w"]), float(device.params["l"])))
+            except (KeyError, ValueError):
+                raise CrosscheckError(f"{path}: load {device.name} has no readable w and l") from None
+    if sorted(sizes[first]) != sorted(sizes[second]):
+        raise CrosscheckError(f"{path}: {cell} has loads of unequal size, {sorted(sizes[first])} on {first} "
+                              f"and {sorted(sizes[second])} on {second}")
+
+    # trees
+    gates = {node: {device.gate for device in devices(body, DCVS_NFET) if node in (device.drain, device.source)}
+             for node in sides}
+    true = [node for node, found in gates.items() if found and found <= DCVS_TRUE_GATES]
+    complement = [node for node, found in gates.items() if found and found <= DCVS_COMPLEMENT]
+    if len(true) != 1 or len(complement) != 1:
+        described = " and ".join(f"{node} by {' '.join(sorted(found)) or 'no nfet'}" for node, found in gates.items())
+        raise CrosscheckError(f"{path}: {cell} has no true and complement tree, its inner nodes are pulled down "
+                              f"{described}")
+    width = sum(size[0] for size in sizes[first])
+    return Loads(true[0], complement[0], tuple(sides[true[0]] + sides[complement[0]]), width, tuple(body))
+
+
+def loaded_copy(loads, cell=DCVS_CELL):
+    """The gate's body with a bank of fingers beside each load, and its inner nodes as ports after the cell's."""
+    name = f"{cell}_loaded"
+    lines = [f"* {name}, written by dapper.crosscheck from the extracted {cell}",
+             f".subckt {name} {' '.join(DCVS_PORTS)} {loads.true} {loads.complement} fingers=1"]
+    lines += loads.body
+    for number, device in enumerate(loads.devices):
+        lines.append(f"XLOADBANK{number} {' '.join(device.words[1:])} m={{fingers}}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
 
 
 def reported_ratio(figures, figure):
@@ -378,31 +523,33 @@ def first_failing(ratio, falls_below, falls_at):
     return ratio + 1
 
 
-def margin(context):
-    """The margin bench's failing ratios against a deck with the pairs one drawn width below and at them."""
+def bench_margins(context, names):
+    """The margin bench's printed figures at the checked corner, and the window, which must be the corner's."""
     corner = context.corner
     try:
         window = addition_window_ns(corner.process, corner.vdd, corner.temp)
     except ValueError as error:
         raise CrosscheckError(str(error)) from None
-    figures = printed(signoff_log(context, "restorer", "command.log"),
-                      ["window_ns"] + [figure for figure, _, _, _ in MARGIN_SLICES.values()])
+    figures = printed(signoff_log(context, "restorer", "command.log"), ["window_ns"] + list(names))
     if figures["window_ns"] != window:
         raise CrosscheckError(f"the bench ran with a window of {figures['window_ns']:g} ns, and {corner.name} "
                               f"has {window:g} ns")
+    return window, figures
 
-    # both probes in one run
-    params = {"window_ns": window}
-    params |= keeper_copies(context.extracted / f"{MARGIN_KEEPER}.spice")
-    params |= keeper_copies(context.extracted / f"{MARGIN_BUFFER}.spice", MARGIN_BUFFER, MARGIN_BUFFER_SIDES)
-    ratios, names = {}, []
-    for name, (figure, parameter, edges, _) in MARGIN_SLICES.items():
+
+def slice_ratios(slices, figures):
+    """Each slice's reported ratio, the deck's ratio parameters and the name of every level the deck prints."""
+    ratios, params, names = {}, {}, []
+    for name, (figure, parameter, edges, _) in slices.items():
         ratios[name] = params[parameter] = reported_ratio(figures, figure)
         names += [f"{probe}_{edge}_v" for probe in ("below", "at") for edge in edges]
-    levels = printed(run_deck(context, "margin", params, MARGIN_CELLS), names)
+    return ratios, params, names
 
+
+def judged(slices, ratios, levels):
+    """One comparison a slice, which agrees where every node falls one below the ratio and one fails at it."""
     comparisons = []
-    for name, (_, _, edges, label) in MARGIN_SLICES.items():
+    for name, (_, _, edges, label) in slices.items():
         below = [levels[f"below_{edge}_v"] for edge in edges]
         at = [levels[f"at_{edge}_v"] for edge in edges]
         second = first_failing(ratios[name], fell(below), fell(at))
@@ -410,6 +557,46 @@ def margin(context):
         comparisons.append(Comparison(name, text, ratios[name], second, "", MARGIN_BOUND,
                                       second == ratios[name]))
     return comparisons
+
+
+def pair_copies(context):
+    """Deck parameters that copy the keeper's pair and the carry buffer's pair."""
+    params = keeper_copies(context.extracted / f"{MARGIN_KEEPER}.spice")
+    params |= keeper_copies(context.extracted / f"{MARGIN_BUFFER}.spice", MARGIN_BUFFER, MARGIN_BUFFER_SIDES)
+    return params
+
+
+def margin(context):
+    """The margin bench's failing ratios against a deck with the pairs one drawn width below and at them."""
+    window, figures = bench_margins(context, [figure for figure, _, _, _ in MARGIN_SLICES.values()])
+    ratios, params, names = slice_ratios(MARGIN_SLICES, figures)
+    levels = printed(run_deck(context, "margin", {"window_ns": window} | pair_copies(context) | params,
+                              MARGIN_CELLS), names)
+    return judged(MARGIN_SLICES, ratios, levels)
+
+
+def margin_drivers(context):
+    """The carry cases behind an operand and behind the majority gate, below and at the reported ratios."""
+    window, figures = bench_margins(context, [figure for figure, _, _, _ in DRIVER_SLICES.values()])
+    ratios, params, names = slice_ratios(DRIVER_SLICES, figures)
+    levels = printed(run_deck(context, "margin_drivers", {"window_ns": window} | pair_copies(context) | params,
+                              DRIVER_CELLS), names)
+    return judged(DRIVER_SLICES, ratios, levels)
+
+
+def margin_dcvs(context):
+    """The majority gate's load margin against a copy of the gate with its loads one below and at the ratio."""
+    window, figures = bench_margins(context, [figure for figure, _, _, _ in DCVS_SLICES.values()] +
+                                    ["dcvs_load_width_um"])
+    loads = dcvs_loads(context.extracted / f"{DCVS_CELL}.spice")
+    if abs(figures["dcvs_load_width_um"] - loads.width_um) > DCVS_WIDTH_UM:
+        raise CrosscheckError(f"the bench widened loads of {figures['dcvs_load_width_um']:g} um, and the "
+                              f"extracted {DCVS_CELL} has loads of {loads.width_um:g} um")
+    ratios, params, names = slice_ratios(DCVS_SLICES, figures)
+    context.folder.mkdir(parents=True, exist_ok=True)
+    (context.folder / DCVS_COPY).write_text(loaded_copy(loads))
+    levels = printed(run_deck(context, "margin_dcvs", {"window_ns": window} | params, DCVS_CELLS), names)
+    return judged(DCVS_SLICES, ratios, levels)
 
 
 # ------------------------------------------------------------------------------
@@ -583,6 +770,8 @@ CHECKS = {
     "threshold":      threshold,
     "liberty_point":  liberty_point,
     "margin":         margin,
+    "margin_drivers": margin_drivers,
+    "margin_dcvs":    margin_dcvs,
     "resistance":     pass_resistance,
     "keeper":         keeper_capacitance,
     "keeper_liberty": keeper_liberty,
@@ -628,9 +817,10 @@ def judge(comparisons, rows):
 
 
 def report(comparisons, verdicts):
-    lines = [f"{'name':<18} {'project':>10} {'second':>10} {'unit':<5} {'bound':<25} {'verdict':<19} figure"]
+    width = max([18] + [len(comparison.name) for comparison in comparisons])
+    lines = [f"{'name':<{width}} {'project':>10} {'second':>10} {'unit':<5} {'bound':<25} {'verdict':<19} figure"]
     for comparison, verdict in zip(comparisons, verdicts):
-        lines.append(f"{comparison.name:<18} {comparison.project:>10.5g} {comparison.second:>10.5g} "
+        lines.append(f"{comparison.name:<{width}} {comparison.project:>10.5g} {comparison.second:>10.5g} "
                      f"{comparison.unit:<5} {comparison.bound:<25} {verdict:<19} {comparison.figure}")
     return "\n".join(lines) + "\n"
 

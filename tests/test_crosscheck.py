@@ -202,6 +202,15 @@ def test_judge_refuses_two_comparisons_of_one_name():
     assert faults == ["one: more than one comparison has this name"]
 
 
+def test_report_lines_up_names_longer_than_the_column():
+    found = [comparison("carry_buffer_majority_margin", True), comparison("one", False)]
+
+    lines = crosscheck.report(found, ["agrees", "differs"]).splitlines()
+
+    assert [line[:29].rstrip() for line in lines] == ["name", "carry_buffer_majority_margin", "one"]
+    assert [line[29:39].strip() for line in lines] == ["project", "1", "1"]
+
+
 def test_listed_reads_only_crosscheck_rows(tmp_path):
     path = tmp_path / "pending"
     path.write_text("dapper:spec:x   reason\ncrosscheck:vth     0.8 V against 0.93 V.\ncrosscheck:leakage\n")
