@@ -7,10 +7,11 @@ import math
 import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
-from dapper import liberty, logic, ngspice, single, sizing
+from dapper import datasheet, liberty, logic, ngspice, single, sizing
+from dapper.datasheet import DatasheetError
 from dapper.ngspice import SpiceError
 from dapper.template import addition_window_ns
 
@@ -113,6 +114,29 @@ KEEPER_TOLERANCE     = 0.15
 SIZING_CELL          = "dapper_to_dual_1"
 SIZING_RECORD        = "sizing_extracted.txt"
 SIZING_TOLERANCE     = 0.10
+
+# Supply energies of the sizing bench
+# The deck runs the bench's netlists and stimulus through supplies and sums of its own and meets the record within
+# 1%. Of the record's columns the sum gate's lies closest to one of the four, 18% below the converters', so 5%
+# catches any exchange of two supplies and a factor of 2.
+SIZING_ROW_CELLS        = ("dapper_to_dual_1", "dapper_xor2_1", "dapper_keeper_1", "dapper_carry_pass_1")
+SIZING_SUM_GATE         = Path("tests/cases/dapper_xor3_trial.cdl")
+SIZING_SUPPLY_TOLERANCE = 0.05
+SIZING_SUPPLIES         = {
+    "sizing_total":        ("energy_fj",       "total_fj",        "whole bit row and its inputs"),
+    "sizing_converter":    ("converter_fj",    "converter_fj",    "supply of both converters"),
+    "sizing_p_keeper":     ("p_keeper_fj",     "p_keeper_fj",     "supply of the XOR2 and P keeper"),
+    "sizing_carry_keeper": ("carry_keeper_fj", "carry_keeper_fj", "supply of the carry pass and carry keeper"),
+}
+
+# The CDL gives no diffusion, so the bench draws each schematic device with an unshared contacted diffusion 0.3 um
+# long, and the deck's sum gate takes the same.
+SIZING_DIFFUSION_UM     = 0.3
+
+# Keeper ladder of the sizing bench
+# No tolerance, since the figure is a step on the ladder and the next step is another margin.
+LADDER_EDGES            = ("e0", "e1", "e2", "e3")
+LADDER_BOUND            = "falls below N, fails at N"
 
 # Output buffer bench
 # The bench's rail charge and the Liberty's pin capacitance come from different runs of the same extracted cell,
@@ -628,26 +652,155 @@ def keeper_liberty(context):
 # Input energy of the sizing bench
 # ------------------------------------------------------------------------------
 
-def sizing_input(context):
-    """The sizing bench's input energy a cycle on the extracted converter against C V squared from Liberty."""
+def sizing_record(context):
+    """The rows of the extracted sizing record at the checked corner."""
     path = context.records / SIZING_RECORD
     if not path.is_file():
         raise CrosscheckError(f"{path}: file not found")
     try:
-        rows = [row for row in sizing.read_rows(path.read_text())
-                if row["run"] == "grid" and row["corner"] == context.corner.name and row["ratio"] == "1"]
+        return [row for row in sizing.read_rows(path.read_text())
+                if row["run"] == "grid" and row["corner"] == context.corner.name]
     except sizing.SizingError as error:
         raise CrosscheckError(f"{path}: {error}") from None
+
+
+def record_figure(path, row, column):
+    try:
+        return float(row[column])
+    except ValueError:
+        raise CrosscheckError(f"{path}: cannot read {column} '{row[column]}'") from None
+
+
+def sizing_input(context):
+    """The sizing bench's input energy a cycle on the extracted converter against C V squared from Liberty."""
+    path = context.records / SIZING_RECORD
+    rows = [row for row in sizing_record(context) if row["ratio"] == "1"]
     if len(rows) != 1:
         raise CrosscheckError(f"{path}: {len(rows)} rows of the drawn point at {context.corner.name}, not one")
-    try:
-        project = float(rows[0]["input_fj"])
-    except ValueError:
-        raise CrosscheckError(f"{path}: cannot read input_fj '{rows[0]['input_fj']}'") from None
+    project = record_figure(path, rows[0], "input_fj")
     capacitance = liberty.read_cell(context.library, SIZING_CELL).pin("A").number("capacitance")
     second = capacitance * 1e3 * context.corner.vdd ** 2
     return [relative("sizing_input", f"{SIZING_CELL} input energy a cycle in the sizing bench, against the "
                      f"Liberty capacitance of A times VDD squared", project, second, "fJ", SIZING_TOLERANCE)]
+
+
+# ------------------------------------------------------------------------------
+# Supply energies and keeper ladder of the sizing bench
+# ------------------------------------------------------------------------------
+
+_SIZED = re.compile(r"^(X\w+\s.*\s)w=([0-9.]+)\s+l=([0-9.]+)\s*$", re.I)
+
+
+def sum_gate(path):
+    """The sum gate's schematic with an unshared contacted diffusion on every device."""
+    path = Path(path)
+    if not path.is_file():
+        raise CrosscheckError(f"{path}: file not found")
+    lines, devices = [], 0
+    for line in path.read_text().splitlines():
+        if line.strip()[:1].upper() != "X":
+            lines.append(line)
+            continue
+        match = _SIZED.match(line.strip())
+        if not match:
+            raise CrosscheckError(f"{path}: cannot read the size of '{line.strip()}'")
+        width = float(match.group(2))
+        area, perimeter = SIZING_DIFFUSION_UM * width, 2 * (width + SIZING_DIFFUSION_UM)
+        lines.append(f"{line.strip()} ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}")
+        devices += 1
+    if not devices:
+        raise CrosscheckError(f"{path}: no sized device")
+    return "\n".join(lines) + "\n"
+
+
+def drawn_point(context):
+    """The drawn converter's four widths and the keeper's width and length, from their schematics."""
+    try:
+        return sizing.drawn(context.root), sizing.drawn_keeper(context.root)
+    except (OSError, KeyError, sizing.SizingError) as error:
+        raise CrosscheckError(f"drawn sizes: {error}") from None
+
+
+def drawn_sizing_row(context, ratio=1):
+    """The extracted record's row of the drawn converter and keeper at one multiple of the keeper."""
+    path = context.records / SIZING_RECORD
+    rows = sizing_record(context)
+    converter, keeper = drawn_point(context)
+    point = converter + keeper
+    columns = ("xp1", "xn1", "xp2", "xn2", "keeper_w", "keeper_l")
+    found = []
+    for row in rows:
+        sizes = [record_figure(path, row, column) for column in columns]
+        if all(math.isclose(size, drawn) for size, drawn in zip(sizes, point)) and row["ratio"] == str(ratio):
+            found.append(row)
+    if len(found) != 1:
+        raise CrosscheckError(f"{path}: {len(found)} rows of the drawn converter and keeper at ratio {ratio} at "
+                              f"{context.corner.name}, not one")
+    return found[0]
+
+
+def run_row(context, ratio, folder):
+    """The hand deck of one bit row, with the P keeper at a multiple of its drawn width."""
+    corner = context.corner
+    try:
+        window = addition_window_ns(corner.process, corner.vdd, corner.temp)
+    except ValueError as error:
+        raise CrosscheckError(str(error)) from None
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sum_gate.spice").write_text(sum_gate(context.root / SIZING_SUM_GATE))
+    params = {"window_ns": window, "ratio": ratio} | keeper_copies(context.extracted / f"{MARGIN_KEEPER}.spice")
+    return run_deck(replace(context, folder=folder), "sizing", params, SIZING_ROW_CELLS)
+
+
+def sizing_supplies(context):
+    """The sizing bench's supply energies a cycle at the drawn point against a deck of the same bit row."""
+    path = context.records / SIZING_RECORD
+    row = drawn_sizing_row(context)
+    project = {name: record_figure(path, row, column) for name, (column, _, _) in SIZING_SUPPLIES.items()}
+    log = run_row(context, 1, context.folder)
+    second = printed(log, [figure for _, figure, _ in SIZING_SUPPLIES.values()])
+    return [relative(name, f"{label} a cycle, sizing bench on the extracted cells, drawn keeper", project[name],
+                     second[figure], "fJ", SIZING_SUPPLY_TOLERANCE)
+            for name, (_, figure, label) in SIZING_SUPPLIES.items()]
+
+
+def ladder_steps(context):
+    """The datasheet's first failing step of the drawn keeper's ladder on the extracted record, and the one below."""
+    path = context.records / SIZING_RECORD
+    converter, keeper = drawn_point(context)
+    try:
+        failing = datasheet.ladder_margin(datasheet.sizing_rows(path), context.corner.name, converter, keeper, path)
+    except DatasheetError as error:
+        raise CrosscheckError(str(error)) from None
+    except ValueError as error:
+        raise CrosscheckError(f"{path}: {error}") from None
+    if failing is None:
+        raise CrosscheckError(f"{path}: the drawn keeper's ladder holds throughout, so no step fails")
+    index = sizing.LADDER.index(failing)
+    if index == 0:
+        raise CrosscheckError(f"{path}: the ladder fails at its first step, {failing}, so no step lies below")
+    return sizing.LADDER[index - 1], failing
+
+
+def ladder_failing(below, at, falls_below, falls_at):
+    """The first failing step among below and at, or the step after at where the node falls at both."""
+    if not falls_below:
+        return below
+    if not falls_at:
+        return at
+    later = [step for step in sizing.LADDER if step > at]
+    return later[0] if later else math.inf
+
+
+def sizing_ladder(context):
+    """The datasheet's first failing keeper multiple against a deck of the bit row at that step and the one below."""
+    below, at = ladder_steps(context)
+    names = [f"fall_{edge}_v" for edge in LADDER_EDGES]
+    levels = {step: printed(run_row(context, step, context.folder / f"ratio{step}"), names) for step in (below, at)}
+    second = ladder_failing(below, at, fell(levels[below].values()), fell(levels[at].values()))
+    text = (f"first failing multiple of the P keeper, sizing bench on the extracted cells, highest level "
+            f"{max(levels[below].values()):.3g} V at {below} and {max(levels[at].values()):.3g} V at {at}")
+    return [Comparison("sizing_ladder", text, at, second, "", LADDER_BOUND, second == at)]
 
 
 # ------------------------------------------------------------------------------
@@ -776,6 +929,8 @@ CHECKS = {
     "keeper":         keeper_capacitance,
     "keeper_liberty": keeper_liberty,
     "sizing":         sizing_input,
+    "sizing_supplies": sizing_supplies,
+    "sizing_ladder":  sizing_ladder,
     "single":         single_point,
 }
 
