@@ -10,7 +10,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from dapper import datasheet, liberty, logic, ngspice, single, sizing
+from dapper import datasheet, liberty, logic, ngspice, single, sizing, windows
 from dapper.datasheet import DatasheetError
 from dapper.ngspice import SpiceError
 from dapper.template import addition_window_ns
@@ -155,6 +155,15 @@ SINGLE_DELAY_TOLERANCE  = 0.25
 # and an energy counted per edge.
 SINGLE_ENERGY_TOLERANCE = 0.15
 
+# Carry delay of the kit full adder behind the addition windows
+CARRY_STAGE       = "stage 4 of a ripple of 6, A high and B low"
+CARRY_KIT_FILE    = "kit_adders.spice"
+
+# The kit's SPICE carries no layout parasitics, which its Liberty may hold, so the two may part by some tens of
+# percent. 30% still catches a factor of 2 either way, and a swapped edge, since the Liberty's fall is 2.6 times its
+# rise at ss_100C_1v60.
+CARRY_TOLERANCE   = 0.30
+
 # Pass resistance study
 RESISTANCE_CELLS  = ("dapper_carry_pass_1", "dapper_restore_1")
 SEGMENTS          = range(1, 5)
@@ -197,6 +206,7 @@ class Context:
     keeper:     Path = Path("build/keeper_cin.txt")
     records:    Path = Path("doc/datasheets/runs")
     root:       Path = Path(".")
+    limits:     Path = Path("signoff/dapper.limits.toml")
 
 
 def relative(name, figure, project, second, unit, tolerance):
@@ -861,6 +871,51 @@ def single_point(context):
 
 
 # ------------------------------------------------------------------------------
+# Carry delay of the kit full adder
+# ------------------------------------------------------------------------------
+
+def slow_corner(path):
+    """The corner of the limits file on which the window rule rests."""
+    found = [corner for corner in ngspice.read_corners(path)
+             if (corner.process, corner.vdd, corner.temp) == windows.SLOW_CORNER]
+    if len(found) != 1:
+        raise CrosscheckError(f"{path}: {len(found)} corners at {windows.label(windows.SLOW_CORNER)}, the window "
+                              f"rule's slow corner, and the check takes one")
+    return found[0]
+
+
+def carry_delay(context):
+    """The window rule's carry delay of the kit full adder at the slow corner against a ripple of its SPICE."""
+    corner = slow_corner(context.limits)
+    try:
+        path = windows.kit_corners(windows.kit_folder())[windows.SLOW_CORNER]
+        tables, load = windows.corner_carry(path)
+        edges = windows.ripple_edges_ns(tables, load)
+        mean = windows.ripple_delay_ns(tables, load)
+    except windows.WindowError as error:
+        raise CrosscheckError(str(error)) from None
+
+    # deck with the kit's full adder
+    kit = Path(context.models).parents[2] / POINT_KIT_SPICE
+    context.folder.mkdir(parents=True, exist_ok=True)
+    (context.folder / CARRY_KIT_FILE).write_text(kit_subcircuits(kit, (windows.CARRY_CELL,)))
+    log = run_deck(replace(context, corner=corner), "windows", {})
+    figures = printed(log, [f"{edge}_{name}" for edge in edges for name in ("slew_ps", "delay_ps")])
+
+    comparisons = []
+    for edge, (slew, delay) in edges.items():
+        text = (f"{windows.CARRY_CELL} CIN to COUT {edge} at {corner.name}, {CARRY_STAGE}, CIN at "
+                f"{figures[f'{edge}_slew_ps']:.0f} ps in the ripple and {slew * 1e3:.0f} ps in the Liberty")
+        comparisons.append(relative(f"carry_delay_{edge}", text, delay * 1e3, figures[f"{edge}_delay_ps"], "ps",
+                                    CARRY_TOLERANCE))
+    second = sum(figures[f"{edge}_delay_ps"] for edge in edges) / len(edges)
+    comparisons.append(relative("carry_delay", f"{windows.CARRY_CELL} CIN to COUT at {corner.name}, mean of rise "
+                                f"and fall as the window rule takes it, {CARRY_STAGE}", mean * 1e3, second, "ps",
+                                CARRY_TOLERANCE))
+    return comparisons
+
+
+# ------------------------------------------------------------------------------
 # Pass resistance study
 # ------------------------------------------------------------------------------
 
@@ -919,19 +974,20 @@ def pass_resistance(context):
 # ------------------------------------------------------------------------------
 
 CHECKS = {
-    "leakage":        leakage,
-    "threshold":      threshold,
-    "liberty_point":  liberty_point,
-    "margin":         margin,
-    "margin_drivers": margin_drivers,
-    "margin_dcvs":    margin_dcvs,
-    "resistance":     pass_resistance,
-    "keeper":         keeper_capacitance,
-    "keeper_liberty": keeper_liberty,
-    "sizing":         sizing_input,
+    "leakage":         leakage,
+    "threshold":       threshold,
+    "liberty_point":   liberty_point,
+    "margin":          margin,
+    "margin_drivers":  margin_drivers,
+    "margin_dcvs":     margin_dcvs,
+    "resistance":      pass_resistance,
+    "keeper":          keeper_capacitance,
+    "keeper_liberty":  keeper_liberty,
+    "sizing":          sizing_input,
     "sizing_supplies": sizing_supplies,
-    "sizing_ladder":  sizing_ladder,
-    "single":         single_point,
+    "sizing_ladder":   sizing_ladder,
+    "single":          single_point,
+    "windows":         carry_delay,
 }
 
 
@@ -1015,7 +1071,8 @@ def main(argv=None):
         contexts = [Context(corner, ngspice.models(), Path(args.extracted).resolve(), Path(corner.lib).resolve(),
                             Path(args.signoff).resolve(), Path(args.resistance).resolve(),
                             Path(args.runs, name).resolve(), Path(args.keeper).resolve(),
-                            Path(args.records).resolve(), Path(".").resolve()) for name in names]
+                            Path(args.records).resolve(), Path(".").resolve(), Path(args.limits).resolve())
+                    for name in names]
         rows = listed(args.pending)
         with ProcessPoolExecutor(max_workers=args.workers) as pool:
             found = list(pool.map(run_check, names, contexts))

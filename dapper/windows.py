@@ -86,13 +86,13 @@ def carry_tables(cell):
     return tables
 
 
-def ripple_delay_ns(tables, load_pf):
-    """Mean of the rise and fall delay of one stage deep in a ripple of the cell.
+def ripple_edges_ns(tables, load_pf):
+    """{edge: (input slew, delay)} of one stage deep in a ripple of the cell, for rise and fall.
 
     Each stage's carry out drives the next stage's carry in, so the load is that pin's capacitance and the input
     slew is the stage's own output transition on the same edge.
     """
-    delays = []
+    edges = {}
     for edge in ("rise", "fall"):
         transition = tables[f"{edge}_transition"]
         slew = transition.index_1[0]
@@ -103,16 +103,27 @@ def ripple_delay_ns(tables, load_pf):
             slew = settled
         else:
             raise WindowError(f"the {edge} slew of a ripple does not settle within {STAGES} stages")
-        delays.append(tables[f"cell_{edge}"].at(slew, load_pf))
+        edges[edge] = (slew, tables[f"cell_{edge}"].at(slew, load_pf))
+    delays = [delay for _, delay in edges.values()]
     if not all(math.isfinite(delay) and delay > 0 for delay in delays):
         raise WindowError(f"a ripple stage delay of {delays} ns is not a positive number")
+    return edges
+
+
+def ripple_delay_ns(tables, load_pf):
+    """Mean of the rise and fall delay of one stage deep in a ripple of the cell."""
+    delays = [delay for _, delay in ripple_edges_ns(tables, load_pf).values()]
     return sum(delays) / len(delays)
 
 
-def corner_delay_ns(path):
+def corner_carry(path):
+    """The full adder's carry tables at one corner, and the capacitance of the next stage's carry in."""
     cell = liberty.read_cell(path, CARRY_CELL)
-    load = cell.pin(CARRY_IN).number("capacitance")
-    return ripple_delay_ns(carry_tables(cell), load)
+    return carry_tables(cell), cell.pin(CARRY_IN).number("capacitance")
+
+
+def corner_delay_ns(path):
+    return ripple_delay_ns(*corner_carry(path))
 
 
 # ------------------------------------------------------------------------------
