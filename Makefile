@@ -227,8 +227,15 @@ $(STUDY_FS)/saturation_%.txt: benches/saturation.sp
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
+# The carry delay cross-check runs the kit's full adder as Magic extracts the kit's layout.
+KIT_ADDER := build/extracted/sky130_fd_sc_hd__fa_1.spice
+
+$(KIT_ADDER): signoff/dapper.toml
+	mkdir -p build
+	signoff extract signoff/dapper.toml sky130_fd_sc_hd__fa_1 > build/extract_kit.log 2>&1
+
 # The cross-checks read the figures of the sign-off run just made, so they follow it.
-test: all build/pass_resistance.txt build/keeper_cin.txt
+test: all build/pass_resistance.txt build/keeper_cin.txt $(KIT_ADDER)
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/dapper.toml
 	$(PYTHON) -m dapper.crosscheck --workers $(WORKERS)

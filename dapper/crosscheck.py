@@ -158,10 +158,12 @@ SINGLE_ENERGY_TOLERANCE = 0.15
 # Carry delay of the kit full adder behind the addition windows
 CARRY_STAGE       = "stage 4 of a ripple of 6, A high and B low"
 CARRY_KIT_FILE    = "kit_adders.spice"
+CARRY_LAYOUT      = "_layout"
+CARRY_FORMS       = {"": "the kit's SPICE", "layout": "the kit's layout extracted by Magic"}
 
-# The kit's SPICE carries no layout parasitics, which its Liberty may hold, so the two may part by some tens of
-# percent. 30% still catches a factor of 2 either way, and a swapped edge, since the Liberty's fall is 2.6 times its
-# rise at ss_100C_1v60.
+# The kit's SPICE carries no layout parasitics, and Magic's extraction of the layout wiring capacitance alone, while
+# the kit does not say how its Liberty was made, so the figures may part by some tens of percent. 30% still catches
+# a factor of 2 either way, and a swapped edge, since the Liberty's fall is 2.6 times its rise at ss_100C_1v60.
 CARRY_TOLERANCE   = 0.30
 
 # Pass resistance study
@@ -884,8 +886,20 @@ def slow_corner(path):
     return found[0]
 
 
+def layout_copy(path, cell=None):
+    """The extracted subcircuit of the kit's full adder under a name of its own, beside the kit's SPICE one."""
+    cell = cell or windows.CARRY_CELL
+    path = Path(path)
+    if not path.is_file():
+        raise CrosscheckError(f"{path}: file not found")
+    text = kit_subcircuits(path, (cell,))
+    text = re.sub(rf"^(\.subckt\s+){re.escape(cell)}(?=\s)", rf"\g<1>{cell}{CARRY_LAYOUT}", text, flags=re.M | re.I)
+    return re.sub(rf"^(\.ends\s+){re.escape(cell)}\b", rf"\g<1>{cell}{CARRY_LAYOUT}", text, flags=re.M | re.I)
+
+
 def carry_delay(context):
-    """The window rule's carry delay of the kit full adder at the slow corner against a ripple of its SPICE."""
+    """The window rule's carry delay of the kit full adder at the slow corner against ripples of its SPICE and of
+    its extracted layout."""
     corner = slow_corner(context.limits)
     try:
         path = windows.kit_corners(windows.kit_folder())[windows.SLOW_CORNER]
@@ -895,23 +909,30 @@ def carry_delay(context):
     except windows.WindowError as error:
         raise CrosscheckError(str(error)) from None
 
-    # deck with the kit's full adder
+    # deck with both forms of the kit's full adder
     kit = Path(context.models).parents[2] / POINT_KIT_SPICE
+    adders = kit_subcircuits(kit, (windows.CARRY_CELL,))
+    adders += "\n" + layout_copy(context.extracted / f"{windows.CARRY_CELL}.spice")
     context.folder.mkdir(parents=True, exist_ok=True)
-    (context.folder / CARRY_KIT_FILE).write_text(kit_subcircuits(kit, (windows.CARRY_CELL,)))
+    (context.folder / CARRY_KIT_FILE).write_text(adders)
     log = run_deck(replace(context, corner=corner), "windows", {})
-    figures = printed(log, [f"{edge}_{name}" for edge in edges for name in ("slew_ps", "delay_ps")])
+    prefixes = [f"{form}_" if form else "" for form in CARRY_FORMS]
+    figures = printed(log, [f"{prefix}{edge}_{name}" for prefix in prefixes for edge in edges
+                            for name in ("slew_ps", "delay_ps")])
 
     comparisons = []
-    for edge, (slew, delay) in edges.items():
-        text = (f"{windows.CARRY_CELL} CIN to COUT {edge} at {corner.name}, {CARRY_STAGE}, CIN at "
-                f"{figures[f'{edge}_slew_ps']:.0f} ps in the ripple and {slew * 1e3:.0f} ps in the Liberty")
-        comparisons.append(relative(f"carry_delay_{edge}", text, delay * 1e3, figures[f"{edge}_delay_ps"], "ps",
-                                    CARRY_TOLERANCE))
-    second = sum(figures[f"{edge}_delay_ps"] for edge in edges) / len(edges)
-    comparisons.append(relative("carry_delay", f"{windows.CARRY_CELL} CIN to COUT at {corner.name}, mean of rise "
-                                f"and fall as the window rule takes it, {CARRY_STAGE}", mean * 1e3, second, "ps",
-                                CARRY_TOLERANCE))
+    for (form, label), prefix in zip(CARRY_FORMS.items(), prefixes):
+        name = "carry_delay" + (f"_{form}" if form else "")
+        for edge, (slew, delay) in edges.items():
+            text = (f"{windows.CARRY_CELL} CIN to COUT {edge} at {corner.name}, {label}, {CARRY_STAGE}, CIN at "
+                    f"{figures[f'{prefix}{edge}_slew_ps']:.0f} ps in the ripple and {slew * 1e3:.0f} ps in the "
+                    f"Liberty")
+            comparisons.append(relative(f"{name}_{edge}", text, delay * 1e3, figures[f"{prefix}{edge}_delay_ps"],
+                                        "ps", CARRY_TOLERANCE))
+        second = sum(figures[f"{prefix}{edge}_delay_ps"] for edge in edges) / len(edges)
+        comparisons.append(relative(name, f"{windows.CARRY_CELL} CIN to COUT at {corner.name}, {label}, mean of "
+                                    f"rise and fall as the window rule takes it, {CARRY_STAGE}", mean * 1e3, second,
+                                    "ps", CARRY_TOLERANCE))
     return comparisons
 
 

@@ -35,6 +35,14 @@ X0 VGND A a_1_1# VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
 .ends
 """
 
+EXTRACTED = """\
+* sky130_fd_sc_hd__fa_1, extracted by Magic
+.subckt sky130_fd_sc_hd__fa_1 A B CIN VGND VNB VPB VPWR COUT SUM
+X0 COUT a_76_199 VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.3 as=0.1 ps=1.3 w=0.65 l=0.15
+C0 COUT VGND 1.2e-16
+.ends sky130_fd_sc_hd__fa_1
+"""
+
 # Every transition is 0.1 ns, so each edge's slew settles at once and the delays are the tables' own values,
 # rise 300 ps, fall 800 ps and their mean 550 ps.
 RISE_PS, FALL_PS, MEAN_PS = 300.0, 800.0, 550.0
@@ -67,7 +75,9 @@ def write_liberty(path, rise=RISE_PS / 1e3, fall=FALL_PS / 1e3):
 
 
 def figures(**changes):
-    values = {"rise_slew_ps": 57, "fall_slew_ps": 74, "rise_delay_ps": RISE_PS, "fall_delay_ps": FALL_PS}
+    values = {"rise_slew_ps": 57, "fall_slew_ps": 74, "rise_delay_ps": RISE_PS, "fall_delay_ps": FALL_PS,
+              "layout_rise_slew_ps": 111, "layout_fall_slew_ps": 140, "layout_rise_delay_ps": RISE_PS,
+              "layout_fall_delay_ps": FALL_PS}
     values.update(changes)
     return "".join(f"{name} = {value}\n" for name, value in values.items())
 
@@ -85,6 +95,8 @@ def kit(tmp_path, monkeypatch, stand_in, check_context):
     spice.parent.mkdir(parents=True)
     spice.write_text(KIT)
     log = tmp_path / "printed.log"
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "extracted" / "sky130_fd_sc_hd__fa_1.spice").write_text(EXTRACTED)
 
     def make(text=None, limits=LIMITS):
         log.write_text(figures() if text is None else text)
@@ -107,9 +119,15 @@ def test_figures_and_pairing(kit):
     assert [(name, c.project, c.second, c.unit) for name, c in found.items()] == [
         ("carry_delay_rise", pytest.approx(RISE_PS), RISE_PS, "ps"),
         ("carry_delay_fall", pytest.approx(FALL_PS), FALL_PS, "ps"),
-        ("carry_delay", pytest.approx(MEAN_PS), MEAN_PS, "ps")]
+        ("carry_delay", pytest.approx(MEAN_PS), MEAN_PS, "ps"),
+        ("carry_delay_layout_rise", pytest.approx(RISE_PS), RISE_PS, "ps"),
+        ("carry_delay_layout_fall", pytest.approx(FALL_PS), FALL_PS, "ps"),
+        ("carry_delay_layout", pytest.approx(MEAN_PS), MEAN_PS, "ps")]
     assert all(c.agrees for c in found.values())
+    assert "the kit's SPICE, stage 4" in found["carry_delay_rise"].figure
     assert "CIN at 57 ps in the ripple and 100 ps in the Liberty" in found["carry_delay_rise"].figure
+    assert "layout extracted by Magic" in found["carry_delay_layout_fall"].figure
+    assert "CIN at 140 ps in the ripple" in found["carry_delay_layout_fall"].figure
 
 
 def test_deck_runs_at_the_slow_corner_of_the_limits(kit):
@@ -121,7 +139,10 @@ def test_deck_runs_at_the_slow_corner_of_the_limits(kit):
     assert deck.startswith("* windows at ss_100C_1v60\n")
     assert f'.lib "{context.models}" ss\n.temp 100\n.param vdd=1.6\n' in deck
     assert f'.include "{crosscheck.DECKS / "windows.sp"}"' in deck
-    assert (context.folder / crosscheck.CARRY_KIT_FILE).read_text() == ADDER + "\n"
+    adders = (context.folder / crosscheck.CARRY_KIT_FILE).read_text()
+    assert adders.startswith(ADDER + "\n\n.subckt sky130_fd_sc_hd__fa_1_layout A B CIN ")
+    assert adders.rstrip().endswith(".ends sky130_fd_sc_hd__fa_1_layout")
+    assert "C0 COUT VGND 1.2e-16" in adders
 
 
 def test_project_figure_is_the_window_rule_on_the_kit(tmp_path, stand_in, check_context):
@@ -130,6 +151,8 @@ def test_project_figure_is_the_window_rule_on_the_kit(tmp_path, stand_in, check_
     log = tmp_path / "printed.log"
     log.write_text(figures())
     stand_in(f"cat '{log}'")
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "extracted" / "sky130_fd_sc_hd__fa_1.spice").write_text(EXTRACTED)
     context = check_context(models=ngspice.models(), limits=LIMITS, folder=tmp_path / "runs")
     path = windows.kit_corners(windows.kit_folder())[windows.SLOW_CORNER]
 
@@ -152,10 +175,15 @@ def test_slow_corner_is_read_from_the_limits():
 
 @pytest.mark.parametrize("share, agrees", [(1.299, True), (1.301, False), (0.701, True), (0.699, False)])
 @pytest.mark.parametrize("edge, project", [("rise", RISE_PS), ("fall", FALL_PS)])
-def test_edge_just_inside_and_past(kit, edge, project, share, agrees):
-    found = by_name(crosscheck.carry_delay(kit(figures(**{f"{edge}_delay_ps": project * share}))))
+@pytest.mark.parametrize("form", ["", "layout"])
+def test_edge_just_inside_and_past(kit, form, edge, project, share, agrees):
+    prefix = f"{form}_" if form else ""
+    found = by_name(crosscheck.carry_delay(kit(figures(**{f"{prefix}{edge}_delay_ps": project * share}))))
 
-    assert found[f"carry_delay_{edge}"].agrees is agrees
+    name = "carry_delay" + (f"_{form}" if form else "")
+    assert found[f"{name}_{edge}"].agrees is agrees
+    other = "carry_delay" + ("" if form else "_layout")
+    assert found[f"{other}_{edge}"].agrees
 
 
 @pytest.mark.parametrize("share, agrees", [(1.299, True), (1.301, False), (0.701, True), (0.699, False)])
@@ -167,8 +195,9 @@ def test_mean_just_inside_and_past(kit, share, agrees):
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
 def test_factor_of_two_differs(kit, factor):
-    found = by_name(crosscheck.carry_delay(kit(figures(rise_delay_ps=RISE_PS * factor,
-                                                       fall_delay_ps=FALL_PS * factor))))
+    found = by_name(crosscheck.carry_delay(kit(figures(rise_delay_ps=RISE_PS * factor, fall_delay_ps=FALL_PS * factor,
+                                                       layout_rise_delay_ps=RISE_PS * factor,
+                                                       layout_fall_delay_ps=FALL_PS * factor))))
 
     assert not any(c.agrees for c in found.values())
 
@@ -179,6 +208,14 @@ def test_swapped_edges_differ(kit):
     assert not found["carry_delay_rise"].agrees
     assert not found["carry_delay_fall"].agrees
     assert found["carry_delay"].agrees
+
+
+def test_swapped_edges_of_the_layout_differ(kit):
+    found = by_name(crosscheck.carry_delay(kit(figures(layout_rise_delay_ps=FALL_PS, layout_fall_delay_ps=RISE_PS))))
+
+    assert not found["carry_delay_layout_rise"].agrees
+    assert not found["carry_delay_layout_fall"].agrees
+    assert found["carry_delay_rise"].agrees and found["carry_delay_fall"].agrees
 
 
 # ------------------------------------------------------------------------------
@@ -217,6 +254,40 @@ def test_kit_netlist_without_the_full_adder(kit):
 
     with pytest.raises(CrosscheckError, match="0 definitions of sky130_fd_sc_hd__fa_1"):
         crosscheck.carry_delay(context)
+
+
+def test_missing_extracted_adder(kit):
+    context = kit()
+    (context.extracted / "sky130_fd_sc_hd__fa_1.spice").unlink()
+
+    with pytest.raises(CrosscheckError, match="extracted/sky130_fd_sc_hd__fa_1.spice: file not found"):
+        crosscheck.carry_delay(context)
+
+
+def test_extracted_file_without_the_adder(kit):
+    context = kit()
+    (context.extracted / "sky130_fd_sc_hd__fa_1.spice").write_text(EXTRACTED.replace("fa_1", "fa_2"))
+
+    with pytest.raises(CrosscheckError, match="0 definitions of sky130_fd_sc_hd__fa_1"):
+        crosscheck.carry_delay(context)
+
+
+def test_missing_layout_figure(kit):
+    text = "".join(line + "\n" for line in figures().splitlines() if not line.startswith("layout_rise_slew_ps"))
+
+    with pytest.raises(CrosscheckError, match="no figure layout_rise_slew_ps"):
+        crosscheck.carry_delay(kit(text))
+
+
+def test_layout_copy_renames_only_the_adder(tmp_path):
+    path = tmp_path / "fa.spice"
+    path.write_text(EXTRACTED + ".subckt sky130_fd_sc_hd__fa_1x A\n.ends sky130_fd_sc_hd__fa_1x\n")
+
+    text = crosscheck.layout_copy(path)
+
+    assert text.splitlines()[0] == ".subckt sky130_fd_sc_hd__fa_1_layout A B CIN VGND VNB VPB VPWR COUT SUM"
+    assert text.splitlines()[-1] == ".ends sky130_fd_sc_hd__fa_1_layout"
+    assert "fa_1x" not in text
 
 
 def test_limits_without_the_slow_corner(tmp_path, kit):
@@ -270,11 +341,12 @@ def test_main_runs_the_check_at_the_slow_corner(tmp_path, kit, monkeypatch):
     pending.write_text("")
 
     status = crosscheck.main(["--only", "windows", "--pending", str(pending), "--runs", str(tmp_path / "runs"),
-                              "--out", str(tmp_path / "report.txt")])
+                              "--extracted", str(tmp_path / "extracted"), "--out", str(tmp_path / "report.txt")])
 
     assert status == 0
     assert [line.split()[0] for line in (tmp_path / "report.txt").read_text().splitlines()[1:]] == [
-        "carry_delay_rise", "carry_delay_fall", "carry_delay"]
+        "carry_delay_rise", "carry_delay_fall", "carry_delay", "carry_delay_layout_rise", "carry_delay_layout_fall",
+        "carry_delay_layout"]
     assert (tmp_path / "runs" / "windows" / "deck.sp").read_text().startswith("* windows at ss_100C_1v60\n")
 
 
@@ -298,7 +370,8 @@ def test_deck_prints_every_figure_the_check_reads():
     text = (crosscheck.DECKS / "windows.sp").read_text()
     names = {name for line in re.findall(r"^print (.+)$", text, flags=re.M) for name in line.split()}
 
-    assert {f"{edge}_{name}" for edge in ("rise", "fall") for name in ("slew_ps", "delay_ps")} <= names
+    assert {f"{prefix}{edge}_{name}" for prefix in ("", "layout_") for edge in ("rise", "fall")
+            for name in ("slew_ps", "delay_ps")} <= names
 
 
 def test_deck_measures_stage_four_of_six():
@@ -307,4 +380,8 @@ def test_deck_measures_stage_four_of_six():
     assert re.findall(r"^XSTAGE(\d)\s", text, flags=re.M) == [str(stage) for stage in range(1, 7)]
     assert re.search(r"^meas tran rise_delay\s+trig v\(c3\) .* targ v\(c4\) ", text, flags=re.M)
     assert re.search(r"^meas tran fall_delay\s+trig v\(c3\) .* targ v\(c4\) ", text, flags=re.M)
+    assert re.findall(r"^XLAYOUT(\d)\s.*sky130_fd_sc_hd__fa_1_layout$", text, flags=re.M) == [
+        str(stage) for stage in range(1, 7)]
+    assert re.search(r"^meas tran layout_rise_delay\s+trig v\(l3\) .* targ v\(l4\) ", text, flags=re.M)
+    assert re.search(r"^meas tran layout_fall_delay\s+trig v\(l3\) .* targ v\(l4\) ", text, flags=re.M)
     assert crosscheck.CARRY_STAGE.startswith("stage 4 of a ripple of 6")

@@ -511,12 +511,13 @@ def junctions(placement, net):
 
 
 TRIAL_ROUNDS = 20
+TRIAL_ROW    = "tests:xor3_trial_routes_every_net"
+PENDING      = Path(__file__).resolve().parents[1] / "signoff" / "pending"
 
 
 @pytest.mark.xfail(strict=True, raises=tracks.Unroutable,
-                   reason="on the least order of the trial, 15 to 20 pairs of nets still held the same space "
-                          "after 40 rounds of negotiation in a run outside this test, and the test's 20 rounds "
-                          "leave it unrouted too")
+                   reason="on the least order of the trial, the test's 20 rounds of negotiation end with nine "
+                          "nets in conflict; signoff/pending lists the miss")
 def test_xor3_trial_routes_every_net(monkeypatch):
     # The limit is a count of negotiation rounds, kept below the generator's so that the miss stays short.
     monkeypatch.setattr(tracks, "ROUTING_ROUNDS", TRIAL_ROUNDS)
@@ -534,3 +535,10 @@ def test_xor3_trial_routes_every_net(monkeypatch):
         # an inner node on one shared diffusion and nothing else needs no routing
         assert net not in cell.ports and net not in gates, net
         assert len(junctions(placement, net)) == 1, net
+
+
+def test_xor3_trial_miss_stands_on_the_pending_list():
+    rows = [line for line in PENDING.read_text().splitlines() if line.split()[:1] == [TRIAL_ROW]]
+
+    assert len(rows) == 1
+    assert "20" in rows[0] and "nine nets" in rows[0]
