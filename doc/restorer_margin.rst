@@ -248,9 +248,9 @@ the sign-off step of `.ci/run` and `make study-fs` on clean clones of commits 41
 The table below gives the bench's figures at both sign-off corners with no mismatch. Every margin row is met.
 The buffer's pair gives the least carry margin at both corners. Its cases lie two to four drawn widths below
 the keeper cases, since its node lies one stage further down the segment. At tt the majority gate's path gives
-the least of each kind, and at ss the three drivers tie in the buffer cases. At tt a hand-written
-deck of its own gives the same failing ratio for the P slice, the chain's keeper case and the chain's buffer
-case, as the document Second simulations gives in its section on the restorer margin.
+the least of each kind, and at ss the three drivers tie in the buffer cases. At tt hand-written decks of their
+own give the same failing ratio for the P slice, all six carry cases and the DCVS slice, as the document Second
+simulations gives in its section on the restorer margin.
 
 .. list-table::
    :header-rows: 1
@@ -473,7 +473,6 @@ rises from 4 to 5.
      - 6
      - 14
      -
-     -
    * - carry_margin
      - 6
      - 14
@@ -607,9 +606,9 @@ sources stood in for the carry buffer at the head of the chain's segment. The la
 carried a keeper behind four stages, and no case judged the buffer's pair.
 
 The table below sets the least figures of the three forms side by side. The keepers behind three stages gain up
-to three drawn widths over those that stood behind four, and the buffer's pair behind four stages lies one drawn
-width below the keeper that held the same node before at every corner, since the buffer's inverters add their
-gates to the node. The least carry margin under mismatch stays at 12.
+to three drawn widths over those that stood behind four, and the buffer's pair behind four stages lies two drawn
+widths below the keeper that held the same node before at every corner, since the buffer's inverters add their
+gates to the node. The least carry margin under mismatch falls from 12 to 11.
 
 .. list-table::
    :header-rows: 1
@@ -628,7 +627,7 @@ gates to the node. The least carry margin under mismatch stays at 12.
    * - carry_margin
      - 24
      - 26
-     - 25
+     - 24
      - tt
    * - p_margin
      - 31
@@ -638,7 +637,7 @@ gates to the node. The least carry margin under mismatch stays at 12.
    * - carry_margin
      - 14
      - 16
-     - 15
+     - 14
      - ss
    * - p_margin
      - 17
@@ -648,7 +647,7 @@ gates to the node. The least carry margin under mismatch stays at 12.
    * - carry_margin
      - 7
      - 8
-     - 7
+     - 6
      - fs
    * - Least p_margin under mismatch
      - 23
@@ -658,7 +657,7 @@ gates to the node. The least carry margin under mismatch stays at 12.
    * - Least carry_margin under mismatch
      - 12
      - 12
-     - 12
+     - 11
      - tt
    * - dcvs_margin
      - 4
@@ -677,7 +676,9 @@ With two corners and 30 mismatch samples, the bench ran 32 times. In the run of 
 which also holds the swing bench, took 407 s on two cores. The carry circuit holds six segments where it held
 three. The bench alone at tt on the extracted cells of commit afb8c44 took 84 s on one core.
 
-The deliberate fault strong_restorer widens both keeper pfets to 12.60 um, 1.25 times the carry failing width
-of 10.08 um at tt, in 15 fingers of 0.84 um. It brings every carry case to a margin of 1 at both corners, since
-the widened keepers of the first three nodes also hold back the buffer's node. In the run of section 4 the
+The deliberate fault strong_restorer widens both keeper pfets to 12.60 um in 15 fingers of 0.84 um. That is 1.25
+times the carry failing width of 10.08 um at tt, which the buffer's pair sets, and 1.07 times the 11.76 um at
+which the keeper alone first fails there, in its operand and majority cases. It brings every carry case to a
+margin of 1 at both corners, since the widened keepers of the first three nodes also hold back the buffer's
+node. In the run of section 4 the
 faults group took 83 s.

@@ -16,7 +16,8 @@ pfet that still holds it high. In the bit row one keeper sits on the XOR2 output
 carry node after the first.
 
 The table below lists the pins. The keeper has no output of its own, since its pins are the nodes that it holds.
-Its Liberty gives both pins as inout, with their capacitance and the cell's leakage, and no arc.
+Its Liberty gives both pins as inputs, with their capacitance and the cell's leakage, and no arc, so that static
+timing takes the slew of a kept node from the cell that drives it.
 
 .. list-table::
    :header-rows: 1
@@ -26,10 +27,10 @@ Its Liberty gives both pins as inout, with their capacitance and the cell's leak
      - Direction
      - Use
    * - A
-     - inout
+     - input
      - kept node, true rail
    * - A_N
-     - inout
+     - input
      - kept node, complement rail
    * - VPWR, VGND, VPB, VNB
      - supply
