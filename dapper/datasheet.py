@@ -787,6 +787,13 @@ def keeper_page(name, corners, limits, runs):
     rows = [[pin, "input", role] for pin, role in sheet.roles.items()]
     rows.append([", ".join(SUPPLY_PINS), "supply", "power, ground and wells, as in the kit's cells"])
     lines += _table([24, 16, 60], ["Pin", "Direction", "Use"], rows)
+    lines += _wrap("Nothing reads a keeper's pins, so a synthesis or placement flow takes the cell for unused logic. "
+                   "In a run of the stock sky130hd flow on a 4-bit adder of the library's cells, Yosys's opt_clean "
+                   "removed every keeper, and so did OpenROAD's eliminate_dead_logic at floorplan, whether the pins "
+                   "were inputs or inout. A block that synthesises or places the keeper therefore marks each "
+                   "instance (* keep *) for Yosys and dont_touch in OpenROAD from before the floorplan to the supply "
+                   "grid, which kept all five keepers of that adder through routing. The library's own tiler places "
+                   "its instances directly and needs neither.")
     lines += _wrap(f"The table below gives the devices as cells/{name}.cdl draws them.")
     rows = [[device, "pfet_01v8", f"{w:g} um", f"{length:g} um"] for device, (w, length) in devices.items()]
     lines += _table([25, 25, 25, 25], ["Device", "Model", "W", "L"], rows)
@@ -1227,7 +1234,8 @@ def tap_page(name, corners):
     lines += _wrap("The Liberty of both corners holds the cell's area and its four supply pins, with no signal pin "
                    "and no leakage, since the cell has no device. A gate-level netlist that places the tap therefore "
                    "reads into Yosys and links in OpenROAD like any other cell of the library. The Verilog model "
-                   "has the supply ports alone.")
+                   "has the supply ports alone. Like the keeper, the tap has no output, so Yosys's opt_clean and "
+                   "OpenROAD's eliminate_dead_logic remove an instance of it that is not marked to be kept.")
 
     lines += _title("5. Sign-off", "=")
     lines += _wrap("The cell passes signoff's drc, lvs, lef, pex, liberty and abutment checks, and it is the "

@@ -36,6 +36,13 @@ timing takes the slew of a kept node from the cell that drives it.
      - supply
      - power, ground and wells, as in the kit's cells
 
+Nothing reads a keeper's pins, so a synthesis or placement flow takes the cell for unused logic. In a run of the
+stock sky130hd flow on a 4-bit adder of the library's cells, Yosys's opt_clean removed every keeper, and so did
+OpenROAD's eliminate_dead_logic at floorplan, whether the pins were inputs or inout. A block that synthesises or
+places the keeper therefore marks each instance (* keep *) for Yosys and dont_touch in OpenROAD from before the
+floorplan to the supply grid, which kept all five keepers of that adder through routing. The library's own tiler
+places its instances directly and needs neither.
+
 The table below gives the devices as cells/dapper_keeper_1.cdl draws them.
 
 .. list-table::

@@ -93,7 +93,9 @@ rule.
 
 The Liberty of both corners holds the cell's area and its four supply pins, with no signal pin and no leakage,
 since the cell has no device. A gate-level netlist that places the tap therefore reads into Yosys and links in
-OpenROAD like any other cell of the library. The Verilog model has the supply ports alone.
+OpenROAD like any other cell of the library. The Verilog model has the supply ports alone. Like the keeper, the
+tap has no output, so Yosys's opt_clean and OpenROAD's eliminate_dead_logic remove an instance of it that is not
+marked to be kept.
 
 5. Sign-off
 ===========

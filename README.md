@@ -30,7 +30,8 @@ The cells built so far are listed below with the files that describe them.
 Every cell has Liberty for both sign-off corners in lib/ and a Verilog model in verilog/. The keeper's two pins are
 inputs with their capacitance and no arc, so that static timing takes a kept node's slew from the cell that drives
 it. The tap's Liberty holds its area and supply pins alone, so that a netlist which names it reads into Yosys and
-OpenROAD. The datasheets in doc/datasheets/ compare the cells with the kit's.
+OpenROAD. Neither cell has an output, so a block that synthesises or places them marks each instance to be kept,
+as the keeper's datasheet describes. The datasheets in doc/datasheets/ compare the cells with the kit's.
 
 The layouts, abstracts, Liberty and Verilog models are generated files. They are committed so that a change to
 a generator shows in review, and sign-off checks that a rebuild reproduces them.
