@@ -602,22 +602,22 @@ def pair_copies(context):
     return params
 
 
+def pair_margins(context, slices, deck, cells):
+    """The named slices' failing ratios against a deck with the pairs one drawn width below and at them."""
+    window, figures = bench_margins(context, [figure for figure, _, _, _ in slices.values()])
+    ratios, params, names = slice_ratios(slices, figures)
+    levels = printed(run_deck(context, deck, {"window_ns": window} | pair_copies(context) | params, cells), names)
+    return judged(slices, ratios, levels)
+
+
 def margin(context):
-    """The margin bench's failing ratios against a deck with the pairs one drawn width below and at them."""
-    window, figures = bench_margins(context, [figure for figure, _, _, _ in MARGIN_SLICES.values()])
-    ratios, params, names = slice_ratios(MARGIN_SLICES, figures)
-    levels = printed(run_deck(context, "margin", {"window_ns": window} | pair_copies(context) | params,
-                              MARGIN_CELLS), names)
-    return judged(MARGIN_SLICES, ratios, levels)
+    """The chain's keeper and buffer cases and the P slice."""
+    return pair_margins(context, MARGIN_SLICES, "margin", MARGIN_CELLS)
 
 
 def margin_drivers(context):
-    """The carry cases behind an operand and behind the majority gate, below and at the reported ratios."""
-    window, figures = bench_margins(context, [figure for figure, _, _, _ in DRIVER_SLICES.values()])
-    ratios, params, names = slice_ratios(DRIVER_SLICES, figures)
-    levels = printed(run_deck(context, "margin_drivers", {"window_ns": window} | pair_copies(context) | params,
-                              DRIVER_CELLS), names)
-    return judged(DRIVER_SLICES, ratios, levels)
+    """The carry cases behind an operand and behind the majority gate."""
+    return pair_margins(context, DRIVER_SLICES, "margin_drivers", DRIVER_CELLS)
 
 
 def margin_dcvs(context):

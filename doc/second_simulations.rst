@@ -6,26 +6,27 @@ Second simulations
 =========
 
 signoff simulates the Liberty tables again, but not every figure that the project reports. Each kind of figure
-that it does not simulate again is compared, at one point at tt_025C_1v80, with a second simulation that is
-written apart from the code that made the figure. The comparisons are made by `python -m dapper.crosscheck`,
+that it does not simulate again is compared, at one point, with a second simulation that is written apart from
+the code that made the figure. The point is at tt_025C_1v80, except for the kit full adder's carry delay, which
+the window rule reads at ss_100C_1v60. The comparisons are made by `python -m dapper.crosscheck`,
 which `make test` runs after the sign-off run, since it reads the figures that run printed.
 
 Each second simulation is a hand-written deck in benches/crosscheck/ on the netlists that `signoff extract`
 writes, with the kit's models at the corner's section. One ngspice process runs each deck. The project's figure is
-read from the file that reports it, which is the committed Liberty, the logs of the sign-off run or the report
-of the pass resistance study. Each comparison states its tolerance, and each tolerance catches a factor of 2.
+read from the file that reports it, which is the committed Liberty, the logs of the sign-off run, the report of the
+pass resistance study, the records of the sizing benches or the kit's Liberty. Each comparison states its tolerance, and each tolerance catches a factor of 2.
 A comparison that misses its tolerance fails the test unless the pending list holds it as
 crosscheck:NAME with both figures, and a row that stands over a comparison that agrees fails too.
 
 2. Comparisons
 ==============
 
-The table below gives every comparison. Its figures come from the `.ci/run` of a clean clone of commit afb8c44,
+The table below gives every comparison. Its figures come from the `.ci/run` of a clean clone of commit 1c9dd6f,
 run under `taskset -c 0,1` with an empty HOME, whose last step wrote them to build/crosscheck/report.txt. The
-sizing_input row reads the record of the converter's sizing bench in doc/datasheets/runs, run again on the
-extracted cells once the carry pass stage took its pins on the carry column, and the five rows of the output
-buffer read the extracted record of its sizing bench in the same folder, made on the cells of commit e499f69
-with dapper_to_single_1 added.
+sizing rows read the records of the converter's sizing bench in doc/datasheets/runs, run again on the extracted
+cells once the carry pass stage took its pins on the carry column, and the five rows of the output buffer read
+the extracted record of its sizing bench in the same folder, made on the cells of commit e499f69 with
+dapper_to_single_1 added.
 
 .. list-table::
    :header-rows: 1
@@ -91,6 +92,37 @@ with dapper_to_single_1 added.
      - 50
      - falls at N-1, fails at N
      - agrees
+   * - carry_operand_margin
+     - first failing ratio of the carry keeper behind three stages from an operand converter on G
+     - 28
+     - 28
+     - falls at N-1, fails at N
+     - agrees
+   * - carry_majority_margin
+     - first failing ratio of the carry keeper behind three stages from the majority gate
+     - 28
+     - 28
+     - falls at N-1, fails at N
+     - agrees
+   * - carry_buffer_operand_margin
+     - first failing ratio of the carry buffer's pair behind four stages from an operand converter on G
+     - 25
+     - 25
+     - falls at N-1, fails at N
+     - agrees
+   * - carry_buffer_majority_margin
+     - first failing ratio of the carry buffer's pair behind four stages from the majority gate, which sets
+       carry_margin
+     - 24
+     - 24
+     - falls at N-1, fails at N
+     - agrees
+   * - dcvs_maj3_margin
+     - first failing ratio of the loads of dapper_maj3_1, 0.42 um drawn, against its six tree paths
+     - 4
+     - 4
+     - falls at N-1, fails at N
+     - agrees
    * - r_high
      - R_eq of the carry pass device passing a high
      - 38.88 kohm
@@ -151,6 +183,36 @@ with dapper_to_single_1 added.
      - 5.663 fJ
      - within 10%
      - agrees
+   * - sizing_total
+     - bit row of the sizing bench, every supply and the inputs a cycle, extracted, drawn keeper
+     - 136.85 fJ
+     - 136.52 fJ
+     - within 5%
+     - agrees
+   * - sizing_converter
+     - the same, supply of both converters
+     - 54.09 fJ
+     - 54.16 fJ
+     - within 5%
+     - agrees
+   * - sizing_p_keeper
+     - the same, supply of the XOR2 and the P keeper
+     - 25.17 fJ
+     - 25.10 fJ
+     - within 5%
+     - agrees
+   * - sizing_carry_keeper
+     - the same, supply of the carry pass stage and the carry keeper
+     - 7.352 fJ
+     - 7.281 fJ
+     - within 5%
+     - agrees
+   * - sizing_ladder
+     - first failing multiple of the drawn P keeper on the sizing bench's ladder, extracted
+     - 48
+     - 48
+     - falls a step below, fails at N
+     - agrees
    * - single_cap_a
      - dapper_to_single_1, capacitance of A in its sizing bench, against the Liberty
      - 1.645 fF
@@ -180,6 +242,42 @@ with dapper_to_single_1 added.
      - 20.34 fJ
      - 21.14 fJ
      - within 15%
+     - agrees
+   * - carry_delay_rise
+     - kit fa_1, CIN to COUT rises, stage 4 of a ripple of 6 of the kit's SPICE at ss_100C_1v60
+     - 329.8 ps
+     - 180.0 ps
+     - within 30%
+     - differs, listed
+   * - carry_delay_fall
+     - the same, COUT falls
+     - 859.0 ps
+     - 367.8 ps
+     - within 30%
+     - differs, listed
+   * - carry_delay
+     - the same, mean of both edges as the window rule takes it
+     - 594.4 ps
+     - 273.9 ps
+     - within 30%
+     - differs, listed
+   * - carry_delay_layout_rise
+     - the same ripple of the kit's layout as Magic extracts it, COUT rises
+     - 329.8 ps
+     - 325.5 ps
+     - within 30%
+     - agrees
+   * - carry_delay_layout_fall
+     - the same, COUT falls
+     - 859.0 ps
+     - 659.2 ps
+     - within 30%
+     - agrees
+   * - carry_delay_layout
+     - the same, mean of both edges
+     - 594.4 ps
+     - 492.3 ps
+     - within 30%
      - agrees
 
 The keeper's Liberty capacitance is compared here because the arcs check, which simulates every other
@@ -220,18 +318,34 @@ since rise is twice fall at this point, and 20% on energy, whose rise and fall l
 3.4 Restorer margin
 -------------------
 
-The deck builds the two cases of the carry chain slice and the P slice of the margin bench by hand, from the
-extracted cells. Each chain runs from a dapper_carry_buf_1 on ideal complementary sources through four carry
-stages, the first three nodes carry a dapper_keeper_1, and the fourth ends in a second dapper_carry_buf_1, as in
-the bench. The P slice's XOR2 takes its operands from two dapper_to_dual_1. Its fingers copy the keeper's pfets
-and the buffer's pair as extracted, with their diffusion areas and perimeters, the keeper's beside the third node
-of one chain and the buffer's beside the fourth node of the other. It runs each pair one drawn width below the
-ratio that the bench reported at tt and at that ratio, and reads each falling node one window after its edge
-against 0.02 V, the third and fourth nodes in the keeper's chain and the fourth in the buffer's. The window is
-the one that template.py gives the corner, and the check fails where the bench printed another. The comparison
-agrees only where the nodes fall at the lower ratio and one fails at the reported one. At the lower ratio the P
-node stands at 9.1 mV, the keeper's chain at 19.7 mV and the buffer's node at 12.4 mV, so the check is close by
-nature and a change of one finger in the real limit shows at once.
+Three hand-written decks build the slices of the margin bench from the extracted cells, apart from the bench's own
+code. The first holds the chain's keeper and buffer cases and the P slice. Each chain runs from a
+dapper_carry_buf_1 on ideal complementary sources through four carry stages, the first three nodes carry a
+dapper_keeper_1, and the fourth ends in a second dapper_carry_buf_1, as in the bench. The P slice's XOR2 takes its
+operands from two dapper_to_dual_1. The second deck holds the operand and majority cases, with the keeper case
+and the buffer case of each. In an operand segment two converters on one ideal source drive G of the first stage,
+which has P low and CI held high, and an XOR2 with its P keeper. In a majority segment a dapper_maj3_1 drives the
+first of four propagating stages, with A held high and the carry in held low through converters and B switching
+through a third, and its first node has no keeper. The third deck holds three copies of dapper_maj3_1 on
+converters, which step through the six tree paths of the bench, two to a copy.
+
+Fingers copy the keeper's pfets and the buffer's pair as extracted, with their diffusion areas and perimeters.
+They sit beside the third node of each keeper case and the fourth node of each buffer case. The loads of the
+majority gate lie inside the cell, so the check writes a copy of the extracted cell with a bank of fingers beside
+each load and its two inner nodes as ports. It finds the loads by their structure, as the one pair of pfets in
+which each joins VPWR to an inner node and takes the other's node as its gate, and it takes the node that the
+nfets gated by A, B and C pull down as the true node. The check fails where it finds no such pair or more than
+one, where the two sides differ in size, or where the load width that the bench printed is not the extracted one.
+
+Each deck runs each pair one drawn width below the ratio that the bench reported at tt and at that ratio, and
+reads each falling node one window after its edge against 0.02 V. The window is the one that template.py gives
+the corner, and the check fails where the bench printed another. A comparison agrees only where every node falls
+at the lower ratio and one fails at the reported one. At the lower ratio the highest node of each carry or P slice
+stands between 9.0 mV, in the P slice, and 18.7 mV, in the majority gate's keeper case, so the check is close by
+nature and a change of one finger in the real limit shows at once. In the operand keeper case the third node
+reads 19.99 mV at the reported ratio and the ratio fails on its complement and the fourth node. The loads of the
+majority gate switch all or nothing. At three drawn widths every inner node settles within 2 uV of ground, and at
+four the nodes of three paths stay above 1 V.
 
 3.5 Pass resistance study
 -------------------------
@@ -286,7 +400,7 @@ high, times the supply, and reports the mean of the A and B converters per input
 converter this must equal the capacitance of pin A in the committed Liberty times the supply squared, which the
 characteriser took from its own runs. The two lie within 1%, and the bound of 10% catches a factor of 2, such as
 an energy counted on both edges of a cycle. The comparison holds the bench's energy accounting only for the
-inputs. Its supplies are integrated the same way and have no second figure of their own.
+inputs, and section 3.9 gives its supplies second figures of their own.
 
 3.8 Output buffer bench
 -----------------------
@@ -308,10 +422,48 @@ Liberty's rise_power and fall_power at the same slews and load plus the load tim
 inverter's capacitance is an average over its swing, and the bound of 15% catches a factor of 2 and an energy
 counted on both edges.
 
+3.9 Supply energies of the sizing bench
+---------------------------------------
+
+The deck builds the sizing bench's bit row by hand from the extracted converter, XOR2, keeper and carry pass stage.
+The XOR3 trial schematic stands in as the sum gate, each of its devices with the bench's unshared contacted
+diffusion 0.3 um long, with 1 fF on its output. A and B pass through 10, 11, 01 and 00 with edges of 40 ps one
+window apart, and each group of cells has a supply of its own, as in the bench. The deck integrates the power of
+each supply over the run. Each input counts the charge that its source delivers from the start of its rising edge
+to the start of its falling edge, at the supply, and every figure is divided by the two input cycles of the run.
+The deck runs Gear integration at a relative tolerance ten times tighter than the bench's grid run, and the four
+figures lie within 1% of the record. The closest of them, the converters' and the P keeper's supplies, stand 2.15
+times apart, and the sum gate's 44.6 fJ lies 18% below the converters'. The bound of 5% therefore catches an
+exchange of any two supplies and a factor of 2.
+
+3.10 Keeper ladder of the sizing bench
+--------------------------------------
+
+The same deck runs with the P keeper widened to the first failing step of the ladder at tt, as the keeper's
+datasheet reads it from the extracted record, and to the step below it, 48 and 32. Each added finger copies a
+pfet of the extracted keeper with its drain on P or P_N. The deck reads the falling rail of P one window after
+each of the four edges against 0.02 V, as the bench does, and the comparison agrees only where every rail falls
+at the step below and one fails at the reported step. At 32 the highest level is 8.7 uV. At 48 the rail stands
+at 41.4 mV after the second edge, where P falls with both inputs high, and at 19.3 mV after the first, so the step
+fails on one edge while another stands within 1 mV of the bound.
+
+3.11 Carry delay of the kit full adder
+--------------------------------------
+
+The addition windows rest on the carry delay that dapper/windows.py reads from the kit's Liberty for
+sky130_fd_sc_hd__fa_1, whose one timing group from CIN to COUT carries no when condition. The deck runs at
+ss_100C_1v60, the corner on which the window rule rests, which the check takes from the limits file. It holds two
+ripples of six stages with A high and B low, one of the kit's own SPICE netlist of the cell and one of the kit's
+layout as `signoff extract` writes it, with its wiring capacitance. In each the deck measures stage 4 from CIN to
+COUT at half the supply on each edge. The delays of stages 2 to 5 of the SPICE ripple lie within 0.1 ps of each
+other, so the measured stage's carry in is a settled ripple edge. The bound is 30%, since neither netlist need
+be the one that the kit characterised. It still catches a factor of 2, and it catches a swapped edge, because the
+Liberty's fall is 2.6 times its rise at this corner.
+
 4. Differences
 ==============
 
-Three comparisons miss their bounds and stand on the pending list with both figures.
+Six comparisons miss their bounds and stand on the pending list with both figures.
 
 The segment of three stages takes 44% longer than the notes' estimate. Fitting a + b m(m+1)/2 to the segments of
 one and two stages gives b = 45.5 ps, about twice the 21.8 ps of 0.69 R C with R passing a low, and predicts the
@@ -334,3 +486,10 @@ the inverter harder than the ramp does, and the cell's switching point of 0.83 V
 has begun to fall by the time A_N reaches it. The switching point is from an ngspice sweep of A_N on the extracted
 cell at tt_025C_1v80, as the voltage at which X equals A_N. On the rising edge the rail falls through the pass
 device at an even rate, and the two agree within 6%.
+
+The kit's SPICE netlist of the full adder carries a carry through a stage of the ripple in 180.0 ps rising and
+367.8 ps falling at ss_100C_1v60, about half of the 329.8 and 859.0 ps that the kit's Liberty gives at its settled
+slews. The same run's ripple of the kit's layout as Magic extracts it gives 325.5 and 659.2 ps, within the bound
+on both edges, so most of the gap is the wiring capacitance that the SPICE netlist leaves out, while the extracted
+fall still stands 23% below the Liberty's. The window rule takes only the ratio of
+each corner's delay to that of ss_100C_1v60, so it rests on the Liberty alone, and the SPICE rows stay listed.
