@@ -13,9 +13,11 @@ its line is cut back before anything else is added.
 =================
 
 The table below gives the wall time of each step that exists so far. The figures come from one run of
-`.ci/run` on a clean clone of commit afb8c44, with an empty HOME and every step under `taskset -c 0,1`, read from
-the times at which each step wrote its last file. Other work ran on the machine's other cores during the run. The
-run took 965 s, about 16 minutes.
+`.ci/run` on a clean clone of commit 1c9dd6f, with an empty HOME and every step under `taskset -c 0,1`, read from
+the times at which each step wrote its last file. A sizing bench ran on a third core during the run. The run took
+1767 s, about 29 minutes. The last run before it, of commit afb8c44 with other work on the other cores, took
+965 s, and every step that both runs share took about twice as long in this one, signoff's logic and arcs
+checks among them, whose work did not change.
 
 .. list-table::
    :header-rows: 1
@@ -26,28 +28,29 @@ run took 965 s, about 16 minutes.
      - Measured
    * - Python venv and pip packages
      - 2
-     - 27 s
+     - 35 s
    * - Generate nine cells' layouts and LEF, stream GDS with Magic
      - 2
-     - 116 s
-   * - Extract nine cells, characterise eight at two corners, write Verilog models
+     - 223 s
+   * - Extract nine cells, characterise them at two corners, write Verilog models
      - 6
-     - 161 s
+     - 344 s
    * - Tile and route the block of four bit rows, with its antenna check
      - 3
-     - 6 s
-   * - Pass resistance study and keeper capacitance, which the second simulations read
+     - 9 s
+   * - Pass resistance study, keeper capacitance and the kit full adder's extraction, which the second
+       simulations read
      - none
-     - 26 s
+     - 48 s
    * - pytest
      - 2
-     - 112 s
+     - 82 s
    * - signoff whole
      - 4, 8, 18 and 3
-     - 492 s
-   * - Second simulations at tt
+     - 867 s
+   * - Second simulations
      - none
-     - 24 s
+     - 159 s
 
 The signoff line covers the lines that the plan budgets separately. The table below splits it by signoff's own
 report of each group's time, where groups run side by side, so the parts add up to more than the whole.
@@ -61,20 +64,22 @@ report of each group's time, where groups run side by side, so the parts add up 
      - Measured
    * - Drawn checks, the routed block, rebuilt views and lock
      - 4
-     - 56 s
+     - 71 s
    * - Logic and arcs of nine cells
      - 8
-     - 407 s and 218 s
+     - 734 s and 436 s
    * - Swing and restorer margin benches, with 30 mismatch samples at tt
      - 18
-     - 407 s
+     - 734 s
    * - Faults, the swapped carry rails and the strong restorer
      - 3
-     - 83 s
+     - 127 s
 
-The arcs check runs 666 items, and the keeper's logic and arcs are stood in for by the margin bench. Every line
-is within its plan, though the generate line is near its 2 minutes, since dapper_carry_buf_1 alone takes about
-65 s (section 3), and pytest is near its 2 minutes. The faults line was 556 s in the run of commit 411fdb2, when
+The arcs check runs 666 items, and the keeper's logic and arcs are stood in for by the margin bench. In this run
+the generate line stands at nearly twice its 2 minutes and the logic line past its 8 minutes, while the whole
+stays within half of the 60-minute limit. The second simulations grew from 24 s to 159 s with the operand,
+majority and DCVS margin decks, the sizing bench's bit row and the two ripples of the kit full adder, of which
+the ripples take about a minute alone. The faults line was 556 s in the run of commit 411fdb2, when
 the strong restorer fault ran the margin bench with a restore cell of fifteen 0.84 um fingers a side on every
 carry and P node and its DCVS slice went on bisecting after the carry slices had failed. The fault now widens the
 keeper instead, and the bench drops each of its three circuits once that circuit's slices are decided. The run of
