@@ -2,13 +2,14 @@
 # Makefile  Build and test the Dapper library
 # ==============================================================================
 
-PYTHON   ?= .venv/bin/python
-MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS    := dapper_xor2_1 dapper_restore_1 dapper_carry_pass_1 dapper_maj3_1 dapper_keeper_1 \
-            dapper_to_dual_1 dapper_tap_1 dapper_carry_buf_1 dapper_to_single_1
-DRAWING  := $(addprefix dapper/,generate.py order.py frame.py tracks.py geometry.py mag.py netlist.py template.py \
-              tap.py)
-MODELING := $(addprefix dapper/,characterise.py liberty.py logic.py netlist.py ngspice.py)
+PYTHON     ?= .venv/bin/python
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS      := dapper_xor2_1 dapper_restore_1 dapper_carry_pass_1 dapper_maj3_1 dapper_keeper_1 \
+              dapper_to_dual_1 dapper_tap_1 dapper_carry_buf_1 dapper_to_single_1
+LAYOUT     := dapper/netlist.py $(wildcard dapper/layout/*.py)
+SIMULATION := $(wildcard dapper/simulation/*.py)
+VIEWS      := dapper/netlist.py $(wildcard dapper/views/*.py) $(SIMULATION)
+STUDIES    := $(wildcard dapper/studies/*.py) $(SIMULATION)
 
 CORNERS  := tt_025C_1v80 ss_100C_1v60
 WORKERS  ?= 2
@@ -30,8 +31,8 @@ all: views gds models block
 
 views: $(MAG) $(LEF)
 
-build/mag/%.mag build/lef/%.lef: cells/%.cdl cells/%.toml $(DRAWING)
-	$(PYTHON) -m dapper.generate cells/$*.cdl cells/$*.toml --mag build/mag/$*.mag --lef build/lef/$*.lef
+build/mag/%.mag build/lef/%.lef: cells/%.cdl cells/%.toml $(LAYOUT)
+	$(PYTHON) -m dapper.layout.generate cells/$*.cdl cells/$*.toml --mag build/mag/$*.mag --lef build/lef/$*.lef
 
 # ------------------------------------------------------------------------------
 # GDS streamed by Magic
@@ -56,11 +57,11 @@ $(SPICE) &: $(CELLS:%=mag/%.mag) $(CELLS:%=cells/%.cdl) signoff/dapper.toml
 	mkdir -p build
 	signoff extract signoff/dapper.toml $(CELLS) > build/extract.log 2>&1
 
-$(LIB) &: $(SPICE) $(CELLS:%=cells/%.toml) signoff/dapper.limits.toml $(MODELING)
-	$(PYTHON) -m dapper.characterise --limits signoff/dapper.limits.toml --cells $(CELLS) --workers $(WORKERS)
+$(LIB) &: $(SPICE) $(CELLS:%=cells/%.toml) signoff/dapper.limits.toml $(VIEWS)
+	$(PYTHON) -m dapper.views.characterise --limits signoff/dapper.limits.toml --cells $(CELLS) --workers $(WORKERS)
 
-$(VERILOG) &: build/lib/dapper_tt_025C_1v80.lib dapper/verilog.py
-	$(PYTHON) -m dapper.verilog --lib $< --cells $(CELLS) --out build/verilog
+$(VERILOG) &: build/lib/dapper_tt_025C_1v80.lib $(VIEWS)
+	$(PYTHON) -m dapper.views.verilog --lib $< --cells $(CELLS) --out build/verilog
 
 # ------------------------------------------------------------------------------
 # Routed block of the row cells
@@ -101,8 +102,8 @@ antennas:
 	@$(ANTENNA_CHECK)
 
 # The tiler takes the template's tap cell, whose LEF is one of the cells'.
-$(TILED) &: $(LEF) dapper/tiler.py dapper/template.py
-	$(PYTHON) -m dapper.tiler --bits $(BLOCK_BITS) --top $(BLOCK_TOP) --lef $(LEF) \
+$(TILED) &: $(LEF) $(wildcard dapper/macro/*.py) $(LAYOUT)
+	$(PYTHON) -m dapper.macro.tiler --bits $(BLOCK_BITS) --top $(BLOCK_TOP) --lef $(LEF) \
 	  --verilog build/block/$(BLOCK_TOP).v --placement build/block/placement.tcl --tracks build/block/tracks.txt
 
 build/block/6_final.odb build/block/6_final.def &: $(TILED) $(LEF) flow/block.tcl
@@ -130,13 +131,10 @@ MARGIN_RUNS := build/signoff/dapper/spec/restorer
 
 datasheets: $(SHEETS) $(PICTURES)
 
-$(SHEETS) &: $(CORNERS:%=lib/dapper_%.lib) signoff/dapper.limits.toml dapper/datasheet.py dapper/liberty.py \
-             dapper/sizing.py $(wildcard $(RECORDS)/*.txt) cells/dapper_to_dual_1.cdl cells/dapper_keeper_1.cdl \
-             lef/dapper_keeper_1.lef lef/dapper_tap_1.lef mag/dapper_tap_1.mag \
-             dapper/buffer_sizing.py cells/dapper_carry_buf_1.cdl
-	$(PYTHON) -m dapper.datasheet --cells $(SHEET_CELLS) --out doc/datasheets --runs $(RECORDS)
-
-$(SHEETS): dapper/single.py cells/dapper_to_single_1.cdl
+$(SHEETS) &: $(CORNERS:%=lib/dapper_%.lib) signoff/dapper.limits.toml $(wildcard dapper/datasheets/*.py) $(VIEWS) \
+             $(STUDIES) $(wildcard $(RECORDS)/*.txt) $(CELLS:%=cells/%.cdl) lef/dapper_keeper_1.lef lef/dapper_tap_1.lef \
+             mag/dapper_tap_1.mag
+	$(PYTHON) -m dapper.datasheets.datasheet --cells $(SHEET_CELLS) --out doc/datasheets --runs $(RECORDS)
 
 # ------------------------------------------------------------------------------
 # Records of the runs that the datasheets read
@@ -145,11 +143,11 @@ $(SHEETS): dapper/single.py cells/dapper_to_single_1.cdl
 # The sizing grid takes about half an hour on one core, so it runs only when asked.
 sizing: $(SPICE)
 	mkdir -p $(RECORDS)
-	$(PYTHON) -m dapper.sizing --runs build/sizing --out $(RECORDS)/sizing.txt
-	$(PYTHON) -m dapper.sizing --extracted build/extracted --runs build/sizing_extracted \
+	$(PYTHON) -m dapper.studies.sizing --runs build/sizing --out $(RECORDS)/sizing.txt
+	$(PYTHON) -m dapper.studies.sizing --extracted build/extracted --runs build/sizing_extracted \
 	  --out $(RECORDS)/sizing_extracted.txt
-	$(PYTHON) -m dapper.buffer_sizing --runs build/buffer_sizing --out $(RECORDS)/buffer_sizing.txt
-	$(PYTHON) -m dapper.buffer_sizing --extracted build/extracted --runs build/buffer_sizing_extracted \
+	$(PYTHON) -m dapper.studies.buffer_sizing --runs build/buffer_sizing --out $(RECORDS)/buffer_sizing.txt
+	$(PYTHON) -m dapper.studies.buffer_sizing --extracted build/extracted --runs build/buffer_sizing_extracted \
 	  --out $(RECORDS)/buffer_sizing_extracted.txt
 
 # The output buffer's grid runs only when asked. Its extracted record keeps the rows of the dummies drawn before
@@ -157,12 +155,12 @@ sizing: $(SPICE)
 .PHONY: single
 single: $(SPICE)
 	mkdir -p $(RECORDS)
-	$(PYTHON) -m dapper.single --runs build/single --out $(RECORDS)/single.txt
-	$(PYTHON) -m dapper.single --extracted build/extracted --runs build/single_extracted --append \
+	$(PYTHON) -m dapper.studies.single --runs build/single --out $(RECORDS)/single.txt
+	$(PYTHON) -m dapper.studies.single --extracted build/extracted --runs build/single_extracted --append \
 	  --out $(RECORDS)/single_extracted.txt
 
-build/keeper_cin.txt: build/extracted/dapper_keeper_1.spice signoff/dapper.limits.toml dapper/keeper.py dapper/ngspice.py
-	$(PYTHON) -m dapper.keeper --out $@
+build/keeper_cin.txt: build/extracted/dapper_keeper_1.spice signoff/dapper.limits.toml $(STUDIES)
+	$(PYTHON) -m dapper.studies.keeper --out $@
 
 # The margin records are the margin bench's output of the last sign-off run, so they follow it.
 records: build/keeper_cin.txt
@@ -170,7 +168,7 @@ records: build/keeper_cin.txt
 	cp build/keeper_cin.txt $(RECORDS)/keeper_cin.txt
 	for run in $(MARGIN_RUNS)/*/; do \
 	  name=$$(basename $$run); \
-	  { echo "# dapper.margin output of sign-off run $$name, copied by make records"; \
+	  { echo "# dapper.studies.margin output of sign-off run $$name, copied by make records"; \
 	    cat $$run/command.log; } > $(RECORDS)/margin_$$name.txt || exit 1; \
 	done
 
@@ -179,8 +177,8 @@ doc/datasheets/%.png: build/gds/%.gds flow/picture.py
 
 resistance: build/pass_resistance.txt
 
-build/pass_resistance.txt: $(SPICE) $(CORNERS:%=lib/dapper_%.lib) signoff/dapper.limits.toml $(MODELING) dapper/resistance.py
-	$(PYTHON) -m dapper.resistance --out $@
+build/pass_resistance.txt: $(SPICE) $(CORNERS:%=lib/dapper_%.lib) signoff/dapper.limits.toml $(VIEWS) $(STUDIES)
+	$(PYTHON) -m dapper.studies.resistance --out $@
 
 # ------------------------------------------------------------------------------
 # Restorer margin studies off the sign-off corners
@@ -204,14 +202,14 @@ cat $(SPICE) > $(@D)/cells.spice
 printf '.lib $(MODELS) $(1)\n.option seed=1\n.temp $(2)\n.param vdd=$(3)\n' > $(@D)/header.spice
 SIGNOFF_HEADER=$(@D)/header.spice SIGNOFF_NETLIST=$(@D)/cells.spice SIGNOFF_DIR=$(@D) \
   SIGNOFF_PROCESS=$(1) SIGNOFF_VDD=$(3) SIGNOFF_TEMP=$(2) SIGNOFF_SEED= \
-  $(PYTHON) -m dapper.margin > $@.part
+  $(PYTHON) -m dapper.studies.margin > $@.part
 mv $@.part $@
 endef
 
-$(STUDY_FS)/margin.txt: $(SPICE) dapper/margin.py dapper/template.py
+$(STUDY_FS)/margin.txt: $(SPICE) $(STUDIES)
 	$(call MARGIN_STUDY,fs,100,1.6)
 
-$(STUDY_COLD)/margin.txt: $(SPICE) dapper/margin.py dapper/template.py
+$(STUDY_COLD)/margin.txt: $(SPICE) $(STUDIES)
 	$(call MARGIN_STUDY,ss,-40,1.6)
 
 $(STUDY_FS)/saturation_%.txt: benches/saturation.sp
@@ -238,7 +236,7 @@ $(KIT_ADDER): signoff/dapper.toml
 test: all build/pass_resistance.txt build/keeper_cin.txt $(KIT_ADDER)
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/dapper.toml
-	$(PYTHON) -m dapper.crosscheck --workers $(WORKERS)
+	$(PYTHON) -m dapper.studies.crosscheck --workers $(WORKERS)
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

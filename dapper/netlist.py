@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from dapper import template
+from dapper.layout import template
 
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 BODY     = {"nfet": "VNB", "pfet": "VPB"}

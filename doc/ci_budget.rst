@@ -89,7 +89,7 @@ commit edcf3ca, whose bench ran the P and DCVS slices with up to four edges in o
 3. Generator run time
 =====================
 
-The table below gives each cell's generation time, with its area, from one run of `python -m dapper.generate` a
+The table below gives each cell's generation time, with its area, from one run of `python -m dapper.layout.generate` a
 cell under `taskset` on one core while other work shared the machine, for the generator of commit ed6c03e and
 that of commit 411fdb2. The earlier generator assigned each net one li1 trunk on a channel track, and it found no
 assignment for dapper_maj3_1 with trees of W 0.84 um after trying every width and order it allows. The areas of

@@ -42,7 +42,7 @@ the covering test or run by its path where it exists and otherwise the step that
      - The margin bench drives each keeper from the cells that really drive it in the slice and bisects the
        keeper width. The fault widens the keeper pfets to 1.25 times the failing width found at tt and must fail
        the margin row.
-     - The margin bench dapper/margin.py, run by signoff as the bench restorer, and the fault strong_restorer,
+     - The margin bench dapper/studies/margin.py, run by signoff as the bench restorer, and the fault strong_restorer,
        tests/faults/strong_restorer.patch, which widens the keeper pfets to 1.25 times the carry failing width
        at tt and fails carry_restorer_margin.
    * - D3
@@ -71,7 +71,7 @@ the covering test or run by its path where it exists and otherwise the step that
      - Costly
      - Release 1 is built in steps of about three hours, and a small routed block of the first cells follows
        the first step.
-     - The routed block that dapper/tiler.py and flow/block.tcl build, which signoff's routed check judges. It
+     - The routed block that dapper/macro/tiler.py and flow/block.tcl build, which signoff's routed check judges. It
        uses every drawn row cell, dapper_keeper_1, dapper_to_dual_1 and dapper_tap_1 among them, with
        dapper_tap_1 in place of the kit's tap.
    * - D6
@@ -80,7 +80,7 @@ the covering test or run by its path where it exists and otherwise the step that
      - Wrong result
      - Met3 tracks carry the operand rails over the carry columns, and the tiler reports the track use at every
        boundary.
-     - The tiler's track report, written by dapper/tiler.py for the routed block. The met3 operand tracks come
+     - The tiler's track report, written by dapper/macro/tiler.py for the routed block. The met3 operand tracks come
        with the macro in release 2.
    * - D7
      - The swing was compared with a hand value of VDD less VTN built from model parameters that the
@@ -121,7 +121,7 @@ the covering test or run by its path where it exists and otherwise the step that
        widens only the carry restore cell. A weak buffer margin would pass both carry margin rows.
      - Wrong result
      - Rule 3 of section 3.
-     - The carry cases of dapper/margin.py end every segment in dapper_carry_buf_1 on its last node and bisect
+     - The carry cases of dapper/studies/margin.py end every segment in dapper_carry_buf_1 on its last node and bisect
        the buffer's own pair from each of the three drivers, as carry_buffer_chain_margin,
        carry_buffer_operand_margin and carry_buffer_majority_margin. The least of these and of the keeper cases
        is restorer.carry_margin, which both carry margin rows judge. The figures are in the document Restorer
@@ -131,7 +131,7 @@ the covering test or run by its path where it exists and otherwise the step that
        operand converter through the first stage's G input is as long and may be weaker, yet it is not run.
      - Wrong result
      - Rule 4 of section 3.
-     - dapper/margin.py runs the carry margin from dapper_carry_buf_1 on ideal complementary sources, from the
+     - dapper/studies/margin.py runs the carry margin from dapper_carry_buf_1 on ideal complementary sources, from the
        drawn converter dapper_to_dual_1 through the first stage's G input and from the drawn bit-0 majority
        gate, each for the keeper and for the buffer's pair, and reports the least as restorer.carry_margin. No
        stand-in remains.
@@ -142,7 +142,7 @@ the covering test or run by its path where it exists and otherwise the step that
      - Blocks release 2
      - The macro's top row holds spare cells, one of every row cell that the adder does not use at the chosen
        m, with their inputs tied to the rails for metal-only fixes.
-     - In part. The routed block that dapper/tiler.py builds follows the order of a bit row and holds a spare
+     - In part. The routed block that dapper/macro/tiler.py builds follows the order of a bit row and holds a spare
        dapper_restore_1 in its last bit, so signoff's routed check finds every row cell in it
        (tests/test_tiler.py, test_block_uses_every_row_cell_and_the_project_tap). The spare reads that bit's P
        pair rather than the rails. The macro's spare row comes with it, listed as plan:dapper_add8.
@@ -153,7 +153,7 @@ the covering test or run by its path where it exists and otherwise the step that
      - Blocks a release
      - The locked rows dcvs_load_margin (at least 2.0 at both corners) and dcvs_load_margin_mismatch (1.5 over
        30 samples), and the majority trees drawn at W 0.84 um.
-     - The DCVS slice of the margin bench dapper/margin.py bisects the loads of the drawn majority gate, with
+     - The DCVS slice of the margin bench dapper/studies/margin.py bisects the loads of the drawn majority gate, with
        its trees at W 0.84 um, against each of the six tree paths, and signoff judges both rows in every run of
        `make test`. The figures are in the document Restorer ratio margin.
    * - E3

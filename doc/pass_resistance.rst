@@ -13,7 +13,7 @@ Gates, whose section on NMOS transmission-gate equivalent resistance gives the a
 of 2 to 3 between passing a high and passing a low, and whose section on cascading transmission gates gives
 m_opt = 1.7 sqrt(t_pbuf / (C R_eq)) and the advice of 3 to 4 stages.
 
-The command `python -m dapper.resistance` runs one ngspice process for each sign-off corner on the netlists that
+The command `python -m dapper.studies.resistance` runs one ngspice process for each sign-off corner on the netlists that
 `signoff extract` writes, with the kit's models and the corners of the library's limits file. Each process runs
 one transient with every copy of the bench and then two DC sweeps.
 

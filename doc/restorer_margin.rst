@@ -14,7 +14,7 @@ margin is the first failing width over the drawn width. A margin of 1 means that
 The cross-coupled loads of the DCVS majority gate dapper_maj3_1 are judged the same way against its two nfet
 trees.
 
-The bench is dapper/margin.py, which signoff runs as the command bench restorer once for each corner and mismatch
+The bench is dapper/studies/margin.py, which signoff runs as the command bench restorer once for each corner and mismatch
 sample, on the extracted netlists of dapper_xor2_1, dapper_carry_pass_1, dapper_maj3_1, dapper_keeper_1,
 dapper_to_dual_1 and dapper_carry_buf_1. It stops with an error, before any simulation, where the netlist lacks
 any of these cells or where no window is given for the corner. Beside each pfet of the pair under test it places
@@ -57,8 +57,8 @@ capacitance of the next stage's CIN, and its input slew is the stage's own outpu
 which settles within a few stages. The rule gives both of the plan's values by itself, since the tt delay is 0.46
 times the slow corner's.
 
-The table below gives the carry delay and the window of each corner. dapper/windows.py computes both from the
-kit's Liberty files, and template.py holds the windows with the delays beside them. The test of the rule runs it
+The table below gives the carry delay and the window of each corner. dapper/studies/windows.py computes both from the
+kit's Liberty files and holds the windows with the delays beside them. The test of the rule runs it
 on the kit and fails where the table differs. The bench looks the window up by process section, supply and
 temperature, and it fails on any other corner. The kit gives no Liberty for its skewed sections fs and sf, so
 each takes the window of ss at the same supply and temperature.

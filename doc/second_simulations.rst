@@ -8,7 +8,7 @@ Second simulations
 signoff simulates the Liberty tables again, but not every figure that the project reports. Each kind of figure
 that it does not simulate again is compared, at one point, with a second simulation that is written apart from
 the code that made the figure. The point is at tt_025C_1v80, except for the kit full adder's carry delay, which
-the window rule reads at ss_100C_1v60. The comparisons are made by `python -m dapper.crosscheck`,
+the window rule reads at ss_100C_1v60. The comparisons are made by `python -m dapper.studies.crosscheck`,
 which `make test` runs after the sign-off run, since it reads the figures that run printed.
 
 Each second simulation is a hand-written deck in benches/crosscheck/ on the netlists that `signoff extract`
@@ -338,7 +338,7 @@ nfets gated by A, B and C pull down as the true node. The check fails where it f
 one, where the two sides differ in size, or where the load width that the bench printed is not the extracted one.
 
 Each deck runs each pair one drawn width below the ratio that the bench reported at tt and at that ratio, and
-reads each falling node one window after its edge against 0.02 V. The window is the one that template.py gives
+reads each falling node one window after its edge against 0.02 V. The window is the one that dapper/studies/windows.py gives
 the corner, and the check fails where the bench printed another. A comparison agrees only where every node falls
 at the lower ratio and one fails at the reported one. At the lower ratio the highest node of each carry or P slice
 stands between 9.0 mV, in the P slice, and 18.7 mV, in the majority gate's keeper case, so the check is close by
@@ -384,7 +384,7 @@ The table below gives every segment of that run, from CI at 50% to X of the last
 3.6 Keeper input capacitance
 ----------------------------
 
-dapper.keeper drives both pins of the extracted dapper_keeper_1 from ideal sources with a small signal of 0.1 GHz
+dapper.studies.keeper drives both pins of the extracted dapper_keeper_1 from ideal sources with a small signal of 0.1 GHz
 in antiphase, in each of the two held states, and takes each pin's capacitance as the imaginary part of its
 admittance over the angular frequency, as the mean of the two states. The swing bench drives the same pins with
 complementary full-swing edges and takes the charge that each pin's source delivers over a swing, as the mean of
@@ -405,7 +405,7 @@ inputs, and section 3.9 gives its supplies second figures of their own.
 3.8 Output buffer bench
 -----------------------
 
-The output buffer's sizing bench, dapper.single, drives the extracted dapper_to_single_1 from a pass stage into
+The output buffer's sizing bench, dapper.studies.single, drives the extracted dapper_to_single_1 from a pass stage into
 a kept node, with 3 fF and the input of a kit sky130_fd_sc_hd__inv_1 on X, and a second copy with the same load
 from ideal rails in antiphase. The second copy's charge over each rail's rising edge, divided by the supply, is
 set against the capacitance of that pin in the committed Liberty, which the characteriser took at its smallest
@@ -450,7 +450,7 @@ fails on one edge while another stands within 1 mV of the bound.
 3.11 Carry delay of the kit full adder
 --------------------------------------
 
-The addition windows rest on the carry delay that dapper/windows.py reads from the kit's Liberty for
+The addition windows rest on the carry delay that dapper/studies/windows.py reads from the kit's Liberty for
 sky130_fd_sc_hd__fa_1, whose one timing group from CIN to COUT carries no when condition. The deck runs at
 ss_100C_1v60, the corner on which the window rule rests, which the check takes from the limits file. It holds two
 ripples of six stages with A high and B low, one of the kit's own SPICE netlist of the cell and one of the kit's

@@ -7,7 +7,7 @@ Dapper row template
 
 The row template fixes the geometry that every Dapper cell and the tiler share. It follows the row conventions
 of sky130_fd_sc_hd, so Dapper cells and kit cells abut in the same rows. The generator and the tiler read every
-number below from the module ``dapper/template.py``. The module stores each length as an integer in Magic's
+number below from the module ``dapper/layout/template.py``. The module stores each length as an integer in Magic's
 internal unit of 5 nm, and this document gives the lengths in um. Each table also names the constant that holds
 the value.
 
@@ -192,7 +192,7 @@ The table below gives the tracks.
      - MET3_PITCH
    * - In-cell li1 levels
      - 0.17 um apart from y = 0 to 2.72 um, the met1 track heights among them
-     - LEVEL_PITCH in dapper/tracks.py
+     - LEVEL_PITCH in dapper/layout/tracks.py
    * - In-cell column grid
      - 0.23 um, with diffusion contacts on even columns from x = 0.46 um and gates on odd ones
      - COLUMN_PITCH

@@ -1,4 +1,4 @@
-# dapper_to_dual_1.lef  written by dapper.generate; do not edit
+# dapper_to_dual_1.lef  written by dapper.layout.generate; do not edit
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

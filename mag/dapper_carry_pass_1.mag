@@ -190,7 +190,7 @@ string FIXED_BBOX 0 0 736 544
 string MASKHINTS_NSDM 0 -38 736 203
 string MASKHINTS_PSDM 0 271 736 582
 string MASKHINTS_HVTP 0 250 736 582
-string GENERATOR dapper.generate
+string GENERATOR dapper.layout.generate
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y

@@ -110,7 +110,7 @@ string FIXED_BBOX 0 0 368 544
 string MASKHINTS_NSDM 0 -38 368 203
 string MASKHINTS_PSDM 0 271 368 582
 string MASKHINTS_HVTP 0 506 368 582 0 250 87 506 281 250 368 506 87 250 281 350
-string GENERATOR dapper.generate
+string GENERATOR dapper.layout.generate
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y

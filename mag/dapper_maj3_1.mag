@@ -771,7 +771,7 @@ string FIXED_BBOX 0 0 2576 544
 string MASKHINTS_NSDM 0 -38 2576 203
 string MASKHINTS_PSDM 0 271 2576 582
 string MASKHINTS_HVTP 0 506 2576 582 0 250 639 506 1937 250 2576 506 639 250 1937 350
-string GENERATOR dapper.generate
+string GENERATOR dapper.layout.generate
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y

@@ -205,7 +205,7 @@ string FIXED_BBOX 0 0 736 544
 string MASKHINTS_NSDM 0 -38 736 203
 string MASKHINTS_PSDM 0 271 736 582
 string MASKHINTS_HVTP 0 506 736 582 0 250 87 506 649 250 736 506 87 250 649 350
-string GENERATOR dapper.generate
+string GENERATOR dapper.layout.generate
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y

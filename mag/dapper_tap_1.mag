@@ -81,7 +81,7 @@ string FIXED_BBOX 0 0 184 544
 string MASKHINTS_NSDM 0 -38 184 38 0 279 184 506
 string MASKHINTS_PSDM 0 38 184 195 0 506 184 582
 string MASKHINTS_HVTP 0 250 184 582
-string GENERATOR dapper.generate
+string GENERATOR dapper.layout.generate
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y

@@ -188,7 +188,7 @@ string FIXED_BBOX 0 0 552 544
 string MASKHINTS_NSDM 0 -38 552 203
 string MASKHINTS_PSDM 0 271 552 582
 string MASKHINTS_HVTP 0 506 552 582 0 250 87 506 465 250 552 506
-string GENERATOR dapper.generate
+string GENERATOR dapper.layout.generate
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y

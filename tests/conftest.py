@@ -6,10 +6,10 @@ import os
 
 import pytest
 
-from dapper.crosscheck import Context
+from dapper.layout.order import Placed, Placement
 from dapper.netlist import read_cdl
-from dapper.ngspice import Corner
-from dapper.order import Placed, Placement
+from dapper.simulation.ngspice import Corner
+from dapper.studies.crosscheck import Context
 
 TYPICAL = Corner("tt_025C_1v80", "tt", 1.8, 25.0, "lib/dapper_tt_025C_1v80.lib")
 

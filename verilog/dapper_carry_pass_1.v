@@ -1,5 +1,5 @@
 // ==============================================================================
-// dapper_carry_pass_1.v  written by dapper.verilog from dapper_tt_025C_1v80.lib; do not edit
+// dapper_carry_pass_1.v  written by dapper.views.verilog from dapper_tt_025C_1v80.lib; do not edit
 // ==============================================================================
 
 `timescale 1ns / 1ps

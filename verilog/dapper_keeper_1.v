@@ -1,5 +1,5 @@
 // ==============================================================================
-// dapper_keeper_1.v  written by dapper.verilog from dapper_keeper_1.cdl; do not edit
+// dapper_keeper_1.v  written by dapper.views.verilog from dapper_keeper_1.cdl; do not edit
 // ==============================================================================
 
 `timescale 1ns / 1ps

@@ -1,5 +1,5 @@
 .. ==============================================================================
-.. dapper_carry_buf_1.rst  written by dapper.datasheet from Liberty; do not edit
+.. dapper_carry_buf_1.rst  written by dapper.datasheets.datasheet from Liberty; do not edit
 .. ==============================================================================
 
 ==================
@@ -188,14 +188,15 @@ only, so dapper_carry_buf_1 leaks far more at tt_025C_1v80.
 4. Sizing
 =========
 
-The inverter widths were chosen by the carry buffer sizing bench, dapper.buffer_sizing, on the schematics with the
-kit's models. An ideal carry drives a buffer, which drives a segment of carry pass stages with a dapper_keeper_1
-on every node. The segment ends in a second buffer, which drives a second segment, and a third buffer ends that
-one and drives the first stage of the next. Every stage propagates, and all three buffers take the point under
-test. Energy is the charge drawn from the supply of the second buffer and of the keepers of its segment, times the
-supply, over one carry cycle of a rise and a fall, because that buffer reads a kept node as a buffer in the chain
-does. Settling is the longest time for a segment's last node to come within 20 mV of its rails, the first segment
-from the ideal edge and the second from the first segment's last node crossing half the supply.
+The inverter widths were chosen by the carry buffer sizing bench, dapper.studies.buffer_sizing, on the schematics
+with the kit's models. An ideal carry drives a buffer, which drives a segment of carry pass stages with a
+dapper_keeper_1 on every node. The segment ends in a second buffer, which drives a second segment, and a third
+buffer ends that one and drives the first stage of the next. Every stage propagates, and all three buffers take
+the point under test. Energy is the charge drawn from the supply of the second buffer and of the keepers of its
+segment, times the supply, over one carry cycle of a rise and a fall, because that buffer reads a kept node as a
+buffer in the chain does. Settling is the longest time for a segment's last node to come within 20 mV of its
+rails, the first segment from the ideal edge and the second from the first segment's last node crossing half the
+supply.
 
 The bench swept XP3 and XP4 together over 0.42, 0.55, 0.64, 0.84, 1.26, 1.68 um and XN3 and XN4 together over
 0.42, 0.55, 0.64, 0.84 um, all at L 0.15 um with the keeper pair at 0.42/0.15 um, in segments of 4 and 8 stages at

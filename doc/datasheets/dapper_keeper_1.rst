@@ -1,5 +1,5 @@
 .. ==============================================================================
-.. dapper_keeper_1.rst  written by dapper.datasheet from the schematic, its LEF and the records of runs; do not edit
+.. dapper_keeper_1.rst  written by dapper.datasheets.datasheet from the schematic, its LEF and the records of runs; do not edit
 .. ==============================================================================
 
 ===============
@@ -76,12 +76,12 @@ The cell is 1.84 um wide and 2.72 um high, 5.00 um2, as its LEF, lef/dapper_keep
 3. Input capacitance
 ====================
 
-The capacitance that the keeper adds to each node it holds is measured on its extracted netlist by dapper.keeper,
-from doc/datasheets/runs/keeper_cin.txt. Both pins are driven from ideal sources by a small signal at 0.1 GHz in
-antiphase, as the pair moves in use, in each of the two held states. Each figure is the imaginary part of the
-pin's admittance over the angular frequency, as the mean of the two states. The swing bench measures the same
-capacitance from the charge over a full swing, and the second simulations document compares the two at
-tt_025C_1v80.
+The capacitance that the keeper adds to each node it holds is measured on its extracted netlist by
+dapper.studies.keeper, from doc/datasheets/runs/keeper_cin.txt. Both pins are driven from ideal sources by a small
+signal at 0.1 GHz in antiphase, as the pair moves in use, in each of the two held states. Each figure is the
+imaginary part of the pin's admittance over the angular frequency, as the mean of the two states. The swing bench
+measures the same capacitance from the charge over a full swing, and the second simulations document compares the
+two at tt_025C_1v80.
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +102,7 @@ tt_025C_1v80.
 
 The margin is the first width of both keeper pfets at which a node that the pass network pulls low no longer
 reaches 0.02 V within one addition's window, over the drawn width. It is read from the output of the margin bench,
-dapper.margin, at each corner (doc/datasheets/runs/margin_tt_025C_1v80.txt,
+dapper.studies.margin, at each corner (doc/datasheets/runs/margin_tt_025C_1v80.txt,
 doc/datasheets/runs/margin_ss_100C_1v60.txt) and, as the least over 30 mismatch samples at tt_025C_1v80, from
 doc/datasheets/runs/margin_tt_025C_1v80_sample_*.txt. The bounds are the specification's.
 
@@ -132,13 +132,13 @@ doc/datasheets/runs/margin_tt_025C_1v80_sample_*.txt. The bounds are the specifi
 5. Sizing
 =========
 
-The sizing bench, dapper.sizing, set the keeper pfets against two alternatives on the schematics, with the drawn
-converter, in the bench that the converter's datasheet describes. Energy is per input cycle, over the whole bit
-row and over the P keeper's own supply. The margin is taken on a ladder of multiples of the keeper, 1, 2, 3, 4, 6,
-8, 12, 16, 24, 32, 48, 64, on the P keeper behind the XOR2 by the same 0.02 V criterion, and the column gives the
-first multiple on the ladder that fails. The energies at tt_025C_1v80 come from the bench's tighter run. The drawn
-keeper has the least energy at tt_025C_1v80 among those whose kept nodes settle at both corners and whose margin
-is at least 2. The table below gives the alternatives, from doc/datasheets/runs/sizing.txt.
+The sizing bench, dapper.studies.sizing, set the keeper pfets against two alternatives on the schematics, with the
+drawn converter, in the bench that the converter's datasheet describes. Energy is per input cycle, over the whole
+bit row and over the P keeper's own supply. The margin is taken on a ladder of multiples of the keeper, 1, 2, 3,
+4, 6, 8, 12, 16, 24, 32, 48, 64, on the P keeper behind the XOR2 by the same 0.02 V criterion, and the column
+gives the first multiple on the ladder that fails. The energies at tt_025C_1v80 come from the bench's tighter run.
+The drawn keeper has the least energy at tt_025C_1v80 among those whose kept nodes settle at both corners and
+whose margin is at least 2. The table below gives the alternatives, from doc/datasheets/runs/sizing.txt.
 
 .. list-table::
    :header-rows: 1

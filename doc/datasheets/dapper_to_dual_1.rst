@@ -1,5 +1,5 @@
 .. ==============================================================================
-.. dapper_to_dual_1.rst  written by dapper.datasheet from Liberty and the sizing run; do not edit
+.. dapper_to_dual_1.rst  written by dapper.datasheets.datasheet from Liberty and the sizing run; do not edit
 .. ==============================================================================
 
 ================
@@ -263,16 +263,16 @@ against 201 pW for dapper_to_dual_1 in both states.
 4. Sizing
 =========
 
-The widths were chosen by the sizing bench, dapper.sizing, on the schematics with the kit's models. It drives the
-A and B converters of one bit from ideal sources into their loads in the bit row, an XOR2 with its P keeper, a
-carry pass stage with its carry keeper and the trial schematic of the DCVS XOR3 standing in for the sum gate, and
-steps A and B through one cycle each. Energy is the charge drawn from every supply of the converters and their
-loads, and the charge that the ideal sources deliver while an input is high, times the supply, per input cycle.
-The bench swept XP1 and XP2 over 0.42, 0.64, 0.84, 1 um and XN1 and XN2 over 0.42, 0.64, 0.84 um, all at L 0.15
-um. All 144 points have kept nodes that settle to within 20 mV of their rails inside one addition's window at both
-corners, and the choice is made among those. The least points lie a few tenths of a fJ apart, about as far as the
-grid's tolerance moves one point, so the bench ran the four least of them again at tt_025C_1v80 with a tenth of
-the relative tolerance and half the time step. The drawn point has the least energy in that run.
+The widths were chosen by the sizing bench, dapper.studies.sizing, on the schematics with the kit's models. It
+drives the A and B converters of one bit from ideal sources into their loads in the bit row, an XOR2 with its P
+keeper, a carry pass stage with its carry keeper and the trial schematic of the DCVS XOR3 standing in for the sum
+gate, and steps A and B through one cycle each. Energy is the charge drawn from every supply of the converters and
+their loads, and the charge that the ideal sources deliver while an input is high, times the supply, per input
+cycle. The bench swept XP1 and XP2 over 0.42, 0.64, 0.84, 1 um and XN1 and XN2 over 0.42, 0.64, 0.84 um, all at L
+0.15 um. All 144 points have kept nodes that settle to within 20 mV of their rails inside one addition's window at
+both corners, and the choice is made among those. The least points lie a few tenths of a fJ apart, about as far as
+the grid's tolerance moves one point, so the bench ran the four least of them again at tt_025C_1v80 with a tenth
+of the relative tolerance and half the time step. The drawn point has the least energy in that run.
 
 The table below gives the drawn point and every point that differs from it in one width, from
 doc/datasheets/runs/sizing.txt. Delay is the longest time from an input edge to a kept node crossing half the

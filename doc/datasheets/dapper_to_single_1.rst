@@ -1,5 +1,5 @@
 .. ==============================================================================
-.. dapper_to_single_1.rst  written by dapper.datasheet from Liberty and the sizing runs; do not edit
+.. dapper_to_single_1.rst  written by dapper.datasheets.datasheet from Liberty and the sizing runs; do not edit
 .. ==============================================================================
 
 ==================
@@ -177,12 +177,12 @@ The table below gives the figures at these points.
 4. Sizing
 =========
 
-The inverter and the dummy were chosen by the sizing bench, dapper.single, on the schematics with the kit's
-models. A dapper_to_dual_1 drives the G pair of a dapper_carry_pass_1, whose select holds it on G, into a node
-that a dapper_keeper_1 holds, and the cell turns that node into X. X carries 3 fF of wiring and the input of the
-kit's sky130_fd_sc_hd__inv_1, the load that the adder's vector bench puts on the carry-out pin with an allowance
-for its routing. The bench steps the converter's input through one cycle. Energy is the charge drawn from the
-supplies of the cell, the keeper and the converter and from the sources that hold the pass stage's other
+The inverter and the dummy were chosen by the sizing bench, dapper.studies.single, on the schematics with the
+kit's models. A dapper_to_dual_1 drives the G pair of a dapper_carry_pass_1, whose select holds it on G, into a
+node that a dapper_keeper_1 holds, and the cell turns that node into X. X carries 3 fF of wiring and the input of
+the kit's sky130_fd_sc_hd__inv_1, the load that the adder's vector bench puts on the carry-out pin with an
+allowance for its routing. The bench steps the converter's input through one cycle. Energy is the charge drawn
+from the supplies of the cell, the keeper and the converter and from the sources that hold the pass stage's other
 terminals, with the charge that the ideal source delivers while the input is high, times the supply, per input
 cycle. The supply of the kit's inverter is left out. A second copy of the cell with the same load has its rails
 driven in antiphase from ideal sources, and the capacitance of each rail is the charge that its source delivers

@@ -1,0 +1,358 @@
+# ==============================================================================
+# buffer_sizing.py  Carry buffer inverter sizing on a carry segment
+# ==============================================================================
+
+import argparse
+import itertools
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from dapper.simulation import ngspice
+from dapper.simulation.ngspice import SpiceError
+from dapper.studies import sizing
+from dapper.studies.sizing import SETTINGS, SETTLE_V, SizingError, parameterised, read_log
+from dapper.studies.windows import addition_window_ns
+
+GENERATOR  = "dapper.studies.buffer_sizing"
+BUFFER     = "dapper_carry_buf_1"
+CARRY      = "dapper_carry_pass_1"
+KEEPER     = "dapper_keeper_1"
+SCHEMATICS = {BUFFER: "cells/dapper_carry_buf_1.cdl", CARRY: "cells/dapper_carry_pass_1.cdl",
+              KEEPER: "cells/dapper_keeper_1.cdl"}
+
+PFET_UM    = (0.42, 0.55, 0.64, 0.84, 1.26, 1.68)
+NFET_UM    = (0.42, 0.55, 0.64, 0.84)
+STAGES     = (4, 8)
+CONFIRMED  = 4
+
+LEAD_NS    = 1.0
+EDGE_NS    = 0.04
+
+# The carry rises at the first edge and falls one window later, so one run is one carry cycle.
+EDGES      = ("rise", "fall")
+
+# The second segment's buffer reads a kept node, so its energy is measured there; the first segment's buffer
+# reads ideal sources, so its segment gives the settling from a clean edge.
+MEASURED   = ("db", "dk2")
+SUPPLIES   = ("da", "dk1", "db", "dk2", "de")
+
+
+# ------------------------------------------------------------------------------
+# Variants
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Variant:
+    pfet: float
+    nfet: float
+
+    def label(self):
+        return f"inverters {self.pfet:g}/{self.nfet:g}"
+
+    def parameters(self):
+        return (f"xp3_w={self.pfet:g} xp4_w={self.pfet:g} xn3_w={self.nfet:g} xn4_w={self.nfet:g}")
+
+
+@dataclass
+class Result:
+    variant: Variant
+    corner:  str
+    stages:  int
+    window:  float
+    run:     str = "grid"
+    energy:  dict = field(default_factory=dict)
+    delay:   dict = field(default_factory=dict)
+    settle:  dict = field(default_factory=dict)
+
+    @property
+    def energy_fj(self):
+        return sum(self.energy[source] for source in MEASURED)
+
+    @property
+    def worst_delay_ns(self):
+        return max(self.delay.values(), default=math.inf)
+
+    @property
+    def worst_settle_ns(self):
+        return max(self.settle.values(), default=math.inf)
+
+    @property
+    def settled(self):
+        return bool(self.settle) and self.worst_settle_ns <= self.window
+
+
+def grid():
+    return [Variant(pfet, nfet) for pfet, nfet in itertools.product(PFET_UM, NFET_UM)]
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def edge_ns(window, index):
+    return LEAD_NS + index * window
+
+
+def pwl(vdd, window, high_first=False):
+    """The carry input over one cycle, or its complement."""
+    low, high = (vdd, 0) if high_first else (0, vdd)
+    points, level = [f"0 {low:g}"], low
+    for index in range(len(EDGES)):
+        start = edge_ns(window, index)
+        after = high if level == low else low
+        points += [f"{start:g}n {level:g}", f"{start + EDGE_NS:g}n {after:g}"]
+        level = after
+    return f"PWL({' '.join(points)})"
+
+
+def segment(name, first, stages, supply, lines):
+    """Carry pass stages that all propagate, each output node with its keeper; the last node's name."""
+    node = first
+    for stage in range(1, stages + 1):
+        out = f"{name}{stage}"
+        lines.append(f"x{out} p_hi 0 {node} {node}n 0 p_hi {out} {out}n 0 0 {supply} {supply} {CARRY}")
+        lines.append(f"xk{out} {out} {out}n 0 0 {supply} {supply} {KEEPER}")
+        node = out
+    return node
+
+
+def bench(number, variant, stages, vdd, window, sized):
+    """Ideal carry, a buffer, one segment, the buffer under measure, a second segment, the end buffer and the
+    first stage of the next segment, each part on a supply of its own."""
+    n = f"v{number}"
+    sizes = f" {variant.parameters()}" if sized else ""
+    lines = [f"* {variant.label()}, {stages} stages"]
+    lines += [f"v{source}_{n} {source}_{n} 0 {vdd:g}" for source in SUPPLIES]
+    lines += [f"vci_{n} ci_{n} 0 {pwl(vdd, window)}", f"vcin_{n} ci_{n}n 0 {pwl(vdd, window, True)}"]
+    lines.append(f"xa_{n} ci_{n} ci_{n}n s_{n}0 s_{n}0n 0 0 da_{n} da_{n} {BUFFER}{sizes}")
+    first = segment(f"s_{n}_", f"s_{n}0", stages, f"dk1_{n}", lines)
+    lines.append(f"xb_{n} {first} {first}n t_{n}0 t_{n}0n 0 0 db_{n} db_{n} {BUFFER}{sizes}")
+    second = segment(f"t_{n}_", f"t_{n}0", stages, f"dk2_{n}", lines)
+    lines.append(f"xe_{n} {second} {second}n u_{n}0 u_{n}0n 0 0 de_{n} de_{n} {BUFFER}{sizes}")
+    segment(f"u_{n}_", f"u_{n}0", 1, f"de_{n}", lines)
+    return lines, first, second
+
+
+def measures(number, vdd, window, first, second):
+    """Each supply's charge, and both segments' last nodes on each edge.
+
+    The first segment is timed from the ideal edge. The second is timed from the first segment's last node
+    crossing half the supply, which is when its buffer switches.
+    """
+    n = f"v{number}"
+    start, stop = LEAD_NS / 2, edge_ns(window, len(EDGES))
+    lines = [f".save {' '.join(f'v({node})' for node in (first, first + 'n', second, second + 'n'))} "
+             f"{' '.join(f'i(v{source}_{n})' for source in SUPPLIES)}"]
+    lines += [f".meas tran q_{source}_{n} integ i(v{source}_{n}) from={start:g}n to={stop:g}n" for source in SUPPLIES]
+    for index, edge in enumerate(EDGES):
+        at = edge_ns(window, index)
+        for segment_name, node in (("s", first), ("t", second)):
+            rising, falling = (node, node + "n") if edge == "rise" else (node + "n", node)
+            tag = f"{segment_name}_{n}_e{index}"
+            lines.append(f".meas tran h_{tag} when v({node})={vdd / 2:g} {edge}=1 td={at:g}n")
+            lines.append(f".meas tran r_{tag} when v({rising})={vdd - SETTLE_V:g} rise=1 td={at:g}n")
+            lines.append(f".meas tran f_{tag} when v({falling})={SETTLE_V:g} fall=1 td={at:g}n")
+    return lines
+
+
+def deck(corner, variants, stages, models, cells, sized=True, run="grid"):
+    """Every variant at one corner and segment length; cells maps a subcircuit name to its netlist text."""
+    if not variants:
+        raise SizingError("no variant to simulate")
+    if not sized and len(variants) != 1:
+        raise SizingError("extracted cells take their drawn sizes, so only the drawn variant runs")
+    if not isinstance(stages, int) or isinstance(stages, bool) or stages < 1:
+        raise SizingError(f"a segment needs a whole number of stages, not {stages!r}")
+    try:
+        window = addition_window_ns(corner.process, corner.vdd, corner.temp)
+    except ValueError as error:
+        raise SizingError(str(error)) from None
+    if run not in SETTINGS:
+        raise SizingError(f"no settings for a {run} run")
+    options, step = SETTINGS[run]
+    lines = [f"* carry buffer sizing at {corner.name}, segments of {stages} stages", f'.lib "{models}" {corner.process}',
+             f".temp {corner.temp:g}", f".option {options}", ""]
+    for name in (BUFFER, CARRY, KEEPER):
+        if name not in cells:
+            raise SizingError(f"no netlist for {name}")
+        lines += [cells[name].rstrip(), ""]
+    lines.append(f"vp_hi p_hi 0 {corner.vdd:g}")
+    for number, variant in enumerate(variants):
+        body, first, second = bench(number, variant, stages, corner.vdd, window, sized)
+        lines += body + measures(number, corner.vdd, window, first, second) + [""]
+    lines += [f".tran {step / 4:g}n {edge_ns(window, len(EDGES)):g}n 0 {step:g}n", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Results
+# ------------------------------------------------------------------------------
+
+def result(number, variant, corner, stages, window, values, run="grid"):
+    n = f"v{number}"
+    found = Result(variant, corner.name, stages, window, run)
+
+    def need(name):
+        if name not in values:
+            raise SizingError(f"{variant.label()} at {corner.name}: ngspice gave no {name}")
+        if values[name] is None:
+            raise SizingError(f"{variant.label()} at {corner.name}: {name} failed")
+        return values[name]
+
+    # per carry cycle, from the supply into the circuit
+    for source in SUPPLIES:
+        found.energy[source] = -need(f"q_{source}_{n}") * corner.vdd * 1e15
+
+    for index in range(len(EDGES)):
+        edge = edge_ns(window, index) + EDGE_NS / 2
+        half = need(f"h_s_{n}_e{index}") * 1e9
+        for segment_name, start in (("s", edge), ("t", half)):
+            tag = f"{segment_name}_{n}_e{index}"
+            crossing = need(f"h_{tag}") * 1e9
+            times = [values.get(f"{kind}_{tag}", "absent") for kind in ("r", "f")]
+            if "absent" in times:
+                raise SizingError(f"{variant.label()} at {corner.name}: ngspice gave no settling for {tag}")
+            found.delay[tag] = crossing - start
+            found.settle[tag] = (math.inf if None in times else max(times) * 1e9 - start)
+    return found
+
+
+def simulate(corner, variants, stages, models, cells, folder, sized=True, run="grid"):
+    window = addition_window_ns(corner.process, corner.vdd, corner.temp)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    ngspice.run(folder, deck(corner, variants, stages, models, cells, sized, run),
+                f"carry buffer sizing at {corner.name}, {stages} stages")
+    values = read_log((folder / "ngspice.log").read_text())
+    return [result(number, variant, corner, stages, window, values, run) for number, variant in enumerate(variants)]
+
+
+# ------------------------------------------------------------------------------
+# Choice
+# ------------------------------------------------------------------------------
+
+def fitting(results, run="grid"):
+    """Variants whose segments settle in every run of that kind, at every corner and length."""
+    keys = {(row.corner, row.stages) for row in results if row.run == run}
+    verdicts = {}
+    for row in results:
+        if row.run == run:
+            verdicts.setdefault(row.variant, {})[(row.corner, row.stages)] = row.settled
+    return [variant for variant, found in verdicts.items() if set(found) == keys and all(found.values())]
+
+
+def ranked(results, corner, run):
+    """Fitting variants by their energy at one corner summed over the segment lengths, least first."""
+    fit = set(fitting(results))
+    if not fit:
+        raise SizingError("no variant settles within the window at every corner and length")
+    totals = {}
+    for row in results:
+        if row.run == run and row.corner == corner and row.variant in fit:
+            totals.setdefault(row.variant, {})[row.stages] = row.energy_fj
+    lengths = {row.stages for row in results if row.run == run and row.corner == corner}
+    if not lengths:
+        raise SizingError(f"no {run} run at {corner}")
+    complete = {variant: found for variant, found in totals.items() if set(found) == lengths}
+    if not complete:
+        raise SizingError(f"no fitting variant has a {run} row at {corner} for every length")
+    return sorted(complete, key=lambda variant: (round(sum(complete[variant].values()), 6), variant.pfet,
+                                                 variant.nfet))
+
+
+def least(results, corner):
+    """The least energy of the confirmation run among the variants that settle everywhere on the grid."""
+    return ranked(results, corner, "confirm")[0]
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+COLUMNS = ("run", "corner", "stages", "pfet", "nfet", "energy_fj", "buffer_fj", "keepers_fj", "first_buffer_fj",
+           "end_buffer_fj", "delay_ns", "settle_ns", "settled")
+
+
+def row_text(row):
+    e = row.energy
+    return " ".join([row.run, row.corner, str(row.stages), f"{row.variant.pfet:g}", f"{row.variant.nfet:g}",
+                     f"{row.energy_fj:.3f}", f"{e['db']:.3f}", f"{e['dk2']:.3f}", f"{e['da']:.3f}", f"{e['de']:.3f}",
+                     f"{row.worst_delay_ns:.4f}", f"{row.worst_settle_ns:.4f}", "yes" if row.settled else "no"])
+
+
+def report(title, results):
+    lines = [f"# {title}, written by {GENERATOR}", " ".join(COLUMNS)]
+    return "\n".join(lines + [row_text(row) for row in results]) + "\n"
+
+
+def read_rows(text):
+    """Rows of a written report, as dictionaries of strings."""
+    return sizing.read_rows(text, COLUMNS)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def netlists(root, extracted=None):
+    return sizing.netlists(root, extracted, SCHEMATICS, SCHEMATICS)
+
+
+def drawn(root):
+    """The drawn inverter widths, which both inverters must share."""
+    text = parameterised(Path(root, SCHEMATICS[BUFFER]).read_text())
+    head = next(line for line in text.splitlines() if line.upper().startswith(".SUBCKT"))
+    sizes = {key: float(value) for key, value in (word.split("=") for word in head.split() if "=" in word)}
+    try:
+        pfets, nfets = {sizes["xp3_w"], sizes["xp4_w"]}, {sizes["xn3_w"], sizes["xn4_w"]}
+    except KeyError as missing:
+        raise SizingError(f"the buffer's schematic has no device {missing}") from None
+    if len(pfets) != 1 or len(nfets) != 1:
+        raise SizingError("the buffer's two inverters differ in size")
+    return Variant(pfets.pop(), nfets.pop())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR)
+    parser.add_argument("--limits", default="signoff/dapper.limits.toml")
+    parser.add_argument("--root", default=".")
+    parser.add_argument("--extracted", help="folder of extracted netlists; runs the drawn point only")
+    parser.add_argument("--runs", default="build/buffer_sizing")
+    parser.add_argument("--out", default="build/buffer_sizing/buffer_sizing.txt")
+    args = parser.parse_args(argv)
+
+    try:
+        models = ngspice.models()
+        typical, slow = sizing.split_corners(ngspice.read_corners(args.limits))
+        cells = netlists(args.root, args.extracted)
+        if args.extracted:
+            variants, title = [drawn(args.root)], "extracted carry buffer, pass stages and keepers at the drawn sizes"
+        else:
+            variants, title = grid(), "schematic sizing grid of the carry buffer and confirmation of the least"
+        results = []
+        for corner in (typical, slow):
+            for stages in STAGES:
+                folder = Path(args.runs, f"{corner.name}_{stages}").resolve()
+                results += simulate(corner, variants, stages, models, cells, folder, sized=not args.extracted)
+        if not args.extracted:
+            chosen = ranked(results, typical.name, "grid")[:CONFIRMED]
+            for stages in STAGES:
+                folder = Path(args.runs, f"confirm_{stages}").resolve()
+                results += simulate(typical, chosen, stages, models, cells, folder, run="confirm")
+            best = least(results, typical.name)
+            title += f"; least {best.label()}"
+    except (SizingError, SpiceError, OSError, ValueError) as error:
+        print(f"{GENERATOR}: {error}", file=sys.stderr)
+        return 1
+
+    text = report(title, results)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(text)
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -43,7 +43,7 @@ The project has two commands, both run from its root.
 | Command | What it does |
 |---|---|
 | `make` | builds everything from source into build/: the generated layouts and abstracts, GDS streamed from them by Magic, the extracted netlists, Liberty at both corners, Verilog models and the first routed block, whose antenna count must be zero or stand on the pending list |
-| `make test` | builds, runs pytest, then `signoff run signoff/dapper.toml` whole, then the second simulations of `python -m dapper.crosscheck`, then prints signoff/pending |
+| `make test` | builds, runs pytest, then `signoff run signoff/dapper.toml` whole, then the second simulations of `python -m dapper.studies.crosscheck`, then prints signoff/pending |
 
 The second simulations compare each kind of figure that signoff does not simulate again with a hand-written deck
 of their own at tt, and write build/crosscheck/report.txt. They read the figures of the sign-off run that
@@ -58,8 +58,8 @@ bench of the carry buffer's inverters, and writes their records there. `make sin
 core, and adds the extracted cell as drawn to its records. `make records` copies there the keeper's input
 capacitance and the margin bench's output of the last sign-off run. `make study-fs` runs the restorer margin
 bench in the kit's section fs at 1.6 V and 100 C, and `make study-cold` runs it in the section ss at 1.6 V and
--40 C. `python -m dapper.windows --check` holds the addition window of every corner of the kit's Liberty, in
-dapper/template.py, to the rule that makes it.
+-40 C. `python -m dapper.studies.windows --check` holds the addition window of every corner of the kit's Liberty, which
+the same module keeps, to the rule that makes it.
 
 `signoff` is the sign-off tool that the project needs. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which says
