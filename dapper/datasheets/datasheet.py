@@ -10,10 +10,11 @@ import sys
 import textwrap
 import tomllib
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 from dapper.layout import template
-from dapper.simulation import ngspice
+from dapper.simulation import ngspice, records
 from dapper.simulation.ngspice import SpiceError
 from dapper.studies import buffer_sizing, single, sizing, windows
 from dapper.studies.sizing import SizingError
@@ -446,26 +447,7 @@ SHEETS |= {
 # Records of runs
 # ------------------------------------------------------------------------------
 
-_NAMED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
-
-
-def named(path, names):
-    """The named figures of a run's output, as name = value, the last of each."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: file not found")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = _NAMED.match(line)
-        if match and match.group(1) in names:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise DatasheetError(f"{path}: cannot read '{line.strip()}'") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise DatasheetError(f"{path}: no figure {missing[0]}")
-    return found
+named = partial(records.printed, error=DatasheetError)
 
 
 def sizing_rows(path):

@@ -8,11 +8,12 @@ import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
+from functools import partial
 from pathlib import Path
 
 from dapper.datasheets import datasheet
 from dapper.datasheets.datasheet import DatasheetError
-from dapper.simulation import ngspice
+from dapper.simulation import ngspice, records
 from dapper.simulation.ngspice import SpiceError
 from dapper.studies import single, sizing, windows
 from dapper.studies.windows import addition_window_ns
@@ -229,27 +230,7 @@ def relative(name, figure, project, second, unit, tolerance):
 # Figures printed by runs
 # ------------------------------------------------------------------------------
 
-_PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
-
-
-def printed(path, names, prefix=""):
-    """The named figures that a run printed as name = value, or prefix.name = value, the last of each."""
-    path = Path(path)
-    if not path.is_file():
-        raise CrosscheckError(f"{path}: file not found")
-    wanted = {prefix + name: name for name in names}
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = _PRINTED.match(line)
-        if match and match.group(1) in wanted:
-            try:
-                found[wanted[match.group(1)]] = float(match.group(2))
-            except ValueError:
-                raise CrosscheckError(f"{path}: cannot read '{line.strip()}'") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise CrosscheckError(f"{path}: no figure {prefix}{missing[0]}")
-    return found
+printed = partial(records.printed, error=CrosscheckError)
 
 
 def signoff_log(context, bench, name):

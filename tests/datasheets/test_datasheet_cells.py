@@ -27,32 +27,6 @@ OTHER = Variant(0.42, 0.42, 0.64, 0.42)
 # Records
 # ------------------------------------------------------------------------------
 
-def test_named_takes_the_last_of_each(tmp_path):
-    path = tmp_path / "margin.txt"
-    path.write_text("# copied\np_margin              = 49\nnoise\np_margin              = 50\ncarry_margin = 25\n")
-
-    assert datasheet.named(path, ["p_margin", "carry_margin"]) == {"p_margin": 50.0, "carry_margin": 25.0}
-
-
-def test_named_missing_figure_fails(tmp_path):
-    path = tmp_path / "margin.txt"
-    path.write_text("p_margin = 49\n")
-    with pytest.raises(DatasheetError, match="no figure carry_margin"):
-        datasheet.named(path, ["p_margin", "carry_margin"])
-
-
-def test_named_garbled_figure_fails(tmp_path):
-    path = tmp_path / "margin.txt"
-    path.write_text("p_margin = 4x9\n")
-    with pytest.raises(DatasheetError, match="cannot read"):
-        datasheet.named(path, ["p_margin"])
-
-
-def test_named_missing_file_fails(tmp_path):
-    with pytest.raises(DatasheetError, match="file not found"):
-        datasheet.named(tmp_path / "none.txt", ["p_margin"])
-
-
 def result(variant, corner, energy, settle=0.3, low=0.0, run="grid"):
     found = Result(variant, corner, 5.0, run)
     found.energy = {"dc": 2 * energy, "dp": 0.0, "dk": 0.0, "dx": 0.0, "cin": 0.0, "a": 0.0, "b": 0.0}

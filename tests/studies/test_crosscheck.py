@@ -52,38 +52,6 @@ def test_relative_refuses_zero_and_non_numbers(project, second):
 
 
 # ------------------------------------------------------------------------------
-# Printed figures
-# ------------------------------------------------------------------------------
-
-def test_printed_takes_the_last_of_each(tmp_path):
-    path = tmp_path / "run.log"
-    path.write_text("vth_v = 1.0\nnoise\nxor2_high_v = 1.1e+00\nvth_v = 9.3e-01\n")
-
-    assert crosscheck.printed(path, ["vth_v", "xor2_high_v"]) == {"vth_v": 0.93, "xor2_high_v": 1.1}
-
-
-def test_printed_missing_figure(tmp_path):
-    path = tmp_path / "run.log"
-    path.write_text("xor2_high_v = 1.1\n")
-
-    with pytest.raises(CrosscheckError, match="no figure vth_v"):
-        crosscheck.printed(path, ["vth_v"])
-
-
-def test_printed_garbled_value(tmp_path):
-    path = tmp_path / "run.log"
-    path.write_text("vth_v = 0.9x\n")
-
-    with pytest.raises(CrosscheckError, match="cannot read 'vth_v = 0.9x'"):
-        crosscheck.printed(path, ["vth_v"])
-
-
-def test_printed_missing_file(tmp_path):
-    with pytest.raises(CrosscheckError, match="file not found"):
-        crosscheck.printed(tmp_path / "run.log", ["vth_v"])
-
-
-# ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
 
