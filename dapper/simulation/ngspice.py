@@ -1,9 +1,11 @@
 # ==============================================================================
-# ngspice.py  Batch ngspice runs, corners and waveforms
+# ngspice.py  Batch runs, shared library, corners and waveforms
 # ==============================================================================
 
+import ctypes
 import ctypes.util
 import os
+import re
 import shutil
 import subprocess
 import tomllib
@@ -15,6 +17,13 @@ import numpy as np
 SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
 LIBRARY    = "libngspice.so"
 LIBRARY_IN = ("lib", "lib64", "lib/x86_64-linux-gnu")
+
+# A measurement that finds no crossing prints "Error: measure ...", which a bench reads as a failed measure.
+ERROR      = re.compile(
+    r"^\s*(error|fatal)\b(?!: measure)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"no such (vector|command)|undefined parameter|unable to open|cannot open|could not find|"
+    r"unknown (subckt|model|parameter)|is not a valid|too (few|many) parameters|"
+    r"redefinition of .* ignored|not enough memory", re.I)
 
 
 class SpiceError(RuntimeError):
@@ -111,6 +120,89 @@ def run(folder, text, name):
                                 env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
     if status.returncode:
         raise SpiceError(f"{name}: ngspice exited {status.returncode}, see {folder / 'ngspice.log'}")
+
+
+def errors(lines):
+    """The lines of ngspice's output that report an error."""
+    return [line.strip() for line in lines if ERROR.search(line)]
+
+
+# ------------------------------------------------------------------------------
+# Shared library
+# ------------------------------------------------------------------------------
+
+class VectorInfo(ctypes.Structure):
+    _fields_ = [("v_name", ctypes.c_char_p), ("v_type", ctypes.c_int), ("v_flags", ctypes.c_short),
+                ("v_realdata", ctypes.POINTER(ctypes.c_double)), ("v_compdata", ctypes.c_void_p),
+                ("v_length", ctypes.c_int)]
+
+
+SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+EXIT      = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
+                             ctypes.c_void_p)
+
+
+class Ngspice:
+    """ngspice as a shared library in this process, so the models are read once a run."""
+
+    def __init__(self, log, library=None):
+        library = library or shared_library()
+        try:
+            self.library = ctypes.CDLL(library)
+        except OSError as error:
+            raise SpiceError(f"cannot load {library}: {error}") from None
+        self.log    = open(log, "w")
+        self.lines  = []
+        self.exited = None
+
+        # The callbacks are kept on self, because ngspice calls them for as long as it is loaded.
+        self._send_char = SEND_CHAR(self._take_line)
+        self._send_stat = SEND_STAT(lambda text, number, user: 0)
+        self._exit      = EXIT(self._take_exit)
+        self.library.ngSpice_Init.argtypes = [SEND_CHAR, SEND_STAT, EXIT, ctypes.c_void_p, ctypes.c_void_p,
+                                              ctypes.c_void_p, ctypes.c_void_p]
+        self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+        self.library.ngSpice_Init(self._send_char, self._send_stat, self._exit, None, None, None, None)
+        for line in SPICE_INIT:
+            self.command(line)
+
+    def _take_line(self, text, number, user):
+        line = text.decode(errors="replace")
+        line = re.sub(r"^std(out|err) ?", "", line)
+        self.lines.append(line)
+        self.log.write(line + "\n")
+        return 0
+
+    def _take_exit(self, status, unload, quit_, number, user):
+        self.exited = status
+        return 0
+
+    def command(self, text):
+        """Run one command, and fail on any error that ngspice reports."""
+        start = len(self.lines)
+        self.log.write(f"> {text}\n")
+        status = self.library.ngSpice_Command(text.encode())
+        self.log.flush()
+        found = errors(self.lines[start:])
+        if found:
+            raise SpiceError(f"ngspice failed on '{text}': {found[0]}")
+        if self.exited is not None:
+            raise SpiceError(f"ngspice failed on '{text}': it asked to exit with {self.exited}")
+        if status:
+            raise SpiceError(f"ngspice failed on '{text}': status {status}")
+
+    def vector(self, name):
+        info = self.library.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.v_realdata or info.contents.v_length <= 0:
+            raise SpiceError(f"ngspice has no vector {name}")
+        length = info.contents.v_length
+        return list(ctypes.cast(info.contents.v_realdata, ctypes.POINTER(ctypes.c_double * length)).contents)
+
+    def close(self):
+        self.log.close()
 
 
 # ------------------------------------------------------------------------------

@@ -1,7 +1,8 @@
 # ==============================================================================
-# test_ngspice.py  Corners, batch runs and waveforms
+# test_ngspice.py  Corners, batch runs, shared library and waveforms
 # ==============================================================================
 
+import ctypes
 from pathlib import Path
 
 import numpy as np
@@ -200,3 +201,149 @@ def test_library_without_ngspice_on_path_fails(tmp_path, monkeypatch):
 
 def test_installed_library_is_found():
     assert Path(ngspice.shared_library()).name.startswith("libngspice")
+
+
+def test_missing_shared_library_fails_with_its_name(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    monkeypatch.setattr(ngspice.ctypes.util, "find_library", lambda name: None)
+
+    with pytest.raises(SpiceError, match="libngspice.so not found"):
+        ngspice.Ngspice(tmp_path / "ngspice.log")
+    assert not (tmp_path / "ngspice.log").exists()
+
+
+def test_library_that_does_not_load_fails(tmp_path):
+    with pytest.raises(SpiceError, match="cannot load"):
+        ngspice.Ngspice(tmp_path / "ngspice.log", library=str(tmp_path / "libngspice.so"))
+
+
+# ------------------------------------------------------------------------------
+# Errors that ngspice reports
+# ------------------------------------------------------------------------------
+
+ERRORS = [
+    "Error: unknown subckt: xpr dapper_restore_2",
+    "Error on line 12 : vpa p_a_in 0 pwl(",
+    "  fatal error in the deck",
+    "tran simulation(s) aborted",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22: trouble with node \"p_x\"",
+    "Could not find include file /no/such/nokit.lib",
+    "Warning: redefinition of .subckt dapper_restore_1 ignored",
+    "Error: no such vector p_x",
+    "print: no such command",
+    "Warning: undefined parameter vdd2",
+    "Unable to open file nokit.lib",
+    "cannot open nokit.raw",
+    "Error: unknown model sky130_fd_pr__nfet_nokit",
+    "Warning: 'x' is not a valid parameter",
+    "too few parameters for subcircuit xdut",
+    "analysis interrupted due to error",
+    "not enough memory",
+]
+
+
+@pytest.mark.parametrize("line", ERRORS)
+def test_every_error_that_ngspice_reports_is_found(line):
+    assert ngspice.errors(["Circuit: * deck", line, "Doing analysis at TEMP = 25.000000"]) == [line.strip()]
+
+
+@pytest.mark.parametrize("line", [
+    "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000",
+    "Error: measure  t_p_v0_e0  when(WHEN) : out of interval",
+    " .meas tran t_p_v0_e0 when v(p_v0)=1.78 rise=1 td=1n failed!",
+    "Reference value :  1.00000e+08",
+    "terrors = 0",
+])
+def test_clean_lines_and_failed_measures_are_no_errors(line):
+    assert ngspice.errors([line]) == []
+
+
+def test_errors_keep_their_order():
+    assert ngspice.errors(["Error: b", "ok", "Error: a"]) == ["Error: b", "Error: a"]
+
+
+# ------------------------------------------------------------------------------
+# Shared library commands
+# ------------------------------------------------------------------------------
+
+class FakeLibrary:
+    """Stands in for libngspice: each command prints the given lines and returns the given status."""
+
+    def __init__(self, spice, lines, status=0):
+        self.spice, self.printed, self.status = spice, lines, status
+
+    def ngSpice_Command(self, text):
+        for line in self.printed:
+            self.spice._take_line(line.encode(), 0, None)
+        return self.status
+
+    def ngGet_Vec_Info(self, name):
+        return ctypes.POINTER(ngspice.VectorInfo)()
+
+
+def fake_spice(tmp_path, lines, status=0):
+    spice = ngspice.Ngspice.__new__(ngspice.Ngspice)
+    spice.log, spice.lines, spice.exited = open(tmp_path / "ngspice.log", "w"), [], None
+    spice.library = FakeLibrary(spice, lines, status)
+    return spice
+
+
+@pytest.mark.parametrize("line", [
+    "stderr Error: unknown subckt: xpr dapper_restore_2",
+    "stderr Error on line 12 : vpa p_a_in 0 pwl(",
+    "stdout tran simulation(s) aborted",
+    "stderr doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22: trouble with node \"p_x\"",
+    "stderr Could not find include file /no/such/nokit.lib",
+    "stderr Warning: redefinition of .subckt dapper_restore_1 ignored",
+])
+def test_ngspice_error_fails_the_command(tmp_path, line):
+    spice = fake_spice(tmp_path, ["stdout Circuit: * restorer ratio margin", line])
+
+    with pytest.raises(SpiceError, match="ngspice failed on 'tran"):
+        spice.command("tran 0.01n 37n 0 0.02n")
+
+
+def test_clean_output_passes(tmp_path):
+    spice = fake_spice(tmp_path, ["stdout Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"])
+
+    spice.command("tran 0.01n 37n 0 0.02n")
+
+
+def test_error_of_an_earlier_command_does_not_fail_a_later_one(tmp_path):
+    spice = fake_spice(tmp_path, ["stderr Error: unknown subckt: xpr dapper_restore_2"])
+    with pytest.raises(SpiceError):
+        spice.command("tran 0.01n 37n 0 0.02n")
+    spice.library.printed = ["stdout Doing analysis at TEMP = 25.000000"]
+
+    spice.command("reset")
+
+
+def test_failed_status_fails_the_command(tmp_path):
+    spice = fake_spice(tmp_path, [], status=1)
+
+    with pytest.raises(SpiceError, match="status 1"):
+        spice.command("reset")
+
+
+def test_ngspice_asking_to_exit_fails_the_command(tmp_path):
+    spice = fake_spice(tmp_path, [])
+    spice._take_exit(1, False, False, 0, None)
+
+    with pytest.raises(SpiceError, match="asked to exit with 1"):
+        spice.command("reset")
+
+
+def test_missing_vector_from_the_library_fails(tmp_path):
+    spice = fake_spice(tmp_path, [])
+
+    with pytest.raises(SpiceError, match="no vector time"):
+        spice.vector("time")
+
+
+def test_output_is_written_to_the_log_without_its_stream(tmp_path):
+    spice = fake_spice(tmp_path, ["stdout Circuit: * deck"])
+
+    spice.command("reset")
+    spice.close()
+
+    assert (tmp_path / "ngspice.log").read_text() == "> reset\nCircuit: * deck\n"
