@@ -2,18 +2,16 @@
 # buffer_sizing.py  Carry buffer inverter sizing on a carry segment
 # ==============================================================================
 
-import argparse
 import itertools
-import math
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from dapper.simulation import ngspice
+from dapper.simulation import harness, ngspice, records
+from dapper.simulation.harness import EDGE_NS, LEAD_NS, edge_ns
 from dapper.simulation.ngspice import SpiceError
 from dapper.studies import sizing
-from dapper.studies.sizing import SETTINGS, SETTLE_V, SizingError, parameterised, read_log
-from dapper.studies.windows import addition_window_ns
+from dapper.studies.sizing import SizingError, parameterised
 
 GENERATOR  = "dapper.studies.buffer_sizing"
 BUFFER     = "dapper_carry_buf_1"
@@ -26,9 +24,6 @@ PFET_UM    = (0.42, 0.55, 0.64, 0.84, 1.26, 1.68)
 NFET_UM    = (0.42, 0.55, 0.64, 0.84)
 STAGES     = (4, 8)
 CONFIRMED  = 4
-
-LEAD_NS    = 1.0
-EDGE_NS    = 0.04
 
 # The carry rises at the first edge and falls one window later, so one run is one carry cycle.
 EDGES      = ("rise", "fall")
@@ -56,7 +51,7 @@ class Variant:
 
 
 @dataclass
-class Result:
+class Result(harness.Timing):
     variant: Variant
     corner:  str
     stages:  int
@@ -70,18 +65,6 @@ class Result:
     def energy_fj(self):
         return sum(self.energy[source] for source in MEASURED)
 
-    @property
-    def worst_delay_ns(self):
-        return max(self.delay.values(), default=math.inf)
-
-    @property
-    def worst_settle_ns(self):
-        return max(self.settle.values(), default=math.inf)
-
-    @property
-    def settled(self):
-        return bool(self.settle) and self.worst_settle_ns <= self.window
-
 
 def grid():
     return [Variant(pfet, nfet) for pfet, nfet in itertools.product(PFET_UM, NFET_UM)]
@@ -91,20 +74,9 @@ def grid():
 # Deck
 # ------------------------------------------------------------------------------
 
-def edge_ns(window, index):
-    return LEAD_NS + index * window
-
-
 def pwl(vdd, window, high_first=False):
     """The carry input over one cycle, or its complement."""
-    low, high = (vdd, 0) if high_first else (0, vdd)
-    points, level = [f"0 {low:g}"], low
-    for index in range(len(EDGES)):
-        start = edge_ns(window, index)
-        after = high if level == low else low
-        points += [f"{start:g}n {level:g}", f"{start + EDGE_NS:g}n {after:g}"]
-        level = after
-    return f"PWL({' '.join(points)})"
+    return harness.pwl(vdd, window, range(len(EDGES)), high_first)
 
 
 def segment(name, first, stages, supply, lines):
@@ -143,17 +115,16 @@ def measures(number, vdd, window, first, second):
     """
     n = f"v{number}"
     start, stop = LEAD_NS / 2, edge_ns(window, len(EDGES))
-    lines = [f".save {' '.join(f'v({node})' for node in (first, first + 'n', second, second + 'n'))} "
-             f"{' '.join(f'i(v{source}_{n})' for source in SUPPLIES)}"]
-    lines += [f".meas tran q_{source}_{n} integ i(v{source}_{n}) from={start:g}n to={stop:g}n" for source in SUPPLIES]
+    lines = [harness.save((first, first + "n", second, second + "n"), [f"v{source}_{n}" for source in SUPPLIES])]
+    lines += [harness.charge(f"q_{source}_{n}", f"v{source}_{n}", start, stop) for source in SUPPLIES]
     for index, edge in enumerate(EDGES):
         at = edge_ns(window, index)
         for segment_name, node in (("s", first), ("t", second)):
             rising, falling = (node, node + "n") if edge == "rise" else (node + "n", node)
             tag = f"{segment_name}_{n}_e{index}"
-            lines.append(f".meas tran h_{tag} when v({node})={vdd / 2:g} {edge}=1 td={at:g}n")
-            lines.append(f".meas tran r_{tag} when v({rising})={vdd - SETTLE_V:g} rise=1 td={at:g}n")
-            lines.append(f".meas tran f_{tag} when v({falling})={SETTLE_V:g} fall=1 td={at:g}n")
+            lines += [harness.delay(f"h_{tag}", node, vdd, edge, at),
+                      harness.settling(f"r_{tag}", rising, vdd, "rise", at),
+                      harness.settling(f"f_{tag}", falling, vdd, "fall", at)]
     return lines
 
 
@@ -165,24 +136,14 @@ def deck(corner, variants, stages, models, cells, sized=True, run="grid"):
         raise SizingError("extracted cells take their drawn sizes, so only the drawn variant runs")
     if not isinstance(stages, int) or isinstance(stages, bool) or stages < 1:
         raise SizingError(f"a segment needs a whole number of stages, not {stages!r}")
-    try:
-        window = addition_window_ns(corner.process, corner.vdd, corner.temp)
-    except ValueError as error:
-        raise SizingError(str(error)) from None
-    if run not in SETTINGS:
-        raise SizingError(f"no settings for a {run} run")
-    options, step = SETTINGS[run]
-    lines = [f"* carry buffer sizing at {corner.name}, segments of {stages} stages", f'.lib "{models}" {corner.process}',
-             f".temp {corner.temp:g}", f".option {options}", ""]
-    for name in (BUFFER, CARRY, KEEPER):
-        if name not in cells:
-            raise SizingError(f"no netlist for {name}")
-        lines += [cells[name].rstrip(), ""]
+    window = sizing.corner_window(corner)
+    lines = harness.opening(f"carry buffer sizing at {corner.name}, segments of {stages} stages", corner, models, run,
+                            cells, (BUFFER, CARRY, KEEPER))
     lines.append(f"vp_hi p_hi 0 {corner.vdd:g}")
     for number, variant in enumerate(variants):
         body, first, second = bench(number, variant, stages, corner.vdd, window, sized)
         lines += body + measures(number, corner.vdd, window, first, second) + [""]
-    lines += [f".tran {step / 4:g}n {edge_ns(window, len(EDGES)):g}n 0 {step:g}n", ".end"]
+    lines += harness.closing(edge_ns(window, len(EDGES)), run)
     return "\n".join(lines) + "\n"
 
 
@@ -191,41 +152,29 @@ def deck(corner, variants, stages, models, cells, sized=True, run="grid"):
 # ------------------------------------------------------------------------------
 
 def result(number, variant, corner, stages, window, values, run="grid"):
-    n = f"v{number}"
+    n, label = f"v{number}", f"{variant.label()} at {corner.name}"
     found = Result(variant, corner.name, stages, window, run)
-
-    def need(name):
-        if name not in values:
-            raise SizingError(f"{variant.label()} at {corner.name}: ngspice gave no {name}")
-        if values[name] is None:
-            raise SizingError(f"{variant.label()} at {corner.name}: {name} failed")
-        return values[name]
 
     # per carry cycle, from the supply into the circuit
     for source in SUPPLIES:
-        found.energy[source] = -need(f"q_{source}_{n}") * corner.vdd * 1e15
+        found.energy[source] = harness.energy_fj(values, [f"q_{source}_{n}"], corner.vdd, label)
 
     for index in range(len(EDGES)):
         edge = edge_ns(window, index) + EDGE_NS / 2
-        half = need(f"h_s_{n}_e{index}") * 1e9
+        half = harness.measured(values, f"h_s_{n}_e{index}", label) * 1e9
         for segment_name, start in (("s", edge), ("t", half)):
             tag = f"{segment_name}_{n}_e{index}"
-            crossing = need(f"h_{tag}") * 1e9
-            times = [values.get(f"{kind}_{tag}", "absent") for kind in ("r", "f")]
-            if "absent" in times:
-                raise SizingError(f"{variant.label()} at {corner.name}: ngspice gave no settling for {tag}")
-            found.delay[tag] = crossing - start
-            found.settle[tag] = (math.inf if None in times else max(times) * 1e9 - start)
+            found.delay[tag] = harness.measured(values, f"h_{tag}", label) * 1e9 - start
+            found.settle[tag] = max(harness.time_ns(values, f"{kind}_{tag}", label) for kind in ("r", "f")) - start
     return found
 
 
 def simulate(corner, variants, stages, models, cells, folder, sized=True, run="grid"):
-    window = addition_window_ns(corner.process, corner.vdd, corner.temp)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    ngspice.run(folder, deck(corner, variants, stages, models, cells, sized, run),
-                f"carry buffer sizing at {corner.name}, {stages} stages")
-    values = read_log((folder / "ngspice.log").read_text())
+    """Every variant at one corner and segment length, in one ngspice run."""
+    window = sizing.corner_window(corner)
+    log = harness.run(folder, deck(corner, variants, stages, models, cells, sized, run),
+                      f"carry buffer sizing at {corner.name}, {stages} stages")
+    values = harness.read_log(log.read_text(errors="replace"))
     return [result(number, variant, corner, stages, window, values, run) for number, variant in enumerate(variants)]
 
 
@@ -283,13 +232,12 @@ def row_text(row):
 
 
 def report(title, results):
-    lines = [f"# {title}, written by {GENERATOR}", " ".join(COLUMNS)]
-    return "\n".join(lines + [row_text(row) for row in results]) + "\n"
+    return records.table(title, GENERATOR, COLUMNS, [row_text(row) for row in results])
 
 
 def read_rows(text):
     """Rows of a written report, as dictionaries of strings."""
-    return sizing.read_rows(text, COLUMNS)
+    return records.read_rows(text, COLUMNS, SizingError)
 
 
 # ------------------------------------------------------------------------------
@@ -315,13 +263,7 @@ def drawn(root):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=GENERATOR)
-    parser.add_argument("--limits", default="signoff/dapper.limits.toml")
-    parser.add_argument("--root", default=".")
-    parser.add_argument("--extracted", help="folder of extracted netlists; runs the drawn point only")
-    parser.add_argument("--runs", default="build/buffer_sizing")
-    parser.add_argument("--out", default="build/buffer_sizing/buffer_sizing.txt")
-    args = parser.parse_args(argv)
+    args = harness.arguments(GENERATOR, "buffer_sizing", "the drawn point").parse_args(argv)
 
     try:
         models = ngspice.models()
@@ -347,10 +289,7 @@ def main(argv=None):
         print(f"{GENERATOR}: {error}", file=sys.stderr)
         return 1
 
-    text = report(title, results)
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(text)
-    print(text, end="")
+    records.save(args.out, report(title, results))
     return 0
 
 

@@ -2,7 +2,6 @@
 # single.py  Output buffer sizing by least energy
 # ==============================================================================
 
-import argparse
 import itertools
 import math
 import os
@@ -11,11 +10,11 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from dapper.simulation import ngspice
+from dapper.simulation import harness, ngspice, records
+from dapper.simulation.harness import EDGE_NS, LEAD_NS, SETTLE_V, edge_ns  # noqa: F401, the datasheets read SETTLE_V
 from dapper.simulation.ngspice import SpiceError
 from dapper.studies import sizing
-from dapper.studies.sizing import SizingError, read_log
-from dapper.studies.windows import addition_window_ns
+from dapper.studies.sizing import SizingError
 
 GENERATOR      = "dapper.studies.single"
 CELL           = "dapper_to_single_1"
@@ -40,14 +39,8 @@ MIN_UM         = 0.42
 GRID_UM        = 0.005
 WIRE_FF        = 3.0
 MATCH          = 0.05
-
-LEAD_NS        = 1.0
-EDGE_NS        = 0.04
-SETTLE_V       = 0.02
 CYCLES         = 1
-SETTINGS       = sizing.SETTINGS
 CONFIRMED      = 4
-CHUNK          = 30
 DIFFUSION_UM   = sizing.DIFFUSION_UM
 
 # Energy is counted from the supplies of the cell, the keeper and the converter that drives the pass stage, and
@@ -182,36 +175,20 @@ def kit_load():
     """The kit's inverter subcircuit, copied as it stands."""
     if not os.environ.get("PDK_ROOT"):
         raise SizingError("PDK_ROOT is not set, so the kit's inverter cannot be found")
-    path = Path(os.environ["PDK_ROOT"], KIT_SPICE)
-    if not path.is_file():
-        raise SizingError(f"{path}: file not found")
-    bodies = re.findall(rf"^\.subckt\s+{LOAD_CELL}\s.*?^\.ends\b[^\n]*", path.read_text(errors="replace"),
-                        flags=re.M | re.S | re.I)
-    if len(bodies) != 1:
-        raise SizingError(f"{path}: {len(bodies)} definitions of {LOAD_CELL}")
-    return bodies[0]
+    return harness.subcircuits(Path(os.environ["PDK_ROOT"], KIT_SPICE), [LOAD_CELL], SizingError)
 
 
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
 
-def edge_ns(window, index):
-    return LEAD_NS + index * window
-
-
 def stop_ns(window):
-    return edge_ns(window, 2)
+    return edge_ns(window, len(EDGES))
 
 
 def pwl(vdd, window, start_high=False):
     """One cycle of an ideal source, rising at the first edge and falling at the second, or the reverse."""
-    low, high = (vdd, 0.0) if start_high else (0.0, vdd)
-    points = ["0 " + f"{low:g}"]
-    for index, (before, after) in enumerate(((low, high), (high, low))):
-        start = edge_ns(window, index)
-        points += [f"{start:g}n {before:g}", f"{start + EDGE_NS:g}n {after:g}"]
-    return f"PWL({' '.join(points)})"
+    return harness.pwl(vdd, window, range(len(EDGES)), start_high)
 
 
 def slice_bench(number, cell, corner, window):
@@ -253,27 +230,23 @@ def measures(number, corner, window):
     """Energy from every counted source, the cell's delays and settling, and the charge into each rail."""
     vdd, n = corner.vdd, f"v{number}"
     rise, fall, stop = edge_ns(window, 0), edge_ns(window, 1), stop_ns(window)
-    span = f"from={LEAD_NS / 2:g}n to={stop:g}n"
     sources = [source for names in SOURCES.values() for source in names]
-    saved = [f"v({node}_{n})" for node in ("co", "con", "x")]
-    saved += [f"i(v{source}_{n})" for source in sources + ["a", "ra", "ran"]]
-    lines = [f".save {' '.join(saved)}"]
-    lines += [f".meas tran q_{source}_{n} integ i(v{source}_{n}) {span}" for source in sources]
+    lines = [harness.save([f"{node}_{n}" for node in ("co", "con", "x")],
+                          [f"v{source}_{n}" for source in sources + ["a", "ra", "ran"]])]
+    lines += [harness.charge(f"q_{source}_{n}", f"v{source}_{n}", LEAD_NS / 2, stop) for source in sources]
 
     # A driver from a supply draws the input's charge on the rising edge and returns none on the falling one,
     # so each ideal source is charged for what it delivers while its pin is high.
-    lines.append(f".meas tran q_a_{n} integ i(va_{n}) from={rise - LEAD_NS / 2:g}n to={fall - EDGE_NS:g}n")
-    lines.append(f".meas tran q_ra_{n} integ i(vra_{n}) from={rise - LEAD_NS / 2:g}n to={fall - EDGE_NS:g}n")
-    lines.append(f".meas tran q_ran_{n} integ i(vran_{n}) from={fall - LEAD_NS / 2:g}n to={stop:g}n")
+    lines.append(harness.charge(f"q_a_{n}", f"va_{n}", rise - LEAD_NS / 2, fall - EDGE_NS))
+    lines.append(harness.charge(f"q_ra_{n}", f"vra_{n}", rise - LEAD_NS / 2, fall - EDGE_NS))
+    lines.append(harness.charge(f"q_ran_{n}", f"vran_{n}", fall - LEAD_NS / 2, stop))
 
     # X rises after the first edge, when A_N falls, and falls after the second
     for edge, start, way, back in (("rise", rise, "rise", "fall"), ("fall", fall, "fall", "rise")):
-        level = vdd - SETTLE_V if way == "rise" else SETTLE_V
-        lines += [f".meas tran n_{edge}_{n} when v(con_{n})={vdd / 2:g} {back}=1 td={start:g}n",
-                  f".meas tran x_{edge}_{n} when v(x_{n})={vdd / 2:g} {way}=1 td={start:g}n",
-                  f".meas tran s_{edge}_{n} when v(x_{n})={level:g} {way}=1 td={start:g}n",
-                  f".meas tran lo_{edge}_{n} when v(con_{n})={0.2 * vdd:g} {back}=1 td={start:g}n",
-                  f".meas tran hi_{edge}_{n} when v(con_{n})={0.8 * vdd:g} {back}=1 td={start:g}n"]
+        lines += [harness.delay(f"n_{edge}_{n}", f"con_{n}", vdd, back, start),
+                  harness.delay(f"x_{edge}_{n}", f"x_{n}", vdd, way, start),
+                  harness.settling(f"s_{edge}_{n}", f"x_{n}", vdd, way, start)]
+        lines += harness.slew((f"lo_{edge}_{n}", f"hi_{edge}_{n}"), f"con_{n}", vdd, back, start)
     return lines
 
 
@@ -283,20 +256,9 @@ def deck(corner, variants, models, cells, schematic_run=True, run="grid"):
         raise SizingError("no variant to simulate")
     if not schematic_run and len(variants) != 1:
         raise SizingError("the extracted cell takes its drawn sizes, so only the drawn variant runs")
-    try:
-        window = addition_window_ns(corner.process, corner.vdd, corner.temp)
-    except ValueError as error:
-        raise SizingError(str(error)) from None
-    if run not in SETTINGS:
-        raise SizingError(f"no settings for a {run} run")
-    options, step = SETTINGS[run]
-    lines = [f"* output buffer sizing at {corner.name}", f'.lib "{models}" {corner.process}',
-             f".temp {corner.temp:g}", f".option {options}", ""]
-    needed = (CONVERTER, CARRY, KEEPER, LOAD_CELL) + (() if schematic_run else (CELL,))
-    for name in needed:
-        if name not in cells:
-            raise SizingError(f"no netlist for {name}")
-        lines += [cells[name].rstrip(), ""]
+    window = sizing.corner_window(corner)
+    lines = harness.opening(f"output buffer sizing at {corner.name}", corner, models, run, cells,
+                            (CONVERTER, CARRY, KEEPER, LOAD_CELL) + (() if schematic_run else (CELL,)))
     for number, found in enumerate(variants):
         name = f"single_v{number}" if schematic_run else CELL
         lines.append(f"* {found.label()}")
@@ -306,7 +268,7 @@ def deck(corner, variants, models, cells, schematic_run=True, run="grid"):
         lines += rail_bench(number, name, corner, window)
         lines += measures(number, corner, window)
         lines.append("")
-    lines += [f".tran {step / 4:g}n {stop_ns(window):g}n 0 {step:g}n", ".end"]
+    lines += harness.closing(stop_ns(window), run)
     return "\n".join(lines) + "\n"
 
 
@@ -315,33 +277,14 @@ def deck(corner, variants, models, cells, schematic_run=True, run="grid"):
 # ------------------------------------------------------------------------------
 
 @dataclass
-class Result:
-    variant:  Variant
-    corner:   str
-    window:   float
-    run:      str = "grid"
-    energy:   dict = field(default_factory=dict)
-    delay:    dict = field(default_factory=dict)
-    slew:     dict = field(default_factory=dict)
-    settle:   dict = field(default_factory=dict)
-    cap_a:    float = math.nan
-    cap_an:   float = math.nan
+class Result(harness.Result):
+    slew:   dict = field(default_factory=dict)
+    cap_a:  float = math.nan
+    cap_an: float = math.nan
 
     @property
     def energy_fj(self):
         return sum(self.energy[part] for part in COUNTED) / CYCLES
-
-    @property
-    def worst_delay_ns(self):
-        return max(self.delay.values(), default=math.inf)
-
-    @property
-    def worst_settle_ns(self):
-        return max(self.settle.values(), default=math.inf)
-
-    @property
-    def settled(self):
-        return bool(self.settle) and self.worst_settle_ns <= self.window
 
     @property
     def imbalance(self):
@@ -354,53 +297,32 @@ class Result:
 
 
 def result(number, found, corner, window, values, run="grid"):
-    n = f"v{number}"
+    n, label = f"v{number}", f"{found.label()} at {corner.name}"
     made = Result(found, corner.name, window, run)
-
-    def need(name):
-        if name not in values:
-            raise SizingError(f"{found.label()} at {corner.name}: ngspice gave no {name}")
-        if values[name] is None:
-            raise SizingError(f"{found.label()} at {corner.name}: {name} failed")
-        return values[name]
-
-    def crossing(name):
-        value = values.get(name, math.nan)
-        if value is not None and not math.isfinite(value):
-            raise SizingError(f"{found.label()} at {corner.name}: ngspice gave no {name}")
-        return math.inf if value is None else value * 1e9
-
     for part, names in SOURCES.items():
-        made.energy[part] = sum(-need(f"q_{source}_{n}") for source in names) * corner.vdd * 1e15
-    made.energy["input"] = -need(f"q_a_{n}") * corner.vdd * 1e15
-    made.cap_a = -need(f"q_ra_{n}") / corner.vdd * 1e15
-    made.cap_an = -need(f"q_ran_{n}") / corner.vdd * 1e15
+        made.energy[part] = harness.energy_fj(values, [f"q_{source}_{n}" for source in names], corner.vdd, label)
+    made.energy["input"] = harness.energy_fj(values, [f"q_a_{n}"], corner.vdd, label)
+    made.cap_a = -harness.measured(values, f"q_ra_{n}", label) / corner.vdd * 1e15
+    made.cap_an = -harness.measured(values, f"q_ran_{n}", label) / corner.vdd * 1e15
     if made.cap_an <= 0 or (found.form != "none" and made.cap_a <= 0):
-        raise SizingError(f"{found.label()} at {corner.name}: a rail draws no charge on its rising edge")
+        raise SizingError(f"{label}: a rail draws no charge on its rising edge")
 
     for index, edge in enumerate(EDGES):
         start = edge_ns(window, index) + EDGE_NS / 2
-        rail, output = crossing(f"n_{edge}_{n}"), crossing(f"x_{edge}_{n}")
-        low, high = crossing(f"lo_{edge}_{n}"), crossing(f"hi_{edge}_{n}")
+        rail, output, low, high, settled = (harness.time_ns(values, f"{kind}_{edge}_{n}", label)
+                                            for kind in ("n", "x", "lo", "hi", "s"))
         made.delay[edge] = output - rail if math.isfinite(output + rail) else math.inf
         made.slew[edge] = abs(high - low) if math.isfinite(high + low) else math.inf
-        made.settle[edge] = crossing(f"s_{edge}_{n}") - start
+        made.settle[edge] = settled - start
     return made
 
 
 def simulate(corner, variants, models, cells, folder, schematic_run=True, run="grid"):
-    """Every variant at one corner, CHUNK variants to an ngspice run."""
-    window = addition_window_ns(corner.process, corner.vdd, corner.temp)
-    found = []
-    for start in range(0, len(variants), CHUNK):
-        part = variants[start:start + CHUNK]
-        folder_part = Path(folder, f"part{start // CHUNK}")
-        folder_part.mkdir(parents=True, exist_ok=True)
-        ngspice.run(folder_part, deck(corner, part, models, cells, schematic_run, run),
-                    f"output buffer sizing at {corner.name}")
-        values = read_log((folder_part / "ngspice.log").read_text())
-        found += [result(number, item, corner, window, values, run) for number, item in enumerate(part)]
-    return found
+    """Every variant at one corner, in ngspice runs of harness.CHUNK variants."""
+    window = sizing.corner_window(corner)
+    return [result(number, item, corner, window, values, run) for number, item, values in
+            harness.batch(folder, variants, lambda part: deck(corner, part, models, cells, schematic_run, run),
+                          f"output buffer sizing at {corner.name}")]
 
 
 # ------------------------------------------------------------------------------
@@ -485,7 +407,7 @@ def row_text(row):
 
 def read_rows(text):
     """Rows of a written report, as dictionaries of strings."""
-    return sizing.read_rows(text, COLUMNS)
+    return records.read_rows(text, COLUMNS, SizingError)
 
 
 def row_variant(row):
@@ -524,9 +446,7 @@ def from_row(row, window):
 
 
 def report(title, results):
-    lines = [f"# {title}, written by {GENERATOR}", " ".join(COLUMNS)]
-    lines += [row_text(row) for row in results]
-    return "\n".join(lines) + "\n"
+    return records.table(title, GENERATOR, COLUMNS, [row_text(row) for row in results])
 
 
 # ------------------------------------------------------------------------------
@@ -539,28 +459,15 @@ def netlists(root, extracted=None):
 
 def merged(path, title, results):
     """A written report with these results in place of any earlier run of the same variant and corner."""
-    path = Path(path)
-    if not path.is_file():
-        return report(title, results)
-    text = path.read_text()
-    kept, fresh = [], {(row.corner, row.variant) for row in results}
-    for row, line in zip(read_rows(text), [line for line in text.splitlines()
-                                          if line.strip() and not line.startswith("#")][1:]):
-        if (row["corner"], row_variant(row)) not in fresh:
-            kept.append(line)
-    head = [line for line in text.splitlines() if line.startswith("#")][:1] or [f"# {title}, written by {GENERATOR}"]
-    return "\n".join(head + [" ".join(COLUMNS)] + kept + [row_text(row) for row in results]) + "\n"
+    fresh = {(row.corner, row.variant) for row in results}
+    return records.merged(path, title, GENERATOR, COLUMNS, [row_text(row) for row in results],
+                          lambda row: (row["corner"], row_variant(row)) in fresh, SizingError)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=GENERATOR)
-    parser.add_argument("--limits", default="signoff/dapper.limits.toml")
-    parser.add_argument("--root", default=".")
-    parser.add_argument("--extracted", help="folder of extracted netlists; runs the drawn cell only")
+    parser = harness.arguments(GENERATOR, "single", "the drawn cell")
     parser.add_argument("--append", action="store_true",
                         help="keep the other variants' rows of an earlier report at --out")
-    parser.add_argument("--runs", default="build/single")
-    parser.add_argument("--out", default="build/single/single.txt")
     args = parser.parse_args(argv)
 
     try:
@@ -589,9 +496,7 @@ def main(argv=None):
         print(f"{GENERATOR}: {error}", file=sys.stderr)
         return 1
 
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(text)
-    print(text, end="")
+    records.save(args.out, text)
     return 0
 
 

@@ -4,13 +4,13 @@
 
 import argparse
 import itertools
-import math
 import re
 import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from dapper.simulation import ngspice
+from dapper.simulation import harness, ngspice, records
+from dapper.simulation.harness import EDGE_NS, LEAD_NS, SETTLE_V, edge_ns
 from dapper.simulation.ngspice import SpiceError
 from dapper.studies.windows import addition_window_ns
 
@@ -31,17 +31,8 @@ PFET_UM        = (0.42, 0.64, 0.84, 1.0)
 KEEPER_UM      = ((0.42, 0.15), (0.42, 0.30), (0.55, 0.15))
 LADDER         = (1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 48, 64)
 MARGIN_MIN     = 2
-
-LEAD_NS        = 1.0
-EDGE_NS        = 0.04
-SETTLE_V       = 0.02
 SUM_LOAD_FF    = 1.0
-# The grid's points lie a few tenths of a fJ apart near the least, about what the grid's own tolerance moves a
-# point between decks, so the least few are run again at the tighter setting and the choice is made there.
-SETTINGS       = {"grid":    ("method=gear reltol=1e-3 chgtol=1e-16", 0.02),
-                  "confirm": ("method=gear reltol=1e-4 chgtol=1e-16", 0.01)}
 CONFIRMED      = 4
-CHUNK          = 30
 
 # The CDL gives no diffusion, so each schematic device carries an unshared contacted diffusion 0.3 um long, as
 # the generator draws one. Without it the junctions would be left out.
@@ -50,12 +41,7 @@ DIFFUSION_UM   = 0.3
 # A and B after each edge, from both low. CI is held low, so CO = P ? 0 : A.
 STATES         = ((1, 0), (1, 1), (0, 1), (0, 0))
 CYCLES         = 2
-
-SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b(?!: measure)|simulation\(s\) aborted|timestep too small|"
-                         r"unable to open|could not find|unknown (subckt|model|parameter)|"
-                         r"redefinition of .* ignored|too (few|many) parameters", re.I)
-MEASURE     = re.compile(r"^(\w+)\s+=\s+(\S+)")
-FAILED      = re.compile(r"^\s*\.meas\s+tran\s+(\w+)\b.*failed!")
+SUPPLIES       = ("dc", "dp", "dk", "dx", "cin")
 
 
 class SizingError(RuntimeError):
@@ -90,31 +76,12 @@ class Variant:
 
 
 @dataclass
-class Result:
-    variant: Variant
-    corner:  str
-    window:  float
-    run:     str = "grid"
-    energy:  dict = field(default_factory=dict)
-    delay:   dict = field(default_factory=dict)
-    settle:  dict = field(default_factory=dict)
-    fall:    dict = field(default_factory=dict)
+class Result(harness.Result):
+    fall: dict = field(default_factory=dict)
 
     @property
     def energy_fj(self):
         return sum(self.energy.values()) / CYCLES
-
-    @property
-    def worst_delay_ns(self):
-        return max(self.delay.values(), default=math.inf)
-
-    @property
-    def worst_settle_ns(self):
-        return max(self.settle.values(), default=math.inf)
-
-    @property
-    def settled(self):
-        return bool(self.settle) and self.worst_settle_ns <= self.window
 
     @property
     def held(self):
@@ -187,19 +154,10 @@ def keeper_sizes(variant):
 # Deck
 # ------------------------------------------------------------------------------
 
-def edge_ns(window, index):
-    return LEAD_NS + index * window
-
-
 def pwl(values, window, vdd):
     """An ideal source that follows one of the STATES columns, from low."""
-    points, level = ["0 0"], 0
-    for index, value in enumerate(values):
-        if value != level:
-            start = edge_ns(window, index)
-            points += [f"{start:g}n {level * vdd:g}", f"{start + EDGE_NS:g}n {value * vdd:g}"]
-            level = value
-    return f"PWL({' '.join(points)})"
+    levels = [0] + list(values)
+    return harness.pwl(vdd, window, [index for index in range(len(values)) if levels[index + 1] != levels[index]])
 
 
 def expected(index):
@@ -257,17 +215,16 @@ def measures(number, corner, window):
     """Energy from every source, and each kept node's delay, settling and low level."""
     vdd, n = corner.vdd, f"v{number}"
     start, stop = LEAD_NS / 2, edge_ns(window, len(STATES))
-    span = f"from={start:g}n to={stop:g}n"
-    saved = [f"v({node}_{n})" for node in ("p", "pn", "co", "con")]
-    saved += [f"i(v{source}_{n})" for source in ("dc", "dp", "dk", "dx", "cin", "a", "b")]
-    lines = [f".save {' '.join(saved)}"]
-    lines += [f".meas tran q_{source}_{n} integ i(v{source}_{n}) {span}" for source in ("dc", "dp", "dk", "dx", "cin")]
+    lines = [harness.save([f"{node}_{n}" for node in ("p", "pn", "co", "con")],
+                          [f"v{source}_{n}" for source in SUPPLIES + ("a", "b")])]
+    lines += [harness.charge(f"q_{source}_{n}", f"v{source}_{n}", start, stop) for source in SUPPLIES]
+
     # A driver from a supply draws the input's charge on the rising edge and returns none on the falling one,
     # so the input is charged for the charge that the ideal source delivers while the pin is high.
     for column, pin in enumerate(("a", "b")):
         rise, fall = high_span(column)
-        lines.append(f".meas tran q_{pin}_{n} integ i(v{pin}_{n}) from={edge_ns(window, rise) - LEAD_NS / 2:g}n "
-                     f"to={edge_ns(window, fall) - EDGE_NS:g}n")
+        lines.append(harness.charge(f"q_{pin}_{n}", f"v{pin}_{n}", edge_ns(window, rise) - LEAD_NS / 2,
+                                    edge_ns(window, fall) - EDGE_NS))
     for index in range(len(STATES)):
         edge = edge_ns(window, index)
         now, old = expected(index), before(index)
@@ -275,12 +232,12 @@ def measures(number, corner, window):
             if now[node] == old[node]:
                 continue
             rising, falling = (f"{node}_{n}", f"{node}n_{n}") if now[node] else (f"{node}n_{n}", f"{node}_{n}")
-            for kept, way, level in ((rising, "rise", vdd - SETTLE_V), (falling, "fall", SETTLE_V)):
+            for kept, way in ((rising, "rise"), (falling, "fall")):
                 tag = f"{kept}_e{index}"
-                lines.append(f".meas tran d_{tag} when v({kept})={vdd / 2:g} {way}=1 td={edge:g}n")
-                lines.append(f".meas tran t_{tag} when v({kept})={level:g} {way}=1 td={edge:g}n")
+                lines.append(harness.delay(f"d_{tag}", kept, vdd, way, edge))
+                lines.append(harness.settling(f"t_{tag}", kept, vdd, way, edge))
                 if node == "p" and way == "fall":
-                    lines.append(f".meas tran l_{tag} find v({kept}) at={edge + window:g}n")
+                    lines.append(harness.level(f"l_{tag}", kept, edge + window))
     return lines
 
 
@@ -312,23 +269,14 @@ def deck(corner, variants, models, cells, schematic=True, run="grid"):
                              for v in variants):
         raise SizingError("extracted cells take their drawn sizes, so every variant must be the drawn one")
     window = corner_window(corner)
-    if run not in SETTINGS:
-        raise SizingError(f"no settings for a {run} run")
-    options, step = SETTINGS[run]
-    lines = [f"* converter and keeper sizing at {corner.name}", f'.lib "{models}" {corner.process}',
-             f".temp {corner.temp:g}", f".option {options}", ""]
-    for name in (CONVERTER, KEEPER, XOR2, CARRY, XOR3):
-        if name not in cells:
-            raise SizingError(f"no netlist for {name}")
-        lines.append(cells[name].rstrip())
-        lines.append("")
+    lines = harness.opening(f"converter and keeper sizing at {corner.name}", corner, models, run, cells,
+                            (CONVERTER, KEEPER, XOR2, CARRY, XOR3))
     lines += bank() + [""]
     for number, variant in enumerate(variants):
         lines += bit(number, variant, corner, window, schematic)
         lines += measures(number, corner, window)
         lines.append("")
-    stop = edge_ns(window, len(STATES))
-    lines += [f".tran {step / 4:g}n {stop:g}n 0 {step:g}n", ".end"]
+    lines += harness.closing(edge_ns(window, len(STATES)), run)
     return "\n".join(lines) + "\n"
 
 
@@ -336,73 +284,33 @@ def deck(corner, variants, models, cells, schematic=True, run="grid"):
 # Results
 # ------------------------------------------------------------------------------
 
-def read_log(text):
-    """Measured values by name, None for a measurement that failed; ngspice errors stop the read."""
-    values = {}
-    for line in text.splitlines():
-        if SPICE_ERROR.search(line):
-            raise SizingError(f"ngspice: {line.strip()}")
-        failed = FAILED.match(line)
-        if failed:
-            values[failed.group(1).lower()] = None
-            continue
-        match = MEASURE.match(line)
-        if match:
-            try:
-                values[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                raise SizingError(f"cannot read '{line.strip()}'") from None
-    return values
-
-
 def result(number, variant, corner, window, values, run="grid"):
-    n = f"v{number}"
+    n, label = f"v{number}", f"{variant.label()} at {corner.name}"
     found = Result(variant, corner.name, window, run)
-
-    def need(name):
-        if name not in values:
-            raise SizingError(f"{variant.label()} at {corner.name}: ngspice gave no {name}")
-        if values[name] is None:
-            raise SizingError(f"{variant.label()} at {corner.name}: {name} failed")
-        return values[name]
-
-    for source in ("dc", "dp", "dk", "dx", "cin"):
-        found.energy[source] = -need(f"q_{source}_{n}") * corner.vdd * 1e15
-    for pin in ("a", "b"):
-        found.energy[pin] = -need(f"q_{pin}_{n}") * corner.vdd * 1e15
+    for source in SUPPLIES + ("a", "b"):
+        found.energy[source] = harness.energy_fj(values, [f"q_{source}_{n}"], corner.vdd, label)
 
     suffix = f"_{n}_e"
-    for name, value in values.items():
+    for name in values:
         if not (name[:2] in ("d_", "t_", "l_") and suffix in name):
             continue
         tag = name[2:]
-        index = int(tag.rsplit("_e", 1)[1])
-        edge = edge_ns(window, index) + EDGE_NS / 2
+        edge = edge_ns(window, int(tag.rsplit("_e", 1)[1])) + EDGE_NS / 2
         if name.startswith("l_"):
-            if value is None:
-                raise SizingError(f"{variant.label()} at {corner.name}: {name} failed")
-            found.fall[tag] = value
-        elif value is None:
-            (found.delay if name.startswith("d_") else found.settle)[tag] = math.inf
+            found.fall[tag] = harness.measured(values, name, label)
         else:
-            (found.delay if name.startswith("d_") else found.settle)[tag] = value * 1e9 - edge
+            (found.delay if name.startswith("d_") else found.settle)[tag] = harness.time_ns(values, name, label) - edge
     if len(found.delay) != len(found.settle) or not found.delay or not found.fall:
-        raise SizingError(f"{variant.label()} at {corner.name}: the delay and settling measurements are incomplete")
+        raise SizingError(f"{label}: the delay and settling measurements are incomplete")
     return found
 
 
 def simulate(corner, variants, models, cells, folder, schematic=True, run="grid"):
-    """Every variant at one corner, CHUNK variants to an ngspice run."""
+    """Every variant at one corner, in ngspice runs of harness.CHUNK variants."""
     window = corner_window(corner)
-    found = []
-    for start in range(0, len(variants), CHUNK):
-        part = variants[start:start + CHUNK]
-        folder_part = Path(folder, f"part{start // CHUNK}")
-        folder_part.mkdir(parents=True, exist_ok=True)
-        ngspice.run(folder_part, deck(corner, part, models, cells, schematic, run), f"sizing at {corner.name}")
-        values = read_log((folder_part / "ngspice.log").read_text())
-        found += [result(number, variant, corner, window, values, run) for number, variant in enumerate(part)]
-    return found
+    return [result(number, variant, corner, window, values, run) for number, variant, values in
+            harness.batch(folder, variants, lambda part: deck(corner, part, models, cells, schematic, run),
+                          f"sizing at {corner.name}")]
 
 
 # ------------------------------------------------------------------------------
@@ -465,28 +373,11 @@ def row_text(row):
 
 def read_rows(text, columns=COLUMNS):
     """Rows of a written report with the given header, as dictionaries of strings."""
-    rows, header = [], None
-    for line in text.splitlines():
-        if not line.strip() or line.startswith("#"):
-            continue
-        words = line.split()
-        if header is None:
-            if tuple(words) != tuple(columns):
-                raise SizingError(f"unexpected header '{line.strip()}'")
-            header = words
-            continue
-        if len(words) != len(header):
-            raise SizingError(f"cannot read row '{line.strip()}'")
-        rows.append(dict(zip(header, words)))
-    if header is None:
-        raise SizingError("the report has no header")
-    return rows
+    return records.read_rows(text, columns, SizingError)
 
 
 def report(title, results):
-    lines = [f"# {title}, written by {GENERATOR}", " ".join(COLUMNS)]
-    lines += [row_text(row) for row in results]
-    return "\n".join(lines) + "\n"
+    return records.table(title, GENERATOR, COLUMNS, [row_text(row) for row in results])
 
 
 # ------------------------------------------------------------------------------
@@ -545,14 +436,9 @@ def parse_converter(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=GENERATOR)
-    parser.add_argument("--limits", default="signoff/dapper.limits.toml")
-    parser.add_argument("--root", default=".")
+    parser = harness.arguments(GENERATOR, "sizing", "the drawn point")
     parser.add_argument("--converter", type=parse_converter,
                         help="XP1,XN1,XP2,XN2 of the keeper runs; the drawn sizes by default")
-    parser.add_argument("--extracted", help="folder of extracted netlists; runs the drawn point only")
-    parser.add_argument("--runs", default="build/sizing")
-    parser.add_argument("--out", default="build/sizing/sizing.txt")
     args = parser.parse_args(argv)
 
     try:
@@ -584,10 +470,7 @@ def main(argv=None):
         print(f"{GENERATOR}: {error}", file=sys.stderr)
         return 1
 
-    text = report(title, results)
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(text)
-    print(text, end="")
+    records.save(args.out, report(title, results))
     return 0
 
 

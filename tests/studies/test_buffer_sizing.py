@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from dapper.simulation import harness
 from dapper.simulation.ngspice import Corner, SpiceError
 from dapper.studies import buffer_sizing as bench
 from dapper.studies.buffer_sizing import Result, Variant
@@ -93,7 +94,7 @@ def test_deck_without_a_cell_fails():
     netlists = cells()
     del netlists[bench.KEEPER]
 
-    with pytest.raises(SizingError, match="no netlist for dapper_keeper_1"):
+    with pytest.raises(ValueError, match="no netlist for dapper_keeper_1"):
         bench.deck(TYPICAL, [SMALL], 4, "models.lib", netlists)
 
 
@@ -163,14 +164,6 @@ def test_settling_takes_the_later_rail_in_either_order(rising, falling):
     assert result.settle["s_v0_e0"] == pytest.approx(3 - bench.EDGE_NS / 2)
 
 
-@pytest.mark.parametrize("first, second", [(1.5, 2.5), (2.5, 1.5)])
-def test_worst_settling_takes_the_later_edge_in_either_order(first, second):
-    found = row(SMALL)
-    found.settle = {"s_v0_e0": first, "s_v0_e1": second}
-
-    assert found.worst_settle_ns == 2.5
-
-
 def test_node_that_never_settles_is_late():
     found = bench.result(0, SMALL, TYPICAL, 4, 5.0, values(late="f_t_v0_e1"))
 
@@ -183,19 +176,14 @@ def test_result_with_a_missing_measurement_fails(name):
     found = values()
     del found[name]
 
-    with pytest.raises(SizingError, match="gave no"):
+    with pytest.raises(SpiceError, match="gave no"):
         bench.result(0, SMALL, TYPICAL, 4, 5.0, found)
 
 
 @pytest.mark.parametrize("name", ["q_dk2_v0", "h_s_v0_e1"])
 def test_result_with_a_failed_measurement_fails(name):
-    with pytest.raises(SizingError, match=f"{name} failed"):
+    with pytest.raises(SpiceError, match=f"{name} failed"):
         bench.result(0, SMALL, TYPICAL, 4, 5.0, values(late=name))
-
-
-@pytest.mark.parametrize("settle, settled", [(5.0, True), (5.001, False)])
-def test_settling_just_inside_and_just_past_the_window(settle, settled):
-    assert row(SMALL, settle=settle).settled is settled
 
 
 # ------------------------------------------------------------------------------
@@ -258,7 +246,7 @@ def test_report_reads_back():
     assert rows[0]["energy_fj"] == "10.000"
 
 
-def test_report_with_a_short_row_fails():
+def test_report_with_a_short_row_fails_in_the_bench_s_terms():
     text = bench.report("title", [row(SMALL)]).rstrip() + "\ngrid tt 4 0.42\n"
 
     with pytest.raises(SizingError, match="cannot read row"):
@@ -307,7 +295,7 @@ def test_one_stage_of_rc_matches_the_hand_figures(tmp_path):
     assert found.energy_fj == pytest.approx(2 * 0.5e-12 * vdd ** 2 * 1e15, rel=0.01)
     assert found.delay["s_v0_e0"] == pytest.approx(tau * math.log(2) * 1e9, abs=0.01)
     assert found.delay["t_v0_e1"] == pytest.approx(tau * math.log(2) * 1e9, abs=0.01)
-    assert found.worst_settle_ns == pytest.approx(tau * math.log(vdd / bench.SETTLE_V) * 1e9, abs=0.02)
+    assert found.worst_settle_ns == pytest.approx(tau * math.log(vdd / harness.SETTLE_V) * 1e9, abs=0.02)
 
 
 def test_bench_without_ngspice_fails(tmp_path, monkeypatch):

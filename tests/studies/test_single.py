@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from dapper.simulation.ngspice import Corner
+from dapper.simulation.ngspice import Corner, SpiceError
 from dapper.studies import single
 from dapper.studies.single import Result, Variant
 from dapper.studies.sizing import SizingError
@@ -197,7 +197,7 @@ def test_extracted_deck_takes_one_variant_under_the_cell_s_name():
 
 def test_deck_without_a_netlist_fails():
     cells = {name: text for name, text in CELLS.items() if name != single.LOAD_CELL}
-    with pytest.raises(SizingError, match=f"no netlist for {single.LOAD_CELL}"):
+    with pytest.raises(ValueError, match=f"no netlist for {single.LOAD_CELL}"):
         single.deck(TYPICAL, [GATES], "/models.lib", cells)
 
 
@@ -247,12 +247,12 @@ def test_result_takes_capacitance_delay_and_slew():
 def test_result_with_a_missing_energy_fails():
     given = values()
     del given["q_dk_v0"]
-    with pytest.raises(SizingError, match="no q_dk_v0"):
+    with pytest.raises(SpiceError, match="no q_dk_v0"):
         single.result(0, GATES, TYPICAL, 5.0, given)
 
 
 def test_result_with_a_failed_rail_charge_fails():
-    with pytest.raises(SizingError, match="q_ran_v0 failed"):
+    with pytest.raises(SpiceError, match="q_ran_v0 failed"):
         single.result(0, GATES, TYPICAL, 5.0, values(q_ran_v0=None))
 
 
@@ -273,18 +273,13 @@ def test_output_that_never_settles_is_late():
 def test_result_without_a_crossing_fails():
     given = values()
     del given["hi_rise_v0"]
-    with pytest.raises(SizingError, match="no hi_rise_v0"):
+    with pytest.raises(SpiceError, match="no hi_rise_v0"):
         single.result(0, GATES, TYPICAL, 5.0, given)
 
 
 # ------------------------------------------------------------------------------
 # Limits
 # ------------------------------------------------------------------------------
-
-def test_settling_just_inside_and_just_past_the_window():
-    assert row(GATES, settle=4.999).settled
-    assert not row(GATES, settle=5.001).settled
-
 
 @pytest.mark.parametrize("cap_a, cap_an, matched", [(1.0499, 1.0, True), (1.0501, 1.0, False),
                                                     (0.9501, 1.0, True), (0.9499, 1.0, False)])
@@ -427,20 +422,15 @@ def test_row_whose_total_is_not_the_sum_of_its_parts_fails():
     assert single.from_row(rows[0], 5.0).energy_fj == pytest.approx(10.0)
 
 
-def test_report_with_a_short_row_fails():
+def test_report_with_a_short_row_fails_in_the_bench_s_terms():
     text = single.report("test", [row(GATES)])
     with pytest.raises(SizingError, match="cannot read row"):
         single.read_rows(text.rstrip().rsplit(" ", 1)[0] + "\n")
 
 
-def test_report_without_a_header_fails():
-    with pytest.raises(SizingError, match="no header"):
-        single.read_rows("# nothing\n")
-
-
-def test_report_with_another_header_fails():
+def test_report_of_another_bench_fails():
     with pytest.raises(SizingError, match="unexpected header"):
-        single.read_rows("run corner form\n")
+        single.read_rows("run corner xp1 xn1 xp2 xn2 keeper_w\n")
 
 
 def test_merged_replaces_only_the_same_variant_and_corner(tmp_path):
@@ -465,4 +455,5 @@ def test_merged_into_a_garbled_record_fails(tmp_path):
 def test_merged_without_a_record_starts_one(tmp_path):
     text = single.merged(tmp_path / "none.txt", "first", [row(GATES)])
 
+    assert text.startswith(f"# first, written by {single.GENERATOR}\n")
     assert len(single.read_rows(text)) == 1

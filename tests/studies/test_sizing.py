@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from dapper.simulation.ngspice import Corner
+from dapper.simulation.ngspice import Corner, SpiceError
 from dapper.studies import sizing
 from dapper.studies.sizing import Result, SizingError, Variant
 
@@ -139,13 +139,13 @@ def test_confirmation_runs_at_the_tighter_setting():
 
     assert ".option method=gear reltol=1e-4" in text
     assert ".tran 0.0025n 21n 0 0.01n" in text
-    with pytest.raises(SizingError, match="no settings"):
+    with pytest.raises(ValueError, match="no settings"):
         sizing.deck(TYPICAL, [DRAWN], "/models.lib", cells, run="nothing")
 
 
 def test_deck_without_a_cell_fails():
     cells = {name: f".subckt {name} A\n.ends" for name in sizing.SCHEMATICS if name != sizing.XOR3}
-    with pytest.raises(SizingError, match="no netlist for dapper_xor3_trial"):
+    with pytest.raises(ValueError, match="no netlist for dapper_xor3_trial"):
         sizing.deck(TYPICAL, [DRAWN], "/models.lib", cells)
 
 
@@ -163,37 +163,8 @@ def test_deck_refuses_a_corner_without_a_window():
 
 
 # ------------------------------------------------------------------------------
-# Log
+# Results
 # ------------------------------------------------------------------------------
-
-LOG = """\
-  Measurements for Transient Analysis
-
-Error: measure  t_p_v0_e0  when(WHEN) : out of interval
- .meas tran t_p_v0_e0 when v(p_v0)=1.78 rise=1 td=1n failed!
-
-q_dc_v0             =   -8.14697e-15 from=  5.00000e-10 to=  2.10000e-08
-d_p_v0_e0           =   1.09977e-09
-"""
-
-
-def test_log_reads_values_and_failures():
-    values = sizing.read_log(LOG)
-
-    assert values["q_dc_v0"] == pytest.approx(-8.14697e-15)
-    assert values["d_p_v0_e0"] == pytest.approx(1.09977e-09)
-    assert values["t_p_v0_e0"] is None
-
-
-def test_log_with_an_ngspice_error_fails():
-    with pytest.raises(SizingError, match="timestep too small"):
-        sizing.read_log(LOG + "doAnalyses: timestep too small\n")
-
-
-def test_log_with_a_garbled_value_fails():
-    with pytest.raises(SizingError, match="cannot read"):
-        sizing.read_log("q_dc_v0             =   -8.1e-15x\n")
-
 
 def full_values(settle=1.5e-9):
     values = {}
@@ -221,14 +192,14 @@ def test_result_takes_energy_per_cycle_and_delays_from_the_edge():
 def test_result_with_a_missing_energy_fails():
     values = full_values()
     del values["q_dk_v0"]
-    with pytest.raises(SizingError, match="no q_dk_v0"):
+    with pytest.raises(SpiceError, match="no q_dk_v0"):
         sizing.result(0, DRAWN, TYPICAL, 5.0, values)
 
 
 def test_result_with_a_failed_energy_fails():
     values = full_values()
     values["q_dc_v0"] = None
-    with pytest.raises(SizingError, match="q_dc_v0 failed"):
+    with pytest.raises(SpiceError, match="q_dc_v0 failed"):
         sizing.result(0, DRAWN, TYPICAL, 5.0, values)
 
 
@@ -250,11 +221,6 @@ def test_result_without_delays_fails():
 # ------------------------------------------------------------------------------
 # Limits
 # ------------------------------------------------------------------------------
-
-def test_settling_just_inside_and_just_past_the_window():
-    assert row(DRAWN, settle=4.999).settled
-    assert not row(DRAWN, settle=5.001).settled
-
 
 def test_low_level_just_inside_and_just_past_the_bound():
     assert row(DRAWN, low=0.0199).held
@@ -362,15 +328,15 @@ def test_report_reads_back():
     assert rows[0]["settled"] == "yes"
 
 
-def test_report_with_a_short_row_fails():
+def test_report_with_a_short_row_fails_in_the_bench_s_terms():
     text = sizing.report("test", [row(DRAWN)]) + "tt 0.42\n"
     with pytest.raises(SizingError, match="cannot read row"):
         sizing.read_rows(text)
 
 
-def test_report_without_a_header_fails():
-    with pytest.raises(SizingError, match="no header"):
-        sizing.read_rows("# nothing\n")
+def test_report_of_another_bench_fails():
+    with pytest.raises(SizingError, match="unexpected header"):
+        sizing.read_rows("run corner form xp1\n")
 
 
 def test_converter_option_refuses_a_narrow_device():
