@@ -13,7 +13,7 @@ from pathlib import Path
 
 from dapper.datasheets import datasheet
 from dapper.datasheets.datasheet import DatasheetError
-from dapper.simulation import ngspice, records
+from dapper.simulation import harness, ngspice, records
 from dapper.simulation.ngspice import SpiceError
 from dapper.studies import single, sizing, windows
 from dapper.studies.windows import addition_window_ns
@@ -249,9 +249,7 @@ def run_deck(context, name, params, cells=()):
              ".param " + " ".join(f"{key}={value:g}" for key, value in ({"vdd": context.corner.vdd} | params).items())]
     lines += [f'.include "{context.extracted / f"{cell}.spice"}"' for cell in cells]
     lines += [f'.include "{deck}"', ".end"]
-    context.folder.mkdir(parents=True, exist_ok=True)
-    ngspice.run(context.folder, "\n".join(lines) + "\n", f"{name} deck")
-    return context.folder / "ngspice.log"
+    return harness.run(context.folder, "\n".join(lines) + "\n", f"{name} deck")
 
 
 # ------------------------------------------------------------------------------
@@ -290,19 +288,7 @@ def threshold(context):
 # One Liberty point of a pass cell
 # ------------------------------------------------------------------------------
 
-def kit_subcircuits(path, names):
-    """The named subcircuits of the kit's SPICE, each copied as it stands."""
-    path = Path(path)
-    if not path.is_file():
-        raise CrosscheckError(f"{path}: file not found")
-    text = path.read_text(errors="replace")
-    found = []
-    for name in names:
-        bodies = re.findall(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*", text, flags=re.M | re.S | re.I)
-        if len(bodies) != 1:
-            raise CrosscheckError(f"{path}: {len(bodies)} definitions of {name}")
-        found.append(bodies[0])
-    return "\n\n".join(found) + "\n"
+kit_subcircuits = partial(harness.subcircuits, error=CrosscheckError)
 
 
 def arc_table(cell, pin, group_kind, kind, related, when):
@@ -381,31 +367,6 @@ class Loads:
     body:       tuple
 
 
-def read_subckt(path, cell):
-    """The ports of one subcircuit of a netlist and the lines of its body, with continuation lines joined."""
-    path = Path(path)
-    if not path.is_file():
-        raise CrosscheckError(f"{path}: file not found")
-    ports, body, inside = None, [], False
-    for line in re.sub(r"\n\s*\+", " ", path.read_text()).splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1:2] == [cell]
-            if inside and ports is not None:
-                raise CrosscheckError(f"{path}: {cell} is defined twice")
-            if inside:
-                ports = [word for word in words[2:] if "=" not in word]
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside:
-            body.append(line.strip())
-    if ports is None:
-        raise CrosscheckError(f"{path}: no subcircuit {cell}")
-    return ports, body
-
-
 def devices(body, model):
     """The devices of one model in a subcircuit's body, each as drain, gate, source and bulk."""
     found = []
@@ -424,7 +385,7 @@ def keeper_copies(path, cell=MARGIN_KEEPER, sides=MARGIN_SIDES):
     The deck draws every finger with its drain on the node, so a drawn device with its source on the node
     gives its source diffusion to the finger's drain.
     """
-    _, body = read_subckt(path, cell)
+    _, body = harness.subcircuit(path, cell, CrosscheckError)
     found = {side: [] for side in sides}
     for device in devices(body, MARGIN_PFET):
         for side, other in sides.items():
@@ -456,7 +417,7 @@ def dcvs_loads(path, cell=DCVS_CELL):
     Each load joins VPWR to one inner node and takes the other as gate, and a load may be drawn as several
     fingers. The true node is the one that the nfets gated by A, B and C pull down.
     """
-    ports, body = read_subckt(path, cell)
+    ports, body = harness.subcircuit(path, cell, CrosscheckError)
     if sorted(ports) != sorted(DCVS_PORTS):
         raise CrosscheckError(f"{path}: {cell} has ports {' '.join(ports)}, and the deck joins "
                               f"{' '.join(DCVS_PORTS)}")

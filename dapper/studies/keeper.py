@@ -4,11 +4,10 @@
 
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
-from dapper.simulation import ngspice
+from dapper.simulation import harness, ngspice, records
 from dapper.simulation.ngspice import SpiceError
 
 GENERATOR     = "dapper.studies.keeper"
@@ -17,10 +16,7 @@ PINS          = ("a", "an")
 STATES        = ("high", "low")
 FREQUENCY_HZ  = 1e8
 SPICE_OPTIONS = "method=gear reltol=1e-4"
-
-SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|unable to open|could not find|"
-                         r"unknown (subckt|model|parameter)|redefinition of .* ignored|no such vector", re.I)
-PRINTED     = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$")
+PRINTED       = [f"cin_{pin}_{state}_ff" for pin in PINS for state in STATES]
 
 
 class KeeperError(RuntimeError):
@@ -64,25 +60,12 @@ def deck(corner, models, netlist):
 # Figures
 # ------------------------------------------------------------------------------
 
-def read_log(text):
+def read_log(path):
     """The four capacitances printed by the deck, each positive and finite."""
-    found = {}
-    for line in text.splitlines():
-        if SPICE_ERROR.search(line):
-            raise KeeperError(f"ngspice: {line.strip()}")
-        match = PRINTED.match(line)
-        if match and match.group(1).startswith("cin_"):
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise KeeperError(f"cannot read '{line.strip()}'") from None
-    for pin in PINS:
-        for state in STATES:
-            name = f"cin_{pin}_{state}_ff"
-            if name not in found:
-                raise KeeperError(f"ngspice printed no {name}")
-            if not (math.isfinite(found[name]) and found[name] > 0):
-                raise KeeperError(f"{name} is {found[name]}, not a positive capacitance")
+    found = records.printed(path, PRINTED, error=KeeperError)
+    for name in PRINTED:
+        if not (math.isfinite(found[name]) and found[name] > 0):
+            raise KeeperError(f"{name} is {found[name]}, not a positive capacitance")
     return found
 
 
@@ -103,10 +86,8 @@ def report(values):
 
 
 def measure(corner, models, netlist, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    ngspice.run(folder, deck(corner, models, netlist), f"{CELL} input capacitance at {corner.name}")
-    return figures(corner, read_log((folder / "ngspice.log").read_text()))
+    log = harness.run(folder, deck(corner, models, netlist), f"{CELL} input capacitance at {corner.name}")
+    return figures(corner, read_log(log))
 
 
 # ------------------------------------------------------------------------------
@@ -133,10 +114,7 @@ def main(argv=None):
         print(f"{GENERATOR}: {error}", file=sys.stderr)
         return 1
 
-    text = report(values)
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(text)
-    print(text, end="")
+    records.save(args.out, report(values))
     return 0
 
 

@@ -2,7 +2,6 @@
 # margin.py  Restorer ratio margin by bisection
 # ==============================================================================
 
-import ctypes
 import math
 import os
 import re
@@ -11,7 +10,7 @@ from dataclasses import dataclass, field
 from functools import partial
 from pathlib import Path
 
-from dapper.simulation.ngspice import SPICE_INIT, SpiceError, shared_library
+from dapper.simulation.ngspice import Ngspice, SpiceError
 from dapper.studies.windows import addition_window_ns
 
 LOW_LEVEL_V     = 0.02
@@ -49,12 +48,6 @@ KEEPER_SLICES   = DRIVERS
 BUFFER_SLICES   = tuple(f"{driver}_buffer" for driver in DRIVERS)
 CARRY_SLICES    = KEEPER_SLICES + BUFFER_SLICES
 DCVS_SLICES     = ("maj3",)
-
-SPICE_ERROR = re.compile(
-    r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-    r"no such (vector|command)|undefined parameter|unable to open|cannot open|could not find|"
-    r"unknown (subckt|model|parameter)|is not a valid|too (few|many) parameters|"
-    r"redefinition of .* ignored|not enough memory", re.I)
 
 
 class MarginError(RuntimeError):
@@ -673,91 +666,6 @@ def level_at(times, volts, time):
 
 
 # ------------------------------------------------------------------------------
-# ngspice
-# ------------------------------------------------------------------------------
-
-class VectorInfo(ctypes.Structure):
-    _fields_ = [("v_name", ctypes.c_char_p), ("v_type", ctypes.c_int), ("v_flags", ctypes.c_short),
-                ("v_realdata", ctypes.POINTER(ctypes.c_double)), ("v_compdata", ctypes.c_void_p),
-                ("v_length", ctypes.c_int)]
-
-
-SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
-SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
-EXIT      = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
-                             ctypes.c_void_p)
-
-
-def spice_errors(lines):
-    return [line.strip() for line in lines if SPICE_ERROR.search(line)]
-
-
-class Ngspice:
-    """ngspice as a shared library in this process, so the models are read once a run."""
-
-    def __init__(self, log, library=None):
-        try:
-            library = library or shared_library()
-        except SpiceError as error:
-            raise MarginError(str(error)) from None
-        try:
-            self.library = ctypes.CDLL(library)
-        except OSError as error:
-            raise MarginError(f"cannot load {library}: {error}") from None
-        self.log    = open(log, "w")
-        self.lines  = []
-        self.exited = None
-
-        # The callbacks are kept on self, because ngspice calls them for as long as it is loaded.
-        self._send_char = SEND_CHAR(self._take_line)
-        self._send_stat = SEND_STAT(lambda text, number, user: 0)
-        self._exit      = EXIT(self._take_exit)
-        self.library.ngSpice_Init.argtypes = [SEND_CHAR, SEND_STAT, EXIT, ctypes.c_void_p, ctypes.c_void_p,
-                                              ctypes.c_void_p, ctypes.c_void_p]
-        self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
-        self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
-        self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
-        self.library.ngSpice_Init(self._send_char, self._send_stat, self._exit, None, None, None, None)
-        for line in SPICE_INIT:
-            self.command(line)
-
-    def _take_line(self, text, number, user):
-        line = text.decode(errors="replace")
-        line = re.sub(r"^std(out|err) ?", "", line)
-        self.lines.append(line)
-        self.log.write(line + "\n")
-        return 0
-
-    def _take_exit(self, status, unload, quit_, number, user):
-        self.exited = status
-        return 0
-
-    def command(self, text):
-        """Run one command, and fail on any error that ngspice reports."""
-        start = len(self.lines)
-        self.log.write(f"> {text}\n")
-        status = self.library.ngSpice_Command(text.encode())
-        self.log.flush()
-        errors = spice_errors(self.lines[start:])
-        if errors:
-            raise MarginError(f"ngspice failed on '{text}': {errors[0]}")
-        if self.exited is not None:
-            raise MarginError(f"ngspice failed on '{text}': it asked to exit with {self.exited}")
-        if status:
-            raise MarginError(f"ngspice failed on '{text}': status {status}")
-
-    def vector(self, name):
-        info = self.library.ngGet_Vec_Info(name.encode())
-        if not info or not info.contents.v_realdata or info.contents.v_length <= 0:
-            raise MarginError(f"ngspice has no vector {name}")
-        length = info.contents.v_length
-        return list(ctypes.cast(info.contents.v_realdata, ctypes.POINTER(ctypes.c_double * length)).contents)
-
-    def close(self):
-        self.log.close()
-
-
-# ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
 
@@ -923,7 +831,7 @@ def main(environment=None):
         spice = Ngspice(folder / "ngspice.log")
         results = run(spice, circuits, window, stop_ns, folder)
         print(report(results, widths, window))
-    except MarginError as error:
+    except (MarginError, SpiceError) as error:
         print(f"dapper.studies.margin: {error}", file=sys.stderr)
         return 1
     finally:

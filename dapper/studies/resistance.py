@@ -6,11 +6,12 @@ import argparse
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 
-from dapper.simulation import ngspice
+from dapper.simulation import harness, ngspice, records
 from dapper.simulation.ngspice import SpiceError
 from dapper.views import liberty
 
@@ -56,22 +57,7 @@ class Transition:
 # Extracted netlists
 # ------------------------------------------------------------------------------
 
-def subcircuit(path, cell):
-    """Port order and body lines of one subcircuit."""
-    path = Path(path)
-    if not path.is_file():
-        raise ResistanceError(f"{path}: extracted netlist not found; run signoff extract first")
-    lines = path.read_text().splitlines()
-    for number, line in enumerate(lines):
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
-            body = []
-            for inner in lines[number + 1:]:
-                if inner.split()[:1] and inner.split()[0].lower() == ".ends":
-                    return words[2:], body
-                body.append(inner)
-            raise ResistanceError(f"{path}: {cell} has no .ends")
-    raise ResistanceError(f"{path}: no subcircuit {cell}")
+subcircuit = partial(harness.subcircuit, error=ResistanceError)
 
 
 def wiring_capacitance(path, cell, net):
@@ -294,7 +280,7 @@ def run_corner(corner, models, netlists, folder):
     pass_ports, _ = subcircuit(netlists[PASS_CELL], PASS_CELL)
     restore_ports, _ = subcircuit(netlists[RESTORE_CELL], RESTORE_CELL)
     try:
-        ngspice.run(folder, deck(corner, models, netlists, pass_ports, restore_ports), "the deck")
+        harness.run(folder, deck(corner, models, netlists, pass_ports, restore_ports), "the deck")
         time, waves = ngspice.read_wave(folder / DATA, columns())
         found = measure(time, waves, corner.vdd)
         passing = dict(zip(("high", "low"), found["co"]))
@@ -393,6 +379,9 @@ def main(argv=None):
         models = ngspice.models()
         corners = ngspice.read_corners(args.limits)
         netlists = {cell: Path(args.extracted, f"{cell}.spice").resolve() for cell in (PASS_CELL, RESTORE_CELL)}
+        for path in netlists.values():
+            if not path.is_file():
+                raise ResistanceError(f"{path}: extracted netlist not found; run signoff extract first")
         wiring = (wiring_capacitance(netlists[PASS_CELL], PASS_CELL, "CO")
                   + wiring_capacitance(netlists[PASS_CELL], PASS_CELL, "CI")
                   + wiring_capacitance(netlists[RESTORE_CELL], RESTORE_CELL, "A"))
@@ -407,10 +396,7 @@ def main(argv=None):
         print(f"dapper.studies.resistance: {error}", file=sys.stderr)
         return 1
 
-    text = report(values)
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(text)
-    print(text, end="")
+    records.save(args.out, report(values))
     return 0
 
 

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from dapper import netlist
-from dapper.simulation import ngspice
+from dapper.simulation import harness, ngspice
 from dapper.simulation.ngspice import charge, read_wave
 from dapper.views import liberty, logic
 from dapper.views.logic import outputs, primaries
@@ -269,7 +269,7 @@ def run_job(job, models):
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.txt"):
         stale.unlink()
-    ngspice.run(folder, deck(job, models), f"{job.cell.name} {job.corner.name}")
+    harness.run(folder, deck(job, models), f"{job.cell.name} {job.corner.name}")
 
     columns, _ = probes(job)
     results = {}

@@ -80,6 +80,13 @@ def test_run_deck_ngspice_fails(stand_in, context):
         crosscheck.run_deck(context(), "leakage", {})
 
 
+def test_run_deck_whose_log_reports_an_error_fails(stand_in, context):
+    stand_in("echo 'leakage_nw = 1.0'; echo 'Error: unknown subckt: xdut dapper_xor2_1'")
+
+    with pytest.raises(SpiceError, match="leakage deck: ngspice reported 'Error: unknown subckt"):
+        crosscheck.run_deck(context(), "leakage", {})
+
+
 # ------------------------------------------------------------------------------
 # Leakage and threshold with a stand-in ngspice
 # ------------------------------------------------------------------------------

@@ -123,25 +123,12 @@ def test_kit_subcircuits_copies_only_the_named_cell(tmp_path):
     assert crosscheck.kit_subcircuits(path, ["sky130_fd_sc_hd__buf_1"]) == BUFFER + "\n"
 
 
-def test_kit_subcircuits_missing_cell(tmp_path):
+def test_kit_subcircuits_missing_cell_fails_in_the_check_s_terms(tmp_path):
     path = tmp_path / "kit.spice"
     path.write_text(KIT)
 
     with pytest.raises(CrosscheckError, match="0 definitions of sky130_fd_sc_hd__buf_2"):
         crosscheck.kit_subcircuits(path, ["sky130_fd_sc_hd__buf_2"])
-
-
-def test_kit_subcircuits_defined_twice(tmp_path):
-    path = tmp_path / "kit.spice"
-    path.write_text(KIT + "\n" + BUFFER + "\n")
-
-    with pytest.raises(CrosscheckError, match="2 definitions of sky130_fd_sc_hd__buf_1"):
-        crosscheck.kit_subcircuits(path, ["sky130_fd_sc_hd__buf_1"])
-
-
-def test_kit_subcircuits_missing_file(tmp_path):
-    with pytest.raises(CrosscheckError, match="file not found"):
-        crosscheck.kit_subcircuits(tmp_path / "nokit.spice", ["sky130_fd_sc_hd__buf_1"])
 
 
 # ------------------------------------------------------------------------------

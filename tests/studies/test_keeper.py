@@ -4,7 +4,7 @@
 
 import pytest
 
-from dapper.simulation.ngspice import Corner
+from dapper.simulation.ngspice import Corner, SpiceError
 from dapper.studies import crosscheck, keeper
 from dapper.studies.crosscheck import CrosscheckError
 from dapper.studies.keeper import KeeperError
@@ -19,6 +19,16 @@ cin_an_high_ff = 1.64538e+00
 cin_a_low_ff = 1.857085e+00
 cin_an_low_ff = 1.73644e+00
 """
+
+
+@pytest.fixture
+def log(tmp_path):
+    """The log of a keeper run, with the given text."""
+    def write(text=LOG):
+        path = tmp_path / "ngspice.log"
+        path.write_text(text)
+        return path
+    return write
 
 
 # ------------------------------------------------------------------------------
@@ -36,39 +46,53 @@ def test_deck_drives_the_pins_in_antiphase_in_both_states():
     assert "-imag(i(van) / v(an)) / omega" in text
 
 
-def test_log_gives_four_capacitances():
-    found = keeper.read_log(LOG)
+def test_log_gives_four_capacitances(log):
+    found = keeper.read_log(log())
 
     assert found["cin_a_high_ff"] == pytest.approx(1.775048)
     assert found["cin_an_low_ff"] == pytest.approx(1.73644)
 
 
-def test_figures_take_the_mean_of_the_states():
-    values = keeper.figures(TYPICAL, keeper.read_log(LOG))
+def test_figures_take_the_mean_of_the_states(log):
+    values = keeper.figures(TYPICAL, keeper.read_log(log()))
 
     assert values["tt_025C_1v80.keeper_cin_a_ff"] == pytest.approx((1.775048 + 1.857085) / 2)
     assert values["tt_025C_1v80.keeper_cin_an_ff"] == pytest.approx((1.64538 + 1.73644) / 2)
 
 
-def test_log_missing_a_state_fails():
-    with pytest.raises(KeeperError, match="no cin_an_low_ff"):
-        keeper.read_log(LOG.replace("cin_an_low_ff = 1.73644e+00\n", ""))
+def test_log_missing_a_state_fails(log):
+    with pytest.raises(KeeperError, match="no figure cin_an_low_ff"):
+        keeper.read_log(log(LOG.replace("cin_an_low_ff = 1.73644e+00\n", "")))
 
 
 @pytest.mark.parametrize("value", ["-1.64538e+00", "0", "nan"])
-def test_log_with_a_capacitance_not_positive_fails(value):
+def test_log_with_a_capacitance_not_positive_fails(log, value):
     with pytest.raises(KeeperError, match="not a positive capacitance"):
-        keeper.read_log(LOG.replace("1.64538e+00", value))
+        keeper.read_log(log(LOG.replace("1.64538e+00", value)))
 
 
-def test_log_with_a_garbled_value_fails():
+def test_smallest_positive_capacitance_passes(log):
+    assert keeper.read_log(log(LOG.replace("1.64538e+00", "1e-300")))["cin_an_high_ff"] == 1e-300
+
+
+def test_log_with_a_garbled_value_fails(log):
     with pytest.raises(KeeperError, match="cannot read"):
-        keeper.read_log(LOG.replace("1.64538e+00", "1.6x"))
+        keeper.read_log(log(LOG.replace("1.64538e+00", "1.6x")))
 
 
-def test_log_with_an_ngspice_error_fails():
-    with pytest.raises(KeeperError, match="unknown subckt"):
-        keeper.read_log("Error: unknown subckt: xkeeper a an 0 0 vdd vdd dapper_keeper_1\n" + LOG)
+def test_run_whose_log_reports_an_ngspice_error_fails(tmp_path, stand_in):
+    stand_in("echo 'Error: unknown subckt: xkeeper a an 0 0 vdd vdd dapper_keeper_1'")
+
+    with pytest.raises(SpiceError, match="unknown subckt"):
+        keeper.measure(TYPICAL, "/models.lib", "/cells/dapper_keeper_1.spice", tmp_path / "run")
+
+
+def test_run_reads_the_figures_of_its_log(tmp_path, stand_in, log):
+    stand_in(f"cat '{log()}'")
+
+    values = keeper.measure(TYPICAL, "/models.lib", "/cells/dapper_keeper_1.spice", tmp_path / "run")
+
+    assert values["tt_025C_1v80.keeper_cin_a_high_ff"] == pytest.approx(1.775048)
 
 
 def test_main_without_the_extracted_keeper_fails(tmp_path, capsys):
@@ -77,9 +101,9 @@ def test_main_without_the_extracted_keeper_fails(tmp_path, capsys):
     assert not (tmp_path / "out.txt").exists()
 
 
-def test_report_reads_back_through_the_cross_check(tmp_path):
+def test_report_reads_back_through_the_cross_check(tmp_path, log):
     path = tmp_path / "keeper_cin.txt"
-    path.write_text(keeper.report(keeper.figures(TYPICAL, keeper.read_log(LOG))))
+    path.write_text(keeper.report(keeper.figures(TYPICAL, keeper.read_log(log()))))
 
     found = crosscheck.printed(path, ["keeper_cin_a_ff"], "tt_025C_1v80.")
     assert found["keeper_cin_a_ff"] == pytest.approx(1.816, abs=1e-3)

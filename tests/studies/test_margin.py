@@ -1,8 +1,7 @@
 # ==============================================================================
-# test_margin.py  Keeper margin bisection, deck and ngspice output
+# test_margin.py  Keeper margin bisection, deck and whole bench
 # ==============================================================================
 
-import ctypes
 import itertools
 import math
 import re
@@ -11,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+from dapper.simulation.ngspice import SpiceError
 from dapper.studies import margin
 from dapper.studies.margin import MarginError, Search, first_failing
 
@@ -999,7 +999,7 @@ class FakeSpice:
 
     def vector(self, name):
         if name not in self.vectors:
-            raise MarginError(f"ngspice has no vector {name}")
+            raise SpiceError(f"ngspice has no vector {name}")
         return self.vectors[name]
 
 
@@ -1016,7 +1016,7 @@ def test_levels_read_one_window_after_the_edge():
 def test_missing_node_vector_fails():
     spice = FakeSpice({"time": [0.0, 4e-9, 8e-9]})
 
-    with pytest.raises(MarginError, match="no vector p_x"):
+    with pytest.raises(SpiceError, match="no vector p_x"):
         margin.levels(spice, slice_of_one_edge(), 5.0, 8.0)
 
 
@@ -1128,75 +1128,6 @@ def test_each_circuit_is_written_beside_the_log(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# ngspice output
-# ------------------------------------------------------------------------------
-
-class FakeLibrary:
-    """Stands in for libngspice: each command prints the given lines and returns the given status."""
-
-    def __init__(self, spice, lines, status=0):
-        self.spice, self.printed, self.status = spice, lines, status
-
-    def ngSpice_Command(self, text):
-        for line in self.printed:
-            self.spice._take_line(line.encode(), 0, None)
-        return self.status
-
-    def ngGet_Vec_Info(self, name):
-        return ctypes.POINTER(margin.VectorInfo)()
-
-
-def fake_spice(tmp_path, lines, status=0):
-    spice = margin.Ngspice.__new__(margin.Ngspice)
-    spice.log, spice.lines, spice.exited = open(tmp_path / "ngspice.log", "w"), [], None
-    spice.library = FakeLibrary(spice, lines, status)
-    return spice
-
-
-@pytest.mark.parametrize("line", [
-    "stderr Error: unknown subckt: xpr dapper_restore_2",
-    "stderr Error on line 12 : vpa p_a_in 0 pwl(",
-    "stdout tran simulation(s) aborted",
-    "stderr doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22: trouble with node \"p_x\"",
-    "stderr Could not find include file /no/such/nokit.lib",
-    "stderr Warning: redefinition of .subckt dapper_restore_1 ignored",
-])
-def test_ngspice_error_fails_the_command(tmp_path, line):
-    spice = fake_spice(tmp_path, ["stdout Circuit: * restorer ratio margin", line])
-
-    with pytest.raises(MarginError, match="ngspice failed on 'tran"):
-        spice.command("tran 0.01n 37n 0 0.02n")
-
-
-def test_clean_output_passes(tmp_path):
-    spice = fake_spice(tmp_path, ["stdout Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"])
-
-    spice.command("tran 0.01n 37n 0 0.02n")
-
-
-def test_failed_status_fails_the_command(tmp_path):
-    spice = fake_spice(tmp_path, [], status=1)
-
-    with pytest.raises(MarginError, match="status 1"):
-        spice.command("reset")
-
-
-def test_ngspice_asking_to_exit_fails_the_command(tmp_path):
-    spice = fake_spice(tmp_path, [])
-    spice._take_exit(1, False, False, 0, None)
-
-    with pytest.raises(MarginError, match="asked to exit with 1"):
-        spice.command("reset")
-
-
-def test_missing_vector_from_the_library_fails(tmp_path):
-    spice = fake_spice(tmp_path, [])
-
-    with pytest.raises(MarginError, match="no vector time"):
-        spice.vector("time")
-
-
-# ------------------------------------------------------------------------------
 # Whole bench
 # ------------------------------------------------------------------------------
 
@@ -1252,17 +1183,3 @@ def test_models_that_cannot_be_read_fail_the_run(tmp_path, capsys):
     captured = capsys.readouterr()
     assert "dapper.studies.margin: ngspice failed" in captured.err
     assert "margin =" not in captured.out
-
-
-def test_missing_shared_library_fails_with_its_name(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(tmp_path))
-    monkeypatch.setattr("dapper.simulation.ngspice.ctypes.util.find_library", lambda name: None)
-
-    with pytest.raises(MarginError, match="libngspice.so not found"):
-        margin.Ngspice(tmp_path / "ngspice.log")
-    assert not (tmp_path / "ngspice.log").exists()
-
-
-def test_library_that_does_not_load_fails(tmp_path):
-    with pytest.raises(MarginError, match="cannot load"):
-        margin.Ngspice(tmp_path / "ngspice.log", library=str(tmp_path / "libngspice.so"))

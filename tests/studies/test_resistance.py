@@ -346,6 +346,13 @@ def test_run_corner_ngspice_fails(netlists, tmp_path, stand_in):
     assert (tmp_path / "run" / ".spiceinit").read_text().splitlines() == ngspice.SPICE_INIT
 
 
+def test_run_corner_whose_log_reports_an_error_fails(netlists, tmp_path, stand_in):
+    stand_in("echo 'doAnalyses: TRAN:  Timestep too small; time = 1.2e-09'")
+
+    with pytest.raises(ResistanceError, match="tt_025C_1v80: the deck: ngspice reported .*Timestep too small"):
+        resistance.run_corner(CORNER, "/models.lib", netlists, tmp_path / "run")
+
+
 def test_run_corner_garbled_output(netlists, tmp_path, stand_in):
     stand_in(f"echo 'Error: no such vector' > {resistance.DATA}")
 

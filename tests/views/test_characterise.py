@@ -363,6 +363,13 @@ def test_run_job_garbled_data(restore_job, stand_in):
         characterise.run_job(restore_job, "/models.lib")
 
 
+def test_run_job_whose_log_reports_an_error_fails(restore_job, stand_in):
+    stand_in("echo 'Error: unknown subckt: xdut dapper_restore_1'")
+
+    with pytest.raises(SpiceError, match="ngspice reported 'Error: unknown subckt"):
+        characterise.run_job(restore_job, "/models.lib")
+
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
