@@ -31,22 +31,22 @@ def result(settle=(), delay=(), window=5.0):
 # Netlists
 # ------------------------------------------------------------------------------
 
-BUFFER = """\
-.subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X
-X0 VGND a_27_47# X VNB sky130_fd_pr__nfet_01v8 w=520000u l=150000u
-.ends"""
+INVERTER = """\
+.SUBCKT sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ENDS"""
 
 LIBRARY = f"""\
-* kit cells
-.subckt sky130_fd_sc_hd__buf_16 A VGND VNB VPB VPWR X
-X0 VGND A X VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
-.ends
+* library
+.SUBCKT sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ENDS
 
-{BUFFER}
+{INVERTER}
 
-.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
-X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
-.ends
+.SUBCKT sky130_fd_sc_hd__inv_16 A VGND VNB VPB VPWR Y
+.ENDS
 """
 
 EXTRACTED = """\
@@ -104,19 +104,20 @@ def test_subcircuit_fails_in_the_caller_s_terms(tmp_path):
 def test_subcircuits_copy_only_the_named_cells_as_they_stand(netlist):
     path = netlist(LIBRARY)
 
-    assert harness.subcircuits(path, ["sky130_fd_sc_hd__buf_1"]) == BUFFER + "\n"
-    assert harness.subcircuits(path, ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1"]).endswith(BUFFER + "\n")
+    assert harness.subcircuits(path, ["sky130_fd_sc_hd__inv_2"]) == INVERTER + "\n"
+    assert harness.subcircuits(path, ["sky130_fd_sc_hd__inv_16", "sky130_fd_sc_hd__inv_2"]) == (
+        ".SUBCKT sky130_fd_sc_hd__inv_16 A VGND VNB VPB VPWR Y\n.ENDS\n\n" + INVERTER + "\n")
 
 
-@pytest.mark.parametrize("text, count", [(LIBRARY.replace(BUFFER, ""), 0), (LIBRARY + BUFFER + "\n", 2)])
+@pytest.mark.parametrize("text, count", [(LIBRARY.replace(INVERTER, ""), 0), (LIBRARY + INVERTER + "\n", 2)])
 def test_subcircuits_without_exactly_one_definition_fail(netlist, text, count):
-    with pytest.raises(SpiceError, match=f"{count} definitions of sky130_fd_sc_hd__buf_1"):
-        harness.subcircuits(netlist(text), ["sky130_fd_sc_hd__buf_1"])
+    with pytest.raises(SpiceError, match=f"{count} definitions of sky130_fd_sc_hd__inv_2"):
+        harness.subcircuits(netlist(text), ["sky130_fd_sc_hd__inv_2"])
 
 
 def test_subcircuits_of_a_missing_library_fail(tmp_path):
     with pytest.raises(SpiceError, match="file not found"):
-        harness.subcircuits(tmp_path / "nokit.spice", ["sky130_fd_sc_hd__buf_1"])
+        harness.subcircuits(tmp_path / "nokit.spice", ["sky130_fd_sc_hd__inv_2"])
 
 
 # ------------------------------------------------------------------------------
