@@ -1,5 +1,5 @@
 # ==============================================================================
-# harness.py  Stimulus, measures, log scan and batches of benches
+# harness.py  Netlists, stimulus, measures, log scan and batches of benches
 # ==============================================================================
 
 import argparse
@@ -21,6 +21,7 @@ CHUNK    = 30
 SETTINGS = {"grid":    ("method=gear reltol=1e-3 chgtol=1e-16", 0.02),
             "confirm": ("method=gear reltol=1e-4 chgtol=1e-16", 0.01)}
 
+WAYS     = ("rise", "fall")
 MEASURED = re.compile(r"^(\w+)\s+=\s+(\S+)")
 FAILED   = re.compile(r"^\s*\.meas\s+tran\s+(\w+)\b.*failed!")
 
@@ -116,6 +117,10 @@ def edge_ns(window, index):
 
 def pwl(vdd, window, toggles, high=False):
     """An ideal source that starts on one rail and crosses to the other in EDGE_NS at each edge named."""
+    toggles = list(toggles)
+    whole = all(isinstance(index, int) and not isinstance(index, bool) and index >= 0 for index in toggles)
+    if not whole or toggles != sorted(set(toggles)):
+        raise ValueError(f"a source toggles at rising whole edge numbers from 0, not {toggles}")
     level, other = (vdd, 0.0) if high else (0.0, vdd)
     points = [f"0 {level:g}"]
     for index in toggles:
@@ -129,12 +134,18 @@ def pwl(vdd, window, toggles, high=False):
 # Deck
 # ------------------------------------------------------------------------------
 
-def opening(title, corner, models, run, cells, names):
-    """A bench deck's title, models, temperature and run settings, then the netlists of the named cells."""
+def settings(run):
+    """The options and the step limit in ns of a kind of run."""
     if run not in SETTINGS:
         raise ValueError(f"no settings for a {run} run")
+    return SETTINGS[run]
+
+
+def opening(title, corner, models, run, cells, names):
+    """A bench deck's title, models, temperature and run settings, then the netlists of the named cells."""
+    options, _ = settings(run)
     lines = [f"* {title}", f'.lib "{models}" {corner.process}', f".temp {corner.temp:g}",
-             f".option {SETTINGS[run][0]}", ""]
+             f".option {options}", ""]
     for name in names:
         if name not in cells:
             raise ValueError(f"no netlist for {name}")
@@ -144,7 +155,7 @@ def opening(title, corner, models, run, cells, names):
 
 def closing(stop_ns, run):
     """The transient to stop_ns at the run's step, and the end of the deck."""
-    step = SETTINGS[run][1]
+    _, step = settings(run)
     return [f".tran {step / 4:g}n {stop_ns:g}n 0 {step:g}n", ".end"]
 
 
@@ -153,11 +164,15 @@ def closing(stop_ns, run):
 # ------------------------------------------------------------------------------
 
 def save(nodes, sources):
+    if not (nodes or sources):
+        raise ValueError("a bench saves at least one vector")
     return ".save " + " ".join([f"v({node})" for node in nodes] + [f"i({source})" for source in sources])
 
 
 def crossing(name, node, level, way, after_ns):
     """First time after after_ns that the node crosses level, rising or falling as way says."""
+    if way not in WAYS:
+        raise ValueError(f"a node crosses a level rising or falling, not '{way}'")
     return f".meas tran {name} when v({node})={level:g} {way}=1 td={after_ns:g}n"
 
 
@@ -174,6 +189,8 @@ def slew(names, node, vdd, way, after_ns):
 
 def settling(name, node, vdd, way, after_ns, within=SETTLE_V):
     """Crossing to within a level of the rail that the node moves to."""
+    if not 0 < within < vdd / 2:
+        raise ValueError(f"settling within {within:g} V of a {vdd:g} V rail")
     return crossing(name, node, vdd - within if way == "rise" else within, way, after_ns)
 
 
@@ -183,6 +200,8 @@ def level(name, node, at_ns):
 
 def charge(name, source, start_ns, stop_ns):
     """Integral of a source's current over a span, which energy_fj turns into the energy it delivered."""
+    if not 0 <= start_ns < stop_ns:
+        raise ValueError(f"{name}: a span from {start_ns:g} ns to {stop_ns:g} ns")
     return f".meas tran {name} integ i({source}) from={start_ns:g}n to={stop_ns:g}n"
 
 
@@ -232,6 +251,8 @@ def energy_fj(values, names, vdd, label):
     ngspice counts a source's current into its + node as negative, so a source that delivers charge integrates
     to a negative figure.
     """
+    if not names:
+        raise ValueError(f"{label}: an energy needs the charge of at least one source")
     return -sum(measured(values, name, label) for name in names) * vdd * 1e15
 
 

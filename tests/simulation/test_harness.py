@@ -142,6 +142,12 @@ def test_pwl_without_a_toggle_holds_its_rail():
     assert harness.pwl(1.6, 10.0, [], high=True) == "PWL(0 1.6)"
 
 
+@pytest.mark.parametrize("toggles", [[1, 0], [0, 0], [-1], [0.5], [True]])
+def test_pwl_toggles_out_of_order_or_not_whole_fail(toggles):
+    with pytest.raises(ValueError, match="rising whole edge numbers"):
+        harness.pwl(1.8, 5.0, toggles)
+
+
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
@@ -173,16 +179,33 @@ def test_closing_steps_at_the_run_setting(run, line):
     assert harness.closing(21.0, run) == [line, ".end"]
 
 
+def test_closing_of_a_run_without_settings_fails():
+    with pytest.raises(ValueError, match="no settings for a nothing run"):
+        harness.closing(21.0, "nothing")
+
+
 # ------------------------------------------------------------------------------
 # Measures
 # ------------------------------------------------------------------------------
 
 def test_save_takes_nodes_then_sources():
     assert harness.save(["p_v0", "pn_v0"], ["vdc_v0"]) == ".save v(p_v0) v(pn_v0) i(vdc_v0)"
+    assert harness.save([], ["vdc_v0"]) == ".save i(vdc_v0)"
+
+
+def test_save_of_nothing_fails():
+    with pytest.raises(ValueError, match="at least one vector"):
+        harness.save([], [])
 
 
 def test_delay_ends_at_half_the_supply():
     assert harness.delay("d_x", "x_v0", 1.8, "rise", 6.0) == ".meas tran d_x when v(x_v0)=0.9 rise=1 td=6n"
+
+
+@pytest.mark.parametrize("way", ["cross", "Rise", ""])
+def test_crossing_neither_rising_nor_falling_fails(way):
+    with pytest.raises(ValueError, match="rising or falling"):
+        harness.crossing("d_x", "x_v0", 0.9, way, 6.0)
 
 
 def test_slew_takes_twenty_and_eighty_percent():
@@ -195,12 +218,30 @@ def test_settling_takes_the_rail_that_the_node_moves_to(way, level):
     assert harness.settling("t_x", "x_v0", 1.8, way, 1.0) == f".meas tran t_x when v(x_v0)={level} {way}=1 td=1n"
 
 
+@pytest.mark.parametrize("within, level", [(0.001, "1.799"), (0.899, "0.901")])
+def test_settling_within_a_level_just_inside_its_limits(within, level):
+    assert f"v(x_v0)={level} rise=1" in harness.settling("t_x", "x_v0", 1.8, "rise", 1.0, within)
+
+
+@pytest.mark.parametrize("within", [0.0, -0.02, 0.9, 1.0])
+def test_settling_within_no_level_or_half_the_supply_fails(within):
+    with pytest.raises(ValueError, match="settling within"):
+        harness.settling("t_x", "x_v0", 1.8, "rise", 1.0, within)
+
+
 def test_level_is_read_at_a_time():
     assert harness.level("l_x", "pn_v0", 6.0) == ".meas tran l_x find v(pn_v0) at=6n"
 
 
 def test_charge_integrates_a_source_over_its_span():
     assert harness.charge("q_dc_v0", "vdc_v0", 0.5, 21.0) == ".meas tran q_dc_v0 integ i(vdc_v0) from=0.5n to=21n"
+    assert harness.charge("q_dc_v0", "vdc_v0", 0, 0.001).endswith("from=0n to=0.001n")
+
+
+@pytest.mark.parametrize("start, stop", [(21.0, 21.0), (21.0, 0.5), (-0.001, 21.0)])
+def test_charge_over_an_empty_or_reversed_span_fails(start, stop):
+    with pytest.raises(ValueError, match="q_dc_v0: a span from"):
+        harness.charge("q_dc_v0", "vdc_v0", start, stop)
 
 
 # ------------------------------------------------------------------------------
@@ -256,6 +297,11 @@ def test_energy_is_delivered_charge_times_the_supply():
     assert harness.energy_fj(values, ["q_a"], 1.8, "v") == pytest.approx(1.8)
     assert harness.energy_fj(values, ["q_a", "q_b"], 1.8, "v") == pytest.approx(5.4)
     assert harness.energy_fj({"q_a": 1e-15}, ["q_a"], 1.8, "v") == pytest.approx(-1.8)
+
+
+def test_energy_of_no_source_fails():
+    with pytest.raises(ValueError, match="at least one source"):
+        harness.energy_fj({"q_a": -1e-15}, [], 1.8, "v")
 
 
 def test_energy_of_a_failed_charge_fails():
@@ -376,3 +422,20 @@ def test_batch_whose_log_reports_an_error_fails(tmp_path, stand_in):
 
     with pytest.raises(SpiceError, match="timestep too small"):
         list(harness.batch(tmp_path, [7], batch_deck([]), "the batch"))
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def test_command_line_defaults_follow_the_bench():
+    args = harness.arguments("dapper.studies.bench", "bench", "the drawn point").parse_args([])
+
+    assert (args.limits, args.root, args.extracted) == ("signoff/dapper.limits.toml", ".", None)
+    assert (args.runs, args.out) == ("build/bench", "build/bench/bench.txt")
+
+
+def test_command_line_refuses_an_unknown_option(capsys):
+    with pytest.raises(SystemExit):
+        harness.arguments("dapper.studies.bench", "bench", "the drawn point").parse_args(["--nokit"])
+    assert "unrecognized arguments: --nokit" in capsys.readouterr().err
