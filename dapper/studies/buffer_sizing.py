@@ -185,6 +185,10 @@ def simulate(corner, variants, stages, models, cells, folder, sized=True, run="g
 def fitting(results, run="grid"):
     """Variants whose segments settle in every run of that kind, at every corner and length."""
     keys = {(row.corner, row.stages) for row in results if row.run == run}
+
+    # The bench runs two corners, so a run that holds fewer shows no variant that settles at both.
+    if len({corner for corner, _ in keys}) < 2:
+        return []
     verdicts = {}
     for row in results:
         if row.run == run:
@@ -214,6 +218,28 @@ def ranked(results, corner, run):
 def least(results, corner):
     """The least energy of the confirmation run among the variants that settle everywhere on the grid."""
     return ranked(results, corner, "confirm")[0]
+
+
+RECORDED = {"db": "buffer_fj", "dk2": "keepers_fj", "da": "first_buffer_fj", "de": "end_buffer_fj"}
+
+
+def from_row(row, window):
+    """A record's row as a result, its settling judged by the window of its corner."""
+    try:
+        found = Result(Variant(float(row["pfet"]), float(row["nfet"])), row["corner"], int(row["stages"]), window,
+                       row["run"])
+        found.energy = {source: float(row[column]) for source, column in RECORDED.items()}
+        found.delay = {"worst": float(row["delay_ns"])}
+        found.settle = {"worst": float(row["settle_ns"])}
+        total, settled = float(row["energy_fj"]), row["settled"]
+    except (KeyError, ValueError) as error:
+        raise SizingError(f"cannot read a row ({error})") from None
+    found = sizing.agrees(found, total, settled, len(MEASURED))
+
+    # The buffer's part takes up the rounding, so that the result ranks by the record's total as the bench ranked
+    # by its own.
+    found.energy["db"] += total - found.energy_fj
+    return found
 
 
 # ------------------------------------------------------------------------------

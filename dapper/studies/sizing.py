@@ -352,6 +352,92 @@ def margin_bracket(rows):
     return (max(below) if below else None, first)
 
 
+def repeated(typical, slow, keeper):
+    """The grid points with one keeper that the tighter run repeats."""
+    grid = [[row for row in rows if row.variant.ratio == 1 and row.variant.keeper == keeper]
+            for rows in (typical, slow)]
+    return [row.variant for row in leading(*grid, CONFIRMED)]
+
+
+def choice(typical, slow, confirm, keeper):
+    """The converter of least energy in the tighter run among the repeated points."""
+    points = set(repeated(typical, slow, keeper))
+    tight = [row for row in confirm if row.variant in points]
+    if not tight:
+        raise SizingError("the tighter run holds none of the leading variants")
+    return min(tight, key=lambda row: (round(row.energy_fj, 6), row.variant.converter)).variant
+
+
+def ladder_margin(rows, converter, keeper):
+    """The margin of one keeper from one corner's rows, which must hold every step of the ladder."""
+    steps = [row for row in rows if row.variant.converter == tuple(converter) and row.variant.keeper == tuple(keeper)]
+    missing = set(LADDER) - {row.variant.ratio for row in steps}
+    if missing:
+        raise SizingError(f"the ladder of keeper {keeper[0]:g}/{keeper[1]:g} has no step {min(missing)}")
+    return margin(steps)
+
+
+def keeper_choice(typical, slow, confirm, converter):
+    """The keeper of least energy in the tighter run among those that settle at both corners and hold the margin."""
+    tight = {row.variant: row for row in confirm}
+    fit = []
+    for keeper in KEEPER_UM:
+        variant = Variant(*converter, *keeper)
+        margins = [ladder_margin(rows, converter, keeper) for rows in (typical, slow)]
+        if variant not in tight:
+            raise SizingError(f"the tighter run has no row of {variant.label()}")
+        settled = all(row.settled for rows in (typical, slow) for row in rows if row.variant == variant)
+        if settled and all(found is None or found >= MARGIN_MIN for found in margins):
+            fit.append(tight[variant])
+    if not fit:
+        raise SizingError("no keeper settles at both corners and keeps its margin")
+    return min(fit, key=lambda row: (round(row.energy_fj, 6), row.variant.keeper)).variant.keeper
+
+
+# rows read back from a record
+
+def agrees(found, total, settled, count):
+    """A result read from a record's parts, checked against the record's total and verdict.
+
+    Each figure of a record is rounded to 1 aJ, so a total of count parts may stand (count + 1) // 2 aJ from their
+    sum and no further.
+    """
+    if not (math.isfinite(total) and math.isfinite(found.energy_fj)) or \
+            abs(round(total * 1e3) - round(found.energy_fj * 1e3)) > (count + 1) // 2:
+        raise SizingError(f"{found.variant.label()} at {found.corner}: energy_fj {total:g} is not the sum of its "
+                          f"parts, {found.energy_fj:g}")
+    if ("yes" if found.settled else "no") != settled:
+        raise SizingError(f"{found.variant.label()} at {found.corner}: settled is {settled}, but it settles in "
+                          f"{found.worst_settle_ns:g} ns of a {found.window:g} ns window")
+    return found
+
+
+RECORDED = {"dc": "converter_fj", "a": "input_fj", "dp": "p_keeper_fj", "dk": "carry_keeper_fj", "dx": "xor3_fj",
+            "cin": "carry_in_fj"}
+
+
+def from_row(row, window):
+    """A record's row as a result, its settling judged by the window of its corner."""
+    try:
+        variant = Variant(*(float(row[key]) for key in ("xp1", "xn1", "xp2", "xn2", "keeper_w", "keeper_l")),
+                          ratio=int(row["ratio"]))
+        found = Result(variant, row["corner"], window, row["run"])
+        # The record sums the two inputs, so A carries both.
+        found.energy = {source: float(row[column]) * CYCLES for source, column in RECORDED.items()} | {"b": 0.0}
+        found.delay = {"worst": float(row["delay_ns"])}
+        found.settle = {"worst": float(row["settle_ns"])}
+        found.fall = {"worst": float(row["p_low_v"])}
+        total, settled = float(row["energy_fj"]), row["settled"]
+    except (KeyError, ValueError) as error:
+        raise SizingError(f"cannot read a row ({error})") from None
+    found = agrees(found, total, settled, len(RECORDED))
+
+    # The converter's part takes up the rounding, so that the result ranks by the record's total as the bench
+    # ranked by its own.
+    found.energy["dc"] += (total - found.energy_fj) * CYCLES
+    return found
+
+
 # ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
@@ -459,12 +545,13 @@ def main(argv=None):
             results[corner.name] = simulate(corner, variants, models, cells, Path(args.runs, corner.name).resolve(),
                                             schematic=not args.extracted)
         if not args.extracted:
-            on_grid = {name: [row for row in rows if row.variant.ratio == 1 and row.variant.keeper == keeper]
-                       for name, rows in results.items()}
-            chosen = [row.variant for row in leading(on_grid[typical.name], on_grid[slow.name], CONFIRMED)]
+            chosen = repeated(results[typical.name], results[slow.name], keeper)
             chosen += [v for v in keepers(point) if v not in chosen]
             results["confirm"] = simulate(typical, chosen, models, cells, Path(args.runs, "confirm").resolve(),
                                           run="confirm")
+            sweeps = (results[typical.name], results[slow.name], results["confirm"])
+            best, kept = choice(*sweeps, keeper), keeper_choice(*sweeps, point)
+            title += f"; least {best.label()}; least keeper {kept[0]:g}/{kept[1]:g}"
         results = [row for rows in results.values() for row in rows]
     except (SizingError, SpiceError, OSError, ValueError) as error:
         print(f"{GENERATOR}: {error}", file=sys.stderr)

@@ -233,6 +233,83 @@ def test_least_without_a_confirmation_run_fails():
         bench.least(rows, "tt")
 
 
+def read_back(results):
+    """Results written to a record and read back as the datasheet reads them."""
+    return [bench.from_row(found, 5.0 if found["corner"] == "tt" else 10.0)
+            for found in bench.read_rows(bench.report("test", results))]
+
+
+@pytest.mark.parametrize("first, second", [(SMALL, LARGE), (LARGE, SMALL)])
+def test_least_read_back_takes_the_smaller_energy_in_either_order(first, second):
+    rows = read_back(everywhere(first, 12.0) + everywhere(second, 11.0))
+
+    assert bench.least(rows, "tt") == second
+
+
+@pytest.mark.parametrize("late", [("ss", 8), ("tt", 4)])
+def test_least_read_back_passes_over_a_variant_late_anywhere(late):
+    rows = read_back(everywhere(SMALL, 10.0, late) + everywhere(LARGE, 11.0))
+
+    assert bench.least(rows, "tt") == LARGE
+
+
+def test_least_read_back_without_a_slow_row_fails():
+    rows = read_back([found for found in everywhere(SMALL) if found.corner != "ss"])
+
+    with pytest.raises(SizingError, match="no variant settles"):
+        bench.least(rows, "tt")
+
+
+# ------------------------------------------------------------------------------
+# Rows read back from a record
+# ------------------------------------------------------------------------------
+
+def written_row(**changes):
+    return bench.read_rows(bench.report("test", [row(SMALL, energy=10.0)]))[0] | changes
+
+
+def test_row_reads_back_as_the_same_result():
+    found = bench.from_row(written_row(), 5.0)
+
+    assert (found.variant, found.corner, found.stages, found.run) == (SMALL, "tt", 4, "grid")
+    assert (found.energy_fj, found.settled, found.worst_settle_ns) == (10.0, True, 1.0)
+    assert bench.row_text(found).split()[5:10] == ["10.000", "5.000", "5.000", "1.000", "1.000"]
+
+
+@pytest.mark.parametrize("total, fails", [("10.001", False), ("10.002", True), ("9.999", False), ("9.998", True)])
+def test_row_total_at_and_just_past_the_rounding_of_its_parts(total, fails):
+    if fails:
+        with pytest.raises(SizingError, match="not the sum of its parts"):
+            bench.from_row(written_row(energy_fj=total), 5.0)
+    else:
+        assert bench.from_row(written_row(energy_fj=total), 5.0).energy_fj == pytest.approx(float(total))
+
+
+@pytest.mark.parametrize("settle, settled", [("5.0000", "yes"), ("5.0001", "no"), ("inf", "no")])
+def test_row_settling_at_and_just_past_the_window(settle, settled):
+    assert bench.from_row(written_row(settle_ns=settle, settled=settled), 5.0).settled is (settled == "yes")
+
+
+@pytest.mark.parametrize("settle, settled", [("5.0001", "yes"), ("4.9999", "no")])
+def test_row_whose_verdict_disagrees_with_the_window_fails(settle, settled):
+    with pytest.raises(SizingError, match=f"settled is {settled}"):
+        bench.from_row(written_row(settle_ns=settle, settled=settled), 5.0)
+
+
+@pytest.mark.parametrize("changes", [{"energy_fj": "x"}, {"energy_fj": "inf"}, {"keepers_fj": ""}, {"stages": "4.5"}])
+def test_garbled_row_fails(changes):
+    with pytest.raises(SizingError, match="cannot read|not the sum of its parts"):
+        bench.from_row(written_row(**changes), 5.0)
+
+
+def test_row_without_a_column_fails():
+    found = written_row()
+    del found["buffer_fj"]
+
+    with pytest.raises(SizingError, match="cannot read a row"):
+        bench.from_row(found, 5.0)
+
+
 # ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------

@@ -316,6 +316,209 @@ def test_margin_with_a_repeated_ratio_fails():
 
 
 # ------------------------------------------------------------------------------
+# Choice from the grid and the tighter run
+# ------------------------------------------------------------------------------
+
+KEEPER = (0.42, 0.15)
+OTHER = Variant(0.42, 0.42, 0.64, 0.42)
+WINDOWS = {"tt": 5.0, "ss": 10.0}
+
+
+def read_back(results):
+    """Results written to a record and read back as the datasheet reads them."""
+    rows = sizing.read_rows(sizing.report("test", results))
+    return [sizing.from_row(found, WINDOWS[found["corner"]]) for found in rows]
+
+
+def sweep(energies, settles=None, confirmed=None):
+    """Grid rows at both corners and tighter rows at tt, each variant at its energy; settles gives late variants."""
+    settles = settles or {}
+    grid = [row(variant, corner, energy, settles.get((variant, corner), 1.0), window=WINDOWS[corner])
+            for corner in WINDOWS for variant, energy in energies.items()]
+    confirm = [row(variant, "tt", energy) for variant, energy in (confirmed or energies).items()]
+    for found in confirm:
+        found.run = "confirm"
+    rows = read_back(grid + confirm)
+    return ([found for found in rows if (found.run, found.corner) == ("grid", "tt")],
+            [found for found in rows if (found.run, found.corner) == ("grid", "ss")],
+            [found for found in rows if found.run == "confirm"])
+
+
+@pytest.mark.parametrize("drawn, other, least", [(10.0, 11.0, DRAWN), (11.0, 10.0, OTHER)])
+def test_choice_takes_the_smaller_energy_of_the_tighter_run_in_either_order(drawn, other, least):
+    assert sizing.choice(*sweep({DRAWN: drawn, OTHER: other}), KEEPER) == least
+    assert sizing.choice(*sweep({OTHER: other, DRAWN: drawn}), KEEPER) == least
+
+
+@pytest.mark.parametrize("settle, least", [(5.0, OTHER), (5.0001, DRAWN)])
+def test_choice_at_and_just_past_the_window(settle, least):
+    runs = sweep({DRAWN: 11.0, OTHER: 10.0}, {(OTHER, "tt"): settle})
+
+    assert sizing.choice(*runs, KEEPER) == least
+
+
+def test_choice_ranks_by_the_tighter_run_not_the_grid():
+    runs = sweep({DRAWN: 10.0, OTHER: 11.0}, confirmed={DRAWN: 10.002, OTHER: 10.001})
+
+    assert sizing.choice(*runs, KEEPER) == OTHER
+
+
+def test_choice_leaves_out_a_point_that_the_grid_does_not_lead_with():
+    points = {Variant(xp1, 0.42, 0.42, 0.42): 10.0 + step for step, xp1 in enumerate(sizing.PFET_UM)}
+    points[OTHER] = 20.0
+    runs = sweep(points, confirmed=points | {OTHER: 1.0})
+
+    assert sizing.choice(*runs, KEEPER) == Variant(0.42, 0.42, 0.42, 0.42)
+
+
+def test_choice_without_a_tighter_run_fails():
+    typical, slow, _ = sweep({DRAWN: 10.0})
+
+    with pytest.raises(SizingError, match="holds none of the leading variants"):
+        sizing.choice(typical, slow, [], KEEPER)
+
+
+def test_choice_without_the_slow_corner_fails():
+    typical, _, confirm = sweep({DRAWN: 10.0})
+
+    with pytest.raises(SizingError, match="no variant settles"):
+        sizing.choice(typical, [], confirm, KEEPER)
+
+
+def test_repeated_points_are_the_leading_few_of_one_keeper():
+    points = {Variant(xp1, xn1, 0.42, 0.42): 10.0 + xp1 + 3 * xn1 for xp1 in sizing.PFET_UM for xn1 in sizing.NFET_UM}
+    typical, slow, _ = sweep(points)
+    other_keeper = [row(Variant(*SMALL.converter, 0.55, 0.15), corner, 1.0, window=WINDOWS[corner])
+                    for corner in WINDOWS]
+
+    found = sizing.repeated(typical + other_keeper[:1], slow + other_keeper[1:], KEEPER)
+    assert found == sorted(points, key=points.get)[:sizing.CONFIRMED]
+
+
+# ------------------------------------------------------------------------------
+# Keeper choice
+# ------------------------------------------------------------------------------
+
+def keeper_sweep(energies, margins=None, late=None):
+    """The three keepers with the drawn converter: ladders at both corners failing at margins[keeper] (None for
+    none), and tighter rows at the given energies; late names a (keeper, corner) whose row settles past its window."""
+    margins = margins or {}
+    grid, confirm = [], []
+    for keeper in sizing.KEEPER_UM:
+        first_failing = margins.get(keeper)
+        for corner in WINDOWS:
+            for ratio in sizing.LADDER:
+                settle = 11.0 if ratio == 1 and (keeper, corner) == late else 1.0
+                low = 0.05 if first_failing is not None and ratio >= first_failing else 0.0
+                grid.append(row(Variant(*DRAWN.converter, *keeper, ratio=ratio), corner, 10.0, settle, low,
+                                WINDOWS[corner]))
+        found = row(Variant(*DRAWN.converter, *keeper), "tt", energies[keeper])
+        found.run = "confirm"
+        confirm.append(found)
+    rows = read_back(grid + confirm)
+    return ([found for found in rows if (found.run, found.corner) == ("grid", "tt")],
+            [found for found in rows if (found.run, found.corner) == ("grid", "ss")],
+            [found for found in rows if found.run == "confirm"])
+
+
+LONGER, WIDER = sizing.KEEPER_UM[1], sizing.KEEPER_UM[2]
+
+
+@pytest.mark.parametrize("energies, least", [({KEEPER: 10.0, LONGER: 10.5, WIDER: 11.0}, KEEPER),
+                                             ({KEEPER: 11.0, LONGER: 10.5, WIDER: 10.0}, WIDER)])
+def test_keeper_choice_takes_the_smaller_energy_in_either_order(energies, least):
+    assert sizing.keeper_choice(*keeper_sweep(energies), DRAWN.converter) == least
+
+
+@pytest.mark.parametrize("margin, least", [(sizing.MARGIN_MIN, LONGER), (sizing.MARGIN_MIN - 1, KEEPER),
+                                           (None, LONGER)])
+def test_keeper_choice_at_and_just_under_the_least_margin(margin, least):
+    runs = keeper_sweep({KEEPER: 11.0, LONGER: 10.0, WIDER: 12.0}, {LONGER: margin})
+
+    assert sizing.keeper_choice(*runs, DRAWN.converter) == least
+
+
+def test_keeper_choice_passes_over_a_keeper_late_at_the_slow_corner():
+    runs = keeper_sweep({KEEPER: 11.0, LONGER: 10.0, WIDER: 12.0}, late=(LONGER, "ss"))
+
+    assert sizing.keeper_choice(*runs, DRAWN.converter) == KEEPER
+
+
+def test_keeper_choice_without_a_fitting_keeper_fails():
+    runs = keeper_sweep({KEEPER: 11.0, LONGER: 10.0, WIDER: 12.0}, dict.fromkeys(sizing.KEEPER_UM, 1))
+
+    with pytest.raises(SizingError, match="no keeper settles at both corners and keeps its margin"):
+        sizing.keeper_choice(*runs, DRAWN.converter)
+
+
+def test_keeper_choice_without_a_step_of_a_ladder_fails():
+    typical, slow, confirm = keeper_sweep({KEEPER: 11.0, LONGER: 10.0, WIDER: 12.0})
+    slow = [found for found in slow if (found.variant.keeper, found.variant.ratio) != (WIDER, 64)]
+
+    with pytest.raises(SizingError, match="the ladder of keeper 0.55/0.15 has no step 64"):
+        sizing.keeper_choice(typical, slow, confirm, DRAWN.converter)
+
+
+def test_keeper_choice_without_a_tighter_row_fails():
+    typical, slow, confirm = keeper_sweep({KEEPER: 11.0, LONGER: 10.0, WIDER: 12.0})
+
+    with pytest.raises(SizingError, match="the tighter run has no row of .* keeper 0.42/0.3"):
+        sizing.keeper_choice(typical, slow, confirm[:1] + confirm[2:], DRAWN.converter)
+
+
+# ------------------------------------------------------------------------------
+# Rows read back from a record
+# ------------------------------------------------------------------------------
+
+def written_row(**changes):
+    found = row(DRAWN, energy=10.0, low=0.0123)
+    found.energy |= {"dp": 2.0, "a": 0.25, "b": 0.5}
+    return sizing.read_rows(sizing.report("test", [found]))[0] | changes
+
+
+def test_row_reads_back_as_the_same_result():
+    found = sizing.from_row(written_row(), 5.0)
+
+    assert (found.variant, found.corner, found.run) == (DRAWN, "tt", "grid")
+    assert found.energy_fj == pytest.approx(11.375)
+    assert (found.settled, found.held, found.worst_settle_ns, max(found.fall.values())) == (True, True, 1.0, 0.0123)
+
+
+@pytest.mark.parametrize("total, fails", [("11.378", False), ("11.379", True), ("11.372", False), ("11.371", True)])
+def test_row_total_at_and_just_past_the_rounding_of_its_parts(total, fails):
+    if fails:
+        with pytest.raises(SizingError, match="not the sum of its parts"):
+            sizing.from_row(written_row(energy_fj=total), 5.0)
+    else:
+        assert sizing.from_row(written_row(energy_fj=total), 5.0).energy_fj == pytest.approx(float(total))
+
+
+@pytest.mark.parametrize("settle, settled", [("5.0000", "yes"), ("5.0001", "no"), ("inf", "no")])
+def test_row_settling_at_and_just_past_the_window(settle, settled):
+    assert sizing.from_row(written_row(settle_ns=settle, settled=settled), 5.0).settled is (settled == "yes")
+
+
+@pytest.mark.parametrize("settle, settled", [("5.0001", "yes"), ("4.9999", "no")])
+def test_row_whose_verdict_disagrees_with_the_window_fails(settle, settled):
+    with pytest.raises(SizingError, match=f"settled is {settled}"):
+        sizing.from_row(written_row(settle_ns=settle, settled=settled), 5.0)
+
+
+@pytest.mark.parametrize("changes", [{"energy_fj": "x"}, {"energy_fj": "nan"}, {"p_low_v": ""}, {"ratio": "1.5"}])
+def test_garbled_row_fails(changes):
+    with pytest.raises(SizingError, match="cannot read|not the sum of its parts"):
+        sizing.from_row(written_row(**changes), 5.0)
+
+
+def test_row_without_a_column_fails():
+    found = written_row()
+    del found["xor3_fj"]
+
+    with pytest.raises(SizingError, match="cannot read a row"):
+        sizing.from_row(found, 5.0)
+
+
+# ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
 
@@ -343,3 +546,25 @@ def test_converter_option_refuses_a_narrow_device():
     with pytest.raises(Exception, match="at least 0.42"):
         sizing.parse_converter("0.64,0.30,0.64,0.42")
     assert sizing.parse_converter("0.64,0.42,1,0.84") == (0.64, 0.42, 1.0, 0.84)
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def test_command_names_its_choice_of_converter_and_keeper(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(REPOSITORY)
+    monkeypatch.setattr(sizing.ngspice, "models", lambda: tmp_path / "models.lib")
+
+    def simulate(corner, variants, models, cells, folder, schematic=True, run="grid"):
+        found = [row(variant, corner.name, 10.0 + sum(variant.converter) + variant.keeper_w + variant.keeper_l,
+                     window=sizing.corner_window(corner)) for variant in variants]
+        for result in found:
+            result.run = run
+        return found
+    monkeypatch.setattr(sizing, "simulate", simulate)
+
+    assert sizing.main(["--runs", str(tmp_path), "--out", str(tmp_path / "sizing.txt")]) == 0
+    title = (tmp_path / "sizing.txt").read_text().splitlines()[0]
+    assert "; least 0.42/0.42/0.42/0.42 keeper 0.42/0.15 x1; least keeper 0.42/0.15, written by" in title
+    assert capsys.readouterr().out.startswith(title)
