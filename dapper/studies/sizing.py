@@ -4,6 +4,7 @@
 
 import argparse
 import itertools
+import math
 import re
 import sys
 from dataclasses import dataclass, field, replace
@@ -551,13 +552,16 @@ def main(argv=None):
                                           run="confirm")
             sweeps = (results[typical.name], results[slow.name], results["confirm"])
             best, kept = choice(*sweeps, keeper), keeper_choice(*sweeps, point)
-            title += f"; least {best.label()}; least keeper {kept[0]:g}/{kept[1]:g}"
         results = [row for rows in results.values() for row in rows]
     except (SizingError, SpiceError, OSError, ValueError) as error:
         print(f"{GENERATOR}: {error}", file=sys.stderr)
         return 1
 
+    # The choice is the bench's rule applied to the record's rows, which the datasheets apply again, so the
+    # record holds the rows alone and the choice goes to the log.
     records.save(args.out, report(title, results))
+    if not args.extracted:
+        print(f"{GENERATOR}: least {best.label()}; least keeper {kept[0]:g}/{kept[1]:g}")
     return 0
 
 

@@ -565,6 +565,8 @@ def test_command_names_its_choice_of_converter_and_keeper(tmp_path, monkeypatch,
     monkeypatch.setattr(sizing, "simulate", simulate)
 
     assert sizing.main(["--runs", str(tmp_path), "--out", str(tmp_path / "sizing.txt")]) == 0
-    title = (tmp_path / "sizing.txt").read_text().splitlines()[0]
-    assert "; least 0.42/0.42/0.42/0.42 keeper 0.42/0.15 x1; least keeper 0.42/0.15, written by" in title
-    assert capsys.readouterr().out.startswith(title)
+    record = (tmp_path / "sizing.txt").read_text()
+    assert record.splitlines()[0] == ("# schematic sizing grid, keeper alternatives, keeper ladder and confirmation "
+                                      "of the least, written by dapper.studies.sizing")
+    assert capsys.readouterr().out == (record + "dapper.studies.sizing: least 0.42/0.42/0.42/0.42 keeper 0.42/0.15 x1; "
+                                                "least keeper 0.42/0.15\n")
