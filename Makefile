@@ -134,7 +134,7 @@ datasheets: $(SHEETS) $(PICTURES)
 $(SHEETS) &: $(CORNERS:%=lib/dapper_%.lib) signoff/dapper.limits.toml $(wildcard dapper/datasheets/*.py) $(VIEWS) \
              $(STUDIES) $(wildcard $(RECORDS)/*.txt) $(CELLS:%=cells/%.cdl) lef/dapper_keeper_1.lef lef/dapper_tap_1.lef \
              mag/dapper_tap_1.mag
-	$(PYTHON) -m dapper.datasheets.datasheet --cells $(SHEET_CELLS) --out doc/datasheets --runs $(RECORDS)
+	$(PYTHON) -m dapper.datasheets --cells $(SHEET_CELLS) --out doc/datasheets --runs $(RECORDS)
 
 # ------------------------------------------------------------------------------
 # Records of the runs that the datasheets read

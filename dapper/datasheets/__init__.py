@@ -1,3 +1,9 @@
 # ==============================================================================
 # dapper.datasheets  Cell datasheets
 # ==============================================================================
+
+GENERATOR = "dapper.datasheets"
+
+
+class DatasheetError(RuntimeError):
+    pass

@@ -11,8 +11,7 @@ from dataclasses import dataclass, replace
 from functools import partial
 from pathlib import Path
 
-from dapper.datasheets import datasheet
-from dapper.datasheets.datasheet import DatasheetError
+from dapper.datasheets import DatasheetError, sources
 from dapper.simulation import harness, ngspice, records
 from dapper.simulation.ngspice import SpiceError
 from dapper.studies import single, sizing, windows
@@ -726,7 +725,7 @@ def ladder_steps(context):
     path = context.records / SIZING_RECORD
     converter, keeper = drawn_point(context)
     try:
-        failing = datasheet.ladder_margin(datasheet.sizing_rows(path), context.corner.name, converter, keeper, path)
+        failing = sources.ladder_margin(sources.sizing_rows(path), context.corner.name, converter, keeper, path)
     except DatasheetError as error:
         raise CrosscheckError(str(error)) from None
     except ValueError as error:

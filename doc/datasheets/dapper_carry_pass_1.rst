@@ -1,5 +1,5 @@
 .. ==============================================================================
-.. dapper_carry_pass_1.rst  written by dapper.datasheets.datasheet from Liberty; do not edit
+.. dapper_carry_pass_1.rst  written by dapper.datasheets from Liberty; do not edit
 .. ==============================================================================
 
 ===================

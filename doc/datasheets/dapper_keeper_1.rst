@@ -1,5 +1,5 @@
 .. ==============================================================================
-.. dapper_keeper_1.rst  written by dapper.datasheets.datasheet from the schematic, its LEF and the records of runs; do not edit
+.. dapper_keeper_1.rst  written by dapper.datasheets from the schematic, its LEF and the records of runs; do not edit
 .. ==============================================================================
 
 ===============

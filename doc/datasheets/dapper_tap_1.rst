@@ -1,5 +1,5 @@
 .. ==============================================================================
-.. dapper_tap_1.rst  written by dapper.datasheets.datasheet from its layout and LEF; do not edit
+.. dapper_tap_1.rst  written by dapper.datasheets from its layout and LEF; do not edit
 .. ==============================================================================
 
 ============

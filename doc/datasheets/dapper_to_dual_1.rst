@@ -1,5 +1,5 @@
 .. ==============================================================================
-.. dapper_to_dual_1.rst  written by dapper.datasheets.datasheet from Liberty and the sizing run; do not edit
+.. dapper_to_dual_1.rst  written by dapper.datasheets from Liberty and the sizing run; do not edit
 .. ==============================================================================
 
 ================

@@ -1,5 +1,5 @@
 .. ==============================================================================
-.. dapper_to_single_1.rst  written by dapper.datasheets.datasheet from Liberty and the sizing runs; do not edit
+.. dapper_to_single_1.rst  written by dapper.datasheets from Liberty and the sizing runs; do not edit
 .. ==============================================================================
 
 ==================

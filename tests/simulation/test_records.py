@@ -4,7 +4,7 @@
 
 import pytest
 
-from dapper.datasheets.datasheet import DatasheetError
+from dapper.datasheets import DatasheetError
 from dapper.simulation import records
 from dapper.simulation.records import RecordError, merged, printed, read_rows, table
 from dapper.studies.crosscheck import CrosscheckError
@@ -69,11 +69,11 @@ def test_caller_takes_its_own_error(tmp_path, error):
 
 
 def test_cross_checks_and_datasheets_read_through_it():
-    from dapper.datasheets import datasheet
+    from dapper.datasheets import sources
     from dapper.studies import crosscheck
 
     assert crosscheck.printed.func is records.printed and crosscheck.printed.keywords == {"error": CrosscheckError}
-    assert datasheet.named.func is records.printed and datasheet.named.keywords == {"error": DatasheetError}
+    assert sources.named.func is records.printed and sources.named.keywords == {"error": DatasheetError}
 
 
 # ------------------------------------------------------------------------------

@@ -333,6 +333,99 @@ def test_restore_slower_at_slow_corner():
 
 
 # ------------------------------------------------------------------------------
+# Reading one cell
+# ------------------------------------------------------------------------------
+
+SMALL = """\
+library (small) {
+  slew_lower_threshold_pct_rise : 20;
+  lu_table_template (delay_two) {
+    variable_1 : input_net_transition;
+    index_1 ("0.1, 0.2");
+    index_2 ("0.001, 0.002, 0.004");
+  }
+  cell ("small_1") {
+    area : 2.5;
+    pin (A) { direction : input; capacitance : 0.002; }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (delay_two) {
+          values ( \\
+            "1, 2, 4", \\
+            "3, 4, 6" );
+        }
+        cell_fall ("own") {
+          index_1 ("0.1, 0.3");
+          index_2 ("0.001, 0.003");
+          values ("1, 2", "3, 4");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+@pytest.fixture
+def small(tmp_path):
+    path = tmp_path / "small.lib"
+    path.write_text(SMALL)
+    return path
+
+
+def test_read_cell_takes_indices_from_template(small):
+    cell = liberty.read_cell(small, "small_1")
+    group = cell.pin("Y").each("timing")[0]
+    rise = cell.table(group.each("cell_rise")[0])
+
+    assert rise.index_1 == [0.1, 0.2]
+    assert rise.index_2 == [0.001, 0.002, 0.004]
+    assert rise.at(0.15, 0.003) == pytest.approx(4.0)
+    assert cell.library["slew_lower_threshold_pct_rise"] == "20"
+
+
+def test_read_cell_takes_a_table_s_own_indices(small):
+    cell = liberty.read_cell(small, "small_1")
+    fall = cell.table(cell.pin("Y").each("timing")[0].each("cell_fall")[0])
+
+    assert fall.at(0.2, 0.002) == pytest.approx(2.5)
+
+
+def test_read_cell_missing_cell_fails(small):
+    with pytest.raises(ValueError, match="no cell small_2"):
+        liberty.read_cell(small, "small_2")
+
+
+def test_read_cell_missing_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="file not found"):
+        liberty.read_cell(tmp_path / "none.lib", "small_1")
+
+
+def test_read_cell_unbalanced_fails(small):
+    small.write_text(SMALL.replace("      }\n    }\n  }\n}\n", "      }\n"))
+
+    with pytest.raises(ValueError, match="unbalanced braces"):
+        liberty.read_cell(small, "small_1")
+
+
+def test_table_with_values_off_its_grid_fails(small):
+    small.write_text(SMALL.replace('"3, 4, 6"', '"3, 4"'))
+    cell = liberty.read_cell(small, "small_1")
+
+    with pytest.raises(ValueError, match=r"rows of \[3, 2\] values for a 2 by 3 grid"):
+        cell.table(cell.pin("Y").each("timing")[0].each("cell_rise")[0])
+
+
+def test_missing_pin_fails(small):
+    with pytest.raises(ValueError, match="small_1 has no pin Z"):
+        liberty.read_cell(small, "small_1").pin("Z")
+
+
+# ------------------------------------------------------------------------------
 # Verilog model from Liberty arcs
 # ------------------------------------------------------------------------------
 

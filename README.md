@@ -51,8 +51,9 @@ of their own at tt, and write build/crosscheck/report.txt. They read the figures
 build/pass_resistance.txt. A comparison that misses its stated tolerance fails the test unless the pending list
 holds it with both figures.
 
-Six further targets are not part of the test. `make datasheets` rewrites the datasheets and their layout
-pictures from the committed Liberty, the built GDS and the records of runs in doc/datasheets/runs. `make sizing`
+Six further targets are not part of the test. `make datasheets` rewrites the datasheets with
+`python -m dapper.datasheets`, and their layout pictures, from the committed Liberty, the built GDS and the records
+of runs in doc/datasheets/runs. `make sizing`
 runs the sizing bench of the dual-rail converter and the keeper, about half an hour on one core, and the sizing
 bench of the carry buffer's inverters, and writes their records there. `make single` runs the sizing bench of the output buffer, about three and a half minutes on one
 core, and adds the extracted cell as drawn to its records. `make records` copies there the keeper's input
