@@ -54,7 +54,7 @@ the covering test or run by its path where it exists and otherwise the step that
        unloaded run for both adders, and the reference leaves its ports unbuffered. The cross-check counts the
        same sources.
      - The drawn dapper_to_dual_1, whose two inverters drive X and X_N from VPWR and VGND and whose input
-       drives gates only, as test_converter_drives_both_rails_from_its_supply in tests/test_netlist.py holds
+       drives gates only, as test_converter_drives_both_rails_from_its_supply in tests/layout/test_netlist.py holds
        and signoff's lvs matches. Row add8_energy_check in release 2 and row kit8_energy_check in release 3
        (reference adder and comparison).
    * - D4
@@ -144,7 +144,7 @@ the covering test or run by its path where it exists and otherwise the step that
        m, with their inputs tied to the rails for metal-only fixes.
      - In part. The routed block that dapper/macro/tiler.py builds follows the order of a bit row and holds a spare
        dapper_restore_1 in its last bit, so signoff's routed check finds every row cell in it
-       (tests/test_tiler.py, test_block_uses_every_row_cell_and_the_project_tap). The spare reads that bit's P
+       (tests/macro/test_tiler.py, test_block_uses_every_row_cell_and_the_project_tap). The spare reads that bit's P
        pair rather than the rails. The macro's spare row comes with it, listed as plan:dapper_add8.
    * - E2
      - The drawn majority gate, with two-high stacks of 0.42 um nfets against loads of 0.42 by 0.15 um, pulled

@@ -105,7 +105,7 @@ def page(name, sheet, sources):
                        "library's tap in the abutment array and in the routed block. signoff's original check leaves "
                        "out cells with no device, so it does not compare this one with the kit's cells, and the "
                        "pending list holds that as a fault of the tool. In its place a test of the project, "
-                       "test_no_kit_cell_without_devices_equals_the_tap in tests/test_tap.py, compares the "
+                       "test_no_kit_cell_without_devices_equals_the_tap in tests/layout/test_tap.py, compares the "
                        "diffusion, poly and first metal of the built GDS with every kit cell that has no poly, under "
                        "every turn, mirror and move, and finds none equal. Diffusion is taken as diff and tap "
                        "together, and first metal once as li1 and once as met1. Each tap's diffusion runs the width "

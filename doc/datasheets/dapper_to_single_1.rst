@@ -368,8 +368,8 @@ Layout wiring and the coupling of A_N to X load the complement rail more than th
 dummy were set on the extracted cell. The cell was drawn with each dummy in the table below in turn, extracted by
 signoff and run in the same bench with the extracted netlists of the converter, the pass stage and the keeper,
 from doc/datasheets/runs/single_extracted.txt. At the schematic's nearest gate loads, 0.47 um, the extracted rails
-stand 11.4% apart at tt_025C_1v80. The drawn gate loads of 0.56 um stand nearest, 0.4% apart at tt_025C_1v80. An
-identical inverter takes 78.19 fJ extracted against 74.22 fJ for the drawn cell, so the gate loads keep the lower
+stand 11.4% apart at tt_025C_1v80. The drawn gate loads of 0.56 um stand nearest, 0.5% apart at tt_025C_1v80. An
+identical inverter takes 78.19 fJ extracted against 74.84 fJ for the drawn cell, so the gate loads keep the lower
 energy after extraction. They are wider than the inverter and cannot share its diffusion, so the cell is wider
 than one with an identical inverter.
 
@@ -410,13 +410,13 @@ than one with an identical inverter.
      - 1.2%
      - 121 ps
    * - gate loads 0.56, 0.56, drawn
-     - 74.22 fJ
-     - 59.70 fJ
+     - 74.84 fJ
+     - 60.23 fJ
      - 1.645 fF
-     - 1.639 fF
-     - 0.4%
-     - 0.6%
-     - 121 ps
+     - 1.637 fF
+     - 0.5%
+     - 0.9%
+     - 122 ps
    * - gate loads 0.57, 0.57
      - 74.30 fJ
      - 59.78 fJ
