@@ -12,7 +12,8 @@ the window rule reads at ss_100C_1v60. The comparisons are made by `python -m da
 which `make test` runs after the sign-off run, since it reads the figures that run printed.
 
 Each second simulation is a hand-written deck in benches/crosscheck/ on the netlists that `signoff extract`
-writes, with the kit's models at the corner's section. One ngspice process runs each deck. The project's figure is
+writes, with the kit's models at the corner's section. One ngspice process runs each deck. A deck whose log reports an
+ngspice error, other than a measurement that finds no crossing, stops its check, as the benches' decks do. The project's figure is
 read from the file that reports it, which is the committed Liberty, the logs of the sign-off run, the report of the
 pass resistance study, the records of the sizing benches or the kit's Liberty. Each comparison states its tolerance, and each tolerance catches a factor of 2.
 A comparison that misses its tolerance fails the test unless the pending list holds it as
@@ -24,9 +25,10 @@ crosscheck:NAME with both figures, and a row that stands over a comparison that 
 The table below gives every comparison. Its figures come from the `.ci/run` of a clean clone of commit 1c9dd6f,
 run under `taskset -c 0,1` with an empty HOME, whose last step wrote them to build/crosscheck/report.txt. The
 sizing rows read the records of the converter's sizing bench in doc/datasheets/runs, run again on the extracted
-cells once the carry pass stage took its pins on the carry column, and the five rows of the output buffer read
-the extracted record of its sizing bench in the same folder, made on the cells of commit e499f69 with
-dapper_to_single_1 added.
+cells once the carry pass stage took its pins on the carry column. The five rows of the output buffer read the
+extracted record of its sizing bench in the same folder, whose rows of the drawn cell `make single` rewrote on
+the cells of commit 46f9854, and their figures come from a run of `python -m dapper.studies.crosscheck` on that
+record and the same cells.
 
 .. list-table::
    :header-rows: 1
@@ -221,26 +223,26 @@ dapper_to_single_1 added.
      - agrees
    * - single_cap_an
      - the same, A_N
-     - 1.639 fF
+     - 1.637 fF
      - 1.638 fF
      - within 10%
      - agrees
    * - single_delay_rise
-     - dapper_to_single_1, X rises from A_N at 63 ps into 5.30 fF, against cell_rise
-     - 121.4 ps
-     - 115.4 ps
+     - dapper_to_single_1, X rises from A_N at 64 ps into 5.30 fF, against cell_rise
+     - 122.1 ps
+     - 116.0 ps
      - within 25%
      - agrees
    * - single_delay_fall
-     - the same, X falls from A_N at 170 ps
-     - 68.8 ps
-     - 88.8 ps
+     - the same, X falls from A_N at 173 ps
+     - 70.4 ps
+     - 89.6 ps
      - within 25%
      - differs, listed
    * - single_energy
      - dapper_to_single_1 supply a cycle in its sizing bench, against Liberty internal energy and C V squared
-     - 20.34 fJ
-     - 21.14 fJ
+     - 20.33 fJ
+     - 21.13 fJ
      - within 15%
      - agrees
    * - carry_delay_rise
@@ -479,9 +481,9 @@ its 20% to 80% edge, which a straight ramp of the same slew does not have. A dat
 weak driver is therefore slower than its Liberty says, by about half on the falling edge at this point, while the
 rising edge stays within 10%.
 
-In the output buffer's bench X falls 23% sooner after A_N than the Liberty gives at the slew of A_N. The rail
-rises from the pass stage in 116 ps from 20% to 50% of the supply and in 54 ps from 50% to 80%, where a straight
-ramp of the same 20% to 80% slew takes 85 ps for each half. Past half the supply the real rail therefore drives
+In the output buffer's bench X falls 21% sooner after A_N than the Liberty gives at the slew of A_N. The rail
+rises from the pass stage in 116 ps from 20% to 50% of the supply and in 57 ps from 50% to 80%, where a straight
+ramp of the same 20% to 80% slew takes 87 ps for each half. Past half the supply the real rail therefore drives
 the inverter harder than the ramp does, and the cell's switching point of 0.83 V lies below half the supply, so X
 has begun to fall by the time A_N reaches it. The switching point is from an ngspice sweep of A_N on the extracted
 cell at tt_025C_1v80, as the voltage at which X equals A_N. On the rising edge the rail falls through the pass

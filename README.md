@@ -66,7 +66,22 @@ the same module keeps, to the rule that makes it.
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which says
 why each item is not met yet.
 
-## 3. Tools
+## 3. Package
+
+The Python package follows the flow, one sub-package a stage, as the table below shows. The tests under tests/
+keep the same folders.
+
+| Path | Contents |
+|---|---|
+| dapper/netlist.py | the reader of a cell's CDL and parameter file, shared by the layout and the views |
+| dapper/layout/ | the row template, device order by CP-SAT, the frame and the router with z3, geometry, the Magic and LEF writers, the tap writer and the `generate` command |
+| dapper/simulation/ | ngspice in batch and as a shared library, the bench harness (stimulus, measures, supply energy by source, the log scan, batch runs of many variants) and the records of runs |
+| dapper/views/ | characterisation, the Liberty writer and reader, logic functions and Verilog models |
+| dapper/studies/ | the restorer margin bench, the pass resistance study, the three sizing benches, the keeper's input capacitance, the addition windows and the second simulations |
+| dapper/datasheets/ | the datasheet pages, `python -m dapper.datasheets` |
+| dapper/macro/ | the tiler of bit rows into blocks |
+
+## 4. Tools
 
 The commands use the tools below, found on PATH, with the sky130A kit under $PDK_ROOT.
 
