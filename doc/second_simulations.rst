@@ -27,8 +27,8 @@ run under `taskset -c 0,1` with an empty HOME, whose last step wrote them to bui
 sizing rows read the records of the converter's sizing bench in doc/datasheets/runs, run again on the extracted
 cells once the carry pass stage took its pins on the carry column. The five rows of the output buffer read the
 extracted record of its sizing bench in the same folder, whose rows of the drawn cell `make single` rewrote on
-the cells of commit 46f9854, and their figures come from a run of `python -m dapper.studies.crosscheck` on that
-record and the same cells.
+the cells of commit 46f9854, and their figures come from the same `.ci/run` of commit c453e1c, which printed
+every other row as the run of 1c9dd6f did.
 
 .. list-table::
    :header-rows: 1
