@@ -5,17 +5,19 @@ Dapper design review
 1. Scope
 ========
 
-The plan was examined once before design work began, by reading and by short schematic-level ngspice runs.
-A second reading of the plan and the specification raised four more cases, with no simulation. The plan then
-moved from restore cells to keepers on P and on the carry nodes, and a second round of the review, by reading
-and short schematic decks, raised four findings against that change.
+The plan was examined once before design work began, by reading and by short schematic-level ngspice runs. A second
+reading of the plan and the specification raised four more cases, with no simulation. The plan then moved from
+restore cells to keepers on P and on the carry nodes, and a second round of the review, by reading and short
+schematic decks, raised four findings against that change. A later Icarus Verilog simulation of the cells' Verilog
+models with their specify delays raised one more finding.
 
 2. Findings
 ===========
 
-The table below gives each finding of the design review as D1 to D9, each case of the second reading as R1 to
-R4 and each finding of the second round as E1 to E4, with its severity, its fix and what covers it. A row names
-the covering test or run by its path where it exists and otherwise the step that will build it.
+The table below gives each finding of the design review as D1 to D9, each case of the second reading as R1 to R4,
+each finding of the second round as E1 to E4 and the finding of a simulation of the Verilog models as V1, with its
+severity, its fix and what covers it. A row names the covering test or run by its path where it exists and
+otherwise the step that will build it.
 
 .. list-table::
    :header-rows: 1
@@ -170,6 +172,12 @@ the covering test or run by its path where it exists and otherwise the step that
      - Stated beside the estimate. The measured macro replaces it.
      - Not built yet. The energy per addition of the vector bench on the extracted macro, rows add8_errors and
        add8_energy_check of release 2.
+   * - V1
+     - Six outputs' Verilog assignments read the true rail while their arcs ran from the complement, so each
+       moved at zero delay when the true rail led.
+     - Wrong result
+     - Every function reads the rails that its arcs run from.
+     - tests/views/test_model_delays.py
 
 3. Rules carried into the parts
 ===============================

@@ -27,7 +27,7 @@ module dapper_carry_buf_1 (
     inout  VNB;
 `endif
 
-    assign CO = CI;
+    assign CO = ~CI_N;
     assign CO_N = ~CI;
 
     specify

@@ -36,7 +36,7 @@ module dapper_carry_pass_1 (
 `endif
 
     assign CO = ((P & CI) | (~P & G));
-    assign CO_N = ~((P & CI) | (~P & G));
+    assign CO_N = ((P & CI_N) | (~P & G_N));
 
     specify
         if (G == 1'b0 && P == 1'b1) (CI +=> CO) = (0.1184, 0.0859);

@@ -27,7 +27,7 @@ module dapper_restore_1 (
     inout  VNB;
 `endif
 
-    assign X = A;
+    assign X = ~A_N;
     assign X_N = ~A;
 
     specify

@@ -25,7 +25,7 @@ module dapper_to_single_1 (
     inout  VNB;
 `endif
 
-    assign X = A;
+    assign X = ~A_N;
 
     specify
         (A_N -=> X) = (0.1268, 0.0712);

@@ -31,8 +31,8 @@ module dapper_xor2_1 (
     inout  VNB;
 `endif
 
-    assign X = (A ^ B);
-    assign X_N = ~(A ^ B);
+    assign X = ((A & ~B) | (A_N & B));
+    assign X_N = ((A_N & ~B) | (A & B));
 
     specify
         if (B == 1'b0) (A +=> X) = (0.1221, 0.0896);

@@ -44,7 +44,7 @@ the supply, over the characteriser's runs at the smallest input transition and l
    * - CO
      - output
      - carry out, true rail, full swing
-     - CI
+     - !CI_N
      -
      -
    * - CO_N

@@ -73,7 +73,7 @@ the supply, over the characteriser's runs at the smallest input transition and l
    * - CO_N
      - output
      - carry out, complement rail, reduced swing
-     - !((P&CI)|(!P&G))
+     - (P&CI_N)|(!P&G_N)
      -
      -
    * - VPWR, VGND, VPB, VNB

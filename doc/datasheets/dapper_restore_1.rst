@@ -43,7 +43,7 @@ the supply, over the characteriser's runs at the smallest input transition and l
    * - X
      - output
      - output, true rail, full swing
-     - A
+     - !A_N
      -
      -
    * - X_N

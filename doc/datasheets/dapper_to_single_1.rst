@@ -43,7 +43,7 @@ the supply, over the characteriser's runs at the smallest input transition and l
    * - X
      - output
      - output, single rail, full swing
-     - A
+     - !A_N
      -
      -
    * - VPWR, VGND, VPB, VNB

@@ -55,13 +55,13 @@ the supply, over the characteriser's runs at the smallest input transition and l
    * - X
      - output
      - output, true rail, reduced swing
-     - A^B
+     - (A&!B)|(A_N&B)
      -
      -
    * - X_N
      - output
      - output, complement rail, reduced swing
-     - !(A^B)
+     - (A_N&!B)|(A&B)
      -
      -
    * - VPWR, VGND, VPB, VNB

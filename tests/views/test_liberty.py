@@ -449,7 +449,7 @@ def test_restore_model_has_no_conditions_and_right_senses():
     assert specify_lines(text) == [
         f"(A_N -=> X) = ({middle(x, 'cell_rise')}, {middle(x, 'cell_fall')});",
         f"(A -=> X_N) = ({middle(x_n, 'cell_rise')}, {middle(x_n, 'cell_fall')});"]
-    assert "assign X = A;" in text
+    assert "assign X = ~A_N;" in text
     assert "assign X_N = ~A;" in text
 
 

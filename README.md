@@ -27,11 +27,13 @@ The cells built so far are listed below with the files that describe them.
 | dapper_carry_buf_1 | restores the carry pair with a cross-coupled pfet_01v8 pair and drives CO and CO_N through two inverters; its carry pins lie on the template's carry column | cells/dapper_carry_buf_1.cdl, .toml | mag/dapper_carry_buf_1.mag, lef/dapper_carry_buf_1.lef |
 | dapper_to_single_1 | X = A from an inverter on A_N; gate loads on A match the two rails | cells/dapper_to_single_1.cdl, .toml | mag/dapper_to_single_1.mag, lef/dapper_to_single_1.lef |
 
-Every cell has Liberty for both sign-off corners in lib/ and a Verilog model in verilog/. The keeper's two pins are
-inputs with their capacitance and no arc, so that static timing takes a kept node's slew from the cell that drives
-it. The tap's Liberty holds its area and supply pins alone, so that a netlist which names it reads into Yosys and
-OpenROAD. Neither cell has an output, so a block that synthesises or places them marks each instance to be kept,
-as the keeper's datasheet describes. The datasheets in doc/datasheets/ compare the cells with the kit's.
+Every cell has Liberty for both sign-off corners in lib/ and a Verilog model in verilog/. Each output's function
+reads the input rails that its timing arcs run from, so that a Verilog simulation with specify delays moves the
+output at its arc's delay whichever rail of a pair moves first. The keeper's two pins are inputs with their
+capacitance and no arc, so that static timing takes a kept node's slew from the cell that drives it. The tap's
+Liberty holds its area and supply pins alone, so that a netlist which names it reads into Yosys and OpenROAD.
+Neither cell has an output, so a block that synthesises or places them marks each instance to be kept, as the
+keeper's datasheet describes. The datasheets in doc/datasheets/ compare the cells with the kit's.
 
 The layouts, abstracts, Liberty and Verilog models are generated files. They are committed so that a change to
 a generator shows in review, and sign-off checks that a rebuild reproduces them.
@@ -92,6 +94,7 @@ The commands use the tools below, found on PATH, with the sky130A kit under $PDK
 | netgen | LVS |
 | KLayout | DRC with the kit's deck |
 | ngspice | simulation of the extracted cells |
+| Icarus Verilog | the Verilog models run with their specify delays |
 | OpenROAD | placement and routing of blocks of the cells |
 | Python 3.11 with ortools, z3-solver and the klayout module | the generator, the studies, GDS streaming of blocks and their tests, in a venv at .venv |
 
