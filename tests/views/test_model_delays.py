@@ -200,9 +200,10 @@ def test_model_output_moves_at_its_liberty_delay(name, tmp_path):
 
 def test_true_rail_assignment_is_caught(tmp_path):
     model = tmp_path / "dapper_restore_1.v"
-    subprocess.run(["sed", "-f", str(TRUE_RAIL_BUG), str(REPOSITORY / "verilog" / "dapper_restore_1.v")],
-                   stdout=model.open("w"), check=True)
-    assert model.read_text() != (REPOSITORY / "verilog" / "dapper_restore_1.v").read_text()
+    source = REPOSITORY / "verilog" / "dapper_restore_1.v"
+    model.write_text(subprocess.run(["sed", "-f", str(TRUE_RAIL_BUG), str(source)],
+                                    capture_output=True, text=True, check=True).stdout)
+    assert model.read_text() != source.read_text()
 
     misses, _ = run_model("dapper_restore_1", model, tmp_path / "run")
 
