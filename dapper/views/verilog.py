@@ -21,6 +21,11 @@ def _condition(when):
     return f"if ({' && '.join(terms)}) "
 
 
+def middle(table):
+    """The entry at the centre of a timing table, the delay that a specify path takes."""
+    return float(table[tuple(size // 2 for size in table.shape)])
+
+
 def _port_list(signals):
     if not signals:
         return ["`ifdef USE_POWER_PINS", "    " + ",\n    ".join(SUPPLIES), "`endif"]
@@ -53,8 +58,7 @@ def model(cell, arcs, source):
         for kind in ("cell_rise", "cell_fall"):
             if kind not in arc.tables:
                 raise ValueError(f"{cell.name}: the arc from {related} to {pin} when {when} has no {kind} table")
-            table = arc.tables[kind]
-            delays.append(table[tuple(size // 2 for size in table.shape)])
+            delays.append(middle(arc.tables[kind]))
         if arc.sense not in SENSES:
             raise ValueError(f"{cell.name}: the arc from {related} to {pin} when {when} has timing_sense "
                              f"'{arc.sense}', not one of {', '.join(SENSES)}")

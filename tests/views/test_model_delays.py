@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 
 from dapper import netlist
-from dapper.views import liberty, logic
+from dapper.views import liberty, logic, verilog
 
 REPOSITORY    = Path(__file__).resolve().parents[2]
 TYPICAL       = REPOSITORY / "lib" / "dapper_tt_025C_1v80.lib"
@@ -132,16 +132,12 @@ def simulate(cell, model, cases, folder):
 # Judgement
 # ------------------------------------------------------------------------------
 
-def middle(table):
-    return float(table[tuple(size // 2 for size in np.shape(table))])
-
-
 def expected(arcs, pin, case, pins, rising):
     """Times at which pin may move: each rail's switch plus the delay of its arc that holds in the side state."""
     side = logic.levels_of({p: c for p, c in pins.items() if p != case.related}, dict(case.side))
     switched = {rail: SWITCH_PS + rank * LEAD_PS for rank, rail in enumerate(case.order)}
     kind = "cell_rise" if rising else "cell_fall"
-    return sorted(switched[related] + 1000 * middle(arc.tables[kind])
+    return sorted(switched[related] + 1000 * verilog.middle(arc.tables[kind])
                   for (out, related, when), arc in arcs.items()
                   if out == pin and related in switched and logic.Function(when)(side))
 
